@@ -1,0 +1,35 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := dco_core dco_buf tdc_line edge_aligner edge_enabler saff_bank vpa_div8 ref_buf post_div
+NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
+RTL := $(wildcard rtl/*.sv)
+
+.PHONY: all netlist lint test loop signoff clean
+
+all: netlist lint
+
+netlist: $(NETLISTS)
+
+# parallel xschem runs need their own undo store and an existing ~/.xschem
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/cells $< >build/cells/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/cells/$*.log; exit 1; }
+
+lint:
+	verilator --lint-only -Wall -Wno-DECLFILENAME --top-module adpll_core $(filter-out rtl/adpll_cosim.sv,$(RTL))
+
+test: netlist
+	$(PYTHON) -m pytest -q tests
+
+loop: netlist
+	signoff sim signoff/adpll.toml loop --corner tt
+
+signoff: netlist
+	signoff run signoff/adpll.toml
+
+clean:
+	rm -rf build

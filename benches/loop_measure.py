@@ -1,0 +1,165 @@
+import math
+import numbers
+from typing import NamedTuple
+
+import numpy as np
+
+
+class PhaseTrend(NamedTuple):
+    times: np.ndarray
+    delays: np.ndarray
+    phases: np.ndarray
+    final: float
+    slope: float
+
+
+def _edges(name, values, minimum):
+    edges = np.asarray(values, dtype=float)
+    if edges.ndim != 1:
+        raise ValueError(f"{name}: expected a flat list of edge times, got shape {edges.shape}")
+    if edges.size < minimum:
+        raise ValueError(f"{name}: {edges.size} edges, at least {minimum} needed")
+    if not np.all(np.isfinite(edges)):
+        raise ValueError(f"{name}: edge times contain NaN or infinity")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError(f"{name}: edge times are not strictly increasing")
+    return edges
+
+
+def _count(name, value, minimum):
+    integral = isinstance(value, numbers.Real) and float(value).is_integer()
+    if isinstance(value, bool) or not integral:
+        raise ValueError(f"{name} must be an integer, got {value!r}")
+    if value < minimum:
+        raise ValueError(f"{name} must be at least {minimum}, got {value!r}")
+    return int(value)
+
+
+def _pair(ref, dco, fcw):
+    # pair by index from the first reference edge, so a delay that drifts across a
+    # dco period stays continuous instead of jumping to the neighbouring edge
+    first = int(np.searchsorted(dco, ref[0], side="left"))
+    index = first + fcw * np.arange(ref.size)
+    if index[-1] >= dco.size:
+        raise ValueError(f"dco edges run out: reference edge {ref.size - 1} of the span needs dco "
+                         f"edge {index[-1]}, only {dco.size} given (wrong fcw or short run?)")
+    return dco[index], dco[index] - ref
+
+
+def _usable(ref, dco):
+    return ref[ref <= dco[-1]]
+
+
+def lock_wander_ps(ref_edges, dco_edges, fcw, cycles=10):
+    """Peak-to-peak delay in ps from each of the last reference edges to its fcw-th dco edge."""
+    fcw = _count("fcw", fcw, 1)
+    cycles = _count("cycles", cycles, 2)
+    ref = _edges("reference", ref_edges, cycles)
+    dco = _edges("dco", dco_edges, 2)
+
+    ref = _usable(ref, dco)
+    if ref.size < cycles:
+        raise ValueError(f"only {ref.size} reference edges have dco edges after them, "
+                         f"{cycles} needed")
+    _, delays = _pair(ref[-cycles:], dco, fcw)
+    return float(np.ptp(delays)) * 1e12
+
+
+def phase_error_trend(ref_edges, dco_edges, fcw, t_start=-math.inf, t_stop=math.inf):
+    """Delays of every reference edge in [t_start, t_stop], also in dco periods, with their trend.
+
+    phases are the delays over the mean dco period of the span, final is the last of them and
+    slope is their least-squares change per reference cycle.
+    """
+    fcw = _count("fcw", fcw, 1)
+    ref = _edges("reference", ref_edges, 3)
+    dco = _edges("dco", dco_edges, 2)
+    if not t_stop > t_start:
+        raise ValueError(f"empty span: t_start {t_start} is not before t_stop {t_stop}")
+
+    ref = _usable(ref, dco)
+    ref = ref[(ref >= t_start) & (ref <= t_stop)]
+    if ref.size < 3:
+        raise ValueError(f"{ref.size} reference edges with dco edges after them in the span, "
+                         "at least 3 needed")
+    paired, delays = _pair(ref, dco, fcw)
+
+    period = (paired[-1] - paired[0]) / (fcw * (ref.size - 1))
+    phases = delays / period
+    slope = np.polyfit(np.arange(ref.size), phases, 1)[0]
+    return PhaseTrend(ref, delays, phases, float(phases[-1]), float(slope))
+
+
+def ref_spur_dbc(dco_edges, f_ref, harmonics=2):
+    """Phase-modulation sidebands of the dco at k * f_ref (k = 1 .. harmonics) in dBc."""
+    harmonics = _count("harmonics", harmonics, 1)
+    if not (isinstance(f_ref, numbers.Real) and math.isfinite(f_ref) and f_ref > 0):
+        raise ValueError(f"f_ref must be a positive frequency, got {f_ref!r}")
+    dco = _edges("dco", dco_edges, 4 * (2 * harmonics + 2))
+
+    # whole reference cycles from the first edge: the edges of n cycles end one dco
+    # period before the cycles do, and a quarter period is left for wander
+    count = np.arange(dco.size, dtype=float)
+    period = np.polyfit(count, dco, 1)[0]
+    cycles = math.floor((dco[-1] - dco[0] + 1.25 * period) * f_ref)
+    if cycles < 4:
+        raise ValueError(f"dco edges span {cycles} reference cycles, at least 4 needed")
+    if harmonics * f_ref >= 0.5 / period:
+        raise ValueError(f"{harmonics} x f_ref is above half the dco edge rate of "
+                         f"{1e-6 / period:.1f} MHz")
+    keep = dco - dco[0] < cycles / f_ref - period / 2
+    dco, count = dco[keep], count[keep]
+
+    # fit the line together with the tones: over whole cycles a tone is not orthogonal to a ramp
+    error = dco - np.polyval(np.polyfit(count, dco, 1), count)
+    time = dco - dco[0]
+    columns = [np.ones_like(time), count / count[-1]]
+    for k in range(1, harmonics + 1):
+        angle = 2 * math.pi * k * f_ref * time
+        columns += [np.cos(angle), np.sin(angle)]
+    solution = np.linalg.lstsq(np.column_stack(columns), error, rcond=None)[0]
+
+    spurs = []
+    for k in range(harmonics):
+        amplitude = math.hypot(solution[2 + 2 * k], solution[3 + 2 * k])
+        beta = 2 * math.pi * amplitude / period
+        spurs.append(20 * math.log10(beta / 2) if beta > 0 else -math.inf)
+    return tuple(spurs)
+
+
+def average_power_mw(time, current, volts, t_start, t_stop):
+    """Mean supply power in mW over [t_start, t_stop] on a non-uniform time grid.
+
+    current is the branch current of the supply source as ngspice reports it, i(vdd), which
+    flows from the + node through the source and so is negative while the source delivers.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if volts.ndim == 0:
+        volts = np.full(time.shape, float(volts))
+    if time.ndim != 1 or time.size < 2:
+        raise ValueError(f"time: expected a flat array of 2 points or more, got {time.shape}")
+    if current.shape != time.shape or volts.shape != time.shape:
+        raise ValueError(f"time, current and volts differ in shape: "
+                         f"{time.shape}, {current.shape}, {volts.shape}")
+    if not all(np.all(np.isfinite(values)) for values in (time, current, volts)):
+        raise ValueError("time, current or volts contain NaN or infinity")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time is not sorted")
+    if not t_stop > t_start:
+        raise ValueError(f"empty span: t_start {t_start} is not before t_stop {t_stop}")
+    if t_start < time[0] or t_stop > time[-1]:
+        raise ValueError(f"span {t_start} to {t_stop} s is outside the data, "
+                         f"{time[0]} to {time[-1]} s")
+
+    power = -volts * current
+    inside = (time > t_start) & (time < t_stop)
+    grid = np.concatenate(([t_start], time[inside], [t_stop]))
+    values = np.concatenate(([np.interp(t_start, time, power)], power[inside],
+                             [np.interp(t_stop, time, power)]))
+    mean = np.sum(np.diff(grid) * (values[1:] + values[:-1]) / 2) / (t_stop - t_start)
+    if mean < 0:
+        raise ValueError(f"supply absorbs {-mean * 1e3:.4g} mW on average: pass i(vdd) as ngspice "
+                         "reports it, negative while the source delivers")
+    return float(mean) * 1e3

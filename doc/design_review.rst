@@ -1,0 +1,148 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, and a second reading of the plan and the
+specification added the cases R1 to R6. Each finding below gives the failing case, its severity, the
+fix as built (or the reason there is none yet) and the test or run that covers it. Where that test
+belongs to a later stage, the row of ``signoff/pending`` that holds it is named.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - TRK entered at trk 32 inherits up to one ACQ step of frequency error, and the slow pole of the
+       tracking loop keeps the phase error above one step for 100 to 160 cycles, so lock takes 5.3
+       to 6 µs.
+     - blocks lock_time
+     - GAIN presets trk and the integral to the code that cancels the measured error. The integral
+       is kept in trk code units and can be preset (``track_filter``). GAIN itself is not built yet.
+     - pending ``adpll:spec:lock_time`` and ``gain_calibration``
+   * - DR2
+     - Taken as the −3 dB point, α·f_ref/2π = 1 MHz gives 1.76 MHz with four IIR stages and one
+       cycle of latency, over 2 MHz at +20 % gain.
+     - blocks bandwidth
+     - α_T = 3/32, ρ_T = 1/1024, λ = 3/4 as built, with exactly one reference cycle from the TDC
+       window to the trk code.
+     - ``tests/rtl`` filter and loop cases; pending ``adpll:spec:bandwidth``, ``adpll:spec:peaking``
+   * - DR3
+     - The jitter budget used the wrong noise bandwidth and understated the TRK step term.
+     - costs margin
+     - Budget recomputed in the plan; the model estimate is not built yet.
+     - pending ``adpll:spec:jitter``
+   * - DR4
+     - Fast VPA bits sampled on ckr and read on the same edge give the previous cycle's count.
+     - blocks PVT and start-up
+     - ``ref_buf`` makes cks at the first falling ckv after smp, and ckr one DCO period later. The
+       fast bits are sampled on cks.
+     - dividers bench (retimer timing), transistor loop run (count errors)
+   * - DR5
+     - The copy-selection rule for the upper VPA bits left four fast counts without a valid copy.
+     - costs PVT margin
+     - Falling copy for vpa_q 2 to 5, rising copy for 6, 7, 0 and 1.
+     - ``tests/rtl`` VPA case over every phase; flow slack pending (``adpll:spec:setup_slack``)
+   * - DR6
+     - A large frequency error at ACQ entry aliases through the PHE unwrap and locks at FCW ± 1.
+     - blocks lock
+     - Not built: the count-based frequency loop at the start of ACQ comes with the acquisition.
+     - pending ``acquisition``
+   * - DR7
+     - Bands overlapping 10 % and 4-cycle counts let the search pick a band that misses the target.
+     - blocks lock at band edges
+     - Bands overlap by design (figure on the dco bench). The search is not built.
+     - dco bench ``band_overlap``; pending ``pvt_search``
+   * - DR8
+     - TRIM before ACQ takes τ from a frequency still 4 % off.
+     - costs margin
+     - Not built: TRIM comes with calibration.
+     - pending ``trim_calibration``
+   * - DR9
+     - ρ_T·PHE truncates to zero and leaves a standing error of 2 to 3 steps.
+     - blocks lock
+     - The filter carries 12 more fractional bits with rounding, and regT is applied before the
+       result is rounded to trk.
+     - ``tests/rtl`` loop case (standing error returns to zero); transistor loop settling run
+   * - DR10
+     - The loop bench's own FCW step sets the sticky lol.
+     - minor
+     - Not built: lock and loss-of-lock detection come with the next stage.
+     - pending ``lock_detection``
+   * - DR11
+     - A minimum cap_cmim with its switch steps 2 fF, forcing 6 pF of ring capacitance for a 200 kHz
+       TRK step.
+     - costs power
+     - TRK unit of two minimum cap_cmim in series.
+     - dco bench ``trk_step_khz``
+   * - DR12
+     - A 36τ window, a full-size replica and a SAFF bank with equal current in both modes give a
+       gating ratio near 0.43.
+     - blocks tdc_gating
+     - 30-stage line and window, scaled-down replica, small SAFFs.
+     - tdc bench ``gating_ratio``
+   * - DR13
+     - Code-density DNL costs about 20 CPU-minutes a sample.
+     - costs CI time
+     - Not built: the crossing-time DNL bench comes with the corners.
+     - pending ``tdc_dnl``
+
+Findings of the second reading
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At integer FCW an R_R realigned to the measured tap leaves PHE at zero anywhere inside one TDC
+       step, so the loop is open over a 125 ps dead zone and the jitter approaches 36 ps rms.
+     - blocks jitter
+     - Realignment adds half a TDC step (0.5/T_V of a period) to R_R, so lock sits on a tap
+       boundary and the quantiser always sees a sign.
+     - ``tests/rtl`` realignment case; settling run; the quantised model estimate is pending
+       (``adpll:spec:jitter``)
+   * - R2
+     - After a reference stop and a supply drop the loop can lock at FCW − 1 (550 MHz) and report
+       lock, since the PHE unwrap discards the missing cycle.
+     - blocks correct frequency
+     - Not built: the reference return and the raw 8-cycle count check against 8·FCW come with the
+       sequencer. The rule is written into that part's description.
+     - pending ``reference_return_count_check``
+   * - R3
+     - A drift of about 1 % uses up the TRK range and sends the loop back through ACQ, TRIM and GAIN.
+     - blocks lock hold
+     - Not built: the ACQ code step with a compensating shift of trk and the integral comes with the
+       acquisition logic, tested with supply and temperature ramps.
+     - pending ``trk_recentring``
+   * - R4
+     - Lock stays high when the DCO is disabled or the sequencer leaves TRK.
+     - blocks lock output
+     - Not built: lock detection comes with the next stage, cleared asynchronously from the ref_b
+       domain when the DCO is disabled and whenever the sequencer leaves TRK.
+     - pending ``lock_detection``
+   * - R5
+     - A loop run of 130 cycles ends with the phase error still near three TDC steps, yet meets the
+       wander limit.
+     - hides a failure
+     - The loop bench runs until settled plus ten cycles and prints the final phase error, held
+       below one TDC step by the project's row ``loop_settled``.
+     - loop bench ``loop_settled``
+   * - R6
+     - At FCW 9 only one edge of each kind fits in the line, and a T_V taken as twice a half period
+       accepts a 92 ps step.
+     - costs step margin
+     - The decoder takes T_V only from two like edges and skips a sample with neither. The TRIM
+       phase sweep and the step check at the selected code come with calibration.
+     - ``tests/rtl`` decode case at FCW 9; pending ``trim_calibration``

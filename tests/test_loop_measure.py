@@ -1,0 +1,301 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+from loop_measure import average_power_mw, lock_wander_ps, phase_error_trend, ref_spur_dbc
+
+T_REF = 20e-9
+FCW = 12
+T_DCO = T_REF / FCW
+
+
+def reference(cycles, shifts=None):
+    edges = 5e-9 + T_REF * np.arange(cycles)
+    return edges if shifts is None else edges + np.asarray(shifts)
+
+
+def dco(stop, offset, period=T_DCO):
+    return 5e-9 + offset + period * np.arange(int((stop - 5e-9 - offset) / period) + 1)
+
+
+# lock wander
+
+def test_wander_of_phase_ramp():
+    # 10 ps more delay each reference cycle, so 90 ps across ten edges
+    period = (T_REF + 10e-12) / FCW
+    ref = reference(40)
+    edges = dco(ref[-1] + 3e-9, 0.4e-9, period)
+    assert lock_wander_ps(ref, edges, FCW) == pytest.approx(90.0, abs=1e-3)
+    assert lock_wander_ps(ref, edges, FCW, cycles=5) == pytest.approx(40.0, abs=1e-3)
+
+
+def test_wander_of_falling_ramp():
+    period = (T_REF - 10e-12) / FCW
+    ref = reference(40)
+    edges = dco(ref[-1] + 3e-9, 0.8e-9, period)
+    assert lock_wander_ps(ref, edges, FCW) == pytest.approx(90.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_wander_takes_extremes_inside_last_ten(sign):
+    shifts = np.zeros(30)
+    shifts[5] = 400e-12
+    shifts[-10:] = sign * np.array([0, 20, -35, 10, 60, -5, 0, 15, -20, 5]) * 1e-12
+    ref = reference(30, shifts)
+    edges = dco(ref[-1] + 3e-9, 0.5e-9)
+    assert lock_wander_ps(ref, edges, FCW) == pytest.approx(95.0, abs=1e-3)
+
+
+def test_wander_pairs_by_count_across_zero_delay():
+    # the dco edge sits 5 ps after the reference, wandering +-20 ps about it,
+    # so a search for the nearest later edge would jump by one dco period
+    shifts = np.tile([20e-12, -20e-12], 10)
+    ref = reference(20, shifts)
+    edges = dco(ref[-1] + 3e-9, 5e-12)
+    assert lock_wander_ps(ref, edges, FCW) == pytest.approx(40.0, abs=1e-3)
+
+    ref = reference(20, -shifts)
+    assert lock_wander_ps(ref, edges, FCW) == pytest.approx(40.0, abs=1e-3)
+
+
+def test_wander_skips_reference_after_last_dco_edge():
+    shifts = np.zeros(21)
+    shifts[-1] = 300e-12
+    ref = reference(21, shifts)
+    edges = dco(ref[-2] + 3e-9, 0.5e-9)
+    assert edges[-1] < ref[-1]
+    assert lock_wander_ps(ref, edges, FCW) == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("fcw", [12.5, "12", True, 0, None])
+def test_wander_rejects_bad_fcw(fcw):
+    ref = reference(20)
+    with pytest.raises(ValueError):
+        lock_wander_ps(ref, dco(ref[-1] + 3e-9, 0.5e-9), fcw)
+
+
+def test_wander_accepts_integral_float_fcw():
+    ref = reference(20)
+    edges = dco(ref[-1] + 3e-9, 0.5e-9)
+    assert lock_wander_ps(ref, edges, 12.0) == pytest.approx(0.0, abs=1e-3)
+
+
+def test_wander_rejects_garbled_edges():
+    ref = reference(20)
+    edges = dco(ref[-1] + 3e-9, 0.5e-9)
+
+    with pytest.raises(ValueError, match="at least"):
+        lock_wander_ps(ref[:9], edges, FCW)
+    with pytest.raises(ValueError, match="have dco edges"):
+        lock_wander_ps(ref, edges[edges < ref[8]], FCW)
+    with pytest.raises(ValueError, match="increasing"):
+        lock_wander_ps(ref[::-1], edges, FCW)
+    with pytest.raises(ValueError, match="increasing"):
+        lock_wander_ps(ref, np.concatenate((edges[:50], edges[49:])), FCW)
+
+    broken = edges.copy()
+    broken[100] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        lock_wander_ps(ref, broken, FCW)
+    with pytest.raises(ValueError):
+        lock_wander_ps([], edges, FCW)
+    with pytest.raises(ValueError):
+        lock_wander_ps(ref.reshape(4, 5), edges, FCW)
+
+
+def test_wander_runs_out_with_wrong_fcw():
+    ref = reference(20)
+    edges = dco(ref[-1] + 3e-9, 0.5e-9)
+    with pytest.raises(ValueError, match="run out"):
+        lock_wander_ps(ref, edges, FCW + 1)
+
+
+# phase trend
+
+def test_trend_of_phase_ramp():
+    step = 10e-12
+    period = (T_REF + step) / FCW
+    ref = reference(40)
+    edges = dco(ref[-1] + 3e-9, 0.4e-9, period)
+    trend = phase_error_trend(ref, edges, FCW)
+
+    assert trend.times.size == 40
+    assert np.allclose(np.diff(trend.delays), step, atol=1e-16)
+    assert trend.delays[0] == pytest.approx(0.4e-9, abs=1e-15)
+    assert trend.final == pytest.approx((0.4e-9 + 39 * step) / period, rel=1e-9)
+    assert trend.slope == pytest.approx(step / period, rel=1e-6)
+
+
+def test_trend_of_falling_ramp_in_span():
+    step = -10e-12
+    period = (T_REF + step) / FCW
+    ref = reference(40)
+    edges = dco(ref[-1] + 3e-9, 1.2e-9, period)
+    trend = phase_error_trend(ref, edges, FCW, t_start=ref[20], t_stop=ref[29])
+
+    assert np.array_equal(trend.times, ref[20:30])
+    assert trend.delays[0] == pytest.approx(1.2e-9 + 20 * step, abs=1e-15)
+    assert trend.final == pytest.approx((1.2e-9 + 29 * step) / period, rel=1e-9)
+    assert trend.slope == pytest.approx(step / period, rel=1e-6)
+
+
+def test_trend_of_settled_loop_is_flat():
+    ref = reference(30)
+    trend = phase_error_trend(ref, dco(ref[-1] + 3e-9, 0.5e-9), FCW)
+    assert trend.final == pytest.approx(0.3, rel=1e-9)
+    assert abs(trend.slope) < 1e-9
+
+
+def test_trend_pairs_coincident_edges():
+    # a dco edge exactly at the reference edge is its own, not the next one
+    edges = dco(30 * T_REF, 0.0)
+    trend = phase_error_trend(edges[::FCW], edges, FCW)
+    assert np.all(trend.delays == 0.0)
+    assert trend.final == 0.0
+
+
+def test_trend_rejects_bad_span():
+    ref = reference(30)
+    edges = dco(ref[-1] + 3e-9, 0.5e-9)
+    with pytest.raises(ValueError, match="empty span"):
+        phase_error_trend(ref, edges, FCW, t_start=ref[10], t_stop=ref[5])
+    with pytest.raises(ValueError, match="at least 3"):
+        phase_error_trend(ref, edges, FCW, t_start=ref[10], t_stop=ref[11])
+    with pytest.raises(ValueError, match="run out"):
+        phase_error_trend(ref, edges, FCW + 1)
+
+
+# reference spur
+
+def modulated(cycles, spurs_dbc, phases, drift=0.0, offset=0.3e-9, period=T_DCO):
+    # edges where the modulated phase crosses each whole cycle, found by fixed-point
+    # iteration because the modulation is taken at the edge time itself
+    ideal = offset + period * np.arange(int(cycles * T_REF / period))
+    edges = ideal.copy()
+    for _ in range(6):
+        error = drift * ideal
+        for harmonic, (spur, phase) in enumerate(zip(spurs_dbc, phases), start=1):
+            beta = 2 * 10 ** (spur / 20)
+            angle = 2 * math.pi * harmonic * edges / T_REF + phase
+            error -= beta * period / (2 * math.pi) * np.sin(angle)
+        edges = ideal + error
+    return edges
+
+
+@pytest.mark.parametrize("phases", [(0.0, 0.0), (math.pi / 2, 1.0), (2.5, -2.0)])
+def test_spur_of_known_modulation(phases):
+    edges = modulated(20, (-40.0, -52.0), phases)
+    first, second = ref_spur_dbc(edges, 1 / T_REF)
+    assert first == pytest.approx(-40.0, abs=0.01)
+    assert second == pytest.approx(-52.0, abs=0.01)
+
+
+def test_spur_order_of_harmonics():
+    edges = modulated(20, (-55.0, -38.0), (0.3, 0.7))
+    first, second = ref_spur_dbc(edges, 1 / T_REF)
+    assert first == pytest.approx(-55.0, abs=0.01)
+    assert second == pytest.approx(-38.0, abs=0.01)
+
+
+def test_spur_with_frequency_offset_and_part_cycle():
+    # 300 ppm off 600 MHz and 12.4 reference cycles of record
+    period = T_DCO * (1 + 300e-6)
+    edges = modulated(12.4, (-45.0, -60.0), (1.1, 0.2), drift=2e-5, period=period)
+    first, second = ref_spur_dbc(edges, 1 / T_REF)
+    assert first == pytest.approx(-45.0, abs=0.01)
+    assert second == pytest.approx(-60.0, abs=0.01)
+
+
+def test_spur_of_clean_edges_is_far_down():
+    first, second = ref_spur_dbc(modulated(10, (), ()), 1 / T_REF)
+    assert first < -150 and second < -150
+
+
+def test_spur_rejects_short_or_garbled_record():
+    edges = modulated(10, (-40.0,), (0.0,))
+    with pytest.raises(ValueError, match="reference cycles"):
+        ref_spur_dbc(edges[:FCW * 3 + 1], 1 / T_REF)
+    with pytest.raises(ValueError, match="edges"):
+        ref_spur_dbc(edges[:10], 1 / T_REF)
+    with pytest.raises(ValueError, match="increasing"):
+        ref_spur_dbc(edges[::-1], 1 / T_REF)
+
+    broken = edges.copy()
+    broken[7] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        ref_spur_dbc(broken, 1 / T_REF)
+    for f_ref in (0.0, -50e6, float("nan"), None):
+        with pytest.raises(ValueError, match="f_ref"):
+            ref_spur_dbc(edges, f_ref)
+    with pytest.raises(ValueError, match="half the dco edge rate"):
+        ref_spur_dbc(edges, 350e6, harmonics=1)
+
+
+# supply power
+
+def supply_record():
+    # 1 mA for 4 ns then 3 mA for 4 ns, with 1 ns linear steps between,
+    # sampled densely in the first part so a plain sample mean reads low
+    low = np.linspace(0, 4e-9, 401)
+    high = np.array([5e-9, 6e-9, 9e-9, 10e-9, 13e-9, 14e-9])
+    time = np.concatenate((low, high))
+    drawn = np.interp(time, [0, 4e-9, 5e-9, 9e-9, 10e-9, 13e-9, 14e-9],
+                      [1e-3, 1e-3, 3e-3, 3e-3, 1e-3, 1e-3, 3e-3])
+    return time, -drawn
+
+
+def test_power_of_known_current():
+    time, current = supply_record()
+    # 1.2 V times (1 mA * 4 ns + 2 mA * 1 ns + 3 mA * 4 ns + 2 mA * 1 ns) / 10 ns
+    assert average_power_mw(time, current, 1.2, 0.0, 10e-9) == pytest.approx(2.4, rel=1e-9)
+    assert average_power_mw(time, current, 1.2, 5e-9, 9e-9) == pytest.approx(3.6, rel=1e-9)
+
+
+def test_power_span_ends_between_samples():
+    time, current = supply_record()
+    # 1 mA up to 4 ns, then half the step to 2 mA at 4.5 ns
+    expected = 1.2 * (1e-3 * 1e-9 + 1.5e-3 * 0.5e-9) / 1.5e-9 * 1e3
+    assert average_power_mw(time, current, 1.2, 3e-9, 4.5e-9) == pytest.approx(expected, rel=1e-9)
+
+
+def test_power_with_supply_waveform():
+    time, current = supply_record()
+    volts = np.where(time <= 4e-9, 1.0, 2.0)
+    # trapezoids on the sampled product, in mW and ns: 1 mW to 4 ns, 1 to 6 mW by 5 ns,
+    # 6 mW to 9 ns, 6 to 2 mW by 10 ns
+    expected = (4 * 1 + (1 + 6) / 2 + 4 * 6 + (6 + 2) / 2) / 10
+    assert average_power_mw(time, current, volts, 0.0, 10e-9) == pytest.approx(expected, rel=1e-9)
+
+
+def test_power_rejects_source_sign_swapped():
+    time, current = supply_record()
+    with pytest.raises(ValueError, match="absorbs"):
+        average_power_mw(time, -current, 1.2, 0.0, 10e-9)
+
+
+def test_power_rejects_bad_input():
+    time, current = supply_record()
+    with pytest.raises(ValueError, match="empty span"):
+        average_power_mw(time, current, 1.2, 5e-9, 5e-9)
+    with pytest.raises(ValueError, match="empty span"):
+        average_power_mw(time, current, 1.2, 6e-9, 5e-9)
+    with pytest.raises(ValueError, match="outside"):
+        average_power_mw(time, current, 1.2, 0.0, 20e-9)
+    with pytest.raises(ValueError, match="shape"):
+        average_power_mw(time, current[:-1], 1.2, 0.0, 10e-9)
+    with pytest.raises(ValueError, match="shape"):
+        average_power_mw(time, current, np.full(5, 1.2), 0.0, 10e-9)
+    with pytest.raises(ValueError, match="sorted"):
+        average_power_mw(time[::-1], current, 1.2, 0.0, 10e-9)
+
+    broken = current.copy()
+    broken[3] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        average_power_mw(time, broken, 1.2, 0.0, 10e-9)
+    with pytest.raises(ValueError):
+        average_power_mw([], [], 1.2, 0.0, 10e-9)
