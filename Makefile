@@ -7,9 +7,16 @@ CELLS := dco_core dco_buf tdc_line edge_aligner edge_enabler saff_bank vpa_div8 
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist lint test loop signoff clean
+.PHONY: all deps netlist lint test loop signoff clean
 
 all: netlist lint
+
+deps: build/deps.stamp
+
+build/deps.stamp:
+	@mkdir -p build $(HOME)/.xschem
+	$(PYTHON) -m pip install -q numpy pytest
+	@touch $@
 
 netlist: $(NETLISTS)
 
@@ -22,13 +29,13 @@ build/cells/%.spice: cells/%.sch
 lint:
 	verilator --lint-only -Wall -Wno-DECLFILENAME --top-module adpll_core $(filter-out rtl/adpll_cosim.sv,$(RTL))
 
-test: netlist
+test: deps netlist
 	$(PYTHON) -m pytest -q tests
 
-loop: netlist
+loop: deps netlist
 	signoff sim signoff/adpll.toml loop --corner tt
 
-signoff: netlist
+signoff: deps netlist
 	signoff run signoff/adpll.toml
 
 clean:

@@ -1,0 +1,312 @@
+import csv
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spicerun  # noqa: E402
+
+WIDTHS = (("pvt", 5), ("acq", 5), ("trk", 6))
+TARGET_MHZ = 600.0
+WORKERS = 4
+
+# nominal 1/f sensitivities at tt (1/MHz per LSB), only used to size each transient
+NOMINAL_TOP = 1.0 / 910.0
+NOMINAL_SLOPE = {"pvt": 7.2e-5, "acq": 3.2e-6, "trk": 4.5e-7}
+
+ACQ_CODES = (0, 1, 7, 8, 15, 16, 30, 31)
+TRK_CODES = (0, 1, 7, 8, 15, 16, 31, 32, 62, 63)
+
+
+# measurement
+
+def crossings(time, value, level, rising=True):
+    """Interpolated times at which value crosses level, rising or falling."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise ValueError("time and value must be equal one-dimensional arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise ValueError("waveform holds a non-finite sample")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time is not increasing")
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(rises, skip, periods):
+    """Mean frequency over `periods` whole periods after the first `skip` rising edges."""
+    rises = np.asarray(rises, dtype=float)
+    if skip < 0 or periods < 1:
+        raise ValueError("skip must be >= 0 and periods >= 1")
+    if rises.size < skip + periods + 1:
+        raise ValueError(f"{rises.size} rising edges, {skip + periods + 1} needed")
+    first, last = rises[skip], rises[skip + periods]
+    return periods / (last - first)
+
+
+def duty(rises, falls, skip, periods):
+    """Mean share of each period that the signal spends high, over the same periods."""
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    if rises.size < skip + periods + 1:
+        raise ValueError("too few rising edges for the duty cycle")
+    start, stop = rises[skip], rises[skip + periods]
+    high = falls[(falls > start) & (falls <= stop)]
+    if high.size != periods:
+        raise ValueError(f"{high.size} falling edges in {periods} periods")
+    edges = rises[skip:skip + periods + 1]
+    return float(np.mean((high - edges[:-1]) / np.diff(edges)))
+
+
+def mean_between(time, value, start, stop):
+    """Time average of a sampled waveform from start to stop, by the trapezoid rule."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError("averaging window lies outside the waveform")
+    inner = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inner], [stop]))
+    v = np.interp(t, time, value)
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (stop - start))
+
+
+def band_overlap(bands):
+    """Least overlap of each band with the next, in % of the band's own span."""
+    if len(bands) < 2:
+        raise ValueError("overlap needs at least two bands")
+    worst = None
+    for (low, high), (next_low, _) in zip(bands, bands[1:]):
+        span = high - low
+        if not span > 0:
+            raise ValueError(f"band {low}..{high} has no positive span")
+        share = 100.0 * (high - next_low) / span
+        worst = share if worst is None else min(worst, share)
+    return worst
+
+
+def largest_step(freqs):
+    """Largest and smallest rise between codes one apart, from a {code: frequency} map."""
+    pairs = [(code, code + 1) for code in sorted(freqs) if code + 1 in freqs]
+    if not pairs:
+        raise ValueError("no pair of codes one apart")
+    steps = [freqs[b] - freqs[a] for a, b in pairs]
+    return max(steps), min(steps)
+
+
+def bank_capacitance(netlist, prefix):
+    """Drawn capacitance (pF) of the cap_cmim instances whose names start with prefix,
+    at the nominal 1.5 fF/um2 and 0.04 fF/um of edge."""
+    total = 0.0
+    for line in netlist.lower().splitlines():
+        words = line.split()
+        if not words or not words[0].startswith(prefix) or "cap_cmim" not in words:
+            continue
+        values = dict(word.split("=", 1) for word in words if "=" in word)
+        width, length = float(values["w"]) * 1e6, float(values["l"]) * 1e6
+        total += float(values.get("m", 1)) * (1.5 * width * length + 0.04 * 2 * (width + length))
+    if total == 0:
+        raise ValueError(f"no cap_cmim named {prefix}* in the netlist")
+    return total * 1e-3
+
+
+# simulation
+
+def code_levels(codes):
+    """(source, node, high) for every bit of a (pvt, acq, trk) code set."""
+    levels = []
+    for (bank, width), value in zip(WIDTHS, codes):
+        if not 0 <= value < 2 ** width:
+            raise ValueError(f"{bank} code {value} out of range")
+        for bit in range(width):
+            levels.append((f"v{bank}{bit}", f"{bank}{bit}", bool((value >> bit) & 1)))
+    return levels
+
+
+def code_ports():
+    return " ".join(f"{bank}{bit}" for bank, width in WIDTHS for bit in reversed(range(width)))
+
+
+def estimate_mhz(codes, model=(NOMINAL_TOP, 1.0)):
+    top, scale = model
+    inverse = top
+    for (bank, width), value in zip(WIDTHS, codes):
+        inverse += scale * NOMINAL_SLOPE[bank] * (2 ** width - 1 - value)
+    return 1.0 / inverse
+
+
+def batch_deck(points):
+    """One deck that runs a transient per point; points are (codes, tstop, maxstep, file)."""
+    first = points[0][0]
+    vdd = spicerun.supply()
+    body = [
+        "vdco vdd_dco 0 {vdd}",
+        "vdd vdd 0 {vdd}",
+        "ven en_src 0 pulse(0 {vdd} 50p 50p 50p 1 2)",
+        "ren en_src en 100",
+        *(f"{source} {node} 0 {'{vdd}' if high else 0}"
+          for source, node, high in code_levels(first)),
+        f"xdco en {code_ports()} ckv ckv_d vdd_dco 0 dco",
+        "xload_ckv ckv_y ckv vdd 0 sg13g2_inv_2",
+        "xload_ckv_d ckv_d_y ckv_d vdd 0 sg13g2_inv_2",
+        ".option method=trap",
+        ".control",
+        "set wr_singlescale",
+    ]
+    for codes, tstop, maxstep, name in points:
+        body += [f"alter {source} dc = {vdd if high else 0}"
+                 for source, _, high in code_levels(codes)]
+        body.append(f"tran {maxstep:.4g} {tstop:.4g} 0 {maxstep:.4g}")
+        body.append(f"wrdata {name} v(ckv) i(vdco) v(xdco.p) v(xdco.n)")
+        body.append("destroy all")
+    body += ["quit", ".endc", f".include {spicerun.STDCELLS}"]
+    return "\n".join(body)
+
+
+def simulate(points, folder, tag):
+    """Run the points in one ngspice process; return (time, ckv, supply current, p, n) for each."""
+    text = spicerun.deck(f"dco {tag}", batch_deck(points), includes=["spice/dco.sp"])
+    spicerun.run(tag, text, folder)
+    waves = []
+    for _, _, _, name in points:
+        path = Path(folder) / name
+        if not path.exists():
+            raise spicerun.SimulationError(f"{path} was not written")
+        data = np.loadtxt(path, ndmin=2)
+        if data.shape[1] != 5:
+            raise spicerun.SimulationError(f"{path}: {data.shape[1]} columns, expected 5")
+        waves.append(tuple(data[:, column] for column in range(5)))
+    return waves
+
+
+def measure(codes_list, folder, tag, skip, periods, model=(NOMINAL_TOP, 1.0), margin=1.15,
+            workers=WORKERS):
+    """Frequency (MHz), duty and supply power (mW) of each code set, from rising edges of ckv.
+
+    Each transient is sized from the 1/f model, long enough for a ring `margin` times slower
+    and with at least 50 steps a period for one `margin` times faster.
+    """
+    vdd = spicerun.supply()
+    jobs = []
+    for index, codes in enumerate(codes_list):
+        period = 1e-6 / estimate_mhz(codes, model)
+        tstop = 100e-12 + (skip + periods + 1.6) * period * margin
+        maxstep = period / 50 / margin
+        jobs.append((codes, tstop, maxstep, f"{tag}_{index}.dat"))
+    # every process gets its own folder, because spicerun rewrites .spiceinit on each run
+    chunks = [jobs[i::workers] for i in range(workers) if jobs[i::workers]]
+    with ThreadPoolExecutor(max_workers=len(chunks)) as pool:
+        futures = [pool.submit(simulate, chunk, Path(folder) / f"{tag}{i}", f"{tag}{i}")
+                   for i, chunk in enumerate(chunks)]
+        waves = {}
+        for chunk, future in zip(chunks, futures):
+            for job, wave in zip(chunk, future.result()):
+                waves[job[3]] = wave
+    out = []
+    for codes, _, _, name in jobs:
+        time, ckv, current, tap_p, tap_n = waves[name]
+        rises = crossings(time, ckv, vdd / 2, rising=True)
+        falls = crossings(time, ckv, vdd / 2, rising=False)
+        tap = crossings(time, tap_p - tap_n, 0.0, rising=True)
+        try:
+            freq = frequency(rises, skip, periods) / 1e6
+            freq_tap = frequency(tap, skip, periods) / 1e6
+        except ValueError as error:
+            raise spicerun.SimulationError(f"codes {codes}: {error}") from error
+        high = duty(rises, falls, skip, periods)
+        power = -vdd * mean_between(time, current, rises[skip], rises[skip + periods]) * 1e3
+        out.append({"run": tag, "pvt": codes[0], "acq": codes[1], "trk": codes[2], "f_mhz": freq,
+                    "f_tap_mhz": freq_tap, "duty_pct": 100 * high, "power_mw": power})
+    return out
+
+
+def calibrate(folder):
+    """Fit the 1/f estimate to the two extreme codes, so later runs are sized right."""
+    low, high = measure([(0, 0, 0), (31, 31, 63)], folder, "cal", skip=2, periods=1, margin=1.6,
+                        workers=2)
+    span = sum(NOMINAL_SLOPE[bank] * (2 ** width - 1) for bank, width in WIDTHS)
+    top = 1.0 / high["f_mhz"]
+    return low, high, (top, (1.0 / low["f_mhz"] - top) / span)
+
+
+def main():
+    folder = spicerun.workdir()
+    points = []
+
+    low, high, model = calibrate(folder)
+    points += [low, high]
+
+    def sized(codes_list, tag, skip, periods):
+        return measure(codes_list, folder, tag, skip, periods, model=model)
+
+    # band ends
+    ends = [(pvt, 0, 0) for pvt in range(32)] + [(pvt, 31, 63) for pvt in range(32)]
+    band_runs = sized(ends, "band", skip=1, periods=2)
+    points += band_runs
+    # ckv edges are two or three time steps long, so a ckv crossing carries up to a few ps of
+    # interpolation noise at the bottom of the range; overlaps and steps are differences of
+    # near frequencies and come from the slower differential tap of the same runs instead
+    bottom = {r["pvt"]: r["f_tap_mhz"] for r in band_runs if r["acq"] == 0}
+    ceiling = {r["pvt"]: r["f_tap_mhz"] for r in band_runs if r["acq"] == 31}
+    bands = [(bottom[p], ceiling[p]) for p in range(32)]
+    overlap = band_overlap(bands)
+
+    # a corner whose range misses 600 MHz takes the steps in the nearest band instead,
+    # and f_nominal_mhz shows where they were measured
+    pvt = min(range(32), key=lambda p: (max(bottom[p] - TARGET_MHZ, TARGET_MHZ - ceiling[p], 0),
+                                        abs((bottom[p] + ceiling[p]) / 2 - TARGET_MHZ)))
+
+    # steps at the carries, where a binary bank is worst
+    acq_runs = sized([(pvt, code, 32) for code in ACQ_CODES], "acq", skip=2, periods=5)
+    trk_runs = sized([(pvt, 16, code) for code in TRK_CODES], "trk", skip=2, periods=5)
+    points += acq_runs + trk_runs
+    acq_max, acq_min = largest_step({r["acq"]: r["f_tap_mhz"] for r in acq_runs})
+    trk_freqs = {r["trk"]: r["f_tap_mhz"] for r in trk_runs}
+    trk_max, trk_min = largest_step(trk_freqs)
+    trk_range = trk_freqs[63] - trk_freqs[0]
+    nominal = [r for r in trk_runs if r["trk"] == 32][0]
+
+    # ring capacitance from the drawn PVT bank and its frequency ratio, 1/f taken linear in C
+    drawn = bank_capacitance(Path(spicerun.signoff_env("SIGNOFF_NETLIST")).read_text(), "xcpvt")
+    ring_cap = drawn / (1.0 / bottom[0] - 1.0 / bottom[31]) / nominal["f_tap_mhz"]
+
+    with open(folder / "dco_points.csv", "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(points[0]))
+        writer.writeheader()
+        writer.writerows(points)
+
+    figures = {
+        "fmin_mhz": min(r["f_mhz"] for r in points),
+        "fmax_mhz": max(r["f_mhz"] for r in points),
+        "band_overlap_pct": overlap,
+        "band_pvt": pvt,
+        "acq_step_mhz": acq_max,
+        "acq_step_min_mhz": acq_min,
+        "trk_step_khz": trk_max * 1e3,
+        "trk_step_min_khz": trk_min * 1e3,
+        "trk_range_acq_steps": trk_range / acq_max,
+        "ring_cap_pf": ring_cap,
+        "f_nominal_mhz": nominal["f_mhz"],
+        "power_mw": nominal["power_mw"],
+        "duty_pct": nominal["duty_pct"],
+    }
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise spicerun.SimulationError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SimulationError, ValueError, OSError) as error:
+        print(f"dco bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
