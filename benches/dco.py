@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import edges  # noqa: E402
 import spicerun  # noqa: E402
 
 WIDTHS = (("pvt", 5), ("acq", 5), ("trk", 6))
@@ -21,26 +22,6 @@ TRK_CODES = (0, 1, 7, 8, 15, 16, 31, 32, 62, 63)
 
 
 # measurement
-
-def crossings(time, value, level, rising=True):
-    """Interpolated times at which value crosses level, rising or falling."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise ValueError("time and value must be equal one-dimensional arrays")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise ValueError("waveform holds a non-finite sample")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time is not increasing")
-    above = value > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = value[index], value[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
 
 def frequency(rises, skip, periods):
     """Mean frequency over `periods` whole periods after the first `skip` rising edges."""
@@ -213,9 +194,9 @@ def measure(codes_list, folder, tag, skip, periods, model=(NOMINAL_TOP, 1.0), ma
     out = []
     for codes, _, _, name in jobs:
         time, ckv, current, tap_p, tap_n = waves[name]
-        rises = crossings(time, ckv, vdd / 2, rising=True)
-        falls = crossings(time, ckv, vdd / 2, rising=False)
-        tap = crossings(time, tap_p - tap_n, 0.0, rising=True)
+        rises = edges.crossings(time, ckv, vdd / 2, "rise")
+        falls = edges.crossings(time, ckv, vdd / 2, "fall")
+        tap = edges.crossings(time, tap_p - tap_n, 0.0, "rise")
         try:
             freq = frequency(rises, skip, periods) / 1e6
             freq_tap = frequency(tap, skip, periods) / 1e6

@@ -8,7 +8,6 @@ import edges  # noqa: E402
 import spicerun  # noqa: E402
 
 DCO_LEVEL = "spice/dco.sp"
-REF_BUF = "build/cells/ref_buf.spice"
 BANK_BITS = 5 + 5 + 6  # pvt, acq, trk
 
 # sel[1] sel[0] for each post-divider ratio
@@ -126,11 +125,7 @@ wrdata waves.txt {probes}
 
 
 def deck_includes():
-    includes = [spicerun.STDCELLS, DCO_LEVEL]
-    netlist = Path(spicerun.signoff_env("SIGNOFF_NETLIST")).read_text().lower()
-    if ".subckt ref_buf " not in netlist:
-        includes.append(REF_BUF)
-    return includes
+    return [spicerun.STDCELLS, DCO_LEVEL]
 
 
 def expected_counts(input_edges, anchor, samples, modulus=8, start=4):

@@ -95,7 +95,8 @@ def trim_deck():
     levels = [f"v(t{code}_{k})={{vdd}}" if k % 2 == 0 else f"v(t{code}_{k})=0"
               for code in range(16) for k in range(STAGES)]
     parts.append(".ic " + " ".join(levels))
-    parts.append(f".tran {TSTEP} 2.6n uic")
+    # long enough for the slowest code at the slow corner (about 300 ps a step)
+    parts.append(f".tran {TSTEP} 4.5n uic")
     parts += probes
     return "\n".join(parts)
 
@@ -153,17 +154,33 @@ def word(values, cycle, vdd):
     return bits
 
 
-def main():
-    vdd = spicerun.supply()
-    folder = spicerun.workdir()
-    includes = ["spice/tdc.sp"]
-
+def trim_steps(folder):
+    """Line step at every trim code, from one edge's crossing times, and the code nearest the target."""
     values = spicerun.measures(spicerun.run("trim", spicerun.deck("tdc trim search", trim_deck()), folder))
     steps = {}
     for code in range(16):
         crossings = [values.get(f"x{code}_{k}", np.nan) for k in range(TRIM_TAPS)]
         steps[(code >> 2, code & 3)] = line_step(crossings)
-    cs, va = min(steps, key=lambda c: abs(steps[c] - TARGET_STEP))
+    return steps, min(steps, key=lambda c: abs(steps[c] - TARGET_STEP))
+
+
+def trim_search(folder):
+    """Trim code, its line step and the window of one gated cycle, for benches that need the TDC's
+    timing at the corner."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    steps, (cs, va) = trim_steps(folder)
+    window = spicerun.measures(spicerun.run(
+        "window", spicerun.deck("tdc window", ramp_deck(cs, va, cycles=1), ["spice/tdc.sp"]), folder))
+    return {"cs": cs, "va": va, "step_s": steps[(cs, va)], "window_s": window["en_fall0"] - window["en_rise0"]}
+
+
+def main():
+    vdd = spicerun.supply()
+    folder = spicerun.workdir()
+    includes = ["spice/tdc.sp"]
+
+    steps, (cs, va) = trim_steps(folder)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         ramp_job = pool.submit(spicerun.run, "ramp",

@@ -165,22 +165,28 @@ module adpll_cosim (
     $fdisplay(trace, "# ckr time_ns r_v delta_t_r t_v phe trk fcw");
     $fflush(trace);
 
-    #(value_of("release_ns"));
+    // released on a falling edge of ckr, an input: an event timed by the wrapper itself can fall
+    // inside an analog step that ngspice then rejects, and Icarus cannot step back
+    do @(negedge ckr); while ($realtime < value_of("release_ns") * 1.0);
     rst_n = 1'b1;
     load_core();
     if (fcw_cycle <= 1)
       fcw = fcw_final;
   end
 
-  // sampled 1 ps after the edge, once the registers have settled
-  always @(posedge ckr) begin : log_cycle
-    realtime rise;
-    logic [11:0] used;
+  // taken at the rising edge of ckr, written at its falling edge once the registers have settled
+  realtime     rise;
+  logic [11:0] used;
+
+  always @(posedge ckr)
     if (rst_n) begin
       rise = $realtime;
       used = fcw;
       cycle++;
-      #0.001;
+    end
+
+  always @(negedge ckr)
+    if (rst_n && cycle > 0) begin
       if (cycle + 1 >= fcw_cycle)
         fcw = fcw_final;
       $fdisplay(trace, "%0d %.6f %0d %0d %.4f %.6f %0d %.8f",
@@ -191,6 +197,5 @@ module adpll_cosim (
                 trk, used / 256.0);
       $fflush(trace);
     end
-  end
 
 endmodule

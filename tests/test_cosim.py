@@ -1,4 +1,3 @@
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -15,8 +14,6 @@ LOCKED = dict(release_ns=35.0, pvt=17, acq=15, trk=34.375, tv_steps=14.9583, fcw
 
 HEADER = "# ckr time_ns r_v delta_t_r t_v phe trk fcw\n"
 
-needs_iverilog = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog missing")
-
 # drives the wrapper's inputs as the loop would: ckr every 20 ns, a rising edge 5 taps into the line
 BENCH = """
 `timescale 1ns/1fs
@@ -25,7 +22,7 @@ module bench;
   logic [29:0] tdc_in;
   logic [24:0] codes_out;
   adpll_cosim wrapper (.count_in, .tdc_in, .codes_out);
-  initial #36 $display("integral %.6f average %0d", wrapper.dut.u_filter.integral
+  initial #41 $display("integral %.6f average %0d", wrapper.dut.u_filter.integral
                        / 2.0 ** wrapper.dut.u_filter.INTEGRAL_FRACTION, wrapper.dut.u_period.average);
   initial begin
     for (int k = 0; k < 30; k++)
@@ -112,7 +109,6 @@ def test_trace_needs_file_and_header(tmp_path):
         cosim.read_trace(tmp_path)
 
 
-@needs_iverilog
 def test_wrapper_reads_preset_and_writes_trace(tmp_path):
     cosim.compile(tmp_path)
     assert (tmp_path / cosim.VVP).exists()
@@ -131,7 +127,6 @@ def test_wrapper_reads_preset_and_writes_trace(tmp_path):
     assert [record.fcw for record in records[3:7]] == [11.9375, 11.9375, 12.0, 12.0]
 
 
-@needs_iverilog
 @pytest.mark.parametrize("text", [None, "release_ns 35\n", "release_ns 35 ns\n" + "pvt 16\n",
                                   "release_ns abc\n"])
 def test_wrapper_stops_on_bad_preset(tmp_path, text):

@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import dco  # noqa: E402
 import dco_codes  # noqa: E402
+import edges  # noqa: E402
 
 
 def square(period, high, cycles, step, rise=20e-12):
@@ -19,31 +20,10 @@ def square(period, high, cycles, step, rise=20e-12):
     return time, 1.2 * (up - down)
 
 
-def test_crossings_of_a_sine():
-    time = np.sort(np.random.default_rng(1).uniform(0, 10e-9, 4000))
-    value = 0.6 + 0.5 * np.sin(2 * np.pi * 500e6 * time)
-    rises = dco.crossings(time, value, 0.6)
-    falls = dco.crossings(time, value, 0.6, rising=False)
-    assert rises == pytest.approx(np.arange(1, 5) * 2e-9, abs=2e-13)
-    assert falls == pytest.approx(np.arange(0, 5) * 2e-9 + 1e-9, abs=2e-13)
-
-
-def test_crossings_reject_bad_waveforms():
-    time = np.linspace(0, 1e-9, 10)
-    with pytest.raises(ValueError):
-        dco.crossings(time, np.zeros(9), 0.6)
-    with pytest.raises(ValueError):
-        dco.crossings(time[::-1], np.zeros(10), 0.6)
-    with pytest.raises(ValueError):
-        dco.crossings(time, np.full(10, np.nan), 0.6)
-    with pytest.raises(ValueError):
-        dco.crossings([], [], 0.6)
-
-
 def test_frequency_and_duty_of_a_clock():
     time, value = square(period=1.6e-9, high=0.5e-9, cycles=12, step=20e-12)
-    rises = dco.crossings(time, value, 0.6)
-    falls = dco.crossings(time, value, 0.6, rising=False)
+    rises = edges.crossings(time, value, 0.6, "rise")
+    falls = edges.crossings(time, value, 0.6, "fall")
     assert dco.frequency(rises, skip=2, periods=8) == pytest.approx(625e6, rel=1e-4)
     assert dco.duty(rises, falls, skip=2, periods=8) == pytest.approx(0.5 / 1.6, abs=2e-3)
 

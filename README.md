@@ -1,0 +1,65 @@
+# litetdcpll
+
+litetdcpll is an all-digital PLL for IHP SG13G2 that generates the general clock of a low-power SoC
+at 1.2 V ±5 % from −40 to 125 °C. A four-stage pseudo-differential ring DCO is locked to a 50 MHz
+reference with a frequency control word (FCW) of 9.0 to 12.0 in steps of 1/256, covering 450 to 600 MHz,
+and a post-divider of 1, 2 or 4 gives outputs down to 112.5 MHz. The DCO phase is read by a variable
+phase accumulator for whole periods and by a power-gated TDC for the fraction: an edge enabler opens a
+short window after each reference edge, and an edge-aligner latch then freezes the delay line so that
+sense-amplifier flip-flops sample a still state. SystemVerilog logic at reference rate closes a
+type-II tracking loop on a switched cap_cmim bank of the DCO. The analog blocks are transistor-level
+xschem schematics with hand-written SPICE above them, and the loop is simulated in ngspice with the
+logic in Icarus through d_cosim.
+
+## Block diagram
+
+```
+ref_in ─► ref_buf ──ref_b──► edge_enabler ──en──► edge_aligner ──► tdc_line ──tap[29:0]──► saff_bank ──tdc_q[29:0]──┐
+            ▲  │                │ sclk, smp             ▲ ckv                                                          │
+            │  └── cks, ckr ◄── smp retimed on two falling edges of ckv                                                ▼
+dco_core ──p/n──► dco_buf ──ckv──┴──────────────────────┘                                                      adpll_core (SV)
+   ▲                  └──ckv_d──► vpa_div8 (fast bits sampled on cks) ──vpa_q[2:0], ckv8──────────────────►  ckr, ckv8
+   │                           └► post_div ──► clk_out                                                              │
+   └────────────── pvt[4:0], acq[4:0], trk[5:0], dco_en; tdc trims cs, va; post_sel ◄──────────────────────────────┘
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Tools
+
+The project needs these tools on the path, as installed on the build machine:
+
+| Tool | Use |
+|---|---|
+| `signoff` | sign-off of every row of the specification; only a last line of `SIGNOFF PASS` from `signoff run signoff/adpll.toml` is signed off |
+| ngspice 45 with XSPICE and d_cosim (ivlng) | every bench |
+| xschem | netlists of the leaf cells |
+| Icarus Verilog 13 | the logic in co-simulation and its unit tests |
+| Verilator, Yosys with read_slang | lint and synthesis check of the logic |
+| IHP SG13G2 PDK under `$PDK_ROOT` | devices, models and standard cells |
+| Python 3 with numpy and pytest | benches, measurements and tests (installed by `make`) |
+
+## Use
+
+```
+make loop     # netlists the cells and runs the loop bench at the typical corner
+make test     # netlists the cells and runs the tests
+```
+
+Both targets install the Python packages they need. `make signoff` runs `signoff run signoff/adpll.toml`
+on every bench and corner, and `signoff/pending` lists every row and part that is not met or not built
+yet, with its reason.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | xschem leaf schematics |
+| spice/ | hand-written levels above the leaves (dco, tdc, analog top, logic interface) |
+| rtl/ | SystemVerilog loop logic and the d_cosim wrapper |
+| benches/ | bench scripts and measurement code; models/ holds the behavioural stand-ins, dev/ development decks |
+| tests/ | pytest for the measurement code and the logic |
+| signoff/ | adpll.toml, the locked limits and the pending list |
+| doc/ | design review, design failure notes, loop CPU time |
