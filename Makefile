@@ -35,6 +35,15 @@ test: deps netlist
 loop: deps netlist
 	signoff sim signoff/adpll.toml loop --corner tt
 
+.PHONY: plots
+plots: build/plots.stamp
+	$(PYTHON) doc/plots.py build
+
+build/plots.stamp:
+	@mkdir -p build
+	$(PYTHON) -m pip install -q matplotlib
+	@touch $@
+
 signoff: deps netlist
 	signoff run signoff/adpll.toml
 

@@ -1,13 +1,12 @@
 """Loop bench: the DCO and TDC measured at the corner, then the loop in ngspice with the logic in d_cosim.
 
-The whole transistor loop costs about 80 ms a time step, so a run until settled (about 260
-reference cycles) would take over three hours a corner. The bench therefore makes the two runs that
-stand in for it: the settling run, with a behavioural oscillator and dividers fitted to this corner's
-DCO runs and every other block as transistors, and two runs of ten reference cycles on transistors
-alone, started in lock at FCW 12 and stepped to a higher FCW after the locked cycles.
+The whole transistor loop costs about 150 ms a time point, so a run until settled (330 reference
+cycles) would take over half a day a corner. The bench therefore makes the two runs that stand in for
+it: the settling run, on event stand-ins for the oscillator, dividers, TDC and ref_buf fitted to this
+corner's DCO and TDC runs, with the logic behind its kit cells; and a run of thirteen reference cycles
+with every block as transistors, started in lock at FCW 12 and stepped to 12 + 1/8 at ckr 8.
 """
 
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -31,7 +30,7 @@ SETTLE_CYCLES = 330
 LAST = 10
 RELEASE_NS = 5.0
 TEN_CYCLES = 13
-STEP_FCW = 12 + 1 / 32
+STEP_FCW = 12 + 1 / 8
 STEP_AT = 8
 LOCKED_FROM = 3
 
@@ -139,7 +138,6 @@ def settling_deck(cycles, trim):
 
 
 def run_in(folder, name, text):
-    start = time.process_time()
     wall = time.time()
     log = spicerun.run(name, text, folder)
     cosim.check_log(log)

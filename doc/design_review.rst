@@ -6,6 +6,12 @@ specification added the cases R1 to R6. Each finding below gives the failing cas
 fix as built (or the reason there is none yet) and the test or run that covers it. Where that test
 belongs to a later stage, the row of ``signoff/pending`` that holds it is named.
 
+Of the second reading's cases, R5 was confirmed by simulation (the behavioural loop and the settling
+run at tt both needed over 210 cycles after the FCW step), and R6 by the decode unit test, in which
+4 of 64 phases at FCW 9 show neither two rising nor two falling edges. R1 to R4 were checked by
+reading the plan only, since the parts they concern are not built or the jitter model does not exist
+yet.
+
 Findings of the first review
 ----------------------------
 
@@ -136,8 +142,8 @@ Findings of the second reading
      - A loop run of 130 cycles ends with the phase error still near three TDC steps, yet meets the
        wander limit.
      - hides a failure
-     - The loop bench runs until settled plus ten cycles and prints the final phase error, held
-       below one TDC step by the project's row ``loop_settled``.
+     - The settling run lasts 330 cycles, and the loop bench prints the largest phase error of its
+       last ten cycles, held below one TDC step by the project's row ``loop_settled``.
      - loop bench ``loop_settled``
    * - R6
      - At FCW 9 only one edge of each kind fits in the line, and a T_V taken as twice a half period

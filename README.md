@@ -25,7 +25,36 @@ dco_core ──p/n──► dco_buf ──ckv──┴────────�
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from a schematic simulation at the typical corner (tt, 1.2 V, 25 °C),
+made by `signoff sim signoff/adpll.toml BENCH --corner tt` with the sources of this revision. None
+comes from the model or from an extraction yet, because neither exists.
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| DCO lowest and highest frequency | 289.0 and 910.8 MHz | ≤ 450, ≥ 600 MHz | dco bench |
+| PVT band overlap | 38.6 % | ≥ 10 % | dco bench |
+| ACQ and TRK step near 600 MHz | 1.196 MHz, 176.3 kHz | plan: ≤ 1.25 MHz, ≤ 200 kHz | dco bench |
+| DCO core and buffer power near 600 MHz | 2.98 mW | plan: 3.8 mW | dco bench |
+| TDC step after trim | 115.0 ps | 100 to 125 ps | tdc bench |
+| TDC span beyond a 450 MHz period | 10.7 steps | ≥ 4 steps | tdc bench |
+| TDC current, gated over running, 600 MHz | 0.318 | ≤ 0.333 (plan 0.28) | tdc bench |
+| Wrong divider output periods | 0 | 0 | dividers bench |
+| Lock wander, last ten reference cycles | 19 ps | ≤ 250 ps | loop bench, settling run |
+| Phase error at the end, last ten cycles | 0.998 steps | < 1 step (own row) | loop bench, settling run |
+| Cycles from the FCW step to settled | 297 | | loop bench, settling run |
+| Count errors of the VPA | 0 | 0 (own row) | loop bench, transistor run |
+| Lock wander over the locked cycles | 31.9 ps | ≤ 250 ps (own row) | loop bench, transistor run |
+| trk rise after an FCW step of +1/32 | 3.7 codes | ≥ 1 (own row) | loop bench, transistor run |
+| Reference spur | −64.4 dBc | ≤ −35 dBc | loop bench, transistor run |
+| Power of the analog blocks | 3.56 mW | whole IP ≤ 22 mW | loop bench, transistor run |
+
+The loop bench makes two runs in place of one transistor run until settled, which would take over
+half a day a corner (doc/loop_bench.md). The settling run steps the FCW from 12 − 1/16 to 12 and lasts
+330 reference cycles, on event stand-ins for the oscillator, dividers, TDC and ref_buf fitted to the
+corner's own DCO and TDC runs, with the logic in d_cosim behind its kit cells. The transistor run holds
+all nine leaves and the logic for 13 reference cycles, started in lock at FCW 12 and stepped to
+12 + 1/32. Rows that need the model, the whole logic or the flow are not measured yet and stand in
+`signoff/pending`, as do the unbuilt parts of the design.
 
 ## Tools
 
@@ -62,4 +91,4 @@ yet, with its reason.
 | benches/ | bench scripts and measurement code; models/ holds the behavioural stand-ins, dev/ development decks |
 | tests/ | pytest for the measurement code and the logic |
 | signoff/ | adpll.toml, the locked limits and the pending list |
-| doc/ | design review, design failure notes, loop CPU time |
+| doc/ | design review, loop bench and swap notes, design failure notes, plots |

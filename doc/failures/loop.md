@@ -4,7 +4,7 @@ Figures are from schematic simulations at tt (1.2 V, 25 °C).
 
 ## Whole transistor loop too slow to run until settled
 
-The first transistor loop deck (all nine leaves, logic_io with its 60 kit buffers, about 1,800 PSP devices) took 2,220 s of CPU for 12.5 reference cycles (250 ns, 15,245 time points), which is 146 ms a time point. Every PSP device is evaluated at every Newton iteration, about 13 µs each, whether it switches or not. A run from the FCW step until settled plus ten cycles needs about 260 reference cycles, so it would take about 13 hours a corner, against the 30 minutes that allow one run. The loop bench therefore makes the two runs that the specification allows in its place: a settling run on stand-ins fitted to the corner's own DCO and TDC runs, and a short run with every block as transistors, started in lock.
+The first transistor loop deck (all nine leaves, logic_io with its 60 kit buffers, about 1,800 PSP devices) took 2,220 s of CPU for 12.5 reference cycles (250 ns, 15,245 time points), which is 146 ms a time point. Every PSP device is evaluated at every Newton iteration, about 13 µs each, whether it switches or not. A run from the FCW step until settled plus ten cycles needs 330 reference cycles, so it would take about 16 hours a corner, against the 30 minutes that allow one run. The loop bench therefore makes the two runs that the specification allows in its place: a settling run on stand-ins fitted to the corner's own DCO and TDC runs, and a short run with every block as transistors, started in lock.
 
 ## Transistor TDC in the settling run
 
@@ -17,3 +17,15 @@ The first transistor loop deck stopped in its operating point (gmin and source s
 ## Loop run shorter than the settling time
 
 The plan's loop run of about 130 reference cycles ends while the phase error after the FCW step of 1/16 is still near three TDC steps. With α = 3/32 and ρ = 1/1024 the slow pole's time constant is about 84 cycles, and the behavioural development run settled within one step 215 cycles after the step. The settling run lasts 262 cycles with the step at cycle 6, and the bench prints the largest phase error of the last ten cycles, which the row loop_settled holds below one TDC step.
+
+## Icarus time reversal at reset release
+
+The first settling run at tt logged "time reversal (1.5e-08->1.491e-08) in Icarus Shim VPI" four times. The wrapper released rst_n after a delay of its own (15 ns), Icarus advanced to that time, and ngspice then rejected the analog step that reached it, with the package's 1 nH and 100 pF ringing, and stepped back. Icarus cannot step back. The wrapper now releases rst_n and writes its trace on falling edges of ckr, one of its inputs, so it never schedules an event of its own after time zero. The settling run also takes ideal supplies, since its stand-ins draw no current that matters and the ringing package only adds rejected steps.
+
+## Settling run too short
+
+The settling run of 262 cycles at tt ended with the phase error still at 1.2 TDC steps over its last ten cycles, after the slow tail of the step response crossed the trk quantisation (trk held 52 to 54 and the decoded edge moved between taps 10 and 12). The loop settled within one step only 252 cycles after the FCW step. The slow pole alone leaves 0.6 steps at that point. The run now lasts 330 cycles.
+
+## Period average biased in lock
+
+In the settling runs the averaged period T_V ended at 14.25, 14.38 and 14.13 steps (tt, ss_1v14_125c, ff_1v26_m40c) against 14.6 steps from the corner's TDC step. In lock the DCO phase hardly moves against the window, so every period sample is the same whole number of steps (14 or 15), and the average takes that number rather than the true period. The quantiser levels then move off the half step that the realignment set, and the largest phase error over the last ten cycles reached 0.998 steps at tt, although it stayed between two adjacent levels. Not fixed in this stage: TRIM and GAIN will measure T_V while the phase sweeps a whole period, and TRK will hold that value (pending row trim_calibration).
