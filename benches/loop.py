@@ -156,19 +156,22 @@ def rising(time_s, signal, vdd):
     return edges.crossings(time_s, signal, vdd / 2, "rise")
 
 
+def trk_points(codes):
+    """Measured trk codes at the chosen pvt and acq, and their frequencies in Hz."""
+    measured = sorted(codes["trk_table_mhz"].items())
+    return (np.array([code for code, _ in measured], dtype=float),
+            np.array([value for _, value in measured]) * 1e6)
+
+
 def dco_table(codes):
     """64 trk codes at the preset pvt and acq, interpolated between the measured codes."""
-    measured = sorted(codes["trk_table_mhz"].items())
-    known = np.array([code for code, _ in measured], dtype=float)
-    values = np.array([value for _, value in measured]) * 1e6
+    known, values = trk_points(codes)
     return {code: float(np.interp(code, known, values)) for code in range(64)}
 
 
 def trk_for(codes, frequency):
     """Fractional trk code for a frequency, from the measured trk table at the chosen pvt and acq."""
-    measured = sorted(codes["trk_table_mhz"].items())
-    known = np.array([code for code, _ in measured], dtype=float)
-    values = np.array([value for _, value in measured]) * 1e6
+    known, values = trk_points(codes)
     if np.any(np.diff(values) <= 0):
         raise spicerun.SimulationError("the trk table does not rise with the code")
     if not values[0] <= frequency <= values[-1]:

@@ -12,7 +12,8 @@ BENCHES = ["tdc_decode_tb", "period_average_tb", "vpa_upper_count_tb", "adpll_co
 def run_bench(name, work):
     image = work / name
     files = [str(p) for p in SOURCES] + [str(ROOT / "tests" / "rtl" / f"{name}.sv")]
-    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", name, "-o", str(image), *files],
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "tests" / "rtl"), "-s", name,
+                            "-o", str(image), *files],
                            capture_output=True, text=True)
     assert build.returncode == 0, build.stderr
     run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=work)

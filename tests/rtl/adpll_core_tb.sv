@@ -34,8 +34,7 @@ module adpll_core_tb;
   real measured[BEFORE + AFTER + 8];
   int  code[BEFORE + AFTER + 8];
   int  realigned = -1;
-  int  passed = 0;
-  int  failed = 0;
+  `include "check.svh"
 
   adpll_core dut (.rst_n, .ckr, .ckv8, .vpa_q, .tdc_q, .fcw, .regt, .pvt, .acq, .trk, .div_rst);
 
@@ -59,14 +58,6 @@ module adpll_core_tb;
   function automatic real fraction(input real value);
     return value - $floor(value);
   endfunction
-
-  task automatic check(input string name, input logic condition);
-    if (condition) passed++;
-    else begin
-      failed++;
-      $display("FAIL %s", name);
-    end
-  endtask
 
   // window, SAFF sample, cks on the next falling edge of ckv and ckr one period later
   task automatic reference_cycle(input int window);

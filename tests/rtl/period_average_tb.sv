@@ -9,22 +9,13 @@ module period_average_tb;
   logic [16:0] reciprocal;
   logic        reciprocal_valid;
 
-  int passed = 0;
-  int failed = 0;
+  `include "check.svh"
   int samples[$];
   int seed = 11;
 
   period_average dut (.rst_n, .ckr, .period, .period_valid, .reciprocal, .reciprocal_valid);
 
   always #10 ckr = ~ckr;
-
-  task automatic check(input string name, input logic condition);
-    if (condition) passed++;
-    else begin
-      failed++;
-      $display("FAIL %s", name);
-    end
-  endtask
 
   function automatic int last_sum();
     int sum = 0;

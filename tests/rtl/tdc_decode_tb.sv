@@ -8,8 +8,7 @@ module tdc_decode_tb;
   logic [4:0]  period;
   logic        period_valid;
 
-  int passed = 0;
-  int failed = 0;
+  `include "check.svh"
   int by_rising = 0;
   int by_falling = 0;
   int no_period = 0;
@@ -38,14 +37,6 @@ module tdc_decode_tb;
     position = $rtoi($floor(distance / step));
     return (position >= 1 && position <= 29) ? position : -1;
   endfunction
-
-  task automatic check(input string name, input logic condition);
-    if (condition) passed++;
-    else begin
-      failed++;
-      $display("FAIL %s", name);
-    end
-  endtask
 
   task automatic sweep(input real dco_period, input real step, input int phases);
     int   rising[4];

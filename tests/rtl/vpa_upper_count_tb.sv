@@ -13,8 +13,7 @@ module vpa_upper_count_tb;
   real dco_period = 1.5873;
   real divider_delay = 0.25;
   int  edges = 0;
-  int  passed = 0;
-  int  failed = 0;
+  `include "check.svh"
   int  seed = 5;
   int  seen[8];
 
@@ -32,14 +31,6 @@ module vpa_upper_count_tb;
 
   always @(fast[2])
     ckv8 <= #(divider_delay) fast[2];
-
-  task automatic check(input string name, input logic condition);
-    if (condition) passed++;
-    else begin
-      failed++;
-      $display("FAIL %s", name);
-    end
-  endtask
 
   // cks on a falling edge of ckv, ckr one dco period later plus clock tree
   task automatic cycles(input int count_of_cycles);

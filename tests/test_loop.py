@@ -1,0 +1,67 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import cosim  # noqa: E402
+import loop  # noqa: E402
+import spicerun  # noqa: E402
+
+TABLE = {"trk_table_mhz": {0: 594.0, 16: 597.2, 32: 600.4, 48: 603.6, 63: 606.6}}
+
+
+def test_trk_for_a_linear_table():
+    assert loop.trk_for(TABLE, 600e6) == pytest.approx(30.0)
+    assert loop.trk_for(TABLE, 596.875e6) == pytest.approx(14.375)
+
+
+def test_trk_for_refuses_out_of_range_and_falling_tables():
+    with pytest.raises(spicerun.SimulationError):
+        loop.trk_for(TABLE, 610e6)
+    falling = {"trk_table_mhz": {0: 600.0, 32: 599.0, 63: 601.0}}
+    with pytest.raises(spicerun.SimulationError):
+        loop.trk_for(falling, 600.5e6)
+
+
+def test_dco_table_matches_the_measured_codes():
+    table = loop.dco_table(TABLE)
+    assert len(table) == 64
+    assert table[32] == pytest.approx(600.4e6)
+    assert table[8] == pytest.approx(595.6e6)
+
+
+def test_regt_is_reference_over_gain():
+    assert loop.regt_of(200.0) == 250.0
+    assert loop.regt_of(125.0) == 400.0
+
+
+def records_and_edges(advances, period=1 / 600e6):
+    """Trace records whose R_V advances as given, with ckv edges at 600 MHz and cks 1.7 ns before ckr."""
+    ckv = np.arange(0, 20e-9 * (len(advances) + 2), period)
+    records, cks, r_v = [], [], 7
+    for n, advance in enumerate([0] + advances):
+        ckr = 28e-9 + 20e-9 * n
+        r_v = (r_v + advance) % 256
+        records.append(cosim.TraceRecord(n + 1, ckr * 1e9, r_v, 3, 14.6, 0.0, 32, 12.0))
+        cks.append(ckr - 1.7e-9)
+    return records, np.array(cks), ckv
+
+
+def test_count_errors_of_a_right_count():
+    records, cks, ckv = records_and_edges([12] * 11)
+    assert loop.count_errors(records, cks, ckv) == 0
+
+
+def test_count_errors_catches_a_slip_and_a_double_count():
+    advances = [12] * 11
+    advances[3], advances[7] = 11, 24
+    records, cks, ckv = records_and_edges(advances)
+    assert loop.count_errors(records, cks, ckv) == 2
+
+
+def test_count_errors_needs_enough_cycles():
+    records, cks, ckv = records_and_edges([12] * 4)
+    with pytest.raises(spicerun.SimulationError):
+        loop.count_errors(records, cks, ckv)
