@@ -25,9 +25,10 @@ dco_core ──p/n──► dco_buf ──ckv──┴────────�
 
 ## Results
 
-Every figure below comes from a schematic simulation at the typical corner (tt, 1.2 V, 25 °C),
-made by `signoff sim signoff/adpll.toml BENCH --corner tt` with the sources of this revision. None
-comes from the model or from an extraction yet, because neither exists.
+Every figure below comes from a schematic simulation at the typical corner (tt, 1.2 V, 25 °C), made by
+`signoff run signoff/adpll.toml` in `.ci/run` on a fresh clone of this revision. None comes from the
+model or from an extraction yet, because neither exists. The same run meets the binding rows of the
+dco, tdc, dividers and loop benches at ss_1v14_125c and ff_1v26_m40c as well.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
@@ -44,7 +45,7 @@ comes from the model or from an extraction yet, because neither exists.
 | Cycles from the FCW step to settled | 297 | | loop bench, settling run |
 | Count errors of the VPA | 0 | 0 (own row) | loop bench, transistor run |
 | Lock wander over the locked cycles | 31.9 ps | ≤ 250 ps (own row) | loop bench, transistor run |
-| trk rise after an FCW step of +1/32 | 3.7 codes | ≥ 1 (own row) | loop bench, transistor run |
+| trk rise after an FCW step of +1/8 | 9.2 codes | ≥ 1 (own row) | loop bench, transistor run |
 | Reference spur | −64.4 dBc | ≤ −35 dBc | loop bench, transistor run |
 | Power of the analog blocks | 3.56 mW | whole IP ≤ 22 mW | loop bench, transistor run |
 
@@ -53,7 +54,7 @@ half a day a corner (doc/loop_bench.md). The settling run steps the FCW from 12 
 330 reference cycles, on event stand-ins for the oscillator, dividers, TDC and ref_buf fitted to the
 corner's own DCO and TDC runs, with the logic in d_cosim behind its kit cells. The transistor run holds
 all nine leaves and the logic for 13 reference cycles, started in lock at FCW 12 and stepped to
-12 + 1/32. Rows that need the model, the whole logic or the flow are not measured yet and stand in
+12 + 1/8. Rows that need the model, the whole logic or the flow are not measured yet and stand in
 `signoff/pending`, as do the unbuilt parts of the design.
 
 ## Tools

@@ -19,7 +19,7 @@ and writes one trace line a reference cycle.
 
 A transistor loop that runs from the FCW step until settled is the run the specification asks for
 first. Its cost was measured before the bench was built: all nine leaves, logic_io and the logic took
-2,220 s of CPU for 12.5 reference cycles (15,245 time points, about 146 ms each, schematic, tt). About
+2,220 s of CPU for 12.5 reference cycles (15,245 time points, about 146 ms each, schematic, tt), with the TDC cells of an earlier revision of nearly the same device count. About
 1,800 PSP devices are evaluated at every Newton iteration whether they switch or not. The settling run
 needs 330 reference cycles, so on transistors it would take about 16 hours a corner, against the
 30 minutes that allow one run. The bench therefore makes the two runs that stand in its place.
@@ -27,7 +27,7 @@ needs 330 reference cycles, so on transistors it would take about 16 hours a cor
 | Run | Blocks | Content | Figures |
 |---|---|---|---|
 | settling | event stand-ins (benches/models/) for dco_core and dco_buf, vpa_div8, the TDC and its edge blocks, and ref_buf, fitted to the corner's runs; logic_io and the logic | FCW 12 − 1/16 locked, step to 12 at ckr 6, 330 reference cycles | lock_wander_ps, final_phase_error_steps, settling_cycles |
-| transistors | all nine leaves (spice/adpll_analog.sp), logic_io and the logic; each supply through 1 nH and 0.5 Ω with 100 pF of MIM | FCW 12 locked at reset release, step to 12 + 1/32 at ckr 8, 13 reference cycles | transistor_count_errors, transistor_wander_ps, ref_spur_dbc, power_analog_mw, correction_codes |
+| transistors | all nine leaves (spice/adpll_analog.sp), logic_io and the logic; each supply through 1 nH and 0.5 Ω with 100 pF of MIM | FCW 12 locked at reset release, step to 12 + 1/8 at ckr 8, 13 reference cycles | transistor_count_errors, transistor_wander_ps, ref_spur_dbc, power_analog_mw, correction_codes |
 
 The settling run was first meant to keep the TDC, its edge blocks and ref_buf as transistors. Scaled
 from the measured cost per device, that run would take about 90 minutes a corner, so those blocks are
@@ -40,20 +40,22 @@ correction as the mean trk of the last three cycles less that of the locked cycl
 
 ## CPU time
 
-Measured in the runs of `signoff sim signoff/adpll.toml loop --corner tt` for this revision, with the
-three corners running side by side on eight cores:
+Measured in the loop bench of `.ci/run` on a fresh clone of this revision, with the benches of all
+three corners running side by side on eight cores (elapsed time that ngspice reports):
 
-| Part | Time |
-|---|---|
-| transistor run, 13 reference cycles, 16,535 time points | 2,469 s |
-| settling run, 330 reference cycles | 842 s |
-| whole bench, wall clock | 2,650 s |
+| Part | tt | ss_1v14_125c |
+|---|---|---|
+| transistor run, 13 reference cycles | 2,013 s | 1,583 s |
+| settling run, 330 reference cycles | 630 s | 553 s |
+| whole bench, wall clock | 2,203 s | 1,778 s |
 
 The transistor run is the critical path of CI. Its cost grows with the device count: the swap runs
 took 391 s with only the DCO as transistors and 582 s with the DCO, vpa_div8 and ref_buf, so the TDC
 and its edge blocks cost about three quarters of the run.
 
 ## Results at tt
+
+From the same run of `.ci/run`:
 
 | Figure | Value | Run |
 |---|---|---|
@@ -64,10 +66,11 @@ and its edge blocks cost about three quarters of the run.
 | transistor_wander_ps | 31.9 ps | transistors |
 | ref_spur_dbc | −64.4 dBc | transistors |
 | power_analog_mw | 3.56 mW | transistors |
-| correction_codes | 3.7 codes | transistors |
+| correction_codes | 9.2 codes | transistors |
 
 Every figure is from the schematic. The spur comes from five reference cycles of a noiseless run, so
 it shows deterministic coupling only. The transistor DCO runs about 0.4 MHz below the stand-in's
 table, from the drop across the package resistance (1.16 MHz per mV of vdd_dco) and the kit cells on
 its code pins (doc/swaps.md). The transistor run's trk therefore climbs about three codes in its
-locked cycles, and correction_codes holds part of that climb as well as the response to the step.
+locked cycles (doc/swaps.md, where the step was +1/32), and correction_codes holds part of that climb
+as well as the response to the step of +1/8.
