@@ -44,14 +44,19 @@ def bus(name, width):
 
 
 CODES = bus("pvt", 5) + bus("acq", 5) + bus("trk", 6)
-CONTROLS = ["dco_en"] + CODES + bus("cs", 2) + bus("va", 2) + ["gate"] + bus("post_sel", 2) + ["div_rst"]
+SETTINGS = bus("cs", 2) + bus("va", 2) + ["gate"] + bus("post_sel", 2) + ["div_rst"]
+CONTROLS = ["dco_en"] + CODES + SETTINGS
+LOGIC_OUTPUTS = CODES + ["dco_en"] + SETTINGS
 TDC_Q = bus("tdc_q", 30)
 FEEDBACK = ["ckr", "ckv8"] + bus("vpa_q", 3) + TDC_Q
 
 
+def flat(net):
+    return net.replace("[", "").replace("]", "")
+
+
 def logic_instance():
-    ports = FEEDBACK + CODES + ["dco_en"] + bus("cs", 2) + bus("va", 2) + ["gate"] + bus("post_sel", 2)
-    return "xlogic " + " ".join(ports + ["div_rst", "vdd_logic", "0", "logic_io"])
+    return "xlogic " + " ".join(FEEDBACK + LOGIC_OUTPUTS + ["vdd_logic", "0", "logic_io"])
 
 
 def ideal_supplies():
@@ -84,9 +89,7 @@ def wire_loads(nets):
 
 
 def analog_instance():
-    ports = (["ref_in"] + CONTROLS[:1] + CODES + bus("cs", 2) + bus("va", 2) + ["gate"] + bus("post_sel", 2)
-             + ["div_rst", "ckr", "ckv8"] + bus("vpa_q", 3) + TDC_Q + ["clk_out", "ckv", "vdd", "vdd_dco", "0"])
-    return "xana " + " ".join(ports) + " adpll_analog"
+    return "xana " + " ".join(["ref_in"] + CONTROLS + FEEDBACK + ["clk_out", "ckv", "vdd", "vdd_dco", "0", "adpll_analog"])
 
 
 def transistor_deck(cycles, title):
@@ -108,25 +111,22 @@ def settling_deck(cycles, trim):
     """Stand-ins fitted to this corner's DCO and TDC runs, joined by digital nodes; the logic as in the
     transistor runs, behind its kit cells."""
     source, stop = reference_source(cycles)
-    digital = ["d_" + net.replace("[", "").replace("]", "") for net in FEEDBACK]
-    analog = [net.replace("[", "").replace("]", "") for net in FEEDBACK]
+    digital = ["d_" + flat(net) for net in FEEDBACK]
+    analog = [flat(net) for net in FEEDBACK]
     body = [f".include {spicerun.STDCELLS}", ".include dco_table.inc", ideal_supplies(), source,
             # a time point just after each reference crossing, so ref_b lands within a few ps
             "vmark mark 0 pulse(0 1 2.501n 1p 1p 9.999n 20n)", "rmark mark 0 1k",
             "xref ref_in smp d_ckv d_ref_b d_cks d_ckr vdd 0 ref_buf_behav_core",
             "xtdc d_ckv d_ref_b smp " + " ".join(digital[5:])
             + f" tdc_behav_core tau={trim['step_s']:.4e} twin={trim['window_s']:.4e} settle=0.5n",
-            "xdco b_dco_en " + " ".join("b_" + net.replace("[", "").replace("]", "") for net in bus("trk", 6))
+            "xdco b_dco_en " + " ".join("b_" + flat(net) for net in bus("trk", 6))
             + " d_ckv dco_behav_core",
             "xdiv d_ckv d_cks d_div_rst " + " ".join(digital[2:5]) + " " + digital[1] + " vpa_div8_behav_core",
             "ardr [d_ckr " + " ".join(digital[1:]) + "] [" + " ".join(analog) + "] stand_in_drive",
             ".model stand_in_drive dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p",
             "arst [b_div_rst] [d_div_rst] stand_in_sense",
             ".model stand_in_sense adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p",
-            "xlogic " + " ".join(analog) + " " + " ".join("b_" + net.replace("[", "").replace("]", "")
-                                                          for net in CODES + ["dco_en"] + bus("cs", 2) + bus("va", 2)
-                                                          + ["gate"] + bus("post_sel", 2) + ["div_rst"])
-            + " vdd_logic 0 logic_io",
+            "xlogic " + " ".join(analog + ["b_" + flat(net) for net in LOGIC_OUTPUTS]) + " vdd_logic 0 logic_io",
             ".options method=trap",
             # the stand-ins are event models, so their edges do not depend on the time step
             f".tran 1n {stop:.4e}",
