@@ -141,11 +141,11 @@ def run_in(folder, name, text):
     wall = time.time()
     log = spicerun.run(name, text, folder)
     cosim.check_log(log)
-    cpu = cpu_seconds(log)
-    return log, cpu if cpu is not None else time.time() - wall
+    elapsed = elapsed_seconds(log)
+    return log, elapsed if elapsed is not None else time.time() - wall
 
 
-def cpu_seconds(log):
+def elapsed_seconds(log):
     for line in log.splitlines():
         if line.strip().startswith("Total elapsed time"):
             return float(line.split("=")[1].split()[0])
@@ -296,15 +296,15 @@ def main():
     with ThreadPoolExecutor(2) as pool:
         settle = pool.submit(settling_run, folder / "settling", settle_codes, trim)
         transistors = pool.submit(transistor_run, folder / "transistors", lock_codes, trim)
-        settle_cpu = settle.result()[1]
-        transistor_cpu = transistors.result()[1]
+        settle_elapsed = settle.result()[1]
+        transistor_elapsed = transistors.result()[1]
 
     for name, value in analyse_settling(folder / "settling").items():
         print(f"{name} = {value}")
-    print(f"settling_cpu_s = {settle_cpu:.0f}")
+    print(f"settling_elapsed_s = {settle_elapsed:.0f}")
     for name, value in analyse_transistors(folder / "transistors", vdd).items():
         print(f"{name} = {value}")
-    print(f"transistor_cpu_s = {transistor_cpu:.0f}")
+    print(f"transistor_elapsed_s = {transistor_elapsed:.0f}")
     print(f"bench_wall_s = {time.time() - begin:.0f}")
 
 

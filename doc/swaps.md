@@ -44,7 +44,7 @@ Runs: `benches/dev/swaps.py` steps 1 to 3 (tt, schematic), and for step 4 the tr
 | 3 | 6.60 to 6.69 ns | 0.141 ns | 12 | 0 | +1/32 a cycle | +3 in 4 cycles |
 | 4 | 6.63 to 6.68 ns (8.28 ns at ckr 1) | not recorded | 11 at ckr 2, then 12 | 0 | +1/32 a cycle | +3 in 4 cycles |
 
-The frequency in lock is the mean over the reference cycles read at ckr 3 to 7, and "f − table" compares each cycle with the stand-in's table at the trk code the pins held in that cycle. Step 4 records neither the trk pins nor vdd_dco, so its table comparison takes the trk register of the trace, and its supply drop is the mean vdd_dco current times the package's 0.5 Ω. Its CPU figure is the bench's transistor_cpu_s, the elapsed time that ngspice reports, while steps 1 to 3 give the CPU time of the ngspice process. The step seen is 1/(f · T_V). R_V a cycle is checked against the ckv rising edges counted between successive ckr edges. The latency is read from the trace time of ckr against the rising reference crossing before it, and from ckr to the first change of the trk pins.
+The frequency in lock is the mean over the reference cycles read at ckr 3 to 7, and "f − table" compares each cycle with the stand-in's table at the trk code the pins held in that cycle. Step 4 records neither the trk pins nor vdd_dco, so its table comparison takes the trk register of the trace, and its supply drop is the mean vdd_dco current times the package's 0.5 Ω. Its CPU figure is the bench's transistor run time, the elapsed time that ngspice reports (printed as transistor_cpu_s then, transistor_elapsed_s now), while steps 1 to 3 give the CPU time of the ngspice process. The step seen is 1/(f · T_V). R_V a cycle is checked against the ckv rising edges counted between successive ckr edges. The latency is read from the trace time of ckr against the rising reference crossing before it, and from ckr to the first change of the trk pins.
 
 The swaps change little. The transistor DCO runs 0.40 to 0.46 MHz (2.4 to 2.7 TRK steps) below the table in every step, so the preset trk is short and PHE stands at +0.10 of a period in steps 1, 2 and 4 (+0.035 in step 3, where the drift stays within one TDC step until the FCW step). The loop answers by raising trk from 33 to 35 or 36 during the cycles that were meant to be locked, and then the FCW step adds exactly 1/32 of a period to PHE each cycle, which trk follows from ckr 9 or 10 on. Note that the loop bench's correction_codes (3.70 at tt) takes the mean trk of ckr 3 to 7 as its base, so it holds part of this climb as well as the response to the step. The trk register changes at the ckr that follows the reference edge, 6.0 to 7.7 ns after it, and the trk pins follow 0.14 ns later, so a correction lands within the reference cycle that caused it.
 
