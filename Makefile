@@ -45,6 +45,7 @@ build/plots.stamp:
 	@touch $@
 
 signoff: deps netlist
+	signoff run signoff/dco_core.toml
 	signoff run signoff/adpll.toml
 
 clean:

@@ -70,7 +70,7 @@ vdd vdd 0 {{vdd}}
 {source}
 xload_ckv ckv_load ckv vdd 0 sg13g2_inv_1
 xload_ckv_d ckv_d_load ckv_d vdd 0 sg13g2_inv_1
-.options method=trap
+.options method=trap klu
 .tran {PROBE_STEP}n {PROBE_STOP}n 0 {PROBE_STEP}n
 .control
 run
@@ -115,7 +115,7 @@ xload_q0 q0_load vpa_q0 vdd 0 sg13g2_inv_1
 xload_ckr ckr_load ckr vdd 0 sg13g2_inv_1
 xload_ref ref_load ref_b vdd 0 sg13g2_inv_1
 
-.options method=trap
+.options method=trap klu
 .tran {maxstep:.4f}n {stop:.2f}n 0 {maxstep:.4f}n
 .control
 run

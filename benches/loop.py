@@ -3,8 +3,9 @@
 The whole transistor loop costs about 150 ms a time point, so a run until settled (330 reference
 cycles) would take over half a day a corner. The bench therefore makes the two runs that stand in for
 it: the settling run, on event stand-ins for the oscillator, dividers, TDC and ref_buf fitted to this
-corner's DCO and TDC runs, with the logic behind its kit cells; and a run of thirteen reference cycles
-with every block as transistors, started in lock at FCW 12 and stepped to 12 + 1/8 at ckr 8.
+corner's DCO and TDC runs, with the logic behind its kit cells, started in lock and then given a
+reference phase step of a few TDC steps; and a run of ten reference cycles with every block as
+transistors, started in lock at FCW 12 and stepped down to 12 - 1/16.
 """
 
 import sys
@@ -23,16 +24,17 @@ import spicerun  # noqa: E402
 import tdc  # noqa: E402
 
 F_REF = 50e6
-FCW_START = 12 - 1 / 16
 FCW_FINAL = 12.0
 STEP_CYCLE = 6
-SETTLE_CYCLES = 330
+PHASE_STEP = 4
+SETTLE_CYCLES = 60
 LAST = 10
 RELEASE_NS = 5.0
-TEN_CYCLES = 13
-STEP_FCW = 12 + 1 / 8
-STEP_AT = 8
-LOCKED_FROM = 3
+TEN_CYCLES = 10
+STEP_FCW = 12 - 1 / 16
+STEP_AT = 5
+LOCKED_FROM = 2
+IN_PLACE_NS = (30, 80)
 
 LEVELS = ["spice/dco.sp", "spice/tdc.sp", "spice/adpll_analog.sp", "spice/logic_io.sp"]
 MODELS = ["benches/models/dco_behav.sp", "benches/models/vpa_div8_behav.sp", "benches/models/tdc_behav.sp",
@@ -83,6 +85,21 @@ def reference_source(cycles):
             "rref ref_src ref_in 100\n"), stop
 
 
+def stepped_reference(cycles, step_s):
+    """The reference with every edge from STEP_CYCLE on late by STEP_S, and a mark source that puts a
+    time point just after each of its crossings, so ref_b lands within a few ps."""
+    stop = 2e-9 + (cycles + 0.5) / F_REF
+    ref, mark = ["0 0"], ["0 0"]
+    for cycle in range(cycles + 1):
+        start = 2e-9 + cycle / F_REF + (step_s if cycle >= STEP_CYCLE else 0.0)
+        ref += [f"{start:.6e} 0", f"{start + 1e-9:.6e} {{vdd}}",
+                f"{start + 10e-9:.6e} {{vdd}}", f"{start + 11e-9:.6e} 0"]
+        mark += [f"{start + 0.501e-9:.6e} 0", f"{start + 0.502e-9:.6e} 1",
+                 f"{start + 10.5e-9:.6e} 1", f"{start + 10.501e-9:.6e} 0"]
+    return ("vref ref_src 0 pwl(" + " ".join(ref) + ")\n" + "rref ref_src ref_in 100\n"
+            + "vmark mark 0 pwl(" + " ".join(mark) + ")\n" + "rmark mark 0 1k\n"), stop
+
+
 def wire_loads(nets):
     # 10 um between the analog top and the logic, 0.15 fF/um
     return "\n".join(f"cw_{net.replace('[', '_').replace(']', '')} {net} 0 1.5f" for net in nets)
@@ -99,23 +116,64 @@ def transistor_deck(cycles, title):
             analog_instance(), logic_instance(), wire_loads(CONTROLS + FEEDBACK),
             # clk_out into 200 fF of MIM
             "xload clk_out 0 cap_cmim w=11.5u l=11.5u",
-            ".options method=trap",
+            ".options method=trap klu",
             f".tran {period / 50:.4e} {stop:.4e} uic",
             ".control", "run",
-            "wrdata waves.txt v(ref_in) v(ckv) v(xana.cks) i(vsup_vdd) i(vsup_vdd_dco)",
+            "wrdata waves.txt v(ref_in) v(ckv) v(xana.cks) i(vsup_vdd) i(vsup_vdd_dco) v(xana.xdco.p) v(xana.xdco.n)",
             "rusage", ".endc"]
     return spicerun.deck(title, "\n".join(body), LEVELS)
 
 
+def in_place_deck(codes, trk):
+    """The DCO at the preset codes in the loop's surroundings: the package network, kit drivers on its
+    code pins and the cells that load ckv and ckv_d, with the TDC line and flip-flops left out."""
+    levels = {"pvt": codes["pvt"], "acq": codes["acq"], "trk": trk}
+    drivers = []
+    for bank, width in (("pvt", 5), ("acq", 5), ("trk", 6)):
+        for bit in range(width):
+            high = (levels[bank] >> bit) & 1
+            drivers.append(f"xout_{bank}{bit} {bank}[{bit}] {'vdd_logic' if high else '0'} vdd_logic 0 sg13g2_buf_1")
+    for net in ("dco_en", "smp", "en", "div_rst", "post_sel[1]", "post_sel[0]"):
+        level = "vdd_logic" if net == "dco_en" else "0"
+        drivers.append(f"xout_{flat(net)} {net} {level} vdd_logic 0 sg13g2_buf_1")
+    # the time step of the code table's runs: a ring at 50 steps a period runs about 0.15 % slow in
+    # trap, so a coarser step than the table's would read as an offset of its own
+    step = 1 / 600e6 / 50 / 1.15
+    body = [f".include {spicerun.STDCELLS}", supply_network(), *drivers,
+            "vref ref_src 0 0", "rref ref_src ref_in 100",
+            "xdco dco_en " + " ".join(CODES) + " ckv ckv_d vdd_dco 0 dco",
+            "xaligner ckv en line_in vdd 0 edge_aligner",
+            "xref ref_in smp ckv ref_b cks ckr vdd 0 ref_buf",
+            "xvpa ckv_d cks div_rst vpa_q[2] vpa_q[1] vpa_q[0] ckv8 vdd 0 vpa_div8",
+            "xpost ckv_d post_sel[1] post_sel[0] div_rst clk_out vdd 0 post_div",
+            "xload clk_out 0 cap_cmim w=11.5u l=11.5u",
+            # the same wires as in the analog top
+            "cw_ckv ckv 0 7.5f", "cw_ckv_d ckv_d 0 7.5f", "cw_line_in line_in 0 1.5f",
+            wire_loads(["dco_en"] + CODES),
+            ".options method=trap klu",
+            f".tran {step:.4e} {IN_PLACE_NS[1] * 1e-9:.4e} 0 {step:.4e} uic",
+            ".control", "run", "wrdata in_place.txt v(xdco.p) v(xdco.n)", "rusage", ".endc"]
+    return spicerun.deck("dco in the loop's surroundings", "\n".join(body), ["spice/dco.sp"])
+
+
+def in_place_offset(folder, codes):
+    """Frequency of the DCO in place less that of the code table, at the table's trk for 600 MHz."""
+    folder.mkdir(parents=True, exist_ok=True)
+    trk = int(round(trk_for(codes, FCW_FINAL * F_REF)))
+    spicerun.run("in_place", in_place_deck(codes, trk), folder)
+    time_s, tap_p, tap_n = spicerun.read_wrdata(folder / "in_place.txt", 2)
+    taps = edges.crossings(time_s, tap_p - tap_n, 0.0, "rise")
+    measured = loop_measure.mean_frequency(taps, IN_PLACE_NS[0] * 1e-9, IN_PLACE_NS[1] * 1e-9)
+    return measured - dco_table(codes)[trk]
+
+
 def settling_deck(cycles, trim):
     """Stand-ins fitted to this corner's DCO and TDC runs, joined by digital nodes; the logic as in the
-    transistor runs, behind its kit cells."""
-    source, stop = reference_source(cycles)
+    transistor runs, behind its kit cells; the reference phase steps by PHASE_STEP TDC steps."""
+    source, stop = stepped_reference(cycles, PHASE_STEP * trim["step_s"])
     digital = ["d_" + flat(net) for net in FEEDBACK]
     analog = [flat(net) for net in FEEDBACK]
     body = [f".include {spicerun.STDCELLS}", ".include dco_table.inc", ideal_supplies(), source,
-            # a time point just after each reference crossing, so ref_b lands within a few ps
-            "vmark mark 0 pulse(0 1 2.501n 1p 1p 9.999n 20n)", "rmark mark 0 1k",
             "xref ref_in smp d_ckv d_ref_b d_cks d_ckr vdd 0 ref_buf_behav_core",
             "xtdc d_ckv d_ref_b smp " + " ".join(digital[5:])
             + f" tdc_behav_core tau={trim['step_s']:.4e} twin={trim['window_s']:.4e} settle=0.5n",
@@ -127,7 +185,7 @@ def settling_deck(cycles, trim):
             "arst [b_div_rst] [d_div_rst] stand_in_sense",
             ".model stand_in_sense adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p",
             "xlogic " + " ".join(analog + ["b_" + flat(net) for net in LOGIC_OUTPUTS]) + " vdd_logic 0 logic_io",
-            ".options method=trap",
+            ".options method=trap klu",
             # the stand-ins are event models, so their edges do not depend on the time step
             f".tran 1n {stop:.4e}",
             ".control", "run",
@@ -198,7 +256,7 @@ def settling_run(folder, codes, trim):
     table = dco_table(codes)
     (folder / cosim.DCO_TABLE).write_text("".join(f"{code} {freq:.9e}\n" for code, freq in table.items()))
     cosim.write_dco_model(folder)
-    preset(folder, codes, trim, FCW_START, FCW_FINAL, STEP_CYCLE, codes["trk_exact"], FCW_START * F_REF)
+    preset(folder, codes, trim, FCW_FINAL, FCW_FINAL, 0, codes["trk_exact"], FCW_FINAL * F_REF)
     return run_in(folder, "settling", settling_deck(SETTLE_CYCLES, trim))
 
 
@@ -241,34 +299,58 @@ def analyse_settling(folder):
             "settling_cycles": cosim.settling(records, STEP_CYCLE)}
 
 
-def analyse_transistors(folder, vdd):
-    """Count over every cycle; wander, spur and power while locked; then the correction after the step."""
-    time_s, ref_in, ckv, cks, i_vdd, i_dco = waves(folder, 5)
+def analyse_transistors(folder, vdd, preset_trk, trk_gain_hz, step_s):
+    """Count over every cycle; wander, spur and power over the locked cycles; then the DCO's own
+    frequency change per trk code after the FCW step, against the TRK gain of the code table."""
+    time_s, ref_in, ckv, cks, i_vdd, i_dco, tap_p, tap_n = waves(folder, 7)
     records = cosim.read_trace(folder)
     ckv_edges = rising(time_s, ckv, vdd)
     errors = count_errors(records, rising(time_s, cks, vdd), ckv_edges)
     ref_edges = rising(time_s, ref_in, vdd)
-    locked = [record for record in records if LOCKED_FROM <= record.ckr < STEP_AT]
-    after = [record.trk for record in records if record.ckr >= TEN_CYCLES - 2]
-    if len(locked) < 4 or not after:
-        raise spicerun.SimulationError("transistor run too short for the locked span and the correction")
-    # reference edges of the windows read at ckr LOCKED_FROM to STEP_AT, each about 8 ns before its
-    # ckr; the stepped FCW reaches trk only one cycle after STEP_AT
-    step_ckr = [record for record in records if record.ckr == STEP_AT]
-    if not step_ckr:
-        raise spicerun.SimulationError(f"transistor run ends before ckr {STEP_AT}")
-    first, last = locked[0].time_ns * 1e-9 - 15e-9, step_ckr[0].time_ns * 1e-9
+    taps = edges.crossings(time_s, tap_p - tap_n, 0.0, "rise")
+    by_ckr = {record.ckr: record for record in records}
+    missing = [ckr for ckr in (LOCKED_FROM, STEP_AT + 1) if ckr not in by_ckr]
+    if missing:
+        raise spicerun.SimulationError(f"transistor run has no ckr {missing}")
+
+    # locked: from the reference edge read at ckr LOCKED_FROM, about 8 ns before it, until the stepped
+    # FCW first moves trk at ckr STEP_AT + 1
+    first = by_ckr[LOCKED_FROM].time_ns * 1e-9 - 15e-9
+    last = by_ckr[STEP_AT + 1].time_ns * 1e-9
     ref_locked = ref_edges[(ref_edges >= first) & (ref_edges <= last)]
+    if ref_locked.size < 4:
+        raise spicerun.SimulationError(f"{ref_locked.size} reference edges in the locked span, 4 needed")
     ckv_locked = ckv_edges[(ckv_edges >= ref_locked[0]) & (ckv_edges <= ref_locked[-1])]
     start, stop = ref_locked[0], ref_locked[-1]
     power = (loop_measure.average_power_mw(time_s, i_vdd, vdd, start, stop)
              + loop_measure.average_power_mw(time_s, i_dco, vdd, start, stop))
-    before = [record.trk for record in locked]
+    wander = loop_measure.lock_wander_ps(ref_locked, ckv_edges, 12, len(ref_locked))
+    locked_phe = max(abs(by_ckr[ckr].phe) * by_ckr[ckr].t_v for ckr in range(LOCKED_FROM, STEP_AT))
+
+    # correction: the last two reference cycles that have DCO edges after them
+    ref_usable = ref_edges[ref_edges < taps[-1]]
+    if ref_usable.size < 3 or ref_usable[-3] <= last:
+        raise spicerun.SimulationError("transistor run ends before two cycles after the FCW step")
+    after_start, after_stop = ref_usable[-3], ref_usable[-1]
+    change_times = [record.time_ns * 1e-9 for record in records]
+    codes = [record.trk for record in records]
+    initial = round(preset_trk)
+    f_locked = loop_measure.mean_frequency(taps, start, stop)
+    f_after = loop_measure.mean_frequency(taps, after_start, after_stop)
+    trk_locked = loop_measure.held_mean(change_times, codes, initial, start, stop)
+    trk_after = loop_measure.held_mean(change_times, codes, initial, after_start, after_stop)
+    gain = loop_measure.code_gain(f_locked, trk_locked, f_after, trk_after)
     return {"transistor_count_errors": errors,
-            "transistor_wander_ps": f"{loop_measure.lock_wander_ps(ref_locked, ckv_edges, 12, len(ref_locked)):.2f}",
+            "locked_cycles": ref_locked.size - 1,
+            "transistor_wander_ps": f"{wander:.2f}",
+            "locked_wander_steps": f"{wander * 1e-12 / step_s:.3f}",
+            "locked_phe_steps": f"{locked_phe:.3f}",
             "ref_spur_dbc": f"{loop_measure.ref_spur_dbc(ckv_locked, F_REF)[0]:.1f}",
             "power_analog_mw": f"{power:.3f}",
-            "correction_codes": f"{np.mean(after) - np.mean(before):.2f}"}
+            "locked_mhz": f"{f_locked / 1e6:.4f}",
+            "trk_change_codes": f"{trk_after - trk_locked:.2f}",
+            "correction_khz_per_code": f"{gain / 1e3:.2f}",
+            "correction_gain_ratio": f"{gain / trk_gain_hz:.3f}"}
 
 
 def main():
@@ -276,33 +358,40 @@ def main():
     vdd = spicerun.supply()
     begin = time.time()
 
-    # blocks at this corner, measured in this folder; both runs share the codes found for 600 MHz,
-    # so the settling run ends near mid-scale trk whatever the TRK gain
+    # blocks at this corner, measured in this folder; both runs start from the codes found for 600 MHz
     with ThreadPoolExecutor(2) as pool:
         codes = pool.submit(dco_codes.find_codes, FCW_FINAL * F_REF / 1e6, folder / "dco", 12, 2)
         trim = pool.submit(tdc.trim_search, folder / "tdc")
         codes, trim = codes.result(), trim.result()
-    lock_codes = dict(codes, trk_exact=trk_for(codes, FCW_FINAL * F_REF))
-    settle_codes = dict(codes, trk_exact=trk_for(codes, FCW_START * F_REF))
+    settle_codes = dict(codes, trk_exact=trk_for(codes, FCW_FINAL * F_REF))
     print(f"trim_cs = {trim['cs']}")
     print(f"trim_va = {trim['va']}")
     print(f"tdc_step_ps = {trim['step_s'] * 1e12:.2f}")
-    print(f"trk_gain_khz = {settle_codes['trk_gain_khz']:.2f}")
-    print(f"preset_pvt = {settle_codes['pvt']}")
-    print(f"preset_acq = {settle_codes['acq']}")
-    print(f"preset_trk = {settle_codes['trk_exact']:.3f}")
+    print(f"trk_gain_khz = {codes['trk_gain_khz']:.2f}")
+    print(f"preset_pvt = {codes['pvt']}")
+    print(f"preset_acq = {codes['acq']}")
+
+    def locked_transistor_run():
+        # the transistor run starts from the trk that gives 600 MHz in place, not on ideal supplies
+        offset = in_place_offset(folder / "in_place", codes)
+        lock_codes = dict(codes, trk_exact=trk_for(codes, FCW_FINAL * F_REF - offset))
+        return offset, lock_codes, transistor_run(folder / "transistors", lock_codes, trim)
 
     # both runs side by side
     with ThreadPoolExecutor(2) as pool:
         settle = pool.submit(settling_run, folder / "settling", settle_codes, trim)
-        transistors = pool.submit(transistor_run, folder / "transistors", lock_codes, trim)
+        transistors = pool.submit(locked_transistor_run)
         settle_elapsed = settle.result()[1]
-        transistor_elapsed = transistors.result()[1]
+        offset, lock_codes, (_, transistor_elapsed) = transistors.result()
 
+    print(f"dco_offset_khz = {offset / 1e3:.1f}")
+    print(f"preset_trk = {lock_codes['trk_exact']:.3f}")
     for name, value in analyse_settling(folder / "settling").items():
         print(f"{name} = {value}")
     print(f"settling_elapsed_s = {settle_elapsed:.0f}")
-    for name, value in analyse_transistors(folder / "transistors", vdd).items():
+    results = analyse_transistors(folder / "transistors", vdd, lock_codes["trk_exact"],
+                                  codes["trk_gain_khz"] * 1e3, trim["step_s"])
+    for name, value in results.items():
         print(f"{name} = {value}")
     print(f"transistor_elapsed_s = {transistor_elapsed:.0f}")
     print(f"bench_wall_s = {time.time() - begin:.0f}")

@@ -163,3 +163,46 @@ def average_power_mw(time, current, volts, t_start, t_stop):
         raise ValueError(f"supply absorbs {-mean * 1e3:.4g} mW on average: pass i(vdd) as ngspice "
                          "reports it, negative while the source delivers")
     return float(mean) * 1e3
+
+
+def mean_frequency(edges, t_start, t_stop):
+    """Mean frequency of the edges inside [t_start, t_stop], from the first of them to the last."""
+    edges = _edges("edges", edges, 3)
+    if not t_stop > t_start:
+        raise ValueError(f"empty span: t_start {t_start} is not before t_stop {t_stop}")
+    inside = edges[(edges >= t_start) & (edges <= t_stop)]
+    if inside.size < 3:
+        raise ValueError(f"{inside.size} edges in {t_start} to {t_stop} s, at least 3 needed")
+    return float((inside.size - 1) / (inside[-1] - inside[0]))
+
+
+def held_mean(change_times, values, initial, t_start, t_stop):
+    """Time average over [t_start, t_stop] of a code that holds INITIAL until the first change time
+    and values[k] from change_times[k] on."""
+    times = np.asarray(change_times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape:
+        raise ValueError(f"change times {times.shape} and values {values.shape} differ")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values)) and math.isfinite(initial)):
+        raise ValueError("change times or values hold NaN or infinity")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("change times are not strictly increasing")
+    if not t_stop > t_start:
+        raise ValueError(f"empty span: t_start {t_start} is not before t_stop {t_stop}")
+
+    inside = (times > t_start) & (times < t_stop)
+    bounds = np.concatenate(([t_start], times[inside], [t_stop]))
+    before = np.searchsorted(times, t_start, side="right") - 1
+    levels = [values[before] if before >= 0 else initial] + list(values[inside])
+    return float(np.sum(np.diff(bounds) * np.array(levels)) / (t_stop - t_start))
+
+
+def code_gain(f_before, code_before, f_after, code_after, least_change=1.0):
+    """Frequency change per code between two spans, refusing a code change below LEAST_CHANGE."""
+    values = (f_before, code_before, f_after, code_after)
+    if not all(isinstance(value, numbers.Real) and math.isfinite(value) for value in values):
+        raise ValueError(f"frequencies and codes must be finite numbers, got {values!r}")
+    change = code_after - code_before
+    if abs(change) < least_change:
+        raise ValueError(f"the code moved by {change:.3f}, less than {least_change} needed to judge its gain")
+    return (f_after - f_before) / change

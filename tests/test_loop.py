@@ -65,3 +65,23 @@ def test_count_errors_needs_enough_cycles():
     records, cks, ckv = records_and_edges([12] * 4)
     with pytest.raises(spicerun.SimulationError):
         loop.count_errors(records, cks, ckv)
+
+
+def pwl_points(text, name):
+    line = next(line for line in text.splitlines() if line.startswith(name))
+    values = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    return [(float(time), value) for time, value in zip(values[::2], values[1::2])]
+
+
+def test_stepped_reference_moves_only_the_later_edges():
+    text, stop = loop.stepped_reference(10, 460e-12)
+    # the first point at the top of each edge, and the mark's first point at 1
+    tops = [time for time, value in pwl_points(text, "vref") if value == "{vdd}"][::2]
+    marks = [time for time, value in pwl_points(text, "vmark") if value == "1"][::2]
+    gaps = np.diff(tops)
+    shifted = loop.STEP_CYCLE - 1
+    assert len(tops) == 11
+    assert gaps[shifted] == pytest.approx(20e-9 + 460e-12, abs=1e-15)
+    assert np.delete(gaps, shifted) == pytest.approx(20e-9, abs=1e-15)
+    assert np.array(marks) - np.array(tops) == pytest.approx(-0.498e-9, abs=1e-15)
+    assert stop == pytest.approx(2e-9 + 10.5 * 20e-9)

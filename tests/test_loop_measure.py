@@ -7,7 +7,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-from loop_measure import average_power_mw, lock_wander_ps, phase_error_trend, ref_spur_dbc
+from loop_measure import (average_power_mw, code_gain, held_mean, lock_wander_ps, mean_frequency,
+                          phase_error_trend, ref_spur_dbc)
 
 T_REF = 20e-9
 FCW = 12
@@ -299,3 +300,68 @@ def test_power_rejects_bad_input():
         average_power_mw(time, broken, 1.2, 0.0, 10e-9)
     with pytest.raises(ValueError):
         average_power_mw([], [], 1.2, 0.0, 10e-9)
+
+
+# mean frequency
+
+def test_mean_frequency_of_a_steady_clock():
+    edges = 1e-9 + np.arange(200) / 600e6
+    assert mean_frequency(edges, 10e-9, 200e-9) == pytest.approx(600e6, rel=1e-9)
+
+
+def test_mean_frequency_takes_only_its_span():
+    # 600 MHz until 100 ns, then 500 MHz
+    first = np.arange(0, 100e-9, 1 / 600e6)
+    second = first[-1] + np.arange(1, 100) / 500e6
+    edges = np.concatenate((first, second))
+    assert mean_frequency(edges, 10e-9, 90e-9) == pytest.approx(600e6, rel=1e-6)
+    assert mean_frequency(edges, 110e-9, 250e-9) == pytest.approx(500e6, rel=1e-6)
+
+
+def test_mean_frequency_refuses_an_empty_span_and_bad_edges():
+    edges = np.arange(100) / 600e6
+    with pytest.raises(ValueError):
+        mean_frequency(edges, 50e-9, 50.5e-9)
+    with pytest.raises(ValueError):
+        mean_frequency(edges, 60e-9, 10e-9)
+    with pytest.raises(ValueError):
+        mean_frequency(edges[::-1], 10e-9, 60e-9)
+    with pytest.raises(ValueError):
+        mean_frequency([1e-9, float("nan"), 3e-9, 4e-9], 0, 5e-9)
+
+
+# held code
+
+def test_held_mean_weighs_each_code_by_its_time():
+    # 32 until 10 ns, 30 until 30 ns, then 26
+    times, values = [10e-9, 30e-9], [30, 26]
+    assert held_mean(times, values, 32, 0, 40e-9) == pytest.approx((32 * 10 + 30 * 20 + 26 * 10) / 40)
+    assert held_mean(times, values, 32, 15e-9, 25e-9) == pytest.approx(30)
+    assert held_mean(times, values, 32, 0, 5e-9) == pytest.approx(32)
+
+
+def test_held_mean_refuses_unordered_or_garbled_changes():
+    with pytest.raises(ValueError):
+        held_mean([30e-9, 10e-9], [30, 26], 32, 0, 40e-9)
+    with pytest.raises(ValueError):
+        held_mean([10e-9], [30, 26], 32, 0, 40e-9)
+    with pytest.raises(ValueError):
+        held_mean([10e-9, 30e-9], [30, float("nan")], 32, 0, 40e-9)
+    with pytest.raises(ValueError):
+        held_mean([10e-9, 30e-9], [30, 26], 32, 40e-9, 0)
+
+
+# gain per code
+
+def test_code_gain_keeps_its_sign():
+    # down 3 codes and down 528 kHz is +176 kHz a code; a reversed bank gives a negative gain
+    assert code_gain(600.0e6, 32.0, 599.472e6, 29.0) == pytest.approx(176e3)
+    assert code_gain(599.472e6, 29.0, 600.0e6, 32.0) == pytest.approx(176e3)
+    assert code_gain(600.0e6, 32.0, 600.528e6, 29.0) == pytest.approx(-176e3)
+
+
+def test_code_gain_needs_a_code_change():
+    with pytest.raises(ValueError):
+        code_gain(600.0e6, 32.0, 599.9e6, 31.5)
+    with pytest.raises(ValueError):
+        code_gain(600.0e6, float("nan"), 599.0e6, 29.0)

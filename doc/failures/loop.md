@@ -29,3 +29,11 @@ The settling run of 262 cycles at tt ended with the phase error still at 1.2 TDC
 ## Period average biased in lock
 
 In the settling runs the averaged period T_V ended at 14.25, 14.38 and 14.13 steps (tt, ss_1v14_125c, ff_1v26_m40c) against 14.6 steps from the corner's TDC step. In lock the DCO phase hardly moves against the window, so every period sample is the same whole number of steps (14 or 15), and the average takes that number rather than the true period. The quantiser levels then move off the half step that the realignment set, and the largest phase error over the last ten cycles reached 0.998 steps at tt, although it stayed between two adjacent levels. Not fixed in this stage: TRIM and GAIN will measure T_V while the phase sweeps a whole period, and TRK will hold that value (pending row trim_calibration).
+
+## Transistor run not started in lock
+
+The transistor run took its trk preset from the code table, which is measured with ideal supplies and only the inverter loads of the dco bench. In the loop the ring ran about 0.4 MHz lower, so PHE stood near 1.5 TDC steps and trk climbed from 33 to 36 during the cycles that were called locked. The loop bench now runs the DCO for 80 ns in the loop's surroundings first (the package network of every supply, kit buffers on the code pins, edge_aligner, ref_buf, vpa_div8 and post_div on ckv and ckv_d, and the wires of the analog top), and takes the trk preset from the code table shifted by the offset it measures. At tt the offset was −701 kHz and the preset 37.24, and in the transistor run trk held 37 and 38 over the locked cycles with |PHE| at 0.51 steps (loop bench at tt, schematic).
+
+## Offset read from a coarser time step
+
+That first in-place run took 50 time steps a 600 MHz period, while the code table's runs take 57.5 (a 15 % margin on the step). A ring in trap at 50 steps a period runs about 0.15 % slow: at tt with pvt 23, acq 22 and trk 37 the in-place DCO gave 599.95, 600.66 and 600.83 MHz at 50, 100 and 200 steps a period (ad hoc runs of the in-place deck, schematic). The offset therefore held 250 kHz of step error on top of the supply and load effects, and the locked cycles ran at 600.26 MHz. The in-place run now takes the table's step, which gives 600.18 MHz at trk 37 against 600.20 MHz in the transistor run. Absolute frequencies of every deck at 50 steps a period read about 0.15 % low for the same reason, which the DCO rows leave as margin.
