@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was designed, and a second reading of the plan and the
-specification added the cases R1 to R6. Each finding below gives the failing case, its severity, the
+specification added the cases R1 to R6. A review of the first loop as built added L1 to L13, and a
+second review of the plan for the later stages added DR14 to DR18. Each finding below gives the failing case, its severity, the
 fix as built (or the reason there is none yet) and the test or run that covers it. Where that test
 belongs to a later stage, the row of ``signoff/pending`` that holds it is named.
 
@@ -152,3 +153,143 @@ Findings of the second reading
      - The decoder takes T_V only from two like edges and skips a sample with neither. The TRIM
        phase sweep and the step check at the selected code come with calibration.
      - ``tests/rtl`` decode case at FCW 9; pending ``trim_calibration``
+
+Findings of the second review of the plan
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR14
+     - Re-centring across a PVT band inside TRK must land within 5 to 9 % of a band step, which no
+       state measures.
+     - blocks the drift case
+     - Not built: GAIN adds an open-loop point at acq ± 1, and a move to the next band is a declared
+       relock.
+     - pending ``trk_recentring``, ``gain_calibration``
+   * - DR15
+     - After a reference stop with drift, the frozen ckr-domain lock detector raises lock before the
+       count check can fail.
+     - blocks the stopped-reference case
+     - Not built: the ckv8 watchdog clears the lock output and the lock detector, and lock returns
+       only 16 cycles after a passed count check.
+     - pending ``lock_detection``, ``reference_return_count_check``
+   * - DR16
+     - Shortly after an FCW step PHE is mostly the imposed reference ramp, so model_match and the
+       correction row can pass with a DCO that ignores trk.
+     - blocks model_match
+     - The correction row judges the DCO's own frequency change (L1). The model comparison on the
+       DCO's output phase comes with the model.
+     - loop bench ``transistor_correction``; pending ``adpll:spec:model_match``
+   * - DR17
+     - Once dco_core is drawn, a fault planted in its schematic no longer reaches the benches.
+     - blocks CI from the layout stage
+     - Not built: faults on dco_core will patch the layout script with the schematic.
+     - pending ``fault_acq_msb_unit``, ``fault_cap_off_switch``
+   * - DR18
+     - TRIM's sweep holds the DCO off the target, so τ reads high, ACQ lags the ramp and acq leaves
+       TRIM off its settled code.
+     - costs margin
+     - Not built: the sweep direction, dropped samples, τ against the held frequency and the return
+       of acq come with TRIM.
+     - pending ``trim_calibration``
+
+Findings of the review of the first loop
+----------------------------------------
+
+Figures are from the schematic. Where a fix is not built yet, the row of ``signoff/pending`` that
+holds it is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - After an FCW step the reference phase ramps whatever the DCO does, so trk rises through the
+       proportional path even with the TRK bank cut or reversed, and a row on the trk rise cannot
+       fail.
+     - hides a failure
+     - The FCW steps down from 12 to 12 − 1/16 after three locked cycles. The row divides the DCO's
+       frequency change, from its ring taps over the last two reference cycles against the locked
+       cycles, by the time-weighted trk change, and holds it within a factor of two of the TRK gain
+       of the corner's code table. A cut bank gives about zero and a reversed one a negative ratio.
+     - loop bench ``transistor_correction`` (tt: 161.6 kHz a code against 169.6, ratio 0.953)
+   * - L2
+     - The trk preset came from a table on ideal supplies, so in the loop PHE stood near 1.5 steps
+       and trk climbed during the locked cycles.
+     - hides a failure
+     - The bench first runs the DCO in the loop's surroundings (package, kit drivers, the cells on
+       ckv and ckv_d) at the table's time step, and shifts the preset by the offset it measures.
+     - loop bench ``transistor_locked_phase`` (tt: 0.31 steps) and ``locked_phe_steps``
+   * - L3
+     - Wander and spur used six reference edges, and the spur was mostly the trk climb of L2.
+     - hides a failure
+     - Both are taken over every locked cycle, four at ckr 2 to 6, named in the rows' text.
+     - loop bench ``transistor_wander``, ``ref_spur``
+   * - L4
+     - The period average runs on in lock and settles on the static-phase value, which moves the
+       detector's zero by 0.3 to 0.5 step.
+     - costs jitter
+     - Not built: TRK holds the T_V that TRIM measures over a whole phase sweep.
+     - pending ``trim_calibration``
+   * - L5
+     - No realignment on reference return.
+     - blocks the stopped-reference case
+     - Not built: the realignment comes with the count check.
+     - pending ``reference_return_count_check``
+   * - L6
+     - tdc_span was arithmetic on the step, and window_ns was compared with nothing.
+     - hides a failure
+     - See the tdc bench notes in doc/failures/tdc.md.
+     - tdc bench ``tdc_span``
+   * - L7
+     - The window replica did not track the line over trim and corner.
+     - blocks the TDC at ff
+     - See doc/failures/tdc.md.
+     - tdc bench window margin
+   * - L8
+     - sclk could sample a moving line.
+     - costs DNL
+     - See doc/failures/tdc.md.
+     - tdc bench sclk margin
+   * - L9
+     - The gating ratio was taken at 612 MHz with the gated current of one ramp cycle.
+     - misstates a row
+     - See doc/failures/tdc.md.
+     - tdc bench ``tdc_gating``
+   * - L10
+     - The DCO top at the slow corner left no room for the extracted ring.
+     - blocks the extracted DCO
+     - See doc/failures/dco.md.
+     - dco bench, ring bench
+   * - L11
+     - The settling run replaces more blocks than the specification allows, with fixed delays in
+       its ref_buf and vpa_div8 stand-ins.
+     - misstates a run
+     - The settling run now starts in lock and takes a reference phase step of four TDC steps, so
+       it settles in tens of cycles (60 reference cycles in all). The run with the TDC, edge blocks
+       and ref_buf as transistors and the fitted stand-in delays are not built.
+     - pending ``settling_run_transistor_tdc``, ``settling_stand_in_delays``
+   * - L12
+     - The transistor run took 13 reference cycles against ten, and CI took 77 minutes and 261
+       CPU-minutes on a slower machine.
+     - costs CI time
+     - Ten cycles, KLU on the transient decks, the settling run from a phase step; times in
+       doc/loop_bench.md.
+     - ``.ci/run`` prints its own CPU time
+   * - L13
+     - model_match can pass without testing the loop.
+     - blocks model_match
+     - Not built: the comparison on the DCO's output phase comes with the model.
+     - pending ``adpll:spec:model_match``
