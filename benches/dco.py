@@ -14,8 +14,8 @@ TARGET_MHZ = 600.0
 WORKERS = 4
 
 # nominal 1/f sensitivities at tt (1/MHz per LSB), only used to size each transient
-NOMINAL_TOP = 1.0 / 910.0
-NOMINAL_SLOPE = {"pvt": 7.2e-5, "acq": 3.2e-6, "trk": 4.5e-7}
+NOMINAL_TOP = 1.0 / 1120.0
+NOMINAL_SLOPE = {"pvt": 7.9e-5, "acq": 3.4e-6, "trk": 4.2e-7}
 
 ACQ_CODES = (0, 1, 7, 8, 15, 16, 30, 31)
 TRK_CODES = (0, 1, 7, 8, 15, 16, 31, 32, 62, 63)

@@ -1,6 +1,8 @@
 # DCO design failures
 
-dco_core is a four-stage pseudo-differential ring of starved inverters at twice minimum length, with a weaker cross-coupled inverter pair on each stage. One always-on header and footer starve the ring lightly (76 mV and 16 mV near 600 MHz at tt). The PVT, ACQ and TRK banks are cap_cmim units whose bottom plate a pmos switch ties to vdd. The switch gate is the code bit itself, so a 1 opens the switch and removes the unit, and no inversion is needed in the cell. A TRK unit is two minimum cap_cmim in series, with the switch across the lower one. Bits 0 to 2 of each bank sit on seven different ring nodes, and every higher bit is spread evenly over all eight. With en low, the pull-up of p0 and the pull-down of n0 are cut, p0 is held low and n0 high, and the ring rests with every node at a rail and 0.1 µA of leakage. The first tap edge follows the rise of en by 1.9 ns. dco_buf squares the tap with a latched input pair and drives ckv and ckv_d through two equal chains. Junction areas and perimeters come from the kit subcircuit, which computes them from w and ng when as is 0 (pre_layout).
+dco_core is a four-stage pseudo-differential ring of starved inverters (16/10 µm at twice minimum length), with a cross-coupled inverter pair on each stage at 18 % and 14 % of the main devices. One always-on header and footer starve the ring lightly (68 mV and 15 mV near 600 MHz at tt). The PVT, ACQ and TRK banks are cap_cmim units whose bottom plate a pmos switch ties to vdd. The switch gate is the code bit itself, so a 1 opens the switch and removes the unit, and no inversion is needed in the cell. A TRK unit is two minimum cap_cmim in series, with the switch across the lower one. Bits 0 to 2 of each bank sit on seven different ring nodes, and every higher bit is spread evenly over all eight. With en low, the pull-up of p0 and the pull-down of n0 are cut, p0 is held low and n0 high, and the ring rests with every node at a rail and under 0.1 µA of leakage. The p0 side is released by en_b and the n0 side by en_d one fast inverter later. The first tap edge follows the rise of en by 1.75 ns with every code at 0 (ad hoc tt run). dco_buf squares the tap with a latched input pair and drives ckv and ckv_d through two equal chains. Junction areas and perimeters come from the kit subcircuit, which computes them from w and ng when as is 0 (pre_layout).
+
+The wire loads of the ring nodes follow a floorplan in which each node runs along its own row of four PVT, four ACQ and eight TRK unit sites at 11.5, 3.2 and 3 µm pitch (83 µm), plus 22 µm to its driver, the next stage and the latch. A row with fewer units keeps dummy sites so that the eight rows match, which gives every ring node 105 µm (15.75 fF). The eight rows are stacked, so each code line runs 100 µm (15 fF) down the bank.
 
 Figures below are schematic, from the dco bench (`signoff sim signoff/adpll.toml dco`) unless an item names an ad hoc run of dco_core alone.
 
@@ -14,11 +16,11 @@ To halve the switch count, PVT and ACQ units were tried as a series pair between
 
 ## TRK step above 200 kHz
 
-With a 0.3 µm TRK switch the step was 209 to 231 kHz at 600 MHz, scaled with f² from ad hoc tt runs at 467 and 538 MHz. The switch junction adds to the lower capacitor of the series pair, so widening the switch shrinks the step without a third capacitor. A 2 µm switch gave 166 kHz, and with the stronger final ring a 1.2 µm switch gives 176.3 kHz at tt.
+With a 0.3 µm TRK switch the step was 209 to 231 kHz at 600 MHz, scaled with f² from ad hoc tt runs at 467 and 538 MHz. The switch junction adds to the lower capacitor of the series pair, so widening the switch shrinks the step without a third capacitor. A 2 µm switch gave 166 kHz, and with the 26/13 µm ring a 1.2 µm switch gave 176.3 kHz at tt.
 
 ## Duty of the first buffer
 
-The first dco_buf had single-ended input inverters with a weak latch, and ckv_d passed through one stage more than ckv. Driven by recorded tap waveforms at tt, ckv had 53.3 % duty and ckv_d 44.0 %. The tap rails themselves had 46 % and 54 % because the low bank bits load p and n unequally, and the weak latch let each side follow its own rail. The latch was made as strong as the input pair, ckv and ckv_d now come from two equal chains on one latch output with a matching dummy on the other, and the input pmos was widened to 2.5 µm, which gives 50.6 % at tt.
+The first dco_buf had single-ended input inverters with a weak latch, and ckv_d passed through one stage more than ckv. Driven by recorded tap waveforms at tt, ckv had 53.3 % duty and ckv_d 44.0 %. The tap rails themselves had 46 % and 54 % because the low bank bits load p and n unequally, and the weak latch let each side follow its own rail. The latch was made as strong as the input pair, ckv and ckv_d now come from two equal chains on one latch output with a matching dummy on the other, and the input pmos was widened to 2.5 µm, which gave 50.6 % at tt. With the 16/10 µm ring the duty is 51.7 % at tt, 53.3 % at ss and 49.2 % at ff.
 
 ## Current in the stopped state
 
@@ -30,10 +32,38 @@ Steps first came from ckv crossings. A ckv edge spans two or three time steps at
 
 ## Range at the corners
 
-The first ring reached 231.6 to 530.9 MHz at ss_1v14_125c and 533.6 to 1063.6 MHz at ff_1v26_m40c, a spread of −30 % and +45 % about tt against the 10 to 20 % that the plan assumed. Most of the slow-corner loss came from the starving, whose drop grows at 1.14 V and 125 °C: doubling the header and footer alone raised the top of dco_core from 534.9 to 609.6 MHz in an ad hoc ss run. The header and footer were doubled, the latch was weakened from 25 % to 19 % of the main inverter, and the PVT bank was enlarged to 290 to 910 MHz at tt. The corners now give 185.3 to 636.4 MHz (ss) and 444.0 to 1270.6 MHz (ff), which meets the specification's rows but leaves ff 17 MHz short of the 427 MHz design margin.
+The first ring reached 231.6 to 530.9 MHz at ss_1v14_125c and 533.6 to 1063.6 MHz at ff_1v26_m40c, a spread of −30 % and +45 % about tt against the 10 to 20 % that the plan assumed. Most of the slow-corner loss came from the starving, whose drop grows at 1.14 V and 125 °C: doubling the header and footer alone raised the top of dco_core from 534.9 to 609.6 MHz in an ad hoc ss run. The header and footer were doubled, the latch was weakened from 25 % to 19 % of the main inverter, and the PVT bank was enlarged to 290 to 910 MHz at tt. The corners then gave 185.3 to 636.4 MHz (ss) and 444.0 to 1270.6 MHz (ff), which met the specification's rows but left ff 17 MHz short of the 427 MHz design margin.
+
+## Top at the slow corner
+
+The ring above gave 636 MHz at ss_1v14_125c with all codes at 1, and an extracted ring runs at 0.45 to 0.8 of its schematic frequency. Ad hoc ss runs with 0, 15 and 30 fF of wire on every ring node gave 677.9, 636.2 and 599.2 MHz, so a node carried about 243 fF and layout could add only about 13 fF before the top fell below 600 MHz. The aim became at least 760 MHz at ss with the floorplan wire loads, with the bottom at ff_1v26_m40c kept at or below 450 MHz. The attempts below are ad hoc runs of dco_core with its buffer and the tap wires of the dco level, quoted as the ss top and the ff bottom.
+
+| Change | ss top (MHz) | ff bottom (MHz) | tt power (mW) |
+|---|---|---|---|
+| ring as above | 636.2 | 444.3 | 2.90 |
+| ring 1.5 times wider | 517.8 | 447.9 | |
+| ring and header 1.5 times wider | 557.5 | 484.9 | 3.60 |
+| header and footer 3 times wider | 715.6 | 505.2 | 3.43 |
+| header and footer 20 times wider | 759.3 | 539.4 | 3.74 |
+| latch at minimum length, same width | 689.3 | 469.3 | |
+| main pmos 20 µm | 714.2 | 465.7 | 2.97 |
+| main pmos 16 µm, latch 3.2/2 µm | 784.7 | 468.5 | 2.86 |
+| main 16/10 µm, latch 3.2/1.6 µm | 780.1 | 439.5 | 2.66 |
+| main 16/10 µm, latch 2.8/1.4 µm, 16 fF wire | 789.4 | 442.3 | 2.64 |
+
+A wider ring ran slower, because the header and footer dropped more of the supply and the ring's own gate and drain load grew with it. A stronger header raised the top and the bottom alike, at the cost of power, so it left the ratio of the two where it was. The ring's self-load set the top, and the narrow 1.6 to 1 pmos ratio cut it most for the drive that it lost. The ring was made 16/10 µm with a 2.8/1.4 µm latch, all at 0.26 µm, and the PVT bank was kept at 31 units of 145 fF, which now spans 289 to 1130 MHz at tt. The narrower ring carries less charge at 600 MHz, so the ACQ unit went from 2.0 to 1.95 µm and the TRK switch from 1.2 to 3 µm to keep the steps under 1.25 MHz and 200 kHz. The dco bench gives 786.5 MHz at ss and 442.4 MHz at ff with 2.72 mW at tt.
+
+## Band overlap after the wider PVT range
+
+The wider range lowers the band overlap from 38.6 % to 31.1 % at tt (dco bench), because the PVT step grew by 11 % (25.7 to 28.6 MHz when scaled to 600 MHz) while the ACQ and TRK ranges are held by their step limits. A 40 % overlap would need ACQ and TRK ranges about 15 % wider, which the 1.25 MHz ACQ step does not allow. Moving PVT bit 0 from n2 to p0, the most sensitive node, to even out the carries lowered the overlap to 27.1 % (ad hoc tt run of the dco bench deck), because bit 0 then outweighed its share of bit 1, so bit 0 stayed on n2.
+
+## Ring that did not start at the fast corner
+
+With the narrower ring the dividers bench at ff_1v26_m40c gave no ckv_d edge at the top codes. Its en comes from a kit buffer, whereas the dco bench drives en through 100 Ω with a 50 ps edge. The n0 side was released by en itself and the p0 side by en_b, which the 2/1 µm inverter drove about 1 ns later. By then the edge from n0 had gone round the ring, p0 never rose, and the ring settled with p0 and n0 both low, a common-mode state that the latch cannot break. In ad hoc ff runs through 100 Ω the ring started with a 0.3 ns edge on en and stopped starting at 1 ns, whereas the previous ring still started at 1 ns. The n0 side now takes en_d from a second inverter on en_b, and both inverters are 4/2 µm. The ring starts with edges of 0.05 to 3 ns at the top codes at tt, ss and ff and at the bottom codes at ss and ff, and with the kit buffer, and the stopped ring draws 0.07 µA (ad hoc tt run). The dividers bench now counts without error at all three corners.
 
 ## Open items
 
-- Band overlap is 38.6 % at tt (38.1 % ss, 38.2 % ff), under the 40 % design target. The wide PVT range makes the PVT step large, and a wider ACQ bank would push the ACQ step past 1.25 MHz (it is 1.196 MHz at tt).
-- At the slow corner the steps at 600 MHz are 1.87 MHz (ACQ) and 275.7 kHz (TRK), because the ring's charge per cycle falls with its drive. At the fast corner the DCO draws 4.71 mW.
-- The bench takes 3.6 to 4.1 CPU-minutes a corner, close to its 4-minute budget.
+- Band overlap is 31.1 % at tt (30.6 % at ss and ff), under the 40 % design target, for the reason given above.
+- At the slow corner the steps at 600 MHz are 1.85 MHz (ACQ) and 278.4 kHz (TRK), because the ring's charge per cycle falls with its drive. At the fast corner the DCO draws 4.21 mW.
+- The ff bottom of 442.4 MHz leaves 15 MHz short of the 427 MHz design margin.
+- The narrower ring devices raise the flicker noise of each device, relative to its current, by about 2 dB (pmos) and 1 dB (nmos) against the 26/13 µm ring. The jitter estimate has not been redone.
