@@ -12,6 +12,7 @@ import spicerun  # noqa: E402
 WIDTHS = (("pvt", 5), ("acq", 5), ("trk", 6))
 TARGET_MHZ = 600.0
 WORKERS = 4
+LEVELS = ("spice/dco.sp",)
 
 # nominal 1/f sensitivities at tt (1/MHz per LSB), only used to size each transient
 NOMINAL_TOP = 1.0 / 1120.0
@@ -152,9 +153,9 @@ def batch_deck(points):
     return "\n".join(body)
 
 
-def simulate(points, folder, tag):
+def simulate(points, folder, tag, levels=LEVELS):
     """Run the points in one ngspice process; return (time, ckv, supply current, p, n) for each."""
-    text = spicerun.deck(f"dco {tag}", batch_deck(points), includes=["spice/dco.sp"])
+    text = spicerun.deck(f"dco {tag}", batch_deck(points), includes=levels)
     spicerun.run(tag, text, folder)
     waves = []
     for _, _, _, name in points:
@@ -169,7 +170,7 @@ def simulate(points, folder, tag):
 
 
 def measure(codes_list, folder, tag, skip, periods, model=(NOMINAL_TOP, 1.0), margin=1.15,
-            workers=WORKERS):
+            workers=WORKERS, levels=LEVELS):
     """Frequency (MHz), duty and supply power (mW) of each code set, from rising edges of ckv.
 
     Each transient is sized from the 1/f model, long enough for a ring `margin` times slower
@@ -185,7 +186,7 @@ def measure(codes_list, folder, tag, skip, periods, model=(NOMINAL_TOP, 1.0), ma
     # every process gets its own folder, because spicerun rewrites .spiceinit on each run
     chunks = [jobs[i::workers] for i in range(workers) if jobs[i::workers]]
     with ThreadPoolExecutor(max_workers=len(chunks)) as pool:
-        futures = [pool.submit(simulate, chunk, Path(folder) / f"{tag}{i}", f"{tag}{i}")
+        futures = [pool.submit(simulate, chunk, Path(folder) / f"{tag}{i}", f"{tag}{i}", levels)
                    for i, chunk in enumerate(chunks)]
         waves = {}
         for chunk, future in zip(chunks, futures):
@@ -209,13 +210,28 @@ def measure(codes_list, folder, tag, skip, periods, model=(NOMINAL_TOP, 1.0), ma
     return out
 
 
-def calibrate(folder):
+def calibrate(folder, levels=LEVELS):
     """Fit the 1/f estimate to the two extreme codes, so later runs are sized right."""
     low, high = measure([(0, 0, 0), (31, 31, 63)], folder, "cal", skip=2, periods=1, margin=1.6,
-                        workers=2)
+                        workers=2, levels=levels)
     span = sum(NOMINAL_SLOPE[bank] * (2 ** width - 1) for bank, width in WIDTHS)
     top = 1.0 / high["f_mhz"]
     return low, high, (top, (1.0 / low["f_mhz"] - top) / span)
+
+
+def band_ends(folder, model, workers=WORKERS, levels=LEVELS):
+    """Runs at acq and trk all 0 and all 1 for every pvt, and the (bottom, top) of each band.
+
+    ckv edges are two or three time steps long, so a ckv crossing carries up to a few ps of
+    interpolation noise at the bottom of the range. Overlaps and steps are differences of near
+    frequencies, so the bands come from the slower differential tap of the same runs.
+    """
+    ends = [(pvt, 0, 0) for pvt in range(32)] + [(pvt, 31, 63) for pvt in range(32)]
+    runs = measure(ends, folder, "band", skip=1, periods=2, model=model, workers=workers,
+                   levels=levels)
+    bottom = {r["pvt"]: r["f_tap_mhz"] for r in runs if r["acq"] == 0}
+    ceiling = {r["pvt"]: r["f_tap_mhz"] for r in runs if r["acq"] == 31}
+    return runs, [(bottom[p], ceiling[p]) for p in range(32)]
 
 
 def main():
@@ -229,15 +245,10 @@ def main():
         return measure(codes_list, folder, tag, skip, periods, model=model)
 
     # band ends
-    ends = [(pvt, 0, 0) for pvt in range(32)] + [(pvt, 31, 63) for pvt in range(32)]
-    band_runs = sized(ends, "band", skip=1, periods=2)
+    band_runs, bands = band_ends(folder, model)
     points += band_runs
-    # ckv edges are two or three time steps long, so a ckv crossing carries up to a few ps of
-    # interpolation noise at the bottom of the range; overlaps and steps are differences of
-    # near frequencies and come from the slower differential tap of the same runs instead
-    bottom = {r["pvt"]: r["f_tap_mhz"] for r in band_runs if r["acq"] == 0}
-    ceiling = {r["pvt"]: r["f_tap_mhz"] for r in band_runs if r["acq"] == 31}
-    bands = [(bottom[p], ceiling[p]) for p in range(32)]
+    bottom = {pvt: band[0] for pvt, band in enumerate(bands)}
+    ceiling = {pvt: band[1] for pvt, band in enumerate(bands)}
     overlap = band_overlap(bands)
 
     # a corner whose range misses 600 MHz takes the steps in the nearest band instead,

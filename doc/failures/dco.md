@@ -4,7 +4,7 @@ dco_core is a four-stage pseudo-differential ring of starved inverters (16/10 µ
 
 The wire loads of the ring nodes follow a floorplan in which each node runs along its own row of four PVT, four ACQ and eight TRK unit sites at 11.5, 3.2 and 3 µm pitch (83 µm), plus 22 µm to its driver, the next stage and the latch. A row with fewer units keeps dummy sites so that the eight rows match, which gives every ring node 105 µm (15.75 fF). The eight rows are stacked, so each code line runs 100 µm (15 fF) down the bank.
 
-Figures below are schematic, from the dco bench (`signoff sim signoff/adpll.toml dco`) unless an item names an ad hoc run of dco_core alone.
+Figures below are schematic, from the dco bench (`signoff sim signoff/adpll.toml dco`) unless an item names an ad hoc run of dco_core alone. The ring bench (`signoff sim signoff/dco_core.toml ring`) measures dco_core alone for its own configuration. It loads the taps with the dco level itself, so the whole dco_buf and the 10 µm tap wires are in place, and it takes the band ends from the differential tap as the dco bench does.
 
 ## Bank bits on a subset of ring nodes
 
