@@ -67,3 +67,4 @@ With the narrower ring the dividers bench at ff_1v26_m40c gave no ckv_d edge at 
 - At the slow corner the steps at 600 MHz are 1.85 MHz (ACQ) and 278.4 kHz (TRK), because the ring's charge per cycle falls with its drive. At the fast corner the DCO draws 4.21 mW.
 - The ff bottom of 442.4 MHz leaves 15 MHz short of the 427 MHz design margin.
 - The narrower ring devices raise the flicker noise of each device, relative to its current, by about 2 dB (pmos) and 1 dB (nmos) against the 26/13 µm ring. The jitter estimate has not been redone.
+- The calibration runs of the dco and ring benches are sized for a ring within 1.6 times of the nominal top (1120 MHz at tt). An extracted ring near 0.45 of its schematic frequency would fall outside that, so NOMINAL_TOP must move with the first extraction.
