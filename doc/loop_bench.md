@@ -66,7 +66,8 @@ quarters of it (doc/swaps.md).
 KLU was tried on the transient decks and kept there. On the first 50 ns of the transistor run at tt
 it took 349 s against 386 s for the default solver (9 % less), on ten cycles of the settling run
 17.5 s against 25.0 s, and on the dividers bench at tt 147 s against 152 s, with equal figures in each
-pair. It is not used on .noise, which it breaks.
+pair. On the ring bench at tt, whose decks hold only the DCO, it gave no gain (144 s of CPU against
+137 s), so the dco and ring decks keep the default solver. It is not used on .noise, which it breaks.
 
 ## Results at tt
 

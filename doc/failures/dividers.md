@@ -16,7 +16,7 @@ The dividers bench drives vpa_div8, ref_buf and three post_div instances (one fo
 | ss_1v14_125c | 636, 185 | 0 | 612 | 809 | 1548 | 143 |
 | ff_1v26_m40c | 1267, 444 | 0 | 298 | 431 | 786 | 153 |
 
-The cks figures are taken at the top code. The counter also counted right in a scratch deck of vpa_div8 alone, clocked at 100 MHz at ff, 1.14 V, 125 °C (schematic), where a floating qb node stayed within 130 mV of its rail through the 5 ns clock-low phase.
+The cks figures are taken at the top code. After the ring was narrowed for the slow-corner top (doc/failures/dco.md), the dividers bench again gave no count error at any corner, with DCO tops of 1120.4 MHz (tt), 783.7 MHz (ss_1v14_125c) and 1553.1 MHz (ff_1v26_m40c), and took 132 s of CPU at ff (schematic). The counter also counted right in a scratch deck of vpa_div8 alone, clocked at 100 MHz at ff, 1.14 V, 125 °C (schematic), where a floating qb node stayed within 130 mV of its rail through the 5 ns clock-low phase.
 
 ## One deck for each post-divider ratio was too slow
 
