@@ -50,7 +50,7 @@ SETTINGS = bus("cs", 2) + bus("va", 2) + ["gate"] + bus("post_sel", 2) + ["div_r
 CONTROLS = ["dco_en"] + CODES + SETTINGS
 LOGIC_OUTPUTS = CODES + ["dco_en"] + SETTINGS
 TDC_Q = bus("tdc_q", 30)
-FEEDBACK = ["ckr", "ckv8"] + bus("vpa_q", 3) + TDC_Q
+FEEDBACK = ["ref_b", "ckr", "ckv8"] + bus("vpa_q", 3) + TDC_Q
 
 
 def flat(net):
@@ -70,8 +70,9 @@ def supply_network():
     """Each supply through 1 nH and 0.5 ohm, with on-chip MIM decoupling."""
     lines = []
     for net in ("vdd", "vdd_dco", "vdd_logic"):
-        # supplies ramp up in 5 ns, since the run starts from zero (uic)
-        lines += [f"vsup_{net} pad_{net} 0 pwl(0 0 5n {{vdd}})",
+        # supplies ramp up in 2 ns, since the run starts from zero (uic), and are up before the first
+        # reference edge starts the DCO
+        lines += [f"vsup_{net} pad_{net} 0 pwl(0 0 2n {{vdd}})",
                   f"lpkg_{net} pad_{net} bond_{net} 1n",
                   f"rpkg_{net} bond_{net} {net} 0.5",
                   # 100 pF of MIM on each supply
@@ -133,9 +134,11 @@ def in_place_deck(codes, trk):
         for bit in range(width):
             high = (levels[bank] >> bit) & 1
             drivers.append(f"xout_{bank}{bit} {bank}[{bit}] {'vdd_logic' if high else '0'} vdd_logic 0 sg13g2_buf_1")
-    for net in ("dco_en", "smp", "en", "div_rst", "post_sel[1]", "post_sel[0]"):
-        level = "vdd_logic" if net == "dco_en" else "0"
-        drivers.append(f"xout_{flat(net)} {net} {level} vdd_logic 0 sg13g2_buf_1")
+    for net in ("smp", "en", "div_rst", "post_sel[1]", "post_sel[0]"):
+        drivers.append(f"xout_{flat(net)} {net} 0 vdd_logic 0 sg13g2_buf_1")
+    # dco_en rises at the first reference edge, as the logic raises it in the loop
+    drivers += ["ven en_src 0 pwl(0 0 2.8n 0 2.85n {vdd})",
+                "xout_dco_en dco_en en_src vdd_logic 0 sg13g2_buf_1"]
     # the time step of the code table's runs: a ring at 50 steps a period runs about 0.15 % slow in
     # trap, so a coarser step than the table's would read as an offset of its own
     step = 1 / 600e6 / 50 / 1.15
@@ -175,12 +178,13 @@ def settling_deck(cycles, trim):
     analog = [flat(net) for net in FEEDBACK]
     body = [f".include {spicerun.STDCELLS}", ".include dco_table.inc", ideal_supplies(), source,
             "xref ref_in smp d_ckv d_ref_b d_cks d_ckr vdd 0 ref_buf_behav_core",
-            "xtdc d_ckv d_ref_b smp " + " ".join(digital[5:])
+            "xtdc d_ckv d_ref_b smp " + " ".join("d_" + flat(net) for net in TDC_Q)
             + f" tdc_behav_core tau={trim['step_s']:.4e} twin={trim['window_s']:.4e} settle=0.5n",
             "xdco b_dco_en " + " ".join("b_" + flat(net) for net in bus("trk", 6))
             + " d_ckv dco_behav_core",
-            "xdiv d_ckv d_cks d_div_rst " + " ".join(digital[2:5]) + " " + digital[1] + " vpa_div8_behav_core",
-            "ardr [d_ckr " + " ".join(digital[1:]) + "] [" + " ".join(analog) + "] stand_in_drive",
+            "xdiv d_ckv d_cks d_div_rst " + " ".join("d_" + flat(net) for net in bus("vpa_q", 3))
+            + " d_ckv8 vpa_div8_behav_core",
+            "ardr [" + " ".join(digital) + "] [" + " ".join(analog) + "] stand_in_drive",
             ".model stand_in_drive dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p",
             "arst [b_div_rst] [d_div_rst] stand_in_sense",
             ".model stand_in_sense adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p",

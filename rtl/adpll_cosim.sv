@@ -1,9 +1,9 @@
 `timescale 1ns/1fs
 
-// The Icarus shim of d_cosim carries at most 32 bits a port, so the 35 inputs come in two
+// The Icarus shim of d_cosim carries at most 32 bits a port, so the 36 inputs come in two
 // vectors. The d_cosim instance lists its nodes most significant bit first, in the order below.
 module adpll_cosim (
-  input  logic [4:0]  count_in,   // ckr, ckv8, vpa_q[2:0]
+  input  logic [5:0]  count_in,   // ref_b, ckr, ckv8, vpa_q[2:0]
   input  logic [29:0] tdc_in,     // tdc_q[29:0]
   output logic [24:0] codes_out   // pvt, acq, trk, dco_en, cs, va, gate, post_sel, div_rst
 );
@@ -21,8 +21,9 @@ module adpll_cosim (
   logic        gate;
   logic [1:0]  post_sel;
 
-  wire ckr  = count_in[4];
-  wire ckv8 = count_in[3];
+  wire ref_b = count_in[5];
+  wire ckr   = count_in[4];
+  wire ckv8  = count_in[3];
 
   adpll_core dut (
     .rst_n, .ckr, .ckv8,
@@ -31,7 +32,14 @@ module adpll_cosim (
     .fcw, .regt, .pvt, .acq, .trk, .div_rst
   );
 
-  assign codes_out = {pvt, acq, trk, dco_en, cs, va, gate, post_sel, div_rst};
+  // the DCO is held off until the first reference edge, as RESET does on the chip, because a ring
+  // that powers up enabled can settle in its common-mode state
+  logic started = 1'b0;
+
+  always @(posedge ref_b)
+    started <= 1'b1;
+
+  assign codes_out = {pvt, acq, trk, dco_en & started, cs, va, gate, post_sel, div_rst};
 
   // preset file
   localparam int KEYS = 15;

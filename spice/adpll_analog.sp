@@ -5,7 +5,7 @@
 + pvt[4] pvt[3] pvt[2] pvt[1] pvt[0] acq[4] acq[3] acq[2] acq[1] acq[0]
 + trk[5] trk[4] trk[3] trk[2] trk[1] trk[0]
 + cs[1] cs[0] va[1] va[0] gate post_sel[1] post_sel[0] div_rst
-+ ckr ckv8 vpa_q[2] vpa_q[1] vpa_q[0]
++ ref_b ckr ckv8 vpa_q[2] vpa_q[1] vpa_q[0]
 + tdc_q[29] tdc_q[28] tdc_q[27] tdc_q[26] tdc_q[25] tdc_q[24] tdc_q[23] tdc_q[22] tdc_q[21] tdc_q[20]
 + tdc_q[19] tdc_q[18] tdc_q[17] tdc_q[16] tdc_q[15] tdc_q[14] tdc_q[13] tdc_q[12] tdc_q[11] tdc_q[10]
 + tdc_q[9] tdc_q[8] tdc_q[7] tdc_q[6] tdc_q[5] tdc_q[4] tdc_q[3] tdc_q[2] tdc_q[1] tdc_q[0]

@@ -1,6 +1,6 @@
 * logic in d_cosim: adpll_cosim.vvp, cosim_preset.txt and cosim_trace.txt live in the working folder
 * kit cells come from the deck's own include of the standard cell library
-.subckt logic_io ckr ckv8 vpa_q[2] vpa_q[1] vpa_q[0] tdc_q[29] tdc_q[28] tdc_q[27] tdc_q[26]
+.subckt logic_io ref_b ckr ckv8 vpa_q[2] vpa_q[1] vpa_q[0] tdc_q[29] tdc_q[28] tdc_q[27] tdc_q[26]
 + tdc_q[25] tdc_q[24] tdc_q[23] tdc_q[22] tdc_q[21] tdc_q[20] tdc_q[19] tdc_q[18] tdc_q[17]
 + tdc_q[16] tdc_q[15] tdc_q[14] tdc_q[13] tdc_q[12] tdc_q[11] tdc_q[10] tdc_q[9] tdc_q[8] tdc_q[7]
 + tdc_q[6] tdc_q[5] tdc_q[4] tdc_q[3] tdc_q[2] tdc_q[1] tdc_q[0] pvt[4] pvt[3] pvt[2] pvt[1] pvt[0]
@@ -13,6 +13,7 @@
 .model core d_cosim simulation="ivlng" sim_args=["adpll_cosim.vvp"] delay=20p
 
 * input loads, then bridges into the logic
+xin_ref_b b_ref_b ref_b vdd vss sg13g2_buf_1
 xin_ckr b_ckr ckr vdd vss sg13g2_buf_1
 xin_ckv8 b_ckv8 ckv8 vdd vss sg13g2_buf_1
 xin_vpa_q2 b_vpa_q2 vpa_q[2] vdd vss sg13g2_buf_1
@@ -49,17 +50,17 @@ xin_tdc_q2 b_tdc_q2 tdc_q[2] vdd vss sg13g2_buf_1
 xin_tdc_q1 b_tdc_q1 tdc_q[1] vdd vss sg13g2_buf_1
 xin_tdc_q0 b_tdc_q0 tdc_q[0] vdd vss sg13g2_buf_1
 
-ain [ b_ckr b_ckv8 b_vpa_q2 b_vpa_q1 b_vpa_q0 b_tdc_q29 b_tdc_q28 b_tdc_q27 b_tdc_q26 b_tdc_q25
+ain [ b_ref_b b_ckr b_ckv8 b_vpa_q2 b_vpa_q1 b_vpa_q0 b_tdc_q29 b_tdc_q28 b_tdc_q27 b_tdc_q26 b_tdc_q25
 + b_tdc_q24 b_tdc_q23 b_tdc_q22 b_tdc_q21 b_tdc_q20 b_tdc_q19 b_tdc_q18 b_tdc_q17 b_tdc_q16
 + b_tdc_q15 b_tdc_q14 b_tdc_q13 b_tdc_q12 b_tdc_q11 b_tdc_q10 b_tdc_q9 b_tdc_q8 b_tdc_q7 b_tdc_q6
 + b_tdc_q5 b_tdc_q4 b_tdc_q3 b_tdc_q2 b_tdc_q1 b_tdc_q0 ]
-+ [ d_ckr d_ckv8 d_vpa_q2 d_vpa_q1 d_vpa_q0 d_tdc_q29 d_tdc_q28 d_tdc_q27 d_tdc_q26 d_tdc_q25
++ [ d_ref_b d_ckr d_ckv8 d_vpa_q2 d_vpa_q1 d_vpa_q0 d_tdc_q29 d_tdc_q28 d_tdc_q27 d_tdc_q26 d_tdc_q25
 + d_tdc_q24 d_tdc_q23 d_tdc_q22 d_tdc_q21 d_tdc_q20 d_tdc_q19 d_tdc_q18 d_tdc_q17 d_tdc_q16
 + d_tdc_q15 d_tdc_q14 d_tdc_q13 d_tdc_q12 d_tdc_q11 d_tdc_q10 d_tdc_q9 d_tdc_q8 d_tdc_q7 d_tdc_q6
 + d_tdc_q5 d_tdc_q4 d_tdc_q3 d_tdc_q2 d_tdc_q1 d_tdc_q0 ] sense
 
-* ckr, ckv8 and vpa_q form count_in, tdc_q forms tdc_in, each most significant bit first
-acore [ d_ckr d_ckv8 d_vpa_q2 d_vpa_q1 d_vpa_q0 d_tdc_q29 d_tdc_q28 d_tdc_q27 d_tdc_q26 d_tdc_q25
+* ref_b, ckr, ckv8 and vpa_q form count_in, tdc_q forms tdc_in, each most significant bit first
+acore [ d_ref_b d_ckr d_ckv8 d_vpa_q2 d_vpa_q1 d_vpa_q0 d_tdc_q29 d_tdc_q28 d_tdc_q27 d_tdc_q26 d_tdc_q25
 + d_tdc_q24 d_tdc_q23 d_tdc_q22 d_tdc_q21 d_tdc_q20 d_tdc_q19 d_tdc_q18 d_tdc_q17 d_tdc_q16
 + d_tdc_q15 d_tdc_q14 d_tdc_q13 d_tdc_q12 d_tdc_q11 d_tdc_q10 d_tdc_q9 d_tdc_q8 d_tdc_q7 d_tdc_q6
 + d_tdc_q5 d_tdc_q4 d_tdc_q3 d_tdc_q2 d_tdc_q1 d_tdc_q0 ]

@@ -18,7 +18,7 @@ HEADER = "# ckr time_ns r_v delta_t_r t_v phe trk fcw\n"
 BENCH = """
 `timescale 1ns/1fs
 module bench;
-  logic [4:0]  count_in = '0;
+  logic [5:0]  count_in = '0;
   logic [29:0] tdc_in;
   logic [24:0] codes_out;
   adpll_cosim wrapper (.count_in, .tdc_in, .codes_out);
