@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""TDC bench: trim search, phase ramp of ckv against ref_b, gated and running current."""
+"""TDC bench: trim codes, phase ramp of ckv against ref_b, gated and running current."""
 
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -13,12 +13,26 @@ import spicerun  # noqa: E402
 STAGES = 30
 T_REF = 20e-9
 T_450 = 1 / 450e6
+T_CKV = 1 / 600e6
 TARGET_STEP = 112e-12
+STEP_RANGE = (100e-12, 125e-12)
 MID_CODE = (2, 2)
 RAMP_CYCLES = 4
-RAMP_SHIFT = 400e-12
-TRIM_TAPS = 12
 TSTEP = "33p"
+
+TRIM_TAPS = 12
+
+# window deck; the slowest window at the slow corner is about 10 ns
+REPLICA_STAGES = 32
+WINDOW_REF = 1e-9
+WINDOW_STOP = 16e-9
+
+# gate nets of the line's legs; p legs are off above OFF_P * vdd and n legs below OFF_N * vdd
+OFF_P = 0.8
+OFF_N = 0.2
+BASE_LEGS = [("enb", "p"), ("enn", "n")]
+CS_LEGS = {0: [("g0b", "p"), ("g0", "n")], 1: [("g1b", "p"), ("g1", "n")]}
+SAMPLE_LEVEL = 0.2
 
 
 def rising_edges(q):
@@ -63,14 +77,223 @@ def line_step(crossings):
     return step
 
 
-def code_nets(cs, va):
-    levels = {"cs1": cs >> 1, "cs0": cs & 1, "va1": va >> 1, "va0": va & 1}
-    return "\n".join(f"X{net} {net} {'vdd' if bit else 'vss'} vdd vss sg13g2_buf_1"
-                     for net, bit in levels.items())
+def _finite(**values):
+    for name, value in values.items():
+        if value is None or not np.isfinite(value):
+            raise ValueError(f"{name} is missing")
+
+
+def usable_steps(step, window, enter, stop, hold):
+    """Taps of the frozen line that hold ckv from this window, in steps.
+
+    The line input carries ckv from enter after en rises until hold after en falls, and the line
+    moves until stop after en falls, when its last leg is off. Tap k then holds the input of
+    (k + 1) steps before stop, so only taps reaching back no further than the entry and no later
+    than the hold are fresh, and the line has STAGES of them at most."""
+    _finite(step=step, window=window, enter=enter, stop=stop, hold=hold)
+    if step <= 0 or window <= 0:
+        raise ValueError("step and window must be positive")
+    reach = (window + stop - enter) / step
+    lost = max(0.0, (stop - hold) / step)
+    return min(STAGES, reach) - lost
+
+
+def span_steps(step, window, enter, stop, hold):
+    """Fresh history beyond one 450 MHz period, in steps."""
+    return usable_steps(step, window, enter, stop, hold) - T_450 / step
+
+
+def window_margin(windows, steps):
+    """Least over the trim codes of the window less STAGES steps, in steps of that code."""
+    if not windows or set(windows) != set(steps):
+        raise ValueError("windows and steps must cover the same trim codes")
+    margins = []
+    for code, window in windows.items():
+        _finite(window=window, step=steps[code])
+        if steps[code] <= 0:
+            raise ValueError(f"step of code {code} is not positive")
+        margins.append(window / steps[code] - STAGES)
+    return min(margins)
+
+
+def latest(times):
+    """Latest of a set of event times, such as the leg gate nets crossing their off level."""
+    if not times:
+        raise ValueError("no event was measured")
+    _finite(**{f"event {k}": t for k, t in enumerate(times)})
+    return max(times)
+
+
+def least_margin(later, earlier):
+    """Least difference later[k] - earlier[k] over matched events."""
+    if len(later) != len(earlier) or not later:
+        raise ValueError("events must pair up")
+    _finite(**{f"event {k}": t for k, t in enumerate(list(later) + list(earlier))})
+    return min(a - b for a, b in zip(later, earlier))
+
+
+def leg_nets(cs):
+    nets = list(BASE_LEGS)
+    for bit in (0, 1):
+        if (cs >> bit) & 1:
+            nets += CS_LEGS[bit]
+    return nets
 
 
 def supplies():
     return "Vdd vdd 0 {vdd}\nVss vss 0 0\n.option method=trap\n"
+
+
+def code_sources(cs=None, va=None):
+    """Trim bits through kit buffers; without a code the sources start at 0 for alter."""
+    levels = None if cs is None else {"cs1": cs >> 1, "cs0": cs & 1, "va1": va >> 1, "va0": va & 1}
+    lines = []
+    for net in ("cs1", "cs0", "va1", "va0"):
+        value = "0" if levels is None or not levels[net] else "{vdd}"
+        lines.append(f"V{net} p{net} 0 DC {value}")
+        lines.append(f"X{net} {net} p{net} vdd vss sg13g2_buf_1")
+    return "\n".join(lines)
+
+
+def tdc_instance():
+    qs = " ".join(f"q{k}" for k in range(STAGES - 1, -1, -1))
+    lines = ["Vtdc vtdc 0 {vdd}",
+             f"Xtdc ckv ref_b gate cs1 cs0 va1 va0 {qs} smp vtdc vss tdc",
+             "Xsmp smp_load smp vdd vss sg13g2_inv_1"]
+    lines += [f"Xq{k} q{k}_load q{k} vdd vss sg13g2_inv_1" for k in range(STAGES)]
+    # the latches and both delay chains start from a known state
+    sets = [f"v(q{k})=0 v(xtdc.xbank.qb{k})={{vdd}}" for k in range(STAGES)]
+    sets += [f"v(xtdc.tap{k})={{vdd}}" if k % 2 == 0 else f"v(xtdc.tap{k})=0" for k in range(STAGES)]
+    ports = {"en", "sclk", "smp", "done"}
+    sets += [f"v(xtdc.xenabler.{net})={level:.4f}" for net, level in enabler_levels(spicerun.supply()).items()
+             if net not in ports]
+    lines.append(".nodeset " + " ".join(sets))
+    return "\n".join(lines)
+
+
+def clock_sources(ckv_pulse, ref_pulse, gate):
+    return "\n".join([f"Vck ckp 0 PULSE({ckv_pulse})", "Rck ckp cka 100",
+                      "Xbc ckv cka vdd vss sg13g2_buf_4",
+                      f"Vrf rfp 0 PULSE({ref_pulse})", "Rrf rfp rfa 100",
+                      "Xbr ref_b rfa vdd vss sg13g2_buf_4",
+                      f"Vgt gin 0 {gate}", "Xg gate gin vdd vss sg13g2_buf_1"])
+
+
+def freeze_measures(prefix, start, vdd, cs):
+    """Timing of one window from start on: en, the leg gate nets, the aligner and sclk."""
+    probes = {"en_rise": ("xtdc.en", 0.5, "rise"), "en_fall": ("xtdc.en", 0.5, "fall"),
+              "sclk": ("xtdc.sclk", SAMPLE_LEVEL, "rise"),
+              "hold_n": ("xtdc.en", OFF_N, "fall"), "hold_p": ("xtdc.xaligner.enb", OFF_P, "rise"),
+              "enter_a": ("xtdc.xaligner.enb", 0.5, "fall")}
+    for net, kind in leg_nets(cs):
+        off = (OFF_P, "rise") if kind == "p" else (OFF_N, "fall")
+        on = (0.5, "fall") if kind == "p" else (0.5, "rise")
+        probes[f"off_{net}"] = (f"xtdc.xline.{net}", *off)
+        probes[f"on_{net}"] = (f"xtdc.xline.{net}", *on)
+    return [f".meas tran {prefix}{name} when v({net})={level * vdd:.4f} {edge}=1 from={start:.4e}"
+            for name, (net, level, edge) in probes.items()]
+
+
+def freeze_timing(values, prefix, cs):
+    """en rise and fall, and the entry, stop, hold and sample times of one window from them."""
+    get = values.get
+    en_rise, en_fall = get(f"{prefix}en_rise"), get(f"{prefix}en_fall")
+    nets = [net for net, _ in leg_nets(cs)]
+    ons = [get(f"{prefix}on_{net}") for net in nets] + [get(f"{prefix}enter_a")]
+    offs = [get(f"{prefix}off_{net}") for net in nets]
+    _finite(en_rise=en_rise, en_fall=en_fall)
+    return {"window": en_fall - en_rise,
+            "enter": latest(ons) - en_rise,
+            "stop": latest(offs) - en_fall,
+            "hold": latest([get(f"{prefix}hold_n"), get(f"{prefix}hold_p")]) - en_fall,
+            "sample": get(f"{prefix}sclk") - en_fall if get(f"{prefix}sclk") is not None else None}
+
+
+def enabler_levels(vdd):
+    """Settled levels inside edge_enabler with ref_b low and gate high."""
+    high = {"rbn", "rep", "wb", "rd2", "rd4", "sclkn", "sclkb", "sd1", "smpb"}
+    low = {"rbp", "en", "rd1", "rd3", "done", "sclkp", "sclk", "sd2", "smp"}
+    levels = {net: vdd for net in high} | {net: 0.0 for net in low}
+    for k in range(REPLICA_STAGES):
+        if k < REPLICA_STAGES - 1:
+            levels[f"r{k}"] = 0.0 if k % 2 == 0 else vdd
+        levels[f"spR{k}"], levels[f"snR{k}"] = vdd, 0.0
+    return levels
+
+
+def window_deck(vdd):
+    """edge_enabler alone at every trim code in turn, one window each."""
+    ref = f"0 {{vdd}} {WINDOW_REF:.3e} 100p 100p 40n 80n"
+    ports = {"en", "sclk", "smp"}
+    levels = " ".join(f"v({'' if net in ports else 'xenabler.'}{net})={level:.4f}"
+                      for net, level in enabler_levels(vdd).items())
+    levels += f" v(gate)={vdd:.4f} v(ref_b)=0"
+    parts = [supplies(), f".include {spicerun.STDCELLS}",
+             f"Vrf rfp 0 PULSE({ref})", "Rrf rfp rfa 100", "Xbr ref_b rfa vdd vss sg13g2_buf_4",
+             "Xg gate vdd vdd vss sg13g2_buf_1", code_sources(),
+             "Xenabler ref_b gate cs1 cs0 va1 va0 en sclk smp vdd vss edge_enabler",
+             # gate area of the leg drivers and the aligner on en, and of the flip-flop clocks on sclk
+             "Xen_n vss en vss vss sg13_lv_nmos w=4u l=0.13u", "Xen_p vdd en vdd vdd sg13_lv_pmos w=6u l=0.13u",
+             "Xsclk_n vss sclk vss vss sg13_lv_nmos w=9u l=0.13u",
+             "Xsclk_p vdd sclk vdd vdd sg13_lv_pmos w=9u l=0.13u",
+             "Cen en vss 3f", "Csclk sclk vss 3f", "Csmp smp vss 1.5f",
+             # without node sets the operating point of the replica costs more than its window
+             ".nodeset " + levels,
+             ".control"]
+    for code in range(16):
+        cs, va = code >> 2, code & 3
+        for net, bit in (("cs1", cs >> 1), ("cs0", cs & 1), ("va1", va >> 1), ("va0", va & 1)):
+            parts.append(f"alter @v{net}[dc]={vdd * bit:.4f}")
+        parts += ["delete all", f"stop when v(sclk) > {vdd / 2:.4f}", f"tran {TSTEP} {WINDOW_STOP:.4e}",
+                  f"meas tran c{code}_en_rise when v(en)={vdd / 2:.4f} rise=1 from={WINDOW_REF:.4e}",
+                  f"meas tran c{code}_en_fall when v(en)={vdd / 2:.4f} fall=1 from={WINDOW_REF:.4e}"]
+    parts.append(".endc")
+    return "\n".join(parts)
+
+
+def ramp_deck(cs, va, gate_on=True, cycles=RAMP_CYCLES):
+    """ckv runs at exactly 600 MHz and each reference cycle is T_CKV / cycles longer than T_REF,
+    so the cycles step ckv through one whole period against ref_b."""
+    shift = T_CKV / cycles if gate_on else 0.0
+    high = T_CKV / 2 - 60e-12
+    t_ref0 = 2e-9
+    period = T_REF + shift
+    stop = t_ref0 + cycles * period
+    gate = "PWL(0 0 0.4n 0 0.5n {vdd})" if gate_on else "0"
+    vdd = spicerun.supply()
+    parts = [supplies(), f".include {spicerun.STDCELLS}",
+             clock_sources(f"0 {{vdd}} 0.3n 60p 60p {high:.6e} {T_CKV:.6e}",
+                           f"0 {{vdd}} {t_ref0:.3e} 100p 100p 9.9n {period:.6e}", gate),
+             code_sources(cs, va), tdc_instance(),
+             f".tran {TSTEP} {stop:.4e}"]
+    # the charge of whole reference cycles, each from just before its ref_b edge
+    parts.append(f".meas tran iavg avg i(Vtdc) from={t_ref0 - 0.5e-9:.4e} to={stop - 0.5e-9:.4e}")
+    for n in range(cycles if gate_on else 0):
+        t0 = t_ref0 + n * period
+        parts += freeze_measures(f"w{n}_", t0 - 1e-9, vdd, cs)
+        parts.append(f".meas tran smp{n} when v(smp)='vdd/2' rise=1 from={t0 - 1e-9:.4e}")
+        parts.append(f".meas tran ref{n} when v(ref_b)='vdd/2' rise=1 from={t0 - 1e-9:.4e}")
+        for k in range(STAGES):
+            parts.append(f".meas tran q{n}_{k} find v(q{k}) at={t0 + 9e-9:.4e}")
+    return "\n".join(parts)
+
+
+def word(values, cycle, vdd):
+    bits = []
+    for k in range(STAGES):
+        level = values.get(f"q{cycle}_{k}")
+        if level is None:
+            raise spicerun.SimulationError(f"q{k} of cycle {cycle} was not measured")
+        bits.append(1 if level > vdd / 2 else 0)
+    return bits
+
+
+def choose_code(steps):
+    """Code with the step nearest the target among those in range, as TRIM picks it."""
+    inside = {code: step for code, step in steps.items() if STEP_RANGE[0] <= step <= STEP_RANGE[1]}
+    if not inside:
+        raise ValueError("no trim code gives a step in range")
+    return min(inside, key=lambda code: abs(inside[code] - TARGET_STEP))
 
 
 def trim_deck():
@@ -101,67 +324,20 @@ def trim_deck():
     return "\n".join(parts)
 
 
-def tdc_instance():
-    qs = " ".join(f"q{k}" for k in range(STAGES - 1, -1, -1))
-    lines = ["Vtdc vtdc 0 {vdd}",
-             f"Xtdc ckv ref_b gate cs1 cs0 va1 va0 {qs} smp vtdc vss tdc",
-             "Xsmp smp_load smp vdd vss sg13g2_inv_1"]
-    lines += [f"Xq{k} q{k}_load q{k} vdd vss sg13g2_inv_1" for k in range(STAGES)]
-    # the latches and both delay chains start from a known state
-    sets = [f"v(q{k})=0 v(xtdc.xbank.qb{k})={{vdd}}" for k in range(STAGES)]
-    sets += [f"v(xtdc.tap{k})={{vdd}}" if k % 2 == 0 else f"v(xtdc.tap{k})=0" for k in range(STAGES)]
-    sets += [f"v(xtdc.xenabler.r{k})=0" if k % 2 == 0 else f"v(xtdc.xenabler.r{k})={{vdd}}"
-             for k in range(STAGES - 1)]
-    lines.append(".nodeset " + " ".join(sets))
-    return "\n".join(lines)
-
-
-def ramp_deck(cs, va, gate_on=True, cycles=RAMP_CYCLES):
-    """ckv runs RAMP_SHIFT / 12 short of 600 MHz, so every reference cycle moves it by RAMP_SHIFT."""
-    period = (T_REF - RAMP_SHIFT) / 12
-    high = period / 2 - 60e-12
-    t_ref0 = 2e-9
-    stop = t_ref0 + cycles * T_REF
-    gate = "PWL(0 0 0.4n 0 0.5n {vdd})" if gate_on else "0"
-    parts = [supplies(), f".include {spicerun.STDCELLS}",
-             f"Vck ckp 0 PULSE(0 {{vdd}} 0.3n 60p 60p {high:.6e} {period:.6e})",
-             "Rck ckp cka 100", "Xbc ckv cka vdd vss sg13g2_buf_4",
-             f"Vrf rfp 0 PULSE(0 {{vdd}} {t_ref0:.3e} 100p 100p 9.9n 20n)",
-             "Rrf rfp rfa 100", "Xbr ref_b rfa vdd vss sg13g2_buf_4",
-             f"Vgt gin 0 {gate}", "Xg gate gin vdd vss sg13g2_buf_1",
-             code_nets(cs, va), tdc_instance(),
-             f".tran {TSTEP} {stop:.4e}",
-             f".meas tran iavg avg i(Vtdc) from={t_ref0 + (cycles - 1) * T_REF:.4e} to={stop:.4e}"]
-    for n in range(cycles if gate_on else 0):
-        t0 = t_ref0 + n * T_REF
-        parts.append(f".meas tran ref{n} when v(ref_b)='vdd/2' rise=1 from={t0 - 1e-9:.4e}")
-        parts.append(f".meas tran en_rise{n} when v(xtdc.en)='vdd/2' rise=1 from={t0 - 1e-9:.4e}")
-        parts.append(f".meas tran en_fall{n} when v(xtdc.en)='vdd/2' fall=1 from={t0 - 1e-9:.4e}")
-        parts.append(f".meas tran sclk{n} when v(xtdc.sclk)='vdd/2' rise=1 from={t0 - 1e-9:.4e}")
-        parts.append(f".meas tran smp{n} when v(smp)='vdd/2' rise=1 from={t0 - 1e-9:.4e}")
-        for k in range(STAGES):
-            parts.append(f".meas tran q{n}_{k} find v(q{k}) at={t0 + 9e-9:.4e}")
-    return "\n".join(parts)
-
-
-def word(values, cycle, vdd):
-    bits = []
-    for k in range(STAGES):
-        level = values.get(f"q{cycle}_{k}")
-        if level is None:
-            raise spicerun.SimulationError(f"q{k} of cycle {cycle} was not measured")
-        bits.append(1 if level > vdd / 2 else 0)
-    return bits
-
-
-def trim_steps(folder):
-    """Line step at every trim code, from one edge's crossing times, and the code nearest the target."""
-    values = spicerun.measures(spicerun.run("trim", spicerun.deck("tdc trim search", trim_deck()), folder))
-    steps = {}
+def trim_codes(folder):
+    """Line step and window at every trim code, from the trim and window decks side by side."""
+    vdd = spicerun.supply()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        trim = pool.submit(spicerun.run, "trim", spicerun.deck("tdc trim search", trim_deck()), folder)
+        window = pool.submit(spicerun.run, "window", spicerun.deck("tdc windows", window_deck(vdd)), folder)
+        trim, window = spicerun.measures(trim.result()), spicerun.measures(window.result())
+    codes = {}
     for code in range(16):
-        crossings = [values.get(f"x{code}_{k}", np.nan) for k in range(TRIM_TAPS)]
-        steps[(code >> 2, code & 3)] = line_step(crossings)
-    return steps, min(steps, key=lambda c: abs(steps[c] - TARGET_STEP))
+        crossings = [trim.get(f"x{code}_{k}", np.nan) for k in range(TRIM_TAPS)]
+        rise, fall = window.get(f"c{code}_en_rise"), window.get(f"c{code}_en_fall")
+        _finite(en_rise=rise, en_fall=fall)
+        codes[(code >> 2, code & 3)] = {"step": line_step(crossings), "window": fall - rise}
+    return codes
 
 
 def trim_search(folder):
@@ -169,10 +345,9 @@ def trim_search(folder):
     timing at the corner."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    steps, (cs, va) = trim_steps(folder)
-    window = spicerun.measures(spicerun.run(
-        "window", spicerun.deck("tdc window", ramp_deck(cs, va, cycles=1), ["spice/tdc.sp"]), folder))
-    return {"cs": cs, "va": va, "step_s": steps[(cs, va)], "window_s": window["en_fall0"] - window["en_rise0"]}
+    codes = trim_codes(folder)
+    cs, va = choose_code({code: timing["step"] for code, timing in codes.items()})
+    return {"cs": cs, "va": va, "step_s": codes[(cs, va)]["step"], "window_s": codes[(cs, va)]["window"]}
 
 
 def main():
@@ -180,7 +355,9 @@ def main():
     folder = spicerun.workdir()
     includes = ["spice/tdc.sp"]
 
-    steps, (cs, va) = trim_steps(folder)
+    codes = trim_codes(folder)
+    steps = {code: timing["step"] for code, timing in codes.items()}
+    cs, va = choose_code(steps)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         ramp_job = pool.submit(spicerun.run, "ramp",
@@ -193,37 +370,49 @@ def main():
 
     # every rising edge in a word is one ckv period older than the one before it
     delays, positions = [], []
-    period = (T_REF - RAMP_SHIFT) / 12
     offset = 0.0
-    latest = None
+    newest = None
     for n in range(RAMP_CYCLES):
         bits = word(ramp, n, vdd)
         first = decode_edge(bits)
         # a drop means a newer ckv edge has entered the line
-        if latest is not None and first < latest:
-            offset -= period
-        latest = first
+        if newest is not None and first < newest:
+            offset -= T_CKV
+        newest = first
         for order, position in enumerate(rising_edges(bits)):
-            delays.append(n * RAMP_SHIFT + offset + order * period)
+            delays.append(n * T_CKV / RAMP_CYCLES + offset + order * T_CKV)
             positions.append(position)
     step = ramp_step(delays, positions)
 
-    gated_current = -ramp["iavg"]
+    cycles = [freeze_timing(ramp, f"w{n}_", cs) for n in range(RAMP_CYCLES)]
+    spans = [span_steps(step, t["window"], t["enter"], t["stop"], t["hold"]) for t in cycles]
+    sclk_margin = least_margin([t["sample"] for t in cycles], [t["stop"] for t in cycles])
+
+    # gated charge over the ramp, as a current at the 50 MHz reference
+    gated_current = -ramp["iavg"] * (T_REF + T_CKV / RAMP_CYCLES) / T_REF
     running_current = -running["iavg"]
     if gated_current <= 0 or running_current <= 0:
         raise spicerun.SimulationError("supply current has the wrong sign")
 
-    last = RAMP_CYCLES - 1
+    windows = {code: timing["window"] for code, timing in codes.items()}
+    last = cycles[-1]
     print(f"step_ps = {step * 1e12:.2f}")
-    print(f"span_steps = {STAGES - T_450 / step:.2f}")
+    print(f"span_steps = {min(spans):.2f}")
     print(f"gating_ratio = {gated_current / running_current:.4f}")
+    print(f"window_margin_steps = {window_margin(windows, steps):.2f}")
+    print(f"sclk_after_leg_ps = {sclk_margin * 1e12:.1f}")
     print(f"trim_cs = {cs}")
     print(f"trim_va = {va}")
     print(f"untrimmed_step_ps = {steps[MID_CODE] * 1e12:.2f}")
     print(f"line_step_ps = {steps[(cs, va)] * 1e12:.2f}")
-    print(f"window_ns = {(ramp[f'en_fall{last}'] - ramp[f'en_rise{last}']) * 1e9:.3f}")
-    print(f"sclk_delay_ns = {(ramp[f'sclk{last}'] - ramp[f'ref{last}']) * 1e9:.3f}")
-    print(f"smp_delay_ns = {(ramp[f'smp{last}'] - ramp[f'ref{last}']) * 1e9:.3f}")
+    print(f"step_min_ps = {min(steps.values()) * 1e12:.2f}")
+    print(f"step_max_ps = {max(steps.values()) * 1e12:.2f}")
+    print(f"window_ns = {last['window'] * 1e9:.3f}")
+    print(f"enter_ps = {max(t['enter'] for t in cycles) * 1e12:.1f}")
+    print(f"leg_off_ps = {max(t['stop'] for t in cycles) * 1e12:.1f}")
+    print(f"hold_ps = {min(t['hold'] for t in cycles) * 1e12:.1f}")
+    print(f"sclk_after_en_ps = {min(t['sample'] for t in cycles) * 1e12:.1f}")
+    print(f"smp_delay_ns = {(ramp[f'smp{RAMP_CYCLES - 1}'] - ramp[f'ref{RAMP_CYCLES - 1}']) * 1e9:.3f}")
     print(f"gated_current_ua = {gated_current * 1e6:.2f}")
     print(f"running_current_ua = {running_current * 1e6:.2f}")
 
