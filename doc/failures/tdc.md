@@ -16,7 +16,7 @@ In the first full tdc run the ckv-driven devices of the tri-state buffer sat nex
 
 ## Operating point of the trim deck
 
-The trim deck holds 16 copies of tdc_line, one per trim code. Its operating point took 8 minutes of CPU (gmin stepping and source stepping failed or crawled), and still over 5 minutes with node sets on every tap. The deck now starts the transient from the settled tap levels (.ic with uic), which costs under a minute. The tdc decks keep a normal operating point with node sets on the taps, the replica and the flip-flop latches, with gate low at the start so the line is enabled.
+The trim deck holds 16 copies of tdc_line, one per trim code. Its operating point took 8 minutes of CPU (gmin stepping and source stepping failed or crawled), and still over 5 minutes with node sets on every tap. The deck now starts the transient from the settled tap levels (.ic with uic), which costs under a minute. The tdc decks keep a normal operating point with node sets on the taps, the replica and the flip-flop latches, with gate low at the start so the line is enabled. The window deck sets the replica nodes too.
 
 ## Flip-flops with a sized reference misread the taps
 
@@ -24,19 +24,76 @@ The first flip-flop compared the tap with a reference device whose gate sat at v
 
 ## Line kept moving after en fell
 
-The cs1 leg drivers of tdc_line (a 1.2 µm NAND and a 0.6/1.2 µm inverter) drove about 110 fF of leg gates and wire, so the cs1 legs took about 250 ps to turn off after en fell and the flip-flops sampled moving taps. Every leg driver was made 1.6 to 2.5 times wider, which turns all legs off within about 50 ps of en. One stage that is mid-transition at the freeze still moves by a few hundred millivolts from the charge on its virtual rails, and the flip-flop resolves it either way.
+The cs1 leg drivers of tdc_line (a 1.2 µm NAND and a 0.6/1.2 µm inverter) drove about 110 fF of leg gates and wire, so the cs1 legs took about 250 ps to turn off after en fell and the flip-flops sampled moving taps. Every leg driver was made 1.6 to 2.5 times wider. The 50 ps that the sizing comments then claimed was measured before the drivers were made smaller again for the gating budget, and it was taken at mid-rail. Measured against the off levels (p leg gates above 0.8 vdd, n leg gates below 0.2 vdd), the last leg turned off 249 ps after en fell at trim cs=2, va=2 (tdc bench, tt, after the bus and pre-driver change below), while sclk crossed 0.2 vdd 159 ps after en fell. One stage that is mid-transition at the freeze still moves by a few hundred millivolts from the charge on its virtual rails, and the flip-flop resolves it either way.
+
+The n leg gates were driven from the p leg gates (enn from enb, g0 from g0b, g1 from g1b), so every n leg turned off one loaded stage after its p leg. Each n leg driver now has its own small pre-driver from en (enx, g0x, g1x), so both halves start together. The leg gate buses were also taken as 70 µm (10.5 fF), because the line is drawn as two mirrored rows of 15 with the buses between them, and the turn between the rows adds 10 µm to tap 14.
 
 ## Window too long for the gating budget
 
 With the replica at half width and half load, en stayed high for 4.25 ns against 3.3 ns for 30 steps, and the gated current was 0.32 of the running current (tdc bench, tt). The window is set by the replica, so the replica transistors were widened to 0.68 of the line's at half the load, which gives 3.6 ns.
 
+## Window replica did not track the line
+
+The replica in edge_enabler had 30 stages at 0.68 of the line's width, but its cs legs kept 0.26 µm length after the line's moved to 0.13 µm, its va loads scaled by about 0.5, and every stage carried a fixed 2.13 fF MIM that no trim code changes. The window therefore followed the step only at the code where it was set, and about 0.2 step was left after 30 steps at ff_1v26_m40c with cs=0, va=3 (estimate from the sizes).
+
+A scaled replica cannot keep the line's proportions, because the line's cs0 n leg is already at the minimum width of 0.15 µm. Each replica stage is now a copy of a line stage: the same inverter, base and cs legs at the same lengths, the same va MIMs and switches, the same 4 µm stage wire, a 10 µm dummy stub for the tap's run to the bank, and one n and one p gate standing in for a flip-flop input. The margin comes from two extra stages (32 in all, an even number, so the logic after the replica is unchanged). The fixed MIMs are gone.
+
+The window margin is the least over the 16 trim codes of the window (en rise to en fall, window deck) divided by the line step of the same code (trim deck), less 30. The set-up of the flip-flops is not part of it, because sclk is timed from the last leg off (next section). At tt it is 2.16 steps, at cs=3, va=3 (tdc bench, schematic). The fastest codes have up to 5.8 steps, because the replica's first and last gates add about 0.4 ns that does not scale with the step (a fit over the 16 codes at tt).
+
+| Corner | window_margin_steps |
+|---|---|
+| tt | 2.16 |
+| ss_1v14_125c | 2.05 |
+| ff_1v26_m40c | 2.34 |
+
+## sclk sampled a moving line
+
+sclk rose 159 ps after en fell through 0.2 vdd, before the last leg turned off at 249 ps (tdc bench, tt, cs=2, va=2), so sclk_after_leg_ps was -87 ps. A 1.61 µm MIM on rd2 and a 1.14 µm MIM on rd4 of the sclk delay chain brought sclk to 237 ps (-11 ps). Each of the four chain nodes rd1 to rd4 now carries a 1.61 µm MIM, and the chain is designed so that sclk crosses 0.2 vdd at least 50 ps after the last leg gate crosses its off level at every corner. The smp edge moves later by the same amount.
+
+| Corner | Code | Last leg off after en | sclk after en | sclk_after_leg_ps |
+|---|---|---|---|---|
+| tt | cs=2, va=2 | 249 ps | 428 ps | 180 |
+| ss_1v14_125c | cs=2, va=0 | 347 ps | 669 ps | 323 |
+| ff_1v26_m40c | cs=0, va=3 | 177 ps | 275 ps | 102 |
+
+The margin is measured at the code that the bench chooses, so at ff_1v26_m40c only the base legs switch. The cs leg buses have their own drivers and loads no larger than the base buses, but the margin with cs=3 at the fast corner has not been run.
+
+sclk_after_leg_ps is the least over the four ramp cycles of the time from the last leg gate net of the chosen code crossing its off level to sclk crossing 0.2 vdd, where the flip-flop tails start to conduct.
+
+## Span figure did not depend on the circuit
+
+span_steps was 30 less one 450 MHz period in steps, so it passed whenever the step did, and the window was compared with nothing. The span now counts only the taps that hold ckv from the current window when the line stops. The line input carries ckv from the entry time after en rises (the later of the aligner's enb and every switching leg gate crossing mid-rail) until the hold time after en falls (the aligner's en below 0.2 vdd and its enb above 0.8 vdd). The line moves until the stop time after en falls, when the last leg gate crosses its off level. Tap k holds the input of (k + 1) steps before the stop, so the fresh taps number
+
+min(30, (window + stop - entry) / step) - max(0, (stop - hold) / step)
+
+and span_steps is that less T_450 / step, the least over the four ramp cycles at the chosen code. A window shorter than 30 steps lowers it, and so does an input that is held long before the line stops. At tt the entry is 188 ps, the hold 73 ps and the stop 249 ps, so 1.8 taps at the input end are stale and span_steps is 9.74 (it was 10.67 by the old arithmetic).
+
+| Corner | Code | span_steps | step_ps |
+|---|---|---|---|
+| tt | cs=2, va=2 | 9.74 | 118.36 |
+| ss_1v14_125c | cs=2, va=0 | 9.66 | 120.74 |
+| ff_1v26_m40c | cs=0, va=3 | 10.03 | 117.25 |
+
+## Gating ratio taken at the wrong frequency and one phase
+
+The running current was taken at 612 MHz and the gated current from the last of the four ramp cycles. A tap frozen near mid-rail can leave a flip-flop's complement inverter conducting for the rest of the cycle, so the gated current of one cycle depends on the phase. ckv now runs at exactly 600 MHz in both decks, and each ramp cycle is a quarter of a DCO period longer than 20 ns, so the four cycles step ckv through one whole period. The gated current is the charge of all four cycles, each from 0.5 ns before its ref_b edge, divided by four periods of 20 ns. The ratio is 0.3187 at tt, and 0.3358 at ss_1v14_125c and 0.3176 at ff_1v26_m40c, where the specification sets no limit.
+
 ## Gating ratio above the 0.28 budget
 
-With the leg drivers widened and the cs legs at 0.26 µm length, the tdc bench at tt gave a gating ratio of 0.345 at trim cs=3, va=3. A run with a separate supply for each cell (one reference cycle each way, tt) split the gated current into 68 µA for tdc_line, 31 µA for edge_enabler, 19 µA for saff_bank and 5 µA for edge_aligner. The line's share is over twice what its window activity explains, because the six leg gate nets (about 350 fF with their 130 µm runs) are charged every reference cycle. The cs legs were moved to 0.13 µm length at half the width, which quarters their gate area, and the leg drivers were made smaller again. The ratio is now 0.318 at cs=2, va=2, which meets the specification's 1/3 but not the 0.28 budget. The next steps are a shorter leg gate run (the line drawn as two rows of 15) and a replica without its fixed MIM.
+With the leg drivers widened and the cs legs at 0.26 µm length, the tdc bench at tt gave a gating ratio of 0.345 at trim cs=3, va=3. A run with a separate supply for each cell (one reference cycle each way, tt) split the gated current into 68 µA for tdc_line, 31 µA for edge_enabler, 19 µA for saff_bank and 5 µA for edge_aligner. The line's share is over twice what its window activity explains, because the six leg gate nets (about 350 fF with their 130 µm runs) are charged every reference cycle. The cs legs were moved to 0.13 µm length at half the width, which quarters their gate area, and the leg drivers were made smaller again. The ratio was then 0.318 at cs=2, va=2, which meets the specification's 1/3 but not the 0.28 budget. The next steps are a shorter leg gate run (the line drawn as two rows of 15) and a replica without its fixed MIM. With the full-size replica, the shorter leg buses and the averaged gated current at exactly 600 MHz, the ratio is 0.3187 at cs=2, va=2 (118.4 µA gated, 371.5 µA running, tdc bench, tt). The replica now costs about half as much again as the 0.68 replica with its fixed MIMs, and the 70 µm buses recover part of that.
 
 ## Bench CPU time
 
-One tdc bench run at tt costs about 7 CPU-minutes (5.4 minutes of wall time on two processes): 73 s for the trim deck, 94 s for the running reference cycle and 248 s for the four-cycle ramp, each including about 5 to 20 s of netlist parsing. About 1,250 transistors are evaluated at every time step, at about 15 µs each. This is over the 3-minute aim. Fewer ramp cycles would cost resolution of the step, so a cheaper ramp needs fewer devices in the deck.
+One tdc bench run costs 8.4, 9.1 and 7.8 CPU-minutes at tt, ss_1v14_125c and ff_1v26_m40c (5.5, 6.0 and 5.2 minutes of wall time on two processes), against 5.6 CPU-minutes for the bench before the replica, span, sclk and 600 MHz changes, and against the 3-minute aim. The machine carried other work in both runs, so the decks were not compared in one run. The decks cost, in seconds of wall time each:
+
+| Deck | Content | tt | ss_1v14_125c | ff_1v26_m40c |
+|---|---|---|---|---|
+| trim | 16 lines, one edge through 12 taps | 83 | 108 | 87 |
+| window | edge_enabler alone at the 16 codes in turn (alter), each stopped at sclk (ss and ff by difference from the total) | 66 | 86 | 50 |
+| ramp | whole TDC, four gated reference cycles at 600 MHz | 248 | 250 | 225 |
+| running | whole TDC, one reference cycle with gate low | 106 | 103 | 104 |
+
+The window deck gives the replica node sets, because its operating point otherwise took over 1,400 iterations, as long as its window. Its first attempt with the whole TDC at each code cost about 50 s a code, mostly in operating points of the flip-flop bank, and a start from initial conditions (uic) does not hold the nets that carry only PSP devices. Three ramp cycles in place of four would save about a quarter of the ramp, at some loss of step resolution.
 
 ## Step from the first decoded edge only
 
