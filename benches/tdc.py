@@ -324,10 +324,10 @@ def trim_deck():
     return "\n".join(parts)
 
 
-def trim_codes(folder):
-    """Line step and window at every trim code, from the trim and window decks side by side."""
+def trim_codes(folder, workers=2):
+    """Line step and window at every trim code, from the trim and window decks."""
     vdd = spicerun.supply()
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         trim = pool.submit(spicerun.run, "trim", spicerun.deck("tdc trim search", trim_deck()), folder)
         window = pool.submit(spicerun.run, "window", spicerun.deck("tdc windows", window_deck(vdd)), folder)
         trim, window = spicerun.measures(trim.result()), spicerun.measures(window.result())
@@ -345,7 +345,8 @@ def trim_search(folder):
     timing at the corner."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    codes = trim_codes(folder)
+    # one deck at a time, because the loop bench runs this beside its own
+    codes = trim_codes(folder, workers=1)
     cs, va = choose_code({code: timing["step"] for code, timing in codes.items()})
     return {"cs": cs, "va": va, "step_s": codes[(cs, va)]["step"], "window_s": codes[(cs, va)]["window"]}
 
