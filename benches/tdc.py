@@ -221,8 +221,8 @@ def enabler_levels(vdd):
     return levels
 
 
-def window_deck(vdd):
-    """edge_enabler alone at every trim code in turn, one window each."""
+def window_deck(vdd, codes=range(16)):
+    """edge_enabler alone at each trim code in turn, one window each."""
     ref = f"0 {{vdd}} {WINDOW_REF:.3e} 100p 100p 40n 80n"
     ports = {"en", "sclk", "smp"}
     levels = " ".join(f"v({'' if net in ports else 'xenabler.'}{net})={level:.4f}"
@@ -240,7 +240,7 @@ def window_deck(vdd):
              # without node sets the operating point of the replica costs more than its window
              ".nodeset " + levels,
              ".control"]
-    for code in range(16):
+    for code in codes:
         cs, va = code >> 2, code & 3
         for net, bit in (("cs1", cs >> 1), ("cs0", cs & 1), ("va1", va >> 1), ("va0", va & 1)):
             parts.append(f"alter @v{net}[dc]={vdd * bit:.4f}")
@@ -324,6 +324,22 @@ def trim_deck():
     return "\n".join(parts)
 
 
+def line_steps(trim):
+    """Line step at every trim code from the crossings of the trim deck."""
+    return {(code >> 2, code & 3): line_step([trim.get(f"x{code}_{k}", np.nan) for k in range(TRIM_TAPS)])
+            for code in range(16)}
+
+
+def windows(window, codes):
+    """Window of each trim code from the window deck."""
+    result = {}
+    for code in codes:
+        rise, fall = window.get(f"c{code}_en_rise"), window.get(f"c{code}_en_fall")
+        _finite(en_rise=rise, en_fall=fall)
+        result[(code >> 2, code & 3)] = fall - rise
+    return result
+
+
 def trim_codes(folder, workers=2):
     """Line step and window at every trim code, from the trim and window decks."""
     vdd = spicerun.supply()
@@ -331,24 +347,21 @@ def trim_codes(folder, workers=2):
         trim = pool.submit(spicerun.run, "trim", spicerun.deck("tdc trim search", trim_deck()), folder)
         window = pool.submit(spicerun.run, "window", spicerun.deck("tdc windows", window_deck(vdd)), folder)
         trim, window = spicerun.measures(trim.result()), spicerun.measures(window.result())
-    codes = {}
-    for code in range(16):
-        crossings = [trim.get(f"x{code}_{k}", np.nan) for k in range(TRIM_TAPS)]
-        rise, fall = window.get(f"c{code}_en_rise"), window.get(f"c{code}_en_fall")
-        _finite(en_rise=rise, en_fall=fall)
-        codes[(code >> 2, code & 3)] = {"step": line_step(crossings), "window": fall - rise}
-    return codes
+    steps, spans = line_steps(trim), windows(window, range(16))
+    return {code: {"step": steps[code], "window": spans[code]} for code in steps}
 
 
 def trim_search(folder):
-    """Trim code, its line step and the window of one gated cycle, for benches that need the TDC's
-    timing at the corner."""
+    """Trim code, its line step and its window, for benches that need the TDC's timing at the corner."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    # one deck at a time, because the loop bench runs this beside its own
-    codes = trim_codes(folder, workers=1)
-    cs, va = choose_code({code: timing["step"] for code, timing in codes.items()})
-    return {"cs": cs, "va": va, "step_s": codes[(cs, va)]["step"], "window_s": codes[(cs, va)]["window"]}
+    vdd = spicerun.supply()
+    steps = line_steps(spicerun.measures(spicerun.run("trim", spicerun.deck("tdc trim search", trim_deck()), folder)))
+    cs, va = choose_code(steps)
+    # the window of the chosen code alone, since the loop bench needs no other
+    code = 4 * cs + va
+    window = spicerun.measures(spicerun.run("window", spicerun.deck("tdc window", window_deck(vdd, [code])), folder))
+    return {"cs": cs, "va": va, "step_s": steps[(cs, va)], "window_s": windows(window, [code])[(cs, va)]}
 
 
 def main():
