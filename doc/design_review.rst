@@ -251,28 +251,35 @@ holds it is named.
    * - L6
      - tdc_span was arithmetic on the step, and window_ns was compared with nothing.
      - hides a failure
-     - See the tdc bench notes in doc/failures/tdc.md.
-     - tdc bench ``tdc_span``
+     - The span counts only the taps that hold fresh ckv when the line stops, from the entry,
+       hold and leg-off times measured on the circuit's nets in every ramp cycle, least over the
+       cycles (doc/failures/tdc.md).
+     - tdc bench ``tdc_span`` (9.74, 9.66 and 10.03 steps at tt, ss, ff)
    * - L7
      - The window replica did not track the line over trim and corner.
      - blocks the TDC at ff
-     - See doc/failures/tdc.md.
-     - tdc bench window margin
+     - Every replica stage is a copy of a line stage with its trims, with no fixed capacitor, and
+       the margin comes from 32 stages.
+     - tdc bench ``tdc_window_margin`` (least over the 16 codes 2.16, 2.05 and 2.34 steps beyond 30)
    * - L8
      - sclk could sample a moving line.
      - costs DNL
-     - See doc/failures/tdc.md.
-     - tdc bench sclk margin
+     - Each n-leg driver has its own pre-driver from en, and the sclk chain is slowed so that
+       sclk follows the last leg off. sclk had come 87 ps before it at tt.
+     - tdc bench ``tdc_sclk_margin`` (180, 323 and 102 ps at tt, ss, ff)
    * - L9
      - The gating ratio was taken at 612 MHz with the gated current of one ramp cycle.
      - misstates a row
-     - See doc/failures/tdc.md.
-     - tdc bench ``tdc_gating``
+     - ckv runs at exactly 600 MHz, and the gated charge is taken over four ramp cycles that step
+       the phase through one DCO period. The ratio meets the specification but not the plan's 0.28.
+     - tdc bench ``tdc_gating`` (0.3187 at tt)
    * - L10
      - The DCO top at the slow corner left no room for the extracted ring.
      - blocks the extracted DCO
-     - See doc/failures/dco.md.
-     - dco bench, ring bench
+     - Every ring node carries 15.75 fF for 105 µm through its bank row, and the ring was narrowed
+       to 16/10 µm with the PVT bank re-centred: the top at ss is 786.5 MHz and the ff bottom
+       442.4 MHz (doc/failures/dco.md). Band overlap fell to 31 %.
+     - dco bench, ring bench (``dco_core.toml``)
    * - L11
      - The settling run replaces more blocks than the specification allows, with fixed delays in
        its ref_buf and vpa_div8 stand-ins.
