@@ -27,14 +27,14 @@ F_REF = 50e6
 FCW_FINAL = 12.0
 STEP_CYCLE = 6
 PHASE_STEP = 4
-SETTLE_CYCLES = 60
+SETTLE_CYCLES = 36
 LAST = 10
 RELEASE_NS = 5.0
 TEN_CYCLES = 10
 STEP_FCW = 12 - 1 / 16
 STEP_AT = 5
 LOCKED_FROM = 2
-IN_PLACE_NS = (30, 80)
+IN_PLACE_NS = (25, 40)
 
 LEVELS = ["spice/dco.sp", "spice/tdc.sp", "spice/adpll_analog.sp", "spice/logic_io.sp"]
 MODELS = ["benches/models/dco_behav.sp", "benches/models/vpa_div8_behav.sp", "benches/models/tdc_behav.sp",
@@ -80,10 +80,8 @@ def supply_network():
     return "\n".join(lines)
 
 
-def reference_source(cycles):
-    stop = 2e-9 + (cycles + 0.5) / F_REF
-    return ("vref ref_src 0 pulse(0 {vdd} 2n 1n 1n 9n 20n)\n"
-            "rref ref_src ref_in 100\n"), stop
+def reference_source():
+    return "vref ref_src 0 pulse(0 {vdd} 2n 1n 1n 9n 20n)\nrref ref_src ref_in 100\n"
 
 
 def stepped_reference(cycles, step_s):
@@ -110,8 +108,8 @@ def analog_instance():
     return "xana " + " ".join(["ref_in"] + CONTROLS + FEEDBACK + ["clk_out", "ckv", "vdd", "vdd_dco", "0", "adpll_analog"])
 
 
-def transistor_deck(cycles, title):
-    source, stop = reference_source(cycles)
+def transistor_deck(stop, title):
+    source = reference_source()
     period = 1 / 600e6
     body = [f".include {spicerun.STDCELLS}", supply_network(), source,
             analog_instance(), logic_instance(), wire_loads(CONTROLS + FEEDBACK),
@@ -125,49 +123,21 @@ def transistor_deck(cycles, title):
     return spicerun.deck(title, "\n".join(body), LEVELS)
 
 
-def in_place_deck(codes, trk):
-    """The DCO at the preset codes in the loop's surroundings: the package network, kit drivers on its
-    code pins and the cells that load ckv and ckv_d, with the TDC line and flip-flops left out."""
-    levels = {"pvt": codes["pvt"], "acq": codes["acq"], "trk": trk}
-    drivers = []
-    for bank, width in (("pvt", 5), ("acq", 5), ("trk", 6)):
-        for bit in range(width):
-            high = (levels[bank] >> bit) & 1
-            drivers.append(f"xout_{bank}{bit} {bank}[{bit}] {'vdd_logic' if high else '0'} vdd_logic 0 sg13g2_buf_1")
-    for net in ("smp", "en", "div_rst", "post_sel[1]", "post_sel[0]"):
-        drivers.append(f"xout_{flat(net)} {net} 0 vdd_logic 0 sg13g2_buf_1")
-    # dco_en rises at the first reference edge, as the logic raises it in the loop
-    drivers += ["ven en_src 0 pwl(0 0 2.8n 0 2.85n {vdd})",
-                "xout_dco_en dco_en en_src vdd_logic 0 sg13g2_buf_1"]
-    # the time step of the code table's runs: a ring at 50 steps a period runs about 0.15 % slow in
-    # trap, so a coarser step than the table's would read as an offset of its own
-    step = 1 / 600e6 / 50 / 1.15
-    body = [f".include {spicerun.STDCELLS}", supply_network(), *drivers,
-            "vref ref_src 0 0", "rref ref_src ref_in 100",
-            "xdco dco_en " + " ".join(CODES) + " ckv ckv_d vdd_dco 0 dco",
-            "xaligner ckv en line_in vdd 0 edge_aligner",
-            "xref ref_in smp ckv ref_b cks ckr vdd 0 ref_buf",
-            "xvpa ckv_d cks div_rst vpa_q[2] vpa_q[1] vpa_q[0] ckv8 vdd 0 vpa_div8",
-            "xpost ckv_d post_sel[1] post_sel[0] div_rst clk_out vdd 0 post_div",
-            "xload clk_out 0 cap_cmim w=11.5u l=11.5u",
-            # the same wires as in the analog top
-            "cw_ckv ckv 0 7.5f", "cw_ckv_d ckv_d 0 7.5f", "cw_line_in line_in 0 1.5f",
-            wire_loads(["dco_en"] + CODES),
-            ".options method=trap klu",
-            f".tran {step:.4e} {IN_PLACE_NS[1] * 1e-9:.4e} 0 {step:.4e} uic",
-            ".control", "run", "wrdata in_place.txt v(xdco.p) v(xdco.n)", "rusage", ".endc"]
-    return spicerun.deck("dco in the loop's surroundings", "\n".join(body), ["spice/dco.sp"])
+def in_place_offset(folder, codes, trim):
+    """Frequency of the DCO in the loop less that of the code table, at the table's trk for 600 MHz.
 
-
-def in_place_offset(folder, codes):
-    """Frequency of the DCO in place less that of the code table, at the table's trk for 600 MHz."""
+    The run is the transistor run itself, cut short, with regT at zero so that trk holds its preset.
+    A ring with only kit drivers on its code pins ran 1.2 MHz faster than in the loop at
+    ss_1v14_125c, so nothing less than the whole deck serves."""
     folder.mkdir(parents=True, exist_ok=True)
-    trk = int(round(trk_for(codes, FCW_FINAL * F_REF)))
-    spicerun.run("in_place", in_place_deck(codes, trk), folder)
-    time_s, tap_p, tap_n = spicerun.read_wrdata(folder / "in_place.txt", 2)
+    cosim.compile(folder)
+    trk = trk_for(codes, FCW_FINAL * F_REF)
+    preset(folder, dict(codes, trk_gain_khz=None), trim, FCW_FINAL, FCW_FINAL, 0, trk, FCW_FINAL * F_REF)
+    run_in(folder, "in_place", transistor_deck(IN_PLACE_NS[1] * 1e-9, "loop on transistors with trk held"))
+    time_s, *_, tap_p, tap_n = waves(folder, 7)
     taps = edges.crossings(time_s, tap_p - tap_n, 0.0, "rise")
     measured = loop_measure.mean_frequency(taps, IN_PLACE_NS[0] * 1e-9, IN_PLACE_NS[1] * 1e-9)
-    return measured - dco_table(codes)[trk]
+    return measured - dco_table(codes)[round(trk)]
 
 
 def settling_deck(cycles, trim):
@@ -243,7 +213,8 @@ def trk_for(codes, frequency):
 
 
 def regt_of(gain_khz):
-    return round(F_REF / (gain_khz * 1e3) * 64) / 64
+    """regT for a TRK gain in kHz a code; None gives zero, which holds trk at its preset."""
+    return 0.0 if gain_khz is None else round(F_REF / (gain_khz * 1e3) * 64) / 64
 
 
 def preset(folder, codes, trim, fcw_start, fcw_final, fcw_cycle, trk, frequency):
@@ -268,7 +239,9 @@ def transistor_run(folder, codes, trim):
     folder.mkdir(parents=True, exist_ok=True)
     cosim.compile(folder)
     preset(folder, codes, trim, FCW_FINAL, STEP_FCW, STEP_AT, codes["trk_exact"], FCW_FINAL * F_REF)
-    return run_in(folder, "transistors", transistor_deck(TEN_CYCLES, "loop on transistors, started in lock"))
+    # ten reference cycles: the run ends one DCO period after the eleventh reference edge
+    stop = 2.5e-9 + TEN_CYCLES / F_REF + 2e-9
+    return run_in(folder, "transistors", transistor_deck(stop, "loop on transistors, started in lock"))
 
 
 def waves(folder, columns):
@@ -377,7 +350,7 @@ def main():
 
     def locked_transistor_run():
         # the transistor run starts from the trk that gives 600 MHz in place, not on ideal supplies
-        offset = in_place_offset(folder / "in_place", codes)
+        offset = in_place_offset(folder / "in_place", codes, trim)
         lock_codes = dict(codes, trk_exact=trk_for(codes, FCW_FINAL * F_REF - offset))
         return offset, lock_codes, transistor_run(folder / "transistors", lock_codes, trim)
 
