@@ -61,6 +61,10 @@ The wider range lowers the band overlap from 38.6 % to 31.1 % at tt (dco bench),
 
 With the narrower ring the dividers bench at ff_1v26_m40c gave no ckv_d edge at the top codes. Its en comes from a kit buffer, whereas the dco bench drives en through 100 Ω with a 50 ps edge. The n0 side was released by en itself and the p0 side by en_b, which the 2/1 µm inverter drove about 1 ns later. By then the edge from n0 had gone round the ring, p0 never rose, and the ring settled with p0 and n0 both low, a common-mode state that the latch cannot break. In ad hoc ff runs through 100 Ω the ring started with a 0.3 ns edge on en and stopped starting at 1 ns, whereas the previous ring still started at 1 ns. The n0 side now takes en_d from a second inverter on en_b, and both inverters are 4/2 µm. The ring starts with edges of 0.05 to 3 ns at the top codes at tt, ss and ff and at the bottom codes at ss and ff, and with the kit buffer, and the stopped ring draws 0.07 µA (ad hoc tt run). The dividers bench now counts without error at all three corners.
 
+## Ring powered up enabled
+
+In the transistor loop run at tt the narrowed ring, powered up from 0 V with en already high, never oscillated: p and n sat at 37 mV and dco_core drew 2 mA (loop bench, schematic). With en high from the start the hold devices never set p0 low and n0 high, and the ring settled in the common-mode state that the latch cannot break. The ring is not changed. RESET holds the DCO off until the supplies are up, and the loop bench's co-simulation does the same until the first reference edge (doc/failures/loop.md). Whether the ring can be made to leave that state by itself has not been studied.
+
 ## Open items
 
 - Band overlap is 31.1 % at tt (30.6 % at ss and ff), under the 40 % design target, for the reason given above.

@@ -32,8 +32,16 @@ In the settling runs the averaged period T_V ended at 14.25, 14.38 and 14.13 ste
 
 ## Transistor run not started in lock
 
-The transistor run took its trk preset from the code table, which is measured with ideal supplies and only the inverter loads of the dco bench. In the loop the ring ran about 0.4 MHz lower, so PHE stood near 1.5 TDC steps and trk climbed from 33 to 36 during the cycles that were called locked. The loop bench now runs the DCO for 80 ns in the loop's surroundings first (the package network of every supply, kit buffers on the code pins, edge_aligner, ref_buf, vpa_div8 and post_div on ckv and ckv_d, and the wires of the analog top), and takes the trk preset from the code table shifted by the offset it measures. At tt the offset was −701 kHz and the preset 37.24, and in the transistor run trk held 37 and 38 over the locked cycles with |PHE| at 0.51 steps (loop bench at tt, schematic).
+The transistor run took its trk preset from the code table, which is measured with ideal supplies and only the inverter loads of the dco bench. In the loop the ring ran about 0.4 MHz lower at tt, so PHE stood near 1.5 TDC steps and trk climbed from 33 to 36 during the cycles that were called locked. The loop bench now measures the offset of the DCO in the loop first and shifts the preset by it. At tt the first version of that run gave −701 kHz and a preset of 37.24, and in the transistor run trk held 37 and 38 over the locked cycles with |PHE| at 0.51 steps (loop bench at tt, schematic, before the ring was narrowed).
 
 ## Offset read from a coarser time step
 
-That first in-place run took 50 time steps a 600 MHz period, while the code table's runs take 57.5 (a 15 % margin on the step). A ring in trap at 50 steps a period runs about 0.15 % slow: at tt with pvt 23, acq 22 and trk 37 the in-place DCO gave 599.95, 600.66 and 600.83 MHz at 50, 100 and 200 steps a period (ad hoc runs of the in-place deck, schematic). The offset therefore held 250 kHz of step error on top of the supply and load effects, and the locked cycles ran at 600.26 MHz. The in-place run now takes the table's step, which gives 600.18 MHz at trk 37 against 600.20 MHz in the transistor run. Absolute frequencies of every deck at 50 steps a period read about 0.15 % low for the same reason, which the DCO rows leave as margin.
+That first in-place run held the DCO, the package network, kit buffers on the code pins and the cells on ckv and ckv_d, and took 50 time steps a 600 MHz period, while the code table's runs take 57.5. A ring in trap at 50 steps a period runs about 0.15 % slow: at tt with pvt 23, acq 22 and trk 37 that deck gave 599.95, 600.66 and 600.83 MHz at 50, 100 and 200 steps a period (ad hoc runs, schematic). The offset therefore held 250 kHz of step error, and the locked cycles ran at 600.26 MHz. Absolute frequencies of every deck at 50 steps a period read about 0.15 % low for the same reason, which the DCO rows leave as margin.
+
+## Offset of a reduced deck at the slow corner
+
+With the table's step the reduced deck agreed with the loop at tt (600.18 against 600.20 MHz at trk 37), but not at ss_1v14_125c. In the first CI run of the narrowed ring it read +2.26 MHz, while the transistor run at the preset trk of 26 ran at 598.80 MHz, 1.2 MHz below what the reduced deck gave at that code (599.96 MHz), so PHE rose to 2.5 steps in the locked cycles and trk moved by only 0.13 codes after the FCW step, too little to judge the correction. Two ad hoc runs at ss with pvt 28, acq 14 and trk 26 located the difference: the whole analog top with kit drivers on its code pins gave 599.75 MHz, and the transistor deck with logic_io and the logic in d_cosim, with regT at zero so that trk held, gave 598.80 MHz, as the loop did. The cause inside logic_io was not found. The offset is now measured with the transistor run itself, cut to 40 ns with regT at zero, over 25 to 40 ns.
+
+## DCO stuck at power-up in the transistor run
+
+After the ring was narrowed, the first transistor run at tt produced no ckr at all: p and n sat at 37 mV and the ring drew 2 mA. The logic drives dco_en high from the first instant of the run, so the ring powered up enabled from all nodes at 0 V, and each single-ended path of the pseudo-differential ring, an even loop of eight inverters, settled in its common-mode state. On the chip RESET holds the DCO off until the supplies are up. The co-simulation wrapper now takes ref_b as an input, as the logic of the plan does, and holds dco_en low until the first reference edge, while the supplies ramp in 2 ns. Short runs of the transistor deck then started the ring at tt, ss_1v14_125c and ff_1v26_m40c, with the first ckr at 30.6, 35.8 and 28.4 ns (ad hoc runs, schematic).
