@@ -5,7 +5,7 @@ cycles) would take over half a day a corner. The bench therefore makes the two r
 it: the settling run, on event stand-ins for the oscillator, dividers, TDC and ref_buf fitted to this
 corner's DCO and TDC runs, with the logic behind its kit cells, started in lock and then given a
 reference phase step of a few TDC steps; and a run of ten reference cycles with every block as
-transistors, started in lock at FCW 12 and stepped down to 12 - 1/16.
+transistors, started in lock at FCW 12 and stepped down to 12 - 1/8.
 """
 
 import sys
@@ -31,7 +31,7 @@ SETTLE_CYCLES = 36
 LAST = 10
 RELEASE_NS = 5.0
 TEN_CYCLES = 10
-STEP_FCW = 12 - 1 / 16
+STEP_FCW = 12 - 1 / 8
 STEP_AT = 5
 LOCKED_FROM = 2
 IN_PLACE_NS = (25, 40)
