@@ -220,18 +220,20 @@ holds it is named.
        proportional path even with the TRK bank cut or reversed, and a row on the trk rise cannot
        fail.
      - hides a failure
-     - The FCW steps down from 12 to 12 − 1/16 after three locked cycles. The row divides the DCO's
+     - The FCW steps down from 12 to 12 − 1/8 after three locked cycles (1/16 moved trk too
+       little at ss to outweigh the ring's slow drift). The row divides the DCO's
        frequency change, from its ring taps over the last two reference cycles against the locked
        cycles, by the time-weighted trk change, and holds it within a factor of two of the TRK gain
        of the corner's code table. A cut bank gives about zero and a reversed one a negative ratio.
-     - loop bench ``transistor_correction`` (tt: 161.6 kHz a code against 169.6, ratio 0.953)
+     - loop bench ``transistor_correction`` (ratio 0.961, 0.760 and 0.979 at tt, ss, ff)
    * - L2
      - The trk preset came from a table on ideal supplies, so in the loop PHE stood near 1.5 steps
        and trk climbed during the locked cycles.
      - hides a failure
-     - The bench first runs the DCO in the loop's surroundings (package, kit drivers, the cells on
-       ckv and ckv_d) at the table's time step, and shifts the preset by the offset it measures.
-     - loop bench ``transistor_locked_phase`` (tt: 0.31 steps) and ``locked_phe_steps``
+     - The bench first runs the transistor deck itself for 40 ns with regT at zero, so trk holds its
+       table preset, and shifts the preset by the offset of the DCO's frequency from the table. A
+       reduced deck of the DCO on kit drivers was 1.2 MHz off the loop at ss (doc/failures/loop.md).
+     - loop bench ``transistor_locked_phase`` (0.064, 0.149 and 0.044 steps at tt, ss, ff)
    * - L3
      - Wander and spur used six reference edges, and the spur was mostly the trk climb of L2.
      - hides a failure
@@ -285,7 +287,7 @@ holds it is named.
        its ref_buf and vpa_div8 stand-ins.
      - misstates a run
      - The settling run now starts in lock and takes a reference phase step of four TDC steps, so
-       it settles in tens of cycles (60 reference cycles in all). The run with the TDC, edge blocks
+       it settles in tens of cycles (36 reference cycles in all). The run with the TDC, edge blocks
        and ref_buf as transistors and the fitted stand-in delays are not built.
      - pending ``settling_run_transistor_tdc``, ``settling_stand_in_delays``
    * - L12
@@ -294,7 +296,8 @@ holds it is named.
      - costs CI time
      - Ten cycles, KLU on the transient decks, the settling run from a phase step; times in
        doc/loop_bench.md.
-     - ``.ci/run`` prints its own CPU time
+     - ``.ci/run`` prints its own CPU time: 54 minutes and 186 CPU-minutes, over the budget, so
+       pending ``ci_cpu_time``
    * - L13
      - model_match can pass without testing the loop.
      - blocks model_match

@@ -127,7 +127,7 @@ def main():
         "dco_tuning.png": dco_figure(*dco),
         "lock_transient.png": loop_figure(
             settling, [record.time_ns / 1e3 for record in settling], "time (µs)",
-            "Lock transient, loop bench settling run on stand-ins fitted at tt, schematic", "-"),
+            "Reference phase step of four TDC steps, loop bench settling run on stand-ins, tt, schematic", "-"),
         "transistor_run.png": loop_figure(
             transistors, [record.ckr for record in transistors], "reference cycle (ckr count)",
             "Loop on transistors, loop bench transistor run, tt, schematic", "o-"),

@@ -25,36 +25,48 @@ dco_core ──p/n──► dco_buf ──ckv──┴────────�
 
 ## Results
 
-Every figure below comes from a schematic simulation at the typical corner (tt, 1.2 V, 25 °C), made by
-`signoff run signoff/adpll.toml` in `.ci/run` on a fresh clone of this revision. None comes from the
-model or from an extraction yet, because neither exists. The same run meets the binding rows of the
-dco, tdc, dividers and loop benches at ss_1v14_125c and ff_1v26_m40c as well.
+Every figure below comes from a schematic simulation, made by `signoff run signoff/adpll.toml` in
+`.ci/run` on a fresh clone of this revision. None comes from the model or from an extraction yet,
+because neither exists. Limits marked "plan" are design aims, not rows of the specification.
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| DCO lowest and highest frequency | 289.0 and 910.8 MHz | ≤ 450, ≥ 600 MHz | dco bench |
-| PVT band overlap | 38.6 % | ≥ 10 % | dco bench |
-| ACQ and TRK step near 600 MHz | 1.196 MHz, 176.3 kHz | plan: ≤ 1.25 MHz, ≤ 200 kHz | dco bench |
-| DCO core and buffer power near 600 MHz | 2.98 mW | plan: 3.8 mW | dco bench |
-| TDC step after trim | 115.0 ps | 100 to 125 ps | tdc bench |
-| TDC span beyond a 450 MHz period | 10.7 steps | ≥ 4 steps | tdc bench |
-| TDC current, gated over running, 600 MHz | 0.318 | ≤ 0.333 (plan 0.28) | tdc bench |
-| Wrong divider output periods | 0 | 0 | dividers bench |
-| Lock wander, last ten reference cycles | 19 ps | ≤ 250 ps | loop bench, settling run |
-| Phase error at the end, last ten cycles | 0.998 steps | < 1 step (own row) | loop bench, settling run |
-| Cycles from the FCW step to settled | 297 | | loop bench, settling run |
-| Count errors of the VPA | 0 | 0 (own row) | loop bench, transistor run |
-| Lock wander over the locked cycles | 31.9 ps | ≤ 250 ps (own row) | loop bench, transistor run |
-| trk rise after an FCW step of +1/8 | 9.2 codes | ≥ 1 (own row) | loop bench, transistor run |
-| Reference spur | −64.4 dBc | ≤ −35 dBc | loop bench, transistor run |
-| Power of the analog blocks | 3.56 mW | whole IP ≤ 22 mW | loop bench, transistor run |
+| Figure | tt | ss_1v14_125c | ff_1v26_m40c | Limit | Run |
+|---|---|---|---|---|---|
+| DCO lowest frequency | 288.8 MHz | 184.7 MHz | 442.4 MHz | ≤ 450 MHz | dco bench |
+| DCO highest frequency | 1127.5 MHz | 786.5 MHz | 1564.0 MHz | ≥ 600 MHz (plan: ≥ 760 at ss) | dco bench |
+| PVT band overlap | 31.1 % | 30.6 % | 30.6 % | ≥ 10 % (plan: 40 %) | dco bench |
+| ACQ step near 600 MHz | 1.185 MHz | 1.849 MHz | 0.797 MHz | plan: ≤ 1.25 MHz at tt | dco bench |
+| TRK step near 600 MHz | 166.5 kHz | 278.4 kHz | 92.4 kHz | plan: ≤ 200 kHz at tt | dco bench |
+| DCO core and buffer power near 600 MHz | 2.72 mW | 1.69 mW | 4.21 mW | plan: 3.8 mW at tt | dco bench |
+| TDC step after trim | 118.4 ps | 120.7 ps | 117.3 ps | 100 to 125 ps | tdc bench |
+| TDC span beyond a 450 MHz period | 9.74 steps | 9.66 steps | 10.03 steps | ≥ 4 steps | tdc bench |
+| TDC window beyond 30 steps, least over trim codes | 2.16 steps | 2.05 steps | 2.34 steps | ≥ 1 step (own row) | tdc bench |
+| sclk after the last leg is off | 180 ps | 323 ps | 102 ps | ≥ 50 ps (own row) | tdc bench |
+| TDC current, gated over running, 600 MHz | 0.319 | 0.336 | 0.318 | ≤ 0.333 at tt (plan 0.28) | tdc bench |
+| Wrong divider output periods | 0 | 0 | 0 | 0 | dividers bench |
+| dco_core alone: lowest and highest frequency | 288.9, 1122.2 MHz | 184.7, 782.8 MHz | 442.9, 1557.4 MHz | ≤ 450, ≥ 600 MHz after extraction | ring bench (`signoff/dco_core.toml`) |
+| dco_core alone: band overlap | 31.1 % | 30.6 % | 30.6 % | ≥ 10 % after extraction | ring bench |
+| Lock wander, last ten cycles after a phase step of four TDC steps | 33 ps | 19 ps | 26 ps | ≤ 250 ps | loop bench, settling run |
+| Phase error over the last ten cycles | 0.516 steps | 0.576 steps | 0.514 steps | < 1 step (own row) | loop bench, settling run |
+| Cycles from the phase step to settled | 14 | 12 | 12 | | loop bench, settling run |
+| Offset of the DCO in the loop from its code table | −112.5 kHz | +1203.1 kHz | −984.3 kHz | | loop bench, transistor deck with trk held |
+| Count errors of the VPA | 0 | 0 | 0 | 0 (own row) | loop bench, transistor run |
+| Lock wander over the four locked cycles | 7.3 ps | 17.0 ps | 5.1 ps | ≤ 250 ps (own row) | loop bench, transistor run |
+| The same in TDC steps | 0.064 | 0.149 | 0.044 | ≤ 1 step (own row) | loop bench, transistor run |
+| Reference spur over the locked cycles | −64.9 dBc | −56.5 dBc | −65.3 dBc | ≤ −35 dBc | loop bench, transistor run |
+| trk change after the FCW step of −1/8 | −6.92 codes | −2.98 codes | −11.35 codes | | loop bench, transistor run |
+| DCO frequency change per trk code, over the code table's TRK gain | 0.961 | 0.760 | 0.979 | 0.5 to 2 (own row) | loop bench, transistor run |
+| Power of the analog blocks | 3.30 mW | 2.21 mW | 4.87 mW | whole IP ≤ 22 mW at tt | loop bench, transistor run |
 
-The loop bench makes two runs in place of one transistor run until settled, which would take over
-half a day a corner (doc/loop_bench.md). The settling run steps the FCW from 12 − 1/16 to 12 and lasts
-330 reference cycles, on event stand-ins for the oscillator, dividers, TDC and ref_buf fitted to the
-corner's own DCO and TDC runs, with the logic in d_cosim behind its kit cells. The transistor run holds
-all nine leaves and the logic for 13 reference cycles, started in lock at FCW 12 and stepped to
-12 + 1/8. Rows that need the model, the whole logic or the flow are not measured yet and stand in
+The loop bench makes two runs in place of one transistor run until settled, which would take many
+hours a corner (doc/loop_bench.md). The settling run holds event stand-ins for the oscillator,
+dividers, TDC and ref_buf fitted to the corner's own DCO and TDC runs, with the logic in d_cosim
+behind its kit cells. It starts in lock from preset codes, steps the reference phase by four TDC
+steps at cycle 6 and lasts 36 reference cycles. The transistor run holds all nine leaves and the
+logic for ten reference cycles, started in lock at FCW 12 and stepped to 12 − 1/8 after three locked
+cycles. Its trk preset comes from the same deck cut to 40 ns with trk held, so that the offset of the
+DCO in the loop is measured where it applies. The ring bench of `signoff/dco_core.toml` measures
+dco_core alone with its taps loaded by dco_buf, and its rows stay pending until the block is drawn.
+Rows that need the model, the whole logic or the flow are not measured yet and stand in
 `signoff/pending`, as do the unbuilt parts of the design.
 
 ## Tools
@@ -63,7 +75,7 @@ The project needs these tools on the path, as installed on the build machine:
 
 | Tool | Use |
 |---|---|
-| `signoff` | sign-off of every row of the specification; only a last line of `SIGNOFF PASS` from `signoff run signoff/adpll.toml` is signed off |
+| `signoff` | sign-off of every row of the specification; only a last line of `SIGNOFF PASS` from `signoff run` on each configuration in `signoff/` is signed off |
 | ngspice 45 with XSPICE and d_cosim (ivlng) | every bench |
 | xschem | netlists of the leaf cells |
 | Icarus Verilog 13 | the logic in co-simulation and its unit tests |
@@ -78,9 +90,10 @@ make loop     # netlists the cells and runs the loop bench at the typical corner
 make test     # netlists the cells and runs the tests
 ```
 
-Both targets install the Python packages they need. `make signoff` runs `signoff run signoff/adpll.toml`
-on every bench and corner, and `signoff/pending` lists every row and part that is not met or not built
-yet, with its reason.
+Both targets install the Python packages they need. `make signoff` runs `signoff run` on
+`signoff/dco_core.toml` (dco_core alone, kind analog) and `signoff/adpll.toml` (the whole IP) at
+every corner, and `signoff/pending` lists every row and part that is not met or not built yet, with
+its reason. `.ci/run` prints its own elapsed and CPU time.
 
 ## Repository
 
@@ -91,5 +104,5 @@ yet, with its reason.
 | rtl/ | SystemVerilog loop logic and the d_cosim wrapper |
 | benches/ | bench scripts and measurement code; models/ holds the behavioural stand-ins, dev/ development decks |
 | tests/ | pytest for the measurement code and the logic |
-| signoff/ | adpll.toml, the locked limits and the pending list |
+| signoff/ | adpll.toml, dco_core.toml, the locked limits and the pending list |
 | doc/ | design review, loop bench and swap notes, design failure notes, plots |

@@ -8,7 +8,7 @@ of the bench finds its own presets:
 |---|---|
 | pvt, acq, trk table | `dco_codes.find_codes` at 600 MHz on dco_core and dco_buf (about 9 DCO runs) |
 | trk for a frequency | linear interpolation in the measured trk table (trk 0, 16, 32, 48, 63) |
-| offset of the DCO in place | an 80 ns run of the DCO in the loop's surroundings, at the table's trk for 600 MHz |
+| offset of the DCO in the loop | the transistor deck cut to 40 ns, with regT at zero so that trk holds the table's trk for 600 MHz |
 | regT | f_ref over the TRK gain fitted at trk 16, 32 and 48 |
 | cs, va, TDC step, window | `tdc.trim_search`: the trim deck, then one gated cycle of the TDC |
 | T_V | 1/(f · step) |
@@ -25,24 +25,27 @@ a corner. The bench therefore makes the two runs that stand in its place.
 
 | Run | Blocks | Content | Figures |
 |---|---|---|---|
-| settling | event stand-ins (benches/models/) for dco_core and dco_buf, vpa_div8, the TDC and its edge blocks, and ref_buf, fitted to the corner's runs; logic_io and the logic | FCW 12 locked from the presets, the reference phase stepped late by four TDC steps at cycle 6, 60 reference cycles | lock_wander_ps, final_phase_error_steps, settling_cycles |
-| transistors | all nine leaves (spice/adpll_analog.sp), logic_io and the logic; each supply through 1 nH and 0.5 Ω with 100 pF of MIM | FCW 12 locked at reset release, FCW 12 − 1/16 from ckr 5, ten reference cycles | transistor_count_errors, transistor_wander_ps, locked_wander_steps, ref_spur_dbc, power_analog_mw, correction_gain_ratio |
+| settling | event stand-ins (benches/models/) for dco_core and dco_buf, vpa_div8, the TDC and its edge blocks, and ref_buf, fitted to the corner's runs; logic_io and the logic | FCW 12 locked from the presets, the reference phase stepped late by four TDC steps at cycle 6, 36 reference cycles | lock_wander_ps, final_phase_error_steps, settling_cycles |
+| transistors | all nine leaves (spice/adpll_analog.sp), logic_io and the logic; each supply through 1 nH and 0.5 Ω with 100 pF of MIM | FCW 12 locked at reset release, FCW 12 − 1/8 from ckr 5, ten reference cycles | transistor_count_errors, transistor_wander_ps, locked_wander_steps, ref_spur_dbc, power_analog_mw, correction_gain_ratio |
 
 The settling run replaces the TDC, its edge blocks and ref_buf as well as the oscillator and
 dividers, which the specification does not allow, and its ref_buf and vpa_div8 stand-ins keep fixed
 delays. Both stand in `signoff/pending`.
 
-The transistor run starts in lock. Its trk preset is the code table's trk for 600 MHz less the offset
-of the DCO in place, measured by the short run that holds the package network of every supply, kit
-buffers on the code pins, the cells that load ckv and ckv_d (edge_aligner, ref_buf, vpa_div8 and
-post_div into 200 fF) and the wires of the analog top, with the TDC line and flip-flops left out. That
-run takes the time step of the table's runs (57.5 steps a 600 MHz period), because a ring in trap at
-50 steps a period runs about 0.15 % slow and a different step would read as an offset of its own
+The transistor run starts in lock. The supplies ramp up in 2 ns and the co-simulation wrapper holds
+dco_en low until the first edge of ref_b, as RESET does on the chip, because a ring that powers up
+enabled can settle in its common-mode state. The trk preset is the code table's trk for 600 MHz
+shifted by the offset of the DCO in the loop. That offset comes from the transistor deck itself, cut
+to 40 ns with regT at zero so that trk holds the table's code, over 25 to 40 ns. Reduced decks did
+not serve: a deck of the DCO with kit drivers on its code pins read 250 kHz low at tt from its coarser
+time step, and 1.2 MHz high at ss_1v14_125c for a reason inside logic_io that was not found
 (doc/failures/loop.md).
 
 The locked cycles are the reference edges read at ckr 2 to 6, four cycles. Over them the bench takes
 the wander (peak-to-peak delay from reference edge to DCO edge, also in TDC steps), the spur and the
-analog power. The FCW steps down to 12 − 1/16 at ckr 5, so trk first moves at ckr 6. The correction is
+analog power. The FCW steps down to 12 − 1/8 at ckr 5, so trk first moves at ckr 6. A step of 1/16
+moved trk by only 1.2 codes at ss_1v14_125c, where the ring also drifted up by about 0.2 MHz over the
+run, and the ratio came out at 0.495. The correction is
 judged on the DCO itself: its frequency from the ring taps over the last two reference cycles, less
 that over the locked cycles, divided by the change of the time-weighted trk code over the same spans,
 and over the TRK gain of the corner's code table. A TRK bank that is cut gives a ratio near zero and
@@ -51,17 +54,30 @@ on every cycle (the VPA count advance against the DCO edges between cks edges).
 
 ## CPU time
 
-Measured at tt on this revision's schematic, with other benches running beside it:
+Elapsed times that ngspice reported in the loop bench of two `.ci/run` passes on fresh clones, with
+the benches of all three corners running side by side on eight cores. The two passes ran nearly the
+same work (the second stepped the FCW by 1/8 instead of 1/16), yet every run of the second took 15 to
+70 % longer, so the machine's own speed varied by that much between them.
 
-| Run | Elapsed |
-|---|---|
-| transistor run, ten reference cycles, KLU | 1,544 s |
-| DCO in place, 80 ns | 74 s |
-| settling run, 60 reference cycles, KLU | about 110 s (125 s for 70 cycles in a development run) |
-| settling run as before, 330 cycles after an FCW step, KLU | 656 s |
+| Run | tt | ss_1v14_125c | ff_1v26_m40c |
+|---|---|---|---|
+| transistor run, ten reference cycles, KLU | 1,666 s, 1,884 s | 1,296 s, 1,502 s | 2,010 s, 2,146 s |
+| transistor deck cut to 40 ns, trk held | 245 s, 382 s | 198 s, 303 s | 288 s, 489 s |
+| settling run, 36 reference cycles, KLU | 78 s, 126 s | 67 s, 110 s | 93 s, 158 s |
+| whole bench, wall clock | 2,030 s, 2,455 s | 1,620 s, 1,992 s | 2,416 s, 2,797 s |
 
-The transistor run is the critical path of CI, and the TDC and its edge blocks cost about three
-quarters of it (doc/swaps.md).
+| Pass | Elapsed | CPU (user) | Note |
+|---|---|---|---|
+| first | 44 min | 142 CPU-minutes | the correction row failed at ss, so `signoff/dco_core.toml` did not run |
+| second | 54 min | 186 CPU-minutes | both configurations, SIGNOFF OPEN |
+
+The second pass is over the 150 CPU-minute budget, and the item stands in `signoff/pending`. The
+transistor run costs about half of the CPU time, and the TDC and its edge blocks about three quarters
+of it (doc/swaps.md). The other large items are the tdc bench (about 8 CPU-minutes a corner), the dco
+bench (about 4), the deck cut to 40 ns (4 to 8), the loop bench's own code search and trim (about 4),
+the dividers bench (about 2.5) and the ring bench (about 2.4). The settling run costs 1 to 3
+CPU-minutes a corner since it starts from a phase step. Earlier it ran 330 cycles after an FCW step,
+656 s at tt.
 
 KLU was tried on the transient decks and kept there. On the first 50 ns of the transistor run at tt
 it took 349 s against 386 s for the default solver (9 % less), on ten cycles of the settling run
@@ -69,26 +85,30 @@ it took 349 s against 386 s for the default solver (9 % less), on ten cycles of 
 pair. On the ring bench at tt, whose decks hold only the DCO, it gave no gain (144 s of CPU against
 137 s), so the dco and ring decks keep the default solver. It is not used on .noise, which it breaks.
 
-## Results at tt
+## Results
 
-From `signoff sim signoff/adpll.toml loop --corner tt` on the schematic, before the settling run
-moved to the reference phase step (its figures below are from the earlier settling run after an FCW
-step):
+From the second `.ci/run` pass (schematic):
 
-| Figure | Value | Run |
-|---|---|---|
-| dco_offset_khz | −701 kHz | DCO in place (at 50 steps a period, before the step was matched) |
-| preset_trk | 37.24 | |
-| transistor_count_errors | 0 | transistors |
-| locked_cycles | 4 | transistors |
-| transistor_wander_ps | 35.2 ps | transistors |
-| locked_wander_steps | 0.31 | transistors |
-| locked_phe_steps | 0.51 | transistors (trace) |
-| ref_spur_dbc | −70.8 dBc | transistors |
-| power_analog_mw | 3.56 mW | transistors |
-| trk_change_codes | −4.43 | transistors |
-| correction_khz_per_code | 161.6 kHz | transistors, against 169.6 kHz in the code table |
-| correction_gain_ratio | 0.953 | transistors |
+| Figure | tt | ss_1v14_125c | ff_1v26_m40c | Run |
+|---|---|---|---|---|
+| dco_offset_khz | −112.5 | +1203.1 | −984.3 | transistor deck cut to 40 ns |
+| preset_trk | 28.86 | 30.32 | 42.32 | |
+| lock_wander_ps | 33 | 19 | 26 | settling |
+| final_phase_error_steps | 0.516 | 0.576 | 0.514 | settling |
+| settling_cycles | 14 | 12 | 12 | settling |
+| transistor_count_errors | 0 | 0 | 0 | transistors |
+| transistor_wander_ps | 7.33 | 17.01 | 5.05 | transistors |
+| locked_wander_steps | 0.064 | 0.149 | 0.044 | transistors |
+| locked_phe_steps | 0.457 | 1.485 | 0.510 | transistors (trace) |
+| ref_spur_dbc | −64.9 | −56.5 | −65.3 | transistors |
+| power_analog_mw | 3.300 | 2.214 | 4.867 | transistors |
+| trk_change_codes | −6.92 | −2.98 | −11.35 | transistors |
+| correction_khz_per_code | 145.8 | 182.3 | 89.4 | transistors |
+| trk_gain_khz (code table) | 151.7 | 239.9 | 91.2 | dco runs of the bench |
+| correction_gain_ratio | 0.961 | 0.760 | 0.979 | transistors |
 
-Every figure is from the schematic. The spur comes from four reference cycles of a noiseless run, so
-it shows deterministic coupling only.
+At ss_1v14_125c the preset was still about one code low: trk rose from 30 to 32 over the locked
+cycles and PHE in the trace reached 1.49 steps once, when the decoded edge moved by a tap, while the
+edges held the delay within 17 ps (0.15 steps). The ring there also drifted up by about 0.2 MHz over
+the run at fixed codes, which lowers the correction ratio. Every figure is from the schematic. The
+spur comes from four reference cycles of a noiseless run, so it shows deterministic coupling only.
