@@ -122,7 +122,7 @@ def stand_in_blocks(step, trim):
 
 
 def swap_deck(step, trim):
-    source, stop = loop.reference_source(CYCLES)
+    source, stop = loop.reference_source(), 2e-9 + (CYCLES + 0.5) / loop.F_REF
     period = 1 / 600e6
     trk = " ".join(f"v({flat(net)})" for net in loop.bus("trk", 6))
     body = [f".include {spicerun.STDCELLS}", loop.supply_network(), source,
