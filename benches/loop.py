@@ -132,7 +132,7 @@ def in_place_offset(folder, codes, trim):
     folder.mkdir(parents=True, exist_ok=True)
     cosim.compile(folder)
     trk = trk_for(codes, FCW_FINAL * F_REF)
-    preset(folder, dict(codes, trk_gain_khz=None), trim, FCW_FINAL, FCW_FINAL, 0, trk, FCW_FINAL * F_REF)
+    preset(folder, codes, trim, FCW_FINAL, FCW_FINAL, 0, trk, FCW_FINAL * F_REF, regt=0.0)
     run_in(folder, "in_place", transistor_deck(IN_PLACE_NS[1] * 1e-9, "loop on transistors with trk held"))
     time_s, *_, tap_p, tap_n = waves(folder, 7)
     taps = edges.crossings(time_s, tap_p - tap_n, 0.0, "rise")
@@ -213,16 +213,16 @@ def trk_for(codes, frequency):
 
 
 def regt_of(gain_khz):
-    """regT for a TRK gain in kHz a code; None gives zero, which holds trk at its preset."""
-    return 0.0 if gain_khz is None else round(F_REF / (gain_khz * 1e3) * 64) / 64
+    return round(F_REF / (gain_khz * 1e3) * 64) / 64
 
 
-def preset(folder, codes, trim, fcw_start, fcw_final, fcw_cycle, trk, frequency):
+def preset(folder, codes, trim, fcw_start, fcw_final, fcw_cycle, trk, frequency, regt=None):
+    """The wrapper's presets; regT comes from the code table's TRK gain unless given."""
     cosim.write_preset(folder, release_ns=RELEASE_NS, pvt=codes["pvt"], acq=codes["acq"], trk=trk,
                        tv_steps=1 / (frequency * trim["step_s"]),
                        fcw_start=fcw_start, fcw_final=fcw_final, fcw_cycle=fcw_cycle,
-                       regt=regt_of(codes["trk_gain_khz"]), dco_en=1, cs=trim["cs"], va=trim["va"],
-                       gate=1, post_sel=0, realign=1)
+                       regt=regt_of(codes["trk_gain_khz"]) if regt is None else regt,
+                       dco_en=1, cs=trim["cs"], va=trim["va"], gate=1, post_sel=0, realign=1)
 
 
 def settling_run(folder, codes, trim):
