@@ -45,3 +45,7 @@ With the table's step the reduced deck agreed with the loop at tt (600.18 agains
 ## DCO stuck at power-up in the transistor run
 
 After the ring was narrowed, the first transistor run at tt produced no ckr at all: p and n sat at 37 mV and the ring drew 2 mA. The logic drives dco_en high from the first instant of the run, so the ring powered up enabled from all nodes at 0 V, and each single-ended path of the pseudo-differential ring, an even loop of eight inverters, settled in its common-mode state. On the chip RESET holds the DCO off until the supplies are up. The co-simulation wrapper now takes ref_b as an input, as the logic of the plan does, and holds dco_en low until the first reference edge, while the supplies ramp in 2 ns. Short runs of the transistor deck then started the ring at tt, ss_1v14_125c and ff_1v26_m40c, with the first ckr at 30.6, 35.8 and 28.4 ns (ad hoc runs, schematic).
+
+## Correction too small to judge at the slow corner
+
+With the FCW stepped down by 1/16, the correction ratio at ss_1v14_125c came out at 0.495 against the 0.5 bound, while tt and ff gave 0.889 and 0.939 (first CI pass, schematic). trk moved by only 1.18 codes there, because the TRK gain of 240 kHz a code gives a small proportional response, the preset was about one code low so the integral rose during the same cycles, and the ring drifted up by about 0.2 MHz over the run at fixed codes. The step is now 1/8, which moved trk by 2.98 codes at ss and gave ratios of 0.961, 0.760 and 0.979 at tt, ss and ff (second CI pass).
