@@ -27,7 +27,7 @@ build/cells/%.spice: cells/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/cells/$*.log; exit 1; }
 
 lint:
-	verilator --lint-only -Wall -Wno-DECLFILENAME --top-module adpll_core $(filter-out rtl/adpll_cosim.sv,$(RTL))
+	verilator --lint-only -Wall -Wno-DECLFILENAME --top-module adpll_ctrl $(filter-out rtl/adpll_cosim.sv,$(RTL))
 
 test: deps netlist
 	$(PYTHON) -m pytest -q tests

@@ -371,6 +371,10 @@ def main():
 
     codes = trim_codes(folder)
     steps = {code: timing["step"] for code, timing in codes.items()}
+    with open(folder / "tdc_codes.csv", "w") as handle:
+        handle.write("cs,va,step_ps,window_ns\n")
+        for (cs, va), timing in sorted(codes.items()):
+            handle.write(f"{cs},{va},{timing['step'] * 1e12:.3f},{timing['window'] * 1e9:.4f}\n")
     cs, va = choose_code(steps)
 
     with ThreadPoolExecutor(max_workers=2) as pool:

@@ -3,20 +3,18 @@
 module phase_detector (
   input  logic               rst_n,
   input  logic               ckr,
-  input  logic [11:0]        fcw,
+  input  logic [12:0]        increment,
+  input  logic               realign,
   input  logic [7:0]         count,
   input  logic [4:0]         edge_position,
   input  logic               edge_valid,
   input  logic [16:0]        reciprocal,
-  input  logic               reciprocal_valid,
   output logic signed [15:0] phase_error_next,
-  output logic               clear
+  output logic signed [15:0] phase_error,
+  output logic               realigning
 );
 
-  logic               realign;
-  logic [15:0]        reference_phase;
-  logic signed [15:0] phase_error;
-
+  logic [15:0] reference_phase;
   logic        realign_now;
   logic [22:0] product;
   logic [15:0] fraction;
@@ -31,7 +29,8 @@ module phase_detector (
   logic [15:0] reference_next;
 
   // a realignment lands half a step past the measured phase, so the loop settles on a tap boundary
-  assign realign_now = realign & edge_valid & reciprocal_valid;
+  assign realign_now = realign & edge_valid;
+  assign realigning  = realign_now;
   assign product     = {edge_position, realign_now} * reciprocal;
   assign fraction    = 16'((product + 23'd256) >> 9);
 
@@ -51,23 +50,19 @@ module phase_detector (
       limited = 16'(unwrapped);
 
   always_comb begin
-    clear            = realign;
-    phase_error_next = 16'sd0;
-    reference_next   = reference_phase + {4'd0, fcw};
-    if (realign_now)
-      reference_next = {count, 8'h00} + fraction + {4'd0, fcw};
-    else if (!realign)
-      phase_error_next = edge_valid ? limited : phase_error;
+    reference_next   = reference_phase + 16'(increment);
+    phase_error_next = edge_valid ? limited : phase_error;
+    if (realign_now) begin
+      reference_next   = {count, 8'h00} + fraction + 16'(increment);
+      phase_error_next = 16'sd0;
+    end
   end
 
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin
-      realign         <= 1'b1;
       reference_phase <= '0;
       phase_error     <= '0;
     end else begin
-      if (realign_now)
-        realign <= 1'b0;
       reference_phase <= reference_next;
       phase_error     <= phase_error_next;
     end

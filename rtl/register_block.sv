@@ -1,0 +1,144 @@
+`timescale 1ns/1ps
+
+module register_block (
+  input  logic        ref_b,
+  input  logic        rst_n,
+  input  logic [2:0]  reg_addr,
+  input  logic [15:0] reg_wdata,
+  input  logic        reg_we,
+  output logic [15:0] reg_rdata,
+
+  // control fields
+  output logic        en,
+  output logic        pd,
+  output logic        gate,
+  output logic [1:0]  post_sel,
+  output logic        trim_auto,
+  output logic        gain_auto,
+  output logic        restart_toggle,
+  output logic [11:0] fcw,
+  output logic [15:0] rega,
+  output logic [15:0] regt,
+  output logic [9:0]  filt,
+  output logic [3:0]  trim,
+  output logic        changed,
+  output logic        retuning,
+
+  // status, already in this domain
+  input  logic        running,
+  input  logic        lock,
+  input  logic        lol_event,
+  input  logic        cal_fail,
+  input  logic        ref_lost,
+  input  logic [2:0]  state,
+  input  logic [15:0] codes,
+  input  logic [15:0] rega_used,
+  input  logic [15:0] regt_used,
+  input  logic [3:0]  trim_used
+);
+
+  localparam logic [2:0] CTRL = 3'd0, FCW = 3'd1, REGA = 3'd2, REGT = 3'd3,
+                         FILT = 3'd4, TRIM = 3'd5, STATUS = 3'd6, CODES = 3'd7;
+
+  localparam logic [11:0] FCW_MIN = 12'h900;
+  localparam logic [11:0] FCW_MAX = 12'hc00;
+
+  logic lol, cal_fail_seen, ref_lost_seen, fcw_err;
+  logic accept;
+
+  // a write outside its field's range is refused whole
+  always_comb
+    case (reg_addr)
+      CTRL:    accept = reg_wdata[4:3] != 2'd3;
+      FCW:     accept = reg_wdata >= 16'(FCW_MIN) && reg_wdata <= 16'(FCW_MAX);
+      REGA,
+      REGT:    accept = reg_wdata != 16'd0;
+      FILT:    accept = reg_wdata[3:0] != 4'd0 && reg_wdata[7:4] >= 4'd6 && reg_wdata[7:4] <= 4'd14
+                        && reg_wdata[15:10] == 6'd0;
+      TRIM:    accept = reg_wdata[15:4] == 12'd0;
+      STATUS:  accept = 1'b1;
+      CODES:   accept = 1'b0;
+      default: accept = 1'b0;
+    endcase
+
+  always_ff @(posedge ref_b or negedge rst_n)
+    if (!rst_n) begin
+      en             <= 1'b1;
+      pd             <= 1'b0;
+      gate           <= 1'b1;
+      post_sel       <= 2'd0;
+      trim_auto      <= 1'b1;
+      gain_auto      <= 1'b1;
+      restart_toggle <= 1'b0;
+      fcw            <= FCW_MAX;
+      rega           <= 16'd3072;
+      regt           <= 16'd19200;
+      filt           <= {2'd2, 4'd10, 4'd3};
+      trim           <= {2'd2, 2'd2};
+      changed        <= 1'b0;
+    end else begin
+      changed <= 1'b0;
+      if (reg_we && accept)
+        case (reg_addr)
+          CTRL: begin
+            {gain_auto, trim_auto, post_sel, gate, pd, en} <= reg_wdata[6:0];
+            restart_toggle <= restart_toggle ^ reg_wdata[7];
+            changed        <= 1'b1;
+          end
+          FCW:  begin fcw  <= reg_wdata[11:0]; changed <= 1'b1; end
+          REGA: begin rega <= reg_wdata;       changed <= 1'b1; end
+          REGT: begin regt <= reg_wdata;       changed <= 1'b1; end
+          FILT: begin filt <= reg_wdata[9:0];  changed <= 1'b1; end
+          TRIM: begin trim <= reg_wdata[3:0];  changed <= 1'b1; end
+          default: ;
+        endcase
+    end
+
+  // An fcw write beyond half the trk range clears lock from this edge on, since the ckr domain
+  // takes the new word only a few cycles later. Held 8 cycles, past the crossing.
+  logic [11:0] distance;
+  logic [3:0]  retune;
+
+  assign distance = (reg_wdata[11:0] > fcw) ? reg_wdata[11:0] - fcw : fcw - reg_wdata[11:0];
+
+  always_ff @(posedge ref_b or negedge rst_n)
+    if (!rst_n)
+      retune <= '0;
+    else if (reg_we && accept && reg_addr == FCW && 28'(distance) * 28'(regt_used) > 28'd516096)
+      retune <= 4'd8;
+    else if (retune != 0)
+      retune <= retune - 4'd1;
+
+  assign retuning = retune != 0;
+
+  // sticky status, write 1 to clear; a new event wins over the clear
+  logic clear_write;
+  assign clear_write = reg_we && reg_addr == STATUS;
+
+  always_ff @(posedge ref_b or negedge rst_n)
+    if (!rst_n) begin
+      lol           <= 1'b0;
+      cal_fail_seen <= 1'b0;
+      ref_lost_seen <= 1'b0;
+      fcw_err       <= 1'b0;
+    end else begin
+      lol           <= lol_event | (lol & ~(clear_write & reg_wdata[1]));
+      cal_fail_seen <= cal_fail  | (cal_fail_seen & ~(clear_write & reg_wdata[2]));
+      ref_lost_seen <= ref_lost  | (ref_lost_seen & ~(clear_write & reg_wdata[3]));
+      fcw_err       <= (reg_we & ~accept) | (fcw_err & ~(clear_write & reg_wdata[4]));
+    end
+
+  // values in use come from the ckr domain while it runs
+  always_comb
+    case (reg_addr)
+      CTRL:    reg_rdata = {9'd0, gain_auto, trim_auto, post_sel, gate, pd, en};
+      FCW:     reg_rdata = {4'd0, fcw};
+      REGA:    reg_rdata = running ? rega_used : rega;
+      REGT:    reg_rdata = running ? regt_used : regt;
+      FILT:    reg_rdata = {6'd0, filt};
+      TRIM:    reg_rdata = {12'd0, running ? trim_used : trim};
+      STATUS:  reg_rdata = {5'd0, state, 3'd0, fcw_err, ref_lost_seen, cal_fail_seen, lol, lock};
+      default: reg_rdata = codes;
+    endcase
+
+endmodule
