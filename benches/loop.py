@@ -5,9 +5,10 @@ cycles) would take over half a day a corner. The bench therefore makes the two r
 it: the settling run, on event stand-ins for the oscillator, dividers, TDC and ref_buf fitted to this
 corner's DCO and TDC runs, with the logic behind its kit cells, started in lock and then given a
 reference phase step of a few TDC steps; and a run of ten reference cycles with every block as
-transistors, started in lock at FCW 12 and stepped down to 12 - 1/8.
+transistors, started in lock at FCW 12 and stepped down by up to 1/8.
 """
 
+import math
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -31,7 +32,10 @@ SETTLE_CYCLES = 36
 LAST = 10
 RELEASE_NS = 5.0
 TEN_CYCLES = 10
-STEP_FCW = 12 - 1 / 8
+# the fcw step down, at most 1/8 and within 80 % of half the trk range, beyond which the logic
+# restarts at PVT
+STEP_LSB_MAX = 32
+STEP_MARGIN = 0.8
 STEP_AT = 5
 LOCKED_FROM = 2
 IN_PLACE_NS = (25, 40)
@@ -216,6 +220,13 @@ def regt_of(gain_khz):
     return round(F_REF / (gain_khz * 1e3) * 64) / 64
 
 
+def step_fcw(regt):
+    """FCW after the transistor run's step, for the regT in use."""
+    if regt <= 0:
+        raise ValueError("regT must be positive")
+    return FCW_FINAL - min(STEP_LSB_MAX, math.floor(STEP_MARGIN * 31.5 * 256 / regt)) / 256
+
+
 def preset(folder, codes, trim, fcw_start, fcw_final, fcw_cycle, trk, frequency, regt=None):
     """The wrapper's presets; regT comes from the code table's TRK gain unless given."""
     cosim.write_preset(folder, release_ns=RELEASE_NS, pvt=codes["pvt"], acq=codes["acq"], trk=trk,
@@ -238,7 +249,8 @@ def settling_run(folder, codes, trim):
 def transistor_run(folder, codes, trim):
     folder.mkdir(parents=True, exist_ok=True)
     cosim.compile(folder)
-    preset(folder, codes, trim, FCW_FINAL, STEP_FCW, STEP_AT, codes["trk_exact"], FCW_FINAL * F_REF)
+    fcw = step_fcw(regt_of(codes["trk_gain_khz"]))
+    preset(folder, codes, trim, FCW_FINAL, fcw, STEP_AT, codes["trk_exact"], FCW_FINAL * F_REF)
     # ten reference cycles: the run ends one DCO period after the eleventh reference edge
     stop = 2.5e-9 + TEN_CYCLES / F_REF + 2e-9
     return run_in(folder, "transistors", transistor_deck(stop, "loop on transistors, started in lock"))
@@ -347,6 +359,7 @@ def main():
     print(f"trk_gain_khz = {codes['trk_gain_khz']:.2f}")
     print(f"preset_pvt = {codes['pvt']}")
     print(f"preset_acq = {codes['acq']}")
+    print(f"fcw_step_lsb = {round((FCW_FINAL - step_fcw(regt_of(codes['trk_gain_khz']))) * 256)}")
 
     def locked_transistor_run():
         # the transistor run starts from the trk that gives 600 MHz in place, not on ideal supplies

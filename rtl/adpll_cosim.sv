@@ -8,7 +8,6 @@ module adpll_cosim (
   output logic [24:0] codes_out   // pvt, acq, trk, dco_en, cs, va, gate, post_sel, div_rst
 );
 
-  logic        rst_n;
   logic [11:0] fcw;
   logic [15:0] regt;
   logic [4:0]  pvt;
@@ -20,26 +19,23 @@ module adpll_cosim (
   logic [1:0]  va;
   logic        gate;
   logic [1:0]  post_sel;
+  logic        lock;
+  logic [15:0] reg_rdata;
 
   wire ref_b = count_in[5];
   wire ckr   = count_in[4];
   wire ckv8  = count_in[3];
 
-  adpll_core dut (
-    .rst_n, .ckr, .ckv8,
+  // the register port stays idle: the run starts from the presets below
+  adpll_ctrl dut (
+    .rst_n (1'b1), .ref_b, .ckr, .ckv8,
     .vpa_q (count_in[2:0]),
     .tdc_q (tdc_in),
-    .fcw, .regt, .pvt, .acq, .trk, .div_rst
+    .reg_addr (3'd0), .reg_wdata (16'd0), .reg_we (1'b0), .reg_rdata,
+    .pvt, .acq, .trk, .dco_en, .cs, .va, .gate, .post_sel, .div_rst, .lock
   );
 
-  // the DCO is held off until the first reference edge, as RESET does on the chip, because a ring
-  // that powers up enabled can settle in its common-mode state
-  logic started = 1'b0;
-
-  always @(posedge ref_b)
-    started <= 1'b1;
-
-  assign codes_out = {pvt, acq, trk, dco_en & started, cs, va, gate, post_sel, div_rst};
+  assign codes_out = {pvt, acq, trk, dco_en, cs, va, gate, post_sel, div_rst};
 
   // preset file
   localparam int KEYS = 15;
@@ -129,19 +125,64 @@ module adpll_cosim (
       $fatal(1, "cosim_preset.txt: tv_steps %g is outside 1 to 31", value_of("tv_steps"));
   endtask
 
-  // codes and filter state loaded at reset release; the paths follow adpll_core
+  // The run starts in TRK: the wrapper holds the ckr and ckv8 domains in reset, starts the dco at
+  // the first reference edge as RESET and START would, and at release loads the state that
+  // calibration would have left. The paths follow adpll_ctrl.
   logic [4:0] pvt_preset;
   logic [4:0] acq_preset;
   logic       realign_preset;
+  logic [3:0] trim_preset;
+  logic       dco_en_preset;
+  logic [59:0] fields;
 
-  task automatic load_core();
-    dut.pvt                = pvt_preset;
-    dut.acq                = acq_preset;
-    dut.u_filter.integral  = $rtoi(value_of("trk") * 2.0 ** dut.u_filter.INTEGRAL_FRACTION + 0.5);
-    dut.u_filter.trk       = 6'($rtoi(value_of("trk") + 0.5));
-    dut.u_period.average   = 9'($rtoi(value_of("tv_steps") * 16.0 + 0.5));
-    dut.u_period.valid     = 1'b1;
-    dut.u_detector.realign = realign_preset;
+  logic domains_run = 1'b0;
+
+  task automatic hold_domains();
+    force dut.ckr_rst_n  = domains_run;
+    force dut.lock_rst_n = domains_run;
+    force dut.ckv8_rst_n = domains_run;
+    force dut.gap_n      = domains_run;
+  endtask
+
+  task automatic load_state();
+    real tv256;
+    tv256  = value_of("tv_steps") * 256.0;
+    fields = {fcw, 16'd3072, regt, 10'h0a3, trim_preset, 1'b0, 1'b0};
+
+    dut.u_registers.fcw       = fcw;
+    dut.u_registers.regt      = regt;
+    dut.u_registers.trim      = trim_preset;
+    dut.u_registers.trim_auto = 1'b0;
+    dut.u_registers.gain_auto = 1'b0;
+    dut.u_fields.held         = fields;
+    dut.u_fields.ckr_fields   = fields;
+    dut.u_fields.ckr_valid    = 1'b1;
+
+    dut.u_sequencer.state           = dut.u_sequencer.TRK;
+    dut.u_sequencer.pvt             = pvt_preset;
+    dut.u_sequencer.acq             = acq_preset;
+    dut.u_sequencer.acq_settled     = acq_preset;
+    dut.u_sequencer.trim            = trim_preset;
+    dut.u_sequencer.trimmed         = 1'b1;
+    dut.u_sequencer.tv_held         = 13'($rtoi(tv256 + 0.5));
+    dut.u_sequencer.reciprocal_held = 17'($rtoi(2.0 ** 24 / $rtoi(tv256 + 0.5) + 0.5));
+    dut.u_sequencer.held_valid      = 1'b1;
+    dut.u_sequencer.regt_used       = regt;
+    dut.u_sequencer.fcw_prev        = fcw;
+    dut.u_sequencer.realign_request = realign_preset;
+    dut.u_sequencer.window_length   = 4'd8;
+    dut.u_sequencer.window_start    = 1'b1;
+    dut.u_sequencer.u_filter.integral = $rtoi(value_of("trk") * 2.0 ** 24 + 0.5);
+    dut.u_sequencer.u_filter.trk      = 6'($rtoi(value_of("trk") + 0.5));
+  endtask
+
+  // the fcw step reaches the ckr-domain copy on a known cycle, as a register write would a few
+  // cycles after it was made
+  task automatic step_fcw(input logic [11:0] word);
+    fcw = word;
+    dut.u_registers.fcw = word;
+    dut.u_fields.held[59:48] = word;
+    dut.u_fields.ckr_fields[59:48] = word;
   endtask
 
   // trace of every ckr after release
@@ -150,22 +191,25 @@ module adpll_cosim (
   int  fcw_cycle;
   logic [11:0] fcw_final;
 
+  logic released = 1'b0;
+
   initial begin
-    rst_n    = 1'b0;
-    cycle    = 0;
+    cycle = 0;
+    force dut.dco_on      = 1'b0;
+    force dut.ckr_release = 1'b1;
+    hold_domains();
     read_preset();
     fcw       = 12'(code_of("fcw_start", 256.0, 4095));
     fcw_final = 12'(code_of("fcw_final", 256.0, 4095));
     fcw_cycle = code_of("fcw_cycle", 1.0, 1 << 30);
     regt      = 16'(code_of("regt", 64.0, 65535));
-    dco_en    = 1'(code_of("dco_en", 1.0, 1));
-    cs        = 2'(code_of("cs", 1.0, 3));
-    va        = 2'(code_of("va", 1.0, 3));
-    gate      = 1'(code_of("gate", 1.0, 1));
-    post_sel  = 2'(code_of("post_sel", 1.0, 3));
+    dco_en_preset  = 1'(code_of("dco_en", 1.0, 1));
+    trim_preset    = {2'(code_of("cs", 1.0, 3)), 2'(code_of("va", 1.0, 3))};
     pvt_preset     = 5'(code_of("pvt", 1.0, 31));
     acq_preset     = 5'(code_of("acq", 1.0, 31));
     realign_preset = 1'(code_of("realign", 1.0, 1));
+    if (code_of("gate", 1.0, 1) != 1 || code_of("post_sel", 1.0, 3) != 0)
+      $fatal(1, "cosim_preset.txt: the run is made with gate 1 and post_sel 0, the register reset values");
 
     trace = $fopen("cosim_trace.txt", "w");
     if (trace == 0)
@@ -173,13 +217,27 @@ module adpll_cosim (
     $fdisplay(trace, "# ckr time_ns r_v delta_t_r t_v phe trk fcw");
     $fflush(trace);
 
+    // a ring that powers up enabled can settle in its common-mode state, so it starts on the
+    // first reference edge
+    @(posedge ref_b);
+    force dut.dco_on = dco_en_preset;
+
     // released on a falling edge of ckr, an input: an event timed by the wrapper itself can fall
     // inside an analog step that ngspice then rejects, and Icarus cannot step back
     do @(negedge ckr); while ($realtime < value_of("release_ns") * 1.0);
-    rst_n = 1'b1;
-    load_core();
+    load_state();
+    domains_run = 1'b1;
+    released = 1'b1;
     if (fcw_cycle <= 1)
-      fcw = fcw_final;
+      step_fcw(fcw_final);
+
+    // the synchronisers have released their own resets by now
+    repeat (2) @(posedge ckr);
+    #0.1;
+    release dut.ckr_rst_n;
+    release dut.lock_rst_n;
+    release dut.ckv8_rst_n;
+    release dut.gap_n;
   end
 
   // taken at the rising edge of ckr, written at its falling edge once the registers have settled
@@ -187,21 +245,21 @@ module adpll_cosim (
   logic [11:0] used;
 
   always @(posedge ckr)
-    if (rst_n) begin
+    if (released) begin
       rise = $realtime;
       used = fcw;
       cycle++;
     end
 
   always @(negedge ckr)
-    if (rst_n && cycle > 0) begin
-      if (cycle + 1 >= fcw_cycle)
-        fcw = fcw_final;
+    if (released && cycle > 0) begin
+      if (cycle + 1 >= fcw_cycle && fcw != fcw_final)
+        step_fcw(fcw_final);
       $fdisplay(trace, "%0d %.6f %0d %0d %.4f %.6f %0d %.8f",
                 cycle, rise, dut.count,
                 dut.edge_valid ? int'(dut.edge_position) : -1,
-                dut.u_period.average / 16.0,
-                dut.phase_error / 256.0,
+                dut.u_sequencer.tv256 / 256.0,
+                dut.u_sequencer.phase_error / 256.0,
                 trk, used / 256.0);
       $fflush(trace);
     end

@@ -27,10 +27,11 @@ module adpll_ctrl (
   localparam logic [FIELDS-1:0] FIELDS_RESET = {12'hc00, 16'd3072, 16'd19200, 10'h0a3, 4'b1010, 1'b1, 1'b1};
 
   // ref_b domain
-  logic        ref_rst_n, dco_on;
+  logic        ref_rst_n;
+  wire         dco_on;
   // a ref_b-domain register that also resets the ckr and ckv8 domains
   /* verilator lint_off SYNCASYNCNET */
-  logic        ckr_release;
+  wire         ckr_release;
   /* verilator lint_on SYNCASYNCNET */
   logic        en, pd, gate_on, trim_auto, gain_auto, restart_toggle, changed, retuning;
   logic [11:0] fcw;
@@ -44,7 +45,7 @@ module adpll_ctrl (
   logic [2:0]  state_shown;
 
   // ckr domain
-  logic        ckr_rst_n, lock_rst_n, gap_n;
+  wire         ckr_rst_n, lock_rst_n, gap_n;
   logic [FIELDS-1:0] fields_ckr;
   logic        config_valid;
   logic        restart_seen, restart_last;
@@ -66,7 +67,8 @@ module adpll_ctrl (
   logic [2:0]  ckr_ticks;
 
   // ckv8 domain
-  logic        ckv8_rst_n, ref_lost, lock_ckv8;
+  wire         ckv8_rst_n;
+  logic        ref_lost, lock_ckv8;
 
   start_control u_start (
     .ref_b, .rst_n, .en, .pd, .ref_rst_n, .dco_on, .ckr_release

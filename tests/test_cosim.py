@@ -14,7 +14,8 @@ LOCKED = dict(release_ns=35.0, pvt=17, acq=15, trk=34.375, tv_steps=14.9583, fcw
 
 HEADER = "# ckr time_ns r_v delta_t_r t_v phe trk fcw\n"
 
-# drives the wrapper's inputs as the loop would: ckr every 20 ns, a rising edge 5 taps into the line
+# drives the wrapper's inputs as the loop would: ref_b, then ckr 8 ns later every 20 ns, a rising
+# edge 5 taps into the line
 BENCH = """
 `timescale 1ns/1fs
 module bench;
@@ -22,14 +23,16 @@ module bench;
   logic [29:0] tdc_in;
   logic [24:0] codes_out;
   adpll_cosim wrapper (.count_in, .tdc_in, .codes_out);
-  initial #41 $display("integral %.6f average %0d", wrapper.dut.u_filter.integral
-                       / 2.0 ** wrapper.dut.u_filter.INTEGRAL_FRACTION, wrapper.dut.u_period.average);
+  initial #41 $display("integral %.6f tv %0d", wrapper.dut.u_sequencer.u_filter.integral / 2.0 ** 24,
+                       wrapper.dut.u_sequencer.tv_held);
   initial begin
     for (int k = 0; k < 30; k++)
       tdc_in[k] = ((k + 2) % 15 < 7) ^ (k % 2 == 0);
     repeat (12) begin
-      #12 count_in[4] = 1'b1;
-      #8  count_in[4] = 1'b0;
+      #4  count_in[5] = 1'b1;
+      #8  count_in[4] = 1'b1;
+      #2  count_in[5] = 1'b0;
+      #6  count_in[4] = 1'b0;
     end
     $display("pvt %0d div_rst %0d", codes_out[24:20], codes_out[0]);
     $finish;
@@ -117,11 +120,11 @@ def test_wrapper_reads_preset_and_writes_trace(tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     cosim.check_log(result.stdout)
     assert "pvt 17 div_rst 0" in result.stdout
-    assert "integral 34.375000 average 239" in result.stdout
+    assert "integral 34.375000 tv 3829" in result.stdout
     records = cosim.read_trace(tmp_path)
     assert records[0].trk == 34
     assert records[0].time_ns == pytest.approx(52.0)
-    assert all(record.t_v == 239 / 16 for record in records)
+    assert all(record.t_v == pytest.approx(3829 / 256, abs=1e-4) for record in records)
     # the rising edge lies between taps 4 and 5, so it is 5 steps before the freeze
     assert all(record.delta_t_r == 5 for record in records)
     assert [record.fcw for record in records[3:7]] == [11.9375, 11.9375, 12.0, 12.0]

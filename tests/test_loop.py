@@ -85,3 +85,16 @@ def test_stepped_reference_moves_only_the_later_edges():
     assert np.delete(gaps, shifted) == pytest.approx(20e-9, abs=1e-15)
     assert np.array(marks) - np.array(tops) == pytest.approx(-0.498e-9, abs=1e-15)
     assert stop == pytest.approx(2e-9 + 10.5 * 20e-9)
+
+
+@pytest.mark.parametrize("regt, lsb", [(300.0, 21), (541.0, 11), (180.0, 32), (100.0, 32)])
+def test_fcw_step_stays_inside_half_the_trk_range(regt, lsb):
+    step = loop.FCW_FINAL - loop.step_fcw(regt)
+    assert step * 256 == lsb
+    # the logic restarts at PVT once the step times regT passes 31.5 codes
+    assert step * regt < 31.5
+
+
+def test_fcw_step_needs_a_gain():
+    with pytest.raises(ValueError):
+        loop.step_fcw(0.0)

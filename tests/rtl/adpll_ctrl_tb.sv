@@ -136,6 +136,18 @@ module adpll_ctrl_tb;
     return from;
   endfunction
 
+  // phase error and trk as registered at each ckr, for the filter comparison
+  real measured[$];
+  int  code[$];
+  bit  recording = 1'b0;
+
+  always @(posedge ckr)
+    if (recording) begin
+      #0.1;
+      measured.push_back(real'(dut.u_sequencer.phase_error) / 256.0);
+      code.push_back(int'(trk));
+    end
+
   task automatic read(input logic [2:0] address, output logic [15:0] data);
     reg_addr = address;
     #1 data = reg_rdata;
@@ -148,7 +160,9 @@ module adpll_ctrl_tb;
   endfunction
 
   initial begin
-    int          from, state, written, fell, returned;
+    int          from, state, written, fell, returned, matched, far, expected;
+    real         integral, regt, target, mean;
+    real         stage[4];
     logic [15:0] status;
     fork
       #30 rst_n = 1'b1;
@@ -167,10 +181,44 @@ module adpll_ctrl_tb;
 
     // an fcw step inside the trk range keeps lock and sets no lol
     written = window;
+    integral = real'(dut.u_sequencer.u_filter.integral) / 2.0 ** 24;
+    regt = real'(dut.u_sequencer.regt_used) / 64.0;
+    #0.5 recording = 1'b1;
     fork
       write(3'd1, 16'hbfc);
-      run(150);
+      run(450);
     join
+    recording = 1'b0;
+
+    // trk against a real-valued filter fed with the same errors
+    stage = '{0.0, 0.0, 0.0, 0.0};
+    matched = 0;
+    far = 0;
+    foreach (measured[w]) begin
+      target = measured[w];
+      foreach (stage[i]) begin
+        stage[i] += 0.75 * (target - stage[i]);
+        target = stage[i];
+      end
+      integral += regt / 1024.0 * stage[3];
+      integral = integral < 0.0 ? 0.0 : integral > 63.0 ? 63.0 : integral;
+      expected = $rtoi($floor(integral + regt * 3.0 / 32.0 * stage[3] + 0.5));
+      expected = expected < 0 ? 0 : expected > 63 ? 63 : expected;
+      if (code[w] == expected) matched++;
+      else begin
+        $display("filter model: cycle %0d trk %0d model %0d (%0.4f)", w, code[w], expected,
+                 integral + regt * 3.0 / 32.0 * stage[3]);
+        if (code[w] - expected > 1 || expected - code[w] > 1) far++;
+      end
+    end
+    check($sformatf("trk follows the filter model in %0d of %0d cycles", matched, measured.size()),
+          far == 0 && matched >= 0.98 * measured.size());
+
+    // the standing error returns to zero after the step, so the integral path has not vanished
+    mean = 0.0;
+    for (int w = measured.size() - 100; w < measured.size(); w++)
+      mean += measured[w] * dut.u_sequencer.tv256 / 256.0 / 100.0;
+    check($sformatf("standing error %0.3f steps after the step", mean), mean < 0.25 && mean > -0.25);
     read(3'd6, status);
     from = locked_from(written, window);
     $display("small step: lock low at %0d, status %h, settled from %0d", first_low(written, window), status, from);
