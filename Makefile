@@ -26,8 +26,13 @@ build/cells/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/cells $< >build/cells/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/cells/$*.log; exit 1; }
 
+LOGIC := $(filter-out rtl/adpll_cosim.sv,$(RTL))
+
+# verilator lint, then yosys elaboration with no latch anywhere
 lint:
-	verilator --lint-only -Wall -Wno-DECLFILENAME --top-module adpll_ctrl $(filter-out rtl/adpll_cosim.sv,$(RTL))
+	verilator --lint-only -Wall -Wno-DECLFILENAME --top-module adpll_ctrl $(LOGIC)
+	yosys -q -p "read_slang $(LOGIC) --top adpll_ctrl; proc; check -assert; \
+	  select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$sr"
 
 test: deps netlist
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,87 @@
+# Loop logic
+
+The logic (rtl/, top adpll_ctrl) calibrates the DCO after reset, closes the tracking loop on the
+TRK bank, reports lock and holds the register block. It runs in three clock domains. ref_b clocks the
+register block and the start-up control, because it runs whenever the reference does. ckr, the
+reference retimed on the DCO, clocks the sequencer and the loops, and exists only while the DCO runs.
+ckv8, the DCO divided by 8, clocks the upper VPA counts, the reference watchdog and the lock output.
+
+## Sequence
+
+| State | Code | Action | Leaves when | Cycles at tt (adpll_ctrl_tb) |
+|---|---|---|---|---|
+| RESET | 0 | codes mid-scale, trims mid, DCO off, dividers reset | rst_n released, two ref_b edges | 2 |
+| START | 1 | DCO on; the ckr domain leaves reset 8 reference cycles later and waits for the register fields | fields received | 12 |
+| PVT | 2 | successive approximation from the MSB at acq 16, trk 32; a bit is kept while the count shows the DCO below the target plus half a band step (2.3 %); 4-cycle counts, 8-cycle counts in the last two trials, each after two cycles of settling | fifth trial | 43 |
+| ACQ | 3 | frequency loop on 8-cycle counts, about four acq codes a count, until the count is within ±2 of 8·FCW; then the phase error is realigned and acq = acq_base + regA·PHE; acq stuck at an end for 4 cycles moves pvt one band | acq within ±1 of its reference for 8 cycles | 28 |
+| TRIM | 4 | the reference accumulator gains FCW ± 1/16 a cycle, away from the nearer end of the ACQ range, so the DCO phase sweeps one period past the window; 4 samples dropped, then the mean of 16 like-edge distances; τ = 20 ns / ((FCW ± 1/16)·T_V) must lie in 100 to 125 ps, otherwise the code predicted nearest 112 ps from the typical step table is tried once | τ in range | 21, or 57 with a second try |
+| GAIN | 5 | open loop at acq_settled: trk 48, trk 16, and acq ± 1 at trk 16, each two cycles of settling and a least-squares slope over 10 phase samples; regT = 32 codes over the slope difference, the ACQ-to-TRK ratio, and trk and the integral preset to cancel the error | fit done | 39 |
+| TRK | 6 | type-II filter on PHE; re-centring; count check every 8 cycles; reference return | runs on | |
+| FAIL | 7 | cal_fail, codes held | restart, FCW write | |
+
+The cycle counts are those of the cold start at FCW 12 in tests/rtl/adpll_ctrl_tb.sv, whose DCO has
+the typical corner's band ratio and bank gains. The DCO phase stays within one TDC step of the
+reference from cycle 143 (2.9 µs), and lock is asserted 16 cycles after TRK begins.
+
+The phase error is PHE = R_R − R_V − Δt_r/T_V in DCO periods, Q8.8, unwrapped to within half a
+period of its last value and clamped at ±128 periods. A realignment sets R_R to the measured DCO
+phase plus half a TDC step, so that the loop settles on a tap boundary. T_V is the running average
+of 16 like-edge distances until TRIM has measured it; TRK holds the TRIM value, corrected from the
+swept frequency to FCW, because a running average in lock is biased by the static phase.
+
+The tracking filter has four IIR stages y += λ(x − y), a proportional path α_T·regT and an integral
+ρ_T·regT, with states carrying 20 fractional bits and rounding at every step (FILT sets α_T, ρ_T and
+λ). A new trk code takes effect one reference cycle after its window.
+
+## Tracking
+
+When trk leaves 8 to 55, acq steps one code towards the middle and the integral and trk shift by the
+ACQ-to-TRK ratio measured in GAIN, in the same cycle. With acq at an end, the move to the next PVT
+band is a declared relock: lock is cleared and the sequence runs ACQ and GAIN in the new band. trk at
+0 or 63 for 4 cycles, or an 8-cycle count more than 2 from 8·FCW, sends the loop back to ACQ.
+
+An FCW write within half the TRK range (31.5 codes at the regT in use) is followed in TRK, and loss
+of lock is blanked for 128 cycles after it. A larger change restarts at PVT and clears lock on the
+ref_b edge of the write, because the ckr domain takes the new word a few cycles later.
+
+## Lock and reference loss
+
+Lock is declared after 16 cycles with |PHE| below one TDC step in TRK. Loss of lock, |PHE| above 4
+steps for 4 cycles, is armed only once locked, sets the sticky lol and clears lock. The lock output
+rises through a two-flop synchroniser in the ckv8 domain and falls at once: when the sequencer leaves
+TRK, when CTRL stops the DCO, during an FCW change beyond half the TRK range, and when the watchdog
+sets ref_lost.
+
+The watchdog counts ckv8 cycles between changes of a ckr-domain toggle that moves every fourth ckr
+edge, and sets ref_lost after 64. ref_lost clears the lock detector asynchronously, since ckr has no
+edges while the reference is stopped, and freezes the sequencer with its codes. When ckr returns,
+the first 8-cycle count is compared with 8·FCW: within ±2 counts R_R is realigned and TRK resumes,
+otherwise ACQ starts again with its frequency loop. Lock is declared again only 16 cycles after a
+passed check.
+
+## Registers
+
+The register port (reg_addr, reg_wdata, reg_we) is sampled on the rising edge of ref_b, and
+reg_rdata is a combinational read. A write outside a field's range is refused whole and sets
+fcw_err. Fields cross into the ckr domain as one word behind a request and acknowledge handshake,
+and are sent again whenever the ckr domain leaves reset. Status and codes cross back through
+synchronisers, a word being taken only when two successive samples agree.
+
+| Address | Register | Bits | Reset |
+|---|---|---|---|
+| 0 | CTRL | [0] en, [1] pd, [2] gate, [4:3] post_sel (0 ÷1, 1 ÷2, 2 ÷4; 3 refused), [5] trim_auto, [6] gain_auto, [7] restart (write 1, reads 0) | 0x65 |
+| 1 | FCW | [11:0] Q4.8, 0x900 to 0xC00 | 0xC00 |
+| 2 | REGA | [15:0] ACQ codes per DCO period, Q8.8, not 0 | 12.0 |
+| 3 | REGT | [15:0] TRK codes per DCO period, Q10.6, not 0 | 300.0 |
+| 4 | FILT | [3:0] α_T·32 (1 to 15), [7:4] −log2 ρ_T (6 to 14), [9:8] 4λ − 1 | 3, 10, 2 |
+| 5 | TRIM | [1:0] va, [3:2] cs | 2, 2 |
+| 6 | STATUS | [0] lock, [1] lol, [2] cal_fail, [3] ref_lost, [4] fcw_err, [10:8] state | 0 |
+| 7 | CODES | [4:0] pvt, [9:5] acq, [15:10] trk, read only | |
+
+lol, cal_fail, ref_lost and fcw_err are sticky and cleared by writing 1. REGA, REGT and TRIM read
+the values in use while the DCO runs: the calibrated ones while gain_auto or trim_auto is set, the
+written ones otherwise. CTRL.pd stops the DCO, holds the dividers in reset and gates the TDC.
+
+cal_fail is set, with the codes held, when pvt would move beyond 0 or 31, when ACQ has not settled
+after 128 cycles, when no trim code gives τ in range, or when the fitted TRK gain lies outside a
+quarter to four times its nominal 166 kHz a code.
