@@ -1,0 +1,149 @@
+#!/usr/bin/env python3
+"""Logic bench: cocotb cases of adpll_ctrl around the loop model, and the Icarus reset test."""
+
+import ast
+import os
+import re
+import subprocess
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "logic"
+TOP = "adpll_ctrl"
+# the d_cosim wrapper reads its preset file at time zero, so it stays out of these builds
+COSIM_WRAPPER = "adpll_cosim.sv"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def sources(rtl=ROOT / "rtl"):
+    files = sorted(path for path in Path(rtl).glob("*.sv") if path.name != COSIM_WRAPPER)
+    if not any(path.stem == TOP for path in files):
+        raise BenchError(f"{TOP}.sv is missing from {rtl}")
+    return files
+
+
+def case_names(folder=CASES):
+    """Every cocotb test in tests/logic/test_*.py, as (module, function)."""
+    names = []
+    for path in sorted(Path(folder).glob("test_*.py")):
+        for node in ast.parse(path.read_text()).body:
+            if isinstance(node, (ast.AsyncFunctionDef, ast.FunctionDef)) and any(
+                    "cocotb.test" in ast.unparse(decorator) for decorator in node.decorator_list):
+                names.append((path.stem, node.name))
+    if not names:
+        raise BenchError(f"no cocotb test in {folder}")
+    return names
+
+
+def read_results(path, expected):
+    """Failed cases of a cocotb results.xml, each as (name, message); every expected case must have run."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} was not written")
+    try:
+        root = ElementTree.parse(path).getroot()
+    except ElementTree.ParseError as error:
+        raise BenchError(f"{path} is not readable: {error}") from None
+    seen, ran, failed = set(), set(), []
+    for case in root.iter("testcase"):
+        name = (case.get("classname", ""), case.get("name", ""))
+        if name in seen:
+            raise BenchError(f"{path} lists {name[0]}.{name[1]} twice")
+        seen.add(name)
+        if case.find("skipped") is not None:
+            continue
+        ran.add(name)
+        failure = case.find("failure")
+        if failure is None:
+            failure = case.find("error")
+        if failure is not None:
+            lines = (failure.text or "").strip().splitlines()
+            failed.append((f"{name[0]}.{name[1]}", failure.get("message") or (lines[-1] if lines else "failed")))
+    missing = [f"{module}.{test}" for module, test in expected if (module, test) not in ran]
+    if missing:
+        raise BenchError(f"cases that did not run: {', '.join(missing)}")
+    return failed
+
+
+def run_cases(files, folder):
+    from cocotb.runner import get_runner
+
+    for path in (str(ROOT), str(CASES)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    expected = case_names()
+    runner = get_runner("icarus")
+    build = folder / "cocotb"
+    runner.build(sources=files, hdl_toplevel=TOP, build_dir=build, always=True, timescale=("1ns", "1ps"))
+    results = build / "results.xml"
+    if results.exists():
+        results.unlink()
+    try:
+        runner.test(test_module=",".join(sorted({module for module, _ in expected})), hdl_toplevel=TOP,
+                    build_dir=build, test_dir=build, results_xml=str(results),
+                    seed=1, log_file=folder / "cocotb.log")
+    except SystemExit as error:
+        raise BenchError(f"the cocotb run stopped: {error} (see {folder / 'cocotb.log'})") from None
+    failed = read_results(results, expected)
+    reasons = failure_reasons((folder / "cocotb.log").read_text(errors="replace"))
+    return [(name, reasons.get(name.split(".")[-1], message)) for name, message in failed]
+
+
+def failure_reasons(log):
+    """The last exception line that cocotb logged for each test, by test name."""
+    reasons, test = {}, None
+    for line in log.splitlines():
+        started = re.search(r"running (\w+) \(\d+/\d+\)", line)
+        if started:
+            test = started.group(1)
+            continue
+        raised = re.match(r"\s*(\w*(Error|Exception)): (.*)$", line)
+        if test and raised:
+            reasons[test] = f"{raised.group(1)}: {raised.group(3).strip()}"
+    return reasons
+
+
+def reset_unknowns(text):
+    values = re.findall(r"^reset_unknowns\s*=\s*(\d+)\s*$", text, re.MULTILINE)
+    if len(values) != 1:
+        raise BenchError("the reset test printed no single reset_unknowns")
+    return int(values[0])
+
+
+def run_reset(files, folder):
+    binary = folder / "reset_tb.vvp"
+    compile_run = subprocess.run(["iverilog", "-g2012", "-s", "reset_tb", "-o", str(binary),
+                                  *map(str, files), str(CASES / "reset_tb.sv")],
+                                 capture_output=True, text=True)
+    if compile_run.returncode != 0:
+        raise BenchError(f"iverilog failed on the reset test:\n{compile_run.stderr}")
+    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=folder)
+    (folder / "reset_tb.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise BenchError(f"the reset test exited with {run.returncode}")
+    return reset_unknowns(run.stdout)
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    files = sources()
+    unknowns = run_reset(files, folder)
+    failed = run_cases(files, folder)
+    for name, message in failed:
+        print(f"listed miss: {name}: {message}", file=sys.stderr)
+    print(f"failures = {len(failed)}")
+    print(f"reset_unknowns = {unknowns}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, OSError) as error:
+        print(f"logic bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
