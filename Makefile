@@ -7,7 +7,7 @@ CELLS := dco_core dco_buf tdc_line edge_aligner edge_enabler saff_bank vpa_div8 
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all deps netlist lint test loop signoff clean
+.PHONY: all deps netlist lint test loop cases signoff clean
 
 all: netlist lint
 
@@ -15,7 +15,7 @@ deps: build/deps.stamp
 
 build/deps.stamp:
 	@mkdir -p build $(HOME)/.xschem
-	$(PYTHON) -m pip install -q numpy pytest
+	$(PYTHON) -m pip install -q numpy pytest cocotb==1.9.2
 	@touch $@
 
 netlist: $(NETLISTS)
@@ -34,6 +34,27 @@ test: deps netlist
 
 loop: deps netlist
 	signoff sim signoff/adpll.toml loop --corner tt
+
+# corner tables of the model; every signoff run empties its bench folder, so each csv is copied
+# out before the next run
+CORNERS := tt ss_1v14_125c ff_1v26_m40c
+CASE_RUNS := build/cases
+
+cases: deps netlist
+	@mkdir -p $(CASE_RUNS)
+	@set -e; for corner in $(CORNERS); do \
+	  for bench in dco tdc; do \
+	    echo "signoff sim $$bench --corner $$corner"; \
+	    signoff sim signoff/adpll.toml $$bench --corner $$corner >$(CASE_RUNS)/$${bench}_$$corner.log 2>&1 \
+	      || echo "signoff sim $$bench --corner $$corner exited non-zero, see $(CASE_RUNS)/$${bench}_$$corner.log"; \
+	    case $$bench in dco) table=dco_points;; tdc) table=tdc_codes;; esac; \
+	    found=$$(find build/signoff/adpll.sim.$$bench -name $$table.csv); \
+	    test "$$(echo "$$found" | grep -c .)" = 1 || { echo "no single $$table.csv from the $$bench bench at $$corner"; exit 1; }; \
+	    cp "$$found" $(CASE_RUNS)/$${table}_$$corner.csv; \
+	  done; \
+	  $(PYTHON) model/make_cases.py --corner $$corner --dco $(CASE_RUNS)/dco_points_$$corner.csv \
+	    --tdc $(CASE_RUNS)/tdc_codes_$$corner.csv --tdc-log $(CASE_RUNS)/tdc_$$corner.log; \
+	done
 
 .PHONY: plots
 plots: build/plots.stamp
