@@ -7,9 +7,11 @@ band's span that depends on the ACQ and TRK codes alone. The shares come from th
 in the one band where they were measured, interpolated linearly between the measured codes and
 scaled so that the two banks together make up exactly the span; the same shares apply in every band.
 
-Against the tables of the first runs the worst error of this fit at any measured point was
-28 kHz at tt, 34 kHz at ss_1v14_125c and 41 kHz at ff_1v26_m40c (under 60 ppm), set by the
-repeatability of the runs at the band ends. The file records its own figure as fit_error_khz.
+The worst error at the measured points, band ends and sweeps, is 239 kHz (386 ppm) at tt, 1004 kHz
+(1588 ppm) at ss_1v14_125c and 81 kHz (134 ppm) at ff_1v26_m40c, each at acq 31 of the ACQ sweep.
+Nearly all of it is an offset common to the whole swept band, between the band-end runs of the dco
+bench (two periods after one skipped) and its sweeps (five after two). Each file records its own
+figure as fit_error_khz.
 """
 
 import argparse
@@ -152,16 +154,26 @@ def fit_dco(points):
              "acq_share": [round(float(x), 9) for x in acq_share],
              "trk_share": [round(float(x), 9) for x in trk_share]}
 
+    table.update(fit_error(table, points))
+    return table
+
+
+def fit_error(table, points):
+    """Worst difference of the table from the measured points, leaving out the dco bench's cal runs,
+    which last one period and only size its later transients."""
     worst = None
     for run, pvt, acq, trk, frequency in points:
+        if run == "cal":
+            continue
         error = dco_frequency(table, pvt, acq, trk) - frequency
         if worst is None or abs(error) > abs(worst[0]):
             worst = (error, run, pvt, acq, trk, frequency)
+    if worst is None:
+        raise TableError("no measured point to judge the fit")
     error, run, pvt, acq, trk, frequency = worst
-    table["fit_error_khz"] = round(abs(error) / 1e3, 3)
-    table["fit_error_ppm"] = round(abs(error) / frequency * 1e6, 2)
-    table["fit_error_point"] = {"run": run, "pvt": pvt, "acq": acq, "trk": trk}
-    return table
+    return {"fit_error_khz": round(abs(error) / 1e3, 3),
+            "fit_error_ppm": round(abs(error) / frequency * 1e6, 2),
+            "fit_error_point": {"run": run, "pvt": pvt, "acq": acq, "trk": trk}}
 
 
 def dco_frequency(table, pvt, acq, trk):

@@ -69,15 +69,18 @@ def test_fit_recovers_a_linear_bank_in_every_band(table):
     assert table.step(2, 2) == pytest.approx(114.0e-12)
 
 
-def test_fit_error_is_the_worst_point_in_either_order(tmp_path):
-    write_trim(tmp_path / "tdc.csv")
-    (tmp_path / "tdc.log").write_text(LOG)
-    for extra in ([(("cal", 0, 0, 0), 0.05), (("cal", 31, 31, 63), -0.08)],
-                  [(("cal", 0, 0, 0), -0.08), (("cal", 31, 31, 63), 0.05)]):
-        write_points(tmp_path / "dco.csv", extra)
-        fit = make_cases.build("tt", tmp_path / "dco.csv", tmp_path / "tdc.csv", tmp_path / "tdc.log")["dco"]
-        assert fit["fit_error_khz"] == pytest.approx(80.0, abs=0.5)
-        assert fit["fit_error_point"]["run"] == "cal"
+@pytest.mark.parametrize("first, second", [(50e3, -80e3), (-80e3, 50e3)])
+def test_fit_error_is_the_worst_point_in_either_order(tmp_path, first, second):
+    write_points(tmp_path / "dco.csv")
+    fit = make_cases.fit_dco(make_cases.read_dco_points(tmp_path / "dco.csv"))
+    points = [("trk", 21, 16, 40, 1 / true_period(21, 16, 40) + first),
+              ("acq", 3, 20, 32, 1 / true_period(3, 20, 32) + second),
+              ("cal", 31, 31, 63, 1 / true_period(31, 31, 63) + 500e3)]
+    error = make_cases.fit_error(fit, points)
+    assert error["fit_error_khz"] == pytest.approx(80.0, abs=1e-3)
+    assert error["fit_error_point"]["run"] == ("acq" if abs(second) > abs(first) else "trk")
+    with pytest.raises(make_cases.TableError):
+        make_cases.fit_error(fit, points[2:])
 
 
 def test_gains_scale_each_bank_about_its_mid_code(table):
