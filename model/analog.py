@@ -67,7 +67,7 @@ class Analog:
         dut.ckv8.value = 0
         dut.vpa_q.value = 0
         dut.tdc_q.value = self.tdc.word(self.dco, 0.0, *self.table.chosen_trim)
-        self._at(self.reference.rise(self.reference.next_index(0)), lambda: self._ref_rise(self.reference.next_index(0)))
+        self._schedule_reference(0)
         self._at(TICK, self._tick)
         self._tasks = [cocotb.start_soon(self._run()), cocotb.start_soon(self._watch_lock())]
         return self
@@ -116,8 +116,11 @@ class Analog:
         self._at(t + self.tdc.smp(*trim), self._smp)
         self._at(t + self.reference.period / 2, self._ref_fall)
         self._at(t + APPLY_DELAY, self._apply)
-        following = self.reference.next_index(n + 1)
-        self._at(self.reference.rise(following), lambda: self._ref_rise(following))
+        self._schedule_reference(n + 1)
+
+    def _schedule_reference(self, n):
+        n = self.reference.next_index(n)
+        self._at(self.reference.rise(n), lambda: self._ref_rise(n))
 
     def _trim(self):
         cs, va = _integer(self.dut.cs), _integer(self.dut.va)
