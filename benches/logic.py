@@ -2,10 +2,12 @@
 """Logic bench: cocotb cases of adpll_ctrl around the loop model, and the Icarus reset test."""
 
 import ast
+import contextlib
 import os
 import re
 import subprocess
 import sys
+import warnings
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
@@ -71,7 +73,9 @@ def read_results(path, expected):
 
 
 def run_cases(files, folder):
-    from cocotb.runner import get_runner
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore")
+        from cocotb.runner import get_runner
 
     for path in (str(ROOT), str(CASES)):
         if path not in sys.path:
@@ -79,16 +83,19 @@ def run_cases(files, folder):
     expected = case_names()
     runner = get_runner("icarus")
     build = folder / "cocotb"
-    runner.build(sources=files, hdl_toplevel=TOP, build_dir=build, always=True, timescale=("1ns", "1ps"))
     results = build / "results.xml"
     if results.exists():
         results.unlink()
+    # the runner reports its commands on stdout, which holds only the bench's figures
     try:
-        runner.test(test_module=",".join(sorted({module for module, _ in expected})), hdl_toplevel=TOP,
-                    build_dir=build, test_dir=build, results_xml=str(results),
-                    seed=1, log_file=folder / "cocotb.log")
+        with contextlib.redirect_stdout(sys.stderr):
+            runner.build(sources=files, hdl_toplevel=TOP, build_dir=build, always=True, timescale=("1ns", "1ps"),
+                         log_file=folder / "build.log")
+            runner.test(test_module=",".join(sorted({module for module, _ in expected})), hdl_toplevel=TOP,
+                        build_dir=build, test_dir=build, results_xml=str(results),
+                        seed=1, log_file=folder / "cocotb.log")
     except SystemExit as error:
-        raise BenchError(f"the cocotb run stopped: {error} (see {folder / 'cocotb.log'})") from None
+        raise BenchError(f"the cocotb run stopped: {error} (see {folder})") from None
     failed = read_results(results, expected)
     reasons = failure_reasons((folder / "cocotb.log").read_text(errors="replace"))
     return [(name, reasons.get(name.split(".")[-1], message)) for name, message in failed]

@@ -196,10 +196,14 @@ class Bench:
 
 
 class Verdict:
-    """Every failed check of a case, reported together."""
+    """Every failed check of a case, reported together, and the figures behind them in the log."""
 
-    def __init__(self):
+    def __init__(self, dut):
+        self.log = dut._log
         self.misses = []
+
+    def note(self, text):
+        self.log.info(text)
 
     def check(self, passed, message):
         if not passed:
@@ -219,14 +223,16 @@ async def check_lock(bench, verdict, start, fcw=None, run_end=None):
     within 0.1 % of the target over the last microsecond and no cal_fail."""
     end = bench.now() if run_end is None else run_end
     locked = bench.lock_time(start, fcw)
-    verdict.check(locked is not None and locked < LOCK_LIMIT,
-                  f"model lock time {microseconds(locked)} from {microseconds(start)}, limit 5 us")
+    error = bench.frequency_error(1e-6, end, fcw)
     changes = bench.lock_changes(start, end)
     rises = [t for t, value in changes if value == 1]
+    verdict.note(f"lock time {microseconds(locked)}, lock output up at {microseconds(rises[0] - start) if rises else 'none'}, "
+                 f"DCO {error * 100:+.4f} % from the target over the last us")
+    verdict.check(locked is not None and locked < LOCK_LIMIT,
+                  f"model lock time {microseconds(locked)} from {microseconds(start)}, limit 5 us")
     falls_after = [t for t, value in changes if rises and t > rises[0] and value != 1]
     verdict.check(bench.lock_output() == 1 and rises, "lock output not asserted by the end")
     verdict.check(not falls_after, f"lock output fell after it was asserted, at {microseconds(falls_after[0]) if falls_after else ''}")
-    error = bench.frequency_error(1e-6, end, fcw)
     verdict.check(abs(error) < 1e-3, f"DCO {error * 100:+.3f} % from the target over the last us, limit 0.1 %")
     status = await bench.status()
     verdict.check(not status["cal_fail"], f"cal_fail set, state {status['state']}")

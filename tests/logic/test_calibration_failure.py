@@ -9,12 +9,13 @@ FAIL_LIMIT = 10e-6
 
 async def calibration_failure(dut, **options):
     bench = await Bench(dut, "tt", **options).start()
-    verdict = Verdict()
+    verdict = Verdict(dut)
     failed_at = None
     while bench.now() < bench.release + FAIL_LIMIT:
         if (await bench.status())["cal_fail"]:
             failed_at = bench.now()
             break
+    verdict.note(f"cal_fail seen {microseconds(failed_at - bench.release) if failed_at else 'never'} after release")
     verdict.check(failed_at is not None, f"no cal_fail within {microseconds(FAIL_LIMIT)} of reset release")
     if failed_at is not None:
         codes = await bench.codes()

@@ -5,7 +5,7 @@ from harness import COLD_RUN, Bench, Verdict, check_lock
 
 async def cold_start(dut, corner, fcw):
     bench = await Bench(dut, corner).start(fcw)
-    verdict = Verdict()
+    verdict = Verdict(dut)
     await bench.until(bench.release + COLD_RUN)
     await check_lock(bench, verdict, bench.release, run_end=bench.release + COLD_RUN)
     bench.finish()

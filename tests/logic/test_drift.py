@@ -13,11 +13,12 @@ def ramp(total, duration):
 
 async def drift_run(dut, total, duration, after):
     bench = await Bench(dut, "tt", drift=ramp(total, duration)).start()
-    verdict = Verdict()
+    verdict = Verdict(dut)
     verdict.check(await bench.wait_lock(DRIFT_START), "no lock before the drift")
     await bench.until(DRIFT_START + duration + after)
     end = bench.now()
     error = bench.frequency_error(1e-6, end)
+    verdict.note(f"lock changes: {[(round(t * 1e6, 3), v) for t, v in bench.lock_changes(bench.release)]} (us, level)")
     verdict.check(abs(error) < 1e-3, f"DCO {error * 100:+.3f} % from the target at the end, limit 0.1 %")
     verdict.check(bench.lock_output() == 1, "lock low at the end")
     worst = bench.false_lock(bench.release, end)

@@ -23,14 +23,14 @@ def standing_error(bench, write, old, new, end):
         reference = np.where(n < start, n * old, start * old + (n - start) * new)
         error = phase - reference
         errors.append(np.mean(error[-SETTLED_CYCLES:]) - np.mean(error[before][-SETTLED_CYCLES:]))
-    return min(errors, key=abs) / (new * F_REF)
+    return [e / (new * F_REF) for e in errors]
 
 
 @cocotb.test()
 async def fcw_step_inside_trk_range(dut):
     """12 to 12 - 4/256 in lock: lock holds, no lol, and the standing phase error returns to zero."""
     bench = await Bench(dut, "tt").start()
-    verdict = Verdict()
+    verdict = Verdict(dut)
     locked = await bench.wait_lock(bench.release + 6e-6)
     verdict.check(locked, "no lock before the step")
     await bench.wait(1e-6)
@@ -42,7 +42,9 @@ async def fcw_step_inside_trk_range(dut):
     verdict.check(not falls, f"lock fell at {microseconds(falls[0] - write) if falls else ''} after the step")
     status = await bench.status()
     verdict.check(not status["lol"], "lol set by the step")
-    error = standing_error(bench, write, 12.0, 12 - 4 / 256, end)
+    errors = standing_error(bench, write, 12.0, 12 - 4 / 256, end)
+    verdict.note("standing phase error at handshake delays -1 to 4: " + ", ".join(f"{e * 1e12:.0f}" for e in errors) + " ps")
+    error = min(errors, key=abs)
     step = bench.step()
     verdict.check(abs(error) < step, f"standing phase error {error * 1e12:.0f} ps, limit one step ({step * 1e12:.0f} ps)")
     bench.finish()
@@ -53,13 +55,14 @@ async def fcw_step_inside_trk_range(dut):
 async def fcw_step_beyond_half_trk_range(dut):
     """12 to 11.5 in lock: lock falls at once and the loop relocks at 11.5."""
     bench = await Bench(dut, "tt").start()
-    verdict = Verdict()
+    verdict = Verdict(dut)
     verdict.check(await bench.wait_lock(bench.release + 6e-6), "no lock before the step")
     await bench.wait(1e-6)
     await bench.set_fcw(11.5)
     write = bench.fcw_written
     await bench.until(write + COLD_RUN)
     falls = [t for t, value in bench.lock_changes(write) if value != 1]
+    verdict.note(f"lock changes after the write: {[(round((t - write) * 1e9), v) for t, v in bench.lock_changes(write)]} (ns, level)")
     verdict.check(falls and falls[0] - write < AT_ONCE,
                   f"lock fell {microseconds(falls[0] - write) if falls else 'never'} after the write, limit 100 ns")
     await check_lock(bench, verdict, write, 11.5, run_end=write + COLD_RUN)

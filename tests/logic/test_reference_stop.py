@@ -19,7 +19,7 @@ def drift_during_stop(total):
 async def reference_stop(dut, drift):
     reference = Reference(stop=STOP, resume=RETURN)
     bench = await Bench(dut, "tt", reference=reference, drift=drift).start()
-    verdict = Verdict()
+    verdict = Verdict(dut)
     verdict.check(await bench.wait_lock(STOP - 0.5e-6), "no lock before the reference stopped")
 
     await bench.until(RETURN)
@@ -31,13 +31,16 @@ async def reference_stop(dut, drift):
     last_edge = max(t for _, t, _ in bench.analog.edges if t < STOP)
     falls = [t for t, value in bench.lock_changes(last_edge) if value != 1]
     fall = falls[0] if falls else None
+    verdict.note(f"lock changes from the last edge: {[(round((t - last_edge) * 1e6, 3), v) for t, v in bench.lock_changes(last_edge)]} (us, level)")
     verdict.check(fall is not None and fall - last_edge <= WATCHDOG_LIMIT,
                   f"lock fell {microseconds(fall - last_edge) if fall else 'never'} after the last reference edge, limit 1.2 us")
     if fall is not None:
-        early = [t for t, value in bench.lock_changes(fall, RETURN + HELD_LOW_CYCLES * reference.period) if value == 1]
-        verdict.check(not early, f"lock rose {microseconds(early[0] - RETURN) if early else ''} after the return, "
-                                 f"before {HELD_LOW_CYCLES} reference cycles")
-    worst = bench.false_lock(bench.release, end)
+        back = min(t for _, t, _ in bench.analog.edges if t >= RETURN)
+        early = [t for t, value in bench.lock_changes(fall, back + HELD_LOW_CYCLES * reference.period) if value == 1]
+        verdict.check(not early, f"lock rose {microseconds(early[0] - back) if early else ''} after the first edge "
+                                 f"back, before {HELD_LOW_CYCLES} reference cycles")
+    # the watchdog needs up to WATCHDOG_LIMIT to see the stop, and lock may stay high that long
+    worst = max(bench.false_lock(bench.release, last_edge), bench.false_lock(last_edge + WATCHDOG_LIMIT, end))
     verdict.check(worst <= 2e-3, f"lock high with the DCO {worst * 100:.2f} % off the target, limit 0.2 %")
     await check_lock(bench, verdict, RETURN, run_end=end)
     bench.finish()

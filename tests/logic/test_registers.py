@@ -16,7 +16,7 @@ def differences(before, after):
 async def refused_register_writes(dut):
     """Out-of-range writes and a write to CODES are refused, set fcw_err and change nothing else."""
     bench = await Bench(dut, "tt").start()
-    verdict = Verdict()
+    verdict = Verdict(dut)
     values = await bench.registers()
     for address, expected in RESET_VALUES.items():
         verdict.check(values[address] == expected,

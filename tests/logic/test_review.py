@@ -12,7 +12,7 @@ TARGET_STEP = 112e-12
 
 async def cold_start(dut, fcw=12.0, run=COLD_RUN, corner="tt", **options):
     bench = await Bench(dut, corner, **options).start(fcw)
-    verdict = Verdict()
+    verdict = Verdict(dut)
     await bench.until(bench.release + run)
     await check_lock(bench, verdict, bench.release, run_end=bench.release + run)
     bench.finish()
@@ -23,7 +23,7 @@ async def cold_start(dut, fcw=12.0, run=COLD_RUN, corner="tt", **options):
 async def dr1_acq_residual_of_one_step(dut):
     """One full ACQ step of frequency error added as ACQ ends: lock within 5 us."""
     bench = await Bench(dut, "tt").start()
-    verdict = Verdict()
+    verdict = Verdict(dut)
     verdict.check(await bench.wait_state({"ACQ"}, bench.release + 4e-6) is not None, "ACQ not reached")
     left = await bench.wait_state({"TRIM", "GAIN", "TRK", "FAIL"}, bench.release + 5e-6)
     verdict.check(left is not None, "ACQ did not end")
@@ -31,6 +31,7 @@ async def dr1_acq_residual_of_one_step(dut):
     neighbour = acq + 1 if acq < 31 else acq - 1
     step = abs(bench.table.frequency(pvt, neighbour, trk) / bench.table.frequency(pvt, acq, trk) - 1)
     bench.set_scale(frequency=1 + step)
+    verdict.note(f"DCO raised by {step * 100:.3f} % as ACQ left, at codes {bench.dco.codes}")
     await bench.until(bench.release + COLD_RUN)
     await check_lock(bench, verdict, bench.release, run_end=bench.release + COLD_RUN)
     bench.finish()
@@ -55,13 +56,14 @@ async def dr5_every_fast_count_at_top(dut):
     so vpa_q takes all eight values: no lol, lock held and the phase within one step."""
     fcw = 12 - 4 / 256
     bench = await Bench(dut, "tt").start(fcw)
-    verdict = Verdict()
+    verdict = Verdict(dut)
     verdict.check(await bench.wait_lock(bench.release + 6e-6), "no lock")
     start = bench.now() + 0.5e-6
     await bench.until(start + 6e-6)
     values = {count for t, count in bench.analog.counts if t >= start}
     verdict.check(len(values) == 8, f"vpa_q took only {sorted(values)}")
     error = np.max(np.abs(bench.phase_errors(start)))
+    verdict.note(f"vpa_q values {sorted(values)}, largest phase error {error * 1e12:.0f} ps")
     verdict.check(error < bench.step(), f"phase error reached {error * 1e12:.0f} ps, limit one step")
     falls = [t for t, value in bench.lock_changes(start) if value != 1]
     verdict.check(not falls, "lock fell")
@@ -95,10 +97,11 @@ async def trim_at_end(dut, slowest):
     steps = [step for step, _ in table.trim.values()]
     scale = TARGET_STEP / (max(steps) if slowest else min(steps))
     bench = await Bench(dut, "tt", step_scale=scale).start()
-    verdict = Verdict()
+    verdict = Verdict(dut)
     await bench.until(bench.release + COLD_RUN)
     await check_lock(bench, verdict, bench.release, run_end=bench.release + COLD_RUN)
     step = bench.step()
+    verdict.note(f"step scale {scale:.3f}, trim code {int(dut.cs.value)}, {int(dut.va.value)} at {step * 1e12:.1f} ps")
     verdict.check(100e-12 <= step <= 125e-12, f"trim left the step at {step * 1e12:.1f} ps")
     bench.finish()
     verdict.close()
@@ -118,10 +121,12 @@ async def acq_near_end(dut, fcw, acq):
     """Cold start in which the DCO moves as ACQ begins, so that the target lies at code acq of the
     band chosen by the search."""
     bench = await Bench(dut, "tt").start(fcw)
-    verdict = Verdict()
+    verdict = Verdict(dut)
     verdict.check(await bench.wait_state({"ACQ"}, bench.release + 4e-6) is not None, "ACQ not reached")
     pvt = bench.dco.codes[0]
-    bench.set_scale(frequency=fcw * F_REF / bench.table.frequency(pvt, acq, 32))
+    scale = fcw * F_REF / bench.table.frequency(pvt, acq, 32)
+    bench.set_scale(frequency=scale)
+    verdict.note(f"DCO scaled by {scale:.4f} at ACQ entry in band {pvt}")
     await bench.until(bench.release + COLD_RUN)
     await check_lock(bench, verdict, bench.release, run_end=bench.release + COLD_RUN)
     bench.finish()
@@ -154,10 +159,11 @@ async def r1_no_dead_zone(dut):
         return -5e-4 * min(max((t - drift_start) / 10e-6, 0.0), 1.0)
 
     bench = await Bench(dut, "tt", drift=drift).start(fcw)
-    verdict = Verdict()
+    verdict = Verdict(dut)
     verdict.check(await bench.wait_lock(drift_start), "no lock before the drift")
     await bench.until(drift_start + 12e-6)
     error = np.max(np.abs(bench.phase_errors(drift_start)))
+    verdict.note(f"largest phase error {error * 1e12:.0f} ps")
     verdict.check(error < bench.step(), f"phase error reached {error * 1e12:.0f} ps, limit one step")
     falls = [t for t, value in bench.lock_changes(drift_start) if value != 1]
     verdict.check(not falls, f"lock fell at {microseconds(falls[0]) if falls else ''}")
