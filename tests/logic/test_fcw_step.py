@@ -4,22 +4,23 @@ import numpy as np
 from harness import AT_ONCE, COLD_RUN, Bench, Verdict, check_lock, microseconds
 from model.loop import F_REF
 
-# the new FCW reaches the loop through the register handshake, taken as up to 4 reference cycles
-HANDSHAKE_CYCLES = range(-1, 5)
+# the reference phase takes the new FCW 0 to 5 reference cycles after the write edge, through the
+# register handshake
+HANDSHAKE_CYCLES = range(6)
 SETTLED_CYCLES = 32
 
 
 def standing_error(bench, write, old, new, end):
     """Change of the DCO phase against the reference phase from before the write to the end of the
-    run, in s, at the handshake delay that fits best."""
+    run, in s, for each handshake delay."""
     records = [r for r in bench.analog.edges if r[1] <= end]
     n = np.array([r[0] for r in records], dtype=float)
     phase = np.array([r[2] for r in records])
-    first_new = min(r[0] for r in records if r[1] > write + 1e-9)
-    before = n < first_new
+    written = min(records, key=lambda r: abs(r[1] - write))[0]
+    before = n <= written
     errors = []
     for delay in HANDSHAKE_CYCLES:
-        start = first_new + delay
+        start = written + delay
         reference = np.where(n < start, n * old, start * old + (n - start) * new)
         error = phase - reference
         errors.append(np.mean(error[-SETTLED_CYCLES:]) - np.mean(error[before][-SETTLED_CYCLES:]))
@@ -43,7 +44,7 @@ async def fcw_step_inside_trk_range(dut):
     status = await bench.status()
     verdict.check(not status["lol"], "lol set by the step")
     errors = standing_error(bench, write, 12.0, 12 - 4 / 256, end)
-    verdict.note("standing phase error at handshake delays -1 to 4: " + ", ".join(f"{e * 1e12:.0f}" for e in errors) + " ps")
+    verdict.note("standing phase error with the FCW taken 0 to 5 cycles after the write edge: " + ", ".join(f"{e * 1e12:.0f}" for e in errors) + " ps")
     error = min(errors, key=abs)
     step = bench.step()
     verdict.check(abs(error) < step, f"standing phase error {error * 1e12:.0f} ps, limit one step ({step * 1e12:.0f} ps)")

@@ -52,7 +52,8 @@ window, smp or ckr while the reference is stopped, and no ckr or ckv8 while the 
 model reads cs and va at each rising edge of ref_b, and does not model gate or post_sel.
 
 The fast count and ckv8 are computed from φ, so the model takes one simulator event for each edge of
-ckv8 and none for an edge of ckv. A 400 µs run with jitter at FCW 12 takes about 50 s of CPU.
+ckv8 and none for an edge of ckv. A 400 µs run with jitter at FCW 12 and ss_1v14_125c took 48 s of
+CPU with the logic.
 
 ## Lock time
 
@@ -106,3 +107,60 @@ skipped) and its sweeps (five periods after two).
 The model gives the true rising edges of ckv (`Dco.rising_edges`), the phase and mean frequency over
 any past span, the phase at every reference edge, the vpa_q value at every cks, every code change and
 every change of the lock output.
+
+## Logic bench
+
+`python3 benches/logic.py`, run from the project root, works in `$SIGNOFF_DIR` or else in
+`build/logic/`. It first runs the Icarus reset test, `tests/logic/reset_tb.sv`, which holds rst_n low
+with ref_b, ckr and ckv8 running, releases it and counts the outputs that show an x or z bit at the
+end of the reset or in the 12 reference cycles after it (reg_rdata at every address). It then builds
+`rtl/*.sv` (the d_cosim wrapper aside) with `adpll_ctrl` as top and runs every cocotb case in
+`tests/logic/test_*.py` in one Icarus process, with seed 1. It prints `failures` (failed cases) and
+`reset_unknowns`, and one `listed miss` line on stderr for each failed case. A missing or unreadable
+results file, or a case that did not run, stops the bench with a non-zero exit. Each case logs the
+figures it judged in `cocotb.log`.
+
+Every case judges the DCO truth of the model, the lock output and the registers. The lock time limit
+is 5 µs, the frequency limit 0.1 % of FCW · 50 MHz over the last microsecond, and a false lock is
+lock high with the DCO more than 0.2 % off the target, in windows of 100 ns. "At once" allows five
+reference cycles after the register write, for the crossing into the ckr domain.
+
+| Case | Stimulus | Checks |
+|---|---|---|
+| cold_start_C_fcw_F | cold start at tt, ss and ff, FCW 9, 10.5 and 12, 8 µs | lock time, lock asserted and held, frequency, no cal_fail |
+| fcw_step_inside_trk_range | FCW 12 to 12 − 4/256 in lock | lock held, no lol, standing phase error under one step after 6 µs |
+| fcw_step_beyond_half_trk_range | FCW 12 to 11.5 in lock | lock falls at once, relock at 11.5 |
+| reference_stop_without_drift, _with_drift | the reference stops for 2 µs, the DCO falls by 8 % meanwhile in the second | ref_lost, lock low within 1.2 µs of the last edge and until 24 cycles after the first edge back, no false lock, relock |
+| calibration_dco_out_of_reach | every DCO frequency scaled so that the top is 570 MHz, FCW 12 | cal_fail, CODES and the DCO codes held for 50 cycles, lock never asserted |
+| calibration_tdc_out_of_trim | TDC step scaled so that the slowest trim code gives 95 ps | as above |
+| dco_disabled_in_lock | CTRL.en cleared in lock, then set | lock falls within one reference cycle, the DCO stops, relock |
+| fcw_rewritten_9_to_12 | FCW 9 to 12 in lock | lock falls at once, relock at 12 |
+| drift_within_band | DCO −1 % over 40 µs in lock | lock held, no lol, frequency, no false lock |
+| drift_across_band | DCO +5 % over 60 µs in lock | exactly one fall and one rise of lock, frequency, no false lock |
+| refused_register_writes | FCW 0x8FF and 0xC01, post_sel 3, REGA 0, REGT 0, FILT α 0, a write to CODES, with the DCO stopped | reset values, each write refused with fcw_err set and every other register unchanged, fcw_err cleared by writing 1, FCW 0x900 taken |
+| dr1_acq_residual_of_one_step | DCO raised by one ACQ step as ACQ ends | lock time and the rest of a cold start |
+| dr2_dco_gains_low, _high | ACQ and TRK steps at 0.75 and 1.25 of the table | as a cold start |
+| dr5_every_fast_count_at_top | lock at FCW 12 − 4/256 | vpa_q takes all eight values at cks, phase within one step, lock held, no lol |
+| dr6_dr7_target_at_band_top, _bottom | FCW at the top and bottom of the band whose edge lies nearest 525 MHz | as a cold start |
+| dr8_trim_at_slow_end, _fast_end | TDC step scaled so that 112 ps falls on trim code (0, 3) or (3, 0) | as a cold start, and the step in use within 100 to 125 ps |
+| dr18_acq_near_bottom, _top, _bottom_fcw_9 | DCO scaled at ACQ entry so that the target lies at acq 2 or 29 | as a cold start |
+| r1_no_dead_zone | lock at FCW 11 + 37/256, DCO −0.05 % over 10 µs | phase within one step, lock held, no lol |
+| r6_fcw_9 | cold start at FCW 9, 12 µs | as a cold start |
+
+In lock at an integer FCW the count at cks advances by exactly FCW each cycle, whatever the reference
+phase does, so vpa_q holds two values. The DR5 case therefore sweeps the phase through the FCW's
+fraction. The FCW step case takes the new FCW as entering the reference phase 0 to 5 reference
+cycles after the write edge, and judges the delay that fits best. The first logic takes it 5 cycles
+after the edge.
+
+## Results with the first whole logic
+
+The bench ran on the first `rtl/adpll_ctrl.sv` and took 41 to 53 s of CPU. The reset test found no
+unknown output, and 29 of the 33 cases passed. The four misses stand as listed misses, and each is
+read as a fault of the logic.
+
+| Case | Miss | Reading |
+|---|---|---|
+| cold_start_ss_fcw_10_5 | cal_fail after the ACQ time-out, DCO 3.5 % low | The upper VPA copies leave their reset 8 or more ckr cycles after the fast counter. When ckv8 is high at that moment the falling copy runs one wrap ahead of the rising one, so every count taken with vpa_q 2 to 5 reads 8 high (count advances of 19 and 3 where the DCO advanced 11 and 11). At an integer FCW the 8-cycle windows cancel the error, at 10.5 they do not, and the ACQ frequency loop never settles. |
+| cold_start_ff_fcw_9, cold_start_ff_fcw_10_5 | cal_fail, DCO 6.4 % and 1.1 % off | The copies disagree here too. With them released together with the counter (tried on a scratch copy of the logic), both runs still fail in TRIM. At ff_1v26_m40c the mid trim code gives 78.6 ps, so T_V is about 28 steps at FCW 9 and two like edges rarely fit in 30 taps (3 valid periods in 36 cycles against 16 needed within 40). The high-time-plus-low-time measure of the plan is missing. |
+| refused_register_writes | REGA reads 0x0C00 after reset | REGA resets to 12.0 where the register map gives 20.0. Every refused write was refused and set fcw_err. |
