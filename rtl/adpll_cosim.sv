@@ -147,7 +147,7 @@ module adpll_cosim (
   task automatic load_state();
     real tv256;
     tv256  = value_of("tv_steps") * 256.0;
-    fields = {fcw, 16'd3072, regt, 10'h0a3, trim_preset, 1'b0, 1'b0};
+    fields = {fcw, 16'd3072, regt, 10'h2a3, trim_preset, 1'b0, 1'b0};
 
     dut.u_registers.fcw       = fcw;
     dut.u_registers.regt      = regt;
@@ -164,7 +164,7 @@ module adpll_cosim (
     dut.u_sequencer.acq_settled     = acq_preset;
     dut.u_sequencer.trim            = trim_preset;
     dut.u_sequencer.trimmed         = 1'b1;
-    dut.u_sequencer.tv_held         = 13'($rtoi(tv256 + 0.5));
+    dut.u_sequencer.tv_held         = 14'($rtoi(tv256 + 0.5));
     dut.u_sequencer.reciprocal_held = 17'($rtoi(2.0 ** 24 / $rtoi(tv256 + 0.5) + 0.5));
     dut.u_sequencer.held_valid      = 1'b1;
     dut.u_sequencer.regt_used       = regt;

@@ -24,13 +24,13 @@ module adpll_ctrl (
 );
 
   localparam int FIELDS = 60;
-  localparam logic [FIELDS-1:0] FIELDS_RESET = {12'hc00, 16'd3072, 16'd19200, 10'h0a3, 4'b1010, 1'b1, 1'b1};
+  localparam logic [FIELDS-1:0] FIELDS_RESET = {12'hc00, 16'd3072, 16'd19200, 10'h2a3, 4'b1010, 1'b1, 1'b1};
 
   // ref_b domain
   logic        ref_rst_n;
-  wire         dco_on;
-  // a ref_b-domain register that also resets the ckr and ckv8 domains
+  // ref_b-domain registers that also reset the ckr and ckv8 domains and the VPA copies
   /* verilator lint_off SYNCASYNCNET */
+  wire         dco_on;
   wire         ckr_release;
   /* verilator lint_on SYNCASYNCNET */
   logic        en, pd, gate_on, trim_auto, gain_auto, restart_toggle, changed, retuning;
@@ -50,18 +50,18 @@ module adpll_ctrl (
   logic        config_valid;
   logic        restart_seen, restart_last;
   logic [7:0]  count;
-  logic [4:0]  decoded_position, decoded_period;
-  logic        decoded_edge, decoded_period_valid;
-  logic [4:0]  edge_position, period;
-  logic        edge_valid, period_valid;
-  logic [8:0]  running_average;
+  logic [4:0]  decoded_position, decoded_half;
+  logic        decoded_edge, decoded_high, decoded_half_valid;
+  logic [4:0]  edge_position, half_period;
+  logic        edge_valid, half_high, half_valid;
+  logic [9:0]  running_average;
   logic [16:0] running_reciprocal;
   logic        running_valid;
   logic [3:0]  trim;
   logic [2:0]  state;
   logic        cal_fail, tracking, fcw_blank;
   logic signed [15:0] phase_error;
-  logic [12:0] tv256;
+  logic [13:0] tv256;
   logic [15:0] rega_used, regt_used;
   logic        locked, lol_event, lol_toggle;
   logic [2:0]  ckr_ticks;
@@ -123,36 +123,37 @@ module adpll_ctrl (
 
   // window of the last reference edge
   vpa_upper_count u_vpa (
-    .rst_n (ckr_rst_n), .ckr, .ckv8, .vpa_q, .count
+    .rst_n (ckr_rst_n), .count_rst_n (dco_on), .ckr, .ckv8, .vpa_q, .count
   );
 
   tdc_decode u_decode (
     .tdc_q,
     .edge_position (decoded_position),
     .edge_valid    (decoded_edge),
-    .period        (decoded_period),
-    .period_valid  (decoded_period_valid)
+    .half_period   (decoded_half),
+    .half_high     (decoded_high),
+    .half_valid    (decoded_half_valid)
   );
 
   always_ff @(posedge ckr or negedge ckr_rst_n)
     if (!ckr_rst_n) begin
       edge_position <= '0;
       edge_valid    <= 1'b0;
-      period        <= '0;
-      period_valid  <= 1'b0;
+      half_period   <= '0;
+      half_high     <= 1'b0;
+      half_valid    <= 1'b0;
     end else begin
       edge_position <= decoded_position;
       edge_valid    <= decoded_edge;
-      period        <= decoded_period;
-      period_valid  <= decoded_period_valid;
+      half_period   <= decoded_half;
+      half_high     <= decoded_high;
+      half_valid    <= decoded_half_valid;
     end
 
   period_average u_period (
-    .rst_n (ckr_rst_n), .ckr, .period, .period_valid,
-    .reciprocal (running_reciprocal), .reciprocal_valid (running_valid)
+    .rst_n (ckr_rst_n), .ckr, .half_period, .half_high, .half_valid,
+    .average (running_average), .reciprocal (running_reciprocal), .reciprocal_valid (running_valid)
   );
-
-  assign running_average = u_period.average;
 
   sequencer u_sequencer (
     .ckr, .rst_n (ckr_rst_n),
@@ -166,7 +167,7 @@ module adpll_ctrl (
     .gain_auto    (fields_ckr[0]),
     .restart      (restart_seen != restart_last),
     .ref_gap      (~gap_n),
-    .count, .edge_position, .edge_valid, .period, .period_valid,
+    .count, .edge_position, .edge_valid, .half_period, .half_high, .half_valid,
     .running_average, .running_reciprocal, .running_valid,
     .pvt, .acq, .trk, .trim, .state_code (state), .cal_fail, .tracking, .fcw_blank,
     .phase_error, .tv256, .rega_used, .regt_used
@@ -197,6 +198,6 @@ module adpll_ctrl (
   sync_bit u_lock_ckv8 (.clk(ckv8), .rst_n(ckv8_rst_n), .d(locked), .q(lock_ckv8));
 
   // lock rises through the synchroniser and falls at once from any domain
-  assign lock = lock_ckv8 & locked & ~ref_lost & dco_on & ~retuning;
+  assign lock = lock_ckv8 & locked & ~ref_lost & dco_on & en & ~pd & ~retuning;
 
 endmodule

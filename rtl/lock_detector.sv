@@ -6,7 +6,7 @@ module lock_detector (
   input  logic               tracking,
   input  logic               blank,
   input  logic signed [15:0] phase_error,
-  input  logic [12:0]        tv256,
+  input  logic [13:0]        tv256,
   output logic               locked,
   output logic               lol_event
 );
@@ -16,15 +16,15 @@ module lock_detector (
 
   // |phe| in tdc steps, Q.16
   logic [15:0] magnitude;
-  logic [28:0] steps;
+  logic [29:0] steps;
   logic        within_one, beyond_four;
   logic [4:0]  good;
   logic [2:0]  bad;
 
   assign magnitude = phase_error[15] ? 16'(-phase_error) : 16'(phase_error);
-  assign steps     = 29'(magnitude) * 29'(tv256);
-  assign within_one    = steps < 29'h10000;
-  assign beyond_four   = steps > 29'h40000;
+  assign steps     = 30'(magnitude) * 30'(tv256);
+  assign within_one    = steps < 30'h10000;
+  assign beyond_four   = steps > 30'h40000;
 
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin

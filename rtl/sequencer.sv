@@ -20,9 +20,10 @@ module sequencer (
   input  logic [7:0]         count,
   input  logic [4:0]         edge_position,
   input  logic               edge_valid,
-  input  logic [4:0]         period,
-  input  logic               period_valid,
-  input  logic [8:0]         running_average,
+  input  logic [4:0]         half_period,
+  input  logic               half_high,
+  input  logic               half_valid,
+  input  logic [9:0]         running_average,
   input  logic [16:0]        running_reciprocal,
   input  logic               running_valid,
 
@@ -35,7 +36,7 @@ module sequencer (
   output logic               tracking,
   output logic               fcw_blank,
   output logic signed [15:0] phase_error,
-  output logic [12:0]        tv256,
+  output logic [13:0]        tv256,
   output logic [15:0]        rega_used,
   output logic [15:0]        regt_used
 );
@@ -48,7 +49,7 @@ module sequencer (
   localparam int ACQ_TIMEOUT   = 128;
   localparam int BLANK_CYCLES  = 128;
   localparam int TRIM_DROP     = 4;
-  localparam int TRIM_SAMPLES  = 16;
+  localparam int TRIM_SAMPLES  = 8;
   localparam int TRIM_LIMIT    = 40;
   localparam int GAIN_SAMPLES  = 10;
 
@@ -56,8 +57,8 @@ module sequencer (
   localparam logic [11:0] RATIO_NOMINAL = 12'd455;
 
   // tau in 100 to 125 ps: 20 ns / (fcw * t_v) in range, with fcw Q4.8 and the 16-sample sum
-  localparam logic [21:0] TRIM_PRODUCT_LOW  = 22'd655360;
-  localparam logic [21:0] TRIM_PRODUCT_HIGH = 22'd819200;
+  localparam logic [22:0] TRIM_PRODUCT_LOW  = 23'd655360;
+  localparam logic [22:0] TRIM_PRODUCT_HIGH = 23'd819200;
 
   // regT = 32 * 165 * 256 / D in Q10.6; the slope of 10 samples weighted 2i - 9 is W / (165 * 256)
   localparam logic [26:0] REGT_NUMERATOR = 27'd86507520;
@@ -132,10 +133,11 @@ module sequencer (
   logic        sweep_up;
   logic [1:0]  trim_pass;
   logic [5:0]  trim_cycle;
-  logic [4:0]  trim_count;
-  logic [8:0]  trim_sum;
-  logic [8:0]  trim_sum_now;
-  logic [21:0] trim_product;
+  logic [3:0]  high_count, low_count;
+  logic [7:0]  high_sum, low_sum;
+  logic [9:0]  trim_sum;
+  logic [22:0] trim_product;
+  logic        trim_full;
   logic        trim_in_range;
   logic [3:0]  candidate;
   logic [31:0] candidate_scale;
@@ -145,7 +147,7 @@ module sequencer (
   logic [38:0] candidate_value, candidate_error;
   logic [38:0] scale_low, scale_high, scale_target;
   logic        candidate_take;
-  logic [12:0] tv_held;
+  logic [13:0] tv_held;
   logic [16:0] reciprocal_held;
   logic        held_valid;
   logic        trimmed;
@@ -238,8 +240,10 @@ module sequencer (
   assign keep_bound = 20'(window_length) * 20'(fcw + half_band);
 
   // trim check and the nominal-step search for a second try
-  assign trim_sum_now  = trim_sum + 9'(period);
-  assign trim_product  = 22'(increment) * 22'(trim_sum);
+  // 16 t_v, as 8 high times plus 8 low times, twice
+  assign trim_sum      = {9'(high_sum) + 9'(low_sum), 1'b0};
+  assign trim_full     = high_count == 4'(TRIM_SAMPLES) && low_count == 4'(TRIM_SAMPLES);
+  assign trim_product  = 23'(increment) * 23'(trim_sum);
   assign trim_in_range = trim_product >= TRIM_PRODUCT_LOW && trim_product <= TRIM_PRODUCT_HIGH;
   assign candidate_value = 39'(step_ps(candidate)) * 39'd81920000;
   assign scale_low       = 39'(candidate_scale) * 39'd100;
@@ -286,7 +290,8 @@ module sequencer (
     .trk (filter_trk)
   );
 
-  assign trk      = (state == TRK) ? filter_trk : trk_fixed;
+  // the filter loads its preset on the first TRK edge, and trk_fixed holds the code until then
+  assign trk      = (state == TRK && !filter_load) ? filter_trk : trk_fixed;
   assign tracking = state == TRK && !returning && !realign_request && !ref_gap;
 
   reciprocal_unit u_reciprocal (
@@ -352,8 +357,10 @@ module sequencer (
       sweep_up        <= 1'b0;
       trim_pass       <= '0;
       trim_cycle      <= '0;
-      trim_count      <= '0;
-      trim_sum        <= '0;
+      high_count      <= '0;
+      low_count       <= '0;
+      high_sum        <= '0;
+      low_sum         <= '0;
       candidate       <= '0;
       candidate_scale <= '0;
       best            <= '0;
@@ -392,7 +399,7 @@ module sequencer (
       if (divide_done)
         case (job)
           JOB_TV: begin
-            reciprocal_held <= 17'((quotient + 24'd1) >> 1);
+            reciprocal_held <= 17'((quotient + 24'd2) >> 2);
             held_valid      <= 1'b1;
             job             <= JOB_NONE;
           end
@@ -527,26 +534,32 @@ module sequencer (
                   trim       <= candidate_take ? candidate : best;
                   trim_pass  <= 2'd2;
                   trim_cycle <= '0;
-                  trim_count <= '0;
-                  trim_sum   <= '0;
+                  high_count <= '0;
+                  low_count  <= '0;
+                  high_sum   <= '0;
+                  low_sum    <= '0;
                 end
               end
-            end else if (trim_cycle >= 6'(TRIM_DROP) && trim_count != 5'(TRIM_SAMPLES)) begin
-              if (period_valid) begin
-                trim_sum   <= trim_sum_now;
-                trim_count <= trim_count + 5'd1;
+            end else if (trim_cycle >= 6'(TRIM_DROP) && !trim_full) begin
+              if (half_valid && half_high && high_count != 4'(TRIM_SAMPLES)) begin
+                high_sum   <= high_sum + 8'(half_period);
+                high_count <= high_count + 4'd1;
+              end
+              if (half_valid && !half_high && low_count != 4'(TRIM_SAMPLES)) begin
+                low_sum   <= low_sum + 8'(half_period);
+                low_count <= low_count + 4'd1;
               end
               if (trim_cycle == 6'(TRIM_LIMIT))
                 state <= FAIL;
-            end else if (trim_count == 5'(TRIM_SAMPLES)) begin
+            end else if (trim_full) begin
               if (trim_in_range || !trim_auto) begin
                 // t_v at the held frequency, about 0.6 % from the swept one
-                logic [12:0] swept, held;
+                logic [13:0] swept, held;
                 swept = {trim_sum, 4'd0};
-                held  = sweep_up ? swept + 13'((22'(swept) * 22'd393) >> 16)
-                                 : swept - 13'((22'(swept) * 22'd393) >> 16);
+                held  = sweep_up ? swept + 14'((23'(swept) * 23'd393) >> 16)
+                                 : swept - 14'((23'(swept) * 23'd393) >> 16);
                 tv_held      <= held;
-                divide_by    <= 16'(held) * 16'd8;
+                divide_by    <= 16'(held) * 16'd4;
                 divide_start <= 1'b1;
                 job          <= JOB_TV;
                 held_valid   <= 1'b0;
@@ -614,7 +627,9 @@ module sequencer (
           end
 
           TRK: begin
-            if (returning) begin
+            if (filter_load) begin
+              // the preset is being loaded
+            end else if (returning) begin
               // the count check after a stop: realign and resume, or acquire again
               if (gap_seen) begin
                 window_length <= 4'd8;
@@ -708,8 +723,10 @@ module sequencer (
     sweep_up   <= settled < 5'd16;
     trim_pass  <= 2'd0;
     trim_cycle <= '0;
-    trim_count <= '0;
-    trim_sum   <= '0;
+    high_count <= '0;
+    low_count  <= '0;
+    high_sum   <= '0;
+    low_sum    <= '0;
     if (!trim_auto)
       trim <= trim_written;
   endtask
@@ -729,6 +746,7 @@ module sequencer (
     acq             <= settled;
     filter_integral <= integral;
     filter_load     <= 1'b1;
+    trk_fixed       <= 6'((integral + (32'sd1 <<< 23)) >>> 24);
     realign_request <= 1'b1;
     returning       <= 1'b0;
     trk_stuck       <= '0;

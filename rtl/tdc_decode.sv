@@ -4,17 +4,16 @@ module tdc_decode (
   input  logic [29:0] tdc_q,
   output logic [4:0]  edge_position,
   output logic        edge_valid,
-  output logic [4:0]  period,
-  output logic        period_valid
+  output logic [4:0]  half_period,
+  output logic        half_high,
+  output logic        half_valid
 );
 
   logic [29:0] level;
   logic [28:0] rising;
   logic [28:0] falling;
-  logic [28:0] rising_rest;
-  logic [28:0] falling_rest;
-  logic [4:0]  rising_first, rising_second;
-  logic [4:0]  falling_first, falling_second;
+  logic [4:0]  rising_first;
+  logic [4:0]  falling_first;
 
   function automatic logic [4:0] lowest_set(input logic [28:0] bits);
     lowest_set = '0;
@@ -34,28 +33,18 @@ module tdc_decode (
       falling[k] = ~level[k] & level[k + 1];
     end
 
-  assign rising_rest  = rising & (rising - 29'd1);
-  assign falling_rest = falling & (falling - 29'd1);
-
-  assign rising_first   = lowest_set(rising);
-  assign rising_second  = lowest_set(rising_rest);
-  assign falling_first  = lowest_set(falling);
-  assign falling_second = lowest_set(falling_rest);
+  assign rising_first  = lowest_set(rising);
+  assign falling_first = lowest_set(falling);
 
   // the edge lies between taps k and k + 1 and is reported as k + 1 steps before the freeze
   assign edge_position = rising_first + 5'd1;
   assign edge_valid    = |rising;
 
-  always_comb
-    if (|rising_rest) begin
-      period       = rising_second - rising_first;
-      period_valid = 1'b1;
-    end else if (|falling_rest) begin
-      period       = falling_second - falling_first;
-      period_valid = 1'b1;
-    end else begin
-      period       = '0;
-      period_valid = 1'b0;
-    end
+  // The two newest edges bound a high time (the newer one falling) or a low time. One edge of each
+  // kind fits in the line at every frequency, where two like edges do not at the bottom of the
+  // range with a slow trim, and T_V is taken as a mean high time plus a mean low time.
+  assign half_valid  = |rising & |falling;
+  assign half_high   = falling_first < rising_first;
+  assign half_period = half_high ? rising_first - falling_first : falling_first - rising_first;
 
 endmodule

@@ -2,6 +2,7 @@
 
 module vpa_upper_count (
   input  logic       rst_n,
+  input  logic       count_rst_n,
   input  logic       ckr,
   input  logic       ckv8,
   input  logic [2:0] vpa_q,
@@ -12,12 +13,13 @@ module vpa_upper_count (
   logic [4:0] falling_copy;
   logic [4:0] wraps;
 
-  always_ff @(posedge ckv8 or negedge rst_n)
-    if (!rst_n) rising_copy <= '0;
+  // the copies leave reset with the fast counter, so each copy keeps its place against it
+  always_ff @(posedge ckv8 or negedge count_rst_n)
+    if (!count_rst_n) rising_copy <= '0;
     else        rising_copy <= rising_copy + 5'd1;
 
-  always_ff @(negedge ckv8 or negedge rst_n)
-    if (!rst_n) falling_copy <= '0;
+  always_ff @(negedge ckv8 or negedge count_rst_n)
+    if (!count_rst_n) falling_copy <= '0;
     else        falling_copy <= falling_copy + 5'd1;
 
   // the rising copy is one ahead of the wrap count while the fast count is 4 to 7

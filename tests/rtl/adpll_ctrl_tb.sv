@@ -139,6 +139,8 @@ module adpll_ctrl_tb;
   // phase error and trk as registered at each ckr, for the filter comparison
   real measured[$];
   int  code[$];
+  real first_stage[4];
+  real first_integral;
   bit  recording = 1'b0;
 
   always @(posedge ckr)
@@ -146,6 +148,13 @@ module adpll_ctrl_tb;
       #0.1;
       measured.push_back(real'(dut.u_sequencer.phase_error) / 256.0);
       code.push_back(int'(trk));
+      if (measured.size() == 1) begin
+        first_stage[0] = real'(dut.u_sequencer.u_filter.y1) / 2.0 ** 20;
+        first_stage[1] = real'(dut.u_sequencer.u_filter.y2) / 2.0 ** 20;
+        first_stage[2] = real'(dut.u_sequencer.u_filter.y3) / 2.0 ** 20;
+        first_stage[3] = real'(dut.u_sequencer.u_filter.y4) / 2.0 ** 20;
+        first_integral = real'(dut.u_sequencer.u_filter.integral) / 2.0 ** 24;
+      end
     end
 
   task automatic read(input logic [2:0] address, output logic [15:0] data);
@@ -181,7 +190,6 @@ module adpll_ctrl_tb;
 
     // an fcw step inside the trk range keeps lock and sets no lol
     written = window;
-    integral = real'(dut.u_sequencer.u_filter.integral) / 2.0 ** 24;
     regt = real'(dut.u_sequencer.regt_used) / 64.0;
     #0.5 recording = 1'b1;
     fork
@@ -190,11 +198,12 @@ module adpll_ctrl_tb;
     join
     recording = 1'b0;
 
-    // trk against a real-valued filter fed with the same errors
-    stage = '{0.0, 0.0, 0.0, 0.0};
+    // trk against a real-valued filter fed with the same errors, from the state after the first
+    foreach (stage[i]) stage[i] = first_stage[i];
+    integral = first_integral;
     matched = 0;
     far = 0;
-    foreach (measured[w]) begin
+    for (int w = 1; w < measured.size(); w++) begin
       target = measured[w];
       foreach (stage[i]) begin
         stage[i] += 0.75 * (target - stage[i]);
@@ -211,8 +220,8 @@ module adpll_ctrl_tb;
         if (code[w] - expected > 1 || expected - code[w] > 1) far++;
       end
     end
-    check($sformatf("trk follows the filter model in %0d of %0d cycles", matched, measured.size()),
-          far == 0 && matched >= 0.98 * measured.size());
+    check($sformatf("trk follows the filter model in %0d of %0d cycles", matched, measured.size() - 1),
+          far == 0 && matched >= 0.98 * (measured.size() - 1));
 
     // the standing error returns to zero after the step, so the integral path has not vanished
     mean = 0.0;

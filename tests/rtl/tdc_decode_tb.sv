@@ -5,15 +5,16 @@ module tdc_decode_tb;
   logic [29:0] tdc_q;
   logic [4:0]  edge_position;
   logic        edge_valid;
-  logic [4:0]  period;
-  logic        period_valid;
+  logic [4:0]  half_period;
+  logic        half_high;
+  logic        half_valid;
 
   `include "check.svh"
-  int by_rising = 0;
-  int by_falling = 0;
-  int no_period = 0;
+  int highs = 0;
+  int lows = 0;
+  int no_half = 0;
 
-  tdc_decode dut (.tdc_q, .edge_position, .edge_valid, .period, .period_valid);
+  tdc_decode dut (.tdc_q, .edge_position, .edge_valid, .half_period, .half_high, .half_valid);
 
   function automatic real fraction(input real value);
     return value - $floor(value);
@@ -44,7 +45,8 @@ module tdc_decode_tb;
     int   rising_count;
     int   falling_count;
     int   position;
-    int   expected_period;
+    int   expected_half;
+    logic expected_high;
     real  since_rise;
     for (int phase = 0; phase < phases; phase++) begin
       since_rise = (phase + 0.37) * dco_period / phases;
@@ -62,31 +64,33 @@ module tdc_decode_tb;
 
       check($sformatf("edge T=%0.1f tau=%0.1f phase %0d", dco_period, step, phase),
             edge_valid && rising_count > 0 && edge_position == rising[0]);
-      if (rising_count >= 2) begin
-        expected_period = rising[1] - rising[0];
-        by_rising++;
-      end else if (falling_count >= 2) begin
-        expected_period = falling[1] - falling[0];
-        by_falling++;
-      end else begin
-        expected_period = -1;
-        no_period++;
-      end
-      if (expected_period < 0)
-        check($sformatf("no period T=%0.1f tau=%0.1f phase %0d", dco_period, step, phase), !period_valid);
+      // the two newest edges: a newer falling edge closes a high time
+      expected_half = -1;
+      expected_high = 1'b0;
+      if (rising_count > 0 && falling_count > 0) begin
+        expected_high = falling[0] < rising[0];
+        expected_half = expected_high ? rising[0] - falling[0] : falling[0] - rising[0];
+        if (expected_high) highs++;
+        else lows++;
+      end else
+        no_half++;
+      if (expected_half < 0)
+        check($sformatf("no half period T=%0.1f tau=%0.1f phase %0d", dco_period, step, phase), !half_valid);
       else
-        check($sformatf("period T=%0.1f tau=%0.1f phase %0d got %0d want %0d",
-                        dco_period, step, phase, period, expected_period),
-              period_valid && period == 5'(expected_period));
+        check($sformatf("half period T=%0.1f tau=%0.1f phase %0d got %0d %0b want %0d %0b",
+                        dco_period, step, phase, half_period, half_high, expected_half, expected_high),
+              half_valid && half_period == 5'(expected_half) && half_high == expected_high);
     end
   endtask
 
   initial begin
-    // at fcw 9 a line of 112 ps steps spans 1.4 periods, so some windows hold one edge of each kind
-    sweep(2222.222, 112.0, 64);
-    check($sformatf("fcw 9 period from rising %0d, falling %0d, none %0d", by_rising, by_falling, no_period),
-          by_rising > 0 && by_falling > 0 && no_period > 0);
+    // at fcw 9 with the untrimmed fast-corner step the line spans 1.06 periods, yet every window
+    // holds an edge of each kind, with high and low times alike
+    sweep(2222.222, 78.6, 64);
+    check($sformatf("fcw 9, 78.6 ps: high %0d, low %0d, none %0d", highs, lows, no_half),
+          highs > 16 && lows > 16 && no_half == 0);
 
+    sweep(2222.222, 112.0, 64);
     sweep(2222.222, 100.0, 64);
     sweep(2222.222, 125.0, 64);
     sweep(1666.667, 112.0, 64);
@@ -97,11 +101,11 @@ module tdc_decode_tb;
 
     // a still line has no edge and must not read as zero
     tdc_q = 30'h2aaaaaaa;
-    #1 check("line all high", !edge_valid && !period_valid);
+    #1 check("line all high", !edge_valid && !half_valid);
     tdc_q = 30'h15555555;
-    #1 check("line all low", !edge_valid && !period_valid);
+    #1 check("line all low", !edge_valid && !half_valid);
     tdc_q = 30'h0aaaaaaa;
-    #1 check("line high but the oldest tap", edge_valid && edge_position == 5'd29 && !period_valid);
+    #1 check("line high but the oldest tap", edge_valid && edge_position == 5'd29 && !half_valid);
 
     $display("decode: %0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "decode bench failed");

@@ -17,7 +17,7 @@ module vpa_upper_count_tb;
   int  seed = 5;
   int  seen[8];
 
-  vpa_upper_count dut (.rst_n, .ckr, .ckv8, .vpa_q, .count);
+  vpa_upper_count dut (.rst_n, .count_rst_n (rst_n), .ckr, .ckv8, .vpa_q, .count);
 
   // fast counter model of vpa_div8, held at zero while div_rst is high
   always #(dco_period / 2.0) ckv = ~ckv;
