@@ -73,3 +73,30 @@ def test_the_logic_sources_must_hold_the_top(tmp_path):
         logic.sources(tmp_path)
     (tmp_path / "adpll_ctrl.sv").write_text("")
     assert [path.name for path in logic.sources(tmp_path)] == ["adpll_ctrl.sv", "other.sv"]
+
+
+# a stand-in top whose lock is never driven and whose trk and codes read z, so two outputs stay unknown
+UNDRIVEN = """
+`timescale 1ns/1ps
+module adpll_ctrl (
+  input  logic rst_n, ref_b, ckr, ckv8, input logic [2:0] vpa_q, input logic [29:0] tdc_q,
+  input  logic [2:0] reg_addr, input logic [15:0] reg_wdata, input logic reg_we,
+  output logic [15:0] reg_rdata, output logic [4:0] pvt, acq, output wire [5:0] trk,
+  output logic dco_en, output logic [1:0] cs, va, output logic gate, output logic [1:0] post_sel,
+  output logic div_rst, lock
+);
+  assign reg_rdata = 16'd0;
+  assign {pvt, acq, dco_en, cs, va, gate, post_sel, div_rst} = '0;
+  assign trk = 6'bzzz000;
+endmodule
+"""
+
+
+def test_reset_test_counts_unknown_outputs(tmp_path):
+    top = tmp_path / "adpll_ctrl.sv"
+    top.write_text(UNDRIVEN)
+    assert logic.run_reset([top], tmp_path) == 2
+
+
+def test_reset_test_of_the_logic_finds_none(tmp_path):
+    assert logic.run_reset(logic.sources(), tmp_path) == 0
