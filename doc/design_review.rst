@@ -30,16 +30,17 @@ Findings of the first review
        tracking loop keeps the phase error above one step for 100 to 160 cycles, so lock takes 5.3
        to 6 µs.
      - blocks lock_time
-     - GAIN presets trk and the integral to the code that cancels the measured error. The integral
-       is kept in trk code units and can be preset (``track_filter``). GAIN itself is not built yet.
-     - pending ``adpll:spec:lock_time`` and ``gain_calibration``
+     - GAIN measures the open-loop frequency at trk 48 and 16 and presets trk and the integral to
+       the code that cancels the measured error (mean of the two estimates).
+     - logic bench ``dr1_acq_residual_of_one_step``; pending ``adpll:spec:lock_time`` (model bench)
    * - DR2
      - Taken as the −3 dB point, α·f_ref/2π = 1 MHz gives 1.76 MHz with four IIR stages and one
        cycle of latency, over 2 MHz at +20 % gain.
      - blocks bandwidth
      - α_T = 3/32, ρ_T = 1/1024, λ = 3/4 as built, with exactly one reference cycle from the TDC
        window to the trk code.
-     - ``tests/rtl`` filter and loop cases; pending ``adpll:spec:bandwidth``, ``adpll:spec:peaking``
+     - ``tests/rtl`` filter case; logic bench ``dr2_dco_gains_low`` and ``_high`` (lock at 0.75 and
+       1.25 of the table gains); pending ``adpll:spec:bandwidth``, ``adpll:spec:peaking``
    * - DR3
      - The jitter budget used the wrong noise bandwidth and understated the TRK step term.
      - costs margin
@@ -55,33 +56,37 @@ Findings of the first review
      - The copy-selection rule for the upper VPA bits left four fast counts without a valid copy.
      - costs PVT margin
      - Falling copy for vpa_q 2 to 5, rising copy for 6, 7, 0 and 1.
-     - ``tests/rtl`` VPA case over every phase; flow slack pending (``adpll:spec:setup_slack``)
+     - ``tests/rtl`` VPA case over every phase; logic bench ``dr5_top_frequency_all_phases``; flow
+       slack pending (``adpll:spec:setup_slack``)
    * - DR6
      - A large frequency error at ACQ entry aliases through the PHE unwrap and locks at FCW ± 1.
      - blocks lock
-     - Not built: the count-based frequency loop at the start of ACQ comes with the acquisition.
-     - pending ``acquisition``
+     - ACQ begins with a frequency loop on 8-cycle counts and hands over to the phase loop within
+       ±2 counts of 8·FCW; saturation moves pvt; 128 cycles without settling set cal_fail.
+     - logic bench ``calibration_dco_out_of_reach`` (cal_fail) and ``dr6_dr7_band_edge_*``
    * - DR7
      - Bands overlapping 10 % and 4-cycle counts let the search pick a band that misses the target.
      - blocks lock at band edges
-     - Bands overlap by design (figure on the dco bench). The search is not built.
-     - dco bench ``band_overlap``; pending ``pvt_search``
+     - Bands overlap by design (figure on the dco bench); the search compares against the target
+       plus half a band step, with 8-cycle counts in its last two trials.
+     - dco bench ``band_overlap``; logic bench ``dr6_dr7_band_edge_*``
    * - DR8
      - TRIM before ACQ takes τ from a frequency still 4 % off.
      - costs margin
-     - Not built: TRIM comes with calibration.
-     - pending ``trim_calibration``
+     - TRIM runs after ACQ, against the frequency actually held.
+     - logic bench ``dr8_trim_*`` (the right code at either end of the trim range)
    * - DR9
      - ρ_T·PHE truncates to zero and leaves a standing error of 2 to 3 steps.
      - blocks lock
      - The filter carries 12 more fractional bits with rounding, and regT is applied before the
        result is rounded to trk.
-     - ``tests/rtl`` loop case (standing error returns to zero); transistor loop settling run
+     - ``tests/rtl`` adpll_ctrl case (standing error after an FCW step, trk against a real-valued
+       filter); logic bench ``fcw_step_inside_trk_range``
    * - DR10
      - The loop bench's own FCW step sets the sticky lol.
      - minor
-     - Not built: lock and loss-of-lock detection come with the next stage.
-     - pending ``lock_detection``
+     - lol is armed only once locked and blanked for 128 cycles after an FCW change.
+     - logic bench ``fcw_step_inside_trk_range`` (no lol)
    * - DR11
      - A minimum cap_cmim with its switch steps 2 fF, forcing 6 pF of ring capacitance for a 200 kHz
        TRK step.
@@ -118,27 +123,30 @@ Findings of the second reading
      - blocks jitter
      - Realignment adds half a TDC step (0.5/T_V of a period) to R_R, so lock sits on a tap
        boundary and the quantiser always sees a sign.
-     - ``tests/rtl`` realignment case; settling run; the quantised model estimate is pending
-       (``adpll:spec:jitter``)
+     - ``tests/rtl`` realignment case; settling run; logic bench ``r1_no_dead_zone``; the quantised
+       model estimate is pending (``adpll:spec:jitter``)
    * - R2
      - After a reference stop and a supply drop the loop can lock at FCW − 1 (550 MHz) and report
        lock, since the PHE unwrap discards the missing cycle.
      - blocks correct frequency
-     - Not built: the reference return and the raw 8-cycle count check against 8·FCW come with the
-       sequencer. The rule is written into that part's description.
-     - pending ``reference_return_count_check``
+     - On return the first 8-cycle count is compared with 8·FCW: within ±2 counts R_R is realigned
+       with the half step and TRK resumes, otherwise ACQ restarts with its frequency loop. The same
+       check runs every 8 cycles in TRK.
+     - logic bench ``reference_stop_without_drift`` and ``reference_stop_with_drift`` (8 % drift
+       during a 2 µs stop: no false lock, relock at the target)
    * - R3
      - A drift of about 1 % uses up the TRK range and sends the loop back through ACQ, TRIM and GAIN.
      - blocks lock hold
-     - Not built: the ACQ code step with a compensating shift of trk and the integral comes with the
-       acquisition logic, tested with supply and temperature ramps.
-     - pending ``trk_recentring``
+     - When trk leaves 8 to 55, acq steps one code towards the middle and trk and the integral shift
+       by the ACQ-to-TRK ratio that GAIN measured, in the same cycle.
+     - logic bench ``drift_within_band`` (1 % in 40 µs, lock holds)
    * - R4
      - Lock stays high when the DCO is disabled or the sequencer leaves TRK.
      - blocks lock output
-     - Not built: lock detection comes with the next stage, cleared asynchronously from the ref_b
-       domain when the DCO is disabled and whenever the sequencer leaves TRK.
-     - pending ``lock_detection``
+     - The lock output rises through a ckv8 synchroniser and falls at once: from CTRL.en and
+       CTRL.pd on their write edge, from the ckr domain when the sequencer leaves TRK, from an FCW
+       write beyond half the TRK range, and from the watchdog.
+     - logic bench ``dco_disabled_in_lock``, ``fcw_rewritten_9_to_12``
    * - R5
      - A loop run of 130 cycles ends with the phase error still near three TDC steps, yet meets the
        wander limit.
@@ -150,9 +158,12 @@ Findings of the second reading
      - At FCW 9 only one edge of each kind fits in the line, and a T_V taken as twice a half period
        accepts a 92 ps step.
      - costs step margin
-     - The decoder takes T_V only from two like edges and skips a sample with neither. The TRIM
-       phase sweep and the step check at the selected code come with calibration.
-     - ``tests/rtl`` decode case at FCW 9; pending ``trim_calibration``
+     - T_V is the mean high time plus the mean low time, each from the two newest edges of a window,
+       so a duty cycle away from one half cannot bias it and an edge of each kind always fits. Two
+       like edges did not fit at FCW 9 with the untrimmed ff step (doc/failures/rtl.md). TRIM
+       sweeps the phase through a period and checks the step again at the chosen code.
+     - ``tests/rtl`` decode and period-average cases; logic bench ``r6_fcw_9`` and cold starts at
+       FCW 9
 
 Findings of the second review of the plan
 -----------------------------------------
@@ -170,16 +181,18 @@ Findings of the second review of the plan
      - Re-centring across a PVT band inside TRK must land within 5 to 9 % of a band step, which no
        state measures.
      - blocks the drift case
-     - Not built: GAIN adds an open-loop point at acq ± 1, and a move to the next band is a declared
-       relock.
-     - pending ``trk_recentring``, ``gain_calibration``
+     - GAIN adds an open-loop point at acq ± 1 for the ACQ-to-TRK ratio, and a move to the next band
+       is a declared relock: lock cleared, ACQ in the new band, GAIN, TRK.
+     - logic bench ``drift_across_band`` (5 % in 60 µs, exactly one relock). The first run of this
+       case relocked twice, from a stale trk on the first TRK cycle (doc/failures/rtl.md).
    * - DR15
      - After a reference stop with drift, the frozen ckr-domain lock detector raises lock before the
        count check can fail.
      - blocks the stopped-reference case
-     - Not built: the ckv8 watchdog clears the lock output and the lock detector, and lock returns
-       only 16 cycles after a passed count check.
-     - pending ``lock_detection``, ``reference_return_count_check``
+     - The ckv8 watchdog clears the lock output and, asynchronously, the ckr-domain lock detector;
+       lock returns only 16 cycles after a passed count check.
+     - logic bench ``reference_stop_with_drift`` (no lock while the DCO is off the target);
+       ``tests/rtl`` adpll_ctrl case (lock back 37 cycles after the return)
    * - DR16
      - Shortly after an FCW step PHE is mostly the imposed reference ramp, so model_match and the
        correction row can pass with a DCO that ignores trk.
@@ -196,9 +209,9 @@ Findings of the second review of the plan
      - TRIM's sweep holds the DCO off the target, so τ reads high, ACQ lags the ramp and acq leaves
        TRIM off its settled code.
      - costs margin
-     - Not built: the sweep direction, dropped samples, τ against the held frequency and the return
-       of acq come with TRIM.
-     - pending ``trim_calibration``
+     - The sweep runs away from the nearer acq end, 4 samples are dropped, τ is taken against
+       FCW ± 1/16 and T_V is corrected to FCW, and acq returns to its settled code.
+     - logic bench ``dr18_*`` (settled acq near each end, FCW 9)
 
 Findings of the review of the first loop
 ----------------------------------------
@@ -243,13 +256,16 @@ holds it is named.
      - The period average runs on in lock and settles on the static-phase value, which moves the
        detector's zero by 0.3 to 0.5 step.
      - costs jitter
-     - Not built: TRK holds the T_V that TRIM measures over a whole phase sweep.
-     - pending ``trim_calibration``
+     - TRK holds the T_V that TRIM measured over a whole phase sweep, corrected to FCW; the running
+       average serves only ACQ and GAIN.
+     - logic bench cold starts (lock from TRIM's T_V); the settling run presets T_V from the TDC
+       bench's step
    * - L5
      - No realignment on reference return.
      - blocks the stopped-reference case
-     - Not built: the realignment comes with the count check.
-     - pending ``reference_return_count_check``
+     - On a passed count check after the return, R_R is realigned with the half step before TRK
+       resumes.
+     - logic bench ``reference_stop_without_drift`` (no phase slip, lock back after the check)
    * - L6
      - tdc_span was arithmetic on the step, and window_ns was compared with nothing.
      - hides a failure

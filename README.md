@@ -6,10 +6,12 @@ reference with a frequency control word (FCW) of 9.0 to 12.0 in steps of 1/256, 
 and a post-divider of 1, 2 or 4 gives outputs down to 112.5 MHz. The DCO phase is read by a variable
 phase accumulator for whole periods and by a power-gated TDC for the fraction: an edge enabler opens a
 short window after each reference edge, and an edge-aligner latch then freezes the delay line so that
-sense-amplifier flip-flops sample a still state. SystemVerilog logic at reference rate closes a
-type-II tracking loop on a switched cap_cmim bank of the DCO. The analog blocks are transistor-level
-xschem schematics with hand-written SPICE above them, and the loop is simulated in ngspice with the
-logic in Icarus through d_cosim.
+sense-amplifier flip-flops sample a still state. SystemVerilog logic at reference rate searches the
+PVT bank, acquires on the ACQ bank, trims the TDC, measures the DCO gain and closes a type-II
+tracking loop on the TRK bank, with lock detection, a reference watchdog and a register block
+(doc/logic.md). The analog blocks are transistor-level xschem schematics with hand-written SPICE
+above them, and the loop is simulated in ngspice with the logic in Icarus through d_cosim. A Python
+model, edge by edge in time, closes the same logic under cocotb (doc/model.md).
 
 ## Block diagram
 
@@ -17,7 +19,7 @@ logic in Icarus through d_cosim.
 ref_in ─► ref_buf ──ref_b──► edge_enabler ──en──► edge_aligner ──► tdc_line ──tap[29:0]──► saff_bank ──tdc_q[29:0]──┐
             ▲  │                │ sclk, smp             ▲ ckv                                                          │
             │  └── cks, ckr ◄── smp retimed on two falling edges of ckv                                                ▼
-dco_core ──p/n──► dco_buf ──ckv──┴──────────────────────┘                                                      adpll_core (SV)
+dco_core ──p/n──► dco_buf ──ckv──┴──────────────────────┘                                                      adpll_ctrl (SV)
    ▲                  └──ckv_d──► vpa_div8 (fast bits sampled on cks) ──vpa_q[2:0], ckv8──────────────────►  ckr, ckv8
    │                           └► post_div ──► clk_out                                                              │
    └────────────── pvt[4:0], acq[4:0], trk[5:0], dco_en; tdc trims cs, va; post_sel ◄──────────────────────────────┘
@@ -81,13 +83,15 @@ The project needs these tools on the path, as installed on the build machine:
 | Icarus Verilog 13 | the logic in co-simulation and its unit tests |
 | Verilator, Yosys with read_slang | lint and synthesis check of the logic |
 | IHP SG13G2 PDK under `$PDK_ROOT` | devices, models and standard cells |
-| Python 3 with numpy and pytest | benches, measurements and tests (installed by `make`) |
+| Python 3 with numpy, pytest and cocotb 1.9.2 | benches, measurements, the model and tests (installed by `make`) |
 
 ## Use
 
 ```
 make loop     # netlists the cells and runs the loop bench at the typical corner
 make test     # netlists the cells and runs the tests
+make lint     # Verilator lint and a Yosys elaboration with no latch
+make cases    # remakes the model's corner tables in tests/cases from the dco and tdc benches
 ```
 
 Both targets install the Python packages they need. `make signoff` runs `signoff run` on
@@ -101,8 +105,9 @@ its reason. `.ci/run` prints its own elapsed and CPU time.
 |---|---|
 | cells/ | xschem leaf schematics |
 | spice/ | hand-written levels above the leaves (dco, tdc, analog top, logic interface) |
-| rtl/ | SystemVerilog loop logic and the d_cosim wrapper |
+| rtl/ | SystemVerilog logic (top adpll_ctrl) and the d_cosim wrapper |
+| model/ | Python loop model and its corner-table generator |
 | benches/ | bench scripts and measurement code; models/ holds the behavioural stand-ins, dev/ development decks |
-| tests/ | pytest for the measurement code and the logic |
+| tests/ | pytest for the measurement code, the model and the logic; logic/ holds the cocotb cases, cases/ the corner tables |
 | signoff/ | adpll.toml, dco_core.toml, the locked limits and the pending list |
 | doc/ | design review, loop bench and swap notes, design failure notes, plots |
