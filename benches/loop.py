@@ -22,6 +22,7 @@ import dco_codes  # noqa: E402
 import edges  # noqa: E402
 import loop_measure  # noqa: E402
 import spicerun  # noqa: E402
+import step_model_runner  # noqa: E402
 import tdc  # noqa: E402
 
 F_REF = 50e6
@@ -36,6 +37,11 @@ TEN_CYCLES = 10
 # restarts at PVT
 STEP_LSB_MAX = 32
 STEP_MARGIN = 0.8
+# ten reference cycles: the transistor run ends a little after the eleventh reference edge
+FIRST_REFERENCE = 2.5e-9
+TRANSISTOR_STOP = FIRST_REFERENCE + TEN_CYCLES / F_REF + 2e-9
+# smp follows the window freeze by 0.7 to 1.6 ns over the corners (tdc bench); the model takes 1.1
+SMP_AFTER_WINDOW = 1.1e-9
 STEP_AT = 5
 LOCKED_FROM = 2
 IN_PLACE_NS = (25, 40)
@@ -227,13 +233,17 @@ def step_fcw(regt):
     return FCW_FINAL - min(STEP_LSB_MAX, math.floor(STEP_MARGIN * 31.5 * 256 / regt)) / 256
 
 
-def preset(folder, codes, trim, fcw_start, fcw_final, fcw_cycle, trk, frequency, regt=None):
+def preset_values(codes, trim, fcw_start, fcw_final, fcw_cycle, trk, frequency, regt=None):
     """The wrapper's presets; regT comes from the code table's TRK gain unless given."""
-    cosim.write_preset(folder, release_ns=RELEASE_NS, pvt=codes["pvt"], acq=codes["acq"], trk=trk,
-                       tv_steps=1 / (frequency * trim["step_s"]),
-                       fcw_start=fcw_start, fcw_final=fcw_final, fcw_cycle=fcw_cycle,
-                       regt=regt_of(codes["trk_gain_khz"]) if regt is None else regt,
-                       dco_en=1, cs=trim["cs"], va=trim["va"], gate=1, post_sel=0, realign=1)
+    return dict(release_ns=RELEASE_NS, pvt=codes["pvt"], acq=codes["acq"], trk=trk,
+                tv_steps=1 / (frequency * trim["step_s"]),
+                fcw_start=fcw_start, fcw_final=fcw_final, fcw_cycle=fcw_cycle,
+                regt=regt_of(codes["trk_gain_khz"]) if regt is None else regt,
+                dco_en=1, cs=trim["cs"], va=trim["va"], gate=1, post_sel=0, realign=1)
+
+
+def preset(folder, *args, **options):
+    return cosim.write_preset(folder, **preset_values(*args, **options))
 
 
 def settling_run(folder, codes, trim):
@@ -246,14 +256,43 @@ def settling_run(folder, codes, trim):
     return run_in(folder, "settling", settling_deck(SETTLE_CYCLES, trim))
 
 
+def transistor_presets(codes, trim):
+    fcw = step_fcw(regt_of(codes["trk_gain_khz"]))
+    return preset_values(codes, trim, FCW_FINAL, fcw, STEP_AT, codes["trk_exact"], FCW_FINAL * F_REF)
+
+
 def transistor_run(folder, codes, trim):
     folder.mkdir(parents=True, exist_ok=True)
     cosim.compile(folder)
-    fcw = step_fcw(regt_of(codes["trk_gain_khz"]))
-    preset(folder, codes, trim, FCW_FINAL, fcw, STEP_AT, codes["trk_exact"], FCW_FINAL * F_REF)
-    # ten reference cycles: the run ends one DCO period after the eleventh reference edge
-    stop = 2.5e-9 + TEN_CYCLES / F_REF + 2e-9
-    return run_in(folder, "transistors", transistor_deck(stop, "loop on transistors, started in lock"))
+    cosim.write_preset(folder, **transistor_presets(codes, trim))
+    return run_in(folder, "transistors", transistor_deck(TRANSISTOR_STOP, "loop on transistors, started in lock"))
+
+
+def model_step_run(folder, codes, trim, offset):
+    """The transistor run's FCW step in the loop model, from the same presets and with the DCO's
+    trk table shifted by its offset in the loop; the model's reference and DCO edges and its ckr times."""
+    folder.mkdir(parents=True, exist_ok=True)
+    trk_codes = sorted(codes["trk_table_mhz"])
+    table = {"pvt": codes["pvt"], "acq": codes["acq"], "trk_codes": trk_codes,
+             "trk_hz": [codes["trk_table_mhz"][code] * 1e6 for code in trk_codes], "offset_hz": offset,
+             "cs": trim["cs"], "va": trim["va"], "step_s": trim["step_s"], "window_s": trim["window_s"],
+             "smp_delay_s": trim["window_s"] + SMP_AFTER_WINDOW}
+    data = {"preset": transistor_presets(codes, trim), "table": table,
+            "first_reference_s": FIRST_REFERENCE, "stop_s": TRANSISTOR_STOP}
+    return step_model_runner.run(folder, data)
+
+
+def step_response(ref_edges, dco_edges, ckr_times):
+    """DCO output phase after the FCW step against the locked cycles, in s, at every reference edge
+    that has DCO edges after it; ckr_times maps a ckr cycle to its time."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    missing = [ckr for ckr in range(LOCKED_FROM, STEP_AT + 2) if ckr not in ckr_times]
+    if missing:
+        raise ValueError(f"no ckr {missing} to place the locked cycles")
+    locked = [int(np.searchsorted(ref_edges, ckr_times[ckr])) - 1 for ckr in range(LOCKED_FROM, STEP_AT + 2)]
+    last = int(np.searchsorted(ref_edges, dco_edges[-1])) - 1
+    after = list(range(locked[-1] + 1, last + 1))
+    return loop_measure.output_phase_deviation(ref_edges, dco_edges, locked, after)
 
 
 def waves(folder, columns):
@@ -329,7 +368,8 @@ def analyse_transistors(folder, vdd, preset_trk, trk_gain_hz, step_s):
     trk_locked = loop_measure.held_mean(change_times, codes, initial, start, stop)
     trk_after = loop_measure.held_mean(change_times, codes, initial, after_start, after_stop)
     gain = loop_measure.code_gain(f_locked, trk_locked, f_after, trk_after)
-    return {"transistor_count_errors": errors,
+    response = step_response(ref_edges, ckv_edges, {record.ckr: record.time_ns * 1e-9 for record in records})
+    return response, {"transistor_count_errors": errors,
             "locked_cycles": ref_locked.size - 1,
             "transistor_wander_ps": f"{wander:.2f}",
             "locked_wander_steps": f"{wander * 1e-12 / step_s:.3f}",
@@ -379,17 +419,29 @@ def main():
     for name, value in analyse_settling(folder / "settling").items():
         print(f"{name} = {value}")
     print(f"settling_elapsed_s = {settle_elapsed:.0f}")
-    results = analyse_transistors(folder / "transistors", vdd, lock_codes["trk_exact"],
-                                  codes["trk_gain_khz"] * 1e3, trim["step_s"])
+    response, results = analyse_transistors(folder / "transistors", vdd, lock_codes["trk_exact"],
+                                            codes["trk_gain_khz"] * 1e3, trim["step_s"])
     for name, value in results.items():
         print(f"{name} = {value}")
     print(f"transistor_elapsed_s = {transistor_elapsed:.0f}")
+
+    # the same step in the model, compared on the DCO's output phase
+    model = model_step_run(folder / "model_step", lock_codes, trim, offset)
+    model_response = step_response(model["reference"], model["dco"], model["ckr"])
+    cycles = min(len(response), len(model_response))
+    if cycles < 3:
+        raise spicerun.SimulationError(f"{cycles} reference cycles after the FCW step to compare, 3 needed")
+    for cycle in range(cycles):
+        print(f"step_transistor_ps_{cycle + 1} = {response[cycle] * 1e12:.2f}")
+        print(f"step_model_ps_{cycle + 1} = {model_response[cycle] * 1e12:.2f}")
+    print(f"model_error_pct = {loop_measure.model_error_pct(response[:cycles], model_response[:cycles]):.1f}")
     print(f"bench_wall_s = {time.time() - begin:.0f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spicerun.SimulationError, cosim.CosimError, ValueError, OSError) as error:
+    except (spicerun.SimulationError, cosim.CosimError, step_model_runner.StepModelError, ValueError,
+            OSError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -206,3 +206,42 @@ def code_gain(f_before, code_before, f_after, code_after, least_change=1.0):
     if abs(change) < least_change:
         raise ValueError(f"the code moved by {change:.3f}, less than {least_change} needed to judge its gain")
     return (f_after - f_before) / change
+
+
+def dco_phase_at(dco_edges, times):
+    """DCO phase in cycles at each time, counted from the first rising edge and linear between edges."""
+    dco = _edges("dco", dco_edges, 2)
+    times = np.asarray(times, dtype=float)
+    if times.size == 0 or np.any(times < dco[0]) or np.any(times > dco[-1]):
+        raise ValueError("a time lies outside the DCO's edges")
+    index = np.clip(np.searchsorted(dco, times, side="right") - 1, 0, dco.size - 2)
+    return index + (times - dco[index]) / (dco[index + 1] - dco[index])
+
+
+def output_phase_deviation(ref_edges, dco_edges, locked, after):
+    """DCO output phase at the reference edges `after` against the line through the edges `locked`
+    (indices into ref_edges), in s of the DCO's locked period; positive when the DCO leads."""
+    ref = _edges("reference", ref_edges, 2)
+    locked, after = list(locked), list(after)
+    if len(locked) < 3 or not after:
+        raise ValueError("the deviation needs three locked edges and one after them")
+    if max(locked + after) >= ref.size or min(locked + after) < 0:
+        raise ValueError("an edge index lies outside the reference edges")
+    phase = dco_phase_at(dco_edges, ref[locked + after])
+    fit = np.polyfit(ref[locked], phase[:len(locked)], 1)
+    deviation = phase[len(locked):] - np.polyval(fit, ref[after])
+    return deviation / fit[0]
+
+
+def model_error_pct(transistor, model):
+    """Largest difference of the model's deviation from the transistors', over the transistors' peak."""
+    transistor = np.asarray(transistor, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if transistor.size == 0 or transistor.shape != model.shape:
+        raise ValueError("the two responses must have the same, nonzero length")
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model))):
+        raise ValueError("a response holds a value that is not finite")
+    peak = np.max(np.abs(transistor))
+    if peak == 0:
+        raise ValueError("the transistor response has no deviation to compare with")
+    return float(np.max(np.abs(model - transistor)) / peak * 100)

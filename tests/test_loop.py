@@ -98,3 +98,52 @@ def test_fcw_step_stays_inside_half_the_trk_range(regt, lsb):
 def test_fcw_step_needs_a_gain():
     with pytest.raises(ValueError):
         loop.step_fcw(0.0)
+
+
+def loop_table(**changes):
+    import step_model
+    data = {"pvt": 21, "acq": 16, "trk_codes": [0, 32, 63], "trk_hz": [595e6, 600e6, 605e6],
+            "offset_hz": -0.5e6, "cs": 2, "va": 2, "step_s": 114e-12, "window_s": 3.7e-9,
+            "smp_delay_s": 4.8e-9}
+    data.update(changes)
+    return step_model.LoopTable(data)
+
+
+def test_step_model_table_follows_trk_with_the_offset():
+    table = loop_table()
+    table.released = True
+    assert 1 / table.period(21, 16, 32) == pytest.approx(599.5e6)
+    assert 1 / table.period(21, 16, 16) == pytest.approx(597.0e6)
+    assert table.step(2, 2) == 114e-12
+
+
+def test_step_model_table_refuses_other_codes_after_the_release():
+    table = loop_table()
+    assert 1 / table.period(16, 16, 32) == pytest.approx(599.5e6)
+    table.released = True
+    for codes in ((16, 16, 32), (21, 17, 32)):
+        with pytest.raises(ValueError):
+            table.period(*codes)
+    with pytest.raises(ValueError):
+        table.step(1, 2)
+
+
+def test_step_model_table_must_rise():
+    with pytest.raises(ValueError):
+        loop_table(trk_hz=[600e6, 599e6, 605e6])
+
+
+def test_step_response_places_the_locked_cycles_by_ckr():
+    ref = 2.5e-9 + np.arange(11) / 50e6
+    edges, t = [], 0.1e-9
+    while t < ref[-1] + 2e-9:
+        edges.append(t)
+        t += 1 / (600e6 if t < ref[6] else 597e6)
+    # ckr k rises 8 ns after reference edge k
+    ckr = {cycle: ref[cycle] + 8e-9 for cycle in range(1, 10)}
+    response = loop.step_response(ref, np.array(edges), ckr)
+    assert len(response) == 4
+    assert np.diff(response) == pytest.approx([-100e-12] * 3, abs=1e-12)
+    del ckr[4]
+    with pytest.raises(ValueError):
+        loop.step_response(ref, np.array(edges), ckr)

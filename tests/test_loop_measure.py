@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
+import loop_measure  # noqa: E402
 from loop_measure import (average_power_mw, code_gain, held_mean, lock_wander_ps, mean_frequency,
                           phase_error_trend, ref_spur_dbc)
 
@@ -365,3 +366,64 @@ def test_code_gain_needs_a_code_change():
         code_gain(600.0e6, 32.0, 599.9e6, 31.5)
     with pytest.raises(ValueError):
         code_gain(600.0e6, float("nan"), 599.0e6, 29.0)
+
+
+def stepped_dco(f0, df, t_step, stop, start=0.13e-9):
+    """Rising edges of a DCO at f0 that runs at f0 + df from t_step on."""
+    edges, t = [], start
+    while t < stop:
+        edges.append(t)
+        t += 1 / (f0 if t < t_step else f0 + df)
+    return np.array(edges)
+
+
+def test_output_phase_deviation_of_a_frequency_step():
+    ref = 2.5e-9 + np.arange(11) / 50e6
+    dco = stepped_dco(600e6, -3e6, ref[6], ref[-1] + 2e-9)
+    deviation = loop_measure.output_phase_deviation(ref, dco, range(2, 7), range(7, 11))
+    # the DCO falls behind by df / f0 of the time since its first edge at the new frequency,
+    # 100 ps a reference cycle
+    changed = dco[dco >= ref[6]][0]
+    expected = -3e6 / 600e6 * (ref[7:11] - changed)
+    assert deviation == pytest.approx(expected, abs=0.5e-12)
+    assert np.diff(deviation) == pytest.approx([-100e-12] * 3, abs=0.5e-12)
+
+
+def test_output_phase_deviation_leads_when_the_dco_speeds_up():
+    ref = 2.5e-9 + np.arange(11) / 50e6
+    dco = stepped_dco(450e6, 1.5e6, ref[6], ref[-1] + 3e-9)
+    deviation = loop_measure.output_phase_deviation(ref, dco, range(2, 7), range(7, 11))
+    changed = dco[dco >= ref[6]][0]
+    assert deviation[-1] == pytest.approx(1.5e6 / 450e6 * (ref[10] - changed), rel=0.01)
+    assert np.all(np.diff(deviation) > 0)
+
+
+@pytest.mark.parametrize("locked, after", [(range(2, 4), range(7, 11)), (range(2, 7), []),
+                                           (range(2, 7), range(7, 12)), (range(-1, 3), range(7, 9))])
+def test_output_phase_deviation_refuses_bad_spans(locked, after):
+    ref = 2.5e-9 + np.arange(11) / 50e6
+    dco = stepped_dco(600e6, 0.0, ref[6], ref[-1] + 2e-9)
+    with pytest.raises(ValueError):
+        loop_measure.output_phase_deviation(ref, dco, locked, after)
+
+
+def test_dco_phase_needs_edges_around_the_times():
+    with pytest.raises(ValueError):
+        loop_measure.dco_phase_at([1e-9, 2e-9, 3e-9], [3.5e-9])
+    assert loop_measure.dco_phase_at([1e-9, 2e-9, 3e-9], [2.25e-9]) == pytest.approx([1.25])
+
+
+@pytest.mark.parametrize("model, percent", [([-90e-12, -200e-12, -330e-12], 10.0),
+                                            ([-100e-12, -180e-12, -240e-12], 20.0)])
+def test_model_error_is_the_worst_difference_over_the_peak(model, percent):
+    transistor = [-100e-12, -200e-12, -300e-12]
+    assert loop_measure.model_error_pct(transistor, model) == pytest.approx(percent)
+    # the same worst whichever cycle holds it
+    assert loop_measure.model_error_pct(transistor[::-1], model[::-1]) == pytest.approx(percent)
+
+
+@pytest.mark.parametrize("transistor, model", [([], []), ([1e-12, 2e-12], [1e-12]), ([0.0, 0.0], [1e-12, 0.0]),
+                                               ([1e-12, float("nan")], [1e-12, 1e-12])])
+def test_model_error_refuses_garbled_responses(transistor, model):
+    with pytest.raises(ValueError):
+        loop_measure.model_error_pct(transistor, model)
