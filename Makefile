@@ -7,7 +7,7 @@ CELLS := dco_core dco_buf tdc_line edge_aligner edge_enabler saff_bank vpa_div8 
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all deps netlist lint test loop cases signoff clean
+.PHONY: all deps netlist lint test loop cases crossings signoff clean
 
 all: netlist lint
 
@@ -69,6 +69,10 @@ build/plots.stamp:
 	@mkdir -p build
 	$(PYTHON) -m pip install -q matplotlib
 	@touch $@
+
+# each block's shortest bench at the crossings, once, outside CI; writes doc/crossings.md
+crossings: deps netlist
+	$(PYTHON) crossings/run.py
 
 signoff: deps netlist
 	signoff run signoff/dco_core.toml

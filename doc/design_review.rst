@@ -197,9 +197,9 @@ Findings of the second review of the plan
      - Shortly after an FCW step PHE is mostly the imposed reference ramp, so model_match and the
        correction row can pass with a DCO that ignores trk.
      - blocks model_match
-     - The correction row judges the DCO's own frequency change (L1). The model comparison on the
-       DCO's output phase comes with the model.
-     - loop bench ``transistor_correction``; pending ``adpll:spec:model_match``
+     - The correction row judges the DCO's own frequency change (L1), and model_match compares the
+       DCO's output phase after the step (L13).
+     - loop bench ``transistor_correction`` and ``model_match``
    * - DR17
      - Once dco_core is drawn, a fault planted in its schematic no longer reaches the benches.
      - blocks CI from the layout stage
@@ -233,8 +233,9 @@ holds it is named.
        proportional path even with the TRK bank cut or reversed, and a row on the trk rise cannot
        fail.
      - hides a failure
-     - The FCW steps down from 12 to 12 − 1/8 after three locked cycles (1/16 moved trk too
-       little at ss to outweigh the ring's slow drift). The row divides the DCO's
+     - The FCW steps down from 12 after three locked cycles, by 1/8 or by the largest step within
+       80 % of half the TRK range where that is less, since the logic restarts at PVT beyond half
+       the range (1/16 had moved trk too little at ss to outweigh the ring's slow drift). The row divides the DCO's
        frequency change, from its ring taps over the last two reference cycles against the locked
        cycles, by the time-weighted trk change, and holds it within a factor of two of the TRK gain
        of the corner's code table. A cut bank gives about zero and a reversed one a negative ratio.
@@ -317,5 +318,8 @@ holds it is named.
    * - L13
      - model_match can pass without testing the loop.
      - blocks model_match
-     - Not built: the comparison on the DCO's output phase comes with the model.
-     - pending ``adpll:spec:model_match``
+     - The loop bench runs the transistor run's FCW step in the model from the same presets, with
+       the model's trk table shifted by the DCO offset measured in place, and compares the DCO's
+       output phase (ckv edges against the line through the locked cycles) at every reference edge
+       after the step.
+     - loop bench ``model_match``

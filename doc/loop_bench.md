@@ -13,8 +13,12 @@ of the bench finds its own presets:
 | cs, va, TDC step, window | `tdc.trim_search`: the trim deck, then one gated cycle of the TDC |
 | T_V | 1/(f · step) |
 
-The logic is the product RTL behind `rtl/adpll_cosim.sv`, which loads these presets at reset release
-and writes one trace line a reference cycle.
+The logic is the product RTL (adpll_ctrl) behind `rtl/adpll_cosim.sv`. The wrapper starts the DCO
+on the first reference edge, holds the ckr and ckv8 domains in reset until the release, then loads the
+state that calibration would have left (TRK, the preset codes, T_V, regT, the trim code and the
+register fields with trim_auto and gain_auto clear) and writes one trace line a reference cycle. The
+FCW step is written into the register block and into the ckr domain's copy of the fields on a known
+cycle, as a register write would arrive a few cycles after it was made.
 
 ## Runs
 
@@ -26,7 +30,8 @@ a corner. The bench therefore makes the two runs that stand in its place.
 | Run | Blocks | Content | Figures |
 |---|---|---|---|
 | settling | event stand-ins (benches/models/) for dco_core and dco_buf, vpa_div8, the TDC and its edge blocks, and ref_buf, fitted to the corner's runs; logic_io and the logic | FCW 12 locked from the presets, the reference phase stepped late by four TDC steps at cycle 6, 36 reference cycles | lock_wander_ps, final_phase_error_steps, settling_cycles |
-| transistors | all nine leaves (spice/adpll_analog.sp), logic_io and the logic; each supply through 1 nH and 0.5 Ω with 100 pF of MIM | FCW 12 locked at reset release, FCW 12 − 1/8 from ckr 5, ten reference cycles | transistor_count_errors, transistor_wander_ps, locked_wander_steps, ref_spur_dbc, power_analog_mw, correction_gain_ratio |
+| transistors | all nine leaves (spice/adpll_analog.sp), logic_io and the logic; each supply through 1 nH and 0.5 Ω with 100 pF of MIM | FCW 12 locked at reset release, stepped down from ckr 5, ten reference cycles | transistor_count_errors, transistor_wander_ps, locked_wander_steps, ref_spur_dbc, power_analog_mw, correction_gain_ratio |
+| model step | the loop model (model/) around the same logic under cocotb, its DCO from the bench's trk table shifted by the in-place offset, its TDC at the bench's trim code | the transistor run's presets, release and FCW step | model_error_pct |
 
 The settling run replaces the TDC, its edge blocks and ref_buf as well as the oscillator and
 dividers, which the specification does not allow, and its ref_buf and vpa_div8 stand-ins keep fixed
@@ -43,14 +48,25 @@ time step, and 1.2 MHz high at ss_1v14_125c for a reason inside logic_io that wa
 
 The locked cycles are the reference edges read at ckr 2 to 6, four cycles. Over them the bench takes
 the wander (peak-to-peak delay from reference edge to DCO edge, also in TDC steps), the spur and the
-analog power. The FCW steps down to 12 − 1/8 at ckr 5, so trk first moves at ckr 6. A step of 1/16
-moved trk by only 1.2 codes at ss_1v14_125c, where the ring also drifted up by about 0.2 MHz over the
-run, and the ratio came out at 0.495. The correction is
+analog power. The FCW steps down at ckr 5, so trk first moves at ckr 6. The step is 1/8, or the
+largest multiple of 1/256 within 80 % of half the TRK range at the corner's regT where that is less
+(fcw_step_lsb), because the logic restarts at PVT after a larger change. A step of 1/16 had moved trk
+by only 1.2 codes at ss_1v14_125c, where the ring also drifted up by about 0.2 MHz over the run, and
+the ratio came out at 0.495. The correction is
 judged on the DCO itself: its frequency from the ring taps over the last two reference cycles, less
 that over the locked cycles, divided by the change of the time-weighted trk code over the same spans,
 and over the TRK gain of the corner's code table. A TRK bank that is cut gives a ratio near zero and
 a reversed one a negative ratio, while a reference ramp alone still moves trk. The count is checked
 on every cycle (the VPA count advance against the DCO edges between cks edges).
+
+The model step compares the phase response on the DCO's output, not on the phase error, because
+just after an FCW step PHE is mostly the reference ramp that the step imposes. In each run the DCO
+phase at the reference edges of ckr 2 to 6 gives a line, and the deviation of the DCO phase from
+that line at every later reference edge is taken in seconds of the locked period (step_transistor_ps_N
+and step_model_ps_N). model_error_pct is the largest difference of the two deviations over the
+transistors' largest deviation. In the model, smp follows the window freeze by 1.1 ns, the middle of
+the 0.7 to 1.6 ns that the tdc bench measures over the corners; it moves only the count's sampling
+time.
 
 ## CPU time
 
