@@ -14,17 +14,20 @@ class Dco:
     phi(t) = phi0 + (t - t0) / T within a segment, where T is the table's period for the codes
     in use, divided by the frequency scale and by 1 + drift(t). A rising edge of ckv lies at every
     whole phase and a falling edge at every half. With period jitter, cycle k lasts T + delta_k,
-    delta_k white and seeded, so an edge is late by the sum of the delta before it.
+    delta_k white and seeded, so an edge is late by the sum of the delta before it. A PeriodNoise
+    given as noise adds its white and flicker deviations to delta_k.
     """
 
     def __init__(self, table, frequency_scale=1.0, acq_gain=1.0, trk_gain=1.0, drift=None,
-                 jitter=0.0, seed=1):
+                 jitter=0.0, seed=1, noise=None):
         self.table = table
         self.frequency_scale = frequency_scale
         self.acq_gain = acq_gain
         self.trk_gain = trk_gain
         self.drift = drift
         self.jitter = jitter
+        self.noise = noise
+        self._noisy = bool(jitter) or bool(noise)
         self.codes = (16, 16, 32)
         self.running = False
         self.starts = [-math.inf]
@@ -49,11 +52,14 @@ class Dco:
         if cycles < self._delta.size:
             return
         extra = max(cycles + 1 - self._delta.size, 65536)
-        self._delta = np.concatenate((self._delta, self._rng.normal(0.0, self.jitter, extra)))
+        fresh = self._rng.normal(0.0, self.jitter, extra)
+        if self.noise:
+            fresh += self.noise.draw(extra)
+        self._delta = np.concatenate((self._delta, fresh))
         self._delay = np.concatenate(([0.0], np.cumsum(self._delta)))
 
     def _lag(self, phase):
-        if not self.jitter:
+        if not self._noisy:
             return 0.0
         cycle = math.floor(phase)
         self._grow(cycle)
@@ -79,7 +85,7 @@ class Dco:
         if period == math.inf:
             return phi0
         phase = phi0 + (t - t0) / period
-        if self.jitter:
+        if self._noisy:
             lag0 = self._lag(phi0)
             for _ in range(3):
                 phase = phi0 + (t - t0 - self._lag(phase) + lag0) / period
