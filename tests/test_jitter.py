@@ -1,0 +1,89 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import jitter
+from model.noise import PeriodNoise
+
+PERIOD = 1 / 600e6
+EDGES = 240_000
+
+
+def modulated(amplitude, frequency, count=EDGES):
+    n = np.arange(count)
+    return n * PERIOD + amplitude * np.sin(2 * math.pi * frequency * n * PERIOD)
+
+
+def test_sinusoidal_modulation_integrates_to_its_rms():
+    edges = modulated(10e-12, 1.03e6)
+    assert jitter.jitter(edges, PERIOD) == pytest.approx(10e-12 / math.sqrt(2), rel=0.01)
+
+
+def test_tones_outside_the_band_are_left_out():
+    inside = modulated(4e-12, 2.1e6)
+    below = modulated(20e-12, 3.3e3) - np.arange(EDGES) * PERIOD
+    above = modulated(20e-12, 60.7e6) - np.arange(EDGES) * PERIOD
+    alone = jitter.jitter(inside, PERIOD)
+    assert jitter.jitter(inside + below + above, PERIOD) == pytest.approx(alone, rel=0.03)
+    assert jitter.jitter(modulated(20e-12, 3.3e3), PERIOD) < 0.5e-12
+    assert jitter.jitter(modulated(20e-12, 60.7e6), PERIOD) < 0.1e-12
+
+
+def test_band_edges_are_respected():
+    edges = modulated(10e-12, 20e6)
+    assert jitter.jitter(edges, PERIOD, band=(10e3, 25e6)) == pytest.approx(10e-12 / math.sqrt(2), rel=0.01)
+    assert jitter.jitter(edges, PERIOD, band=(10e3, 15e6)) < 0.1e-12
+    assert jitter.jitter(edges, PERIOD, band=(25e6, 40e6)) < 0.1e-12
+
+
+def test_white_period_jitter_gives_a_random_walk_spectrum():
+    sigma = 1e-12
+    rng = np.random.default_rng(3)
+    edges = np.cumsum(PERIOD + rng.normal(0, sigma, EDGES))
+    frequency, density = jitter.spectrum(jitter.phase_error(edges, PERIOD), 1 / PERIOD)
+    inside = (frequency >= 1e6) & (frequency <= 10e6)
+    expected = sigma ** 2 / (PERIOD * 2 * math.pi ** 2 * frequency[inside] ** 2)
+    assert np.mean(density[inside] / expected) == pytest.approx(1.0, rel=0.05)
+
+    low, high = 100e3, 25e6
+    rms = jitter.integrated_rms(frequency, density, (low, high))
+    assert rms == pytest.approx(sigma * math.sqrt((1 / low - 1 / high) / (PERIOD * 2 * math.pi ** 2)), rel=0.1)
+
+
+def test_garbled_edges_fail():
+    edges = modulated(1e-12, 1e6)
+    with pytest.raises(ValueError):
+        jitter.jitter(np.delete(edges, 1000), PERIOD)
+    with pytest.raises(ValueError):
+        jitter.jitter(edges[::-1], PERIOD)
+    broken = edges.copy()
+    broken[500] = np.nan
+    with pytest.raises(ValueError):
+        jitter.jitter(broken, PERIOD)
+    with pytest.raises(ValueError):
+        jitter.jitter(edges[:50_000], PERIOD)
+    with pytest.raises(ValueError):
+        jitter.jitter(edges, PERIOD, band=(10e3, 400e6))
+    with pytest.raises(ValueError):
+        jitter.jitter([], PERIOD)
+
+
+def test_period_noise_white_part():
+    noise = PeriodNoise(white=2e-15, period=PERIOD, seed=4)
+    deltas = noise.draw(100_000)
+    assert np.std(deltas) == pytest.approx(2e-15, rel=0.02)
+    assert np.all(PeriodNoise(white=2e-15, period=PERIOD, seed=4).draw(10) == deltas[:10])
+    assert not PeriodNoise()
+    with pytest.raises(ValueError):
+        PeriodNoise(white=-1.0)
+
+
+def test_period_noise_flicker_is_one_over_f():
+    h = 1e-14
+    noise = PeriodNoise(flicker=h, period=PERIOD, seed=5)
+    y = noise.draw(2 ** 20) / PERIOD
+    frequency, density = jitter.spectrum(y, 1 / PERIOD)
+    for low in (1e5, 1e6, 1e7):
+        inside = (frequency >= low) & (frequency < 2 * low)
+        assert np.mean(density[inside] * frequency[inside]) == pytest.approx(h, rel=0.15)
