@@ -3,6 +3,8 @@ import math
 import numpy as np
 
 BAND = (10e3, 25e6)
+# Welch segments of a 400 us run are 47 us long, 21 kHz apart
+SEGMENTS = 16
 
 
 def phase_error(edges, period):
@@ -61,3 +63,53 @@ def jitter(edges, period, band=BAND):
     if error.size * period < 2 / band[0]:
         raise ValueError(f"{error.size * period * 1e6:.1f} us of edges, at least {2e6 / band[0]:.1f} us needed")
     return integrated_rms(*spectrum(error, 1 / period), band)
+
+
+def cross_spectra(output, source, rate, segments=SEGMENTS):
+    """Welch estimates of S_oo, S_ss and S_os (one-sided) with Hann windows overlapping by half.
+
+    Each segment loses its own straight line first, so a slow wander does not leak into the band.
+    Returns the frequencies, the three spectra and the number of segments averaged.
+    """
+    output = np.asarray(output, dtype=float)
+    source = np.asarray(source, dtype=float)
+    if output.shape != source.shape or output.ndim != 1 or not rate > 0:
+        raise ValueError("the output and the source must be equal sequences at a positive rate")
+    if not (np.all(np.isfinite(output)) and np.all(np.isfinite(source))):
+        raise ValueError("a sample is not finite")
+    length = 2 * output.size // (segments + 1)
+    if length < 16:
+        raise ValueError(f"{output.size} samples are too few for {segments} segments")
+    window = np.hanning(length)
+    scale = 2 / (rate * np.sum(window ** 2))
+    ramp = np.arange(length) - (length - 1) / 2
+    count = 0
+    total_oo = total_ss = total_os = 0
+    for start in range(0, output.size - length + 1, length // 2):
+        parts = []
+        for values in (output[start:start + length], source[start:start + length]):
+            values = values - np.mean(values)
+            values = values - ramp * np.dot(ramp, values) / np.dot(ramp, ramp)
+            parts.append(np.fft.rfft(values * window))
+        total_oo = total_oo + np.abs(parts[0]) ** 2
+        total_ss = total_ss + np.abs(parts[1]) ** 2
+        total_os = total_os + parts[0] * np.conj(parts[1])
+        count += 1
+    frequency = np.fft.rfftfreq(length, 1 / rate)
+    return frequency, scale * total_oo / count, scale * total_ss / count, scale * total_os / count, count
+
+
+def coherent_rms(output, source, rate, band=BAND, segments=SEGMENTS):
+    """rms (s) over band of the part of output that follows source linearly.
+
+    The coherent density |S_os|^2 / S_ss is biased up by S_oo / K for K averaged segments, and
+    that bias is taken off, so a source with no effect reads near zero. Below the first Welch bin
+    the band starts at that bin.
+    """
+    frequency, s_oo, s_ss, s_os, count = cross_spectra(output, source, rate, segments)
+    if count < 4:
+        raise ValueError("at least four segments are needed to separate a coherent part")
+    with np.errstate(divide="ignore", invalid="ignore"):
+        raw = np.where(s_ss > 0, np.abs(s_os) ** 2 / s_ss, 0.0)
+    coherent = np.clip((raw - s_oo / count) / (1 - 1 / count), 0.0, s_oo)
+    return integrated_rms(frequency, coherent, (max(band[0], frequency[1]), band[1]))

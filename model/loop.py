@@ -58,6 +58,10 @@ class Dco:
         self._delta = np.concatenate((self._delta, fresh))
         self._delay = np.concatenate(([0.0], np.cumsum(self._delta)))
 
+    def lag(self, phase):
+        """Delay (s) of the edge at phase caused by the period noise of the cycles before it."""
+        return self._lag(phase)
+
     def _lag(self, phase):
         if not self._noisy:
             return 0.0

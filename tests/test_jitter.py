@@ -87,3 +87,39 @@ def test_period_noise_flicker_is_one_over_f():
     for low in (1e5, 1e6, 1e7):
         inside = (frequency >= low) & (frequency < 2 * low)
         assert np.mean(density[inside] * frequency[inside]) == pytest.approx(h, rel=0.15)
+
+
+def high_passed_walk(count=EDGES, seed=8):
+    """A random walk of edge delays with its slow part removed, as a loop would, and the walk."""
+    rng = np.random.default_rng(seed)
+    walk = np.cumsum(rng.normal(0, 0.2e-12, count))
+    kernel = np.ones(601) / 601
+    slow = np.convolve(walk, kernel, mode="same")
+    return walk - slow, walk
+
+
+def welch_rms(values):
+    frequency, density, _, _, _ = jitter.cross_spectra(values, values, 1 / PERIOD)
+    return jitter.integrated_rms(frequency, density, (frequency[1], 25e6))
+
+
+def test_coherent_part_of_a_filtered_source():
+    passed, walk = high_passed_walk()
+    rng = np.random.default_rng(9)
+    other = rng.normal(0, 3e-12, EDGES) + 5e-12 * np.sin(2 * math.pi * 1.7e6 * np.arange(EDGES) * PERIOD)
+    expected = welch_rms(passed)
+    assert jitter.coherent_rms(passed + other, walk, 1 / PERIOD) == pytest.approx(expected, rel=0.1)
+    assert jitter.coherent_rms(2 * passed + other, walk, 1 / PERIOD) == pytest.approx(2 * expected, rel=0.1)
+    assert jitter.coherent_rms(other, walk, 1 / PERIOD) < 0.15 * welch_rms(other)
+
+
+def test_coherent_part_refuses_garbled_input():
+    passed, walk = high_passed_walk(20_000)
+    with pytest.raises(ValueError):
+        jitter.coherent_rms(passed, walk[:-1], 1 / PERIOD)
+    broken = walk.copy()
+    broken[10] = np.inf
+    with pytest.raises(ValueError):
+        jitter.coherent_rms(passed, broken, 1 / PERIOD)
+    with pytest.raises(ValueError):
+        jitter.coherent_rms(passed[:40], walk[:40], 1 / PERIOD)
