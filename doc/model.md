@@ -101,12 +101,131 @@ skipped) and its sweeps (five periods after two).
 | acq_gain, trk_gain | scale the ACQ and TRK steps (0.75 and 1.25 in the review cases) |
 | drift | d(t), relative frequency change against time |
 | jitter, seed | rms period jitter in s, seed of its generator |
+| noise | a `PeriodNoise` of white and flicker period noise, added to any jitter |
 | step_scale | multiplies the TDC step and window of every trim code |
 | Reference(stop, resume, modulation) | a reference that stops and returns, and m(t) for phase modulation |
 
 The model gives the true rising edges of ckv (`Dco.rising_edges`), the phase and mean frequency over
 any past span, the phase at every reference edge, the vpa_q value at every cks, every code change and
 every change of the lock output.
+
+## DCO noise
+
+The DCO's own noise is a deviation of every period, so cycle k lasts T + δ_k with
+
+δ_k = σ_w · w_k + T · y_k,
+
+where w_k is unit normal and y is the fractional frequency with the one-sided spectrum S_y(f) = h / f.
+`PeriodNoise` (`model/noise.py`) builds y from 14 seeded first-order low-pass sources with corners two
+a decade from 100 Hz to 316 MHz, each of variance h · ln √10, which holds S_y within 0.3 dB of h / f
+from 10 kHz to 25 MHz. The Dco takes it as `noise` and adds it to any white `jitter`. Both are off by
+default, so the logic bench runs a clean DCO.
+
+σ_w and h come from `benches/noise.py`, whose functions run inside another bench at that bench's
+corner. `measure(folder)` returns the figures, `report(result)` prints them as `dco_noise.NAME =
+value`, and `parameters(result)` gives the `PeriodNoise` arguments. Every figure is an estimate from
+simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its
+devices are silent in transient, and each printout says so. The steps are:
+
+1. Codes. `dco_codes.find_codes(600)` gives the codes nearest 600 MHz.
+2. Impulse sensitivity. 24 triangular charge kicks of 5 fC and 10 ps go into one ring node in one
+   transient of 83 periods, 3 periods apart, at phases (7k mod 24 + 0.5) / 24, so that any first few
+   are spread over the period. A kick-free run of the same length is the reference. The delay that
+   a kick causes is the change of the shift between the two runs, read on both zero crossings of the
+   tap p − n from 1.5 periods after the kick up to the next kick. The tap is read instead of ckv
+   because its slow edges interpolate to about 0.01 ps, where ckv carries 0.1 ps of step noise. The
+   phase of a kick is counted from the last rising crossing of p through vdd/2 in its own run. A run
+   at 2.5 fC on p over the first 8 kicks checks linearity.
+3. Device noise. At 32 phases of the last period of the reference run, all eight ring nodes are held
+   at their voltages by sources, and .noise from 1 kHz to 10 GHz gives the current noise of every
+   dco_core device into each held node. Each spectrum is split into a white level W, taken at the
+   oscillation frequency, and the flicker K of W + K / f, the median of f · (S − W) from 1 kHz to
+   100 kHz.
+4. Combination, in the form of Hajimiri and Lee. With g(x) the edge delay per charge of a node at
+   phase x, the edge diffusion is D = Σ ⟨g² W⟩ / 2, σ_w = √(D · T), h = Σ ⟨g √K⟩², and
+   L(Δf) = D · f₀² / Δf² + h · f₀² / (2 Δf³). The head, foot, enable and hold devices reach every
+   node through vdd_r and vss_r with one sign, so their parts at the eight nodes add coherently. The
+   parts of every other device add in power, because all but a few per cent of its current enters
+   the node it drives.
+
+The sensitivity is measured on p0, p1, p2 and p, one node of each stage, because the first stage
+carries the enable devices, p carries the tap and the bank units are spread over the stages
+unevenly. Each n node is taken as its p twin half a period later. A check at tt measured n and n1
+directly: the rms sensitivity was 9 % and 4 % below the twin's and the DC value 11 % and 32 % below,
+so the twins overstate the flicker slightly. The buffer's own noise adds to the ckv edges without
+accumulating and is left out.
+
+Positive charge advances an edge while its node rises and delays it while it falls. A ring node
+rises more slowly than it falls, so the rising lobe is larger and the DC value of the sensitivity
+is about a third of its rms. This is why flicker sets L(1 MHz) and 1/f³ reaches up to several MHz.
+
+| Figure at 600 MHz | tt | ss_1v14_125c |
+|---|---|---|
+| Codes pvt, acq, trk | 21, 16, 28 | 28, 14, 35 |
+| Frequency of the kick-free run | 600.68 MHz | 601.65 MHz |
+| Sensitivity rms, DC of p0 (ps/fC) | 0.297, −0.107 | 0.416, −0.144 |
+| Sensitivity rms, DC of p1 | 0.247, −0.076 | 0.335, −0.099 |
+| Sensitivity rms, DC of p2 | 0.247, −0.058 | 0.348, −0.080 |
+| Sensitivity rms, DC of p | 0.238, −0.068 | 0.315, −0.098 |
+| Linearity, 2.5 fC against 5 fC | 1.2 % | 1.5 % |
+| White period jitter σ_w | 206 fs | 275 fs |
+| Flicker h | 2.83 × 10⁻¹⁰ | 3.32 × 10⁻¹⁰ |
+| L(1 MHz) | −102.2 dBc/Hz | −101.2 dBc/Hz |
+| 1/f³ corner of L | 5.6 MHz | 3.7 MHz |
+| White share: main, cross-coupled, starving and enable, bank switches | 69, 13, 13, 5 % | 70, 12, 15, 4 % |
+| Flicker share: main, cross-coupled, starving and enable, bank switches | 90, 2, 8, 0 % | 89, 2, 9, 0 % |
+
+The measurement took 523 s of CPU at tt and 620 s at ss_1v14_125c, on three ngspice processes.
+
+## Jitter
+
+`model/jitter.py` reads the true rising edges of ckv from a locked run. `phase_error(edges, T)` is
+the delay of edge n against t₀ + n · T with its mean removed, where T = 1 / (FCW · f_ref), and it
+refuses an interval more than a quarter period off T. `spectrum` is a Hann periodogram of it, and
+`jitter(edges, T)` integrates the bins from 10 kHz to 25 MHz. `coherent_rms(output, source)` is the
+part of the phase error that follows a source linearly, |S_os|² / S_ss from Welch averages over
+16 segments of 47 µs, less its bias S_oo / K for K averaged segments. Its band starts at the first
+Welch bin, 21 kHz.
+
+`model/jitter_case.py` holds `jitter_case(dut, table, white, flicker, period, seed)`, an async
+function that runs the logic around the model four times. Each run resets the logic, waits for the
+lock output (at most 10 µs), lets 20 µs pass and takes 400 µs of edges. The first run has the DCO
+noise off, so its jitter is the loop's own quantisation of the TDC and TRK steps. It is
+deterministic and is never counted as random jitter. The other runs have white noise only, flicker
+only and both. The DCO noise dithers the quantisation, so the runs do not add in power (at tt the
+white run reads 7.6 ps against 8.6 ps with no noise). The share of each DCO source is therefore the
+part of its own run that is coherent with the DCO's noise delays (`Dco.lag`).
+
+| Key | Content |
+|---|---|
+| jitter_ps | run with white and flicker noise |
+| quantisation_ps | run with the DCO noise off |
+| dco_white_ps, dco_flicker_ps | coherent part of the white only and the flicker only run |
+| dco_in_total_ps, rest_in_total_ps | coherent part of the run with both, and the rest of it |
+| white_run_ps, flicker_run_ps | whole jitter of the white only and the flicker only run |
+| lock_us | longest time from reset release to the lock output |
+
+`python3 benches/dev/run_jitter.py --corner ss --white 2.75e-13 --flicker 3.32e-10` runs the case on
+one corner table in `build/jitter/`. The figures below were made by a temporary `noise` bench entry
+that called `measure`, `report` and this runner, through `signoff sim signoff/adpll.toml noise` at tt
+and at ss_1v14_125c.
+
+| Model at FCW 12 (ps rms, 10 kHz to 25 MHz) | tt | ss_1v14_125c |
+|---|---|---|
+| Jitter | 10.15 | 7.62 |
+| Quantisation (TDC and TRK steps, noise off) | 8.60 | 6.81 |
+| DCO white | 2.51 | 2.96 |
+| DCO flicker | 3.45 | 3.02 |
+| DCO in the run with both, and the rest | 3.26, 9.62 | 3.75, 6.64 |
+| CPU of the four runs | 172 s | 189 s |
+
+At ss_1v14_125c, the jitter row's corner, the model gives 7.6 ps against the limit of 15 ps. The
+budget of the architecture sets 8.9 ps for TDC quantisation and 5.1 ps for the TRK step (7.0 ps with
+the measured step of 275.7 kHz), and 6.2 ps for a DCO at L(1 MHz) = −100 dBc/Hz. The model's
+quantisation of both steps together is 6.8 ps. The DCO's part is 3.7 ps at −101.2 dBc/Hz, because
+most of L(1 MHz) is flicker, and a 1/f³ slope leaves less noise above the loop bandwidth than the
+1/f² slope that the budget assumed. The reference buffer and window (1.0 ps in the budget) are not
+in the model.
 
 ## Logic bench
 
