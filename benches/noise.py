@@ -438,10 +438,11 @@ def measure(folder, vdd=None, target_mhz=TARGET_MHZ):
         members = [name for name, _ in devices if group_of(name) == group]
         result[f"white_share_{group}_pct"] = 100 * sum(diffusion[m] for m in members) / total_diffusion
         result[f"flicker_share_{group}_pct"] = 100 * sum(coefficient[m] for m in members) / h_flicker
-        corner = [np.mean(flicker[m][n]) / np.mean(white[m][n]) for m in members for n in RING_NODES
-                  if np.mean(white[m][n]) > 0 and group != "bank"]
-        if corner:
-            result[f"device_corner_{group}_mhz"] = float(np.median(corner)) / 1e6
+        # the bank switches reach the ring through their capacitors, so they have no flicker corner
+        if group != "bank":
+            corner = (sum(np.mean(flicker[m][n]) for m in members for n in RING_NODES)
+                      / sum(np.mean(white[m][n]) for m in members for n in RING_NODES))
+            result[f"device_corner_{group}_mhz"] = float(corner) / 1e6
     for name, value in result.items():
         if name != "codes" and not np.isfinite(value):
             raise NoiseError(f"{name} is not finite")

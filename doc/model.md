@@ -172,10 +172,13 @@ is about a third of its rms. This is why flicker sets L(1 MHz) and 1/f³ reaches
 | Flicker h | 2.83 × 10⁻¹⁰ | 3.32 × 10⁻¹⁰ |
 | L(1 MHz) | −102.2 dBc/Hz | −101.2 dBc/Hz |
 | 1/f³ corner of L | 5.6 MHz | 3.7 MHz |
+| Flicker corner of the device noise: main, cross-coupled, starving and enable | 9.0, 4.3, 2.2 MHz | 6.2, 2.9, 1.7 MHz |
 | White share: main, cross-coupled, starving and enable, bank switches | 69, 13, 13, 5 % | 70, 12, 15, 4 % |
 | Flicker share: main, cross-coupled, starving and enable, bank switches | 90, 2, 8, 0 % | 89, 2, 9, 0 % |
 
-The measurement took 523 s of CPU at tt and 620 s at ss_1v14_125c, on three ngspice processes.
+The measurement took 523 s of CPU at tt and 620 s at ss_1v14_125c, on three ngspice processes. A
+group's device corner is its summed flicker K over its summed white level, and it was taken from a
+second run of the .noise step on the same bias points.
 
 ## Jitter
 
