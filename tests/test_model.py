@@ -10,6 +10,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import make_cases  # noqa: E402
 from model.loop import Dco, Reference, Tdc, lock_time, phase_error  # noqa: E402
+from model.noise import PeriodNoise  # noqa: E402
 from model.tables import CornerTable  # noqa: E402
 
 ACQ_SWEEP = (0, 1, 7, 8, 15, 16, 30, 31)
@@ -196,6 +197,20 @@ def test_period_jitter_is_seeded_and_of_the_set_size(table):
     t = edges[0][100] + 0.3e-9
     assert dco.time_of(dco.phase(t)) == pytest.approx(t, abs=1e-16)
 
+
+
+def test_period_noise_moves_each_edge_by_its_lag(table):
+    dco = Dco(table, noise=PeriodNoise(white=1e-12, flicker=1e-12, period=table.period(16, 16, 32), seed=6))
+    clean = Dco(table)
+    for ring in (dco, clean):
+        ring.enable(0.0)
+    edges, ideal = dco.rising_edges(0, 20e-6), clean.rising_edges(0, 20e-6)
+    first = round(dco.phase(edges[0]))
+    lags = np.array([dco.lag(first + n) for n in range(edges.size)])
+    assert edges.size == ideal.size
+    assert edges - ideal == pytest.approx(lags - dco.lag(0.5), abs=1e-18)
+    assert np.std(np.diff(edges)) == pytest.approx(1e-12, rel=0.05)
+    assert clean.lag(1000.0) == 0.0
 
 # TDC
 
