@@ -86,7 +86,7 @@ def group_of(device):
 # deck
 
 def fixture(codes, vdd):
-    lines = [
+    return [
         f"vdco vdd_dco 0 {vdd}",
         f"vdd vdd 0 {vdd} ac 1",
         *(f"{source} {node} 0 {vdd if high else 0}" for source, node, high in dco.code_levels(codes)),
@@ -94,7 +94,6 @@ def fixture(codes, vdd):
         "xload_ckv ckv_y ckv vdd 0 sg13g2_inv_2",
         "xload_ckv_d ckv_d_y ckv_d vdd 0 sg13g2_inv_2",
     ]
-    return lines
 
 
 def kick_source(node, times, charge, width=KICK_WIDTH):
@@ -109,7 +108,7 @@ def kick_source(node, times, charge, width=KICK_WIDTH):
 def transient_deck(codes, vdd, period, cycles, saved, kick=None):
     step = period / STEPS
     body = fixture(codes, vdd) + [
-        "ven en_src 0 pulse(0 {vdd} 50p 50p 50p 1 2)",
+        f"ven en_src 0 pulse(0 {vdd} 50p 50p 50p 1 2)",
         "ren en_src en 100",
     ]
     if kick is not None:
@@ -127,7 +126,7 @@ def transient_deck(codes, vdd, period, cycles, saved, kick=None):
 
 
 def run_transient(folder, name, codes, vdd, period, cycles, kick=None):
-    """Transient of the DCO; returns time, ckv, p and every ring node voltage."""
+    """Transient of the DCO; returns time, ckv and the voltage of every ring node."""
     saved = ["v(ckv)"] + [f"v({ring_node(node)})" for node in RING_NODES]
     folder = Path(folder) / name
     text = spicerun.deck(f"dco noise {name}", transient_deck(codes, vdd, period, cycles, saved, kick),
