@@ -21,6 +21,7 @@ from model.analog import Analog  # noqa: E402
 from model.loop import Reference  # noqa: E402
 
 HELD_RESETS = ("ckr_rst_n", "lock_rst_n", "ckv8_rst_n", "gap_n")
+RELEASED = ("ckr_release",) + HELD_RESETS
 FILT_RESET = 0x2A3
 REGA_RESET = 3072
 
@@ -129,9 +130,12 @@ async def transistor_step(dut):
     dut.reg_addr.value = 0
     dut.reg_wdata.value = 0
     dut.dco_on.value = Force(0)
-    dut.ckr_release.value = Force(1)
-    for name in HELD_RESETS:
+    for name in RELEASED:
         getattr(dut, name).value = Force(0)
+    # the ref_b domain is reset once and then runs, as in the wrapper
+    dut.ref_rst_n.value = Force(0)
+    await Timer(1, "ps")
+    dut.ref_rst_n.value = Force(1)
 
     analog = Analog(dut, table, reference=Reference(first=data["first_reference_s"]))
     analog.start()
@@ -145,7 +149,7 @@ async def transistor_step(dut):
             break
     load_state(dut, preset, fcw_start)
     table.released = True
-    for name in HELD_RESETS:
+    for name in RELEASED:
         getattr(dut, name).value = Force(1)
 
     cycle = 0
@@ -157,7 +161,7 @@ async def transistor_step(dut):
         ckr_times[cycle] = analog.time()
         if cycle == 2 and not released:
             await Timer(100, "ps")
-            for name in HELD_RESETS:
+            for name in HELD_RESETS + ("ref_rst_n",):
                 getattr(dut, name).value = Release()
             released = True
         await FallingEdge(dut.ckr)

@@ -135,9 +135,15 @@ module adpll_cosim (
   logic       dco_en_preset;
   logic [59:0] fields;
 
-  logic domains_run = 1'b0;
+  // the held resets start high and fall 1 ps later, since a reset that is low from time zero gives
+  // no falling edge to the asynchronous resets
+  logic domains_run = 1'b1;
+  // the ref_b domain is reset once, at 1 ps, and then runs; the register fields are loaded at release
+  logic ref_run = 1'b1;
 
   task automatic hold_domains();
+    force dut.ref_rst_n   = ref_run;
+    force dut.ckr_release = domains_run;
     force dut.ckr_rst_n  = domains_run;
     force dut.lock_rst_n = domains_run;
     force dut.ckv8_rst_n = domains_run;
@@ -195,9 +201,12 @@ module adpll_cosim (
 
   initial begin
     cycle = 0;
-    force dut.dco_on      = 1'b0;
-    force dut.ckr_release = 1'b1;
+    force dut.dco_on = 1'b0;
     hold_domains();
+    #0.001;
+    domains_run = 1'b0;
+    ref_run     = 1'b0;
+    #0.001 ref_run = 1'b1;
     read_preset();
     fcw       = 12'(code_of("fcw_start", 256.0, 4095));
     fcw_final = 12'(code_of("fcw_final", 256.0, 4095));
@@ -234,6 +243,7 @@ module adpll_cosim (
     // the synchronisers have released their own resets by now
     repeat (2) @(posedge ckr);
     #0.1;
+    release dut.ref_rst_n;
     release dut.ckr_rst_n;
     release dut.lock_rst_n;
     release dut.ckv8_rst_n;

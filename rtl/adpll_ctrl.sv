@@ -27,10 +27,10 @@ module adpll_ctrl (
   localparam logic [FIELDS-1:0] FIELDS_RESET = {12'hc00, 16'd3072, 16'd19200, 10'h2a3, 4'b1010, 1'b1, 1'b1};
 
   // ref_b domain
-  logic        ref_rst_n;
-  // ref_b-domain registers that also reset the ckr and ckv8 domains and the VPA copies
-  /* verilator lint_off SYNCASYNCNET */
+  wire         ref_rst_n;
   wire         dco_on;
+  // a ref_b-domain register that also resets the ckr and ckv8 domains, the dividers and the VPA copies
+  /* verilator lint_off SYNCASYNCNET */
   wire         ckr_release;
   /* verilator lint_on SYNCASYNCNET */
   logic        en, pd, gate_on, trim_auto, gain_auto, restart_toggle, changed, retuning;
@@ -83,8 +83,9 @@ module adpll_ctrl (
     .codes (codes_ref), .rega_used (rega_ref), .regt_used (regt_ref), .trim_used (trim_ref)
   );
 
+  // the dividers and the upper VPA copies start together, once the ring's start-up cycles are over
   assign dco_en  = dco_on;
-  assign div_rst = ~dco_on;
+  assign div_rst = ~ckr_release;
   assign gate    = gate_on | pd;
 
   // status into ref_b
@@ -123,7 +124,7 @@ module adpll_ctrl (
 
   // window of the last reference edge
   vpa_upper_count u_vpa (
-    .rst_n (ckr_rst_n), .count_rst_n (dco_on), .ckr, .ckv8, .vpa_q, .count
+    .rst_n (ckr_rst_n), .count_rst_n (ckr_release), .ckr, .ckv8, .vpa_q, .count
   );
 
   tdc_decode u_decode (

@@ -47,15 +47,25 @@ module register_block (
   logic accept;
 
   // a write outside its field's range is refused whole
+  logic [1:0] post_field;
+  logic [3:0] alpha_field, rho_field;
+  logic       fcw_inside, filt_upper_clear, trim_upper_clear;
+
+  assign post_field       = reg_wdata[4:3];
+  assign alpha_field      = reg_wdata[3:0];
+  assign rho_field        = reg_wdata[7:4];
+  assign fcw_inside       = reg_wdata >= 16'(FCW_MIN) && reg_wdata <= 16'(FCW_MAX);
+  assign filt_upper_clear = reg_wdata[15:10] == 6'd0;
+  assign trim_upper_clear = reg_wdata[15:4] == 12'd0;
+
   always_comb
     case (reg_addr)
-      CTRL:    accept = reg_wdata[4:3] != 2'd3;
-      FCW:     accept = reg_wdata >= 16'(FCW_MIN) && reg_wdata <= 16'(FCW_MAX);
+      CTRL:    accept = post_field != 2'd3;
+      FCW:     accept = fcw_inside;
       REGA,
       REGT:    accept = reg_wdata != 16'd0;
-      FILT:    accept = reg_wdata[3:0] != 4'd0 && reg_wdata[7:4] >= 4'd6 && reg_wdata[7:4] <= 4'd14
-                        && reg_wdata[15:10] == 6'd0;
-      TRIM:    accept = reg_wdata[15:4] == 12'd0;
+      FILT:    accept = alpha_field != 4'd0 && rho_field >= 4'd6 && rho_field <= 4'd14 && filt_upper_clear;
+      TRIM:    accept = trim_upper_clear;
       STATUS:  accept = 1'b1;
       CODES:   accept = 1'b0;
       default: accept = 1'b0;

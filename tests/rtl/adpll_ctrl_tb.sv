@@ -157,6 +157,13 @@ module adpll_ctrl_tb;
       end
     end
 
+  // cycles outside TRK from the stop on
+  int left_trk = 0;
+
+  always @(posedge ckr)
+    if (stopped || (window > 1090 && window < 1300))
+      if (dut.u_sequencer.state != 3'd6) left_trk++;
+
   task automatic read(input logic [2:0] address, output logic [15:0] data);
     reg_addr = address;
     #1 data = reg_rdata;
@@ -263,7 +270,9 @@ module adpll_ctrl_tb;
              fell, written, from, returned, status);
     check("lock falls within 1.2 us of the stop", fell <= written + 60);
     check("ref_lost set", status[3] == 1'b1);
-    check("lock returns after the count check", from >= returned + 24 && from <= returned + 40);
+    // lock comes back 16 cycles after a passed count check, and well before a new acquisition would end
+    check("lock returns after the count check", from >= returned + 24 && from <= returned + 60);
+    check("the loop stays in TRK through the stop", left_trk == 0);
     check($sformatf("dco at 525 MHz after the stop (%0.3f)", frequency * 1e3),
           frequency > 0.5245 && frequency < 0.5255);
 
