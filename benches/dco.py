@@ -234,37 +234,42 @@ def band_ends(folder, model, workers=WORKERS, levels=LEVELS):
     return runs, [(bottom[p], ceiling[p]) for p in range(32)]
 
 
-def main():
-    folder = spicerun.workdir()
-    points = []
+def sweep_band(bands):
+    """Band for the ACQ and TRK sweeps: the one holding 600 MHz nearest its centre.
 
+    A corner whose range misses 600 MHz takes the steps in the nearest band instead, and
+    f_nominal_mhz shows where they were measured."""
+    return min(range(len(bands)), key=lambda p: (max(bands[p][0] - TARGET_MHZ, TARGET_MHZ - bands[p][1], 0),
+                                                 abs((bands[p][0] + bands[p][1]) / 2 - TARGET_MHZ)))
+
+
+def table_points(folder, workers=WORKERS):
+    """Calibration, band-end, ACQ and TRK runs of the corner, as the rows of dco_points.csv."""
     low, high, model = calibrate(folder)
-    points += [low, high]
-
-    def sized(codes_list, tag, skip, periods):
-        return measure(codes_list, folder, tag, skip, periods, model=model)
-
-    # band ends
-    band_runs, bands = band_ends(folder, model)
-    points += band_runs
-    bottom = {pvt: band[0] for pvt, band in enumerate(bands)}
-    ceiling = {pvt: band[1] for pvt, band in enumerate(bands)}
-    overlap = band_overlap(bands)
-
-    # a corner whose range misses 600 MHz takes the steps in the nearest band instead,
-    # and f_nominal_mhz shows where they were measured
-    pvt = min(range(32), key=lambda p: (max(bottom[p] - TARGET_MHZ, TARGET_MHZ - ceiling[p], 0),
-                                        abs((bottom[p] + ceiling[p]) / 2 - TARGET_MHZ)))
+    band_runs, bands = band_ends(folder, model, workers=workers)
+    pvt = sweep_band(bands)
 
     # steps at the carries, where a binary bank is worst
-    acq_runs = sized([(pvt, code, 32) for code in ACQ_CODES], "acq", skip=2, periods=5)
-    trk_runs = sized([(pvt, 16, code) for code in TRK_CODES], "trk", skip=2, periods=5)
-    points += acq_runs + trk_runs
-    acq_max, acq_min = largest_step({r["acq"]: r["f_tap_mhz"] for r in acq_runs})
-    trk_freqs = {r["trk"]: r["f_tap_mhz"] for r in trk_runs}
+    acq_runs = measure([(pvt, code, 32) for code in ACQ_CODES], folder, "acq", skip=2, periods=5, model=model,
+                       workers=workers)
+    trk_runs = measure([(pvt, 16, code) for code in TRK_CODES], folder, "trk", skip=2, periods=5, model=model,
+                       workers=workers)
+    return {"points": [low, high] + band_runs + acq_runs + trk_runs, "bands": bands, "pvt": pvt,
+            "acq": acq_runs, "trk": trk_runs}
+
+
+def main():
+    folder = spicerun.workdir()
+    runs = table_points(folder)
+    points, bands, pvt = runs["points"], runs["bands"], runs["pvt"]
+    bottom = {code: band[0] for code, band in enumerate(bands)}
+    overlap = band_overlap(bands)
+
+    acq_max, acq_min = largest_step({r["acq"]: r["f_tap_mhz"] for r in runs["acq"]})
+    trk_freqs = {r["trk"]: r["f_tap_mhz"] for r in runs["trk"]}
     trk_max, trk_min = largest_step(trk_freqs)
     trk_range = trk_freqs[63] - trk_freqs[0]
-    nominal = [r for r in trk_runs if r["trk"] == 32][0]
+    nominal = [r for r in runs["trk"] if r["trk"] == 32][0]
 
     # ring capacitance from the drawn PVT bank and its frequency ratio, 1/f taken linear in C
     drawn = bank_capacitance(Path(spicerun.signoff_env("SIGNOFF_NETLIST")).read_text(), "xcpvt")

@@ -29,10 +29,10 @@ def sources(rtl=ROOT / "rtl"):
     return files
 
 
-def case_names(folder=CASES):
-    """Every cocotb test in tests/logic/test_*.py, as (module, function)."""
+def case_names(folder=CASES, pattern="test_*.py"):
+    """Every cocotb test in the matching files, tests/logic/test_*.py unless told, as (module, function)."""
     names = []
-    for path in sorted(Path(folder).glob("test_*.py")):
+    for path in sorted(Path(folder).glob(pattern)):
         for node in ast.parse(path.read_text()).body:
             if isinstance(node, (ast.AsyncFunctionDef, ast.FunctionDef)) and any(
                     "cocotb.test" in ast.unparse(decorator) for decorator in node.decorator_list):
@@ -72,15 +72,18 @@ def read_results(path, expected):
     return failed
 
 
-def run_cases(files, folder):
+def run_cocotb(files, folder, modules, expected, paths=(), extra_env=None):
+    """Build the logic and run the cocotb modules in one Icarus process; the failed cases."""
     with warnings.catch_warnings():
         warnings.simplefilter("ignore")
         from cocotb.runner import get_runner
 
-    for path in (str(ROOT), str(CASES)):
-        if path not in sys.path:
-            sys.path.insert(0, path)
-    expected = case_names()
+    # the runner hands sys.path on as PYTHONPATH, and the model package must come before benches/,
+    # whose model.py would hide it
+    for path in reversed([str(ROOT), *map(str, paths)]):
+        if path in sys.path:
+            sys.path.remove(path)
+        sys.path.insert(0, path)
     runner = get_runner("icarus")
     build = folder / "cocotb"
     results = build / "results.xml"
@@ -91,14 +94,19 @@ def run_cases(files, folder):
         with contextlib.redirect_stdout(sys.stderr):
             runner.build(sources=files, hdl_toplevel=TOP, build_dir=build, always=True, timescale=("1ns", "1ps"),
                          log_file=folder / "build.log")
-            runner.test(test_module=",".join(sorted({module for module, _ in expected})), hdl_toplevel=TOP,
-                        build_dir=build, test_dir=build, results_xml=str(results),
-                        seed=1, log_file=folder / "cocotb.log")
+            runner.test(test_module=",".join(modules), hdl_toplevel=TOP, build_dir=build, test_dir=build,
+                        results_xml=str(results), seed=1, log_file=folder / "cocotb.log",
+                        extra_env=dict(extra_env or {}))
     except SystemExit as error:
         raise BenchError(f"the cocotb run stopped: {error} (see {folder})") from None
     failed = read_results(results, expected)
     reasons = failure_reasons((folder / "cocotb.log").read_text(errors="replace"))
     return [(name, reasons.get(name.split(".")[-1], message)) for name, message in failed]
+
+
+def run_cases(files, folder):
+    expected = case_names()
+    return run_cocotb(files, folder, sorted({module for module, _ in expected}), expected, paths=[CASES])
 
 
 def failure_reasons(log):

@@ -221,8 +221,10 @@ def enabler_levels(vdd):
     return levels
 
 
-def window_deck(vdd, codes=range(16)):
-    """edge_enabler alone at each trim code in turn, one window each."""
+def window_deck(vdd, codes=range(16), until="sclk"):
+    """edge_enabler alone at each trim code in turn, one window each, stopped at sclk or smp."""
+    if until not in ("sclk", "smp"):
+        raise ValueError(f"the window deck stops at sclk or smp, not {until}")
     ref = f"0 {{vdd}} {WINDOW_REF:.3e} 100p 100p 40n 80n"
     ports = {"en", "sclk", "smp"}
     levels = " ".join(f"v({'' if net in ports else 'xenabler.'}{net})={level:.4f}"
@@ -244,9 +246,12 @@ def window_deck(vdd, codes=range(16)):
         cs, va = code >> 2, code & 3
         for net, bit in (("cs1", cs >> 1), ("cs0", cs & 1), ("va1", va >> 1), ("va0", va & 1)):
             parts.append(f"alter @v{net}[dc]={vdd * bit:.4f}")
-        parts += ["delete all", f"stop when v(sclk) > {vdd / 2:.4f}", f"tran {TSTEP} {WINDOW_STOP:.4e}",
+        parts += ["delete all", f"stop when v({until}) > {vdd / 2:.4f}", f"tran {TSTEP} {WINDOW_STOP:.4e}",
                   f"meas tran c{code}_en_rise when v(en)={vdd / 2:.4f} rise=1 from={WINDOW_REF:.4e}",
                   f"meas tran c{code}_en_fall when v(en)={vdd / 2:.4f} fall=1 from={WINDOW_REF:.4e}"]
+        if until == "smp":
+            parts += [f"meas tran c{code}_ref when v(ref_b)={vdd / 2:.4f} rise=1 from={WINDOW_REF - 0.5e-9:.4e}",
+                      f"meas tran c{code}_smp when v(smp)={vdd / 2:.4f} rise=1 from={WINDOW_REF:.4e}"]
     parts.append(".endc")
     return "\n".join(parts)
 
@@ -340,15 +345,32 @@ def windows(window, codes):
     return result
 
 
-def trim_codes(folder, workers=2):
-    """Line step and window at every trim code, from the trim and window decks."""
+def smp_delays(window, codes):
+    """Delay from ref_b to smp of each trim code, from a window deck run to smp."""
+    result = {}
+    for code in codes:
+        rise, smp = window.get(f"c{code}_ref"), window.get(f"c{code}_smp")
+        _finite(ref_rise=rise, smp_rise=smp)
+        if not smp > window.get(f"c{code}_en_fall", np.inf):
+            raise ValueError(f"smp of trim code {code} rises before the window closes")
+        result[(code >> 2, code & 3)] = smp - rise
+    return result
+
+
+def trim_codes(folder, workers=2, smp=False):
+    """Line step and window at every trim code, from the trim and window decks, and with smp the
+    delay from ref_b to smp of edge_enabler alone."""
     vdd = spicerun.supply()
+    until = "smp" if smp else "sclk"
     with ThreadPoolExecutor(max_workers=workers) as pool:
         trim = pool.submit(spicerun.run, "trim", spicerun.deck("tdc trim search", trim_deck()), folder)
-        window = pool.submit(spicerun.run, "window", spicerun.deck("tdc windows", window_deck(vdd)), folder)
+        window = pool.submit(spicerun.run, "window", spicerun.deck("tdc windows", window_deck(vdd, until=until)),
+                             folder)
         trim, window = spicerun.measures(trim.result()), spicerun.measures(window.result())
     steps, spans = line_steps(trim), windows(window, range(16))
-    return {code: {"step": steps[code], "window": spans[code]} for code in steps}
+    delays = smp_delays(window, range(16)) if smp else {}
+    return {code: {"step": steps[code], "window": spans[code], **({"smp": delays[code]} if smp else {})}
+            for code in steps}
 
 
 def trim_search(folder):

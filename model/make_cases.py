@@ -58,14 +58,21 @@ def read_dco_points(path):
         rows = list(csv.DictReader(handle))
     if not rows:
         raise TableError(f"{path} holds no points")
+    return dco_points(rows, str(path), first=2)
+
+
+def dco_points(rows, source="dco points", first=0):
+    """(run, pvt, acq, trk, frequency in Hz) of dco bench rows, each a mapping with f_tap_mhz."""
     points = []
-    for number, row in enumerate(rows, start=2):
-        where = f"{path} line {number}"
+    for number, row in enumerate(rows, start=first):
+        place = f"{source} line {number}"
         try:
-            points.append((row["run"], _code(row["pvt"], where, PVT_CODES), _code(row["acq"], where, ACQ_CODES),
-                           _code(row["trk"], where, TRK_CODES), 1e6 * _number(row["f_tap_mhz"], where)))
+            points.append((row["run"], _code(row["pvt"], place, PVT_CODES), _code(row["acq"], place, ACQ_CODES),
+                           _code(row["trk"], place, TRK_CODES), 1e6 * _number(row["f_tap_mhz"], place)))
         except KeyError as missing:
-            raise TableError(f"{path} has no column {missing}") from None
+            raise TableError(f"{source} has no column {missing}") from None
+    if not points:
+        raise TableError(f"{source} holds no points")
     return points
 
 
@@ -183,21 +190,31 @@ def dco_frequency(table, pvt, acq, trk):
     return 1 / (slow - (slow - fast) * (table["acq_share"][acq] + table["trk_share"][trk]))
 
 
+def corner_table(corner, points, codes, trim, smp_delay_ns, source="the dco and tdc bench runs"):
+    """The corner file's content from dco points, {(cs, va): (step, window)} in s, the trim code
+    and its delay from ref_b to smp."""
+    if len(codes) != TRIM_CODES:
+        raise TableError(f"{len(codes)} trim codes, not {TRIM_CODES}")
+    if trim not in codes:
+        raise TableError(f"trim code {trim} is not a trim code")
+    smp_delay_ns = _number(smp_delay_ns, "smp_delay_ns")
+    if not smp_delay_ns > codes[trim][1] * 1e9:
+        raise TableError("smp rises before the window of the chosen trim code has closed")
+    tdc = {"codes": [{"cs": cs, "va": va, "step_ps": round(step * 1e12, 3), "window_ns": round(window * 1e9, 4)}
+                     for (cs, va), (step, window) in sorted(codes.items())],
+           "trim_cs": trim[0], "trim_va": trim[1], "smp_delay_ns": smp_delay_ns}
+    return {"generated": f"by model/make_cases.py from {source} at corner {corner}",
+            "corner": corner,
+            "dco": fit_dco(points),
+            "tdc": tdc}
+
+
 def build(corner, dco_csv, tdc_csv, tdc_log):
     codes = read_tdc_codes(tdc_csv)
     trim = (int(read_figure(tdc_log, "trim_cs")), int(read_figure(tdc_log, "trim_va")))
     if trim not in codes:
         raise TableError(f"trim code {trim} of {tdc_log} is not a trim code")
-    tdc = {"codes": [{"cs": cs, "va": va, "step_ps": round(step * 1e12, 3), "window_ns": round(window * 1e9, 4)}
-                     for (cs, va), (step, window) in sorted(codes.items())],
-           "trim_cs": trim[0], "trim_va": trim[1],
-           "smp_delay_ns": read_figure(tdc_log, "smp_delay_ns")}
-    if not tdc["smp_delay_ns"] > codes[trim][1] * 1e9:
-        raise TableError("smp rises before the window of the chosen trim code has closed")
-    return {"generated": f"by model/make_cases.py from the dco and tdc bench runs at corner {corner}",
-            "corner": corner,
-            "dco": fit_dco(read_dco_points(dco_csv)),
-            "tdc": tdc}
+    return corner_table(corner, read_dco_points(dco_csv), codes, trim, read_figure(tdc_log, "smp_delay_ns"))
 
 
 def main(argv=None):

@@ -1,0 +1,155 @@
+#!/usr/bin/env python3
+"""Model bench: corner tables from the block decks, then the loop model with adpll_ctrl under cocotb."""
+
+import json
+import os
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+# this file would hide the model package, so the project root is searched before benches/
+sys.path[:] = [str(ROOT), str(BENCHES)] + [path for path in sys.path
+                                          if Path(path or ".").resolve() not in (ROOT, BENCHES)]
+
+import numpy as np  # noqa: E402
+
+from model import make_cases  # noqa: E402
+from model.tables import CornerTable  # noqa: E402
+import dco  # noqa: E402
+import logic  # noqa: E402
+import model_measure  # noqa: E402
+import spicerun  # noqa: E402
+import tdc  # noqa: E402
+
+FCWS = (9.0, 10.5, 12.0)
+PLAN = {"frequencies_hz": [round(float(f), 1) for f in np.geomspace(50e3, 10e6, 16)],
+        "amplitude_steps": 3.0, "settle_s": 6e-6, "measure_s": 12e-6, "min_periods": 4}
+CASES = "model_cases.py"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def cpu_seconds():
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def measure_tables(folder, corner):
+    """Corner table from the dco runs and the tdc trim and window decks, three ngspice processes at most."""
+    with ThreadPoolExecutor(2) as pool:
+        dco_job = pool.submit(dco.table_points, folder / "dco", 2)
+        tdc_job = pool.submit(tdc.trim_codes, folder / "tdc", 1, True)
+        runs, timing = dco_job.result(), tdc_job.result()
+    codes = {code: (value["step"], value["window"]) for code, value in timing.items()}
+    trim = tdc.choose_code({code: step for code, (step, _) in codes.items()})
+    return make_cases.corner_table(corner, make_cases.dco_points(runs["points"]), codes, trim,
+                                   timing[trim]["smp"] * 1e9, source="the dco and tdc decks of the model bench")
+
+
+def run_model(folder, table_path):
+    expected = logic.case_names(BENCHES, CASES)
+    results = folder / "results"
+    failed = logic.run_cocotb(logic.sources(), folder, [Path(CASES).stem], expected,
+                              paths=[ROOT / "tests" / "logic", BENCHES],
+                              extra_env={"MODEL_TABLE": str(table_path), "MODEL_RESULTS": str(results),
+                                         "MODEL_PLAN": json.dumps(PLAN)})
+    return failed, results
+
+
+def read_json(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path} is missing or unreadable: {error}") from None
+
+
+def lock_times(results):
+    """Model lock time at each FCW in s, and the worst; a run that never locked stops the bench."""
+    times = {}
+    for fcw in FCWS:
+        data = read_json(results / f"lock_fcw_{fcw:g}.json")
+        locked = data.get("lock_time_s")
+        if data.get("fcw") != fcw or locked is None or not np.isfinite(locked) or locked <= 0:
+            raise BenchError(f"the cold start at FCW {fcw:g} gave no lock time ({locked})")
+        times[fcw] = float(locked)
+    return times, max(times.values())
+
+
+def transfer_runs(data):
+    """Checked runs of the modulation test as (frequency, time, reference delay, DCO delay)."""
+    if data.get("state") != "TRK":
+        raise BenchError(f"the loop left TRK during the modulation (state {data.get('state')})")
+    runs = data.get("runs") or []
+    if len(runs) != len(PLAN["frequencies_hz"]):
+        raise BenchError(f"{len(runs)} modulation runs, {len(PLAN['frequencies_hz'])} planned")
+    amplitude = PLAN["amplitude_steps"] * data["step_s"]
+    # the hook must move the ref_b edges themselves, by the planned delay
+    if data["edge_shift_error_s"] > 1e-15 or not 0.9 * amplitude < data["edge_shift_max_s"] < 1.1 * amplitude:
+        raise BenchError(f"the reference edges moved by up to {data['edge_shift_max_s'] * 1e12:.1f} ps, "
+                         f"{amplitude * 1e12:.1f} ps planned, {data['edge_shift_error_s'] * 1e12:.3f} ps off")
+    return [(run["frequency_hz"], run["time_s"], run["reference_delay_s"], run["dco_delay_s"]) for run in runs]
+
+
+def main():
+    folder = Path(spicerun.workdir())
+    corner = spicerun.signoff_env("SIGNOFF_CORNER")
+
+    table = measure_tables(folder, corner)
+    CornerTable(table)
+    table_path = folder / f"corner_{corner}.json"
+    table_path.write_text(json.dumps(table, indent=1) + "\n")
+    table_cpu = cpu_seconds()
+    print(f"fit_error_khz = {table['dco']['fit_error_khz']:.1f}")
+    print(f"fit_error_ppm = {table['dco']['fit_error_ppm']:.0f}")
+    print(f"sweep_pvt = {table['dco']['sweep_pvt']}")
+    print(f"trim_cs = {table['tdc']['trim_cs']}")
+    print(f"trim_va = {table['tdc']['trim_va']}")
+    print(f"smp_delay_ns = {table['tdc']['smp_delay_ns']:.3f}")
+    print(f"table_cpu_s = {table_cpu:.0f}")
+
+    failed, results = run_model(folder / "model", table_path)
+    for name, message in failed:
+        print(f"model case failed: {name}: {message}", file=sys.stderr)
+    errors = [f"{len(failed)} cocotb cases failed"] if failed else []
+
+    try:
+        times, worst = lock_times(results)
+        for fcw, locked in times.items():
+            name = f"{fcw:g}".replace(".", "_")
+            print(f"lock_time_fcw_{name}_us = {locked * 1e6:.2f}")
+        print(f"lock_time_us = {worst * 1e6:.2f}")
+    except BenchError as error:
+        errors.append(str(error))
+
+    try:
+        data = read_json(results / "transfer.json")
+        frequencies, response = model_measure.transfer(transfer_runs(data))
+        _, level = model_measure.normalised_db(frequencies, response)
+        with open(folder / "transfer.csv", "w") as handle:
+            handle.write("frequency_hz,magnitude,phase_deg,level_db\n")
+            for frequency, value, db in zip(frequencies, response, level):
+                handle.write(f"{frequency:.1f},{abs(value):.5f},{np.degrees(np.angle(value)):.2f},{db:.3f}\n")
+                print(f"transfer_{frequency / 1e3:.0f}khz_db = {db:.3f}")
+        print(f"modulation_ps = {PLAN['amplitude_steps'] * data['step_s'] * 1e12:.1f}")
+        print(f"bandwidth_mhz = {model_measure.bandwidth(frequencies, response) / 1e6:.3f}")
+        print(f"peaking_db = {model_measure.peaking(frequencies, response):.3f}")
+    except (BenchError, model_measure.MeasureError, KeyError, TypeError) as error:
+        errors.append(f"transfer: {error}")
+
+    print(f"model_cpu_s = {cpu_seconds():.0f}")
+    if errors:
+        raise BenchError("; ".join(errors))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, logic.BenchError, spicerun.SimulationError, make_cases.TableError, ValueError,
+            OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

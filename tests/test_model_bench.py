@@ -1,0 +1,188 @@
+import importlib.util
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+sys.path.insert(0, str(BENCHES))
+import model_measure  # noqa: E402
+
+# benches/model.py shares its name with the model package, so it is loaded under another
+spec = importlib.util.spec_from_file_location("model_bench", BENCHES / "model.py")
+model_bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(model_bench)
+
+F_REF = 50e6
+
+
+def grid(frequency, periods):
+    return np.arange(round(periods * F_REF / frequency)) / F_REF + 3e-6
+
+
+def first_order(frequency, corner=1e6):
+    return 1 / (1 + 1j * frequency / corner)
+
+
+def second_order(frequency, natural=1e6, damping=0.4):
+    s = 1j * frequency / natural
+    return 1 / (s * s + 2 * damping * s + 1)
+
+
+def runs_for(response, frequencies, amplitude=300e-12):
+    """Sampled reference and DCO delays of a loop with the given response."""
+    runs = []
+    for frequency in frequencies:
+        time = grid(frequency, max(4, math.ceil(10e-6 * frequency)))
+        angle = 2 * math.pi * frequency * time
+        value = response(frequency)
+        runs.append((frequency, time, amplitude * np.sin(angle),
+                     amplitude * abs(value) * np.sin(angle + np.angle(value)) + 40e-12))
+    return runs
+
+
+# sine fit
+
+def test_sine_fit_recovers_amplitude_phase_and_sign():
+    time = grid(200e3, 5)
+    values = 3.0 * np.cos(2 * math.pi * 200e3 * time + math.radians(40)) + 0.7
+    assert model_measure.sine_fit(time, values, 200e3) == pytest.approx(3.0 * np.exp(1j * math.radians(40)), rel=1e-9)
+    late = np.sin(2 * math.pi * 200e3 * (time - 0.25e-6))
+    early = np.sin(2 * math.pi * 200e3 * (time + 0.25e-6))
+    reference = model_measure.sine_fit(time, np.sin(2 * math.pi * 200e3 * time), 200e3)
+    assert np.angle(model_measure.sine_fit(time, late, 200e3) / reference) == pytest.approx(-math.pi / 10)
+    assert np.angle(model_measure.sine_fit(time, early, 200e3) / reference) == pytest.approx(math.pi / 10)
+
+
+@pytest.mark.parametrize("damage", ["half_period", "nan", "length", "sparse", "frequency", "short"])
+def test_sine_fit_refuses_garbled_samples(damage):
+    frequency, time = 1e6, grid(1e6, 4)
+    values = np.sin(2 * math.pi * frequency * time)
+    if damage == "half_period":
+        time, values = time[:-25], values[:-25]
+    if damage == "nan":
+        values[7] = np.nan
+    if damage == "length":
+        values = values[:-1]
+    if damage == "sparse":
+        frequency, time = 20e6, grid(20e6, 4)
+        values = np.sin(2 * math.pi * frequency * time)
+    if damage == "frequency":
+        frequency = 0.0
+    if damage == "short":
+        time, values = time[:2], values[:2]
+    with pytest.raises(model_measure.MeasureError):
+        model_measure.sine_fit(time, values, frequency)
+
+
+# transfer, bandwidth and peaking
+
+FREQUENCIES = list(np.geomspace(50e3, 10e6, 16))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_first_order_response_in_either_order(order):
+    frequencies, response = model_measure.transfer(runs_for(first_order, FREQUENCIES[::order]))
+    assert list(frequencies) == sorted(FREQUENCIES)
+    assert response == pytest.approx([first_order(f) for f in frequencies], rel=1e-6, abs=1e-6)
+    assert model_measure.bandwidth(frequencies[::order], response[::order]) == pytest.approx(1e6, rel=0.03)
+    assert model_measure.peaking(frequencies[::order], response[::order]) == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_second_order_peak_and_crossing_in_either_order(order):
+    damping = 0.4
+    frequencies = np.geomspace(50e3, 10e6, 64)[::order]
+    response = np.array([second_order(f, damping=damping) for f in frequencies])
+    peak = -20 * math.log10(2 * damping * math.sqrt(1 - damping ** 2))
+    crossing = 1e6 * math.sqrt(1 - 2 * damping ** 2 + math.sqrt((1 - 2 * damping ** 2) ** 2 + 1))
+    assert model_measure.peaking(frequencies, response) == pytest.approx(peak, abs=0.05)
+    assert model_measure.bandwidth(frequencies, response) == pytest.approx(crossing, rel=0.01)
+
+
+def test_levels_are_taken_against_the_lowest_frequency():
+    frequencies = [2e6, 100e3, 1e6, 4e6]
+    response = [0.5 * first_order(f) for f in frequencies]
+    assert model_measure.bandwidth(frequencies, response) == pytest.approx(1e6, rel=0.1)
+    doubled = [2 * first_order(f, 2e6) for f in frequencies]
+    assert model_measure.bandwidth(frequencies, doubled) == pytest.approx(2e6, rel=0.1)
+
+
+def test_a_response_that_never_falls_has_no_bandwidth():
+    frequencies = [50e3, 500e3, 5e6]
+    with pytest.raises(model_measure.MeasureError):
+        model_measure.bandwidth(frequencies, [first_order(f, 100e6) for f in frequencies])
+
+
+@pytest.mark.parametrize("damage", ["nan", "zero", "length", "one"])
+def test_garbled_responses_fail(damage):
+    frequencies = [50e3, 500e3, 5e6]
+    response = [first_order(f) for f in frequencies]
+    if damage == "nan":
+        response[1] = complex(np.nan, 0)
+    if damage == "zero":
+        response[0] = 0
+    if damage == "length":
+        response = response[:2]
+    if damage == "one":
+        frequencies, response = frequencies[:1], response[:1]
+    for measure in (model_measure.bandwidth, model_measure.peaking):
+        with pytest.raises(model_measure.MeasureError):
+            measure(frequencies, response)
+
+
+def test_transfer_refuses_a_repeated_frequency_or_no_stimulus():
+    runs = runs_for(first_order, [100e3, 100e3, 1e6])
+    with pytest.raises(model_measure.MeasureError):
+        model_measure.transfer(runs)
+    frequency, time, _, dco = runs_for(first_order, [1e6])[0]
+    with pytest.raises(model_measure.MeasureError):
+        model_measure.transfer([(frequency, time, np.zeros_like(time), dco), *runs_for(first_order, [2e6])])
+
+
+# results of the cocotb run
+
+def write_locks(folder, times):
+    for fcw, locked in zip(model_bench.FCWS, times):
+        (folder / f"lock_fcw_{fcw:g}.json").write_text(json.dumps({"fcw": fcw, "lock_time_s": locked}))
+
+
+@pytest.mark.parametrize("times", [(2.9e-6, 3.4e-6, 3.1e-6), (3.4e-6, 2.9e-6, 3.1e-6), (3.1e-6, 2.9e-6, 3.4e-6)])
+def test_lock_time_is_the_worst_fcw(tmp_path, times):
+    write_locks(tmp_path, times)
+    each, worst = model_bench.lock_times(tmp_path)
+    assert worst == pytest.approx(3.4e-6)
+    assert list(each.values()) == pytest.approx(list(times))
+
+
+@pytest.mark.parametrize("damage", ["never", "missing", "garbled"])
+def test_missing_or_unlocked_cold_starts_fail(tmp_path, damage):
+    write_locks(tmp_path, (2.9e-6, None if damage == "never" else 3.4e-6, 3.1e-6))
+    if damage == "missing":
+        (tmp_path / "lock_fcw_12.json").unlink()
+    if damage == "garbled":
+        (tmp_path / "lock_fcw_9.json").write_text("{\"fcw\": 9.0, \"lock_t")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.lock_times(tmp_path)
+
+
+def modulation_data(**changes):
+    step = 114e-12
+    amplitude = model_bench.PLAN["amplitude_steps"] * step
+    runs = [{"frequency_hz": f, "time_s": [0.0], "reference_delay_s": [0.0], "dco_delay_s": [0.0]}
+            for f in model_bench.PLAN["frequencies_hz"]]
+    data = {"state": "TRK", "step_s": step, "edge_shift_error_s": 0.0, "edge_shift_max_s": 0.999 * amplitude,
+            "runs": runs}
+    data.update(changes)
+    return data
+
+
+@pytest.mark.parametrize("damage", [{"state": "ACQ"}, {"runs": []}, {"edge_shift_max_s": 0.0},
+                                    {"edge_shift_error_s": 1e-12}])
+def test_modulation_runs_are_checked(damage):
+    assert len(model_bench.transfer_runs(modulation_data())) == len(model_bench.PLAN["frequencies_hz"])
+    with pytest.raises(model_bench.BenchError):
+        model_bench.transfer_runs(modulation_data(**damage))
