@@ -26,7 +26,7 @@ import tdc  # noqa: E402
 
 FCWS = (9.0, 10.5, 12.0)
 PLAN = {"frequencies_hz": [round(float(f), 1) for f in np.geomspace(50e3, 10e6, 16)],
-        "amplitude_steps": 3.0, "settle_s": 6e-6, "measure_s": 12e-6, "min_periods": 4}
+        "amplitude_steps": 3.0, "settle_s": 6e-6, "measure_s": 36e-6, "min_periods": 12}
 CASES = "model_cases.py"
 
 
