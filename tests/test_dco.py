@@ -93,3 +93,12 @@ def test_bank_capacitance_reads_the_drawn_units():
     assert dco.bank_capacitance(netlist, "xcpvt") == pytest.approx(3 * 151.6e-3)
     with pytest.raises(ValueError):
         dco.bank_capacitance(netlist, "xctrk")
+
+
+def test_sweep_band_holds_600_mhz_nearest_its_centre():
+    bands = [(550.0, 610.0), (590.0, 640.0), (620.0, 680.0)]
+    assert dco.sweep_band(bands) == 1
+    assert dco.sweep_band(bands[::-1]) == 1
+    # a corner that misses 600 MHz takes the nearest band
+    assert dco.sweep_band([(400.0, 480.0), (470.0, 560.0), (550.0, 590.0)]) == 2
+    assert dco.sweep_band([(610.0, 660.0), (650.0, 700.0)]) == 0

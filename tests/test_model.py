@@ -121,6 +121,26 @@ def test_missing_or_garbled_inputs_fail(tmp_path, damage):
         make_cases.build("tt", tmp_path / "dco.csv", tmp_path / "tdc.csv", tmp_path / "tdc.log")
 
 
+def test_points_in_memory_give_the_table_of_the_csv(tmp_path):
+    write_points(tmp_path / "dco.csv")
+    with open(tmp_path / "dco.csv", newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    memory = [dict(row, pvt=int(row["pvt"]), acq=int(row["acq"]), trk=int(row["trk"]), f_tap_mhz=float(row["f_tap_mhz"]))
+              for row in rows]
+    assert make_cases.dco_points(memory) == make_cases.read_dco_points(tmp_path / "dco.csv")
+    write_trim(tmp_path / "tdc.csv")
+    codes = make_cases.read_tdc_codes(tmp_path / "tdc.csv")
+    table = make_cases.corner_table("tt", make_cases.dco_points(memory), codes, (2, 2), 4.751, source="decks")
+    assert "from decks at corner tt" in table["generated"]
+    assert CornerTable(table).step(2, 2) == pytest.approx(114.0e-12)
+    with pytest.raises(make_cases.TableError):
+        make_cases.dco_points([dict(memory[0], f_tap_mhz=float("nan"))])
+    with pytest.raises(make_cases.TableError):
+        make_cases.dco_points([])
+    with pytest.raises(make_cases.TableError):
+        make_cases.corner_table("tt", make_cases.dco_points(memory), codes, (2, 2), 2.0)
+
+
 def test_generator_writes_the_corner_file(tmp_path):
     write_points(tmp_path / "dco.csv")
     write_trim(tmp_path / "tdc.csv")

@@ -161,3 +161,26 @@ def test_freeze_timing_rejects_a_missing_leg():
     del values["w_off_g1"]
     with pytest.raises(ValueError):
         tdc.freeze_timing(values, "w_", 3)
+
+
+def test_smp_delay_of_each_code_from_the_window_deck():
+    values = {"c0_ref": 1.05e-9, "c0_en_fall": 4.9e-9, "c0_smp": 5.85e-9,
+              "c5_ref": 1.05e-9, "c5_en_fall": 4.5e-9, "c5_smp": 5.45e-9}
+    delays = tdc.smp_delays(values, [0, 5])
+    assert delays == {(0, 0): pytest.approx(4.8e-9), (1, 1): pytest.approx(4.4e-9)}
+
+
+def test_smp_delay_rejects_a_missing_or_early_smp():
+    values = {"c0_ref": 1.05e-9, "c0_en_fall": 4.9e-9}
+    with pytest.raises(ValueError):
+        tdc.smp_delays(values, [0])
+    with pytest.raises(ValueError):
+        tdc.smp_delays(dict(values, c0_smp=4.0e-9), [0])
+
+
+def test_window_deck_stops_at_sclk_or_smp():
+    assert "v(sclk) >" in tdc.window_deck(1.2, [3]) and "c3_smp" not in tdc.window_deck(1.2, [3])
+    deck = tdc.window_deck(1.2, [3], until="smp")
+    assert "stop when v(smp) >" in deck and "c3_smp" in deck and "c3_ref" in deck
+    with pytest.raises(ValueError):
+        tdc.window_deck(1.2, [3], until="en")
