@@ -70,7 +70,8 @@ in use. It is undefined when the last edges are not within one step.
 `model/make_cases.py` writes `tests/cases/corner_tt.json`, `corner_ss.json` and `corner_ff.json`
 from the dco bench's `dco_points.csv`, the tdc bench's `tdc_codes.csv` and the figures the tdc bench
 prints, at tt, ss_1v14_125c and ff_1v26_m40c. `make cases` runs both benches at every corner and the
-generator after them.
+generator after them. The model bench builds the same structure in its own folder through
+`make_cases.corner_table`, which the generator uses too.
 
 | Key | Content |
 |---|---|
@@ -164,3 +165,93 @@ read as a fault of the logic.
 | cold_start_ss_fcw_10_5 | cal_fail after the ACQ time-out, DCO 3.5 % low | The upper VPA copies leave their reset 8 or more ckr cycles after the fast counter. When ckv8 is high at that moment the falling copy runs one wrap ahead of the rising one, so every count taken with vpa_q 2 to 5 reads 8 high (count advances of 19 and 3 where the DCO advanced 11 and 11). At an integer FCW the 8-cycle windows cancel the error, at 10.5 they do not, and the ACQ frequency loop never settles. |
 | cold_start_ff_fcw_9, cold_start_ff_fcw_10_5 | cal_fail, DCO 6.4 % and 1.1 % off | The copies disagree here too. With them released together with the counter (tried on a scratch copy of the logic), both runs still fail in TRIM. At ff_1v26_m40c the mid trim code gives 78.6 ps, so T_V is about 28 steps at FCW 9 and two like edges rarely fit in 30 taps (3 valid periods in 36 cycles against 16 needed within 40). The high-time-plus-low-time measure of the plan is missing. |
 | refused_register_writes | REGA reads 0x0C00 after reset | REGA resets to 12.0 where the register map gives 20.0. Every refused write was refused and set fcw_err. |
+
+## Model bench
+
+`python3 benches/model.py` is the command bench `model` of `signoff/adpll.toml`. It runs once at each
+corner with every leaf cell, and works in `$SIGNOFF_DIR`. It first measures the corner's tables through
+`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the calibration, band-end, ACQ and TRK runs of the dco bench
+(`dco.table_points`) and the trim and window decks of the tdc bench (`tdc.trim_codes`), with at most
+three ngspice processes at once. The trim code is chosen as the tdc bench chooses it. The window deck
+runs on to smp here, and smp_delay_ns is the delay from ref_b to smp of edge_enabler alone at that
+code, because the whole-TDC ramp deck that gives the tdc bench its figure would cost about four
+CPU-minutes more. The two differ by +0.05 ns at tt, +0.37 ns at ss_1v14_125c and −0.03 ns at
+ff_1v26_m40c, and every other entry of the tables equals those in `tests/cases`. The table is written
+as `corner_<corner>.json` in the bench folder, never into `tests/cases`, and the bench prints its fit
+error.
+
+The model then runs with the logic in one cocotb run of `benches/model_cases.py` under Icarus, with
+seed 1 and without DCO jitter.
+
+| Case | Stimulus | Result |
+|---|---|---|
+| cold_start_fcw_9, _10_5, _12 | cold start, 8 µs from reset release | lock time of the harness (phase at every later reference edge within one TDC step of n·FCW plus a constant) |
+| transfer_fcw_12 | cold start at FCW 12, then from 8 µs on a reference phase modulation at 16 frequencies in turn | DCO and reference delays at every reference edge of each measured span |
+
+The modulation delays each ref_b edge due at t by m(t) = A·sin(2π·f·(t − t₀)), so the TDC window,
+smp, cks and ckr all move with it. A is 3 TDC steps at the trim code in use (341.9 ps at tt). The
+frequencies are 16 points spaced evenly on a log axis from 50 kHz to 10 MHz (50.0, 71.2, 101.3,
+144.3, 205.4, 292.4, 416.3, 592.6, 843.7, 1201.1, 1710.0, 2434.4, 3465.7, 4934.0, 7024.2 and
+10000 kHz). Each frequency starts at t₀ with zero delay and runs whole periods: at least 6 µs and
+one period of settling, then at least 36 µs and 12 periods that are measured. The DCO delay is read on
+the unmodulated reference grid, −(φ(nT_ref) − n·FCW)/(FCW·f_ref), so it does not contain the
+reference edge's own shift. A sine at f with an offset is fitted by least squares to the DCO delay and
+to m over the measured span, and H is the ratio of the two complex amplitudes. |H| is normalised to
+its value at 50 kHz. The bandwidth is the first fall below −3.01 dB, interpolated linearly in dB
+against log frequency, and the peaking is the largest normalised level over the 16 frequencies.
+
+| Figure | Content |
+|---|---|
+| fit_error_khz, fit_error_ppm | worst difference of the DCO table from the measured points |
+| lock_time_fcw_9_us, _10_5_us, _12_us | lock time of each cold start |
+| lock_time_us | the worst of the three, for the lock_time row |
+| transfer_<f>khz_db | normalised \|H\| at each frequency, also in `transfer.csv` with the phase |
+| modulation_ps | the amplitude A |
+| bandwidth_mhz, peaking_db | for the bandwidth and peaking rows |
+| table_cpu_s, model_cpu_s | CPU time of the bench with its ngspice and Icarus processes, after the tables and in all |
+
+The bench exits non-zero when a simulation or a cocotb case fails, a result file is missing or
+unreadable, a cold start has no lock time, the loop leaves TRK during the modulation, the ref_b edges
+are not moved by the planned delay, or |H| has no −3 dB crossing below 10 MHz.
+
+In lock the modulation asks little of the DCO at low frequencies. At 50 kHz the frequency swing
+2π·f·A·f_DCO is about 64 kHz, a quarter of a TRK code, so the loop follows by toggling trk and the
+measured |H| is that of a quantised loop (1.009 at 50 kHz at tt). The low-frequency levels therefore
+move with the amplitude and the length of the measurement. Runs of the same cases at tt with 12 µs
+and 4 periods measured gave a bandwidth of 1.26, 1.18 and 1.20 MHz and a peaking of 0.11, 0.48 and
+0.52 dB at 2, 3 and 4 steps, and 3 steps over 36 µs gave 1.19 MHz and 0.29 dB. The peaking figure is
+thus good to a few tenths of a dB, and the bandwidth to about 5 %.
+
+### Results
+
+From `signoff sim signoff/adpll.toml model` at each corner (schematic).
+
+| Corner | Fit error | smp_delay | A | Lock time at FCW 9, 10.5, 12 | lock_time_us | bandwidth_mhz | peaking_db | model_cpu_s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 239.0 kHz (386 ppm) | 4.803 ns | 341.9 ps | 2.71, 2.69, 2.53 µs | 2.71 | 1.194 | 0.291 | 486 |
+| ss_1v14_125c | 1003.9 kHz (1588 ppm) | 5.643 ns | 314.1 ps | 3.73, 3.69, 3.63 µs | 3.73 | 1.222 | 0.100 | 466 |
+| ff_1v26_m40c | 80.8 kHz (134 ppm) | 4.448 ns | 305.1 ps | 3.39, 3.25, 3.85 µs | 3.85 | 1.239 | 0.267 | 491 |
+
+The tables take 356 to 378 s of the CPU time and the cocotb run 108 to 135 s. The same cases at
+ss_1v14_125c with the ramp deck's smp_delay of 5.275 ns gave lock times of 4.01, 3.61 and 3.79 µs, a
+bandwidth of 1.242 MHz and a peaking of 0.096 dB, so the lock time moves by about 0.3 µs with the
+edge on which cks falls.
+
+| Frequency (kHz) | tt (dB) | ss_1v14_125c (dB) | ff_1v26_m40c (dB) |
+|---|---|---|---|
+| 50.0 | +0.000 | +0.000 | +0.000 |
+| 71.2 | +0.029 | +0.033 | +0.031 |
+| 101.3 | +0.056 | +0.100 | +0.081 |
+| 144.3 | +0.136 | +0.011 | +0.123 |
+| 205.4 | +0.108 | -0.336 | +0.267 |
+| 292.4 | +0.291 | -0.236 | +0.243 |
+| 416.3 | +0.228 | +0.002 | +0.210 |
+| 592.6 | -0.099 | +0.030 | -0.174 |
+| 843.7 | -1.392 | -1.337 | -1.708 |
+| 1201.1 | -3.036 | -2.880 | -2.782 |
+| 1710.0 | -5.341 | -5.545 | -5.365 |
+| 2434.4 | -8.653 | -9.059 | -8.745 |
+| 3465.7 | -13.043 | -13.338 | -12.829 |
+| 4934.0 | -18.352 | -18.279 | -17.898 |
+| 7024.2 | -24.351 | -24.687 | -24.413 |
+| 10000.0 | -31.480 | -31.953 | -32.262 |
