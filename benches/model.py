@@ -136,6 +136,8 @@ def main():
                 handle.write(f"{frequency:.1f},{abs(value):.5f},{np.degrees(np.angle(value)):.2f},{db:.3f}\n")
                 print(f"transfer_{frequency / 1e3:.0f}khz_db = {db:.3f}")
         print(f"modulation_ps = {PLAN['amplitude_steps'] * data['step_s'] * 1e12:.1f}")
+        print(f"recentring_moves = {len(data['recentring'])}")
+        print(f"loss_of_lock = {data['lol']}")
         print(f"bandwidth_mhz = {model_measure.bandwidth(frequencies, response) / 1e6:.3f}")
         print(f"peaking_db = {model_measure.peaking(frequencies, response):.3f}")
     except (BenchError, model_measure.MeasureError, KeyError, TypeError) as error:

@@ -76,12 +76,12 @@ async def transfer_fcw_12(dut):
     codes_locked = bench.dco.codes
 
     # one segment per frequency, settling periods first, all in one lock
-    start = bench.now() + 100e-9
+    start = first = bench.now() + 100e-9
+    amplitude = PLAN["amplitude_steps"] * step
     segments = []
     for frequency in PLAN["frequencies_hz"]:
         settle = max(1, math.ceil(PLAN["settle_s"] * frequency))
         measured = max(PLAN["min_periods"], math.ceil(PLAN["measure_s"] * frequency))
-        amplitude = PLAN["amplitude_steps"] * step
         begin = start + settle / frequency
         start = modulation.add(start, frequency, amplitude, settle + measured)
         segments.append((frequency, amplitude, begin, start))
@@ -103,8 +103,9 @@ async def transfer_fcw_12(dut):
     save("transfer", {"fcw": fcw, "lock_time_s": locked, "step_s": step,
                       "edge_shift_error_s": max(abs(a - b) for a, b in moved),
                       "edge_shift_max_s": max(abs(a) for a, _ in moved),
-                      "codes_locked": codes_locked, "codes_changed": [c for t, c in bench.analog.code_changes
-                                                                     if t > segments[0][2] - 1e-6 and c[:2] != codes_locked[:2]],
+                      "codes_locked": codes_locked,
+                      "recentring": [codes for t, codes in bench.analog.code_changes
+                                     if t >= first and codes[:2] != codes_locked[:2]],
                       "state": status["state"], "lol": status["lol"], "runs": runs})
     bench.finish()
     assert status["state"] == "TRK", f"the loop left TRK during the modulation, state {status['state']}"
