@@ -207,6 +207,7 @@ against log frequency, and the peaking is the largest normalised level over the 
 | lock_time_us | the worst of the three, for the lock_time row |
 | transfer_<f>khz_db | normalised \|H\| at each frequency, also in `transfer.csv` with the phase |
 | modulation_ps | the amplitude A |
+| recentring_moves, loss_of_lock | pvt or acq changes and the sticky lol bit during the modulation |
 | bandwidth_mhz, peaking_db | for the bandwidth and peaking rows |
 | table_cpu_s, model_cpu_s | CPU time of the bench with its ngspice and Icarus processes, after the tables and in all |
 
@@ -215,8 +216,8 @@ unreadable, a cold start has no lock time, the loop leaves TRK during the modula
 are not moved by the planned delay, or |H| has no −3 dB crossing below 10 MHz.
 
 In lock the modulation asks little of the DCO at low frequencies. At 50 kHz the frequency swing
-2π·f·A·f_DCO is about 64 kHz, a quarter of a TRK code, so the loop follows by toggling trk and the
-measured |H| is that of a quantised loop (1.009 at 50 kHz at tt). The low-frequency levels therefore
+2π·f·A·f_DCO is about 64 kHz at tt, under half of the 166.5 kHz TRK step, so the loop follows by
+toggling trk and the measured |H| is that of a quantised loop (1.009 at 50 kHz at tt). The low-frequency levels therefore
 move with the amplitude and the length of the measurement. Runs of the same cases at tt with 12 µs
 and 4 periods measured gave a bandwidth of 1.26, 1.18 and 1.20 MHz and a peaking of 0.11, 0.48 and
 0.52 dB at 2, 3 and 4 steps, and 3 steps over 36 µs gave 1.19 MHz and 0.29 dB. The peaking figure is
@@ -228,13 +229,18 @@ From `signoff sim signoff/adpll.toml model` at each corner (schematic).
 
 | Corner | Fit error | smp_delay | A | Lock time at FCW 9, 10.5, 12 | lock_time_us | bandwidth_mhz | peaking_db | model_cpu_s |
 |---|---|---|---|---|---|---|---|---|
-| tt | 239.0 kHz (386 ppm) | 4.803 ns | 341.9 ps | 2.71, 2.69, 2.53 µs | 2.71 | 1.194 | 0.291 | 486 |
-| ss_1v14_125c | 1003.9 kHz (1588 ppm) | 5.643 ns | 314.1 ps | 3.73, 3.69, 3.63 µs | 3.73 | 1.222 | 0.100 | 466 |
-| ff_1v26_m40c | 80.8 kHz (134 ppm) | 4.448 ns | 305.1 ps | 3.39, 3.25, 3.85 µs | 3.85 | 1.239 | 0.267 | 491 |
+| tt | 239.0 kHz (386 ppm) | 4.803 ns | 341.9 ps | 2.71, 2.69, 2.53 µs | 2.71 | 1.194 | 0.291 | 513 |
+| ss_1v14_125c | 1003.9 kHz (1588 ppm) | 5.643 ns | 314.1 ps | 3.73, 3.69, 3.63 µs | 3.73 | 1.222 | 0.100 | 511 |
+| ff_1v26_m40c | 80.8 kHz (134 ppm) | 4.448 ns | 305.1 ps | 3.39, 3.25, 3.85 µs | 3.85 | 1.239 | 0.267 | 533 |
 
-The tables take 356 to 378 s of the CPU time and the cocotb run 108 to 135 s. The same cases at
-ss_1v14_125c with the ramp deck's smp_delay of 5.275 ns gave lock times of 4.01, 3.61 and 3.79 µs, a
-bandwidth of 1.242 MHz and a peaking of 0.096 dB, so the lock time moves by about 0.3 µs with the
+No pvt or acq code moved during the modulation at any corner. At tt the lol bit was set. Near
+2.4 MHz |1 − H| is largest (about 1.3), and the phase error reaches about 4.1 steps there, just
+over the 4-step threshold of loss of lock. lol clears the lock output but does not act on the loop.
+
+The tables take 381 to 425 s of the CPU time and the cocotb run 95 to 132 s, on a machine that
+carried other work. Earlier runs of the same bench took 466 to 491 s in all. The same cases at
+ss_1v14_125c with the ramp deck's smp_delay of 5.275 ns gave lock times of 4.01, 3.61 and 3.79 µs,
+a bandwidth of 1.242 MHz and a peaking of 0.096 dB, so the lock time moves by about 0.3 µs with the
 edge on which cks falls.
 
 | Frequency (kHz) | tt (dB) | ss_1v14_125c (dB) | ff_1v26_m40c (dB) |
