@@ -78,8 +78,7 @@ def run_cocotb(files, folder, modules, expected, paths=(), extra_env=None):
         warnings.simplefilter("ignore")
         from cocotb.runner import get_runner
 
-    # the runner hands sys.path on as PYTHONPATH, and the model package must come before benches/,
-    # whose model.py would hide it
+    # the runner hands sys.path on as PYTHONPATH
     for path in reversed([str(ROOT), *map(str, paths)]):
         if path in sys.path:
             sys.path.remove(path)

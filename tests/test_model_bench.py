@@ -1,4 +1,3 @@
-import importlib.util
 import json
 import math
 import sys
@@ -9,12 +8,8 @@ import pytest
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 sys.path.insert(0, str(BENCHES))
+import model_bench  # noqa: E402
 import model_measure  # noqa: E402
-
-# benches/model.py shares its name with the model package, so it is loaded under another
-spec = importlib.util.spec_from_file_location("model_bench", BENCHES / "model.py")
-model_bench = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(model_bench)
 
 F_REF = 50e6
 

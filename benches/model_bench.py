@@ -10,9 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
-# this file would hide the model package, so the project root is searched before benches/
-sys.path[:] = [str(ROOT), str(BENCHES)] + [path for path in sys.path
-                                          if Path(path or ".").resolve() not in (ROOT, BENCHES)]
+sys.path[:0] = [str(ROOT), str(BENCHES)]
 
 import numpy as np  # noqa: E402
 
@@ -21,6 +19,7 @@ from model.tables import CornerTable  # noqa: E402
 import dco  # noqa: E402
 import logic  # noqa: E402
 import model_measure  # noqa: E402
+import noise  # noqa: E402
 import spicerun  # noqa: E402
 import tdc  # noqa: E402
 
@@ -28,6 +27,9 @@ FCWS = (9.0, 10.5, 12.0)
 PLAN = {"frequencies_hz": [round(float(f), 1) for f in np.geomspace(50e3, 10e6, 16)],
         "amplitude_steps": 3.0, "settle_s": 6e-6, "measure_s": 36e-6, "min_periods": 12}
 CASES = "model_cases.py"
+JITTER_CASES = "model_jitter_cases.py"
+# the jitter row holds at the slow corner only, and the noise decks cost about 10 CPU-minutes
+JITTER_CORNERS = ("ss_1v14_125c",)
 
 
 class BenchError(RuntimeError):
@@ -95,6 +97,28 @@ def transfer_runs(data):
     return [(run["frequency_hz"], run["time_s"], run["reference_delay_s"], run["dco_delay_s"]) for run in runs]
 
 
+def model_jitter(folder, table_path):
+    """DCO noise from impulse sensitivity and .noise, then the model's jitter at FCW 12 with its
+    sources; every figure is an estimate from simulated sensitivity and device noise."""
+    measured = noise.measure(folder / "noise")
+    settings = dict(noise.parameters(measured), table=str(table_path), out=str(folder / "jitter.json"))
+    failed = logic.run_cocotb(logic.sources(), folder / "jitter", [Path(JITTER_CASES).stem],
+                              logic.case_names(BENCHES, JITTER_CASES), paths=[ROOT / "tests" / "logic", BENCHES],
+                              extra_env={"JITTER_SETTINGS": json.dumps(settings)})
+    if failed:
+        raise BenchError(f"the jitter case failed: {failed[0][1]}")
+    result = read_json(folder / "jitter.json")
+    figures = {"dco_white_jitter_fs": measured["white_jitter_fs"], "dco_flicker_h": measured["flicker_h"],
+               "dco_l_1mhz_dbc": measured["l_1mhz_dbc"], "dco_flicker_corner_mhz": measured["flicker_corner_mhz"]}
+    for group in noise.GROUPS:
+        figures[f"dco_white_share_{group}_pct"] = measured[f"white_share_{group}_pct"]
+        figures[f"dco_flicker_share_{group}_pct"] = measured[f"flicker_share_{group}_pct"]
+    for name in ("quantisation_ps", "dco_white_ps", "dco_flicker_ps", "dco_in_total_ps", "rest_in_total_ps"):
+        figures[f"jitter_{name}"] = result[name]
+    figures["jitter_ps"] = result["jitter_ps"]
+    return figures
+
+
 def main():
     folder = Path(spicerun.workdir())
     corner = spicerun.signoff_env("SIGNOFF_CORNER")
@@ -142,6 +166,13 @@ def main():
         print(f"peaking_db = {model_measure.peaking(frequencies, response):.3f}")
     except (BenchError, model_measure.MeasureError, KeyError, TypeError) as error:
         errors.append(f"transfer: {error}")
+
+    if corner in JITTER_CORNERS:
+        try:
+            for name, value in model_jitter(folder, table_path).items():
+                print(f"{name} = {value:.6g}")
+        except (noise.NoiseError, logic.BenchError, BenchError, KeyError) as error:
+            errors.append(f"jitter: {error}")
 
     print(f"model_cpu_s = {cpu_seconds():.0f}")
     if errors:

@@ -290,7 +290,7 @@ read as a fault of the logic.
 
 ## Model bench
 
-`python3 benches/model.py` is the command bench `model` of `signoff/adpll.toml`. It runs once at each
+`python3 benches/model_bench.py` is the command bench `model` of `signoff/adpll.toml`. It runs once at each
 corner with every leaf cell, and works in `$SIGNOFF_DIR`. It first measures the corner's tables through
 `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the calibration, band-end, ACQ and TRK runs of the dco bench
 (`dco.table_points`) and the trim and window decks of the tdc bench (`tdc.trim_codes`), with at most
