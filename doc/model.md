@@ -209,6 +209,13 @@ part of its own run that is coherent with the DCO's noise delays (`Dco.lag`).
 | white_run_ps, flicker_run_ps | whole jitter of the white only and the flicker only run |
 | lock_us | longest time from reset release to the lock output |
 
+At ss_1v14_125c the model bench (bench `model`) measures the DCO noise with `noise.measure` on its
+own netlist, runs this case (`benches/model_jitter_cases.py`) on the table it has just measured, and
+prints jitter_ps for the row with jitter_quantisation_ps, jitter_dco_white_ps, jitter_dco_flicker_ps,
+jitter_dco_in_total_ps and jitter_rest_in_total_ps, and the noise figures as dco_white_jitter_fs,
+dco_flicker_h, dco_l_1mhz_dbc and the device groups' shares. It does not do so at tt and ff, where
+the noise decks would add about 10 CPU-minutes a corner and the row does not apply.
+
 `python3 benches/dev/run_jitter.py --corner ss --white 2.75e-13 --flicker 3.32e-10` runs the case on
 one corner table in `build/jitter/`. The figures below were made by a temporary `noise` bench entry
 that called `measure`, `report` and this runner, through `signoff sim signoff/adpll.toml noise` at tt
@@ -269,6 +276,7 @@ reference cycles after the register write, for the crossing into the ckr domain.
 | dr18_acq_near_bottom, _top, _bottom_fcw_9 | DCO scaled at ACQ entry so that the target lies at acq 2 or 29 | as a cold start |
 | r1_no_dead_zone | lock at FCW 11 + 37/256, DCO −0.05 % over 10 µs | phase within one step, lock held, no lol |
 | r6_fcw_9 | cold start at FCW 9, 12 µs | as a cold start |
+| settling_monitor_waits_eight_cycles | cold start at tt, FCW 12, with the DCO scaled so that the nearest band's mid codes give 600 MHz | ACQ hands over to TRIM after exactly 8 cycles of acq within one code, then as a cold start |
 
 In lock at an integer FCW the count at cks advances by exactly FCW each cycle, whatever the reference
 phase does, so vpa_q holds two values. The DR5 case therefore sweeps the phase through the FCW's
@@ -276,17 +284,20 @@ fraction. The FCW step case takes the new FCW as entering the reference phase 0 
 cycles after the write edge, and judges the delay that fits best. The first logic takes it 5 cycles
 after the edge.
 
-## Results with the first whole logic
+## Logic bench results
 
-The bench ran on the first `rtl/adpll_ctrl.sv` and took 41 to 53 s of CPU. The reset test found no
-unknown output, and 29 of the 33 cases passed. The four misses stand as listed misses, and each is
-read as a fault of the logic.
+On the logic as it stands (`python3 benches/logic.py`, about 48 s of CPU) every one of the 34 cases
+passes and the reset test finds no unknown output. The cold starts lock in 2.65 to 2.83 µs at tt,
+3.61 to 4.01 µs at ss_1v14_125c and 3.25 to 3.85 µs at ff_1v26_m40c on the committed tables. The
+first run on the first whole logic missed four cases (the upper VPA copies released after the fast
+counter, T_V from like edges at a slow trim, and a REGA reset value that the register map had wrong),
+and a later one the drift across a band (a stale trk on the first TRK cycle); each fault of the logic
+is described in doc/failures/rtl.md.
 
-| Case | Miss | Reading |
-|---|---|---|
-| cold_start_ss_fcw_10_5 | cal_fail after the ACQ time-out, DCO 3.5 % low | The upper VPA copies leave their reset 8 or more ckr cycles after the fast counter. When ckv8 is high at that moment the falling copy runs one wrap ahead of the rising one, so every count taken with vpa_q 2 to 5 reads 8 high (count advances of 19 and 3 where the DCO advanced 11 and 11). At an integer FCW the 8-cycle windows cancel the error, at 10.5 they do not, and the ACQ frequency loop never settles. |
-| cold_start_ff_fcw_9, cold_start_ff_fcw_10_5 | cal_fail, DCO 6.4 % and 1.1 % off | The copies disagree here too. With them released together with the counter (tried on a scratch copy of the logic), both runs still fail in TRIM. At ff_1v26_m40c the mid trim code gives 78.6 ps, so T_V is about 28 steps at FCW 9 and two like edges rarely fit in 30 taps (3 valid periods in 36 cycles against 16 needed within 40). The high-time-plus-low-time measure of the plan is missing. |
-| refused_register_writes | REGA reads 0x0C00 after reset | REGA resets to 12.0 where the register map gives 20.0. Every refused write was refused and set fcw_err. |
+The case settling_monitor_waits_eight_cycles puts the DCO's mid codes on the target, so acq holds
+still from the first compare of the settling monitor, and counts the cycles of acq within one code
+before ACQ hands over to TRIM. It must count 8. The planted fault tests/faults/settling_monitor.patch
+makes it 7, and no other case notices.
 
 ## Model bench
 
