@@ -201,7 +201,7 @@ Findings of the second review of the plan
      - blocks model_match
      - The correction row judges the DCO's own frequency change (L1), and model_match compares the
        DCO's output phase after the step (L13).
-     - loop bench ``transistor_correction`` and ``model_match``
+     - loop bench ``transistor_correction``; ``model_match`` pending (L13)
    * - DR17
      - Once dco_core is drawn, a fault planted in its schematic no longer reaches the benches.
      - blocks CI from the layout stage
@@ -324,4 +324,5 @@ holds it is named.
        the model's trk table shifted by the DCO offset measured in place, and compares the DCO's
        output phase (ckv edges against the line through the locked cycles) at every reference edge
        after the step.
-     - loop bench ``model_match``
+     - loop bench ``model_match``, pending at 30.3 % at tt against 20 %: one trk dither step in the
+       locked cycles decides a fifth of the four-cycle response (doc/failures/loop.md)

@@ -49,3 +49,28 @@ After the ring was narrowed, the first transistor run at tt produced no ckr at a
 ## Correction too small to judge at the slow corner
 
 With the FCW stepped down by 1/16, the correction ratio at ss_1v14_125c came out at 0.495 against the 0.5 bound, while tt and ff gave 0.889 and 0.939 (first CI pass, schematic). trk moved by only 1.18 codes there, because the TRK gain of 240 kHz a code gives a small proportional response, the preset was about one code low so the integral rose during the same cycles, and the ring drifted up by about 0.2 MHz over the run at fixed codes. The step is now 1/8, which moved trk by 2.98 codes at ss and gave ratios of 0.961, 0.760 and 0.979 at tt, ss and ff (second CI pass).
+
+## The model's step response against the transistors (model_match)
+
+The loop bench runs the transistor run's FCW step (12 to 12 − 19/256 at tt) in the model from the
+same presets and compares the DCO's output phase at the four reference edges after the step. Three
+attempts at tt, each on the same transistor run:
+
+| Attempt | Model DCO | Line through the locked cycles | Transistor deviation (ps) | Model deviation (ps) | model_error_pct |
+|---|---|---|---|---|---|
+| 1 | trk table of the bench shifted by the in-place offset | fitted slope and offset | 3.7, 0.4, −9.4, −29.2 | 2.3, −2.5, −15.2, −38.0 | 30.3 |
+| 2 | as 1 | slope FCW · f_ref, offset fitted | 8.6, 7.1, −1.2, −19.2 | 9.8, 7.6, −2.6, −22.9 | 19.1 |
+| 3 | a line in trk through the in-place frequency and a TRK gain measured in place (147.8 kHz a code, held 12 codes lower) | fitted slope and offset | 3.7, 0.4, −9.4, −29.2 | −8.4, −20.5, −37.6, −62.4 | 114 |
+
+The trk codes show the cause. In attempt 1 the model and the transistors run the same codes from
+ckr 6 on (29, 28, 26, 24), and differ only in when one dither step to trk 30 falls in the locked
+cycles (ckr 4 in the model, ckr 5 on transistors). That single code for one cycle moves the fitted
+line, and four cycles later the deviation by about 9 ps of the 29 ps. In attempt 3 the model's PHE
+sat on the other side of a quantiser level in the locked cycles, so its trk left 29 one cycle earlier
+and in the other direction, although its DCO differs from attempt 1's by 3 kHz at the preset code.
+With at most 19/256 of FCW (the step must stay within half the TRK range) and four reference cycles
+after it, the response is a few trk codes, and where a one-code dither falls decides a fifth of it.
+Attempt 2 passes at tt only narrowly and was not adopted, because its line was chosen after the
+figures were seen and the same quantisation decides it. The bench keeps attempt 1, and the row
+stays pending with 30.3 % at tt. A comparison that does not hang on the quantiser's phase needs the
+model to start from the transistors' sub-step DCO phase, or a longer transistor run.
