@@ -129,6 +129,9 @@ async def transistor_step(dut):
     dut.reg_we.value = 0
     dut.reg_addr.value = 0
     dut.reg_wdata.value = 0
+    # until the release the line sees the preset trim, as in the wrapper
+    dut.cs.value = Force(preset["cs"])
+    dut.va.value = Force(preset["va"])
     dut.dco_on.value = Force(0)
     for name in RELEASED:
         getattr(dut, name).value = Force(0)
@@ -149,6 +152,8 @@ async def transistor_step(dut):
             break
     load_state(dut, preset, fcw_start)
     table.released = True
+    dut.cs.value = Release()
+    dut.va.value = Release()
     for name in RELEASED:
         getattr(dut, name).value = Force(1)
 

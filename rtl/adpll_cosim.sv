@@ -35,7 +35,12 @@ module adpll_cosim (
     .pvt, .acq, .trk, .dco_en, .cs, .va, .gate, .post_sel, .div_rst, .lock
   );
 
-  assign codes_out = {pvt, acq, trk, dco_en, cs, va, gate, post_sel, div_rst};
+  // until the release the line sees the preset trim, the code that TRIM would have chosen long
+  // before TRK, since the first windows decide the realignment
+  logic       released = 1'b0;
+  logic [3:0] trim_preset;
+
+  assign codes_out = {pvt, acq, trk, dco_en, released ? {cs, va} : trim_preset, gate, post_sel, div_rst};
 
   // preset file
   localparam int KEYS = 15;
@@ -131,7 +136,6 @@ module adpll_cosim (
   logic [4:0] pvt_preset;
   logic [4:0] acq_preset;
   logic       realign_preset;
-  logic [3:0] trim_preset;
   logic       dco_en_preset;
   logic [59:0] fields;
 
@@ -196,8 +200,6 @@ module adpll_cosim (
   int  cycle;
   int  fcw_cycle;
   logic [11:0] fcw_final;
-
-  logic released = 1'b0;
 
   initial begin
     cycle = 0;

@@ -23,6 +23,7 @@ module bench;
   logic [29:0] tdc_in;
   logic [24:0] codes_out;
   adpll_cosim wrapper (.count_in, .tdc_in, .codes_out);
+  initial #10 $display("trim before release %0d", codes_out[7:4]);
   initial #41 $display("integral %.6f tv %0d", wrapper.dut.u_sequencer.u_filter.integral / 2.0 ** 24,
                        wrapper.dut.u_sequencer.tv_held);
   initial begin
@@ -120,6 +121,8 @@ def test_wrapper_reads_preset_and_writes_trace(tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     cosim.check_log(result.stdout)
     assert "pvt 17 div_rst 0" in result.stdout
+    # the line sees the preset trim (cs 1, va 1) before the release, not the reset code (2, 2)
+    assert "trim before release 5" in result.stdout
     assert "integral 34.375000 tv 3829" in result.stdout
     records = cosim.read_trace(tmp_path)
     assert records[0].trk == 34

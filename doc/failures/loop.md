@@ -74,3 +74,15 @@ Attempt 2 passes at tt only narrowly and was not adopted, because its line was c
 figures were seen and the same quantisation decides it. The bench keeps attempt 1, and the row
 stays pending with 30.3 % at tt. A comparison that does not hang on the quantiser's phase needs the
 model to start from the transistors' sub-step DCO phase, or a longer transistor run.
+
+## Reset trim code in the first windows of the transistor run
+
+With the whole logic behind the wrapper, the trim outputs came from the ckr domain, which is held in
+reset until the release and shows the mid code (cs 2, va 2). At ss_1v14_125c the preset code is
+(2, 0), so the first windows ran with a 168 ps step, the realignment took a tap position two steps
+off, and PHE stood 0.168 period (2.5 steps) high from the next cycle on. trk climbed from 30 to 33
+in the cycles meant to be locked, and the correction ratio came out at 0.482 (first CI pass of the
+whole logic). The step model failed there too, since its table knows only the preset trim. Until the
+release the wrapper now shows the line the preset trim, the code that TRIM would have chosen long
+before TRK, and the step model forces the same on its cs and va outputs. At tt the preset is the
+mid code, so the typical runs did not show it.
