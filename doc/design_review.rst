@@ -315,8 +315,8 @@ holds it is named.
      - costs CI time
      - Ten cycles, KLU on the transient decks, the settling run from a phase step; times in
        doc/loop_bench.md.
-     - ``.ci/run`` prints its own CPU time: 54 minutes and 186 CPU-minutes, over the budget, so
-       pending ``ci_cpu_time``
+     - ``.ci/run`` prints its own CPU time: 52.5 minutes and 210 CPU-minutes with the whole logic
+       and the model bench, over the budget, so pending ``ci_cpu_time``
    * - L13
      - model_match can pass without testing the loop.
      - blocks model_match
@@ -324,5 +324,6 @@ holds it is named.
        the model's trk table shifted by the DCO offset measured in place, and compares the DCO's
        output phase (ckv edges against the line through the locked cycles) at every reference edge
        after the step.
-     - loop bench ``model_match``, pending at 30.3 % at tt against 20 %: one trk dither step in the
-       locked cycles decides a fifth of the four-cycle response (doc/failures/loop.md)
+     - loop bench ``model_match``, pending at 29.2, 213.4 and 5.8 % at tt, ss, ff against 20 %: one
+       trk dither step in the locked cycles decides a fifth of the four-cycle response at tt, and
+       the low preset at ss makes trk climb through the locked cycles (doc/failures/loop.md)

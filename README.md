@@ -27,9 +27,11 @@ dco_core ──p/n──► dco_buf ──ckv──┴────────�
 
 ## Results
 
-Every figure below comes from a schematic simulation, made by `signoff run signoff/adpll.toml` in
-`.ci/run` on a fresh clone of this revision. None comes from the model or from an extraction yet,
-because neither exists. Limits marked "plan" are design aims, not rows of the specification.
+Every figure below was made by `signoff run signoff/adpll.toml` in `.ci/run` on a fresh clone of
+the revision that landed the whole logic (52.5 minutes, 210 CPU-minutes). Rows marked "model" come from the loop model closed around the logic, with its
+tables measured on the schematic at the corner; every other figure comes from a schematic
+simulation. None comes from an extraction yet. Limits marked "plan" are design aims, not rows of
+the specification.
 
 | Figure | tt | ss_1v14_125c | ff_1v26_m40c | Limit | Run |
 |---|---|---|---|---|---|
@@ -48,28 +50,50 @@ because neither exists. Limits marked "plan" are design aims, not rows of the sp
 | dco_core alone: lowest and highest frequency | 288.9, 1122.2 MHz | 184.7, 782.8 MHz | 442.9, 1557.4 MHz | ≤ 450, ≥ 600 MHz after extraction | ring bench (`signoff/dco_core.toml`) |
 | dco_core alone: band overlap | 31.1 % | 30.6 % | 30.6 % | ≥ 10 % after extraction | ring bench |
 | Lock wander, last ten cycles after a phase step of four TDC steps | 33 ps | 19 ps | 26 ps | ≤ 250 ps | loop bench, settling run |
-| Phase error over the last ten cycles | 0.516 steps | 0.576 steps | 0.514 steps | < 1 step (own row) | loop bench, settling run |
-| Cycles from the phase step to settled | 14 | 12 | 12 | | loop bench, settling run |
-| Offset of the DCO in the loop from its code table | −112.5 kHz | +1203.1 kHz | −984.3 kHz | | loop bench, transistor deck with trk held |
+| Phase error over the last ten cycles | 0.514 steps | 0.514 steps | 0.510 steps | < 1 step (own row) | loop bench, settling run |
+| Cycles from the phase step to settled | 15 | 13 | 13 |  | loop bench, settling run |
+| Offset of the DCO in the loop from its code table | −114.2 kHz | +1194.7 kHz | −988.6 kHz |  | loop bench, transistor deck with trk held |
+| FCW step of the transistor run, in 1/256 | 19 | 30 | 11 | within 80 % of half the TRK range, at most 32 | loop bench |
 | Count errors of the VPA | 0 | 0 | 0 | 0 (own row) | loop bench, transistor run |
-| Lock wander over the four locked cycles | 7.3 ps | 17.0 ps | 5.1 ps | ≤ 250 ps (own row) | loop bench, transistor run |
-| The same in TDC steps | 0.064 | 0.149 | 0.044 | ≤ 1 step (own row) | loop bench, transistor run |
-| Reference spur over the locked cycles | −64.9 dBc | −56.5 dBc | −65.3 dBc | ≤ −35 dBc | loop bench, transistor run |
-| trk change after the FCW step of −1/8 | −6.92 codes | −2.98 codes | −11.35 codes | | loop bench, transistor run |
-| DCO frequency change per trk code, over the code table's TRK gain | 0.961 | 0.760 | 0.979 | 0.5 to 2 (own row) | loop bench, transistor run |
+| Lock wander over the four locked cycles | 7.5 ps | 17.0 ps | 9.2 ps | ≤ 250 ps (own row) | loop bench, transistor run |
+| The same in TDC steps | 0.066 | 0.149 | 0.080 | ≤ 1 step (own row) | loop bench, transistor run |
+| Reference spur over the locked cycles | −65.7 dBc | −56.4 dBc | −68.7 dBc | ≤ −35 dBc | loop bench, transistor run |
+| trk change after the FCW step | −3.45 codes | −2.98 codes | −3.42 codes |  | loop bench, transistor run |
+| DCO frequency change per trk code, over the code table's TRK gain | 0.895 | 0.764 | 0.914 | 0.5 to 2 (own row) | loop bench, transistor run |
 | Power of the analog blocks | 3.30 mW | 2.21 mW | 4.87 mW | whole IP ≤ 22 mW at tt | loop bench, transistor run |
+| Model against transistors, DCO output phase after the FCW step | 29.2 % | 213.4 % | 5.8 % | ≤ 20 % (pending) | loop bench, model step against the transistor run |
+| Lock time from reset release, worst of FCW 9, 10.5 and 12 | 2.71 µs | 3.73 µs | 3.85 µs | ≤ 5 µs | model bench (model) |
+| Tracking bandwidth, −3 dB | 1.194 MHz | 1.222 MHz | 1.239 MHz | 0.5 to 2 MHz | model bench (model) |
+| Tracking peaking | 0.29 dB | 0.10 dB | 0.27 dB | ≤ 1.5 dB | model bench (model) |
+| Jitter, 10 kHz to 25 MHz, FCW 12 | – | 7.81 ps | – | ≤ 15 ps at ss | model bench (model, estimated from .noise and impulse sensitivity) |
+| of which loop quantisation (TDC and TRK steps) | – | 6.83 ps | – |  | model bench (model) |
+| of which DCO, white and flicker together | – | 3.77 ps | – |  | model bench (model, estimated) |
+| DCO L(1 MHz) at 600 MHz | – | −101.2 dBc/Hz | – | plan: ≤ −100 dBc/Hz at ss | model bench (schematic, estimated from .noise and impulse sensitivity) |
+| Logic bench, failed cases of 34 | 0 | | | 0 | logic bench (model, committed corner tables), no corners |
+| Logic outputs unknown after reset | 0 | | | 0 | logic bench, Icarus reset test |
 
 The loop bench makes two runs in place of one transistor run until settled, which would take many
 hours a corner (doc/loop_bench.md). The settling run holds event stand-ins for the oscillator,
 dividers, TDC and ref_buf fitted to the corner's own DCO and TDC runs, with the logic in d_cosim
 behind its kit cells. It starts in lock from preset codes, steps the reference phase by four TDC
 steps at cycle 6 and lasts 36 reference cycles. The transistor run holds all nine leaves and the
-logic for ten reference cycles, started in lock at FCW 12 and stepped to 12 − 1/8 after three locked
-cycles. Its trk preset comes from the same deck cut to 40 ns with trk held, so that the offset of the
-DCO in the loop is measured where it applies. The ring bench of `signoff/dco_core.toml` measures
-dco_core alone with its taps loaded by dco_buf, and its rows stay pending until the block is drawn.
-Rows that need the model, the whole logic or the flow are not measured yet and stand in
-`signoff/pending`, as do the unbuilt parts of the design.
+logic for ten reference cycles, started in lock at FCW 12 and stepped down after three locked
+cycles, by 1/8 or by the largest step within 80 % of half the TRK range, beyond which the logic
+restarts at PVT. Its trk preset comes from the same deck cut to 40 ns with trk held, so that the
+offset of the DCO in the loop is measured where it applies. The same step then runs in the model
+from the same presets, and the two DCO output phases are compared; that row stands pending
+(doc/failures/loop.md). The model bench measures the corner's DCO and TDC tables on the schematic,
+runs cold starts and a reference phase modulation in the model, and at the slow corner adds the DCO
+noise from impulse sensitivity and .noise and a 400 µs jitter run (doc/model.md). The ring bench of
+`signoff/dco_core.toml` measures dco_core alone with its taps loaded by dco_buf, and its rows stay
+pending until the block is drawn. Rows that need the flow or the layout are not measured yet and
+stand in `signoff/pending`, as do the unbuilt parts of the design.
+
+The logic bench (no corners) closes the logic around the model on committed corner tables
+(tests/cases) in 34 cocotb cases, among them cold starts at every corner, FCW steps, a stopping
+reference with and without DCO drift, calibration that cannot succeed, drift within and across a
+PVT band, refused register writes and the review's cases. In CI it reported 0 failed cases and 0
+outputs unknown after reset, and the planted settling-monitor fault is caught by it.
 
 ## Tools
 

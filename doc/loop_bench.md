@@ -71,30 +71,31 @@ time.
 
 ## CPU time
 
-Elapsed times that ngspice reported in the loop bench of two `.ci/run` passes on fresh clones, with
-the benches of all three corners running side by side on eight cores. The two passes ran nearly the
-same work (the second stepped the FCW by 1/8 instead of 1/16), yet every run of the second took 15 to
-70 % longer, so the machine's own speed varied by that much between them.
+Elapsed times that ngspice reported in the loop bench of the `.ci/run` pass on a fresh clone of the
+revision that landed the whole logic, with the benches of all three corners and both configurations
+running side by side on eight cores. Earlier passes of nearly the same decks took 15 to 70 % longer
+on the same machine, so these figures move by that much.
 
 | Run | tt | ss_1v14_125c | ff_1v26_m40c |
 |---|---|---|---|
-| transistor run, ten reference cycles, KLU | 1,666 s, 1,884 s | 1,296 s, 1,502 s | 2,010 s, 2,146 s |
-| transistor deck cut to 40 ns, trk held | 245 s, 382 s | 198 s, 303 s | 288 s, 489 s |
-| settling run, 36 reference cycles, KLU | 78 s, 126 s | 67 s, 110 s | 93 s, 158 s |
-| whole bench, wall clock | 2,030 s, 2,455 s | 1,620 s, 1,992 s | 2,416 s, 2,797 s |
+| transistor run, ten reference cycles, KLU | 1,652 s | 1,296 s | 1,862 s |
+| transistor deck cut to 40 ns, trk held | 383 s | 297 s | 403 s |
+| settling run, 36 reference cycles, KLU | 151 s | 138 s | 117 s |
+| whole bench, wall clock | 2,201 s | 1,738 s | 2,392 s |
 
 | Pass | Elapsed | CPU (user) | Note |
 |---|---|---|---|
-| first | 44 min | 142 CPU-minutes | the correction row failed at ss, so `signoff/dco_core.toml` did not run |
-| second | 54 min | 186 CPU-minutes | both configurations, SIGNOFF OPEN |
+| first loop, first pass | 44 min | 142 CPU-minutes | the correction row failed at ss, so `signoff/dco_core.toml` did not run |
+| first loop, second pass | 54 min | 186 CPU-minutes | both configurations, SIGNOFF OPEN |
+| whole logic | 52.5 min | 210 CPU-minutes | both configurations side by side, the model and logic benches and the fault added, SIGNOFF OPEN |
 
-The second pass is over the 150 CPU-minute budget, and the item stands in `signoff/pending`. The
-transistor run costs about half of the CPU time, and the TDC and its edge blocks about three quarters
-of it (doc/swaps.md). The other large items are the tdc bench (about 8 CPU-minutes a corner), the dco
-bench (about 4), the deck cut to 40 ns (4 to 8), the loop bench's own code search and trim (about 4),
-the dividers bench (about 2.5) and the ring bench (about 2.4). The settling run costs 1 to 3
-CPU-minutes a corner since it starts from a phase step. Earlier it ran 330 cycles after an FCW step,
-656 s at tt.
+The pass is over the 150 CPU-minute budget, and the item stands in `signoff/pending`. The transistor
+runs cost about 80 CPU-minutes of it, and the TDC and its edge blocks about three quarters of those
+(doc/swaps.md). The model bench takes about 8.5 CPU-minutes at tt and ff and 25 at ss_1v14_125c,
+where the DCO noise decks and the four 400 µs jitter runs come on top of its tables. The other large
+items are the tdc bench (about 8 CPU-minutes a corner), the dco bench (about 4), the deck cut to
+40 ns (5 to 7), the loop bench's own code search and trim (about 4), the dividers bench (about 2.5),
+the ring bench (about 2.4) and the logic bench with its fault (about 2 in all).
 
 KLU was tried on the transient decks and kept there. On the first 50 ns of the transistor run at tt
 it took 349 s against 386 s for the default solver (9 % less), on ten cycles of the settling run
@@ -104,28 +105,30 @@ pair. On the ring bench at tt, whose decks hold only the DCO, it gave no gain (1
 
 ## Results
 
-From the second `.ci/run` pass (schematic):
+From the `.ci/run` pass of the whole logic (schematic):
 
 | Figure | tt | ss_1v14_125c | ff_1v26_m40c | Run |
 |---|---|---|---|---|
-| dco_offset_khz | −112.5 | +1203.1 | −984.3 | transistor deck cut to 40 ns |
-| preset_trk | 28.86 | 30.32 | 42.32 | |
+| dco_offset_khz | −114.2 | +1194.7 | −988.6 | transistor deck cut to 40 ns |
+| preset_trk | 28.87 | 30.36 | 42.37 | |
+| fcw_step_lsb | 19 | 30 | 11 | |
 | lock_wander_ps | 33 | 19 | 26 | settling |
-| final_phase_error_steps | 0.516 | 0.576 | 0.514 | settling |
-| settling_cycles | 14 | 12 | 12 | settling |
+| final_phase_error_steps | 0.514 | 0.514 | 0.510 | settling |
+| settling_cycles | 15 | 13 | 13 | settling |
 | transistor_count_errors | 0 | 0 | 0 | transistors |
-| transistor_wander_ps | 7.33 | 17.01 | 5.05 | transistors |
-| locked_wander_steps | 0.064 | 0.149 | 0.044 | transistors |
-| locked_phe_steps | 0.457 | 1.485 | 0.510 | transistors (trace) |
-| ref_spur_dbc | −64.9 | −56.5 | −65.3 | transistors |
-| power_analog_mw | 3.300 | 2.214 | 4.867 | transistors |
-| trk_change_codes | −6.92 | −2.98 | −11.35 | transistors |
-| correction_khz_per_code | 145.8 | 182.3 | 89.4 | transistors |
+| transistor_wander_ps | 7.5 | 17.0 | 9.2 | transistors |
+| locked_wander_steps | 0.066 | 0.149 | 0.080 | transistors |
+| locked_phe_steps | 0.457 | 1.484 | 0.510 | transistors (trace) |
+| ref_spur_dbc | −65.7 | −56.4 | −68.7 | transistors |
+| power_analog_mw | 3.30 | 2.21 | 4.87 | transistors |
+| trk_change_codes | −3.45 | −2.98 | −3.42 | transistors |
+| correction_khz_per_code | 135.8 | 183.3 | 83.4 | transistors |
 | trk_gain_khz (code table) | 151.7 | 239.9 | 91.2 | dco runs of the bench |
-| correction_gain_ratio | 0.961 | 0.760 | 0.979 | transistors |
+| correction_gain_ratio | 0.895 | 0.764 | 0.914 | transistors |
+| model_error_pct | 29.2 | 213.4 | 5.8 | model step against transistors |
 
-At ss_1v14_125c the preset was still about one code low: trk rose from 30 to 32 over the locked
-cycles and PHE in the trace reached 1.49 steps once, when the decoded edge moved by a tap, while the
-edges held the delay within 17 ps (0.15 steps). The ring there also drifted up by about 0.2 MHz over
-the run at fixed codes, which lowers the correction ratio. Every figure is from the schematic. The
-spur comes from four reference cycles of a noiseless run, so it shows deterministic coupling only.
+At ss_1v14_125c the preset is still about one code low: trk rises from 30 to 32 over the locked
+cycles and PHE in the trace reaches 1.48 steps, while the edges hold the delay within 17 ps
+(0.15 steps). The model's DCO starts on the target there and does not climb, which is most of its
+213 % (doc/failures/loop.md). Every figure is from the schematic. The spur comes from four reference
+cycles of a noiseless run, so it shows deterministic coupling only.

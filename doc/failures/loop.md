@@ -72,8 +72,12 @@ With at most 19/256 of FCW (the step must stay within half the TRK range) and fo
 after it, the response is a few trk codes, and where a one-code dither falls decides a fifth of it.
 Attempt 2 passes at tt only narrowly and was not adopted, because its line was chosen after the
 figures were seen and the same quantisation decides it. The bench keeps attempt 1, and the row
-stays pending with 30.3 % at tt. A comparison that does not hang on the quantiser's phase needs the
-model to start from the transistors' sub-step DCO phase, or a longer transistor run.
+stays pending. In the CI pass that landed it the figures were 29.2 % at tt, 213.4 % at
+ss_1v14_125c and 5.8 % at ff_1v26_m40c. At ss the transistor run's trk preset is about one code low,
+so its trk climbs from 30 to 32 through the locked cycles and the line through them is not that of a
+locked DCO, while the model's DCO starts on the target. A comparison that does not hang on the
+quantiser's phase needs the model to start from the transistors' sub-step DCO phase, or a longer
+transistor run, and the ss preset needs the in-place offset to land within a code.
 
 ## Reset trim code in the first windows of the transistor run
 
