@@ -1,10 +1,6 @@
 """Runs benches/step_model.py under cocotb and Icarus in a folder of its own."""
 
-import contextlib
 import json
-import os
-import sys
-import warnings
 from pathlib import Path
 
 import logic
@@ -18,31 +14,20 @@ class StepModelError(RuntimeError):
 
 def run(folder, data):
     """Run the step in the model on DATA; its result (reference and DCO edges, ckr times) as a dict."""
-    with warnings.catch_warnings():
-        warnings.simplefilter("ignore")
-        from cocotb.runner import get_runner
-
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     source, result = folder / "step_input.json", folder / "step_output.json"
     source.write_text(json.dumps(data))
     if result.exists():
         result.unlink()
-    for path in (str(logic.ROOT), str(BENCHES)):
-        if path not in sys.path:
-            sys.path.insert(0, path)
-    os.environ["STEP_MODEL_INPUT"] = str(source)
-    os.environ["STEP_MODEL_OUTPUT"] = str(result)
-    runner = get_runner("icarus")
-    build = folder / "cocotb"
     try:
-        with contextlib.redirect_stdout(sys.stderr):
-            runner.build(sources=logic.sources(), hdl_toplevel=logic.TOP, build_dir=build, always=True,
-                         timescale=("1ns", "1ps"), log_file=folder / "build.log")
-            runner.test(test_module="step_model", hdl_toplevel=logic.TOP, build_dir=build, test_dir=build,
-                        results_xml=str(build / "results.xml"), seed=1, log_file=folder / "cocotb.log")
-    except SystemExit as error:
-        raise StepModelError(f"the step model stopped: {error} (see {folder})") from None
+        failed = logic.run_cocotb(logic.sources(), folder, ["step_model"], [("step_model", "transistor_step")],
+                                  paths=[BENCHES], extra_env={"STEP_MODEL_INPUT": str(source),
+                                                              "STEP_MODEL_OUTPUT": str(result)})
+    except logic.BenchError as error:
+        raise StepModelError(str(error)) from None
+    if failed:
+        raise StepModelError(f"the step model failed: {failed[0][1]} (see {folder / 'cocotb.log'})")
     if not result.exists():
         raise StepModelError(f"the step model wrote no result (see {folder / 'cocotb.log'})")
     try:

@@ -109,6 +109,7 @@ module sequencer (
   logic [11:0] window_sum_now;
   logic        window_done;
   logic signed [19:0] count_error;
+  logic        count_close;
 
   // pvt search
   logic [2:0]  trial;
@@ -170,6 +171,7 @@ module sequencer (
   logic signed [31:0] filter_integral;
   logic signed [12:0] filter_shift;
   logic        filter_run;
+  logic        recentre_up, recentre_down;
   logic [5:0]  filter_trk;
   logic [5:0]  trk_fixed;
   logic [7:0]  blank;
@@ -183,6 +185,7 @@ module sequencer (
   logic        divide_start;
   logic [15:0] divide_by;
   logic [23:0] quotient;
+  logic [39:0] rega_measured;
   logic        divide_busy, divide_busy_prev;
   logic        divide_done;
 
@@ -213,6 +216,8 @@ module sequencer (
   assign window_sum_now = window_sum + 12'(advance);
   assign window_done    = window_cycle == 5'(window_length) + 5'd1;
   assign count_error    = 20'(window_length) * 20'(fcw) - (20'(window_sum_now) <<< 8);
+  // within 2 counts of the target
+  assign count_close    = count_error >= -20'sd512 && count_error <= 20'sd512;
 
   // phase error against the reference accumulator
   assign increment = (state == TRIM) ? (sweep_up ? 13'(fcw) + 13'd16 : 13'(fcw) - 13'd16) : 13'(fcw);
@@ -322,6 +327,7 @@ module sequencer (
       preset_integral = 32'(preset_wide);
 
     regt_wide     = 51'(REGT_NUMERATOR) * 51'(inverse_d);
+    rega_measured = (40'(REGA_NUMERATOR) * 40'(quotient)) >> 28;
     regt_measured = (regt_wide >> 28) > 51'd65535 ? 16'hffff : 16'(regt_wide >> 28);
 
     ratio_wide = (48'(gain_e) * $signed({24'd0, inverse_d})) <<< 11;
@@ -409,8 +415,7 @@ module sequencer (
           end
           JOB_E: begin
             if (gain_auto)
-              rega_used <= ((40'(REGA_NUMERATOR) * 40'(quotient)) >> 28) > 40'd65535 ? 16'hffff
-                         : 16'((40'(REGA_NUMERATOR) * 40'(quotient)) >> 28);
+              rega_used <= rega_measured > 40'd65535 ? 16'hffff : 16'(rega_measured);
             job <= JOB_NONE;
           end
           default: ;
@@ -463,7 +468,7 @@ module sequencer (
             else if (!phase_mode) begin
               // frequency loop on raw counts, about four acq codes a count over 8 cycles
               if (window_done) begin
-                if (count_error >= -20'sd512 && count_error <= 20'sd512) begin
+                if (count_close) begin
                   phase_mode      <= 1'b1;
                   acq_base        <= acq;
                   acq_reference   <= acq;
@@ -635,14 +640,14 @@ module sequencer (
                 window_length <= 4'd8;
                 window_start  <= 1'b1;
               end else if (window_done) begin
-                if (count_error >= -20'sd512 && count_error <= 20'sd512) begin
+                if (count_close) begin
                   returning       <= 1'b0;
                   realign_request <= 1'b1;
                   window_start    <= 1'b1;
                 end else
                   enter_acq(1'b1);
               end
-            end else if (window_done && (count_error < -20'sd512 || count_error > 20'sd512)) begin
+            end else if (window_done && !count_close) begin
               enter_acq(1'b1);
             end else if (trk_stuck == 2'd3 && (filter_trk == 6'd0 || filter_trk == 6'd63)) begin
               enter_acq(1'b1);
@@ -652,14 +657,12 @@ module sequencer (
               trk_stuck <= (filter_trk == 6'd0 || filter_trk == 6'd63) ? trk_stuck + 2'd1 : 2'd0;
 
               // re-centring: acq one code towards the middle, trk and the integral by the ratio
-              if (filter_trk > 6'd55 || filter_trk < 6'd8) begin
-                if (filter_trk > 6'd55 && acq != 5'd31)
-                  acq <= acq + 5'd1;
-                else if (filter_trk < 6'd8 && acq != 5'd0)
-                  acq <= acq - 5'd1;
-                else
-                  move_band(filter_trk > 6'd55);
-              end
+              if (recentre_up)
+                acq <= acq + 5'd1;
+              else if (recentre_down)
+                acq <= acq - 5'd1;
+              else if (filter_trk > 6'd55 || filter_trk < 6'd8)
+                move_band(filter_trk > 6'd55);
             end
           end
 
@@ -669,12 +672,15 @@ module sequencer (
     end
 
   // the filter runs in TRK, and a re-centring shifts it in the same cycle as acq
+  assign recentre_up   = filter_trk > 6'd55 && acq != 5'd31;
+  assign recentre_down = filter_trk < 6'd8 && acq != 5'd0;
+
   always_comb begin
     filter_run   = state == TRK && !returning && !ref_gap;
     filter_shift = '0;
-    if (filter_run && filter_trk > 6'd55 && acq != 5'd31)
+    if (filter_run && recentre_up)
       filter_shift = 13'(ratio);
-    else if (filter_run && filter_trk < 6'd8 && acq != 5'd0)
+    else if (filter_run && recentre_down)
       filter_shift = -13'(ratio);
   end
 
