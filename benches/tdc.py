@@ -301,32 +301,42 @@ def choose_code(steps):
     return min(inside, key=lambda code: abs(inside[code] - TARGET_STEP))
 
 
-def trim_deck():
-    """All 16 trim codes as 16 lines, one ckv rising edge through the first TRIM_TAPS taps of each."""
+def trim_deck(code):
+    """One trim code's line alone, one ckv rising edge through its first TRIM_TAPS taps. A deck of
+    all 16 lines took 72 s of CPU at tt against 2.7 s for one line alone (ad hoc runs), since every
+    line's edges set the time step of all of them."""
+    cs, va = code >> 2, code & 3
+    taps = " ".join(f"t{code}_{k}" for k in range(STAGES - 1, -1, -1))
     parts = [supplies(), f".include {spicerun.STDCELLS}",
-             "Vin inp 0 PULSE(0 {vdd} 0.2n 60p 60p 10n 20n)", "Rin inp ina 100"]
-    probes = []
-    for code in range(16):
-        cs, va = code >> 2, code & 3
-        taps = " ".join(f"t{code}_{k}" for k in range(STAGES - 1, -1, -1))
-        parts.append(f"Xd{code} in{code} ina vdd vss sg13g2_buf_1")
-        parts.append(f"Xline{code} in{code} vdd c{code}cs1 c{code}cs0 c{code}va1 c{code}va0 {taps} vdd vss tdc_line")
-        for net, bit in (("cs1", cs >> 1), ("cs0", cs & 1), ("va1", va >> 1), ("va0", va & 1)):
-            parts.append(f"Xc{code}{net} c{code}{net} {'vdd' if bit else 'vss'} vdd vss sg13g2_buf_1")
-        for k in range(STAGES):
-            # between-cell wire and the two flip-flop input gates
-            parts.append(f"Ct{code}_{k} t{code}_{k} vss 2.4f")
-        for k in range(TRIM_TAPS):
-            edge = "fall" if k % 2 == 0 else "rise"
-            probes.append(f".meas tran x{code}_{k} when v(t{code}_{k})='vdd/2' {edge}=1")
-    # the operating point of 16 lines takes minutes, so the taps start at their settled levels
-    levels = [f"v(t{code}_{k})={{vdd}}" if k % 2 == 0 else f"v(t{code}_{k})=0"
-              for code in range(16) for k in range(STAGES)]
-    parts.append(".ic " + " ".join(levels))
-    # long enough for the slowest code at the slow corner (about 300 ps a step)
-    parts.append(f".tran {TSTEP} 4.5n uic")
-    parts += probes
+             "Vin inp 0 PULSE(0 {vdd} 0.2n 60p 60p 10n 20n)", "Rin inp ina 100",
+             f"Xd{code} in{code} ina vdd vss sg13g2_buf_1",
+             f"Xline{code} in{code} vdd c{code}cs1 c{code}cs0 c{code}va1 c{code}va0 {taps} vdd vss tdc_line"]
+    for net, bit in (("cs1", cs >> 1), ("cs0", cs & 1), ("va1", va >> 1), ("va0", va & 1)):
+        parts.append(f"Xc{code}{net} c{code}{net} {'vdd' if bit else 'vss'} vdd vss sg13g2_buf_1")
+    for k in range(STAGES):
+        # between-cell wire and the two flip-flop input gates
+        parts.append(f"Ct{code}_{k} t{code}_{k} vss 2.4f")
+    # the taps start at their settled levels, which spares the operating point
+    parts.append(".ic " + " ".join(f"v(t{code}_{k})={{vdd}}" if k % 2 == 0 else f"v(t{code}_{k})=0"
+                                   for k in range(STAGES)))
+    # the run stops once the tap after the last one read has crossed, within 4.5 ns for the
+    # slowest code at the slow corner (about 300 ps a step)
+    vdd = spicerun.supply()
+    parts += [".control", f"stop when v(t{code}_{TRIM_TAPS}) < {vdd / 2:.4f}", f"tran {TSTEP} 4.5n uic"]
+    for k in range(TRIM_TAPS):
+        edge = "fall" if k % 2 == 0 else "rise"
+        parts.append(f"meas tran x{code}_{k} when v(t{code}_{k})={vdd / 2:.4f} {edge}=1")
+    parts.append(".endc")
     return "\n".join(parts)
+
+
+def trim_runs(folder):
+    """Tap crossings of every trim code, one line a deck in turn."""
+    crossings = {}
+    for code in range(16):
+        log = spicerun.run(f"trim{code}", spicerun.deck(f"tdc trim code {code}", trim_deck(code)), folder)
+        crossings.update(spicerun.measures(log))
+    return crossings
 
 
 def line_steps(trim):
@@ -363,10 +373,10 @@ def trim_codes(folder, workers=2, smp=False):
     vdd = spicerun.supply()
     until = "smp" if smp else "sclk"
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        trim = pool.submit(spicerun.run, "trim", spicerun.deck("tdc trim search", trim_deck()), folder)
+        trim = pool.submit(trim_runs, folder)
         window = pool.submit(spicerun.run, "window", spicerun.deck("tdc windows", window_deck(vdd, until=until)),
                              folder)
-        trim, window = spicerun.measures(trim.result()), spicerun.measures(window.result())
+        trim, window = trim.result(), spicerun.measures(window.result())
     steps, spans = line_steps(trim), windows(window, range(16))
     delays = smp_delays(window, range(16)) if smp else {}
     return {code: {"step": steps[code], "window": spans[code], **({"smp": delays[code]} if smp else {})}
@@ -378,7 +388,7 @@ def trim_search(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = spicerun.supply()
-    steps = line_steps(spicerun.measures(spicerun.run("trim", spicerun.deck("tdc trim search", trim_deck()), folder)))
+    steps = line_steps(trim_runs(folder))
     cs, va = choose_code(steps)
     # the window of the chosen code alone, since the loop bench needs no other
     code = 4 * cs + va
