@@ -48,6 +48,9 @@ def dco_source(level):
         "vdco vdd_dco 0 {vdd}",
         f"ven en_in 0 pulse(0 {{vdd}} {EN_RISE}n 100p 100p 1u 2u)",
         "xbuf_en en en_in vdd 0 sg13g2_buf_1",
+        # en_in is low at the operating point, so the buffer's inner node is high; at ss, 1.14 V and
+        # -40 C the operating point of the dividers deck did not converge without this (crossing run)
+        ".nodeset v(xbuf_en.net1)={vdd}",
         f"xbuf_code code {code} vdd 0 sg13g2_buf_1",
         "xdco en " + " ".join(["code"] * BANK_BITS) + " ckv ckv_d vdd_dco 0 dco"])
 

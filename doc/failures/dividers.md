@@ -37,3 +37,13 @@ At ss_1v14_125c the DCO ran at 532 and 231 MHz, and the dividers bench (schemati
 ## Fixed run lengths did not fit a moving DCO
 
 The run lengths and time steps were first fixed for DCO ranges of 570 to 800 MHz at the top and 320 to 455 MHz at the bottom, with one more run when the measured period fell outside. As the DCO changed, its top at tt moved to 896 MHz and its bottom to 265 MHz, so both ends ran twice and the bench took 284 s at tt. An 18 ns run of the DCO alone now measures each end's period first, and the main run is planned from it with a 5 % margin.
+
+## No operating point at the cold slow crossing
+
+In the crossing runs (`make crossings`, schematic) the dividers bench stopped at ss, 1.14 V and
+−40 °C before its transient began: gmin stepping and source stepping both failed, with ngspice
+naming the inner node of the kit buffer that drives the DCO's enable. Ad hoc runs of the same deck
+without KLU and with 200 gmin and source steps failed the same way. The enable input is low at the
+operating point, so that node sits at the supply; a node set there lets the operating point
+converge, and the bench then met its row at that crossing (0 count errors, the DCO from 212.2 to
+925.5 MHz).
