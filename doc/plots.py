@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import json
 import math
 import sys
 from pathlib import Path
@@ -9,14 +10,19 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
 from matplotlib.ticker import MaxNLocator  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 import cosim  # noqa: E402
+from model import jitter  # noqa: E402
 
 DCO_CSV = "signoff/adpll.sim.dco/spec/dco/tt/dco_points.csv"
 LOOP = "signoff/adpll.sim.loop"
+JITTER = "signoff/adpll.sim.model/spec/model/ss_1v14_125c/jitter.json"
+# the jitter row's band
+BAND = (10e3, 25e6)
 
 
 def finished(folder, figure):
@@ -109,29 +115,83 @@ def dco_figure(ends, sweep, where):
     return figure
 
 
+def read_jitter(path):
+    """Welch densities of the model's jitter runs at the slow corner, with the DCO's noise levels."""
+    finished(path.parent, "jitter_ps")
+    try:
+        data = json.loads(path.read_text())
+        spectra = {name: np.asarray(values, dtype=float) for name, values in data["spectra"].items()}
+        carrier, white, flicker = float(data["carrier_hz"]), float(data["white_s"]), float(data["flicker_h"])
+        frequency = spectra.pop("frequency_hz")
+        if any(values.shape != frequency.shape for values in spectra.values()) or not carrier > 0:
+            raise ValueError("spectra of unequal length")
+    except (OSError, KeyError, TypeError, ValueError) as error:
+        sys.exit(f"plots: {path}: missing, garbled or incomplete ({error!r})")
+    return frequency, spectra, carrier, white, flicker, data["jitter_ps"]
+
+
+def phase_noise_figure(frequency, spectra, carrier, white, flicker, jitter_ps):
+    """L(f) of the locked loop by source, and of the free-running DCO from the same noise levels:
+    white period jitter gives f0^2 sigma^2 / (T f^2), flicker S_y = h / f gives f0^2 h / (2 f^3)."""
+    # densities averaged in power over bins of a tenth of a decade, so that each line reads
+    edges = 10 ** np.arange(math.log10(BAND[0]), math.log10(BAND[1]) + 0.05, 0.1)
+    index = np.digitize(frequency, edges)
+    kept = [k for k in range(1, edges.size) if np.any(index == k)]
+    f = np.array([np.mean(frequency[index == k]) for k in kept])
+    spectra = {name: np.array([np.mean(values[index == k]) for k in kept]) for name, values in spectra.items()}
+    figure, axis = plt.subplots(figsize=(6, 4), dpi=100, layout="tight")
+    lines = [("total_run", "locked, all sources", "k", 1.2),
+             ("quantisation_run", "locked, TDC and TRK quantisation alone", "tab:blue", 0.8),
+             ("dco_white_coherent", "locked, DCO white noise (coherent part)", "tab:orange", 0.8),
+             ("dco_flicker_coherent", "locked, DCO flicker noise (coherent part)", "tab:green", 0.8)]
+    for name, label, colour, width in lines:
+        axis.semilogx(f, jitter.ssb_dbc(f, spectra[name], carrier), color=colour, linewidth=width,
+                      label=label)
+    free = carrier ** 2 * (white ** 2 * carrier / f ** 2 + flicker / (2 * f ** 3))
+    axis.semilogx(f, 10 * np.log10(free), "--", color="tab:red", linewidth=0.8, label="DCO free-running")
+    axis.set_xlabel("offset from the carrier (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.set_ylim(-160, -60)
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=7, loc="upper right")
+    axis.set_title(f"Phase noise by source, FCW 12, ss_1v14_125c: {jitter_ps:.2f} ps rms, 10 kHz to 25 MHz\n"
+                   "model bench; DCO noise estimated on the schematic", fontsize=8)
+    return figure
+
+
+def settling_figure(records):
+    return loop_figure(records, [record.time_ns / 1e3 for record in records], "time (µs)",
+                       "Reference phase step of four TDC steps, loop bench settling run on stand-ins, tt, schematic",
+                       "-")
+
+
+def transistor_figure(records):
+    return loop_figure(records, [record.ckr for record in records], "reference cycle (ckr count)",
+                       "Loop on transistors, loop bench transistor run, tt, schematic", "o-")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Documentation plots from the signoff outputs")
     parser.add_argument("build", nargs="?", default=ROOT / "build", type=Path, help="build folder")
     parser.add_argument("--loop", type=Path, help="loop bench output folder (BUILD/" + LOOP + ")")
+    parser.add_argument("--jitter", type=Path, help="jitter.json of the model bench at ss (BUILD/" + JITTER + ")")
+    parser.add_argument("--only", nargs="+", metavar="NAME", help="make only these plots, e.g. phase_noise_ss.png")
     parser.add_argument("--out", default=ROOT / "doc" / "plots", type=Path, help="plot folder (doc/plots)")
     options = parser.parse_args()
 
     # a trace grows while its run goes on, so no input is read before the bench has printed the
     # figures of its run, and every input is read before any file is written
-    dco = read_dco(options.build / DCO_CSV)
-    loop = (options.loop or options.build / LOOP) / "spec" / "loop" / "tt"
-    settling = read_run(loop / "settling", "settling_cycles")
-    transistors = read_run(loop / "transistors", "transistor_count_errors")
-
-    figures = {
-        "dco_tuning.png": dco_figure(*dco),
-        "lock_transient.png": loop_figure(
-            settling, [record.time_ns / 1e3 for record in settling], "time (µs)",
-            "Reference phase step of four TDC steps, loop bench settling run on stand-ins, tt, schematic", "-"),
-        "transistor_run.png": loop_figure(
-            transistors, [record.ckr for record in transistors], "reference cycle (ckr count)",
-            "Loop on transistors, loop bench transistor run, tt, schematic", "o-"),
+    makers = {
+        "dco_tuning.png": lambda: dco_figure(*read_dco(options.build / DCO_CSV)),
+        "lock_transient.png": lambda: settling_figure(read_run(loop / "settling", "settling_cycles")),
+        "transistor_run.png": lambda: transistor_figure(read_run(loop / "transistors", "transistor_count_errors")),
+        "phase_noise_ss.png": lambda: phase_noise_figure(*read_jitter(options.jitter or options.build / JITTER)),
     }
+    unknown = set(options.only or []) - set(makers)
+    if unknown:
+        sys.exit(f"plots: no plot named {', '.join(sorted(unknown))}")
+    loop = (options.loop or options.build / LOOP) / "spec" / "loop" / "tt"
+    figures = {name: make() for name, make in makers.items() if not options.only or name in options.only}
     options.out.mkdir(parents=True, exist_ok=True)
     for name, figure in figures.items():
         figure.savefig(options.out / name)

@@ -99,17 +99,37 @@ def cross_spectra(output, source, rate, segments=SEGMENTS):
     return frequency, scale * total_oo / count, scale * total_ss / count, scale * total_os / count, count
 
 
-def coherent_rms(output, source, rate, band=BAND, segments=SEGMENTS):
-    """rms (s) over band of the part of output that follows source linearly.
+def coherent_density(output, source, rate, segments=SEGMENTS):
+    """Frequencies and the density (s^2/Hz) of the part of output that follows source linearly.
 
     The coherent density |S_os|^2 / S_ss is biased up by S_oo / K for K averaged segments, and
-    that bias is taken off, so a source with no effect reads near zero. Below the first Welch bin
-    the band starts at that bin.
+    that bias is taken off, so a source with no effect reads near zero.
     """
     frequency, s_oo, s_ss, s_os, count = cross_spectra(output, source, rate, segments)
     if count < 4:
         raise ValueError("at least four segments are needed to separate a coherent part")
     with np.errstate(divide="ignore", invalid="ignore"):
         raw = np.where(s_ss > 0, np.abs(s_os) ** 2 / s_ss, 0.0)
-    coherent = np.clip((raw - s_oo / count) / (1 - 1 / count), 0.0, s_oo)
+    return frequency, np.clip((raw - s_oo / count) / (1 - 1 / count), 0.0, s_oo)
+
+
+def coherent_rms(output, source, rate, band=BAND, segments=SEGMENTS):
+    """rms (s) over band of the part of output that follows source linearly; below the first
+    Welch bin the band starts at that bin."""
+    frequency, coherent = coherent_density(output, source, rate, segments)
     return integrated_rms(frequency, coherent, (max(band[0], frequency[1]), band[1]))
+
+
+def welch_density(output, rate, segments=SEGMENTS):
+    """Frequencies and the Welch density (s^2/Hz) of output, on the bins of coherent_density."""
+    frequency, s_oo, _, _, _ = cross_spectra(output, output, rate, segments)
+    return frequency, s_oo
+
+
+def ssb_dbc(frequency, density, carrier):
+    """L(f) in dBc/Hz of a one-sided time-error density (s^2/Hz) on a carrier (Hz): S_phi / 2."""
+    density = np.asarray(density, dtype=float)
+    if not carrier > 0 or np.any(density < 0):
+        raise ValueError("the carrier must be positive and the density not negative")
+    with np.errstate(divide="ignore"):
+        return 10 * np.log10((2 * math.pi * carrier) ** 2 * density / 2)

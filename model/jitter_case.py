@@ -4,7 +4,7 @@ import numpy as np
 from cocotb.triggers import FallingEdge, First, RisingEdge, Timer
 
 from model.analog import Analog
-from model.jitter import BAND, coherent_rms, jitter, phase_error
+from model.jitter import BAND, coherent_density, coherent_rms, jitter, phase_error, welch_density
 from model.loop import F_REF
 from model.noise import PeriodNoise
 
@@ -70,12 +70,17 @@ async def jitter_case(dut, table, white, flicker, period=None, seed=1, span=USAB
         "total": PeriodNoise(white=white, flicker=flicker, period=period, seed=seed),
     }
     runs_ps, coherent_ps, lock_us = {}, {}, {}
+    # Welch densities (s^2/Hz) for the phase-noise plot: each run whole, and the DCO's coherent part
+    spectra = {}
     for name, noise in runs.items():
         edges, lags, lock_time = await locked_edges(dut, table, noise, span, seed)
         runs_ps[name] = jitter(edges, ideal, BAND) * 1e12
         lock_us[name] = lock_time * 1e6
+        error = phase_error(edges, ideal)
+        spectra["frequency_hz"], spectra[f"{name}_run"] = welch_density(error, 1 / ideal)
         if noise is not None:
-            coherent_ps[name] = coherent_rms(phase_error(edges, ideal), lags, 1 / ideal, BAND) * 1e12
+            coherent_ps[name] = coherent_rms(error, lags, 1 / ideal, BAND) * 1e12
+            spectra[f"{name}_coherent"] = coherent_density(error, lags, 1 / ideal)[1]
     return {
         "jitter_ps": runs_ps["total"],
         "quantisation_ps": runs_ps["quantisation"],
@@ -86,4 +91,8 @@ async def jitter_case(dut, table, white, flicker, period=None, seed=1, span=USAB
         "white_run_ps": runs_ps["dco_white"],
         "flicker_run_ps": runs_ps["dco_flicker"],
         "lock_us": max(lock_us.values()),
+        "carrier_hz": 1 / ideal,
+        "white_s": white,
+        "flicker_h": flicker,
+        "spectra": {name: [float(value) for value in values] for name, values in spectra.items()},
     }

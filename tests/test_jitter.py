@@ -123,3 +123,25 @@ def test_coherent_part_refuses_garbled_input():
         jitter.coherent_rms(passed, broken, 1 / PERIOD)
     with pytest.raises(ValueError):
         jitter.coherent_rms(passed[:40], walk[:40], 1 / PERIOD)
+
+
+def test_single_sideband_level_of_a_known_density():
+    # 1e-30 s^2/Hz of time error on 600 MHz: (2 pi 600e6)^2 * 1e-30 / 2 = 7.106e-12, -111.48 dBc/Hz
+    level = jitter.ssb_dbc([1e6, 2e6], [1e-30, 4e-30], 600e6)
+    assert level[0] == pytest.approx(-111.48, abs=0.01)
+    assert level[1] - level[0] == pytest.approx(6.02, abs=0.01)
+    with pytest.raises(ValueError):
+        jitter.ssb_dbc([1e6], [-1e-30], 600e6)
+    with pytest.raises(ValueError):
+        jitter.ssb_dbc([1e6], [1e-30], 0.0)
+
+
+def test_welch_density_of_white_time_error_holds_its_variance():
+    rng = np.random.default_rng(4)
+    values = rng.normal(0, 2e-12, EDGES)
+    frequency, density = jitter.welch_density(values, 1 / PERIOD)
+    # a flat one-sided density of 2 sigma^2 / rate
+    inside = (frequency > 1e6) & (frequency < 250e6)
+    assert np.mean(density[inside]) == pytest.approx(2 * (2e-12) ** 2 * PERIOD, rel=0.05)
+    with pytest.raises(ValueError):
+        jitter.welch_density(values[:20], 1 / PERIOD)
