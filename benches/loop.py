@@ -40,11 +40,20 @@ STEP_MARGIN = 0.8
 # ten reference cycles: the transistor run ends a little after the eleventh reference edge
 FIRST_REFERENCE = 2.5e-9
 TRANSISTOR_STOP = FIRST_REFERENCE + TEN_CYCLES / F_REF + 2e-9
-# smp follows the window freeze by 0.7 to 1.6 ns over the corners (tdc bench); the model takes 1.1
-SMP_AFTER_WINDOW = 1.1e-9
+# start delays of the step model's DCO within one TDC step
+SHIFTS = 16
+# clock-to-output delay of the vpa_div8 stand-in's flip-flops (benches/models/vpa_div8_behav.sp)
+STAND_IN_FLOP = 20e-12
 STEP_AT = 5
 LOCKED_FROM = 2
 IN_PLACE_NS = (25, 40)
+# ngspice cuts trtol from 7 to 1 wherever an XSPICE device (d_cosim, a bridge) is present; xtrtol keeps
+# the transistor decks at the 7 of every other deck of the benches. On the first 18 ns of the
+# transistor deck at tt that took 42 % less CPU, and the ring ran 0.045 % slower, which the in-place
+# offset takes up (ad hoc runs). The settling run keeps trtol at 1: with 7 its event stand-ins
+# met rejected time steps that Icarus cannot step back from ('time reversal', loop bench at tt).
+TRANSISTOR_OPTIONS = ".options method=trap klu xtrtol=7"
+SETTLING_OPTIONS = ".options method=trap klu"
 
 LEVELS = ["spice/dco.sp", "spice/tdc.sp", "spice/adpll_analog.sp", "spice/logic_io.sp"]
 MODELS = ["benches/models/dco_behav.sp", "benches/models/vpa_div8_behav.sp", "benches/models/tdc_behav.sp",
@@ -125,16 +134,18 @@ def transistor_deck(stop, title):
             analog_instance(), logic_instance(), wire_loads(CONTROLS + FEEDBACK),
             # clk_out into 200 fF of MIM
             "xload clk_out 0 cap_cmim w=11.5u l=11.5u",
-            ".options method=trap klu",
+            TRANSISTOR_OPTIONS,
             f".tran {period / 50:.4e} {stop:.4e} uic",
             ".control", "run",
-            "wrdata waves.txt v(ref_in) v(ckv) v(xana.cks) i(vsup_vdd) i(vsup_vdd_dco) v(xana.xdco.p) v(xana.xdco.n)",
+            "wrdata waves.txt v(ref_in) v(ckv) v(xana.cks) i(vsup_vdd) i(vsup_vdd_dco) v(xana.xdco.p) v(xana.xdco.n)"
+            " v(ref_b) v(ckv8) v(xana.smp)",
             "rusage", ".endc"]
     return spicerun.deck(title, "\n".join(body), LEVELS)
 
 
-def in_place_offset(folder, codes, trim):
-    """Frequency of the DCO in the loop less that of the code table, at the table's trk for 600 MHz.
+def in_place(folder, codes, trim):
+    """Frequency of the DCO in the loop less that of the code table, at the table's trk for 600 MHz,
+    and the delays of the transistor blocks that the settling run's stand-ins take.
 
     The run is the transistor run itself, cut short, with regT at zero so that trk holds its preset.
     A ring with only kit drivers on its code pins ran 1.2 MHz faster than in the loop at
@@ -144,32 +155,38 @@ def in_place_offset(folder, codes, trim):
     trk = trk_for(codes, FCW_FINAL * F_REF)
     preset(folder, codes, trim, FCW_FINAL, FCW_FINAL, 0, trk, FCW_FINAL * F_REF, regt=0.0)
     run_in(folder, "in_place", transistor_deck(IN_PLACE_NS[1] * 1e-9, "loop on transistors with trk held"))
-    time_s, *_, tap_p, tap_n = waves(folder, 7)
+    time_s, ref_in, ckv, _, _, _, tap_p, tap_n, ref_b, ckv8, smp = waves(folder)
     taps = edges.crossings(time_s, tap_p - tap_n, 0.0, "rise")
     measured = loop_measure.mean_frequency(taps, IN_PLACE_NS[0] * 1e-9, IN_PLACE_NS[1] * 1e-9)
-    return measured - dco_table(codes)[round(trk)]
+    vdd = spicerun.supply()
+    delays = loop_measure.stand_in_delays(rising(time_s, ref_in, vdd), rising(time_s, ref_b, vdd),
+                                          rising(time_s, ckv, vdd), rising(time_s, ckv8, vdd),
+                                          rising(time_s, smp, vdd), trim["window_s"])
+    return measured - dco_table(codes)[round(trk)], delays
 
 
-def settling_deck(cycles, trim):
-    """Stand-ins fitted to this corner's DCO and TDC runs, joined by digital nodes; the logic as in the
-    transistor runs, behind its kit cells; the reference phase steps by PHASE_STEP TDC steps."""
+def settling_deck(cycles, trim, delays):
+    """Stand-ins fitted to this corner's DCO and TDC runs and to the delays of the in-place run,
+    joined by digital nodes; the logic as in the transistor runs, behind its kit cells; the reference
+    phase steps by PHASE_STEP TDC steps."""
     source, stop = stepped_reference(cycles, PHASE_STEP * trim["step_s"])
     digital = ["d_" + flat(net) for net in FEEDBACK]
     analog = [flat(net) for net in FEEDBACK]
     body = [f".include {spicerun.STDCELLS}", ".include dco_table.inc", ideal_supplies(), source,
-            "xref ref_in smp d_ckv d_ref_b d_cks d_ckr vdd 0 ref_buf_behav_core",
+            f"xref ref_in smp d_ckv d_ref_b d_cks d_ckr vdd 0 ref_buf_behav_core delay={delays['ref_b_s']:.4e}",
             "xtdc d_ckv d_ref_b smp " + " ".join("d_" + flat(net) for net in TDC_Q)
-            + f" tdc_behav_core tau={trim['step_s']:.4e} twin={trim['window_s']:.4e} settle=0.5n",
+            + f" tdc_behav_core tau={trim['step_s']:.4e} twin={trim['window_s']:.4e}"
+            + f" settle={delays['smp_settle_s']:.4e}",
             "xdco b_dco_en " + " ".join("b_" + flat(net) for net in bus("trk", 6))
             + " d_ckv dco_behav_core",
             "xdiv d_ckv d_cks d_div_rst " + " ".join("d_" + flat(net) for net in bus("vpa_q", 3))
-            + " d_ckv8 vpa_div8_behav_core",
+            + f" d_ckv8 vpa_div8_behav_core delay={delays['ckv8_s'] - STAND_IN_FLOP:.4e}",
             "ardr [" + " ".join(digital) + "] [" + " ".join(analog) + "] stand_in_drive",
             ".model stand_in_drive dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p",
             "arst [b_div_rst] [d_div_rst] stand_in_sense",
             ".model stand_in_sense adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p",
             "xlogic " + " ".join(analog + ["b_" + flat(net) for net in LOGIC_OUTPUTS]) + " vdd_logic 0 logic_io",
-            ".options method=trap klu",
+            SETTLING_OPTIONS,
             # the stand-ins are event models, so their edges do not depend on the time step
             f".tran 1n {stop:.4e}",
             ".control", "run",
@@ -246,14 +263,14 @@ def preset(folder, *args, **options):
     return cosim.write_preset(folder, **preset_values(*args, **options))
 
 
-def settling_run(folder, codes, trim):
+def settling_run(folder, codes, trim, delays):
     folder.mkdir(parents=True, exist_ok=True)
     cosim.compile(folder)
     table = dco_table(codes)
     (folder / cosim.DCO_TABLE).write_text("".join(f"{code} {freq:.9e}\n" for code, freq in table.items()))
     cosim.write_dco_model(folder)
     preset(folder, codes, trim, FCW_FINAL, FCW_FINAL, 0, codes["trk_exact"], FCW_FINAL * F_REF)
-    return run_in(folder, "settling", settling_deck(SETTLE_CYCLES, trim))
+    return run_in(folder, "settling", settling_deck(SETTLE_CYCLES, trim, delays))
 
 
 def transistor_presets(codes, trim):
@@ -268,18 +285,33 @@ def transistor_run(folder, codes, trim):
     return run_in(folder, "transistors", transistor_deck(TRANSISTOR_STOP, "loop on transistors, started in lock"))
 
 
-def model_step_run(folder, codes, trim, offset):
-    """The transistor run's FCW step in the loop model, from the same presets and with the DCO's
-    trk table shifted by its offset in the loop; the model's reference and DCO edges and its ckr times."""
+def model_step_run(folder, codes, trim, offset, smp_settle, transistor_phe):
+    """The transistor run's FCW step in the loop model, from the same presets, with the DCO's trk
+    table shifted by offset (the transistors' over their locked cycles) and smp smp_settle after the
+    window (the in-place run's); the model's reference and DCO edges, ckr times and trace.
+
+    Where the DCO sits within a TDC step decides when the quantised PHE moves, so the model runs
+    with its DCO started SHIFTS times, evenly within one step, and keeps the run whose PHE over the
+    locked cycles matches the transistors' (transistor_phe, {ckr: PHE}): the transistors' sub-step
+    phase as their own TDC read it. Where several match, the middle of the longest run of them.
+    Returns the kept run, its shift in steps and its PHE mismatch over the locked cycles."""
     folder.mkdir(parents=True, exist_ok=True)
     trk_codes = sorted(codes["trk_table_mhz"])
     table = {"pvt": codes["pvt"], "acq": codes["acq"], "trk_codes": trk_codes,
              "trk_hz": [codes["trk_table_mhz"][code] * 1e6 for code in trk_codes], "offset_hz": offset,
              "cs": trim["cs"], "va": trim["va"], "step_s": trim["step_s"], "window_s": trim["window_s"],
-             "smp_delay_s": trim["window_s"] + SMP_AFTER_WINDOW}
-    data = {"preset": transistor_presets(codes, trim), "table": table,
-            "first_reference_s": FIRST_REFERENCE, "stop_s": TRANSISTOR_STOP}
-    return step_model_runner.run(folder, data)
+             "smp_delay_s": trim["window_s"] + smp_settle}
+    runs, scores = [], []
+    for shift in range(SHIFTS):
+        data = {"preset": transistor_presets(codes, trim), "table": table,
+                "first_reference_s": FIRST_REFERENCE, "stop_s": TRANSISTOR_STOP,
+                "dco_delay_s": shift * trim["step_s"] / SHIFTS}
+        run = step_model_runner.run(folder / f"shift_{shift}", data)
+        runs.append(run)
+        scores.append(loop_measure.trace_mismatch({ckr: line["phe"] for ckr, line in run["trace"].items()},
+                                                  transistor_phe, range(LOCKED_FROM, STEP_AT + 1)))
+    chosen = loop_measure.middle_of_best(scores)
+    return runs[chosen], chosen / SHIFTS, scores[chosen]
 
 
 def step_response(ref_edges, dco_edges, ckr_times):
@@ -295,8 +327,9 @@ def step_response(ref_edges, dco_edges, ckr_times):
     return loop_measure.output_phase_deviation(ref_edges, dco_edges, locked, after)
 
 
-def waves(folder, columns):
-    return spicerun.read_wrdata(folder / "waves.txt", columns)
+def waves(folder):
+    """time, ref_in, ckv, cks, i(vdd), i(vdd_dco), p, n, ref_b, ckv8 and smp of a transistor deck."""
+    return spicerun.read_wrdata(folder / "waves.txt", 10)
 
 
 def count_errors(records, cks_edges, ckv_edges):
@@ -330,7 +363,7 @@ def analyse_settling(folder):
 def analyse_transistors(folder, vdd, preset_trk, trk_gain_hz, step_s):
     """Count over every cycle; wander, spur and power over the locked cycles; then the DCO's own
     frequency change per trk code after the FCW step, against the TRK gain of the code table."""
-    time_s, ref_in, ckv, cks, i_vdd, i_dco, tap_p, tap_n = waves(folder, 7)
+    time_s, ref_in, ckv, cks, i_vdd, i_dco, tap_p, tap_n, *_ = waves(folder)
     records = cosim.read_trace(folder)
     ckv_edges = rising(time_s, ckv, vdd)
     errors = count_errors(records, rising(time_s, cks, vdd), ckv_edges)
@@ -369,7 +402,9 @@ def analyse_transistors(folder, vdd, preset_trk, trk_gain_hz, step_s):
     trk_after = loop_measure.held_mean(change_times, codes, initial, after_start, after_stop)
     gain = loop_measure.code_gain(f_locked, trk_locked, f_after, trk_after)
     response = step_response(ref_edges, ckv_edges, {record.ckr: record.time_ns * 1e-9 for record in records})
-    return response, {"transistor_count_errors": errors,
+    locked = {"frequency_hz": f_locked, "trk": trk_locked,
+              "phe": {record.ckr: record.phe for record in records}}
+    return response, locked, {"transistor_count_errors": errors,
             "locked_cycles": ref_locked.size - 1,
             "transistor_wander_ps": f"{wander:.2f}",
             "locked_wander_steps": f"{wander * 1e-12 / step_s:.3f}",
@@ -401,32 +436,40 @@ def main():
     print(f"preset_acq = {codes['acq']}")
     print(f"fcw_step_lsb = {round((FCW_FINAL - step_fcw(regt_of(codes['trk_gain_khz']))) * 256)}")
 
-    def locked_transistor_run():
-        # the transistor run starts from the trk that gives 600 MHz in place, not on ideal supplies
-        offset = in_place_offset(folder / "in_place", codes, trim)
-        lock_codes = dict(codes, trk_exact=trk_for(codes, FCW_FINAL * F_REF - offset))
-        return offset, lock_codes, transistor_run(folder / "transistors", lock_codes, trim)
+    # the transistor run starts from the trk that gives 600 MHz in place, not on ideal supplies, and
+    # the settling run's stand-ins take the delays of the same in-place run
+    offset, delays = in_place(folder / "in_place", codes, trim)
+    lock_codes = dict(codes, trk_exact=trk_for(codes, FCW_FINAL * F_REF - offset))
+    print(f"dco_offset_khz = {offset / 1e3:.1f}")
+    print(f"preset_trk = {lock_codes['trk_exact']:.3f}")
+    for name, value in delays.items():
+        print(f"stand_in_{name[:-2]}_ps = {value * 1e12:.1f}")
 
     # both runs side by side
     with ThreadPoolExecutor(2) as pool:
-        settle = pool.submit(settling_run, folder / "settling", settle_codes, trim)
-        transistors = pool.submit(locked_transistor_run)
+        settle = pool.submit(settling_run, folder / "settling", settle_codes, trim, delays)
+        transistors = pool.submit(transistor_run, folder / "transistors", lock_codes, trim)
         settle_elapsed = settle.result()[1]
-        offset, lock_codes, (_, transistor_elapsed) = transistors.result()
+        _, transistor_elapsed = transistors.result()
 
-    print(f"dco_offset_khz = {offset / 1e3:.1f}")
-    print(f"preset_trk = {lock_codes['trk_exact']:.3f}")
     for name, value in analyse_settling(folder / "settling").items():
         print(f"{name} = {value}")
     print(f"settling_elapsed_s = {settle_elapsed:.0f}")
-    response, results = analyse_transistors(folder / "transistors", vdd, lock_codes["trk_exact"],
-                                            codes["trk_gain_khz"] * 1e3, trim["step_s"])
+    response, locked, results = analyse_transistors(folder / "transistors", vdd, lock_codes["trk_exact"],
+                                                    codes["trk_gain_khz"] * 1e3, trim["step_s"])
     for name, value in results.items():
         print(f"{name} = {value}")
     print(f"transistor_elapsed_s = {transistor_elapsed:.0f}")
 
     # the same step in the model, compared on the DCO's output phase
-    model = model_step_run(folder / "model_step", lock_codes, trim, offset)
+    # the model's DCO runs at the transistors' frequency over the locked cycles at their mean trk code
+    known, values = trk_points(codes)
+    model_offset = locked["frequency_hz"] - float(np.interp(locked["trk"], known, values))
+    print(f"model_offset_khz = {model_offset / 1e3:.1f}")
+    model, shift, mismatch = model_step_run(folder / "model_step", lock_codes, trim, model_offset,
+                                            delays["smp_settle_s"], locked["phe"])
+    print(f"model_shift_steps = {shift:.4f}")
+    print(f"model_phe_mismatch = {mismatch:.4f}")
     model_response = step_response(model["reference"], model["dco"], model["ckr"])
     cycles = min(len(response), len(model_response))
     if cycles < 3:

@@ -245,3 +245,73 @@ def model_error_pct(transistor, model):
     if peak == 0:
         raise ValueError("the transistor response has no deviation to compare with")
     return float(np.max(np.abs(model - transistor)) / peak * 100)
+
+
+def trace_mismatch(model, transistor, cycles):
+    """Sum over the ckr cycles of |PHE| difference between two traces ({ckr: PHE}), in the PHE's unit."""
+    cycles = list(cycles)
+    if not cycles:
+        raise ValueError("no cycles to compare")
+    missing = [ckr for ckr in cycles if ckr not in model or ckr not in transistor]
+    if missing:
+        raise ValueError(f"ckr {missing} missing from a trace")
+    values = [(float(model[ckr]), float(transistor[ckr])) for ckr in cycles]
+    if not all(np.isfinite(pair).all() for pair in values):
+        raise ValueError("a PHE is not finite")
+    return sum(abs(a - b) for a, b in values)
+
+
+def middle_of_best(scores, tolerance=1e-9):
+    """Index in the middle of the longest run of least scores, the indices taken round a circle
+    (shifts that span one TDC step); the earlier middle where a run has even length."""
+    scores = np.asarray(scores, dtype=float)
+    if scores.ndim != 1 or scores.size == 0 or not np.all(np.isfinite(scores)):
+        raise ValueError("the scores must be a nonempty row of finite numbers")
+    best = scores <= scores.min() + tolerance
+    size = scores.size
+    if best.all():
+        return (size - 1) // 2
+    # start just after a miss, so that no run is cut by the circle's seam
+    start = int(np.nonzero(~best)[0][0]) + 1
+    longest, first, length = 0, None, 0
+    for offset in range(size):
+        index = (start + offset) % size
+        if best[index]:
+            length += 1
+            if length > longest:
+                longest, first = length, (index - length + 1) % size
+        else:
+            length = 0
+    return (first + (longest - 1) // 2) % size
+
+
+def _delays(name, causes, effects, longest):
+    """Delay from each effect to the latest cause before it, for every effect that has one."""
+    causes, effects = np.sort(np.asarray(causes, dtype=float)), np.asarray(effects, dtype=float)
+    if not (np.all(np.isfinite(causes)) and np.all(np.isfinite(effects))):
+        raise ValueError(f"an edge time of the {name} delay is not finite")
+    index = np.searchsorted(causes, effects, side="left") - 1
+    delays = effects[index >= 0] - causes[index[index >= 0]]
+    if delays.size == 0:
+        raise ValueError(f"no edge to take the {name} delay from")
+    if np.any(delays > longest):
+        raise ValueError(f"the {name} delay reaches {delays.max() * 1e12:.0f} ps, beyond {longest * 1e12:.0f} ps")
+    return float(np.mean(delays))
+
+
+def stand_in_delays(ref_in, ref_b, ckv, ckv8, smp, window):
+    """Delays (s) of the transistor blocks for the settling run's stand-ins, from rising edges:
+    ref_in to ref_b (ref_buf), ckv to ckv8 (vpa_div8 and the ckv_d branch of dco_buf), and smp after
+    the window, smp less ref_b less the window of the trim code (the TDC's settling)."""
+    if not window > 0:
+        raise ValueError("the window must be positive")
+    ckv = np.asarray(ckv, dtype=float)
+    if ckv.size < 3:
+        raise ValueError("too few ckv edges for the ckv8 delay")
+    period = float(np.median(np.diff(np.sort(ckv))))
+    delays = {"ref_b_s": _delays("ref_b", ref_in, ref_b, 2e-9),
+              "ckv8_s": _delays("ckv8", ckv, ckv8, 0.8 * period),
+              "smp_settle_s": _delays("smp", ref_b, smp, 10e-9) - window}
+    if delays["smp_settle_s"] <= 0:
+        raise ValueError("smp rises before the window closes")
+    return delays

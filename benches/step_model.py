@@ -140,7 +140,10 @@ async def transistor_step(dut):
     await Timer(1, "ps")
     dut.ref_rst_n.value = Force(1)
 
-    analog = Analog(dut, table, reference=Reference(first=data["first_reference_s"]))
+    # a later start moves the model's DCO within a TDC step against the reference (the bench tries
+    # several, to find the transistors' sub-step phase)
+    analog = Analog(dut, table, reference=Reference(first=data["first_reference_s"]),
+                    start_delay=data.get("dco_delay_s", 0.0))
     analog.start()
 
     # the ring starts on the first reference edge, and the state is loaded on a falling edge of ckr
@@ -160,6 +163,7 @@ async def transistor_step(dut):
     cycle = 0
     released = False
     ckr_times = {}
+    trace = {}
     while analog.time() < data["stop_s"]:
         await RisingEdge(dut.ckr)
         cycle += 1
@@ -170,6 +174,9 @@ async def transistor_step(dut):
                 getattr(dut, name).value = Release()
             released = True
         await FallingEdge(dut.ckr)
+        # as the wrapper's trace line: PHE in reference periods, and trk
+        trace[cycle] = {"phe": dut.u_sequencer.phase_error.value.signed_integer / 256.0,
+                        "trk": int(dut.trk.value)}
         if cycle + 1 >= preset["fcw_cycle"] and int(dut.u_sequencer.fcw.value) != fcw_final:
             step_fcw(dut, fcw_final)
 
@@ -179,6 +186,7 @@ async def transistor_step(dut):
         "reference": [t for _, t, _ in analog.edges],
         "dco": [float(t) for t in analog.dco.rising_edges(0.0, stop)],
         "ckr": ckr_times,
+        "trace": trace,
         "codes": [(t, list(codes)) for t, codes in analog.code_changes],
         "sim_ps": get_sim_time("ps"),
     }

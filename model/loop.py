@@ -19,8 +19,11 @@ class Dco:
     """
 
     def __init__(self, table, frequency_scale=1.0, acq_gain=1.0, trk_gain=1.0, drift=None,
-                 jitter=0.0, seed=1, noise=None):
+                 jitter=0.0, seed=1, noise=None, start_delay=0.0):
+        if start_delay < 0:
+            raise ValueError("the start delay cannot be negative")
         self.table = table
+        self.start_delay = start_delay
         self.frequency_scale = frequency_scale
         self.acq_gain = acq_gain
         self.trk_gain = trk_gain
@@ -122,12 +125,12 @@ class Dco:
             self._append(t, self.phase(t), period)
 
     def enable(self, t):
-        """The ring starts low and rises about one period after en."""
+        """The ring starts low and rises about one period after en, and start_delay later."""
         if self.running:
             return
         self.running = True
         period = self.period_at(t)
-        self._append(t + period / 2, math.floor(self.phase(t)) + 0.5, period)
+        self._append(t + self.start_delay + period / 2, math.floor(self.phase(t)) + 0.5, period)
 
     def disable(self, t):
         """The ring stops low; a high half is cut short."""

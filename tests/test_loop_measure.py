@@ -427,3 +427,59 @@ def test_model_error_is_the_worst_difference_over_the_peak(model, percent):
 def test_model_error_refuses_garbled_responses(transistor, model):
     with pytest.raises(ValueError):
         loop_measure.model_error_pct(transistor, model)
+
+
+def test_trace_mismatch_sums_the_phe_differences():
+    transistor = {2: 0.03, 3: 0.10, 4: 0.10, 5: 0.10}
+    assert loop_measure.trace_mismatch(transistor, transistor, range(2, 6)) == 0
+    model = {2: 0.03, 3: 0.03, 4: 0.10, 5: -0.04}
+    assert loop_measure.trace_mismatch(model, transistor, range(2, 6)) == pytest.approx(0.07 + 0.14)
+    assert loop_measure.trace_mismatch(transistor, model, range(2, 6)) == pytest.approx(0.21)
+    with pytest.raises(ValueError):
+        loop_measure.trace_mismatch({2: 0.0}, transistor, range(2, 6))
+    with pytest.raises(ValueError):
+        loop_measure.trace_mismatch({**model, 3: float("nan")}, transistor, range(2, 6))
+
+
+def test_middle_of_best_takes_the_longest_run_round_the_circle():
+    assert loop_measure.middle_of_best([3, 0, 0, 0, 2, 0]) == 2
+    # the run 6, 7, 0, 1, 2 crosses the seam; its middle is 0
+    assert loop_measure.middle_of_best([0, 0, 0, 5, 1, 4, 0, 0]) == 0
+    assert loop_measure.middle_of_best([1, 1, 0, 1]) == 2
+    assert loop_measure.middle_of_best([0, 1, 1, 1]) == 0
+    assert loop_measure.middle_of_best([2, 2, 2, 2]) == 1
+    with pytest.raises(ValueError):
+        loop_measure.middle_of_best([])
+    with pytest.raises(ValueError):
+        loop_measure.middle_of_best([0, float("nan")])
+
+
+def test_stand_in_delays_of_known_edges():
+    ckv = np.arange(200) / 600e6 + 2e-9
+    ckv8 = ckv[4::8] + 150e-12
+    ref_in = np.array([2.5e-9, 22.5e-9])
+    ref_b = ref_in + 120e-12
+    smp = ref_b + 3.6e-9 + 1.2e-9
+    delays = loop_measure.stand_in_delays(ref_in, ref_b, ckv, ckv8, smp, 3.6e-9)
+    assert delays["ref_b_s"] == pytest.approx(120e-12, abs=1e-15)
+    assert delays["ckv8_s"] == pytest.approx(150e-12, abs=1e-15)
+    assert delays["smp_settle_s"] == pytest.approx(1.2e-9, abs=1e-15)
+
+
+def test_stand_in_delays_refuse_swapped_or_missing_edges():
+    ckv = np.arange(200) / 600e6 + 2e-9
+    ref_in = np.array([2.5e-9, 22.5e-9])
+    ref_b = ref_in + 120e-12
+    smp = ref_b + 4.8e-9
+    # ckv8 before any ckv edge, and a window longer than smp's delay
+    with pytest.raises(ValueError):
+        loop_measure.stand_in_delays(ref_in, ref_b, ckv, [1e-9], smp, 3.6e-9)
+    with pytest.raises(ValueError):
+        loop_measure.stand_in_delays(ref_in, ref_b, ckv, ckv[4::8] + 150e-12, smp, 5e-9)
+    # ref_b and ref_in swapped: every ref_in edge comes after its ref_b by almost a period
+    with pytest.raises(ValueError):
+        loop_measure.stand_in_delays(ref_b, ref_in, ckv, ckv[4::8] + 150e-12, smp, 3.6e-9)
+    with pytest.raises(ValueError):
+        loop_measure.stand_in_delays(ref_in, [], ckv, ckv[4::8] + 150e-12, smp, 3.6e-9)
+    with pytest.raises(ValueError):
+        loop_measure.stand_in_delays(ref_in, ref_b, ckv, [np.nan], smp, 3.6e-9)

@@ -170,6 +170,15 @@ def test_dco_edges_follow_the_table_period(table):
     assert dco.level(10e-9 + period * 1.75) == 0
 
 
+def test_a_start_delay_moves_every_edge_by_itself(table):
+    plain, late = Dco(table), Dco(table, start_delay=37e-12)
+    for dco in (plain, late):
+        dco.enable(10e-9)
+    assert late.rising_edges(0, 100e-9) == pytest.approx(plain.rising_edges(0, 100e-9) + 37e-12, abs=1e-18)
+    with pytest.raises(ValueError):
+        Dco(table, start_delay=-1e-12)
+
+
 def test_a_code_change_keeps_the_phase_and_takes_the_new_period(table):
     dco = Dco(table)
     dco.enable(0.0)

@@ -1,6 +1,7 @@
 * behavioural vpa_div8: 3-bit counter on rising ckv_d, count sampled on rising cks
 
-.subckt vpa_div8_behav_core ckv_d cks rst vpa_q2 vpa_q1 vpa_q0 ckv8
+* delay: from the counter's MSB flip-flop to ckv8
+.subckt vpa_div8_behav_core ckv_d cks rst vpa_q2 vpa_q1 vpa_q0 ckv8 delay=20p
 acount0 count0_n ckv_d null rst count0 count0_n div_flop
 axor1 [count1 count0] count1_next div_xor
 acount1 count1_next ckv_d null rst count1 null div_flop
@@ -14,7 +15,7 @@ amsb count2 ckv8 div_buffer
 .model div_flop d_dff clk_delay=20p set_delay=20p reset_delay=20p rise_delay=1p fall_delay=1p
 .model div_and d_and rise_delay=1p fall_delay=1p
 .model div_xor d_xor rise_delay=1p fall_delay=1p
-.model div_buffer d_buffer rise_delay=20p fall_delay=20p
+.model div_buffer d_buffer rise_delay={delay} fall_delay={delay}
 .ends
 
 * analog ports for use among transistor blocks
