@@ -293,7 +293,8 @@ def model_step_run(folder, codes, trim, offset, smp_settle, transistor_phe):
     Where the DCO sits within a TDC step decides when the quantised PHE moves, so the model runs
     with its DCO started SHIFTS times, evenly within one step, and keeps the run whose PHE over the
     locked cycles matches the transistors' (transistor_phe, {ckr: PHE}): the transistors' sub-step
-    phase as their own TDC read it. Where several match, the middle of the longest run of them.
+    phase as their own TDC read it. Where several match equally, those whose whole trace is the
+    commonest among them, the likeliest outcome, and of those the middle of the longest run.
     Returns the kept run, its shift in steps and its PHE mismatch over the locked cycles."""
     folder.mkdir(parents=True, exist_ok=True)
     trk_codes = sorted(codes["trk_table_mhz"])
@@ -301,7 +302,7 @@ def model_step_run(folder, codes, trim, offset, smp_settle, transistor_phe):
              "trk_hz": [codes["trk_table_mhz"][code] * 1e6 for code in trk_codes], "offset_hz": offset,
              "cs": trim["cs"], "va": trim["va"], "step_s": trim["step_s"], "window_s": trim["window_s"],
              "smp_delay_s": trim["window_s"] + smp_settle}
-    runs, scores = [], []
+    runs, scores, histories = [], [], []
     for shift in range(SHIFTS):
         data = {"preset": transistor_presets(codes, trim), "table": table,
                 "first_reference_s": FIRST_REFERENCE, "stop_s": TRANSISTOR_STOP,
@@ -310,7 +311,8 @@ def model_step_run(folder, codes, trim, offset, smp_settle, transistor_phe):
         runs.append(run)
         scores.append(loop_measure.trace_mismatch({ckr: line["phe"] for ckr, line in run["trace"].items()},
                                                   transistor_phe, range(LOCKED_FROM, STEP_AT + 1)))
-    chosen = loop_measure.middle_of_best(scores)
+        histories.append(tuple((ckr, line["phe"], line["trk"]) for ckr, line in sorted(run["trace"].items())))
+    chosen = loop_measure.typical_start(scores, histories)
     return runs[chosen], chosen / SHIFTS, scores[chosen]
 
 

@@ -261,28 +261,45 @@ def trace_mismatch(model, transistor, cycles):
     return sum(abs(a - b) for a, b in values)
 
 
-def middle_of_best(scores, tolerance=1e-9):
-    """Index in the middle of the longest run of least scores, the indices taken round a circle
+def middle_of_run(chosen):
+    """Index in the middle of the longest run of True in chosen, the indices taken round a circle
     (shifts that span one TDC step); the earlier middle where a run has even length."""
-    scores = np.asarray(scores, dtype=float)
-    if scores.ndim != 1 or scores.size == 0 or not np.all(np.isfinite(scores)):
-        raise ValueError("the scores must be a nonempty row of finite numbers")
-    best = scores <= scores.min() + tolerance
-    size = scores.size
-    if best.all():
+    chosen = np.asarray(chosen, dtype=bool)
+    if chosen.ndim != 1 or not chosen.any():
+        raise ValueError("nothing is chosen")
+    size = chosen.size
+    if chosen.all():
         return (size - 1) // 2
     # start just after a miss, so that no run is cut by the circle's seam
-    start = int(np.nonzero(~best)[0][0]) + 1
+    start = int(np.nonzero(~chosen)[0][0]) + 1
     longest, first, length = 0, None, 0
     for offset in range(size):
         index = (start + offset) % size
-        if best[index]:
+        if chosen[index]:
             length += 1
             if length > longest:
                 longest, first = length, (index - length + 1) % size
         else:
             length = 0
     return (first + (longest - 1) // 2) % size
+
+
+def typical_start(scores, histories, tolerance=1e-9):
+    """The start delay to keep: of those with the least score, the ones whose whole history is the
+    commonest (the likeliest outcome where the score cannot tell them apart), and of those the middle
+    of the longest run; the first history met wins a tie in count."""
+    scores = np.asarray(scores, dtype=float)
+    if scores.ndim != 1 or scores.size == 0 or not np.all(np.isfinite(scores)):
+        raise ValueError("the scores must be a nonempty row of finite numbers")
+    if len(histories) != scores.size:
+        raise ValueError("one history is needed for every score")
+    keys = [tuple(history) for history in histories]
+    best = scores <= scores.min() + tolerance
+    counts = {}
+    for index in np.nonzero(best)[0]:
+        counts[keys[index]] = counts.get(keys[index], 0) + 1
+    commonest = max(counts, key=counts.get)
+    return middle_of_run([bool(best[i]) and keys[i] == commonest for i in range(scores.size)])
 
 
 def _delays(name, causes, effects, longest):

@@ -441,45 +441,30 @@ def test_trace_mismatch_sums_the_phe_differences():
         loop_measure.trace_mismatch({**model, 3: float("nan")}, transistor, range(2, 6))
 
 
-def test_middle_of_best_takes_the_longest_run_round_the_circle():
-    assert loop_measure.middle_of_best([3, 0, 0, 0, 2, 0]) == 2
+def test_middle_of_run_takes_the_longest_run_round_the_circle():
+    assert loop_measure.middle_of_run([0, 1, 1, 1, 0, 1]) == 2
     # the run 6, 7, 0, 1, 2 crosses the seam; its middle is 0
-    assert loop_measure.middle_of_best([0, 0, 0, 5, 1, 4, 0, 0]) == 0
-    assert loop_measure.middle_of_best([1, 1, 0, 1]) == 2
-    assert loop_measure.middle_of_best([0, 1, 1, 1]) == 0
-    assert loop_measure.middle_of_best([2, 2, 2, 2]) == 1
+    assert loop_measure.middle_of_run([1, 1, 1, 0, 0, 0, 1, 1]) == 0
+    assert loop_measure.middle_of_run([0, 0, 1, 0]) == 2
+    assert loop_measure.middle_of_run([1, 1, 1, 1]) == 1
     with pytest.raises(ValueError):
-        loop_measure.middle_of_best([])
-    with pytest.raises(ValueError):
-        loop_measure.middle_of_best([0, float("nan")])
+        loop_measure.middle_of_run([0, 0])
 
 
-def test_stand_in_delays_of_known_edges():
-    ckv = np.arange(200) / 600e6 + 2e-9
-    ckv8 = ckv[4::8] + 150e-12
-    ref_in = np.array([2.5e-9, 22.5e-9])
-    ref_b = ref_in + 120e-12
-    smp = ref_b + 3.6e-9 + 1.2e-9
-    delays = loop_measure.stand_in_delays(ref_in, ref_b, ckv, ckv8, smp, 3.6e-9)
-    assert delays["ref_b_s"] == pytest.approx(120e-12, abs=1e-15)
-    assert delays["ckv8_s"] == pytest.approx(150e-12, abs=1e-15)
-    assert delays["smp_settle_s"] == pytest.approx(1.2e-9, abs=1e-15)
-
-
-def test_stand_in_delays_refuse_swapped_or_missing_edges():
-    ckv = np.arange(200) / 600e6 + 2e-9
-    ref_in = np.array([2.5e-9, 22.5e-9])
-    ref_b = ref_in + 120e-12
-    smp = ref_b + 4.8e-9
-    # ckv8 before any ckv edge, and a window longer than smp's delay
+def test_typical_start_keeps_the_commonest_history_of_the_best_scores():
+    # all tie on the score; index 7 alone has another history, so the rest are kept
+    histories = ["a"] * 16
+    histories[7] = "b"
+    chosen = loop_measure.typical_start([0.0117] * 16, histories)
+    assert chosen != 7 and histories[chosen] == "a"
+    # the middle of the longest run 8..6 round the circle (15 members): 8 + 7 = 15
+    assert chosen == 15
+    # a better score wins over a commoner history, in either order
+    assert loop_measure.typical_start([0.0, 0.1, 0.1, 0.1], ["x", "y", "y", "y"]) == 0
+    assert loop_measure.typical_start([0.1, 0.1, 0.1, 0.0], ["y", "y", "y", "x"]) == 3
     with pytest.raises(ValueError):
-        loop_measure.stand_in_delays(ref_in, ref_b, ckv, [1e-9], smp, 3.6e-9)
+        loop_measure.typical_start([0.0, 0.1], ["x"])
     with pytest.raises(ValueError):
-        loop_measure.stand_in_delays(ref_in, ref_b, ckv, ckv[4::8] + 150e-12, smp, 5e-9)
-    # ref_b and ref_in swapped: every ref_in edge comes after its ref_b by almost a period
+        loop_measure.typical_start([], [])
     with pytest.raises(ValueError):
-        loop_measure.stand_in_delays(ref_b, ref_in, ckv, ckv[4::8] + 150e-12, smp, 3.6e-9)
-    with pytest.raises(ValueError):
-        loop_measure.stand_in_delays(ref_in, [], ckv, ckv[4::8] + 150e-12, smp, 3.6e-9)
-    with pytest.raises(ValueError):
-        loop_measure.stand_in_delays(ref_in, ref_b, ckv, [np.nan], smp, 3.6e-9)
+        loop_measure.typical_start([0.0, float("nan")], ["x", "y"])
