@@ -305,10 +305,13 @@ holds it is named.
      - The settling run replaces more blocks than the specification allows, with fixed delays in
        its ref_buf and vpa_div8 stand-ins.
      - misstates a run
-     - The settling run now starts in lock and takes a reference phase step of four TDC steps, so
-       it settles in tens of cycles (36 reference cycles in all). The run with the TDC, edge blocks
-       and ref_buf as transistors and the fitted stand-in delays are not built.
-     - pending ``settling_run_transistor_tdc``, ``settling_stand_in_delays``
+     - The settling run starts in lock and takes a reference phase step of four TDC steps, so it
+       settles in tens of cycles (36 reference cycles in all). Its stand-ins take the corner's
+       delays from the in-place transistor deck: ref_in to ref_b, ckv to ckv8 and smp after the
+       window (329 ps, 380 ps and 1.28 ns at ss against the 100 ps, 40 ps and 0.5 ns held before).
+       The run with the TDC, edge blocks and ref_buf as transistors is not built: it is estimated at
+       about 85 CPU-minutes over the three corners.
+     - loop bench ``stand_in_*_ps``; pending ``settling_run_transistor_tdc``
    * - L12
      - The transistor run took 13 reference cycles against ten, and CI took 77 minutes and 261
        CPU-minutes on a slower machine.

@@ -31,17 +31,17 @@ row verdict it printed is listed, misses included.
 - row tdc_window_margin, not measured: 1 of 1 runs gave no value: at ss_1v14_m40c, the command of bench tdc had not finished after 30 minutes (patience = 3 triples every time-out); see build/signoff/crossings.sim.tdc/spec/tdc/ss_1v14_m40c/command.log
 - row tdc_sclk_margin, not measured: 1 of 1 runs gave no value: at ss_1v14_m40c, the command of bench tdc had not finished after 30 minutes (patience = 3 triples every time-out); see build/signoff/crossings.sim.tdc/spec/tdc/ss_1v14_m40c/command.log
 - tdc ss_1v14_m40c: the run failed with exit 1: 
-- tdc ff_1v14_125c: step_ps=116.15, span_steps=9.55, gating_ratio=0.3433, window_margin_steps=2.32, sclk_after_leg_ps=107.6, trim_cs=2, trim_va=3, untrimmed_step_ps=99.42, line_step_ps=112.3, step_min_ps=66.7, step_max_ps=145.23, window_ns=3.632, enter_ps=167.5, leg_off_ps=236.2, hold_ps=81.7, sclk_after_en_ps=342.4, smp_delay_ns=4.566, gated_current_ua=136.32, running_current_ua=397.12
+- tdc ff_1v14_125c: step_ps=116.15, span_steps=9.55, gating_ratio=0.3433, window_margin_steps=2.32, sclk_after_leg_ps=107.6, trim_cs=2, trim_va=3, untrimmed_step_ps=99.43, line_step_ps=112.29, step_min_ps=66.79, step_max_ps=145.22, window_ns=3.632, enter_ps=167.5, leg_off_ps=236.2, hold_ps=81.7, sclk_after_en_ps=342.4, smp_delay_ns=4.566, gated_current_ua=136.32, running_current_ua=397.12
 - row tdc_step, met on the schematic: 116.15 ps (at least 100, at most 125) at ff_1v14_125c
 - row tdc_span, met on the schematic: 9.55 steps (at least 4) at ff_1v14_125c
 - row tdc_window_margin, met on the schematic: 2.32 steps (at least 1) at ff_1v14_125c
 - row tdc_sclk_margin, met on the schematic: 107.6 ps (at least 50) at ff_1v14_125c
-- tdc tt_passives_wcs: step_ps=111.85, span_steps=8.33, gating_ratio=0.3245, window_margin_steps=2.16, sclk_after_leg_ps=158.6, trim_cs=3, trim_va=2, untrimmed_step_ps=117.48, line_step_ps=107.61, step_min_ps=73.48, step_max_ps=175.7, window_ns=3.459, enter_ps=203.1, leg_off_ps=286.7, hold_ps=84.1, sclk_after_en_ps=445.3, smp_delay_ns=4.575, gated_current_ua=123.37, running_current_ua=380.16
+- tdc tt_passives_wcs: step_ps=111.85, span_steps=8.33, gating_ratio=0.3245, window_margin_steps=2.16, sclk_after_leg_ps=158.6, trim_cs=3, trim_va=2, untrimmed_step_ps=117.47, line_step_ps=107.61, step_min_ps=73.5, step_max_ps=175.68, window_ns=3.459, enter_ps=203.1, leg_off_ps=286.7, hold_ps=84.1, sclk_after_en_ps=445.3, smp_delay_ns=4.575, gated_current_ua=123.37, running_current_ua=380.16
 - row tdc_step, met on the schematic: 111.85 ps (at least 100, at most 125) at tt_passives_wcs
 - row tdc_span, met on the schematic: 8.33 steps (at least 4) at tt_passives_wcs
 - row tdc_window_margin, met on the schematic: 2.16 steps (at least 1) at tt_passives_wcs
 - row tdc_sclk_margin, met on the schematic: 158.6 ps (at least 50) at tt_passives_wcs
-- tdc tt_passives_bcs: step_ps=113.16, span_steps=8.87, gating_ratio=0.3245, window_margin_steps=2.16, sclk_after_leg_ps=153.3, trim_cs=2, trim_va=2, untrimmed_step_ps=110.42, line_step_ps=110.42, step_min_ps=73.32, step_max_ps=161.86, window_ns=3.555, enter_ps=188, leg_off_ps=247, hold_ps=76.8, sclk_after_en_ps=400.3, smp_delay_ns=4.601, gated_current_ua=117.13, running_current_ua=360.93
+- tdc tt_passives_bcs: step_ps=113.16, span_steps=8.87, gating_ratio=0.3245, window_margin_steps=2.16, sclk_after_leg_ps=153.3, trim_cs=2, trim_va=2, untrimmed_step_ps=110.41, line_step_ps=110.41, step_min_ps=73.34, step_max_ps=161.85, window_ns=3.555, enter_ps=188, leg_off_ps=247, hold_ps=76.8, sclk_after_en_ps=400.3, smp_delay_ns=4.601, gated_current_ua=117.13, running_current_ua=360.93
 - row tdc_step, met on the schematic: 113.16 ps (at least 100, at most 125) at tt_passives_bcs
 - row tdc_span, met on the schematic: 8.87 steps (at least 4) at tt_passives_bcs
 - row tdc_window_margin, met on the schematic: 2.16 steps (at least 1) at tt_passives_bcs
@@ -49,9 +49,8 @@ row verdict it printed is listed, misses included.
 
 ## dividers
 
-- dividers ss_1v14_m40c: the command of bench dividers exited with 1: Error: Transient op failed, timestep too small; see build/signoff/crossings.sim.dividers/spec/dividers/ss_1v14_m40c/command.log
-- row divider_counts, not measured: 1 of 1 runs gave no value: at ss_1v14_m40c, the command of bench dividers exited with 1: Error: Transient op failed, timestep too small; see build/signoff/crossings.sim.dividers/spec/dividers/ss_1v14_m40c/command.log
-- dividers ss_1v14_m40c: the run failed with exit 1: 
+- dividers ss_1v14_m40c: count_errors=0, dco_top_mhz=925.5, dco_bottom_mhz=212.2, cks_after_count_ps=356, cks_before_count_ps=610, ckr_after_cks_ps=1075, ref_b_delay_ps=355
+- row divider_counts, met on the schematic: 0 (at most 0) at ss_1v14_m40c
 - dividers ff_1v14_125c: count_errors=0, dco_top_mhz=1058.3, dco_bottom_mhz=301, cks_after_count_ps=350, cks_before_count_ps=519, ckr_after_cks_ps=941, ref_b_delay_ps=214
 - row divider_counts, met on the schematic: 0 (at most 0) at ff_1v14_125c
 - dividers tt_passives_wcs: count_errors=0, dco_top_mhz=1114.9, dco_bottom_mhz=268.5, cks_after_count_ps=308, cks_before_count_ps=504, ckr_after_cks_ps=893, ref_b_delay_ps=247
@@ -59,4 +58,4 @@ row verdict it printed is listed, misses included.
 - dividers tt_passives_bcs: count_errors=0, dco_top_mhz=1126.3, dco_bottom_mhz=312.6, cks_after_count_ps=310, cks_before_count_ps=497, ckr_after_cks_ps=883, ref_b_delay_ps=247
 - row divider_counts, met on the schematic: 0 (at most 0) at tt_passives_bcs
 
-Rows missed or runs failed: 4.
+Rows missed or runs failed: 1.

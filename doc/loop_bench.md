@@ -12,6 +12,7 @@ of the bench finds its own presets:
 | regT | f_ref over the TRK gain fitted at trk 16, 32 and 48 |
 | cs, va, TDC step, window | `tdc.trim_search`: the trim deck, then one gated cycle of the TDC |
 | T_V | 1/(f · step) |
+| delays of the settling run's stand-ins | the same 40 ns deck: ref_in to ref_b, ckv to ckv8, and smp after the window |
 
 The logic is the product RTL (adpll_ctrl) behind `rtl/adpll_cosim.sv`. The wrapper starts the DCO
 on the first reference edge, shows the line the preset trim code and holds the ckr and ckv8 domains in
@@ -30,13 +31,15 @@ a corner. The bench therefore makes the two runs that stand in its place.
 
 | Run | Blocks | Content | Figures |
 |---|---|---|---|
-| settling | event stand-ins (benches/models/) for dco_core and dco_buf, vpa_div8, the TDC and its edge blocks, and ref_buf, fitted to the corner's runs; logic_io and the logic | FCW 12 locked from the presets, the reference phase stepped late by four TDC steps at cycle 6, 36 reference cycles | lock_wander_ps, final_phase_error_steps, settling_cycles |
+| settling | event stand-ins (benches/models/) for dco_core and dco_buf, vpa_div8, the TDC and its edge blocks, and ref_buf, fitted to the corner's DCO and TDC runs and to the delays of the 40 ns deck; logic_io and the logic | FCW 12 locked from the presets, the reference phase stepped late by four TDC steps at cycle 6, 36 reference cycles | lock_wander_ps, final_phase_error_steps, settling_cycles |
 | transistors | all nine leaves (spice/adpll_analog.sp), logic_io and the logic; each supply through 1 nH and 0.5 Ω with 100 pF of MIM | FCW 12 locked at reset release, stepped down from ckr 5, ten reference cycles | transistor_count_errors, transistor_wander_ps, locked_wander_steps, ref_spur_dbc, power_analog_mw, correction_gain_ratio |
-| model step | the loop model (model/) around the same logic under cocotb, its DCO from the bench's trk table shifted by the in-place offset, its TDC at the bench's trim code | the transistor run's presets, release and FCW step | model_error_pct |
+| model step | the loop model (model/) around the same logic under cocotb, its DCO from the bench's trk table shifted to the transistors' frequency over their locked cycles, its TDC at the bench's trim code, 16 start delays within one TDC step | the transistor run's presets, release and FCW step | model_error_pct |
 
 The settling run replaces the TDC, its edge blocks and ref_buf as well as the oscillator and
-dividers, which the specification does not allow, and its ref_buf and vpa_div8 stand-ins keep fixed
-delays. Both stand in `signoff/pending`.
+dividers, which the specification does not allow, and that stands in `signoff/pending`. Its
+stand-ins take the corner's delays from the 40 ns transistor deck: ref_in to ref_b for ref_buf, ckv to
+ckv8 for vpa_div8 (less its flip-flop's 20 ps), and smp after the window for the TDC. They had held
+100 ps, 40 ps and 0.5 ns at every corner; at ss_1v14_125c the deck gave 329 ps, 380 ps and 1.28 ns.
 
 The transistor run starts in lock. The supplies ramp up in 2 ns and the co-simulation wrapper holds
 dco_en low until the first edge of ref_b, as RESET does on the chip, because a ring that powers up
@@ -65,9 +68,15 @@ just after an FCW step PHE is mostly the reference ramp that the step imposes. I
 phase at the reference edges of ckr 2 to 6 gives a line, and the deviation of the DCO phase from
 that line at every later reference edge is taken in seconds of the locked period (step_transistor_ps_N
 and step_model_ps_N). model_error_pct is the largest difference of the two deviations over the
-transistors' largest deviation. In the model, smp follows the window freeze by 1.1 ns, the middle of
-the 0.7 to 1.6 ns that the tdc bench measures over the corners; it moves only the count's sampling
-time.
+transistors' largest deviation. Two choices set the model's starting state from the transistor run's
+cycles before the step, and nothing after it. The model's DCO runs at the frequency that the
+transistors' ring ran at over the locked cycles, at their time-weighted trk code (model_offset_khz
+against the code table), because the in-place offset is taken several codes away from the preset.
+And since where the DCO sits within a TDC step decides when the quantised PHE moves, the model runs
+with its DCO started at 16 delays evenly within one step and keeps the run whose PHE over ckr 2 to 5
+matches the transistors' trace, the middle of the longest run of matches (model_shift_steps,
+model_phe_mismatch). smp follows the window by the in-place run's delay; it moves only the count's
+sampling time. The attempts that led here are in doc/failures/loop.md.
 
 ## CPU time
 

@@ -208,6 +208,8 @@ part of its own run that is coherent with the DCO's noise delays (`Dco.lag`).
 | dco_in_total_ps, rest_in_total_ps | coherent part of the run with both, and the rest of it |
 | white_run_ps, flicker_run_ps | whole jitter of the white only and the flicker only run |
 | lock_us | longest time from reset release to the lock output |
+| carrier_hz, white_s, flicker_h | the carrier and the DCO noise levels the runs used |
+| spectra | Welch densities (s²/Hz) of each run's phase error, and of the coherent part of each noise run, on the Welch bins |
 
 At ss_1v14_125c the model bench (bench `model`) measures the DCO noise with `noise.measure` on its
 own netlist, runs this case (`benches/model_jitter_cases.py`) on the table it has just measured, and
@@ -229,6 +231,15 @@ and at ss_1v14_125c.
 | DCO flicker | 3.45 | 3.02 |
 | DCO in the run with both, and the rest | 3.26, 9.62 | 3.75, 6.64 |
 | CPU of the four runs | 172 s | 189 s |
+
+`doc/plots/phase_noise_ss.png` draws the spectra of the model bench at ss_1v14_125c (`python3
+doc/plots.py build --only phase_noise_ss.png`, from the bench run of `signoff sim signoff/adpll.toml
+model --corner ss_1v14_125c` that gave 7.83 ps): L(f) = S_φ(f) / 2 of the locked loop with every
+source, of the quantisation alone and of the DCO's coherent white and flicker parts, averaged in
+tenth-decade bins, beside the free-running DCO from the same noise levels (f₀³σ² / f² for white
+period jitter σ, f₀²h / 2f³ for flicker). In band the locked loop sits near −100 to −106 dBc/Hz,
+above each source alone, and the quantisation shows a tone near 4 MHz; above the 1.2 MHz bandwidth
+the loop follows the free-running DCO.
 
 At ss_1v14_125c, the jitter row's corner, the model gives 7.6 ps against the limit of 15 ps. The
 budget of the architecture sets 8.9 ps for TDC quantisation and 5.1 ps for the TRK step (7.0 ps with

@@ -50,6 +50,18 @@ After the ring was narrowed, the first transistor run at tt produced no ckr at a
 
 With the FCW stepped down by 1/16, the correction ratio at ss_1v14_125c came out at 0.495 against the 0.5 bound, while tt and ff gave 0.889 and 0.939 (first CI pass, schematic). trk moved by only 1.18 codes there, because the TRK gain of 240 kHz a code gives a small proportional response, the preset was about one code low so the integral rose during the same cycles, and the ring drifted up by about 0.2 MHz over the run at fixed codes. The step is now 1/8, which moved trk by 2.98 codes at ss and gave ratios of 0.961, 0.760 and 0.979 at tt, ss and ff (second CI pass).
 
+## Time reversal in the settling run at trtol 7
+
+ngspice lowers trtol from 7 to 1 in any deck that holds an XSPICE device, and the option xtrtol
+sets it back. On the first 18 ns of the transistor deck at tt, xtrtol=7 took 42 % less CPU than the
+default, with the ring 0.045 % slower (ad hoc runs), and in the loop bench at tt the transistor run
+took 6,572 time points against 11,854 at trtol 1 (its figures were not kept: the next bench run
+emptied the folder). The settling run, with
+the same option, stopped on twelve "time reversal in Icarus Shim VPI" errors: its event stand-ins
+meet time steps that ngspice rejects after d_cosim has already moved Icarus on, and Icarus cannot
+step back (loop bench at tt). The transistor decks keep xtrtol=7 and the settling run the default;
+a time reversal in any run stops the bench, since the log is searched for errors.
+
 ## The model's step response against the transistors (model_match)
 
 The loop bench runs the transistor run's FCW step (12 to 12 − 19/256 at tt) in the model from the
@@ -78,6 +90,34 @@ so its trk climbs from 30 to 32 through the locked cycles and the line through t
 locked DCO, while the model's DCO starts on the target. A comparison that does not hang on the
 quantiser's phase needs the model to start from the transistors' sub-step DCO phase, or a longer
 transistor run, and the ss preset needs the in-place offset to land within a code.
+
+### Attempts 4 and 5: the transistors' sub-step phase and their locked frequency
+
+Two more attempts ran the step model again, ad hoc, against the transistor runs of the CI pass that
+landed attempt 1 (same design and presets), at all three corners.
+
+| Attempt | Change | tt | ss_1v14_125c | ff_1v26_m40c |
+|---|---|---|---|---|
+| 1 | (as above) | 29.2 % | 213.4 % | 5.8 % |
+| 4 | the model's DCO started at 16 delays evenly within one TDC step; the run kept is the one whose PHE over the locked cycles (ckr 2 to 5) matches the transistors' trace, the middle of the longest run of matches | 14.1 % | 213.3 % | 9.5 % |
+| 5 | as 4, with the model's trk table shifted so that it runs at the transistors' own frequency over the locked cycles at their time-weighted trk, in place of the in-place offset | 14.1 % | 79.5 % | 9.5 % |
+
+At tt, 13 of the 16 start delays reproduce the transistors' PHE over the locked cycles; the three
+that do not put the dither step to trk 30 one cycle early, which is attempt 1's run. At ff the
+matching runs differ from attempt 1 by one dither code after the step and the figure rose from 5.8
+to 9.5 %. At ss no start delay matched in attempt 4: the transistors' PHE rose from 0.46 to 1.48
+steps at ckr 4 because their ring ran about 0.35 MHz below 600 MHz in the locked cycles, while the
+model's ran on target. The in-place run holds trk at the table's code for 600 MHz (35.3) and the
+preset then moves 5 codes lower on the table's TRK gain of 240 kHz a code, but in place the ring
+moved by 272 kHz a code over those 5 codes, so the preset landed about 0.6 code low. Attempt 5
+takes the model's frequency from the transistors' locked cycles, and at ss its runs then match the
+transistors' trk codes through every cycle (30, 30, 31, 31, 32, 31, 30, 28, 26). The response
+still differs by 79 %: at fixed codes the ss ring's frequency rose by about 0.2 MHz over the run
+(599.65 MHz at 40 to 60 ns, 599.8 to 599.95 MHz after 120 ns, with the trk codes taken out on the
+table's gain), while its supply currents stayed constant to 0.5 %. The cause of that drift was
+not found; an off bank capacitor whose plate floats and leaks at 125 °C would give such a drift, and
+was not checked. The bench keeps attempt 5: both of its choices use only the cycles before the FCW
+step, and the response after the step is compared as before.
 
 ## Reset trim code in the first windows of the transistor run
 
