@@ -201,7 +201,7 @@ Findings of the second review of the plan
      - blocks model_match
      - The correction row judges the DCO's own frequency change (L1), and model_match compares the
        DCO's output phase after the step (L13).
-     - loop bench ``transistor_correction``; ``model_match`` pending (L13)
+     - loop bench ``transistor_correction``, ``model_match`` (L13)
    * - DR17
      - Once dco_core is drawn, a fault planted in its schematic no longer reaches the benches.
      - blocks CI from the layout stage
@@ -249,7 +249,10 @@ holds it is named.
      - The bench first runs the transistor deck itself for 40 ns with regT at zero, so trk holds its
        table preset, and shifts the preset by the offset of the DCO's frequency from the table. A
        reduced deck of the DCO on kit drivers was 1.2 MHz off the loop at ss (doc/failures/loop.md).
-     - loop bench ``transistor_locked_phase`` (0.064, 0.149 and 0.044 steps at tt, ss, ff)
+       The shift uses the table's TRK gain, and in place the ring moves 11 to 13 % more or less per
+       code, so the preset can land a code off: at tt the locked cycles ran 210 kHz fast.
+     - loop bench ``transistor_locked_phase`` (0.250, 0.159 and 0.032 steps at tt, ss, ff); PHE
+       over the locked cycles 0.46 steps at every corner
    * - L3
      - Wander and spur used six reference edges, and the spur was mostly the trk climb of L2.
      - hides a failure
@@ -316,17 +319,16 @@ holds it is named.
      - The transistor run took 13 reference cycles against ten, and CI took 77 minutes and 261
        CPU-minutes on a slower machine.
      - costs CI time
-     - Ten cycles, KLU on the transient decks, the settling run from a phase step; times in
-       doc/loop_bench.md.
-     - ``.ci/run`` prints its own CPU time: 52.5 minutes and 210 CPU-minutes with the whole logic
-       and the model bench, over the budget, so pending ``ci_cpu_time``
+     - Ten cycles, KLU on the transient decks, the settling run from a phase step, trtol 7 on the
+       transistor decks and the TDC trim deck one line a deck; times in doc/loop_bench.md.
+     - ``.ci/run`` prints its own CPU time: 25.3 minutes and 134 CPU-minutes with the transistor
+       decks at trtol 7 and the TDC trim deck one line a deck (210 CPU-minutes before)
    * - L13
      - model_match can pass without testing the loop.
      - blocks model_match
-     - The loop bench runs the transistor run's FCW step in the model from the same presets, with
-       the model's trk table shifted by the DCO offset measured in place, and compares the DCO's
-       output phase (ckv edges against the line through the locked cycles) at every reference edge
-       after the step.
-     - loop bench ``model_match``, pending at 29.2, 213.4 and 5.8 % at tt, ss, ff against 20 %: one
-       trk dither step in the locked cycles decides a fifth of the four-cycle response at tt, and
-       the low preset at ss makes trk climb through the locked cycles (doc/failures/loop.md)
+     - The loop bench runs the transistor run's FCW step in the model from the same presets and
+       compares the DCO's output phase (ckv edges against the line through the locked cycles) at
+       every reference edge after the step. The model's DCO runs at the transistors' frequency over
+       the locked cycles, and starts at the sub-step phase whose PHE over those cycles matches the
+       transistors' (five attempts in doc/failures/loop.md).
+     - loop bench ``model_match`` (7.6, 6.0 and 9.9 % at tt, ss, ff against 20 %)

@@ -28,7 +28,7 @@ dco_core ──p/n──► dco_buf ──ckv──┴────────�
 ## Results
 
 Every figure below was made by `signoff run signoff/adpll.toml` in `.ci/run` on a fresh clone of
-the revision that landed the whole logic (52.5 minutes, 210 CPU-minutes). Rows marked "model" come from the loop model closed around the logic, with its
+the revision that moved the transistor decks to trtol 7 (25.3 minutes, 134 CPU-minutes). Rows marked "model" come from the loop model closed around the logic, with its
 tables measured on the schematic at the corner; every other figure comes from a schematic
 simulation. None comes from an extraction yet. Limits marked "plan" are design aims, not rows of
 the specification.
@@ -49,25 +49,26 @@ the specification.
 | Wrong divider output periods | 0 | 0 | 0 | 0 | dividers bench |
 | dco_core alone: lowest and highest frequency | 288.9, 1122.2 MHz | 184.7, 782.8 MHz | 442.9, 1557.4 MHz | ≤ 450, ≥ 600 MHz after extraction | ring bench (`signoff/dco_core.toml`) |
 | dco_core alone: band overlap | 31.1 % | 30.6 % | 30.6 % | ≥ 10 % after extraction | ring bench |
-| Lock wander, last ten cycles after a phase step of four TDC steps | 33 ps | 19 ps | 26 ps | ≤ 250 ps | loop bench, settling run |
+| Lock wander, last ten cycles after a phase step of four TDC steps | 16 ps | 26 ps | 19 ps | ≤ 250 ps | loop bench, settling run |
 | Phase error over the last ten cycles | 0.514 steps | 0.514 steps | 0.510 steps | < 1 step (own row) | loop bench, settling run |
-| Cycles from the phase step to settled | 15 | 13 | 13 |  | loop bench, settling run |
-| Offset of the DCO in the loop from its code table | −114.2 kHz | +1194.7 kHz | −988.6 kHz |  | loop bench, transistor deck with trk held |
+| Cycles from the phase step to settled | 13 | 13 | 14 |  | loop bench, settling run |
+| Offset of the DCO in the loop from its code table | −756.5 kHz | +703.3 kHz | −1572.9 kHz |  | loop bench, transistor deck with trk held |
+| Delays for the settling run's stand-ins: ref_b, ckv8, smp after the window | 268, 273, 1053 ps | 329, 380, 1279 ps | 219, 192, 779 ps |  | loop bench, transistor deck with trk held |
 | FCW step of the transistor run, in 1/256 | 19 | 30 | 11 | within 80 % of half the TRK range, at most 32 | loop bench |
 | Count errors of the VPA | 0 | 0 | 0 | 0 (own row) | loop bench, transistor run |
-| Lock wander over the four locked cycles | 7.5 ps | 17.0 ps | 9.2 ps | ≤ 250 ps (own row) | loop bench, transistor run |
-| The same in TDC steps | 0.066 | 0.149 | 0.080 | ≤ 1 step (own row) | loop bench, transistor run |
-| Reference spur over the locked cycles | −65.7 dBc | −56.4 dBc | −68.7 dBc | ≤ −35 dBc | loop bench, transistor run |
-| trk change after the FCW step | −3.45 codes | −2.98 codes | −3.42 codes |  | loop bench, transistor run |
-| DCO frequency change per trk code, over the code table's TRK gain | 0.895 | 0.764 | 0.914 | 0.5 to 2 (own row) | loop bench, transistor run |
+| Lock wander over the four locked cycles | 28.5 ps | 18.2 ps | 3.7 ps | ≤ 250 ps (own row) | loop bench, transistor run |
+| The same in TDC steps | 0.250 | 0.159 | 0.032 | ≤ 1 step (own row) | loop bench, transistor run |
+| Reference spur over the locked cycles | −64.6 dBc | −64.8 dBc | −56.9 dBc | ≤ −35 dBc | loop bench, transistor run |
+| trk change after the FCW step | −3.70 codes | −3.83 codes | −3.75 codes |  | loop bench, transistor run |
+| DCO frequency change per trk code, over the code table's TRK gain | 1.126 | 1.127 | 0.893 | 0.5 to 2 (own row) | loop bench, transistor run |
 | Power of the analog blocks | 3.30 mW | 2.21 mW | 4.87 mW | whole IP ≤ 22 mW at tt | loop bench, transistor run |
-| Model against transistors, DCO output phase after the FCW step | 29.2 % | 213.4 % | 5.8 % | ≤ 20 % (pending) | loop bench, model step against the transistor run |
+| Model against transistors, DCO output phase after the FCW step | 7.6 % | 6.0 % | 9.9 % | ≤ 20 % | loop bench, model step against the transistor run |
 | Lock time from reset release, worst of FCW 9, 10.5 and 12 | 2.71 µs | 3.73 µs | 3.85 µs | ≤ 5 µs | model bench (model) |
-| Tracking bandwidth, −3 dB | 1.194 MHz | 1.222 MHz | 1.239 MHz | 0.5 to 2 MHz | model bench (model) |
-| Tracking peaking | 0.29 dB | 0.10 dB | 0.27 dB | ≤ 1.5 dB | model bench (model) |
-| Jitter, 10 kHz to 25 MHz, FCW 12 | – | 7.81 ps | – | ≤ 15 ps at ss | model bench (model, estimated from .noise and impulse sensitivity) |
+| Tracking bandwidth, −3 dB | 1.186 MHz | 1.222 MHz | 1.244 MHz | 0.5 to 2 MHz | model bench (model) |
+| Tracking peaking | 0.35 dB | 0.10 dB | 0.24 dB | ≤ 1.5 dB | model bench (model) |
+| Jitter, 10 kHz to 25 MHz, FCW 12 | – | 7.83 ps | – | ≤ 15 ps at ss | model bench (model, estimated from .noise and impulse sensitivity; doc/plots/phase_noise_ss.png) |
 | of which loop quantisation (TDC and TRK steps) | – | 6.83 ps | – |  | model bench (model) |
-| of which DCO, white and flicker together | – | 3.77 ps | – |  | model bench (model, estimated) |
+| of which DCO, white and flicker together | – | 3.74 ps | – |  | model bench (model, estimated) |
 | DCO L(1 MHz) at 600 MHz | – | −101.2 dBc/Hz | – | plan: ≤ −100 dBc/Hz at ss | model bench (schematic, estimated from .noise and impulse sensitivity) |
 | Logic bench, failed cases of 34 | 0 | | | 0 | logic bench (model, committed corner tables), no corners |
 | Logic outputs unknown after reset | 0 | | | 0 | logic bench, Icarus reset test |
@@ -80,9 +81,11 @@ steps at cycle 6 and lasts 36 reference cycles. The transistor run holds all nin
 logic for ten reference cycles, started in lock at FCW 12 and stepped down after three locked
 cycles, by 1/8 or by the largest step within 80 % of half the TRK range, beyond which the logic
 restarts at PVT. Its trk preset comes from the same deck cut to 40 ns with trk held, so that the
-offset of the DCO in the loop is measured where it applies. The same step then runs in the model
-from the same presets, and the two DCO output phases are compared; that row stands pending
-(doc/failures/loop.md). The model bench measures the corner's DCO and TDC tables on the schematic,
+offset of the DCO in the loop is measured where it applies; the same short deck gives the settling
+run's stand-ins their delays. The same step then runs in the model from the same presets, with the
+model's DCO at the transistors' frequency over their locked cycles and started at the sub-step phase
+that reproduces their PHE there, and the two DCO output phases after the step are compared
+(doc/loop_bench.md, doc/failures/loop.md). The model bench measures the corner's DCO and TDC tables on the schematic,
 runs cold starts and a reference phase modulation in the model, and at the slow corner adds the DCO
 noise from impulse sensitivity and .noise and a 400 µs jitter run (doc/model.md). The ring bench of
 `signoff/dco_core.toml` measures dco_core alone with its taps loaded by dco_buf, and its rows stay

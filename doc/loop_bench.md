@@ -81,30 +81,40 @@ sampling time. The attempts that led here are in doc/failures/loop.md.
 ## CPU time
 
 Elapsed times that ngspice reported in the loop bench of the `.ci/run` pass on a fresh clone of the
-revision that landed the whole logic, with the benches of all three corners and both configurations
-running side by side on eight cores. Earlier passes of nearly the same decks took 15 to 70 % longer
-on the same machine, so these figures move by that much.
+revision that moved the transistor decks to trtol 7, with the benches of all three corners and both
+configurations running side by side on eight cores; the pass before it (the revision that landed
+the whole logic, trtol 1) is beside it. Passes of nearly the same decks have moved by 15 to 70 % on
+the same machine with its load, so these figures move by that much.
 
-| Run | tt | ss_1v14_125c | ff_1v26_m40c |
-|---|---|---|---|
-| transistor run, ten reference cycles, KLU | 1,652 s | 1,296 s | 1,862 s |
-| transistor deck cut to 40 ns, trk held | 383 s | 297 s | 403 s |
-| settling run, 36 reference cycles, KLU | 151 s | 138 s | 117 s |
-| whole bench, wall clock | 2,201 s | 1,738 s | 2,392 s |
+| Run | tt | ss_1v14_125c | ff_1v26_m40c | before (tt, ss, ff) |
+|---|---|---|---|---|
+| transistor run, ten reference cycles, KLU, xtrtol=7 | 668 s (6,572 points) | 611 s (6,404) | 690 s (6,809) | 1,652, 1,296, 1,862 s (11,854 points at tt) |
+| transistor deck cut to 40 ns, trk held | 146 s | 121 s | 156 s | 383, 297, 403 s |
+| settling run, 36 reference cycles, KLU, trtol 1 | 74 s | 77 s | 109 s | 151, 138, 117 s |
+| step model, 16 start delays | about 30 s of CPU | | | one run |
+| whole bench, wall clock | 914 s | 801 s | 897 s | 2,201, 1,738, 2,392 s |
 
 | Pass | Elapsed | CPU (user) | Note |
 |---|---|---|---|
 | first loop, first pass | 44 min | 142 CPU-minutes | the correction row failed at ss, so `signoff/dco_core.toml` did not run |
 | first loop, second pass | 54 min | 186 CPU-minutes | both configurations, SIGNOFF OPEN |
 | whole logic | 52.5 min | 210 CPU-minutes | both configurations side by side, the model and logic benches and the fault added, SIGNOFF OPEN |
+| trtol 7 on the transistor decks | 25.3 min | 134 CPU-minutes (and 0.9 of system time) | the trim deck one line a deck, fitted stand-in delays, the step model from the transistors' locked cycles; SIGNOFF OPEN, model_match met |
 
-The pass is over the 150 CPU-minute budget, and the item stands in `signoff/pending`. The transistor
-runs cost about 80 CPU-minutes of it, and the TDC and its edge blocks about three quarters of those
-(doc/swaps.md). The model bench takes about 8.5 CPU-minutes at tt and ff and 25 at ss_1v14_125c,
-where the DCO noise decks and the four 400 µs jitter runs come on top of its tables. The other large
-items are the tdc bench (about 8 CPU-minutes a corner), the dco bench (about 4), the deck cut to
-40 ns (5 to 7), the loop bench's own code search and trim (about 4), the dividers bench (about 2.5),
-the ring bench (about 2.4) and the logic bench with its fault (about 2 in all).
+Three changes brought the pass under the 150 CPU-minute budget. ngspice lowers trtol from 7 to 1 in
+any deck with an XSPICE device, so the transistor decks had taken time steps of 17 ps on average
+under a truncation tolerance seven times tighter than the other decks'; `.options xtrtol=7` gives
+them the trtol of every other deck of the benches, and the transistor run fell from 11,854 to 6,572 time
+points at tt. The settling run keeps trtol 1, since at 7 its event stand-ins met time steps that
+ngspice rejected after Icarus had moved on (doc/failures/loop.md). The ring runs about 0.045 %
+slower at trtol 7 (ad hoc runs on the first 18 ns of the deck), which the in-place offset takes up:
+it moved from −114, +1,195 and −989 kHz to −757, +703 and −1,573 kHz at tt, ss and ff. And the
+TDC trim deck, which held all 16 lines in one transient so that every line's edges set every
+line's time step, runs one line a deck, stopped once the tap after the last one read has crossed:
+at tt that took 43 s of CPU against 72 s, with the same steps to 0.02 ps. The tdc, model and loop
+benches each run it. Three ramp cycles in place of four would have saved 166 s of CPU a corner in
+the tdc bench, but moved the gating ratio at tt from 0.3187 to 0.3236 against the row's 0.3333, so
+the bench keeps four (ad hoc run).
 
 KLU was tried on the transient decks and kept there. On the first 50 ns of the transistor run at tt
 it took 349 s against 386 s for the default solver (9 % less), on ten cycles of the settling run
@@ -114,30 +124,34 @@ pair. On the ring bench at tt, whose decks hold only the DCO, it gave no gain (1
 
 ## Results
 
-From the `.ci/run` pass of the whole logic (schematic):
+From the `.ci/run` pass of the revision that moved the transistor decks to trtol 7 (schematic):
 
 | Figure | tt | ss_1v14_125c | ff_1v26_m40c | Run |
 |---|---|---|---|---|
-| dco_offset_khz | −114.2 | +1194.7 | −988.6 | transistor deck cut to 40 ns |
-| preset_trk | 28.87 | 30.36 | 42.37 | |
+| dco_offset_khz | −756.5 | +703.3 | −1572.9 | transistor deck cut to 40 ns |
+| preset_trk | 33.11 | 32.41 | 48.75 | |
 | fcw_step_lsb | 19 | 30 | 11 | |
-| lock_wander_ps | 33 | 19 | 26 | settling |
+| stand_in_ref_b_ps, stand_in_ckv8_ps, stand_in_smp_settle_ps | 268, 273, 1053 | 329, 380, 1279 | 219, 192, 779 | transistor deck cut to 40 ns |
+| lock_wander_ps | 16 | 26 | 19 | settling |
 | final_phase_error_steps | 0.514 | 0.514 | 0.510 | settling |
-| settling_cycles | 15 | 13 | 13 | settling |
+| settling_cycles | 13 | 13 | 14 | settling |
 | transistor_count_errors | 0 | 0 | 0 | transistors |
-| transistor_wander_ps | 7.5 | 17.0 | 9.2 | transistors |
-| locked_wander_steps | 0.066 | 0.149 | 0.080 | transistors |
-| locked_phe_steps | 0.457 | 1.484 | 0.510 | transistors (trace) |
-| ref_spur_dbc | −65.7 | −56.4 | −68.7 | transistors |
+| transistor_wander_ps | 28.5 | 18.2 | 3.7 | transistors |
+| locked_wander_steps | 0.250 | 0.159 | 0.032 | transistors |
+| locked_phe_steps | 0.457 | 0.457 | 0.453 | transistors (trace) |
+| ref_spur_dbc | −64.6 | −64.8 | −56.9 | transistors |
 | power_analog_mw | 3.30 | 2.21 | 4.87 | transistors |
-| trk_change_codes | −3.45 | −2.98 | −3.42 | transistors |
-| correction_khz_per_code | 135.8 | 183.3 | 83.4 | transistors |
+| trk_change_codes | −3.70 | −3.83 | −3.75 | transistors |
+| correction_khz_per_code | 170.8 | 270.4 | 81.4 | transistors |
 | trk_gain_khz (code table) | 151.7 | 239.9 | 91.2 | dco runs of the bench |
-| correction_gain_ratio | 0.895 | 0.764 | 0.914 | transistors |
-| model_error_pct | 29.2 | 213.4 | 5.8 | model step against transistors |
+| correction_gain_ratio | 1.126 | 1.127 | 0.893 | transistors |
+| model_offset_khz | −591.8 | +747.1 | −1601.3 | transistors, locked cycles |
+| model_shift_steps, model_phe_mismatch | 0.688, 0 | 0.563, 0 | 0.938, 0.0117 | step model |
+| model_error_pct | 7.6 | 6.0 | 9.9 | model step against transistors |
 
-At ss_1v14_125c the preset is still about one code low: trk rises from 30 to 32 over the locked
-cycles and PHE in the trace reaches 1.48 steps, while the edges hold the delay within 17 ps
-(0.15 steps). The model's DCO starts on the target there and does not climb, which is most of its
-213 % (doc/failures/loop.md). Every figure is from the schematic. The spur comes from four reference
-cycles of a noiseless run, so it shows deterministic coupling only.
+The locked PHE now stays below one step at every corner (L2). At ff no start delay reproduces the
+transistors' PHE exactly: every one reads 9/256 of a period where the transistors read 8/256, one
+step of the PHE word, so all sixteen tie and the commonest trace is kept. At tt the wander over the
+four locked cycles is 28.5 ps, a quarter of a TDC step, against 7.5 ps at trtol 1 in the pass
+before; the row allows 250 ps and one step. The spur comes from four reference cycles of a
+noiseless run, so it shows deterministic coupling only. Every figure is from the schematic.

@@ -377,6 +377,11 @@ From `signoff sim signoff/adpll.toml model` at each corner (schematic).
 | ss_1v14_125c | 1003.9 kHz (1588 ppm) | 5.643 ns | 314.1 ps | 3.73, 3.69, 3.63 µs | 3.73 | 1.222 | 0.100 | 511 |
 | ff_1v26_m40c | 80.8 kHz (134 ppm) | 4.448 ns | 305.1 ps | 3.39, 3.25, 3.85 µs | 3.85 | 1.239 | 0.267 | 533 |
 
+In the `.ci/run` pass of the revision that moved the loop's transistor decks to trtol 7 (the model
+bench itself unchanged but for the TDC trim deck, one line a deck) the figures were 2.71, 3.73 and
+3.85 µs, 1.186, 1.222 and 1.244 MHz, and 0.352, 0.100 and 0.239 dB at tt, ss_1v14_125c and
+ff_1v26_m40c, within the spread that the peaking and bandwidth show from run to run.
+
 No pvt or acq code moved during the modulation at any corner. At tt the lol bit was set. Near
 2.4 MHz |1 − H| is largest (about 1.3), and the phase error reaches about 4.1 steps there, just
 over the 4-step threshold of loss of lock. lol clears the lock output but does not act on the loop.

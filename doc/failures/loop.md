@@ -119,6 +119,15 @@ not found; an off bank capacitor whose plate floats and leaks at 125 °C would g
 was not checked. The bench keeps attempt 5: both of its choices use only the cycles before the FCW
 step, and the response after the step is compared as before.
 
+In the loop bench at ff_1v26_m40c with the transistor decks at trtol 7, every start delay read a PHE
+of 9/256 of a period over the locked cycles where the transistors read 8/256, so all sixteen tied,
+and the middle index that the tie fell back on was the one delay whose trk codes after the step
+differed from the other fifteen's: 116.7 % against 9.9 to 10.4 % for the rest. Where the locked
+cycles cannot tell the delays apart, the bench now keeps one of those whose whole trace is the
+commonest, the likeliest outcome for a phase that is equally likely anywhere in the step. In the
+`.ci/run` pass of that revision model_match was 7.6, 6.0 and 9.9 % at tt, ss_1v14_125c and
+ff_1v26_m40c, and the row is met.
+
 ## Reset trim code in the first windows of the transistor run
 
 With the whole logic behind the wrapper, the trim outputs came from the ckr domain, which is held in
