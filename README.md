@@ -119,6 +119,8 @@ make loop     # netlists the cells and runs the loop bench at the typical corner
 make test     # netlists the cells and runs the tests
 make lint     # Verilator lint and a Yosys elaboration with no latch
 make cases    # remakes the model's corner tables in tests/cases from the dco and tdc benches
+make plots    # redraws doc/plots from the bench outputs in build/ (python3 doc/plots.py --only NAME for one)
+make crossings  # each block's shortest bench at the crossings of the ranges, into doc/crossings.md
 ```
 
 Both targets install the Python packages they need. `make signoff` runs `signoff run` on

@@ -25,12 +25,11 @@ row verdict it printed is listed, misses included.
 
 ## tdc
 
-- tdc ss_1v14_m40c: the command of bench tdc had not finished after 30 minutes (patience = 3 triples every time-out); see build/signoff/crossings.sim.tdc/spec/tdc/ss_1v14_m40c/command.log
-- row tdc_step, not measured: 1 of 1 runs gave no value: at ss_1v14_m40c, the command of bench tdc had not finished after 30 minutes (patience = 3 triples every time-out); see build/signoff/crossings.sim.tdc/spec/tdc/ss_1v14_m40c/command.log
-- row tdc_span, not measured: 1 of 1 runs gave no value: at ss_1v14_m40c, the command of bench tdc had not finished after 30 minutes (patience = 3 triples every time-out); see build/signoff/crossings.sim.tdc/spec/tdc/ss_1v14_m40c/command.log
-- row tdc_window_margin, not measured: 1 of 1 runs gave no value: at ss_1v14_m40c, the command of bench tdc had not finished after 30 minutes (patience = 3 triples every time-out); see build/signoff/crossings.sim.tdc/spec/tdc/ss_1v14_m40c/command.log
-- row tdc_sclk_margin, not measured: 1 of 1 runs gave no value: at ss_1v14_m40c, the command of bench tdc had not finished after 30 minutes (patience = 3 triples every time-out); see build/signoff/crossings.sim.tdc/spec/tdc/ss_1v14_m40c/command.log
-- tdc ss_1v14_m40c: the run failed with exit 1: 
+- tdc ss_1v14_m40c: step_ps=116.61, span_steps=9.08, gating_ratio=0.3266, window_margin_steps=2.05, sclk_after_leg_ps=317.2, trim_cs=2, trim_va=0, untrimmed_step_ps=166.07, line_step_ps=112.17, step_min_ps=102.56, step_max_ps=250.21, window_ns=3.602, enter_ps=264.3, leg_off_ps=335.6, hold_ps=118.2, sclk_after_en_ps=649.5, smp_delay_ns=5.167, gated_current_ua=86.69, running_current_ua=265.42
+- row tdc_step, met on the schematic: 116.61 ps (at least 100, at most 125) at ss_1v14_m40c
+- row tdc_span, met on the schematic: 9.08 steps (at least 4) at ss_1v14_m40c
+- row tdc_window_margin, met on the schematic: 2.05 steps (at least 1) at ss_1v14_m40c
+- row tdc_sclk_margin, met on the schematic: 317.2 ps (at least 50) at ss_1v14_m40c
 - tdc ff_1v14_125c: step_ps=116.15, span_steps=9.55, gating_ratio=0.3433, window_margin_steps=2.32, sclk_after_leg_ps=107.6, trim_cs=2, trim_va=3, untrimmed_step_ps=99.43, line_step_ps=112.29, step_min_ps=66.79, step_max_ps=145.22, window_ns=3.632, enter_ps=167.5, leg_off_ps=236.2, hold_ps=81.7, sclk_after_en_ps=342.4, smp_delay_ns=4.566, gated_current_ua=136.32, running_current_ua=397.12
 - row tdc_step, met on the schematic: 116.15 ps (at least 100, at most 125) at ff_1v14_125c
 - row tdc_span, met on the schematic: 9.55 steps (at least 4) at ff_1v14_125c
@@ -58,4 +57,4 @@ row verdict it printed is listed, misses included.
 - dividers tt_passives_bcs: count_errors=0, dco_top_mhz=1126.3, dco_bottom_mhz=312.6, cks_after_count_ps=310, cks_before_count_ps=497, ckr_after_cks_ps=883, ref_b_delay_ps=247
 - row divider_counts, met on the schematic: 0 (at most 0) at tt_passives_bcs
 
-Rows missed or runs failed: 1.
+Rows missed or runs failed: 0.

@@ -102,3 +102,14 @@ The ramp first fitted only the first rising edge of each of the four words, and 
 ## Flip-flop current in running mode
 
 The complement inverter of each flip-flop follows its tap, so with gate = 0 it toggles at the ckv rate. In the per-cell supply run (trim cs=3, va=3, tt, before the cs legs were shortened) saff_bank drew 41 µA running against 315 µA for tdc_line, which is 0.13 of the line and over the 0.1 aim. With gate = 1 it drew 19 µA, which is 0.06. A NAND of the tap with en in place of the inverter would stop that toggling outside the window, at the cost of two devices per flip-flop.
+
+## The tdc bench at the cold slow crossing
+
+In the first crossing runs (`make crossings`, schematic) the tdc bench did not finish at ss, 1.14 V
+and −40 °C within its 30 minutes. Its ramp and running decks hold the whole TDC, and there the
+operating point takes minutes of dynamic gmin stepping (an operating-point deck of the running
+bench alone took 171 s of CPU; with 1 TΩ from every node to ground it took 160 s, so that was not
+the cause and was not kept), and the transient runs slowly: the running deck took 1,036 s for
+841 time points, against 105 to 240 s at the other corners. Nothing was wrong with the circuit. The
+crossing runner now gives the tdc bench 120 minutes, and in the next run every tdc row was met at
+that crossing (step 116.6 ps, span 9.08 steps, window margin 2.05 steps, sclk margin 317 ps).
