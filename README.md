@@ -90,7 +90,9 @@ runs cold starts and a reference phase modulation in the model, and at the slow 
 noise from impulse sensitivity and .noise and a 400 µs jitter run (doc/model.md). The ring bench of
 `signoff/dco_core.toml` measures dco_core alone with its taps loaded by dco_buf, and its rows stay
 pending until the block is drawn. Rows that need the flow or the layout are not measured yet and
-stand in `signoff/pending`, as do the unbuilt parts of the design.
+stand in `signoff/pending`, as do the unbuilt parts of the design. Outside CI, `make crossings` ran
+the dco, tdc and dividers benches at ss, 1.14 V, −40 °C; ff, 1.14 V, 125 °C; and tt with worst and
+with best passives, and every row was met there (doc/crossings.md, schematic).
 
 The logic bench (no corners) closes the logic around the model on committed corner tables
 (tests/cases) in 34 cocotb cases, among them cold starts at every corner, FCW steps, a stopping
