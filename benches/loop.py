@@ -302,12 +302,12 @@ def model_step_run(folder, codes, trim, offset, smp_settle, transistor_phe):
              "trk_hz": [codes["trk_table_mhz"][code] * 1e6 for code in trk_codes], "offset_hz": offset,
              "cs": trim["cs"], "va": trim["va"], "step_s": trim["step_s"], "window_s": trim["window_s"],
              "smp_delay_s": trim["window_s"] + smp_settle}
+    data = {"preset": transistor_presets(codes, trim), "table": table,
+            "first_reference_s": FIRST_REFERENCE, "stop_s": TRANSISTOR_STOP}
     runs, scores, histories = [], [], []
     for shift in range(SHIFTS):
-        data = {"preset": transistor_presets(codes, trim), "table": table,
-                "first_reference_s": FIRST_REFERENCE, "stop_s": TRANSISTOR_STOP,
-                "dco_delay_s": shift * trim["step_s"] / SHIFTS}
-        run = step_model_runner.run(folder / f"shift_{shift}", data)
+        run = step_model_runner.run(folder / f"shift_{shift}",
+                                    dict(data, dco_delay_s=shift * trim["step_s"] / SHIFTS))
         runs.append(run)
         scores.append(loop_measure.trace_mismatch({ckr: line["phe"] for ckr, line in run["trace"].items()},
                                                   transistor_phe, range(LOCKED_FROM, STEP_AT + 1)))

@@ -21,8 +21,6 @@ from model import jitter  # noqa: E402
 DCO_CSV = "signoff/adpll.sim.dco/spec/dco/tt/dco_points.csv"
 LOOP = "signoff/adpll.sim.loop"
 JITTER = "signoff/adpll.sim.model/spec/model/ss_1v14_125c/jitter.json"
-# the jitter row's band
-BAND = (10e3, 25e6)
 
 
 def finished(folder, figure):
@@ -134,7 +132,8 @@ def phase_noise_figure(frequency, spectra, carrier, white, flicker, jitter_ps):
     """L(f) of the locked loop by source, and of the free-running DCO from the same noise levels:
     white period jitter gives f0^2 sigma^2 / (T f^2), flicker S_y = h / f gives f0^2 h / (2 f^3)."""
     # densities averaged in power over bins of a tenth of a decade, so that each line reads
-    edges = 10 ** np.arange(math.log10(BAND[0]), math.log10(BAND[1]) + 0.05, 0.1)
+    low, high = jitter.BAND
+    edges = 10 ** np.arange(math.log10(low), math.log10(high) + 0.05, 0.1)
     index = np.digitize(frequency, edges)
     kept = [k for k in range(1, edges.size) if np.any(index == k)]
     f = np.array([np.mean(frequency[index == k]) for k in kept])
@@ -181,6 +180,7 @@ def main():
 
     # a trace grows while its run goes on, so no input is read before the bench has printed the
     # figures of its run, and every input is read before any file is written
+    loop = (options.loop or options.build / LOOP) / "spec" / "loop" / "tt"
     makers = {
         "dco_tuning.png": lambda: dco_figure(*read_dco(options.build / DCO_CSV)),
         "lock_transient.png": lambda: settling_figure(read_run(loop / "settling", "settling_cycles")),
@@ -190,7 +190,6 @@ def main():
     unknown = set(options.only or []) - set(makers)
     if unknown:
         sys.exit(f"plots: no plot named {', '.join(sorted(unknown))}")
-    loop = (options.loop or options.build / LOOP) / "spec" / "loop" / "tt"
     figures = {name: make() for name, make in makers.items() if not options.only or name in options.only}
     options.out.mkdir(parents=True, exist_ok=True)
     for name, figure in figures.items():
