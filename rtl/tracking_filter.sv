@@ -61,7 +61,8 @@ module tracking_filter (
   assign y3_next = clear ? '0 : smooth(y3, y2_next, lambda);
   assign y4_next = clear ? '0 : smooth(y4, y3_next, lambda);
 
-  assign product = $signed({1'b0, regt}) * y4_next;
+  // the product reads the registered last stage, a pipeline cut that adds one cycle of loop latency
+  assign product = $signed({1'b0, regt}) * y4;
 
   // proportional alpha / 32, integral 2^-rho_shift, each rounded half up
   assign rho_drop      = 6'(PRODUCT_FRACTION - INTEGRAL_FRACTION) + 6'(rho_shift);
