@@ -7,7 +7,7 @@ CELLS := dco_core dco_buf tdc_line edge_aligner edge_enabler saff_bank vpa_div8 
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all deps netlist lint test loop cases crossings signoff clean
+.PHONY: all deps netlist lint test loop cases crossings fcw-sweep signoff clean
 
 all: netlist lint
 
@@ -69,6 +69,14 @@ build/plots.stamp:
 	@mkdir -p build
 	$(PYTHON) -m pip install -q matplotlib
 	@touch $@
+
+# cold start of the model at every FCW code, at each corner on the committed tables; writes doc/fcw_sweep.md
+FCW_SWEEP_WORKERS ?= 3
+FCW_SWEEP_CORNERS ?= $(CORNERS)
+FCW_SWEEP_OUT ?= doc/fcw_sweep.md
+
+fcw-sweep: deps
+	$(PYTHON) benches/fcw_sweep.py --workers $(FCW_SWEEP_WORKERS) --corners $(FCW_SWEEP_CORNERS) --out $(FCW_SWEEP_OUT)
 
 # each block's shortest bench at the crossings, once, outside CI; writes doc/crossings.md
 crossings: deps netlist
