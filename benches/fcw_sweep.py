@@ -9,7 +9,7 @@ import resource
 import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor, as_completed
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -42,6 +42,7 @@ class Result:
     state: str
     cal_fail: int
     lock_output: int | None
+    row: dict = field(default_factory=dict, compare=False, repr=False)
 
     def misses(self):
         found = []
@@ -98,7 +99,7 @@ def parse_row(row, where="row"):
         raise SweepError(f"{where} is garbled: {error!r}") from None
     if not state or cal_fail not in (0, 1) or lock_output not in (0, 1, None) or not row["corner"]:
         raise SweepError(f"{where} is garbled: {dict(row)}")
-    return Result(row["corner"], code, lock_time, state, cal_fail, lock_output)
+    return Result(row["corner"], code, lock_time, state, cal_fail, lock_output, dict(row))
 
 
 def read_results(path):
@@ -109,8 +110,14 @@ def read_results(path):
         return [parse_row(row, f"{path} line {number + 2}") for number, row in enumerate(csv.DictReader(handle))]
 
 
-def summarise(corner, results, codes=CODES):
+def code_list(codes, shown=24):
+    text = " ".join(f"{code:03x}" for code in codes[:shown])
+    return text + (f" and {len(codes) - shown} more" if len(codes) > shown else "")
+
+
+def summarise(corner, results, codes=None):
     """Failures by code and the worst lock time with its code; every code must have exactly one result."""
+    codes = CODES if codes is None else codes
     by_code = {}
     for result in results:
         if result.corner != corner:
@@ -120,10 +127,10 @@ def summarise(corner, results, codes=CODES):
         by_code[result.code] = result
     missing = sorted(set(codes) - set(by_code))
     if missing:
-        raise SweepError(f"{corner}: {len(missing)} codes have no result: {' '.join(f'{c:03x}' for c in missing)}")
+        raise SweepError(f"{corner}: {len(missing)} codes have no result: {code_list(missing)}")
     extra = sorted(set(by_code) - set(codes))
     if extra:
-        raise SweepError(f"{corner}: results for codes outside the sweep: {' '.join(f'{c:03x}' for c in extra)}")
+        raise SweepError(f"{corner}: results for codes outside the sweep: {code_list(extra)}")
 
     failures, worst = [], None
     for code in sorted(by_code):
@@ -174,9 +181,10 @@ def report(summaries, generator, revision_text):
                   "|---|---|---|---|---|---|---|---|"]
         for result in summary.failures:
             output = "" if result.lock_output is None else result.lock_output
-            lines.append(f"| 0x{result.code:03x} | {result.code / 256:.6g} | "
-                         f"{', '.join(fcw_classes(result.code, windows)) or 'none'} | {microseconds(result.lock_time)} | "
-                         f"{result.state} | {result.cal_fail} | {output} | {', '.join(result.misses())} |")
+            classes = ", ".join(fcw_classes(result.code, windows)) or "none"
+            lines.append(f"| 0x{result.code:03x} | {result.code / 256:.6g} | {classes} | "
+                         f"{microseconds(result.lock_time)} | {result.state} | {result.cal_fail} | {output} | "
+                         f"{', '.join(result.misses())} |")
     return "\n".join(lines) + "\n"
 
 
@@ -230,15 +238,14 @@ def sweep(corners, workers, build):
 
 
 def write_csv(path, results):
+    """Every row of the shares as the worker wrote it, by corner and code, with its misses."""
+    rows = [dict(result.row, miss="; ".join(result.misses()))
+            for corner in results for result in sorted(results[corner], key=lambda r: r.code)]
+    names = list(dict.fromkeys(name for row in rows for name in row)) or ["corner", "code", "miss"]
     with open(path, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(("corner", "code", "fcw", "lock_time_s", "state", "cal_fail", "lock_output", "miss"))
-        for corner in results:
-            for result in sorted(results[corner], key=lambda r: r.code):
-                writer.writerow((corner, f"{result.code:03x}", f"{result.code / 256:.8f}",
-                                 "" if result.lock_time is None else f"{result.lock_time:.6e}", result.state,
-                                 result.cal_fail, "" if result.lock_output is None else result.lock_output,
-                                 "; ".join(result.misses())))
+        writer = csv.DictWriter(handle, names)
+        writer.writeheader()
+        writer.writerows(rows)
 
 
 def main(argv=None):

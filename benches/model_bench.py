@@ -23,7 +23,37 @@ import noise  # noqa: E402
 import spicerun  # noqa: E402
 import tdc  # noqa: E402
 
-FCWS = (9.0, 10.5, 12.0)
+# cold starts of the lock_time row, by FCW code. Each class window where the TRIM rule changes (within
+# 4/256 of k + 1/16, k - 1/16, k + 3/32, k - 3/32 and k) gives one code, and the windows of a class take
+# in turn, by k, the low end, the high end and a pick inside. The picks inside and six codes from outside
+# every window were drawn once with numpy's default_rng(23) (tests/test_model_bench.py draws them again).
+LOCK_CODES = {
+    0x900: "FCW 9, bottom of the range",
+    0x904: "9 window, high end (its low end is FCW 9)",
+    0x90C: "9 + 1/16 window, low end",
+    0x914: "9 + 3/32 window, low end",
+    0x95A: "drawn from the rest",
+    0x9E4: "10 - 3/32 window, low end",
+    0x9EC: "10 - 1/16 window, low end",
+    0xA04: "10 window, high end",
+    0xA14: "10 + 1/16 window, high end",
+    0xA1C: "10 + 3/32 window, high end",
+    0xA49: "drawn from the rest",
+    0xA6C: "drawn from the rest",
+    0xA80: "FCW 10.5, middle of the range",
+    0xAEC: "11 - 3/32 window, high end",
+    0xAF4: "11 - 1/16 window, high end",
+    0xB00: "11 window, inside",
+    0xB0D: "11 + 1/16 window, inside",
+    0xB19: "11 + 3/32 window, inside",
+    0xB20: "drawn from the rest",
+    0xB33: "drawn from the rest",
+    0xB51: "drawn from the rest",
+    0xBE6: "12 - 3/32 window, inside",
+    0xBEE: "12 - 1/16 window, inside",
+    0xBFC: "12 window, low end (its high end is FCW 12)",
+    0xC00: "FCW 12, top of the range",
+}
 PLAN = {"frequencies_hz": [round(float(f), 1) for f in np.geomspace(50e3, 10e6, 16)],
         "amplitude_steps": 3.0, "settle_s": 6e-6, "measure_s": 36e-6, "min_periods": 12}
 CASES = "model_cases.py"
@@ -34,6 +64,12 @@ JITTER_CORNERS = ("ss_1v14_125c",)
 
 class BenchError(RuntimeError):
     pass
+
+
+class LockError(BenchError):
+    def __init__(self, message, times):
+        super().__init__(message)
+        self.times = times
 
 
 def cpu_seconds():
@@ -59,7 +95,8 @@ def run_model(folder, table_path):
     failed = logic.run_cocotb(logic.sources(), folder, [Path(CASES).stem], expected,
                               paths=[ROOT / "tests" / "logic", BENCHES],
                               extra_env={"MODEL_TABLE": str(table_path), "MODEL_RESULTS": str(results),
-                                         "MODEL_PLAN": json.dumps(PLAN)})
+                                         "MODEL_PLAN": json.dumps(PLAN),
+                                         "MODEL_LOCK_CODES": json.dumps(list(LOCK_CODES))})
     return failed, results
 
 
@@ -71,15 +108,27 @@ def read_json(path):
 
 
 def lock_times(results):
-    """Model lock time at each FCW in s, and the worst; a run that never locked stops the bench."""
-    times = {}
-    for fcw in FCWS:
-        data = read_json(results / f"lock_fcw_{fcw:g}.json")
+    """Model lock time in s at each code of LOCK_CODES, and the worst as (time, code); a code without a lock
+    time stops the bench, with every such code named."""
+    times, unlocked = {}, []
+    for code in LOCK_CODES:
+        data = read_json(results / f"lock_fcw_{code:03x}.json")
         locked = data.get("lock_time_s")
-        if data.get("fcw") != fcw or locked is None or not np.isfinite(locked) or locked <= 0:
-            raise BenchError(f"the cold start at FCW {fcw:g} gave no lock time ({locked})")
-        times[fcw] = float(locked)
-    return times, max(times.values())
+        if data.get("code") != code:
+            raise BenchError(f"lock_fcw_{code:03x}.json holds code {data.get('code')}")
+        if locked is None or not np.isfinite(locked) or locked <= 0:
+            unlocked.append(f"0x{code:03x} ({locked})")
+            continue
+        times[code] = float(locked)
+    if unlocked:
+        raise LockError(f"no lock time at FCW {', '.join(unlocked)}", times)
+    worst = max(times, key=lambda code: (times[code], -code))
+    return times, (times[worst], worst)
+
+
+def print_lock_times(times):
+    for code, locked in sorted(times.items()):
+        print(f"lock_time_fcw_{code:03x}_us = {locked * 1e6:.2f}")
 
 
 def transfer_runs(data):
@@ -142,11 +191,13 @@ def main():
     errors = [f"{len(failed)} cocotb cases failed"] if failed else []
 
     try:
-        times, worst = lock_times(results)
-        for fcw, locked in times.items():
-            name = f"{fcw:g}".replace(".", "_")
-            print(f"lock_time_fcw_{name}_us = {locked * 1e6:.2f}")
+        times, (worst, _) = lock_times(results)
+        print_lock_times(times)
         print(f"lock_time_us = {worst * 1e6:.2f}")
+    except LockError as error:
+        # the codes that did lock are still printed, but no lock_time_us
+        print_lock_times(error.times)
+        errors.append(str(error))
     except BenchError as error:
         errors.append(str(error))
 

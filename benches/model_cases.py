@@ -37,30 +37,26 @@ def save(name, data):
     (RESULTS / f"{name}.json").write_text(json.dumps(data, indent=1) + "\n")
 
 
-async def cold_start(dut, fcw):
-    bench = await Bench(dut, TABLE).start(fcw)
-    await bench.until(bench.release + COLD_RUN)
-    locked = bench.lock_time()
-    save(f"lock_fcw_{fcw:g}", {"fcw": fcw, "lock_time_s": locked, "step_s": bench.step(),
-                               "lock_output": bench.lock_output(),
-                               "frequency_error": bench.frequency_error(1e-6)})
-    bench.finish()
-    assert locked is not None, f"the model never locked at FCW {fcw:g}"
-
-
 @cocotb.test()
-async def cold_start_fcw_9(dut):
-    await cold_start(dut, 9.0)
-
-
-@cocotb.test()
-async def cold_start_fcw_10_5(dut):
-    await cold_start(dut, 10.5)
-
-
-@cocotb.test()
-async def cold_start_fcw_12(dut):
-    await cold_start(dut, 12.0)
+async def cold_starts(dut):
+    """A cold start at each code of MODEL_LOCK_CODES, each from its own reset; a code that never locks fails
+    the case only after every code has run."""
+    codes = json.loads(os.environ.get("MODEL_LOCK_CODES", "[]"))
+    assert codes, "no FCW codes given for the cold starts"
+    unlocked = []
+    for code in codes:
+        fcw = code / 256
+        bench = await Bench(dut, TABLE).start(fcw)
+        await bench.until(bench.release + COLD_RUN)
+        locked = bench.lock_time()
+        data = {"code": code, "fcw": fcw, "lock_time_s": locked, "step_s": bench.step(),
+                "lock_output": bench.lock_output(), "frequency_error": bench.frequency_error(1e-6)}
+        status = await bench.status()
+        save(f"lock_fcw_{code:03x}", dict(data, state=status["state"], cal_fail=status["cal_fail"]))
+        bench.finish()
+        if locked is None:
+            unlocked.append(f"0x{code:03x} ({status['state']})")
+    assert not unlocked, f"the model never locked at FCW {', '.join(unlocked)}"
 
 
 @cocotb.test()

@@ -8,6 +8,7 @@ import pytest
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 sys.path.insert(0, str(BENCHES))
+import fcw_sweep  # noqa: E402
 import model_bench  # noqa: E402
 import model_measure  # noqa: E402
 
@@ -141,27 +142,84 @@ def test_transfer_refuses_a_repeated_frequency_or_no_stimulus():
 # results of the cocotb run
 
 def write_locks(folder, times):
-    for fcw, locked in zip(model_bench.FCWS, times):
-        (folder / f"lock_fcw_{fcw:g}.json").write_text(json.dumps({"fcw": fcw, "lock_time_s": locked}))
+    for code in model_bench.LOCK_CODES:
+        data = {"code": code, "lock_time_s": times.get(code, 2.5e-6)}
+        (folder / f"lock_fcw_{code:03x}.json").write_text(json.dumps(data))
 
 
-@pytest.mark.parametrize("times", [(2.9e-6, 3.4e-6, 3.1e-6), (3.4e-6, 2.9e-6, 3.1e-6), (3.1e-6, 2.9e-6, 3.4e-6)])
-def test_lock_time_is_the_worst_fcw(tmp_path, times):
+@pytest.mark.parametrize("order", [1, -1])
+def test_lock_time_is_the_worst_code_in_either_order(tmp_path, order):
+    codes = list(model_bench.LOCK_CODES)[::order]
+    times = {code: 2e-6 + 1e-8 * index for index, code in enumerate(codes)}
+    times[codes[3]] = 3.4e-6
+    times[codes[-4]] = 3.3e-6
     write_locks(tmp_path, times)
-    each, worst = model_bench.lock_times(tmp_path)
-    assert worst == pytest.approx(3.4e-6)
-    assert list(each.values()) == pytest.approx(list(times))
+    each, (worst, code) = model_bench.lock_times(tmp_path)
+    assert (worst, code) == (pytest.approx(3.4e-6), codes[3])
+    assert each == pytest.approx(times)
 
 
-@pytest.mark.parametrize("damage", ["never", "missing", "garbled"])
+@pytest.mark.parametrize("damage", ["never", "missing", "garbled", "other code"])
 def test_missing_or_unlocked_cold_starts_fail(tmp_path, damage):
-    write_locks(tmp_path, (2.9e-6, None if damage == "never" else 3.4e-6, 3.1e-6))
+    write_locks(tmp_path, {0xAEC: None if damage == "never" else 3.4e-6, 0x90C: None if damage == "never" else 3e-6})
     if damage == "missing":
-        (tmp_path / "lock_fcw_12.json").unlink()
+        (tmp_path / "lock_fcw_c00.json").unlink()
     if damage == "garbled":
-        (tmp_path / "lock_fcw_9.json").write_text("{\"fcw\": 9.0, \"lock_t")
-    with pytest.raises(model_bench.BenchError):
+        (tmp_path / "lock_fcw_900.json").write_text("{\"code\": 2304, \"lock_t")
+    if damage == "other code":
+        (tmp_path / "lock_fcw_a80.json").write_text(json.dumps({"code": 0xA81, "lock_time_s": 2e-6}))
+    with pytest.raises(model_bench.BenchError) as error:
         model_bench.lock_times(tmp_path)
+    if damage == "never":
+        assert "0x90c" in str(error.value) and "0xaec" in str(error.value)
+        assert len(error.value.times) == len(model_bench.LOCK_CODES) - 2
+
+
+# codes of the lock_time row
+
+def drawn_lock_codes(seed=23):
+    """The choice of LOCK_CODES made again from its rule and seed."""
+    rng = np.random.default_rng(seed)
+    windows = fcw_sweep.class_windows()
+    inside = {name: int(rng.integers(low + 1, high)) for name, low, high in windows}
+    fixed = {0x900, 0xA80, 0xC00}
+    taken = {code for _, low, high in windows for code in range(low, high + 1)} | fixed
+    rest = [code for code in fcw_sweep.CODES if code not in taken]
+    codes = set(fixed) | {int(code) for code in rng.choice(rest, 6, replace=False)}
+    turns = {}
+    for name, low, high in windows:
+        label = name.partition(" ")[2]
+        turn = turns.get(label, 0)
+        turns[label] = turn + 1
+        code = (low, high, inside[name])[turn % 3]
+        if code in fixed:
+            code = low + high - code
+        codes.add(code)
+    return codes
+
+
+def test_lock_codes_are_drawn_again_from_their_rule():
+    assert set(model_bench.LOCK_CODES) == drawn_lock_codes()
+
+
+def test_lock_codes_cover_every_class_window_and_the_range():
+    codes = set(model_bench.LOCK_CODES)
+    assert {0x900, 0xA80, 0xC00} <= codes
+    assert len(codes) == len(model_bench.LOCK_CODES) <= 27
+    windows = fcw_sweep.class_windows()
+    assert len(windows) == 16
+    for name, low, high in windows:
+        assert any(low <= code <= high for code in codes), name
+    in_classes = {code for code in codes if fcw_sweep.fcw_classes(code, windows)}
+    assert len(in_classes) >= 16
+    assert len(codes - in_classes - {0xA80}) >= 3
+    for label in ("+ 1/16", "- 1/16", "+ 3/32", "- 3/32"):
+        ends = set()
+        for name, low, high in windows:
+            if name.endswith(label):
+                ends |= {"low" if code == low else "high" if code == high else "inside"
+                         for code in codes if low <= code <= high}
+        assert ends == {"low", "high", "inside"}, label
 
 
 def modulation_data(**changes):

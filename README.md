@@ -123,6 +123,7 @@ make lint     # Verilator lint and a Yosys elaboration with no latch
 make cases    # remakes the model's corner tables in tests/cases from the dco and tdc benches
 make plots    # redraws doc/plots from the bench outputs in build/ (python3 doc/plots.py --only NAME for one)
 make crossings  # each block's shortest bench at the crossings of the ranges, into doc/crossings.md
+make fcw-sweep  # a cold start of the model at every FCW code and corner, into doc/fcw_sweep.md (about 12 CPU-minutes a corner)
 ```
 
 Both targets install the Python packages they need. `make signoff` runs `signoff run` on

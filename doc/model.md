@@ -329,8 +329,18 @@ seed 1 and without DCO jitter.
 
 | Case | Stimulus | Result |
 |---|---|---|
-| cold_start_fcw_9, _10_5, _12 | cold start, 8 µs from reset release | lock time of the harness (phase at every later reference edge within one TDC step of n·FCW plus a constant) |
+| cold_starts | a cold start at each of the 25 FCW codes below, 8 µs from reset release, each from its own reset through the harness | lock time of the harness (phase at every later reference edge within one TDC step of n·FCW plus a constant), final state and cal_fail |
 | transfer_fcw_12 | cold start at FCW 12, then from 8 µs on a reference phase modulation at 16 frequencies in turn | DCO and reference delays at every reference edge of each measured span |
+
+The codes of the cold starts are listed once, with the reason for each, as `LOCK_CODES` in
+`benches/model_bench.py`. Besides FCW 9, 10.5 and 12 they hold one code from each window where the
+TRIM rule changes, within 4/256 of k + 1/16, k − 1/16, k + 3/32, k − 3/32 and k for k = 9 to 12 inside
+9.0 to 12.0 (16 windows). The windows of a class take in turn, by k, the low end, the high end and a
+code inside, and six codes come from outside every window. The codes inside and outside were drawn
+once with numpy's `default_rng(23)`, and `tests/test_model_bench.py` draws them again. A code that
+never locks fails the case only after every code has run, and the bench then names each such code.
+The case took 23 s of the 128 s of CPU of the cocotb run at tt on `tests/cases/corner_tt.json`
+(revision 2251c98 with these codes), against about 3 s for the three cold starts it replaced.
 
 The modulation delays each ref_b edge due at t by m(t) = A·sin(2π·f·(t − t₀)), so the TDC window,
 smp, cks and ckr all move with it. A is 3 TDC steps at the trim code in use (341.9 ps at tt). The
@@ -347,8 +357,8 @@ against log frequency, and the peaking is the largest normalised level over the 
 | Figure | Content |
 |---|---|
 | fit_error_khz, fit_error_ppm | worst difference of the DCO table from the measured points |
-| lock_time_fcw_9_us, _10_5_us, _12_us | lock time of each cold start |
-| lock_time_us | the worst of the three, for the lock_time row |
+| lock_time_fcw_<code>_us | lock time of each cold start, the FCW code in three hex digits (lock_time_fcw_a80_us for 10.5) |
+| lock_time_us | the worst of the 25, for the lock_time row, printed only when every code locked |
 | transfer_<f>khz_db | normalised \|H\| at each frequency, also in `transfer.csv` with the phase |
 | modulation_ps | the amplitude A |
 | recentring_moves, loss_of_lock | pvt or acq changes and the sticky lol bit during the modulation |
@@ -356,8 +366,9 @@ against log frequency, and the peaking is the largest normalised level over the 
 | table_cpu_s, model_cpu_s | CPU time of the bench with its ngspice and Icarus processes, after the tables and in all |
 
 The bench exits non-zero when a simulation or a cocotb case fails, a result file is missing or
-unreadable, a cold start has no lock time, the loop leaves TRK during the modulation, the ref_b edges
-are not moved by the planned delay, or |H| has no −3 dB crossing below 10 MHz.
+unreadable, a cold start at any of the 25 codes has no lock time, the loop leaves TRK during the
+modulation, the ref_b edges are not moved by the planned delay, or |H| has no −3 dB crossing below
+10 MHz.
 
 In lock the modulation asks little of the DCO at low frequencies. At 50 kHz the frequency swing
 2π·f·A·f_DCO is about 64 kHz at tt, under half of the 166.5 kHz TRK step, so the loop follows by
@@ -369,7 +380,8 @@ thus good to a few tenths of a dB, and the bandwidth to about 5 %.
 
 ### Results
 
-From `signoff sim signoff/adpll.toml model` at each corner (schematic).
+From `signoff sim signoff/adpll.toml model` at each corner (schematic), made before the cold starts
+covered the 25 codes, when they ran at FCW 9, 10.5 and 12 alone.
 
 | Corner | Fit error | smp_delay | A | Lock time at FCW 9, 10.5, 12 | lock_time_us | bandwidth_mhz | peaking_db | model_cpu_s |
 |---|---|---|---|---|---|---|---|---|
@@ -410,3 +422,22 @@ edge on which cks falls.
 | 4934.0 | -18.352 | -18.279 | -17.898 |
 | 7024.2 | -24.351 | -24.687 | -24.413 |
 | 10000.0 | -31.480 | -31.953 | -32.262 |
+
+## FCW sweep
+
+`make fcw-sweep` runs `benches/fcw_sweep.py`, which starts the model cold at every FCW code from 0x900
+to 0xC00 (769 codes) at tt, ss_1v14_125c and ff_1v26_m40c on the corner tables of `tests/cases`. The
+codes of a corner are dealt in turn to the workers (`FCW_SWEEP_WORKERS`, 3 unless set), and each share
+runs in one Icarus process of `benches/fcw_sweep_cases.py` in its own folder under `build/fcw_sweep/`,
+with one reset through the harness before each code. `FCW_SWEEP_CORNERS` narrows the corners and
+`FCW_SWEEP_OUT` moves the report.
+
+Each code is run for 8 µs from reset release. It fails when its model lock time is missing or not
+under 5 µs, when cal_fail is set at the end, or when the lock output is low at the end. The per-code
+results, with the final state, lol, ref_lost and codes, go to `build/fcw_sweep/results.csv`. The
+report `doc/fcw_sweep.md` names the generator and the git revision in its first line, and gives for
+each corner the codes run, every failed code with its class window and its misses, the worst lock
+time with its code, and the CPU time. A share whose Icarus run fails, and a code with no result or
+with two, fail the target, and the report is then not written. A corner costs about 12 CPU-minutes
+(735 s at tt at revision 2251c98, 4.2 minutes of wall time with three workers).
+
