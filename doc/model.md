@@ -340,7 +340,7 @@ code inside, and six codes come from outside every window. The codes inside and 
 once with numpy's `default_rng(23)`, and `tests/test_model_bench.py` draws them again. A code that
 never locks fails the case only after every code has run, and the bench then names each such code.
 The case took 23 s of the 128 s of CPU of the cocotb run at tt on `tests/cases/corner_tt.json`
-(revision 2251c98 with these codes), against about 3 s for the three cold starts it replaced.
+(revision a18bb4c), against about 3 s for the three cold starts it replaced.
 
 The modulation delays each ref_b edge due at t by m(t) = A·sin(2π·f·(t − t₀)), so the TDC window,
 smp, cks and ckr all move with it. A is 3 TDC steps at the trim code in use (341.9 ps at tt). The
