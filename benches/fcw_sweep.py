@@ -203,6 +203,8 @@ def run_share(corner, codes, folder):
     """One Icarus run over a share of the codes; its CPU time in s."""
     start = cpu_seconds()
     folder.mkdir(parents=True, exist_ok=True)
+    # a share that dies before its first row must not leave an earlier run's rows to be read
+    (folder / "codes.csv").unlink(missing_ok=True)
     settings = {"corner": corner, "table": str(table_path(corner)), "codes": list(codes),
                 "out": str(folder / "codes.csv")}
     failed = logic.run_cocotb(logic.sources(), folder, [Path(SWEEP_CASES).stem],
