@@ -185,7 +185,7 @@ module sequencer (
   logic        divide_start;
   logic [15:0] divide_by;
   logic [23:0] quotient;
-  logic [39:0] rega_measured;
+  logic [45:0] rega_measured;
   logic        divide_busy, divide_busy_prev;
   logic        divide_done;
 
@@ -327,7 +327,7 @@ module sequencer (
       preset_integral = 32'(preset_wide);
 
     regt_wide     = 51'(REGT_NUMERATOR) * 51'(inverse_d);
-    rega_measured = (40'(REGA_NUMERATOR) * 40'(quotient)) >> 28;
+    rega_measured = (46'(REGA_NUMERATOR) * 46'(quotient)) >> 28;
     regt_measured = (regt_wide >> 28) > 51'd65535 ? 16'hffff : 16'(regt_wide >> 28);
 
     ratio_wide = (48'(gain_e) * $signed({24'd0, inverse_d})) <<< 11;
@@ -415,7 +415,7 @@ module sequencer (
           end
           JOB_E: begin
             if (gain_auto)
-              rega_used <= rega_measured > 40'd65535 ? 16'hffff : 16'(rega_measured);
+              rega_used <= rega_measured > 46'd65535 ? 16'hffff : 16'(rega_measured);
             job <= JOB_NONE;
           end
           default: ;
