@@ -64,7 +64,7 @@ module adpll_ctrl (
   logic [13:0] tv256;
   logic [15:0] rega_used, regt_used;
   logic        locked, lol_event, lol_toggle;
-  logic [2:0]  ckr_ticks;
+  logic [1:0]  ckr_ticks;
 
   // ckv8 domain
   wire         ckv8_rst_n;
@@ -188,13 +188,14 @@ module adpll_ctrl (
       ckr_ticks  <= '0;
     end else begin
       lol_toggle <= lol_toggle ^ lol_event;
-      ckr_ticks  <= ckr_ticks + 3'd1;
+      // gray count, so that the watchdog can sample both bits
+      ckr_ticks  <= {ckr_ticks[0], ~ckr_ticks[1]};
     end
 
   // ckv8 domain: reference watchdog and the lock output
   reset_sync u_ckv8_reset (.clk(ckv8), .arst_n(ckr_release), .rst_n(ckv8_rst_n));
 
-  watchdog u_watchdog (.ckv8, .rst_n (ckv8_rst_n), .ckr_toggle (ckr_ticks[2]), .ref_lost);
+  watchdog u_watchdog (.ckv8, .rst_n (ckv8_rst_n), .ckr_ticks, .ref_lost);
 
   sync_bit u_lock_ckv8 (.clk(ckv8), .rst_n(ckv8_rst_n), .d(locked), .q(lock_ckv8));
 
