@@ -52,12 +52,35 @@ rises through a two-flop synchroniser in the ckv8 domain and falls at once: when
 TRK, when CTRL stops the DCO, during an FCW change beyond half the TRK range, and when the watchdog
 sets ref_lost.
 
-The watchdog counts ckv8 cycles between changes of a ckr-domain toggle that moves every fourth ckr
-edge, and sets ref_lost after 64. ref_lost clears the lock detector asynchronously, since ckr has no
-edges while the reference is stopped, and freezes the sequencer with its codes. When ckr returns,
-the first 8-cycle count is compared with 8·FCW: within ±2 counts R_R is realigned and TRK resumes,
-otherwise ACQ starts again with its frequency loop. Lock is declared again only 16 cycles after a
-passed check.
+When the reference stops, ckr stops with it, so the codes hold and the DCO runs free. The watchdog
+in the ckv8 domain samples ckr_ticks, a two-bit Gray count of ckr edges, through a two-flop
+synchroniser, and sets ref_lost after 8 ckv8 cycles without a change. It is armed by the first change
+after reset, because the ckr domain leaves reset a few cycles after the ckv8 domain and a fast DCO
+would otherwise time out during START. ref_lost clears at the next change, after the reference
+returns. The limits of this scheme depend on the DCO frequency only.
+
+| DCO frequency | Watchdog |
+|---|---|
+| below about 120 MHz | four ckr edges can fall in one ckv8 cycle, so the Gray count can alias |
+| 330 MHz and above | ref_lost within 0.3 µs of the last reference edge: at most 12 ckv8 cycles after the last ckr edge, one of them for a metastable sample |
+| above about 2.7 GHz | a reference cycle can outlast the timeout, so ref_lost can be set falsely |
+
+The locked range, FCW 9 to 12 with ±8 % drift, is 414 to 648 MHz, and calibration moves the DCO
+between 185 MHz and 1.56 GHz over the corners.
+
+ref_lost clears the lock detector asynchronously and freezes the sequencer with its codes. When ckr
+returns, the first 8-cycle count is compared with 8·FCW. Within ±2 counts R_R is realigned and TRK
+resumes, otherwise ACQ starts again with its frequency loop, followed by GAIN while gain_auto is
+set. Lock is declared again only after 16 cycles that follow a passed check. Note that a passed check
+can leave the DCO almost 3 counts off (3.6 % at FCW 10.5), beyond what TRK covers at tt, and trk
+then reaches 63 or 0 within a few cycles and sends the loop back to ACQ.
+
+In the logic bench (tests/logic/test_reference_stop.py, model at tt, 3 µs stops at FCW 10.5 with
+the DCO drifting −8, −3, 0, +3 and +8 % during the stop, each at four alignments one reference cycle
+apart), lock fell 0.16 to 0.17 µs after the last reference edge. Lock returned 0.67 to 4.19 µs after
+the first returning edge, and the model's phase was within one TDC step of the reference within
+2.72 µs of it. At FCW 12 with 2 µs stops, without drift and with −8 %, lock fell after 0.15 µs,
+and at FCW 9 with −8 %, the slowest locked DCO, after 0.19 µs.
 
 ## Registers
 
