@@ -65,8 +65,8 @@ returns. The limits of this scheme depend on the DCO frequency only.
 | 330 MHz and above | ref_lost within 0.3 µs of the last reference edge: at most 12 ckv8 cycles after the last ckr edge, one of them for a metastable sample |
 | above about 2.7 GHz | a reference cycle can outlast the timeout, so ref_lost can be set falsely |
 
-The locked range, FCW 9 to 12 with ±8 % drift, is 414 to 648 MHz, and calibration moves the DCO
-between 185 MHz and 1.56 GHz over the corners.
+The locked range, FCW 9 to 12 with ±8 % drift, is 414 to 648 MHz, and the DCO's bands span 185 MHz
+to 1.56 GHz over the corners.
 
 ref_lost clears the lock detector asynchronously and freezes the sequencer with its codes. When ckr
 returns, the first 8-cycle count is compared with 8·FCW. Within ±2 counts R_R is realigned and TRK
@@ -75,12 +75,13 @@ set. Lock is declared again only after 16 cycles that follow a passed check. Not
 can leave the DCO almost 3 counts off (3.6 % at FCW 10.5), beyond what TRK covers at tt, and trk
 then reaches 63 or 0 within a few cycles and sends the loop back to ACQ.
 
-In the logic bench (tests/logic/test_reference_stop.py, model at tt, 3 µs stops at FCW 10.5 with
-the DCO drifting −8, −3, 0, +3 and +8 % during the stop, each at four alignments one reference cycle
-apart), lock fell 0.16 to 0.17 µs after the last reference edge. Lock returned 0.67 to 4.19 µs after
-the first returning edge, and the model's phase was within one TDC step of the reference within
-2.72 µs of it. At FCW 12 with 2 µs stops, without drift and with −8 %, lock fell after 0.15 µs,
-and at FCW 9 with −8 %, the slowest locked DCO, after 0.19 µs.
+The logic bench (python3 benches/logic.py) stops the reference in the model at tt for 3 µs at
+FCW 10.5, with the DCO drifting −8, −3, 0, +3 and +8 % during the stop, each at four alignments one
+reference cycle apart (tests/logic/test_reference_stop.py). Lock fell 0.16 to 0.17 µs after the last
+reference edge and returned 0.67 to 4.19 µs after the first returning edge, and the model's phase
+was within one TDC step of the reference within 2.72 µs of that edge. At FCW 12 with 2 µs stops,
+without drift and with −8 %, lock fell after 0.15 µs, and at FCW 9 with −8 %, the slowest locked
+DCO, after 0.19 µs.
 
 ## Registers
 
