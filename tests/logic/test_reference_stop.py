@@ -6,7 +6,7 @@ from model.loop import F_REF, Reference
 
 PERIOD = 1 / F_REF
 STOP_LENGTH = 3e-6
-# the cold start at FCW 10.5 shows lock about 3.3 us after the release
+# the cold starts at tt raise lock about 3.2 us after the release
 STOP_AFTER_RELEASE = 4.5e-6
 FALL_LIMIT = 0.3e-6
 FALSE_LOCK_LIMIT = 2e-3
