@@ -23,7 +23,7 @@ PRESET_FIELDS = (
     ("fcw_start", 256, 4095),
     ("fcw_final", 256, 4095),
     ("fcw_cycle", 1, 2**30),
-    ("regt", 64, 65535),
+    ("regt", 16, 65535),
     ("dco_en", 1, 1),
     ("cs", 1, 3),
     ("va", 1, 3),

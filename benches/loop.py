@@ -240,7 +240,7 @@ def trk_for(codes, frequency):
 
 
 def regt_of(gain_khz):
-    return round(F_REF / (gain_khz * 1e3) * 64) / 64
+    return round(F_REF / (gain_khz * 1e3) * 16) / 16
 
 
 def step_fcw(regt):

@@ -22,8 +22,8 @@ from model.loop import Reference  # noqa: E402
 
 HELD_RESETS = ("ckr_rst_n", "lock_rst_n", "ckv8_rst_n", "gap_n")
 RELEASED = ("ckr_release",) + HELD_RESETS
-FILT_RESET = 0x2A3
-REGA_RESET = 3072
+RHO_RESET = 10
+REGA_RESET = 2304
 
 
 class LoopTable:
@@ -79,8 +79,8 @@ def load_state(dut, preset, fcw):
     """The state that calibration would have left, as the wrapper's load_state sets it."""
     tv256 = round(preset["tv_steps"] * 256)
     trim = (preset["cs"] << 2) | preset["va"]
-    regt = round(preset["regt"] * 64)
-    fields = (fcw << 48) | (REGA_RESET << 32) | (regt << 16) | (FILT_RESET << 6) | (trim << 2)
+    regt = round(preset["regt"] * 16)
+    fields = (fcw << 43) | (REGA_RESET << 27) | (regt << 11) | (RHO_RESET << 7) | (trim << 2)
 
     registers, handshake, sequencer = dut.u_registers, dut.u_fields, dut.u_sequencer
     registers.fcw.value = fcw
@@ -99,12 +99,21 @@ def load_state(dut, preset, fcw):
     sequencer.trim.value = trim
     sequencer.trimmed.value = 1
     sequencer.tv_held.value = tv256
-    sequencer.reciprocal_held.value = round(2 ** 24 / tv256)
+    sequencer.reciprocal_held.value = (2 ** 25 // tv256 + 1) // 2
+    sequencer.reciprocal.value = (2 ** 25 // tv256 + 1) // 2
+    sequencer.reciprocal_valid.value = 1
+    sequencer.four_steps.value = 2 ** 25 // tv256 // 128
+    sequencer.one_step.value = (2 ** 16 - 1) // tv256
     sequencer.held_valid.value = 1
     sequencer.regt_used.value = regt
+    sequencer.three_steps.value = 3 * (2 ** 25 // tv256) // 512
+    sequencer.half_bound.value = min(1023, 129024 // regt) if regt else 1023
+    sequencer.far_valid.value = 1
+    sequencer.step_limit.value = min(55, 226492 // tv256)
+    sequencer.step_valid.value = 1
     sequencer.fcw_prev.value = fcw
     sequencer.realign_request.value = preset["realign"]
-    sequencer.window_length.value = 8
+    sequencer.long_window.value = 1
     sequencer.window_start.value = 1
     sequencer.u_filter.integral.value = round(preset["trk"] * 2 ** 24)
     sequencer.u_filter.trk.value = round(preset["trk"])
@@ -114,7 +123,7 @@ def step_fcw(dut, fcw):
     dut.u_registers.fcw.value = fcw
     for handle in (dut.u_fields.held, dut.u_fields.ckr_fields):
         word = int(handle.value)
-        handle.value = (word & ~(0xFFF << 48)) | (fcw << 48)
+        handle.value = (word & ~(0xFFF << 43)) | (fcw << 43)
 
 
 @cocotb.test()

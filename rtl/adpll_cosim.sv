@@ -137,7 +137,7 @@ module adpll_cosim (
   logic [4:0] acq_preset;
   logic       realign_preset;
   logic       dco_en_preset;
-  logic [59:0] fields;
+  logic [54:0] fields;
 
   // the held resets start high and fall 1 ps later, since a reset that is low from time zero gives
   // no falling edge to the asynchronous resets
@@ -156,8 +156,10 @@ module adpll_cosim (
 
   task automatic load_state();
     real tv256;
-    tv256  = value_of("tv_steps") * 256.0;
-    fields = {fcw, 16'd3072, regt, 10'h2a3, trim_preset, 1'b0, 1'b0};
+    int  tv_code;
+    tv256   = value_of("tv_steps") * 256.0;
+    tv_code = $rtoi(tv256 + 0.5);
+    fields = {fcw, 16'd2304, regt, 4'd10, 1'b0, trim_preset, 1'b0, 1'b0};
 
     dut.u_registers.fcw       = fcw;
     dut.u_registers.regt      = regt;
@@ -174,13 +176,22 @@ module adpll_cosim (
     dut.u_sequencer.acq_settled     = acq_preset;
     dut.u_sequencer.trim            = trim_preset;
     dut.u_sequencer.trimmed         = 1'b1;
-    dut.u_sequencer.tv_held         = 14'($rtoi(tv256 + 0.5));
-    dut.u_sequencer.reciprocal_held = 17'($rtoi(2.0 ** 24 / $rtoi(tv256 + 0.5) + 0.5));
+    dut.u_sequencer.tv_held         = 14'(tv_code);
+    dut.u_sequencer.reciprocal_held = 17'(((2 ** 25) / tv_code + 1) / 2);
+    dut.u_sequencer.reciprocal      = 17'(((2 ** 25) / tv_code + 1) / 2);
+    dut.u_sequencer.reciprocal_valid = 1'b1;
+    dut.u_sequencer.four_steps      = 16'((2 ** 25) / tv_code / 128);
+    dut.u_sequencer.one_step        = 16'((2 ** 16 - 1) / tv_code);
     dut.u_sequencer.held_valid      = 1'b1;
     dut.u_sequencer.regt_used       = regt;
+    dut.u_sequencer.three_steps     = 16'(3 * ((2 ** 25) / tv_code) / 512);
+    dut.u_sequencer.half_bound      = 10'((regt == 0 || 129024 / regt > 1023) ? 1023 : 129024 / regt);
+    dut.u_sequencer.far_valid       = 1'b1;
+    dut.u_sequencer.step_limit      = 7'((226492 / tv_code > 55) ? 55 : 226492 / tv_code);
+    dut.u_sequencer.step_valid      = 1'b1;
     dut.u_sequencer.fcw_prev        = fcw;
     dut.u_sequencer.realign_request = realign_preset;
-    dut.u_sequencer.window_length   = 4'd8;
+    dut.u_sequencer.long_window     = 1'b1;
     dut.u_sequencer.window_start    = 1'b1;
     dut.u_sequencer.u_filter.integral = $rtoi(value_of("trk") * 2.0 ** 24 + 0.5);
     dut.u_sequencer.u_filter.trk      = 6'($rtoi(value_of("trk") + 0.5));
@@ -191,8 +202,8 @@ module adpll_cosim (
   task automatic step_fcw(input logic [11:0] word);
     fcw = word;
     dut.u_registers.fcw = word;
-    dut.u_fields.held[59:48] = word;
-    dut.u_fields.ckr_fields[59:48] = word;
+    dut.u_fields.held[54:43] = word;
+    dut.u_fields.ckr_fields[54:43] = word;
   endtask
 
   // trace of every ckr after release
@@ -213,7 +224,7 @@ module adpll_cosim (
     fcw       = 12'(code_of("fcw_start", 256.0, 4095));
     fcw_final = 12'(code_of("fcw_final", 256.0, 4095));
     fcw_cycle = code_of("fcw_cycle", 1.0, 1 << 30);
-    regt      = 16'(code_of("regt", 64.0, 65535));
+    regt      = 16'(code_of("regt", 16.0, 65535));
     dco_en_preset  = 1'(code_of("dco_en", 1.0, 1));
     trim_preset    = {2'(code_of("cs", 1.0, 3)), 2'(code_of("va", 1.0, 3))};
     pvt_preset     = 5'(code_of("pvt", 1.0, 31));
@@ -270,7 +281,7 @@ module adpll_cosim (
       $fdisplay(trace, "%0d %.6f %0d %0d %.4f %.6f %0d %.8f",
                 cycle, rise, dut.count,
                 dut.edge_valid ? int'(dut.edge_position) : -1,
-                dut.u_sequencer.tv256 / 256.0,
+                dut.u_sequencer.tv_held / 256.0,
                 dut.u_sequencer.phase_error / 256.0,
                 trk, used / 256.0);
       $fflush(trace);

@@ -23,8 +23,8 @@ module adpll_ctrl (
   output logic        lock
 );
 
-  localparam int FIELDS = 60;
-  localparam logic [FIELDS-1:0] FIELDS_RESET = {12'hc00, 16'd3072, 16'd19200, 10'h2a3, 4'b1010, 1'b1, 1'b1};
+  localparam int FIELDS = 55;
+  localparam logic [FIELDS-1:0] FIELDS_RESET = {12'hc00, 16'd2304, 16'd4800, 4'd10, 1'b0, 4'b1010, 1'b1, 1'b1};
 
   // ref_b domain
   wire         ref_rst_n;
@@ -36,12 +36,14 @@ module adpll_ctrl (
   logic        en, pd, gate_on, trim_auto, gain_auto, restart_toggle, changed, retuning;
   logic [11:0] fcw;
   logic [15:0] rega, regt;
-  logic [9:0]  filt;
+  logic [3:0]  rho_shift;
+  logic        smoothing_off;
   logic [3:0]  trim_written;
   logic        lock_ref, lol_toggle_ref, lol_toggle_last, cal_fail_ref, ref_lost_ref;
   logic [2:0]  state_ref;
-  logic [15:0] codes_ref, rega_ref, regt_ref;
-  logic [3:0]  trim_ref;
+  logic [15:0] codes_ref;
+  logic [9:0]  far_bound_ref;
+  logic        calibrated_ref;
   logic [2:0]  state_shown;
 
   // ckr domain
@@ -54,15 +56,15 @@ module adpll_ctrl (
   logic        decoded_edge, decoded_high, decoded_half_valid;
   logic [4:0]  edge_position, half_period;
   logic        edge_valid, half_high, half_valid;
-  logic [9:0]  running_average;
-  logic [16:0] running_reciprocal;
-  logic        running_valid;
+  logic [9:0]  average;
+  logic        average_new, average_valid, average_restart;
   logic [3:0]  trim;
   logic [2:0]  state;
-  logic        cal_fail, tracking, fcw_blank;
+  logic        cal_fail, tracking, fcw_step, calibrated;
   logic signed [15:0] phase_error;
-  logic [13:0] tv256;
+  logic [15:0] one_step, three_steps, four_steps;
   logic [15:0] rega_used, regt_used;
+  logic [9:0]  far_bound;
   logic        locked, lol_event, lol_toggle;
   logic [1:0]  ckr_ticks;
 
@@ -77,10 +79,11 @@ module adpll_ctrl (
   register_block u_registers (
     .ref_b, .rst_n (ref_rst_n), .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
     .en, .pd, .gate (gate_on), .post_sel, .trim_auto, .gain_auto, .restart_toggle,
-    .fcw, .rega, .regt, .filt, .trim (trim_written), .changed, .retuning,
-    .running (ckr_release), .lock (lock_ref), .lol_event (lol_toggle_ref != lol_toggle_last),
+    .fcw, .rega, .regt, .rho_shift, .smoothing_off, .trim (trim_written), .changed, .retuning,
+    .lock (lock_ref), .lol_event (lol_toggle_ref != lol_toggle_last),
     .cal_fail (cal_fail_ref), .ref_lost (ref_lost_ref), .state (state_shown),
-    .codes (codes_ref), .rega_used (rega_ref), .regt_used (regt_ref), .trim_used (trim_ref)
+    .codes (codes_ref), .far_bound (far_bound_ref), .calibrated (calibrated_ref),
+    .rega_used, .regt_used, .trim_used (trim)
   );
 
   // the dividers and the upper VPA copies start together, once the ring's start-up cycles are over
@@ -95,9 +98,13 @@ module adpll_ctrl (
   sync_bit u_lost_ref (.clk(ref_b), .rst_n(ref_rst_n), .d(ref_lost), .q(ref_lost_ref));
   word_sync #(.WIDTH(3)) u_state_ref (.clk(ref_b), .rst_n(ref_rst_n), .d(state), .q(state_ref));
   word_sync #(.WIDTH(16)) u_codes_ref (.clk(ref_b), .rst_n(ref_rst_n), .d({trk, acq, pvt}), .q(codes_ref));
-  word_sync #(.WIDTH(16)) u_rega_ref (.clk(ref_b), .rst_n(ref_rst_n), .d(rega_used), .q(rega_ref));
-  word_sync #(.WIDTH(16)) u_regt_ref (.clk(ref_b), .rst_n(ref_rst_n), .d(regt_used), .q(regt_ref));
-  word_sync #(.WIDTH(4)) u_trim_ref (.clk(ref_b), .rst_n(ref_rst_n), .d(trim), .q(trim_ref));
+  sync_bit u_calibrated_ref (.clk(ref_b), .rst_n(ref_rst_n), .d(calibrated), .q(calibrated_ref));
+
+  // The bound changes only when TRK is entered, while lock is low, so a sample caught changing is
+  // harmless: it can only clear lock early on an fcw write in that cycle.
+  always_ff @(posedge ref_b or negedge ref_rst_n)
+    if (!ref_rst_n) far_bound_ref <= '0;
+    else            far_bound_ref <= far_bound;
 
   always_ff @(posedge ref_b or negedge ref_rst_n)
     if (!ref_rst_n) lol_toggle_last <= 1'b0;
@@ -112,7 +119,7 @@ module adpll_ctrl (
 
   field_handshake #(.WIDTH(FIELDS), .RESET_VALUE(FIELDS_RESET)) u_fields (
     .ref_b, .ref_rst_n, .ckr_release,
-    .fields ({fcw, rega, regt, filt, trim_written, trim_auto, gain_auto}), .changed,
+    .fields ({fcw, rega, regt, rho_shift, smoothing_off, trim_written, trim_auto, gain_auto}), .changed,
     .ckr, .ckr_rst_n, .ckr_fields (fields_ckr), .ckr_valid (config_valid)
   );
 
@@ -152,33 +159,33 @@ module adpll_ctrl (
     end
 
   period_average u_period (
-    .rst_n (ckr_rst_n), .ckr, .half_period, .half_high, .half_valid,
-    .average (running_average), .reciprocal (running_reciprocal), .reciprocal_valid (running_valid)
+    .rst_n (ckr_rst_n), .ckr, .half_period, .half_high, .half_valid, .restart (average_restart),
+    .average, .average_new, .average_valid
   );
 
   sequencer u_sequencer (
     .ckr, .rst_n (ckr_rst_n),
     .config_valid,
-    .fcw          (fields_ckr[59:48]),
-    .rega_written (fields_ckr[47:32]),
-    .regt_written (fields_ckr[31:16]),
-    .filt         (fields_ckr[15:6]),
+    .fcw          (fields_ckr[54:43]),
+    .rega_written (fields_ckr[42:27]),
+    .regt_written (fields_ckr[26:11]),
+    .rho_shift    (fields_ckr[10:7]),
+    .smoothing_off (fields_ckr[6]),
     .trim_written (fields_ckr[5:2]),
     .trim_auto    (fields_ckr[1]),
     .gain_auto    (fields_ckr[0]),
     .restart      (restart_seen != restart_last),
     .ref_gap      (~gap_n),
-    .count, .edge_position, .edge_valid, .half_period, .half_high, .half_valid,
-    .running_average, .running_reciprocal, .running_valid,
-    .pvt, .acq, .trk, .trim, .state_code (state), .cal_fail, .tracking, .fcw_blank,
-    .phase_error, .tv256, .rega_used, .regt_used
+    .count, .edge_position, .edge_valid, .average, .average_new, .average_valid, .average_restart,
+    .pvt, .acq, .trk, .trim, .state_code (state), .cal_fail, .tracking, .fcw_step,
+    .phase_error, .one_step, .three_steps, .four_steps, .rega_used, .regt_used, .far_bound, .calibrated
   );
 
   assign cs = trim[3:2];
   assign va = trim[1:0];
 
   lock_detector u_lock (
-    .ckr, .rst_n (lock_rst_n), .tracking, .blank (fcw_blank), .phase_error, .tv256,
+    .ckr, .rst_n (lock_rst_n), .tracking, .fcw_step, .phase_error, .one_step, .three_steps, .four_steps,
     .locked, .lol_event
   );
 

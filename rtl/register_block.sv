@@ -19,19 +19,21 @@ module register_block (
   output logic [11:0] fcw,
   output logic [15:0] rega,
   output logic [15:0] regt,
-  output logic [9:0]  filt,
+  output logic [3:0]  rho_shift,
+  output logic        smoothing_off,
   output logic [3:0]  trim,
   output logic        changed,
   output logic        retuning,
 
   // status, already in this domain
-  input  logic        running,
   input  logic        lock,
   input  logic        lol_event,
   input  logic        cal_fail,
   input  logic        ref_lost,
   input  logic [2:0]  state,
   input  logic [15:0] codes,
+  input  logic [9:0]  far_bound,
+  input  logic        calibrated,
   input  logic [15:0] rega_used,
   input  logic [15:0] regt_used,
   input  logic [3:0]  trim_used
@@ -42,9 +44,17 @@ module register_block (
 
   localparam logic [11:0] FCW_MIN = 12'h900;
   localparam logic [11:0] FCW_MAX = 12'hc00;
+  // regT from a quarter of the least schematic K_TRK to four times the largest, Q12.4
+  localparam logic [15:0] REGT_MIN = 16'd833;
+  localparam logic [15:0] REGT_MAX = 16'd62686;
 
   logic lol, cal_fail_seen, ref_lost_seen, fcw_err;
   logic accept;
+  logic calibrated_last;
+
+  always_ff @(posedge ref_b or negedge rst_n)
+    if (!rst_n) calibrated_last <= 1'b0;
+    else        calibrated_last <= calibrated;
 
   // a write outside its field's range is refused whole
   logic [1:0] post_field;
@@ -62,9 +72,11 @@ module register_block (
     case (reg_addr)
       CTRL:    accept = post_field != 2'd3;
       FCW:     accept = fcw_inside;
-      REGA,
-      REGT:    accept = reg_wdata != 16'd0;
-      FILT:    accept = alpha_field != 4'd0 && rho_field >= 4'd6 && rho_field <= 4'd14 && filt_upper_clear;
+      REGA:    accept = reg_wdata != 16'd0;
+      REGT:    accept = reg_wdata >= REGT_MIN && reg_wdata <= REGT_MAX;
+      // the settings that meet every loop row in the model at every corner over +-25 % gain
+      FILT:    accept = alpha_field == 4'd3 && rho_field >= 4'd10 && rho_field <= 4'd14 && reg_wdata[9]
+                        && filt_upper_clear;
       TRIM:    accept = trim_upper_clear;
       STATUS:  accept = 1'b1;
       CODES:   accept = 1'b0;
@@ -81,13 +93,26 @@ module register_block (
       gain_auto      <= 1'b1;
       restart_toggle <= 1'b0;
       fcw            <= FCW_MAX;
-      rega           <= 16'd3072;
-      regt           <= 16'd19200;
-      filt           <= {2'd2, 4'd10, 4'd3};
+      rega           <= 16'd2304;
+      regt           <= 16'd4800;
+      rho_shift      <= 4'd10;
+      smoothing_off  <= 1'b0;
       trim           <= {2'd2, 2'd2};
       changed        <= 1'b0;
     end else begin
       changed <= 1'b0;
+
+      // values that calibration measured replace the written ones while it owns them
+      if (calibrated != calibrated_last) begin
+        if (gain_auto) begin
+          rega <= rega_used;
+          regt <= regt_used;
+        end
+        if (trim_auto)
+          trim <= trim_used;
+        changed <= gain_auto | trim_auto;
+      end
+
       if (reg_we && accept)
         case (reg_addr)
           CTRL: begin
@@ -98,7 +123,7 @@ module register_block (
           FCW:  begin fcw  <= reg_wdata[11:0]; changed <= 1'b1; end
           REGA: begin rega <= reg_wdata;       changed <= 1'b1; end
           REGT: begin regt <= reg_wdata;       changed <= 1'b1; end
-          FILT: begin filt <= reg_wdata[9:0];  changed <= 1'b1; end
+          FILT: begin {smoothing_off, rho_shift} <= reg_wdata[8:4]; changed <= 1'b1; end
           TRIM: begin trim <= reg_wdata[3:0];  changed <= 1'b1; end
           default: ;
         endcase
@@ -114,7 +139,7 @@ module register_block (
   always_ff @(posedge ref_b or negedge rst_n)
     if (!rst_n)
       retune <= '0;
-    else if (reg_we && accept && reg_addr == FCW && 28'(distance) * 28'(regt_used) > 28'd516096)
+    else if (reg_we && accept && reg_addr == FCW && distance > 12'(far_bound))
       retune <= 4'd8;
     else if (retune != 0)
       retune <= retune - 4'd1;
@@ -138,15 +163,14 @@ module register_block (
       fcw_err       <= (reg_we & ~accept) | (fcw_err & ~(clear_write & reg_wdata[4]));
     end
 
-  // values in use come from the ckr domain while it runs
   always_comb
     case (reg_addr)
       CTRL:    reg_rdata = {9'd0, gain_auto, trim_auto, post_sel, gate, pd, en};
       FCW:     reg_rdata = {4'd0, fcw};
-      REGA:    reg_rdata = running ? rega_used : rega;
-      REGT:    reg_rdata = running ? regt_used : regt;
-      FILT:    reg_rdata = {6'd0, filt};
-      TRIM:    reg_rdata = {12'd0, running ? trim_used : trim};
+      REGA:    reg_rdata = rega;
+      REGT:    reg_rdata = regt;
+      FILT:    reg_rdata = {6'd0, 1'b1, smoothing_off, rho_shift, 4'd3};
+      TRIM:    reg_rdata = {12'd0, trim};
       STATUS:  reg_rdata = {5'd0, state, 3'd0, fcw_err, ref_lost_seen, cal_fail_seen, lol, lock};
       default: reg_rdata = codes;
     endcase

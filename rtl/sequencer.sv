@@ -12,7 +12,8 @@ module sequencer (
   input  logic [3:0]         trim_written,
   input  logic [15:0]        rega_written,
   input  logic [15:0]        regt_written,
-  input  logic [9:0]         filt,
+  input  logic [3:0]         rho_shift,
+  input  logic               smoothing_off,
   input  logic               restart,
   input  logic               ref_gap,
 
@@ -20,12 +21,10 @@ module sequencer (
   input  logic [7:0]         count,
   input  logic [4:0]         edge_position,
   input  logic               edge_valid,
-  input  logic [4:0]         half_period,
-  input  logic               half_high,
-  input  logic               half_valid,
-  input  logic [9:0]         running_average,
-  input  logic [16:0]        running_reciprocal,
-  input  logic               running_valid,
+  input  logic [9:0]         average,
+  input  logic               average_new,
+  input  logic               average_valid,
+  output logic               average_restart,
 
   output logic [4:0]         pvt,
   output logic [4:0]         acq,
@@ -34,11 +33,15 @@ module sequencer (
   output logic [2:0]         state_code,
   output logic               cal_fail,
   output logic               tracking,
-  output logic               fcw_blank,
+  output logic               fcw_step,
   output logic signed [15:0] phase_error,
-  output logic [13:0]        tv256,
+  output logic [15:0]        one_step,
+  output logic [15:0]        three_steps,
+  output logic [15:0]        four_steps,
   output logic [15:0]        rega_used,
-  output logic [15:0]        regt_used
+  output logic [15:0]        regt_used,
+  output logic [9:0]         far_bound,
+  output logic               calibrated
 );
 
   typedef enum logic [2:0] {
@@ -47,25 +50,21 @@ module sequencer (
 
   localparam int SETTLE_CYCLES = 8;
   localparam int ACQ_TIMEOUT   = 128;
-  localparam int BLANK_CYCLES  = 128;
   localparam int TRIM_DROP     = 4;
-  localparam int TRIM_SAMPLES  = 8;
   localparam int TRIM_LIMIT    = 40;
   localparam int GAIN_SAMPLES  = 10;
 
+  localparam logic [15:0] REGA_NOMINAL = 16'd2304;
+  localparam logic [15:0] REGT_NOMINAL = 16'd4800;
   // trk codes per acq code until GAIN measures it, Q6.6
   localparam logic [11:0] RATIO_NOMINAL = 12'd455;
 
-  // tau in 100 to 125 ps: 20 ns / (fcw * t_v) in range, with fcw Q4.8 and the 16-sample sum
-  localparam logic [22:0] TRIM_PRODUCT_LOW  = 23'd655360;
-  localparam logic [22:0] TRIM_PRODUCT_HIGH = 23'd819200;
-
-  // regT = 32 * 165 * 256 / D in Q10.6; the slope of 10 samples weighted 2i - 9 is W / (165 * 256)
-  localparam logic [26:0] REGT_NUMERATOR = 27'd86507520;
-  localparam logic [15:0] D_LOW          = 16'd1126;
-  localparam logic [15:0] D_HIGH         = 16'd18020;
-  // regA = 0.3 / K_acq in Q8.8, from the acq step E of the same fit
-  localparam logic [21:0] REGA_NUMERATOR = 22'd3244032;
+  // The ten-sample fit weighs sample i by 2i - 13 (i = 2 to 11), so a ramp of s LSB a cycle gives
+  // W = 165 s. regT = 32 codes over the slope change D = W16 - W48, in Q12.4: 32 * 165 * 256 * 16 / D.
+  // D is accepted from a quarter of the least schematic K_TRK (51 kHz) to four times the largest
+  // (240 kHz), 12.75 to 960 kHz a code, so regT stays inside Q12.4.
+  localparam logic [15:0] D_LOW  = 16'd345;
+  localparam logic [15:0] D_HIGH = 16'd25952;
 
   // line step of each trim code {cs, va} at tt in ps, from the tdc bench's trim deck
   function automatic logic [7:0] step_ps(input logic [3:0] code);
@@ -89,6 +88,11 @@ module sequencer (
     endcase
   endfunction
 
+  // distance of a fraction of 1/256 from the nearest whole number
+  function automatic logic [7:0] whole_distance(input logic [7:0] fraction);
+    return fraction[7] ? 8'(9'd256 - 9'(fraction)) : fraction;
+  endfunction
+
   state_t state;
 
   // measurement inputs
@@ -98,13 +102,14 @@ module sequencer (
   logic        realigning;
   logic        realign_ready;
   logic signed [15:0] phase_error_next;
-  logic [12:0] increment;
-  logic [16:0] reciprocal;
+  logic [12:0] increment, increment_less;
+  logic        reciprocal_valid;
+  logic        trim_moved;
 
-  // count windows: two cycles skipped after a code change, then n advances summed
+  // count windows of 4 or 8 cycles, two cycles skipped after a code change
   logic        window_start;
-  logic [3:0]  window_length;
-  logic [4:0]  window_cycle;
+  logic        long_window;
+  logic [3:0]  window_cycle;
   logic [11:0] window_sum;
   logic [11:0] window_sum_now;
   logic        window_done;
@@ -114,7 +119,7 @@ module sequencer (
   // pvt search
   logic [2:0]  trial;
   logic [11:0] half_band;
-  logic [19:0] keep_bound;
+  logic [14:0] keep_bound;
 
   // acquisition
   logic        phase_mode;
@@ -132,35 +137,45 @@ module sequencer (
   // trim
   logic [4:0]  acq_settled;
   logic        sweep_up;
+  logic [1:0]  sweep_multiple;
   logic [1:0]  trim_pass;
   logic [5:0]  trim_cycle;
-  logic [3:0]  high_count, low_count;
-  logic [7:0]  high_sum, low_sum;
   logic [9:0]  trim_sum;
-  logic [22:0] trim_product;
-  logic        trim_full;
+  logic        trim_full, block_ready;
+  logic [9:0]  sum_low, sum_high;
+  logic        bounds_ready;
   logic        trim_in_range;
+  logic [15:0] tau_scale;
+  logic [7:0]  tau;
+  logic        tau_ready;
   logic [3:0]  candidate;
-  logic [31:0] candidate_scale;
   logic [3:0]  best;
   logic        best_found;
-  logic [38:0] best_error;
-  logic [38:0] candidate_value, candidate_error;
-  logic [38:0] scale_low, scale_high, scale_target;
+  logic [15:0] best_error;
+  logic [15:0] candidate_value, candidate_error;
+  logic [15:0] limit_low, limit_high, limit_target;
   logic        candidate_take;
+  logic [13:0] tv_swept;
   logic [13:0] tv_held;
   logic [16:0] reciprocal_held;
+  // the period in use by the phase detector: the running one until calibration holds one
+  logic [16:0] reciprocal;
   logic        held_valid;
   logic        trimmed;
 
   // gain
   logic [1:0]  segment;
   logic [4:0]  gain_cycle;
-  logic signed [23:0] weighted, weighted_now;
-  logic signed [23:0] weight_16, weight_48;
-  logic signed [24:0] gain_e;
+  logic        gain_take, gain_close;
+  logic signed [19:0] sum_first, sum_first_now;
+  logic signed [23:0] sum_second, sum_second_now;
+  logic signed [25:0] weight_now;
+  logic signed [25:0] weight_16, weight_48;
+  logic [15:0] slope_d;
+  logic signed [25:0] gain_e;
   logic        acq_step_up;
-  logic [23:0] inverse_d;
+  logic        preset_ready;
+  logic signed [31:0] preset_integral;
   logic [11:0] ratio;
 
   // tracking
@@ -174,20 +189,35 @@ module sequencer (
   logic        recentre_up, recentre_down;
   logic [5:0]  filter_trk;
   logic [5:0]  trk_fixed;
-  logic [7:0]  blank;
   logic [11:0] fcw_prev;
   logic        fcw_changed;
   logic        fcw_far;
+  logic        far_valid;
+  logic [9:0]  half_bound;
+  logic [6:0]  step_limit;
+  logic        step_valid;
+  logic [3:0]  rho_last;
+  logic [17:0] step_scale;
 
-  // shared reciprocal unit
-  typedef enum logic [1:0] {JOB_NONE, JOB_TV, JOB_D, JOB_E} job_t;
-  job_t        job;
+  // jobs on the shared divider, in order of priority
+  typedef enum logic [3:0] {
+    JOB_NONE, JOB_SUM_HIGH, JOB_SUM_LOW, JOB_TAU_SCALE, JOB_TAU, JOB_SWEPT, JOB_HELD, JOB_PRESET,
+    JOB_REGT, JOB_BOUND, JOB_STEP, JOB_RATIO, JOB_REGA, JOB_PERIOD
+  } job_t;
+  localparam int JOBS = 14;
+
+  job_t        job, job_next;
+  logic [JOBS-1:0] pending;
   logic        divide_start;
   logic [15:0] divide_by;
-  logic [23:0] quotient;
-  logic [45:0] rega_measured;
-  logic        divide_busy, divide_busy_prev;
+  logic [15:0] divide_remainder;
+  logic [17:0] divide_bits;
+  logic [3:0]  divide_rounds;
+  logic [17:0] quotient;
   logic        divide_done;
+  logic [15:0] preset_magnitude;
+  logic        preset_negative;
+  logic [11:0] swept_product;
 
   assign state_code = state;
   assign cal_fail   = state == FAIL;
@@ -206,34 +236,34 @@ module sequencer (
     end else if (window_start) begin
       window_cycle <= '0;
       window_sum   <= '0;
-    end else if (window_cycle < 5'd2) begin
-      window_cycle <= window_cycle + 5'd1;
-    end else if (window_cycle != 5'd31) begin
-      window_cycle <= window_cycle + 5'd1;
+    end else if (window_cycle < 4'd2) begin
+      window_cycle <= window_cycle + 4'd1;
+    end else if (window_cycle != 4'd15) begin
+      window_cycle <= window_cycle + 4'd1;
       window_sum   <= window_sum_now;
     end
 
   assign window_sum_now = window_sum + 12'(advance);
-  assign window_done    = window_cycle == 5'(window_length) + 5'd1;
-  assign count_error    = 20'(window_length) * 20'(fcw) - (20'(window_sum_now) <<< 8);
+  assign window_done    = window_cycle == (long_window ? 4'd9 : 4'd5);
+  assign count_error    = (long_window ? 20'(fcw) <<< 3 : 20'(fcw) <<< 2) - (20'(window_sum_now) <<< 8);
   // within 2 counts of the target
   assign count_close    = count_error >= -20'sd512 && count_error <= 20'sd512;
 
   // phase error against the reference accumulator
-  assign increment = (state == TRIM) ? (sweep_up ? 13'(fcw) + 13'd16 : 13'(fcw) - 13'd16) : 13'(fcw);
-  assign reciprocal = (held_valid && state == TRK) ? reciprocal_held : running_reciprocal;
-  assign tv256      = (held_valid && state == TRK) ? tv_held : {running_average, 4'd0};
-
+  assign increment  = (state != TRIM) ? 13'(fcw)
+                    : sweep_up ? 13'(fcw) + 13'({sweep_multiple, 4'd0})
+                               : 13'(fcw) - 13'({sweep_multiple, 4'd0});
+  assign increment_less = increment - 13'd1;
   // a realignment waits for a valid period
-  assign realign_ready = (held_valid && state == TRK) || running_valid;
+  assign realign_ready = reciprocal_valid;
 
   phase_detector u_detector (
     .rst_n, .ckr, .increment, .realign (realign_request & realign_ready), .count, .edge_position, .edge_valid,
     .reciprocal, .phase_error_next, .phase_error, .realigning
   );
 
-  // acq as a type-I loop on the phase error, or held
-  assign acq_product = $signed({1'b0, rega_used}) * phase_error_next;
+  // acq as a type-I loop on the registered phase error, or held
+  assign acq_product = $signed({1'b0, rega_used}) * phase_error;
   assign acq_offset  = 17'((acq_product + 33'sd32768) >>> 16);
   assign acq_want    = 18'(acq_base) + 18'(acq_offset);
   assign acq_over    = acq_want > 18'sd31;
@@ -242,187 +272,378 @@ module sequencer (
 
   // pvt keeps a trial bit while the dco runs below the target plus half a band step (2.3 %)
   assign half_band  = 12'((14'(fcw) * 14'd3) >> 7);
-  assign keep_bound = 20'(window_length) * 20'(fcw + half_band);
+  assign keep_bound = long_window ? 15'(fcw + half_band) <<< 3 : 15'(fcw + half_band) <<< 2;
 
-  // trim check and the nominal-step search for a second try
-  // 16 t_v, as 8 high times plus 8 low times, twice
-  assign trim_sum      = {9'(high_sum) + 9'(low_sum), 1'b0};
-  assign trim_full     = high_count == 4'(TRIM_SAMPLES) && low_count == 4'(TRIM_SAMPLES);
-  assign trim_product  = 23'(increment) * 23'(trim_sum);
-  assign trim_in_range = trim_product >= TRIM_PRODUCT_LOW && trim_product <= TRIM_PRODUCT_HIGH;
-  assign candidate_value = 39'(step_ps(candidate)) * 39'd81920000;
-  assign scale_low       = 39'(candidate_scale) * 39'd100;
-  assign scale_high      = 39'(candidate_scale) * 39'd125;
-  assign scale_target    = 39'(candidate_scale) * 39'd112;
-  assign candidate_error = (candidate_value > scale_target) ? candidate_value - scale_target
-                                                            : scale_target - candidate_value;
-  assign candidate_take  = candidate_value >= scale_low && candidate_value <= scale_high
+  // tau in 100 to 125 ps: 20 ns / (increment * t_v) in range, the sum being 16 t_v
+  assign trim_sum      = average;
+  // a block that ends as a restart is issued belongs to the old trim or sweep
+  assign trim_full     = average_new && !average_restart || block_ready;
+  assign trim_in_range = trim_sum >= sum_low && trim_sum <= sum_high;
+
+  // a candidate trim code keeps the measured tau scaled by its step over the present one
+  assign candidate_value = 16'(tau) * 16'(step_ps(candidate));
+  assign limit_low       = 16'(step_ps(trim)) * 16'd100;
+  assign limit_high      = 16'(step_ps(trim)) * 16'd125;
+  assign limit_target    = 16'(step_ps(trim)) * 16'd112;
+  assign candidate_error = (candidate_value > limit_target) ? candidate_value - limit_target
+                                                            : limit_target - candidate_value;
+  assign candidate_take  = candidate_value >= limit_low && candidate_value <= limit_high
                            && (!best_found || candidate_error < best_error);
 
-  // gain fit, weights 2i - 9 over ten samples
-  assign weighted_now = weighted + 24'(phase_error_next) * (24'(gain_cycle) * 24'sd2 - 24'sd13);
+  // gain fit: the weighted sum is 11 S1 - 2 S2 of two running sums, one cycle behind the samples
+  assign sum_first_now  = sum_first + 20'(phase_error);
+  assign sum_second_now = sum_second + 24'(sum_first_now);
+  assign weight_now     = 26'(sum_first_now) * 26'sd11 - (26'(sum_second_now) <<< 1);
 
   // fcw changes
   assign fcw_changed = config_valid && fcw != fcw_prev;
   always_comb begin
     logic [11:0] distance;
     distance = (fcw > fcw_prev) ? fcw - fcw_prev : fcw_prev - fcw;
-    // more than half the trk range, 31.5 codes, at the gain in use
-    fcw_far  = 28'(distance) * 28'(regt_used) > 28'd516096;
+    fcw_far  = !far_valid || !step_valid || distance > 12'(far_bound);
   end
 
-  always_ff @(posedge ckr or negedge rst_n)
-    if (!rst_n) begin
-      fcw_prev <= 12'hc00;
-      blank    <= '0;
-    end else begin
-      if (config_valid)
-        fcw_prev <= fcw;
-      if (fcw_changed)
-        blank <= 8'(BLANK_CYCLES);
-      else if (blank != 0)
-        blank <= blank - 8'd1;
-    end
+  // the step that TRK follows: within half the trk range, within what the blank covers at this
+  // filter, and within 55/256 so that the 8-cycle count check stays within 2 periods
+  always_comb begin
+    far_bound = half_bound;
+    if (10'(step_limit) < far_bound)
+      far_bound = 10'(step_limit);
+    if (!far_valid || !step_valid)
+      far_bound = '0;
+  end
 
-  assign fcw_blank = blank != 0;
+  // C(rho) in 1/256 of an fcw code times 256 t_v, from the linear model of the tracking loop over
+  // every corner and 0.75 to 1.25 of the gain, with a margin of 1.25
+  always_comb
+    case (rho_shift)
+      4'd10:   step_scale = 18'd226492;
+      4'd11:   step_scale = 18'd47710;
+      4'd12:   step_scale = 18'd24117;
+      default: step_scale = 18'd13107;
+    endcase
+
+  always_ff @(posedge ckr or negedge rst_n)
+    if (!rst_n) fcw_prev <= 12'hc00;
+    else if (config_valid) fcw_prev <= fcw;
+
+  assign fcw_step = fcw_changed && state == TRK && !fcw_far && !ref_gap && !restart;
 
   // tracking filter
   tracking_filter u_filter (
     .rst_n, .ckr, .run (filter_run), .clear (realigning), .load (filter_load),
     .load_integral (filter_integral), .shift (filter_shift),
-    .alpha (filt[3:0]), .rho_shift (filt[7:4]), .lambda (filt[9:8]),
+    .rho_shift, .smoothing (!smoothing_off),
     .phase_error (phase_error_next), .regt (regt_used),
     .trk (filter_trk)
   );
 
   // the filter loads its preset on the first TRK edge, and trk_fixed holds the code until then
   assign trk      = (state == TRK && !filter_load) ? filter_trk : trk_fixed;
-  assign tracking = state == TRK && !returning && !realign_request && !ref_gap;
+  assign tracking = state == TRK && !returning && !realign_request && !ref_gap && held_valid;
 
-  reciprocal_unit u_reciprocal (
-    .ckr, .rst_n, .start (divide_start), .divisor (divide_by), .quotient, .busy (divide_busy)
+  // shared divider
+  divider_unit u_divider (
+    .ckr, .rst_n, .start (divide_start), .divisor (divide_by), .remainder_start (divide_remainder),
+    .bits_start (divide_bits), .rounds (divide_rounds), .quotient, .done (divide_done)
   );
 
-  always_ff @(posedge ckr or negedge rst_n)
-    if (!rst_n) divide_busy_prev <= 1'b0;
-    else        divide_busy_prev <= divide_busy;
+  always_comb begin
+    job_next = JOB_NONE;
+    for (int j = JOBS - 1; j > 0; j--)
+      if (pending[j]) job_next = job_t'(j);
+  end
 
-  assign divide_done = divide_busy_prev && !divide_busy;
+  assign swept_product    = (sweep_multiple[0] ? 12'(trim_sum) : 12'd0) + (sweep_multiple[1] ? 12'(trim_sum) << 1 : 12'd0);
+  assign preset_negative  = weight_16 + weight_48 < 0;
+  assign preset_magnitude = 16'(preset_negative ? -(weight_16 + weight_48) : weight_16 + weight_48);
 
-  // preset from the fit: 32 + 16 (W16 + W48) / D codes, in Q8.24
-  logic signed [47:0] preset_wide;
-  logic signed [31:0] preset_integral;
-  logic [50:0]        regt_wide;
-  logic [15:0]        regt_measured;
-  logic signed [47:0] ratio_wide;
-  logic [11:0]        ratio_measured;
+  // operands of each job: remainder_start holds the numerator above the quotient bits
+  always_comb begin
+    divide_by        = 16'd1;
+    divide_remainder = '0;
+    divide_bits      = '0;
+    divide_rounds    = '0;
+    case (job_next)
+      // 819200 / increment, 10 bits
+      JOB_SUM_HIGH: begin
+        divide_by = 16'(increment); divide_remainder = 16'd800; divide_rounds = 4'd5;
+      end
+      // ceil(655360 / increment), 10 bits
+      JOB_SUM_LOW: begin
+        divide_by        = 16'(increment);
+        divide_remainder = 16'd640 + 16'(increment_less >> 10);
+        divide_bits      = 18'(increment_less[9:0]) << 8;
+        divide_rounds    = 4'd5;
+      end
+      // 81920000 / increment, 16 bits
+      JOB_TAU_SCALE: begin
+        divide_by = 16'(increment); divide_remainder = 16'd1250; divide_rounds = 4'd8;
+      end
+      // tau in ps, 8 bits
+      // tau in ps, 8 bits, 255 where it would not fit
+      JOB_TAU: begin
+        divide_by = 16'(trim_sum); divide_rounds = 4'd4;
+        if (tau_scale >> 8 < 16'(trim_sum)) begin
+          divide_remainder = 16'(tau_scale >> 8);
+          divide_bits      = 18'(tau_scale[7:0]) << 10;
+        end else begin
+          divide_remainder = 16'(trim_sum) - 16'd1;
+          divide_bits      = 18'h3fc00;
+        end
+      end
+      // t_v at fcw from t_v at the swept ratio: 256 t_v * offset / fcw, 10 bits
+      JOB_SWEPT: begin
+        divide_by = 16'(fcw); divide_remainder = 16'(swept_product >> 2);
+        divide_bits = 18'(swept_product[1:0]) << 16; divide_rounds = 4'd5;
+      end
+      // 2^25 / 256 t_v, 14 bits, for t_v of 8 steps or more
+      JOB_HELD: begin
+        divide_by = 16'(tv_held); divide_remainder = 16'd2048; divide_rounds = 4'd7;
+      end
+      // 128 |W16 + W48| / D, 10 bits: the trk offset of the preset in 1/8 code
+      JOB_PRESET: begin
+        divide_by = slope_d; divide_remainder = preset_magnitude >> 3;
+        divide_bits = 18'(preset_magnitude[2:0]) << 15; divide_rounds = 4'd5;
+      end
+      // regT = 21626880 / D in Q12.4, 16 bits
+      JOB_REGT: begin
+        divide_by = slope_d; divide_remainder = 16'd330; divide_rounds = 4'd8;
+      end
+      // largest fcw distance within half the trk range: 31.5 codes * 4096 / regT, 12 bits
+      JOB_BOUND: begin
+        divide_by = regt_used; divide_remainder = 16'd31; divide_bits = 18'h20000; divide_rounds = 4'd6;
+      end
+      // largest fcw step whose phase excursion the loss-of-lock blank covers: C(rho) / 256 t_v, 8 bits
+      JOB_STEP: begin
+        divide_by = 16'(tv_held); divide_remainder = 16'(step_scale >> 8);
+        divide_bits = 18'(step_scale[7:0]) << 10; divide_rounds = 4'd4;
+      end
+      // acq-to-trk ratio E * 64 / D in Q6.6, 12 bits
+      JOB_RATIO: begin
+        divide_by = slope_d; divide_remainder = 16'(gain_e >>> 6);
+        divide_bits = 18'(gain_e[5:0]) << 12; divide_rounds = 4'd6;
+      end
+      // regA = 0.3 / K_acq = 3244032 / E in Q8.8, 16 bits
+      JOB_REGA: begin
+        divide_by = 16'(gain_e); divide_remainder = 16'd49; divide_bits = 18'h20000; divide_rounds = 4'd8;
+      end
+      // running reciprocal 2^20 / average, 18 bits
+      JOB_PERIOD: begin
+        divide_by = 16'(average); divide_remainder = 16'd4; divide_rounds = 4'd9;
+      end
+      default: ;
+    endcase
+  end
+
+  assign divide_start = job_next != JOB_NONE && (job == JOB_NONE || divide_done);
+
+  // re-centring shifts the filter in the same cycle as acq
+  assign recentre_up   = filter_trk > 6'd55 && acq != 5'd31;
+  assign recentre_down = filter_trk < 6'd8 && acq != 5'd0;
 
   always_comb begin
-    preset_wide = (48'sd32 <<< 24) + 48'(weight_16 + weight_48) * $signed({24'd0, inverse_d});
-    if (preset_wide < 0)
-      preset_integral = 32'sd0;
-    else if (preset_wide > (48'sd63 <<< 24))
-      preset_integral = 32'sd63 <<< 24;
-    else
-      preset_integral = 32'(preset_wide);
+    filter_run   = state == TRK && !returning && !ref_gap;
+    filter_shift = '0;
+    if (filter_run && recentre_up)
+      filter_shift = 13'(ratio);
+    else if (filter_run && recentre_down)
+      filter_shift = -13'(ratio);
+  end
 
-    regt_wide     = 51'(REGT_NUMERATOR) * 51'(inverse_d);
-    rega_measured = (46'(REGA_NUMERATOR) * 46'(quotient)) >> 28;
-    regt_measured = (regt_wide >> 28) > 51'd65535 ? 16'hffff : 16'(regt_wide >> 28);
-
-    ratio_wide = (48'(gain_e) * $signed({24'd0, inverse_d})) <<< 11;
-    if ((ratio_wide >>> 28) < 48'sd64)
-      ratio_measured = 12'd64;
-    else if ((ratio_wide >>> 28) > 48'sd2047)
-      ratio_measured = 12'd2047;
-    else
-      ratio_measured = 12'(ratio_wide >>> 28);
+  // sweep direction and offset of TRIM: at least 1/16 between the swept ratio and a whole number
+  logic        sweep_up_next;
+  logic [1:0]  sweep_multiple_next;
+  always_comb begin
+    logic [7:0] up_distance, down_distance;
+    logic       prefer_up;
+    up_distance   = whole_distance(fcw[7:0] + 8'd16);
+    down_distance = whole_distance(fcw[7:0] - 8'd16);
+    prefer_up     = up_distance > down_distance || (up_distance == down_distance && acq_next < 5'd16);
+    // an acq within 5 codes of its end cannot follow 1/16 that way
+    if (prefer_up ? acq_next <= 5'd26 : acq_next >= 5'd5) begin
+      sweep_up_next       = prefer_up;
+      sweep_multiple_next = 2'd1;
+    end else begin
+      sweep_up_next = !prefer_up;
+      if (whole_distance(prefer_up ? fcw[7:0] - 8'd16 : fcw[7:0] + 8'd16) >= 8'd16)
+        sweep_multiple_next = 2'd1;
+      else if (whole_distance(prefer_up ? fcw[7:0] - 8'd32 : fcw[7:0] + 8'd32) >= 8'd16)
+        sweep_multiple_next = 2'd2;
+      else
+        sweep_multiple_next = 2'd3;
+    end
   end
 
   // sequence
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin
-      state           <= WAIT;
-      pvt             <= 5'd16;
-      acq             <= 5'd16;
-      trk_fixed       <= 6'd32;
-      trim            <= 4'b1010;
-      rega_used       <= 16'd3072;
-      regt_used       <= 16'd19200;
-      realign_request <= 1'b0;
-      window_start    <= 1'b0;
-      window_length   <= 4'd4;
-      trial           <= '0;
-      phase_mode      <= 1'b0;
-      acq_base        <= 5'd16;
-      acq_reference   <= 5'd16;
-      stable          <= '0;
-      saturated       <= '0;
-      acq_timer       <= '0;
-      acq_settled     <= 5'd16;
-      sweep_up        <= 1'b0;
-      trim_pass       <= '0;
-      trim_cycle      <= '0;
-      high_count      <= '0;
-      low_count       <= '0;
-      high_sum        <= '0;
-      low_sum         <= '0;
-      candidate       <= '0;
-      candidate_scale <= '0;
-      best            <= '0;
-      best_found      <= 1'b0;
-      best_error      <= '1;
-      tv_held         <= '0;
-      reciprocal_held <= '0;
-      held_valid      <= 1'b0;
-      trimmed         <= 1'b0;
-      segment         <= '0;
-      gain_cycle      <= '0;
-      weighted        <= '0;
-      weight_16       <= '0;
-      weight_48       <= '0;
-      gain_e          <= '0;
-      acq_step_up     <= 1'b1;
-      inverse_d       <= '0;
-      ratio           <= RATIO_NOMINAL;
-      returning       <= 1'b0;
-      gap_seen        <= 1'b0;
-      trk_stuck       <= '0;
-      filter_load     <= 1'b0;
-      filter_integral <= 32'sd32 <<< 24;
-      job             <= JOB_NONE;
-      divide_start    <= 1'b0;
-      divide_by       <= 16'd17;
+      state              <= WAIT;
+      pvt                <= 5'd16;
+      acq                <= 5'd16;
+      trk_fixed          <= 6'd32;
+      trim               <= 4'b1010;
+      rega_used          <= REGA_NOMINAL;
+      regt_used          <= REGT_NOMINAL;
+      realign_request    <= 1'b0;
+      window_start       <= 1'b0;
+      long_window        <= 1'b0;
+      trial              <= '0;
+      phase_mode         <= 1'b0;
+      acq_base           <= 5'd16;
+      acq_reference      <= 5'd16;
+      stable             <= '0;
+      saturated          <= '0;
+      acq_timer          <= '0;
+      acq_settled        <= 5'd16;
+      sweep_up           <= 1'b0;
+      sweep_multiple     <= 2'd1;
+      trim_pass          <= '0;
+      trim_cycle         <= '0;
+      sum_low            <= '0;
+      sum_high           <= '0;
+      bounds_ready       <= 1'b0;
+      tau_scale          <= '0;
+      tau                <= '0;
+      tau_ready          <= 1'b0;
+      candidate          <= '0;
+      best               <= '0;
+      best_found         <= 1'b0;
+      best_error         <= '1;
+      tv_swept           <= '0;
+      tv_held            <= '0;
+      reciprocal_held    <= '0;
+      one_step           <= '0;
+      four_steps         <= '0;
+      held_valid         <= 1'b0;
+      reciprocal         <= '0;
+      reciprocal_valid   <= 1'b0;
+      trimmed            <= 1'b0;
+      segment            <= '0;
+      gain_cycle         <= '0;
+      gain_take          <= 1'b0;
+      gain_close         <= 1'b0;
+      sum_first          <= '0;
+      sum_second         <= '0;
+      block_ready        <= 1'b0;
+      trim_moved         <= 1'b0;
+      weight_16          <= '0;
+      weight_48          <= '0;
+      slope_d            <= 16'd4487;
+      gain_e             <= '0;
+      acq_step_up        <= 1'b1;
+      preset_ready       <= 1'b0;
+      preset_integral    <= 32'sd32 <<< 24;
+      ratio              <= RATIO_NOMINAL;
+      returning          <= 1'b0;
+      gap_seen           <= 1'b0;
+      trk_stuck          <= '0;
+      filter_load        <= 1'b0;
+      filter_integral    <= 32'sd32 <<< 24;
+      half_bound         <= '0;
+      far_valid          <= 1'b0;
+      step_limit         <= '0;
+      step_valid         <= 1'b0;
+      rho_last           <= 4'd10;
+      three_steps        <= '0;
+      calibrated         <= 1'b0;
+      average_restart    <= 1'b0;
+      job                <= JOB_NONE;
+      pending            <= '0;
     end else begin
-      window_start <= 1'b0;
-      filter_load  <= 1'b0;
-      divide_start <= 1'b0;
+      window_start    <= 1'b0;
+      filter_load     <= 1'b0;
+      average_restart <= 1'b0;
+
+      // a started job leaves the queue; later lines may queue or drop jobs in the same cycle
+      if (divide_start) begin
+        job               <= job_next;
+        pending[job_next] <= 1'b0;
+      end else if (divide_done)
+        job <= JOB_NONE;
 
       if (realigning)
         realign_request <= 1'b0;
 
-      // reciprocal results
+      // divider results
       if (divide_done)
         case (job)
-          JOB_TV: begin
-            reciprocal_held <= 17'((quotient + 24'd2) >> 2);
+          JOB_SUM_HIGH:  sum_high <= 10'(quotient);
+          JOB_SUM_LOW: begin
+            sum_low      <= 10'(quotient);
+            bounds_ready <= 1'b1;
+          end
+          JOB_TAU_SCALE: tau_scale <= 16'(quotient);
+          JOB_TAU: begin
+            tau       <= 8'(quotient);
+            tau_ready <= 1'b1;
+          end
+          JOB_SWEPT: begin
+            logic [13:0] held;
+            held    = sweep_up ? tv_swept + 14'(quotient) : tv_swept - 14'(quotient);
+            tv_held <= held;
+            // a period under 8 steps cannot be a trimmed line
+            if (held <= 14'd2048)
+              state <= FAIL;
+            else
+              pending[JOB_HELD] <= 1'b1;
+          end
+          JOB_HELD: begin
+            // |phe| * 256 t_v below 2^16 is within one step, above 2^18 beyond four
+            reciprocal_held <= 17'((quotient + 18'd1) >> 1);
+            four_steps      <= 16'(quotient >> 7);
+            three_steps     <= 16'((quotient + (quotient << 1)) >> 9);
+            step_valid      <= 1'b0;
+            pending[JOB_STEP] <= 1'b1;
+            one_step        <= 16'(quotient >> 9) - 16'(tv_held != 14'd0 && (tv_held & (tv_held - 14'd1)) == 14'd0);
             held_valid      <= 1'b1;
-            job             <= JOB_NONE;
+            // TRK runs on the held period, and so do GAIN's fits where TRIM moved the trim, from a
+            // realigned phase
+            if (state == TRK || state == GAIN && trim_moved) begin
+              reciprocal      <= 17'((quotient + 18'd1) >> 1);
+              realign_request <= 1'b1;
+            end
           end
-          JOB_D: begin
-            inverse_d <= quotient;
-            job       <= JOB_NONE;
+          JOB_PRESET: begin
+            preset_integral <= preset_negative ? (32'sd32 <<< 24) - (32'(quotient) <<< 21)
+                                               : (32'sd32 <<< 24) + (32'(quotient) <<< 21);
+            preset_ready    <= 1'b1;
           end
-          JOB_E: begin
-            if (gain_auto)
-              rega_used <= rega_measured > 46'd65535 ? 16'hffff : 16'(rega_measured);
-            job <= JOB_NONE;
+          JOB_REGT: begin
+            regt_used <= 16'(quotient);
+            pending[JOB_BOUND] <= 1'b1;
+          end
+          JOB_BOUND: begin
+            half_bound <= (quotient > 18'd1023) ? 10'd1023 : 10'(quotient);
+            far_valid  <= 1'b1;
+          end
+          JOB_STEP: begin
+            step_limit <= (quotient > 18'd55) ? 7'd55 : 7'(quotient);
+            step_valid <= 1'b1;
+          end
+          JOB_RATIO:
+            ratio <= (quotient < 18'd64) ? 12'd64 : (quotient > 18'd2047) ? 12'd2047 : 12'(quotient);
+          JOB_REGA: begin
+            rega_used  <= 16'(quotient);
+            calibrated <= ~calibrated;
+          end
+          JOB_PERIOD: begin
+            reciprocal       <= 17'(quotient);
+            reciprocal_valid <= 1'b1;
           end
           default: ;
         endcase
 
-      if (!gain_auto)
-        rega_used <= rega_written;
+      // a new filter setting changes the step that the blank covers
+      rho_last <= rho_shift;
+      if (rho_shift != rho_last && held_valid) begin
+        step_valid        <= 1'b0;
+        pending[JOB_STEP] <= 1'b1;
+      end
+
+      // a new block of half periods before calibration refreshes the running reciprocal
+      if (average_new && average_valid && average >= 10'd16 && (state == PVT || state == ACQ))
+        pending[JOB_PERIOD] <= 1'b1;
 
       if (ref_gap) begin
         // the reference has stopped: codes hold, and work resumes once ckr runs steadily again
@@ -448,16 +669,16 @@ module sequencer (
             if (window_done) begin
               logic [4:0] result;
               result = pvt;
-              if ((20'(window_sum_now) <<< 8) >= keep_bound)
+              if ((15'(window_sum_now) <<< 8) >= keep_bound)
                 result[trial] = 1'b0;
               if (trial == 3'd0) begin
                 pvt <= result;
                 enter_acq(1'b1);
               end else begin
-                pvt           <= result | (5'd1 << (trial - 3'd1));
-                trial         <= trial - 3'd1;
-                window_length <= (trial <= 3'd2) ? 4'd8 : 4'd4;
-                window_start  <= 1'b1;
+                pvt          <= result | (5'd1 << (trial - 3'd1));
+                trial        <= trial - 3'd1;
+                long_window  <= trial <= 3'd2;
+                window_start <= 1'b1;
               end
             end
 
@@ -510,7 +731,7 @@ module sequencer (
               end else if (stable == 4'(SETTLE_CYCLES - 1)) begin
                 acq_settled <= acq_next;
                 if (!trimmed)
-                  enter_trim(acq_next);
+                  enter_trim();
                 else if (gain_auto)
                   enter_gain(acq_next);
                 else
@@ -524,110 +745,122 @@ module sequencer (
             if (!realign_request)
               acq <= acq_next;
             trim_cycle <= trim_cycle + 6'd1;
+            // the block of half periods starts once acq follows the sweep, or the new trim is in the line
+            if (trim_cycle == (trim_pass == 2'd2 ? 6'd1 : 6'(TRIM_DROP - 1))) begin
+              average_restart <= 1'b1;
+              block_ready     <= 1'b0;
+            end else if (average_new && !average_restart)
+              block_ready <= 1'b1;
             if (trim_pass == 2'd1) begin
-              // one candidate code a cycle against the nominal steps
-              if (candidate_take) begin
-                best       <= candidate;
-                best_found <= 1'b1;
-                best_error <= candidate_error;
-              end
-              candidate <= candidate + 4'd1;
-              if (candidate == 4'd15) begin
-                if (!best_found && !candidate_take)
-                  state <= FAIL;
-                else begin
-                  trim       <= candidate_take ? candidate : best;
-                  trim_pass  <= 2'd2;
-                  trim_cycle <= '0;
-                  high_count <= '0;
-                  low_count  <= '0;
-                  high_sum   <= '0;
-                  low_sum    <= '0;
+              // one candidate code a cycle against the nominal steps, once tau is known
+              if (tau_ready) begin
+                if (candidate_take) begin
+                  best       <= candidate;
+                  best_found <= 1'b1;
+                  best_error <= candidate_error;
+                end
+                candidate <= candidate + 4'd1;
+                if (candidate == 4'd15) begin
+                  if (!best_found && !candidate_take)
+                    state <= FAIL;
+                  else begin
+                    trim       <= candidate_take ? candidate : best;
+                    trim_moved <= 1'b1;
+                    trim_pass  <= 2'd2;
+                    trim_cycle <= '0;
+                  end
                 end
               end
-            end else if (trim_cycle >= 6'(TRIM_DROP) && !trim_full) begin
-              if (half_valid && half_high && high_count != 4'(TRIM_SAMPLES)) begin
-                high_sum   <= high_sum + 8'(half_period);
-                high_count <= high_count + 4'd1;
-              end
-              if (half_valid && !half_high && low_count != 4'(TRIM_SAMPLES)) begin
-                low_sum   <= low_sum + 8'(half_period);
-                low_count <= low_count + 4'd1;
-              end
-              if (trim_cycle == 6'(TRIM_LIMIT))
-                state <= FAIL;
-            end else if (trim_full) begin
+            end else if (trim_cycle >= 6'(TRIM_DROP) && trim_full && bounds_ready) begin
               if (trim_in_range || !trim_auto) begin
-                // t_v at the held frequency, about 0.6 % from the swept one
-                logic [13:0] swept, held;
-                swept = {trim_sum, 4'd0};
-                held  = sweep_up ? swept + 14'((23'(swept) * 23'd393) >> 16)
-                                 : swept - 14'((23'(swept) * 23'd393) >> 16);
-                tv_held      <= held;
-                divide_by    <= 16'(held) * 16'd4;
-                divide_start <= 1'b1;
-                job          <= JOB_TV;
-                held_valid   <= 1'b0;
-                trimmed      <= 1'b1;
-                acq          <= acq_settled;
+                tv_swept        <= {trim_sum, 4'd0};
+                pending[JOB_SWEPT] <= 1'b1;
+                pending[JOB_TAU_SCALE] <= 1'b0;
+                if (job == JOB_TAU_SCALE)
+                  job <= JOB_NONE;
+                held_valid      <= 1'b0;
+                trimmed         <= 1'b1;
+                acq             <= acq_settled;
+                calibrated      <= ~calibrated;
                 if (gain_auto)
                   enter_gain(acq_settled);
                 else
                   enter_trk(acq_settled, 32'sd32 <<< 24);
               end else if (trim_pass == 2'd0) begin
-                trim_pass       <= 2'd1;
-                candidate       <= '0;
-                best_found      <= 1'b0;
-                best_error      <= '1;
-                candidate_scale <= 32'(step_ps(trim)) * 32'(trim_product);
+                trim_pass  <= 2'd1;
+                candidate  <= '0;
+                best_found <= 1'b0;
+                best_error <= '1;
+                tau_ready  <= 1'b0;
+                pending[JOB_TAU] <= 1'b1;
               end else
                 state <= FAIL;
-            end
+            end else if (trim_cycle == 6'(TRIM_LIMIT))
+              state <= FAIL;
           end
 
           GAIN: begin
-            gain_cycle <= gain_cycle + 5'd1;
-            if (gain_cycle >= 5'd2 && gain_cycle < 5'(GAIN_SAMPLES + 2))
-              weighted <= weighted_now;
+            gain_cycle <= (held_valid || !trim_moved) ? gain_cycle + 5'd1 : 5'd0;
+            gain_take  <= gain_cycle >= 5'd2 && gain_cycle < 5'(GAIN_SAMPLES + 2);
+            gain_close <= segment != 2'd3 && gain_cycle == 5'(GAIN_SAMPLES + 1);
+            if (gain_take) begin
+              sum_first  <= sum_first_now;
+              sum_second <= sum_second_now;
+            end
             if (segment != 2'd3 && gain_cycle == 5'(GAIN_SAMPLES + 1)) begin
               gain_cycle <= '0;
-              weighted   <= '0;
               segment    <= segment + 2'd1;
               case (segment)
-                2'd0: begin
-                  weight_48 <= weighted_now;
-                  trk_fixed <= 6'd16;
-                end
+                2'd0: trk_fixed <= 6'd16;
                 2'd1: begin
-                  weight_16 <= weighted_now;
-                  if (25'(weighted_now) - 25'(weight_48) < 25'(D_LOW)
-                      || 25'(weighted_now) - 25'(weight_48) > 25'(D_HIGH))
+                  acq_step_up <= acq_settled != 5'd31;
+                  acq         <= (acq_settled != 5'd31) ? acq_settled + 5'd1 : acq_settled - 5'd1;
+                end
+                default: ;
+              endcase
+            end
+
+            // the last sample of a segment arrives one cycle after its codes change
+            if (gain_close) begin
+              sum_first  <= '0;
+              sum_second <= '0;
+              case (segment)
+                2'd1: weight_48 <= weight_now;
+                2'd2: begin
+                  logic signed [25:0] slope;
+                  slope     = weight_now - weight_48;
+                  weight_16 <= weight_now;
+                  slope_d   <= 16'(slope);
+                  if (slope < 26'(D_LOW) || slope > 26'(D_HIGH))
                     state <= FAIL;
                   else begin
-                    divide_by    <= 16'(25'(weighted_now) - 25'(weight_48));
-                    divide_start <= 1'b1;
-                    job          <= JOB_D;
-                    acq_step_up  <= acq_settled != 5'd31;
-                    acq          <= (acq_settled != 5'd31) ? acq_settled + 5'd1 : acq_settled - 5'd1;
+                    preset_ready <= 1'b0;
+                    // an offset of 128 codes or more is out of range either way
+                    if (weight_now + weight_48 >= 26'(slope) <<< 3 || weight_now + weight_48 <= -(26'(slope) <<< 3))
+                      pending[JOB_REGT] <= 1'b1;
+                    else
+                      pending[JOB_PRESET] <= 1'b1;
+                    pending[JOB_REGT] <= 1'b1;
                   end
                 end
                 default: begin
-                  gain_e  <= acq_step_up ? 25'(weight_16) - 25'(weighted_now)
-                                         : 25'(weighted_now) - 25'(weight_16);
+                  gain_e  <= acq_step_up ? weight_16 - weight_now : weight_now - weight_16;
                   segment <= 2'd3;
                 end
               endcase
             end
-            if (segment == 2'd3 && job == JOB_NONE && !divide_start) begin
-              // gains and presets from the fit
-              regt_used <= regt_measured;
-              ratio     <= ratio_measured;
-              if (gain_e > 25'sd0 && gain_e < 25'sd65536) begin
-                divide_by    <= 16'(gain_e);
-                divide_start <= 1'b1;
-                job          <= JOB_E;
-              end
-              enter_trk(acq_settled, preset_integral);
+
+            if (segment == 2'd3 && !gain_close && (preset_ready || !pending[JOB_PRESET] && job != JOB_PRESET)) begin
+              if (gain_e > 26'sd0 && gain_e < 26'(slope_d) <<< 5)
+                pending[JOB_RATIO] <= 1'b1;
+              else
+                ratio <= (gain_e > 26'sd0) ? 12'd2047 : 12'd64;
+              if (gain_e >= 26'sd50 && gain_e < 26'sd65536)
+                pending[JOB_REGA] <= 1'b1;
+              else
+                calibrated <= ~calibrated;
+              enter_trk(acq_settled, preset_ready ? preset_integral
+                                   : (weight_16 + weight_48 < 0) ? 32'sd0 : 32'sd63 <<< 24);
             end
           end
 
@@ -637,8 +870,8 @@ module sequencer (
             end else if (returning) begin
               // the count check after a stop: realign and resume, or acquire again
               if (gap_seen) begin
-                window_length <= 4'd8;
-                window_start  <= 1'b1;
+                long_window  <= 1'b1;
+                window_start <= 1'b1;
               end else if (window_done) begin
                 if (count_close) begin
                   returning       <= 1'b0;
@@ -671,42 +904,38 @@ module sequencer (
       end
     end
 
-  // the filter runs in TRK, and a re-centring shifts it in the same cycle as acq
-  assign recentre_up   = filter_trk > 6'd55 && acq != 5'd31;
-  assign recentre_down = filter_trk < 6'd8 && acq != 5'd0;
-
-  always_comb begin
-    filter_run   = state == TRK && !returning && !ref_gap;
-    filter_shift = '0;
-    if (filter_run && recentre_up)
-      filter_shift = 13'(ratio);
-    else if (filter_run && recentre_down)
-      filter_shift = -13'(ratio);
-  end
-
   // a new target frequency needs a new t_v, so the search always leads to TRIM
   task automatic enter_pvt();
-    state         <= PVT;
-    trimmed       <= 1'b0;
-    held_valid    <= 1'b0;
-    pvt           <= 5'b10000;
-    acq           <= 5'd16;
-    trk_fixed     <= 6'd32;
-    trial         <= 3'd4;
-    window_length <= 4'd4;
-    window_start  <= 1'b1;
-    returning     <= 1'b0;
-    gap_seen      <= 1'b0;
+    state        <= PVT;
+    trimmed      <= 1'b0;
+    held_valid   <= 1'b0;
+    pvt          <= 5'b10000;
+    acq          <= 5'd16;
+    trk_fixed    <= 6'd32;
+    trial        <= 3'd4;
+    long_window  <= 1'b0;
+    window_start <= 1'b1;
+    returning    <= 1'b0;
+    gap_seen     <= 1'b0;
+    far_valid    <= 1'b0;
+    // a gain written while gain_auto was clear must not steer the next acquisition
+    if (gain_auto)
+      rega_used <= REGA_NOMINAL;
+    pending       <= '0;
+    job           <= JOB_NONE;
+    step_valid    <= 1'b0;
   endtask
 
   task automatic enter_acq(input logic fresh);
-    state         <= ACQ;
-    phase_mode    <= 1'b0;
-    trk_fixed     <= 6'd32;
-    window_length <= 4'd8;
-    window_start  <= 1'b1;
-    returning     <= 1'b0;
-    gap_seen      <= 1'b0;
+    state        <= ACQ;
+    phase_mode   <= 1'b0;
+    trk_fixed    <= 6'd32;
+    long_window  <= 1'b1;
+    window_start <= 1'b1;
+    returning    <= 1'b0;
+    gap_seen     <= 1'b0;
+    if (!gain_auto)
+      rega_used <= rega_written;
     if (fresh)
       acq_timer <= '0;
   endtask
@@ -724,15 +953,20 @@ module sequencer (
     end
   endtask
 
-  task automatic enter_trim(input logic [4:0] settled);
-    state      <= TRIM;
-    sweep_up   <= settled < 5'd16;
-    trim_pass  <= 2'd0;
-    trim_cycle <= '0;
-    high_count <= '0;
-    low_count  <= '0;
-    high_sum   <= '0;
-    low_sum    <= '0;
+  task automatic enter_trim();
+    state          <= TRIM;
+    sweep_up       <= sweep_up_next;
+    sweep_multiple <= sweep_multiple_next;
+    trim_pass      <= 2'd0;
+    trim_moved     <= 1'b0;
+    trim_cycle     <= '0;
+    bounds_ready   <= 1'b0;
+    pending[JOB_SUM_HIGH]  <= 1'b1;
+    pending[JOB_SUM_LOW]   <= 1'b1;
+    pending[JOB_TAU_SCALE] <= 1'b1;
+    pending[JOB_PERIOD]  <= 1'b0;
+    if (job == JOB_PERIOD)
+      job <= JOB_NONE;
     if (!trim_auto)
       trim <= trim_written;
   endtask
@@ -743,12 +977,17 @@ module sequencer (
     trk_fixed       <= 6'd48;
     segment         <= '0;
     gain_cycle      <= '0;
-    weighted        <= '0;
+    gain_take       <= 1'b0;
+    gain_close      <= 1'b0;
+    sum_first       <= '0;
+    sum_second      <= '0;
     realign_request <= 1'b1;
   endtask
 
   task automatic enter_trk(input logic [4:0] settled, input logic signed [31:0] integral);
     state           <= TRK;
+    if (held_valid)
+      reciprocal <= reciprocal_held;
     acq             <= settled;
     filter_integral <= integral;
     filter_load     <= 1'b1;
@@ -756,10 +995,13 @@ module sequencer (
     realign_request <= 1'b1;
     returning       <= 1'b0;
     trk_stuck       <= '0;
-    window_length   <= 4'd8;
+    long_window     <= 1'b1;
     window_start    <= 1'b1;
-    if (!gain_auto)
+    if (!gain_auto) begin
       regt_used <= regt_written;
+      far_valid <= 1'b0;
+      pending[JOB_BOUND] <= 1'b1;
+    end
   endtask
 
 endmodule

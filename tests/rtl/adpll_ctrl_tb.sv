@@ -189,7 +189,7 @@ module adpll_ctrl_tb;
     from = locked_from(2, 320);
     state = dut.state_shown;
     $display("cold start: locked from cycle %0d, pvt %0d acq %0d trk %0d, regt %0.1f, state %0d",
-             from, pvt, acq, trk, dut.regt_used / 64.0, state);
+             from, pvt, acq, trk, dut.regt_used / 16.0, state);
     check($sformatf("cold start locks within 5 us (cycle %0d)", from), from <= 251);
     check($sformatf("dco at 600 MHz (%0.3f)", frequency * 1e3), frequency > 0.5994 && frequency < 0.6006);
     check("lock asserted", lock === 1'b1);
@@ -197,7 +197,7 @@ module adpll_ctrl_tb;
 
     // an fcw step inside the trk range keeps lock and sets no lol
     written = window;
-    regt = real'(dut.u_sequencer.regt_used) / 64.0;
+    regt = real'(dut.u_sequencer.regt_used) / 16.0;
     #0.5 recording = 1'b1;
     fork
       write(3'd1, 16'hbfc);
@@ -233,7 +233,7 @@ module adpll_ctrl_tb;
     // the standing error returns to zero after the step, so the integral path has not vanished
     mean = 0.0;
     for (int w = measured.size() - 100; w < measured.size(); w++)
-      mean += measured[w] * dut.u_sequencer.tv256 / 256.0 / 100.0;
+      mean += measured[w] * dut.u_sequencer.tv_held / 256.0 / 100.0;
     check($sformatf("standing error %0.3f steps after the step", mean), mean < 0.25 && mean > -0.25);
     read(3'd6, status);
     from = locked_from(written, window);
