@@ -6,7 +6,7 @@ from pathlib import Path
 import cocotb
 import numpy as np
 
-from harness import COLD_RUN, Bench
+from harness import COLD_RUN, FILT, Bench
 from model.loop import F_REF, Reference
 
 TABLE = os.environ.get("MODEL_TABLE", "")
@@ -69,11 +69,26 @@ async def transfer_fcw_12(dut):
     modulation = Modulation()
     bench = await Bench(dut, TABLE, reference=Reference(modulation=modulation)).start(fcw)
     reference = bench.analog.reference
+    extra = {}
+    if "filt" in PLAN:
+        # the register block leaves reset two ref_b edges after the release
+        await bench.cycles(2)
+        await bench.write(FILT, PLAN["filt"])
+        extra["filt"] = await bench.read(FILT)
+    if PLAN.get("trk_start"):
+        await bench.wait_state({"TRK", "FAIL"}, bench.release + COLD_RUN)
+        extra["trk_start_s"] = bench.now() - bench.release
     await bench.until(bench.release + COLD_RUN)
     locked = bench.lock_time()
     assert locked is not None, "the model never locked at FCW 12 before the modulation"
+    if "trk_start_s" in extra:
+        extra["lock_after_trk_s"] = bench.lock_time(bench.release + extra["trk_start_s"])
     step = bench.step()
     codes_locked = bench.dco.codes
+
+    # a gain error of the loop: the TRK bank moves against the regT that GAIN measured
+    if "loop_gain" in PLAN:
+        bench.set_scale(trk_gain=PLAN["loop_gain"])
 
     # one segment per frequency, settling periods first, all in one lock
     start = first = bench.now() + 100e-9
@@ -106,6 +121,6 @@ async def transfer_fcw_12(dut):
                       "codes_locked": codes_locked,
                       "recentring": [codes for t, codes in bench.analog.code_changes
                                      if t >= first and codes[:2] != codes_locked[:2]],
-                      "state": status["state"], "lol": status["lol"], "runs": runs})
+                      "state": status["state"], "lol": status["lol"], "runs": runs, **extra})
     bench.finish()
     assert status["state"] == "TRK", f"the loop left TRK during the modulation, state {status['state']}"
