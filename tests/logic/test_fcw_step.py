@@ -1,13 +1,22 @@
+import json
+
 import cocotb
 import numpy as np
 
-from harness import AT_ONCE, COLD_RUN, Bench, Verdict, check_lock, microseconds
+from harness import AT_ONCE, COLD_RUN, FILT, REGT, Bench, Verdict, check_lock, microseconds
 from model.loop import F_REF
+from model.tables import CASES
 
 # the reference phase takes the new FCW 0 to 5 reference cycles after the write edge, through the
 # register handshake
 HANDSHAKE_CYCLES = range(6)
 SETTLED_CYCLES = 32
+FILT_TABLE = json.loads((CASES / "filt_table.json").read_text())
+FILT_RESET = 0x2A3
+# half the TRK range, 31.5 codes, in 1/256 of the FCW times regT in Q10.6
+HALF_RANGE = 516096
+# the blank lasts at most 256 cycles, so a step has settled well within 6 us
+STEP_SETTLE = 6e-6
 
 
 def standing_error(bench, write, old, new, end):
@@ -69,3 +78,96 @@ async def fcw_step_beyond_half_trk_range(dut):
     await check_lock(bench, verdict, write, 11.5, run_end=write + COLD_RUN)
     bench.finish()
     verdict.close()
+
+
+def largest_step(regt, tv256, word=FILT_RESET):
+    """Largest FCW step in TRK, in 1/256: half the TRK range, what the blank holds at this FILT and
+    T_V (tv256 in 1/256 TDC step), and what the count check holds."""
+    entry = next((item for item in FILT_TABLE["accepted"] if item["word"] == word), None)
+    if entry is None:
+        raise ValueError(f"FILT {word:#05x} is not in the accepted table")
+    return min(HALF_RANGE // regt, entry["step_constant"] // tv256, FILT_TABLE["count_limit"])
+
+
+async def largest_step_down_and_up(dut, corner, gain, word=FILT_RESET):
+    """Locked at 12, the largest accepted step down, settled, then back up: no lol, lock held, TRK kept."""
+    bench = await Bench(dut, corner, trk_gain=gain, acq_gain=gain).start()
+    verdict = Verdict(dut)
+    if word != FILT_RESET:
+        # the register block leaves reset two ref_b edges after the release
+        await bench.cycles(2)
+        await bench.write(FILT, word)
+    verdict.check(await bench.wait_lock(bench.release + COLD_RUN), "no lock before the step")
+    await bench.wait(1e-6)
+    regt = await bench.read(REGT)
+    # T_V as the logic holds it, which the step limit divides; no register shows it
+    tv256 = int(dut.u_sequencer.tv_held.value)
+    distance = largest_step(regt, tv256, word)
+    verdict.note(f"{corner}, DCO gains x{gain}, FILT {word:#05x}: regT {regt / 64:.2f}, T_V {tv256 / 256:.2f} "
+                 f"steps, largest step {distance}/256")
+    verdict.check(distance > 0, "no step is accepted")
+
+    await bench.set_fcw(12 - distance / 256)
+    down = bench.fcw_written
+    await bench.wait(STEP_SETTLE)
+    await bench.set_fcw(12.0)
+    await bench.wait(STEP_SETTLE)
+
+    falls = [t for t, value in bench.lock_changes(down) if value != 1]
+    verdict.check(not falls, f"lock fell {microseconds(falls[0] - down) if falls else ''} after the step down")
+    status = await bench.status()
+    verdict.check(not status["lol"], "lol set by the steps")
+    verdict.check(status["state"] == "TRK", f"the loop left TRK, state {status['state']}")
+    bench.finish()
+    verdict.close()
+
+
+@cocotb.test()
+async def largest_step_tt(dut):
+    await largest_step_down_and_up(dut, "tt", 1.0)
+
+
+@cocotb.test()
+async def largest_step_tt_gain_low(dut):
+    await largest_step_down_and_up(dut, "tt", 0.75)
+
+
+@cocotb.test()
+async def largest_step_tt_gain_high(dut):
+    await largest_step_down_and_up(dut, "tt", 1.25)
+
+
+@cocotb.test()
+async def largest_step_ss(dut):
+    await largest_step_down_and_up(dut, "ss", 1.0)
+
+
+@cocotb.test()
+async def largest_step_ss_gain_low(dut):
+    await largest_step_down_and_up(dut, "ss", 0.75)
+
+
+@cocotb.test()
+async def largest_step_ss_gain_high(dut):
+    await largest_step_down_and_up(dut, "ss", 1.25)
+
+
+@cocotb.test()
+async def largest_step_ff(dut):
+    await largest_step_down_and_up(dut, "ff", 1.0)
+
+
+@cocotb.test()
+async def largest_step_ff_gain_low(dut):
+    await largest_step_down_and_up(dut, "ff", 0.75)
+
+
+@cocotb.test()
+async def largest_step_ff_gain_high(dut):
+    await largest_step_down_and_up(dut, "ff", 1.25)
+
+
+@cocotb.test()
+async def largest_step_ss_filt_integral_halved(dut):
+    """rho_T 1/2048, where the blank and not the TRK range sets the largest step."""
+    await largest_step_down_and_up(dut, "ss", 1.0, 0x2B3)
