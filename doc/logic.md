@@ -31,7 +31,8 @@ swept frequency to FCW, because a running average in lock is biased by the stati
 
 The tracking filter has four IIR stages y += λ(x − y), a proportional path α_T·regT and an integral
 ρ_T·regT, with states carrying 20 fractional bits and rounding at every step (FILT sets α_T, ρ_T and
-λ). A new trk code takes effect one reference cycle after its window.
+λ). The regT product reads the registered last IIR stage, a pipeline cut that halves the path, so a
+trk code is registered on the second ckr edge after its window.
 
 ## Tracking
 
@@ -85,3 +86,94 @@ written ones otherwise. CTRL.pd stops the DCO, holds the dividers in reset and g
 cal_fail is set, with the codes held, when pvt would move beyond 0 or 31, when ACQ has not settled
 after 128 cycles, when no trim code gives τ in range, or when the fitted TRK gain lies outside a
 quarter to four times its nominal 166 kHz a code.
+
+## FILT settings and FCW steps
+
+FILT is to accept only the settings that meet every loop row of the specification in the linear model
+of the tracking loop (`model/tracking.py`), at tt, ss_1v14_125c and ff_1v26_m40c and over ±25 % of
+loop gain: bandwidth 0.5 to 2 MHz, peaking at most 1.5 dB, lock within 5 µs of reset release and
+jitter at most 15 ps at the slow corner. `python3 model/filt_table.py` screens all 540 settings and
+writes the accepted ones to `tests/cases/filt_table.json`. It holds these margins: the true −3 dB
+point within the limits and the model bench's reading of it (16 frequencies) within them by 5 %,
+peaking at most 1.1 dB, jitter at most 13.5 ps, and |PHE| below one TDC step within 10 cycles of the
+GAIN preset with a frequency error of 0.06 TDC steps a cycle, 1.5 times the largest of seven cold
+starts (TRK can start 4.8 µs after release). The jitter scales the model bench's 7.8 ps at the
+nominal setting, before the pipeline cut, term by term with each term's noise transfer.
+
+Ten settings pass, and the rule takes all of them: a = 3, r = 10 to 14, l = 2 or 3. A smaller α_T
+settles too slowly from the preset or falls under 0.5 MHz at 0.75 gain, a larger one exceeds 2 MHz
+at 1.25 gain, and λ of 1/4 or 1/2 peaks by 2.4 dB or more.
+
+| FILT | a, r, l | Bandwidth (MHz) | Bench reading (MHz) | Peaking (dB) | Jitter (ps) | Step (steps a cycle) | C |
+|---|---|---|---|---|---|---|---|
+| 0x2A3 | 3, 10, 2 | 0.92 to 1.94 | 0.86 to 1.86 | 0.98 | 8.5 | 4.39 | 226492 |
+| 0x2B3 | 3, 11, 2 | 0.86 to 1.91 | 0.80 to 1.82 | 0.49 | 8.4 | 0.91 | 47710 |
+| 0x2C3 | 3, 12, 2 | 0.83 to 1.89 | 0.79 to 1.82 | 0.22 | 8.5 | 0.46 | 24117 |
+| 0x2D3 | 3, 13, 2 | 0.82 to 1.88 | 0.80 to 1.83 | 0.07 | 8.5 | 0.33 | 13107 |
+| 0x2E3 | 3, 14, 2 | 0.81 to 1.87 | 0.80 to 1.83 | 0.01 | 8.6 | 0.26 | 13107 |
+| 0x3A3 | 3, 10, 3 | 0.80 to 1.63 | 0.75 to 1.55 | 0.91 | 8.1 | 4.32 | 226492 |
+| 0x3B3 | 3, 11, 3 | 0.75 to 1.57 | 0.69 to 1.48 | 0.47 | 8.1 | 0.91 | 47710 |
+| 0x3C3 | 3, 12, 3 | 0.72 to 1.54 | 0.68 to 1.47 | 0.21 | 8.2 | 0.46 | 24117 |
+| 0x3D3 | 3, 13, 3 | 0.70 to 1.52 | 0.69 to 1.48 | 0.06 | 8.3 | 0.25 | 13107 |
+| 0x3E3 | 3, 14, 3 | 0.70 to 1.51 | 0.69 to 1.48 | 0.01 | 8.3 | 0.25 | 13107 |
+
+Every figure is the worst over the three corners, ckr 1 to 2 DCO periods after smp at FCW 9 to 12,
+and loop gains 0.75 to 1.25, and the peaking and jitter never bind inside the table. The corners of
+the accepted region were run in the model with FILT written through the register port, the
+modulation case of the model bench and its cold start (`benches/dev/run_filt_corners.py`). The loop
+gain was moved after lock by scaling the TRK bank against the regT that GAIN had measured, and at ss
+the bank's own slope at the locked code is already 1.07 of the fitted one.
+
+| FILT | Corner | Loop gain | Bandwidth (MHz) | Peaking (dB) | Linear model, bench reading (MHz, dB) |
+|---|---|---|---|---|---|
+| 0x2A3 | tt | 1.00 | 1.305 | 0.42 | 1.314, 0.56 |
+| 0x2A3 | ss | 1.34 | 1.931 | 0.83 | 2.000, 0.54 |
+| 0x2A3 | ss | 0.80 | 0.949 | 0.53 | 0.948, 0.62 |
+| 0x2E3 | tt | 1.00 | 1.243 | 0.04 | 1.270, 0.00 |
+| 0x2E3 | ss | 1.34 | 1.877 | 0.12 | 1.972, 0.00 |
+| 0x3A3 | tt | 1.00 | 1.165 | 0.22 | 1.091, 0.48 |
+| 0x3A3 | ss | 0.80 | 0.877 | 0.21 | 0.825, 0.54 |
+| 0x3E3 | tt | 1.00 | 1.133 | 0.03 | 1.027, 0.00 |
+| 0x3E3 | tt | 0.75 | 0.690 | 0.05 | 0.694, 0.00 |
+
+Every run locked 2.83 µs (tt) or 3.83 µs (ss) after release, with |PHE| under one step from the first
+TRK cycle, and FILT does not act before TRK. The model reads the bandwidth 5 % below to 10 % above
+the linear model, and 3 to 5 % below it where the bandwidth is highest.
+
+An FCW step Δ that TRK follows drives PHE to about Δ/(α_T·gain) periods near cycle 19 (27 at 0.75
+gain), and the integral path then brings it back with a time constant near α_T/ρ_T cycles. Loss of
+lock is blanked for at least 32 cycles after the step, then until |PHE| is below 3 steps, and for at
+most 256 cycles. The blank ends a step under the 4-step threshold of loss of lock because the reading
+dithers by up to 0.8 step on the falling tail: a blank that ended at 4 steps lost lock at the
+crossing in 5 of the 10 step cases below, and so did the 128-cycle blank. The step in 1/256 of the
+FCW that TRK accepts is
+
+d ≤ min(⌊516096 / regT⌋, ⌊C(r) / tv256⌋, 55),
+
+with regT in Q10.6 and tv256 the held T_V in 1/256 TDC step, evaluated once before TRK. C(r) is the
+largest step in TDC steps a cycle (table above) for which the linear model loses no lock at any
+corner and gain with the reading taken half a step from its linear value, divided by 1.25 and scaled
+by 65536, the least over l. The 55 holds the 8-cycle count check of TRK within 2 periods. A larger
+step restarts at PVT. At the nominal FILT half the TRK range sets the limit at all three corners.
+
+| Corner | DCO gains | regT | T_V (steps) | Step | Peak \|PHE\| down, up (steps) | Blank down, up (cycles) |
+|---|---|---|---|---|---|---|
+| tt | 1.00 | 331.1 | 14.96 | 24/256 | 14.1, 13.2 | 140, 161 |
+| tt | 0.75 | 456.6 | 14.46 | 17/256 | 9.8, 9.2 | 95, 114 |
+| tt | 1.25 | 264.5 | 14.46 | 30/256 | 17.3, 16.0 | 163, 168 |
+| ss | 1.00 | 208.5 | 15.97 | 38/256 | 23.8, 23.6 | 186, 197 |
+| ss | 0.75 | 279.3 | 15.84 | 28/256 | 17.6, 16.5 | 159, 168 |
+| ss | 1.25 | 165.9 | 14.71 | 48/256 | 27.8, 27.5 | 201, 204 |
+| ff | 1.00 | 551.9 | 16.47 | 14/256 | 9.1, 8.4 | 104, 105 |
+| ff | 0.75 | 733.4 | 14.17 | 10/256 | 6.0, 4.9 | 73, 70 |
+| ff | 1.25 | 460.2 | 14.46 | 17/256 | 9.4, 9.2 | 108, 113 |
+| ss, 0x2B3 | 1.00 | 208.5 | 15.97 | 11/256 | 7.6, 5.6 | 150, 124 |
+
+These are the cases largest_step_* of `tests/logic/test_fcw_step.py` (DCO gains set before the start,
+so GAIN moves regT with them, FILT 0x2A3 unless named), run on the logic with the blank and the limit
+above. Each step went down, settled for 6 µs and came back, with lock held and no lol. The same steps
+with the loop gain moved after lock to 0.70 to 1.25 held lock too, with blanks of 80 to 214 cycles.
+At each corner's own loop gain the linear model gives the peaks 0.2 to 1.8 steps lower and the
+blanks 6 to 16 cycles longer. As built, FILT
+accepts every setting within its field ranges and loss of lock is blanked for 128 cycles with the
+step bounded by half the TRK range alone, so these cases are listed misses until the rule is built.

@@ -249,6 +249,42 @@ most of L(1 MHz) is flicker, and a 1/f³ slope leaves less noise above the loop 
 1/f² slope that the budget assumed. The reference buffer and window (1.0 ps in the budget) are not
 in the model.
 
+## Linear model of the tracking loop
+
+`model/tracking.py` holds a discrete-time linear model of the tracking loop as the logic closes it,
+one sample a reference cycle, with phases in DCO periods. The phase error of a window enters the four
+IIR stages on the next ckr edge, the regT product reads the registered last stage, and the trk code
+is registered on the second ckr edge after its window (`latency` 2, or 1 before the pipeline cut). A
+code acts on the DCO from ckr plus the model's apply delay and the TDC freezes at the end of the
+window, so a new code runs for only part of the first interval between samples (`sample` and
+`update`, fractions of the reference period; `cycle_timing` takes them from a corner table). The
+gain is regT · K_TRK / f_ref, 1 when regT matches the bank. `Loop.transfer` gives the closed loop,
+read at the freeze or, as the model bench reads it, on the reference grid, and `Loop.run` the phase
+error of each window for a reference ramp (an FCW step, or the DCO's error at its preset).
+`noise_rms` integrates a source's output over 10 kHz to 25 MHz, and `Jitter` scales measured terms
+with it. `lol_free` applies the blank after an FCW step to a phase error.
+
+With a code acting at the freeze the model gives the plan's figures: 0.81, 1.15 and 1.56 MHz with
+one cycle of latency, and 0.90, 1.35 and 1.87 MHz with 0.97, 0.80 and 0.71 dB of peaking with two,
+at 0.75, 1 and 1.25 of the gain. Against the model, read on the bench's 16 frequencies with each
+corner's timing and its own loop gain (1.00, 1.07 and 1.00 at tt, ss and ff, from regT and the bank's
+slope at the locked code):
+
+| Loop, nominal FILT | tt | ss_1v14_125c | ff_1v26_m40c |
+|---|---|---|---|
+| One cycle, model bench (its own tables) | 1.186 MHz, 0.35 dB | 1.222 MHz, 0.10 dB | 1.244 MHz, 0.24 dB |
+| One cycle, model on the committed tables | 1.197 MHz, 0.27 dB | 1.242 MHz, 0.10 dB | 1.242 MHz, 0.27 dB |
+| One cycle, linear model | 1.124 MHz, 0.50 dB | 1.242 MHz, 0.48 dB | 1.128 MHz, 0.50 dB |
+| Pipelined, model on the committed tables | 1.305 MHz, 0.42 dB | 1.436 MHz, 0.54 dB | 1.383 MHz, 0.40 dB |
+| Pipelined, linear model | 1.314 MHz, 0.56 dB | 1.453 MHz, 0.54 dB | 1.319 MHz, 0.56 dB |
+
+The model reads the bandwidth 1 % below to 10 % above the linear model and the peaking up to 0.4 dB
+below it, the peaking being good to a few tenths of a dB in the model. On the bench's grid the
+bandwidth reads about 5 % under the true −3 dB point (1.390 MHz for the pipelined loop at tt). For an
+FCW step of −38/256 at ss (regT 208.5, loop gain 1.07) the linear model gives a peak of 22.3 TDC
+steps and 6.4 steps after 128 cycles, and the model on the pipelined logic peaked at 23.8 steps.
+`model/filt_table.py` screens the FILT settings with it (doc/logic.md).
+
 ## Logic bench
 
 `python3 benches/logic.py`, run from the project root, works in `$SIGNOFF_DIR` or else in
@@ -287,6 +323,7 @@ reference cycles after the register write, for the crossing into the ckr domain.
 | dr18_acq_near_bottom, _top, _bottom_fcw_9 | DCO scaled at ACQ entry so that the target lies at acq 2 or 29 | as a cold start |
 | r1_no_dead_zone | lock at FCW 11 + 37/256, DCO −0.05 % over 10 µs | phase within one step, lock held, no lol |
 | r6_fcw_9 | cold start at FCW 9, 12 µs | as a cold start |
+| largest_step_C, _gain_low, _gain_high, _ss_filt_integral_halved | lock at FCW 12 at tt, ss and ff, DCO gains 0.75, 1 and 1.25 set before the start (FILT 0x2B3 in the last), the largest step that TRK accepts down, 6 µs, then up | lock held, no lol, TRK kept |
 | settling_monitor_waits_eight_cycles | cold start at tt, FCW 12, with the DCO scaled so that the nearest band's mid codes give 600 MHz | ACQ hands over to TRIM after exactly 8 cycles of acq within one code, then as a cold start |
 
 In lock at an integer FCW the count at cks advances by exactly FCW each cycle, whatever the reference
