@@ -176,4 +176,5 @@ with the loop gain moved after lock to 0.70 to 1.25 held lock too, with blanks o
 At each corner's own loop gain the linear model gives the peaks 0.2 to 1.8 steps lower and the
 blanks 6 to 16 cycles longer. As built, FILT
 accepts every setting within its field ranges and loss of lock is blanked for 128 cycles with the
-step bounded by half the TRK range alone, so these cases are listed misses until the rule is built.
+step bounded by half the TRK range alone. On that logic five of the cases (tt, tt_gain_high and the
+three at ss) lose lock when the blank ends, and they stay listed misses until the rule is built.
