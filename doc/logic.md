@@ -118,7 +118,8 @@ at 1.25 gain, and λ of 1/4 or 1/2 peaks by 2.4 dB or more.
 | 0x3E3 | 3, 14, 3 | 0.70 to 1.51 | 0.69 to 1.48 | 0.01 | 8.3 | 0.25 | 13107 |
 
 Every figure is the worst over the three corners, ckr 1 to 2 DCO periods after smp at FCW 9 to 12,
-and loop gains 0.75 to 1.25, and the peaking and jitter never bind inside the table. The corners of
+and loop gains 0.75 to 1.25. At the nominal setting the bandwidth at 1.25 gain is the tightest row
+(1.94 MHz, read as 1.86 MHz), then the peaking at 0.75 gain (0.98 dB). The corners of
 the accepted region were run in the model with FILT written through the register port, the
 modulation case of the model bench and its cold start (`benches/dev/run_filt_corners.py`). The loop
 gain was moved after lock by scaling the TRK bank against the regT that GAIN had measured, and at ss
