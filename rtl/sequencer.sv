@@ -419,10 +419,10 @@ module sequencer (
         divide_by = 16'(tv_held); divide_remainder = 16'(step_scale >> 8);
         divide_bits = 18'(step_scale[7:0]) << 10; divide_rounds = 4'd4;
       end
-      // acq-to-trk ratio E * 64 / D in Q6.6, 12 bits
+      // trk codes per acq code, 32 E / D in Q6.6: 2048 E / D, 12 bits
       JOB_RATIO: begin
-        divide_by = slope_d; divide_remainder = 16'(gain_e >>> 6);
-        divide_bits = 18'(gain_e[5:0]) << 12; divide_rounds = 4'd6;
+        divide_by = slope_d; divide_remainder = 16'(gain_e >>> 1);
+        divide_bits = 18'(gain_e[0]) << 17; divide_rounds = 4'd6;
       end
       // regA = 0.3 / K_acq = 3244032 / E in Q8.8, 16 bits
       JOB_REGA: begin
@@ -851,7 +851,7 @@ module sequencer (
             end
 
             if (segment == 2'd3 && !gain_close && (preset_ready || !pending[JOB_PRESET] && job != JOB_PRESET)) begin
-              if (gain_e > 26'sd0 && gain_e < 26'(slope_d) <<< 5)
+              if (gain_e > 26'sd0 && gain_e < 26'(slope_d))
                 pending[JOB_RATIO] <= 1'b1;
               else
                 ratio <= (gain_e > 26'sd0) ? 12'd2047 : 12'd64;

@@ -6,7 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = sorted(p for p in (ROOT / "rtl").glob("*.sv") if p.name != "adpll_cosim.sv")
-BENCHES = ["tdc_decode_tb", "period_average_tb", "vpa_upper_count_tb", "adpll_ctrl_tb"]
+BENCHES = ["tdc_decode_tb", "period_average_tb", "vpa_upper_count_tb", "divider_unit_tb", "adpll_ctrl_tb"]
 
 
 def run_bench(name, work):

@@ -13,8 +13,8 @@ HANDSHAKE_CYCLES = range(6)
 SETTLED_CYCLES = 32
 FILT_TABLE = json.loads((CASES / "filt_table.json").read_text())
 FILT_RESET = 0x2A3
-# half the TRK range, 31.5 codes, in 1/256 of the FCW times regT in Q10.6
-HALF_RANGE = 516096
+# half the TRK range, 31.5 codes, in 1/256 of the FCW times regT in Q12.4
+HALF_RANGE = 129024
 # the blank lasts at most 256 cycles, so a step has settled well within 6 us
 STEP_SETTLE = 6e-6
 
@@ -90,20 +90,25 @@ def largest_step(regt, tv256, word=FILT_RESET):
 
 
 async def largest_step_down_and_up(dut, corner, gain, word=FILT_RESET):
-    """Locked at 12, the largest accepted step down, settled, then back up: no lol, lock held, TRK kept."""
-    bench = await Bench(dut, corner, trk_gain=gain, acq_gain=gain).start()
+    """Locked at 12, the largest accepted step down, settled, then back up: no lol, lock held, TRK kept.
+    The TRK gain moves to gain times the table after lock, about the codes in use so that the
+    frequency does not jump: a loop-gain error that GAIN did not see."""
+    bench = await Bench(dut, corner).start()
     verdict = Verdict(dut)
     if word != FILT_RESET:
         # the register block leaves reset two ref_b edges after the release
         await bench.cycles(2)
         await bench.write(FILT, word)
     verdict.check(await bench.wait_lock(bench.release + COLD_RUN), "no lock before the step")
+    pvt, acq, trk = bench.dco.codes
+    held = bench.table.period(pvt, acq, trk) / bench.table.period(pvt, acq, trk, trk_gain=gain)
+    bench.set_scale(frequency=bench.dco.frequency_scale * held, trk_gain=gain)
     await bench.wait(1e-6)
     regt = await bench.read(REGT)
     # T_V as the logic holds it, which the step limit divides; no register shows it
     tv256 = int(dut.u_sequencer.tv_held.value)
     distance = largest_step(regt, tv256, word)
-    verdict.note(f"{corner}, DCO gains x{gain}, FILT {word:#05x}: regT {regt / 64:.2f}, T_V {tv256 / 256:.2f} "
+    verdict.note(f"{corner}, DCO gains x{gain}, FILT {word:#05x}: regT {regt / 16:.2f}, T_V {tv256 / 256:.2f} "
                  f"steps, largest step {distance}/256")
     verdict.check(distance > 0, "no step is accepted")
 
