@@ -102,11 +102,8 @@ def load_state(dut, preset, fcw):
     sequencer.reciprocal_held.value = (2 ** 25 // tv256 + 1) // 2
     sequencer.reciprocal.value = (2 ** 25 // tv256 + 1) // 2
     sequencer.reciprocal_valid.value = 1
-    sequencer.four_steps.value = 2 ** 25 // tv256 // 128
-    sequencer.one_step.value = (2 ** 16 - 1) // tv256
     sequencer.held_valid.value = 1
     sequencer.regt_used.value = regt
-    sequencer.three_steps.value = 3 * (2 ** 25 // tv256) // 512
     sequencer.half_bound.value = min(1023, 129024 // regt) if regt else 1023
     sequencer.far_valid.value = 1
     sequencer.step_limit.value = min(55, 226492 // tv256)

@@ -180,11 +180,8 @@ module adpll_cosim (
     dut.u_sequencer.reciprocal_held = 17'(((2 ** 25) / tv_code + 1) / 2);
     dut.u_sequencer.reciprocal      = 17'(((2 ** 25) / tv_code + 1) / 2);
     dut.u_sequencer.reciprocal_valid = 1'b1;
-    dut.u_sequencer.four_steps      = 16'((2 ** 25) / tv_code / 128);
-    dut.u_sequencer.one_step        = 16'((2 ** 16 - 1) / tv_code);
     dut.u_sequencer.held_valid      = 1'b1;
     dut.u_sequencer.regt_used       = regt;
-    dut.u_sequencer.three_steps     = 16'(3 * ((2 ** 25) / tv_code) / 512);
     dut.u_sequencer.half_bound      = 10'((regt == 0 || 129024 / regt > 1023) ? 1023 : 129024 / regt);
     dut.u_sequencer.far_valid       = 1'b1;
     dut.u_sequencer.step_limit      = 7'((226492 / tv_code > 55) ? 55 : 226492 / tv_code);
@@ -280,7 +277,7 @@ module adpll_cosim (
         step_fcw(fcw_final);
       $fdisplay(trace, "%0d %.6f %0d %0d %.4f %.6f %0d %.8f",
                 cycle, rise, dut.count,
-                dut.edge_valid ? int'(dut.edge_position) : -1,
+                dut.edge_valid ? int'(dut.edge_tap) + 1 : -1,
                 dut.u_sequencer.tv_held / 256.0,
                 dut.u_sequencer.phase_error / 256.0,
                 trk, used / 256.0);

@@ -52,10 +52,11 @@ module adpll_ctrl (
   logic        config_valid;
   logic        restart_seen, restart_last;
   logic [7:0]  count;
-  logic [4:0]  decoded_position, decoded_half;
-  logic        decoded_edge, decoded_high, decoded_half_valid;
-  logic [4:0]  edge_position, half_period;
+  logic [4:0]  decoded_tap;
+  logic        decoded_edge;
+  logic [4:0]  edge_tap, half_period;
   logic        edge_valid, half_high, half_valid;
+  logic [29:0] tdc_word;
   logic [9:0]  average;
   logic        average_new, average_valid, average_restart;
   logic [3:0]  trim;
@@ -134,29 +135,41 @@ module adpll_ctrl (
     .rst_n (ckr_rst_n), .count_rst_n (ckr_release), .ckr, .ckv8, .vpa_q, .count
   );
 
-  tdc_decode u_decode (
+  // The edge tap is decoded straight from the bank, whose word settles a dco period and a half
+  // before ckr. The half periods feed only the period average, so they are decoded from a copy
+  // of the word taken at ckr.
+  /* verilator lint_off PINCONNECTEMPTY */
+  tdc_decode u_edge_decode (
     .tdc_q,
-    .edge_position (decoded_position),
+    .edge_position (),
+    .edge_tap      (decoded_tap),
     .edge_valid    (decoded_edge),
-    .half_period   (decoded_half),
-    .half_high     (decoded_high),
-    .half_valid    (decoded_half_valid)
+    .half_period   (),
+    .half_high     (),
+    .half_valid    ()
   );
 
   always_ff @(posedge ckr or negedge ckr_rst_n)
     if (!ckr_rst_n) begin
-      edge_position <= '0;
-      edge_valid    <= 1'b0;
-      half_period   <= '0;
-      half_high     <= 1'b0;
-      half_valid    <= 1'b0;
+      edge_tap   <= '0;
+      edge_valid <= 1'b0;
+      tdc_word   <= '0;
     end else begin
-      edge_position <= decoded_position;
-      edge_valid    <= decoded_edge;
-      half_period   <= decoded_half;
-      half_high     <= decoded_high;
-      half_valid    <= decoded_half_valid;
+      edge_tap   <= decoded_tap;
+      edge_valid <= decoded_edge;
+      tdc_word   <= tdc_q;
     end
+
+  tdc_decode u_half_decode (
+    .tdc_q         (tdc_word),
+    .edge_position (),
+    .edge_tap      (),
+    .edge_valid    (),
+    .half_period,
+    .half_high,
+    .half_valid
+  );
+  /* verilator lint_on PINCONNECTEMPTY */
 
   period_average u_period (
     .rst_n (ckr_rst_n), .ckr, .half_period, .half_high, .half_valid, .restart (average_restart),
@@ -176,7 +189,7 @@ module adpll_ctrl (
     .gain_auto    (fields_ckr[0]),
     .restart      (restart_seen != restart_last),
     .ref_gap      (~gap_n),
-    .count, .edge_position, .edge_valid, .average, .average_new, .average_valid, .average_restart,
+    .count, .edge_tap, .edge_valid, .average, .average_new, .average_valid, .average_restart,
     .pvt, .acq, .trk, .trim, .state_code (state), .cal_fail, .tracking, .fcw_step,
     .phase_error, .one_step, .three_steps, .four_steps, .rega_used, .regt_used, .far_bound, .calibrated
   );

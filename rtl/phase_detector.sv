@@ -6,10 +6,10 @@ module phase_detector (
   input  logic [12:0]        increment,
   input  logic               realign,
   input  logic [7:0]         count,
-  input  logic [4:0]         edge_position,
+  input  logic [4:0]         edge_tap,
   input  logic               edge_valid,
   input  logic [16:0]        reciprocal,
-  output logic signed [15:0] phase_error_next,
+  output logic signed [16:0] phase_error_fast,
   output logic signed [15:0] phase_error,
   output logic               realigning
 );
@@ -18,12 +18,10 @@ module phase_detector (
   logic        realign_now;
   logic [22:0] product;
   logic [15:0] fraction;
-  // only the fraction of the raw error reaches the unwrap, the integer part is for traces
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic [15:0] raw;
-  /* verilator lint_on UNUSEDSIGNAL */
-  logic [7:0]  difference;
-  logic [15:0] step;
+  logic [7:0]  measured;
+  logic        behind;
+  logic signed [15:0] phase_error_next;
+  logic signed [8:0] whole, whole_up, whole_down;
   logic signed [16:0] unwrapped;
   logic signed [15:0] limited;
   logic [15:0] reference_next;
@@ -31,14 +29,29 @@ module phase_detector (
   // a realignment lands half a step past the measured phase, so the loop settles on a tap boundary
   assign realign_now = realign & edge_valid;
   assign realigning  = realign_now;
-  assign product     = {edge_position, realign_now} * reciprocal;
+  // the edge lies edge_tap + 1 steps before the freeze, in half steps here
+  assign product     = {edge_tap, realign_now} * reciprocal + 23'(reciprocal) * 23'd2;
   assign fraction    = 16'((product + 23'd256) >> 9);
 
-  // phase error in dco periods, unwrapped to within half a period of the last one
-  assign raw        = reference_phase - {count, 8'h00} - fraction;
-  assign difference = raw[7:0] - phase_error[7:0];
-  assign step       = {{8{difference[7]}}, difference};
-  assign unwrapped  = 17'(phase_error) + 17'(signed'(step));
+  // Phase error in dco periods, unwrapped to within half a period of the last one. The whole
+  // periods of the count drop out of the fraction, which alone decides whether the unwrapped error
+  // moves into the next or the last period, so no adder spans the word.
+  assign measured   = reference_phase[7:0] - fraction[7:0];
+  assign behind     = 8'(measured - phase_error[7:0]) >= 8'd128;
+  assign whole      = {phase_error[15], phase_error[15:8]};
+  assign whole_up   = whole + 9'sd1;
+  assign whole_down = whole - 9'sd1;
+
+  always_comb
+    if (!behind && measured < phase_error[7:0])
+      unwrapped = {whole_up, measured};
+    else if (behind && measured > phase_error[7:0])
+      unwrapped = {whole_down, measured};
+    else
+      unwrapped = {whole, measured};
+
+  // the filter takes the unclamped error, which differs only beyond 128 periods
+  assign phase_error_fast = edge_valid ? unwrapped : 17'(phase_error);
 
   // clamp rather than wrap, so a long frequency error never flips the sign
   always_comb

@@ -19,7 +19,7 @@ module sequencer (
 
   // window of the last reference edge
   input  logic [7:0]         count,
-  input  logic [4:0]         edge_position,
+  input  logic [4:0]         edge_tap,
   input  logic               edge_valid,
   input  logic [9:0]         average,
   input  logic               average_new,
@@ -101,10 +101,9 @@ module sequencer (
   logic        realign_request;
   logic        realigning;
   logic        realign_ready;
-  logic signed [15:0] phase_error_next;
+  logic signed [16:0] phase_error_fast;
   logic [12:0] increment, increment_less;
   logic        reciprocal_valid;
-  logic        trim_moved;
 
   // count windows of 4 or 8 cycles, two cycles skipped after a code change
   logic        window_start;
@@ -133,6 +132,7 @@ module sequencer (
   logic signed [17:0] acq_want;
   logic [4:0]  acq_next;
   logic        acq_over, acq_under;
+  logic        acq_over_q, acq_under_q, acq_fresh;
 
   // trim
   logic [4:0]  acq_settled;
@@ -169,8 +169,8 @@ module sequencer (
   logic        gain_take, gain_close;
   logic signed [19:0] sum_first, sum_first_now;
   logic signed [23:0] sum_second, sum_second_now;
-  logic signed [25:0] weight_now;
   logic signed [25:0] weight_16, weight_48;
+  logic        gain_weigh, gain_done, regt_ready;
   logic [15:0] slope_d;
   logic signed [25:0] gain_e;
   logic        acq_step_up;
@@ -190,8 +190,8 @@ module sequencer (
   logic [5:0]  filter_trk;
   logic [5:0]  trk_fixed;
   logic [11:0] fcw_prev;
-  logic        fcw_changed;
-  logic        fcw_far;
+  logic        fcw_changed, fcw_moved;
+  logic        fcw_far, fcw_moved_far;
   logic        far_valid;
   logic [9:0]  half_bound;
   logic [6:0]  step_limit;
@@ -257,9 +257,15 @@ module sequencer (
   // a realignment waits for a valid period
   assign realign_ready = reciprocal_valid;
 
+  // |phe| thresholds of one, three and four tdc steps in phe lsb: the held reciprocal is a step in
+  // 1/65536 of a period, so its top bits are the thresholds to within one part in 256
+  assign one_step    = 16'(reciprocal_held >> 8);
+  assign three_steps = 16'((18'(reciprocal_held) + (18'(reciprocal_held) << 1)) >> 8);
+  assign four_steps  = 16'(reciprocal_held >> 6);
+
   phase_detector u_detector (
-    .rst_n, .ckr, .increment, .realign (realign_request & realign_ready), .count, .edge_position, .edge_valid,
-    .reciprocal, .phase_error_next, .phase_error, .realigning
+    .rst_n, .ckr, .increment, .realign (realign_request & realign_ready), .count, .edge_tap, .edge_valid,
+    .reciprocal, .phase_error_fast, .phase_error, .realigning
   );
 
   // acq as a type-I loop on the registered phase error, or held
@@ -293,7 +299,6 @@ module sequencer (
   // gain fit: the weighted sum is 11 S1 - 2 S2 of two running sums, one cycle behind the samples
   assign sum_first_now  = sum_first + 20'(phase_error);
   assign sum_second_now = sum_second + 24'(sum_first_now);
-  assign weight_now     = 26'(sum_first_now) * 26'sd11 - (26'(sum_second_now) <<< 1);
 
   // fcw changes
   assign fcw_changed = config_valid && fcw != fcw_prev;
@@ -327,14 +332,25 @@ module sequencer (
     if (!rst_n) fcw_prev <= 12'hc00;
     else if (config_valid) fcw_prev <= fcw;
 
-  assign fcw_step = fcw_changed && state == TRK && !fcw_far && !ref_gap && !restart;
+  // an fcw change is acted on one cycle after it arrives, to keep the distance check off the paths
+  // that change state; the reference accumulator takes the new word at once
+  always_ff @(posedge ckr or negedge rst_n)
+    if (!rst_n) begin
+      fcw_moved     <= 1'b0;
+      fcw_moved_far <= 1'b0;
+    end else begin
+      fcw_moved     <= fcw_changed;
+      fcw_moved_far <= fcw_far;
+    end
+
+  assign fcw_step = fcw_moved && state == TRK && !fcw_moved_far && !ref_gap && !restart;
 
   // tracking filter
   tracking_filter u_filter (
     .rst_n, .ckr, .run (filter_run), .clear (realigning), .load (filter_load),
     .load_integral (filter_integral), .shift (filter_shift),
     .rho_shift, .smoothing (!smoothing_off),
-    .phase_error (phase_error_next), .regt (regt_used),
+    .phase_error (phase_error_fast), .regt (regt_used),
     .trk (filter_trk)
   );
 
@@ -459,9 +475,9 @@ module sequencer (
     logic       prefer_up;
     up_distance   = whole_distance(fcw[7:0] + 8'd16);
     down_distance = whole_distance(fcw[7:0] - 8'd16);
-    prefer_up     = up_distance > down_distance || (up_distance == down_distance && acq_next < 5'd16);
+    prefer_up     = up_distance > down_distance || (up_distance == down_distance && acq < 5'd16);
     // an acq within 5 codes of its end cannot follow 1/16 that way
-    if (prefer_up ? acq_next <= 5'd26 : acq_next >= 5'd5) begin
+    if (prefer_up ? acq <= 5'd26 : acq >= 5'd5) begin
       sweep_up_next       = prefer_up;
       sweep_multiple_next = 2'd1;
     end else begin
@@ -495,6 +511,9 @@ module sequencer (
       stable             <= '0;
       saturated          <= '0;
       acq_timer          <= '0;
+      acq_over_q         <= 1'b0;
+      acq_under_q        <= 1'b0;
+      acq_fresh          <= 1'b0;
       acq_settled        <= 5'd16;
       sweep_up           <= 1'b0;
       sweep_multiple     <= 2'd1;
@@ -513,8 +532,7 @@ module sequencer (
       tv_swept           <= '0;
       tv_held            <= '0;
       reciprocal_held    <= '0;
-      one_step           <= '0;
-      four_steps         <= '0;
+
       held_valid         <= 1'b0;
       reciprocal         <= '0;
       reciprocal_valid   <= 1'b0;
@@ -526,8 +544,10 @@ module sequencer (
       sum_first          <= '0;
       sum_second         <= '0;
       block_ready        <= 1'b0;
-      trim_moved         <= 1'b0;
       weight_16          <= '0;
+      gain_weigh         <= 1'b0;
+      gain_done          <= 1'b0;
+      regt_ready         <= 1'b1;
       weight_48          <= '0;
       slope_d            <= 16'd4487;
       gain_e             <= '0;
@@ -545,7 +565,7 @@ module sequencer (
       step_limit         <= '0;
       step_valid         <= 1'b0;
       rho_last           <= 4'd10;
-      three_steps        <= '0;
+
       calibrated         <= 1'b0;
       average_restart    <= 1'b0;
       job                <= JOB_NONE;
@@ -591,18 +611,17 @@ module sequencer (
           JOB_HELD: begin
             // |phe| * 256 t_v below 2^16 is within one step, above 2^18 beyond four
             reciprocal_held <= 17'((quotient + 18'd1) >> 1);
-            four_steps      <= 16'(quotient >> 7);
-            three_steps     <= 16'((quotient + (quotient << 1)) >> 9);
+
             step_valid      <= 1'b0;
             pending[JOB_STEP] <= 1'b1;
-            one_step        <= 16'(quotient >> 9) - 16'(tv_held != 14'd0 && (tv_held & (tv_held - 14'd1)) == 14'd0);
+
             held_valid      <= 1'b1;
-            // TRK runs on the held period, and so do GAIN's fits where TRIM moved the trim, from a
-            // realigned phase
-            if (state == TRK || state == GAIN && trim_moved) begin
-              reciprocal      <= 17'((quotient + 18'd1) >> 1);
+            // GAIN's fits and TRK run on the held period: the running one can be several per cent
+            // off after the frequency steps of ACQ, or at another trim
+            if (state == TRK || state == GAIN)
+              reciprocal <= 17'((quotient + 18'd1) >> 1);
+            if (state == TRK)
               realign_request <= 1'b1;
-            end
           end
           JOB_PRESET: begin
             preset_integral <= preset_negative ? (32'sd32 <<< 24) - (32'(quotient) <<< 21)
@@ -610,7 +629,8 @@ module sequencer (
             preset_ready    <= 1'b1;
           end
           JOB_REGT: begin
-            regt_used <= 16'(quotient);
+            regt_used  <= 16'(quotient);
+            regt_ready <= 1'b1;
             pending[JOB_BOUND] <= 1'b1;
           end
           JOB_BOUND: begin
@@ -650,7 +670,7 @@ module sequencer (
         gap_seen <= 1'b1;
         if (state == TRK)
           returning <= 1'b1;
-      end else if (restart || (fcw_changed && (state != TRK || fcw_far))) begin
+      end else if (restart || (fcw_moved && (state != TRK || fcw_moved_far))) begin
         enter_pvt();
       end else if (gap_seen && state != TRK && state != FAIL) begin
         gap_seen <= 1'b0;
@@ -691,6 +711,7 @@ module sequencer (
               if (window_done) begin
                 if (count_close) begin
                   phase_mode      <= 1'b1;
+                  acq_fresh       <= 1'b0;
                   acq_base        <= acq;
                   acq_reference   <= acq;
                   realign_request <= 1'b1;
@@ -713,31 +734,39 @@ module sequencer (
                 end
               end
             end else if (!realign_request) begin
-              acq <= acq_next;
-              if (acq_over || acq_under) begin
-                saturated <= saturated + 3'd1;
-                if (saturated == 3'd3)
-                  move_band(acq_over);
-              end else
-                saturated <= '0;
+              acq         <= acq_next;
+              acq_over_q  <= acq_over;
+              acq_under_q <= acq_under;
+              acq_fresh   <= 1'b1;
 
-              // settling monitor: acq within one code of its reference for SETTLE_CYCLES cycles
-              if (acq_over || acq_under) begin
-                acq_reference <= acq_next;
-                stable        <= '0;
-              end else if (6'(acq_next) > 6'(acq_reference) + 6'd1 || 6'(acq_next) + 6'd1 < 6'(acq_reference)) begin
-                acq_reference <= acq_next;
-                stable        <= '0;
-              end else if (stable == 4'(SETTLE_CYCLES - 1)) begin
-                acq_settled <= acq_next;
-                if (!trimmed)
-                  enter_trim();
-                else if (gain_auto)
-                  enter_gain(acq_next);
-                else
-                  enter_trk(acq_next, 32'sd32 <<< 24);
-              end else
-                stable <= stable + 4'd1;
+              // The monitor and the saturation count look at the code set a cycle earlier, to keep
+              // the regA product out of the paths that change state.
+              if (acq_fresh) begin
+                if (acq_over_q || acq_under_q) begin
+                  saturated <= saturated + 3'd1;
+                  if (saturated == 3'd3)
+                    move_band(acq_over_q);
+                end else
+                  saturated <= '0;
+
+                // settling monitor: acq within one code of its reference for SETTLE_CYCLES cycles
+                if (acq_over_q || acq_under_q) begin
+                  acq_reference <= acq;
+                  stable        <= '0;
+                end else if (6'(acq) > 6'(acq_reference) + 6'd1 || 6'(acq) + 6'd1 < 6'(acq_reference)) begin
+                  acq_reference <= acq;
+                  stable        <= '0;
+                end else if (stable == 4'(SETTLE_CYCLES - 1)) begin
+                  acq_settled <= acq;
+                  if (!trimmed)
+                    enter_trim();
+                  else if (gain_auto)
+                    enter_gain(acq);
+                  else
+                    enter_trk(acq, 32'sd32 <<< 24);
+                end else
+                  stable <= stable + 4'd1;
+              end
             end
           end
 
@@ -765,7 +794,6 @@ module sequencer (
                     state <= FAIL;
                   else begin
                     trim       <= candidate_take ? candidate : best;
-                    trim_moved <= 1'b1;
                     trim_pass  <= 2'd2;
                     trim_cycle <= '0;
                   end
@@ -800,10 +828,12 @@ module sequencer (
           end
 
           GAIN: begin
-            gain_cycle <= (held_valid || !trim_moved) ? gain_cycle + 5'd1 : 5'd0;
+            // the fits wait for the held period; trk has settled at 48 by then, so the first sample
+            // is the first phase error measured on it
+            gain_cycle <= held_valid ? gain_cycle + 5'd1 : (divide_done && job == JOB_HELD) ? 5'd2 : 5'd0;
             gain_take  <= gain_cycle >= 5'd2 && gain_cycle < 5'(GAIN_SAMPLES + 2);
             gain_close <= segment != 2'd3 && gain_cycle == 5'(GAIN_SAMPLES + 1);
-            if (gain_take) begin
+            if (gain_take && !gain_close) begin
               sum_first  <= sum_first_now;
               sum_second <= sum_second_now;
             end
@@ -820,37 +850,46 @@ module sequencer (
               endcase
             end
 
-            // the last sample of a segment arrives one cycle after its codes change
+            // The last sample of a segment arrives one cycle after its codes change, and the weighted
+            // sum is formed and checked from the final sums a cycle later.
             if (gain_close) begin
+              sum_first  <= sum_first_now;
+              sum_second <= sum_second_now;
+              gain_weigh <= 1'b1;
+            end
+            if (gain_weigh) begin
+              logic signed [25:0] fitted, slope;
+              fitted     = 26'(sum_first) * 26'sd11 - (26'(sum_second) <<< 1);
+              slope      = fitted - weight_48;
               sum_first  <= '0;
               sum_second <= '0;
+              gain_weigh <= 1'b0;
               case (segment)
-                2'd1: weight_48 <= weight_now;
+                2'd1: weight_48 <= fitted;
                 2'd2: begin
-                  logic signed [25:0] slope;
-                  slope     = weight_now - weight_48;
-                  weight_16 <= weight_now;
+                  weight_16 <= fitted;
                   slope_d   <= 16'(slope);
                   if (slope < 26'(D_LOW) || slope > 26'(D_HIGH))
                     state <= FAIL;
                   else begin
                     preset_ready <= 1'b0;
+                    regt_ready   <= 1'b0;
                     // an offset of 128 codes or more is out of range either way
-                    if (weight_now + weight_48 >= 26'(slope) <<< 3 || weight_now + weight_48 <= -(26'(slope) <<< 3))
-                      pending[JOB_REGT] <= 1'b1;
-                    else
+                    if (fitted + weight_48 < 26'(slope) <<< 3 && fitted + weight_48 > -(26'(slope) <<< 3))
                       pending[JOB_PRESET] <= 1'b1;
                     pending[JOB_REGT] <= 1'b1;
                   end
                 end
                 default: begin
-                  gain_e  <= acq_step_up ? weight_16 - weight_now : weight_now - weight_16;
-                  segment <= 2'd3;
+                  gain_e    <= acq_step_up ? weight_16 - fitted : fitted - weight_16;
+                  gain_done <= 1'b1;
                 end
               endcase
             end
 
-            if (segment == 2'd3 && !gain_close && (preset_ready || !pending[JOB_PRESET] && job != JOB_PRESET)) begin
+            // TRK starts once the preset is known, and regT, which the product reads a cycle later
+            if (gain_done && regt_ready && (preset_ready || !pending[JOB_PRESET] && job != JOB_PRESET)) begin
+              gain_done <= 1'b0;
               if (gain_e > 26'sd0 && gain_e < 26'(slope_d))
                 pending[JOB_RATIO] <= 1'b1;
               else
@@ -958,7 +997,6 @@ module sequencer (
     sweep_up       <= sweep_up_next;
     sweep_multiple <= sweep_multiple_next;
     trim_pass      <= 2'd0;
-    trim_moved     <= 1'b0;
     trim_cycle     <= '0;
     bounds_ready   <= 1'b0;
     pending[JOB_SUM_HIGH]  <= 1'b1;
@@ -981,6 +1019,8 @@ module sequencer (
     gain_close      <= 1'b0;
     sum_first       <= '0;
     sum_second      <= '0;
+    gain_weigh      <= 1'b0;
+    gain_done       <= 1'b0;
     realign_request <= 1'b1;
   endtask
 

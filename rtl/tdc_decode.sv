@@ -3,6 +3,7 @@
 module tdc_decode (
   input  logic [29:0] tdc_q,
   output logic [4:0]  edge_position,
+  output logic [4:0]  edge_tap,
   output logic        edge_valid,
   output logic [4:0]  half_period,
   output logic        half_high,
@@ -38,6 +39,7 @@ module tdc_decode (
 
   // the edge lies between taps k and k + 1 and is reported as k + 1 steps before the freeze
   assign edge_position = rising_first + 5'd1;
+  assign edge_tap      = rising_first;
   assign edge_valid    = |rising;
 
   // The two newest edges bound a high time (the newer one falling) or a low time. One edge of each

@@ -13,7 +13,7 @@ module tracking_filter (
   input  logic signed [12:0] shift,
   input  logic [3:0]         rho_shift,
   input  logic               smoothing,
-  input  logic signed [15:0] phase_error,
+  input  logic signed [16:0] phase_error,
   input  logic [15:0]        regt,
   output logic [5:0]         trk
 );

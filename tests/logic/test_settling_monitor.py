@@ -47,16 +47,17 @@ async def settling_monitor_waits_eight_cycles(dut):
         first = exit_edge
         while first > 0 and record[first - 1][0]:
             first -= 1
-        # the monitor's rule on the acq that the logic put out: a move of more than one code from
-        # the reference restarts the count
+        # The monitor's rule on the acq that the logic put out: a move of more than one code from
+        # the reference restarts the count. It compares the code set on the edge before, so the
+        # codes compared are those after the first compare edge up to the one before the exit.
         reference = record[first - 1][2] if first > 0 else None
         stable = 0
-        for _, _, acq in record[first:exit_edge + 1]:
+        for _, _, acq in record[first:exit_edge]:
             if reference is None or abs(acq - reference) > 1:
                 reference, stable = acq, 0
             else:
                 stable += 1
-        held = [acq for _, _, acq in record[first:exit_edge + 1]]
+        held = [acq for _, _, acq in record[first:exit_edge]]
         verdict.note(f"band {pvt} scaled by {scale:.4f}: acq over the settling compares {held}")
         verdict.check(stable == SETTLE_CYCLES,
                       f"ACQ left after {stable} cycles with acq within one code, {SETTLE_CYCLES} expected")
