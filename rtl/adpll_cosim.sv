@@ -177,8 +177,8 @@ module adpll_cosim (
     dut.u_sequencer.trim            = trim_preset;
     dut.u_sequencer.trimmed         = 1'b1;
     dut.u_sequencer.tv_held         = 14'(tv_code);
-    dut.u_sequencer.reciprocal_held = 17'(((2 ** 25) / tv_code + 1) / 2);
-    dut.u_sequencer.reciprocal      = 17'(((2 ** 25) / tv_code + 1) / 2);
+    dut.u_sequencer.reciprocal_held = 14'(((2 ** 25) / tv_code + 1) / 2);
+    dut.u_sequencer.reciprocal      = 14'(((2 ** 25) / tv_code + 1) / 2);
     dut.u_sequencer.reciprocal_valid = 1'b1;
     dut.u_sequencer.held_valid      = 1'b1;
     dut.u_sequencer.regt_used       = regt;

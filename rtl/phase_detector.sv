@@ -8,7 +8,7 @@ module phase_detector (
   input  logic [7:0]         count,
   input  logic [4:0]         edge_tap,
   input  logic               edge_valid,
-  input  logic [16:0]        reciprocal,
+  input  logic [13:0]        reciprocal,
   output logic signed [16:0] phase_error_fast,
   output logic signed [15:0] phase_error,
   output logic               realigning
@@ -16,7 +16,7 @@ module phase_detector (
 
   logic [15:0] reference_phase;
   logic        realign_now;
-  logic [22:0] product;
+  logic [20:0] product;
   logic [15:0] fraction;
   logic [7:0]  measured;
   logic        behind;
@@ -30,8 +30,8 @@ module phase_detector (
   assign realign_now = realign & edge_valid;
   assign realigning  = realign_now;
   // the edge lies edge_tap + 1 steps before the freeze, in half steps here
-  assign product     = {edge_tap, realign_now} * reciprocal + 23'(reciprocal) * 23'd2;
-  assign fraction    = 16'((product + 23'd256) >> 9);
+  assign product     = {edge_tap, realign_now} * reciprocal + 21'(reciprocal) * 21'd2;
+  assign fraction    = 16'((product + 21'd256) >> 9);
 
   // Phase error in dco periods, unwrapped to within half a period of the last one. The whole
   // periods of the count drop out of the fraction, which alone decides whether the unwrapped error

@@ -47,6 +47,10 @@ module register_block (
   // regT from a quarter of the least schematic K_TRK to four times the largest, Q12.4
   localparam logic [15:0] REGT_MIN = 16'd833;
   localparam logic [15:0] REGT_MAX = 16'd62686;
+  // regA keeps regA K_acq within 1/16 to 1, where the type-I loop converges within its time-out and
+  // is stable, at the ACQ gain of some corner (K_acq 0.0079 to 0.0405 periods a cycle a code), Q8.8
+  localparam logic [15:0] REGA_MIN = 16'd395;
+  localparam logic [15:0] REGA_MAX = 16'd32404;
 
   logic lol, cal_fail_seen, ref_lost_seen, fcw_err;
   logic accept;
@@ -56,10 +60,11 @@ module register_block (
     if (!rst_n) calibrated_last <= 1'b0;
     else        calibrated_last <= calibrated;
 
-  // a write outside its field's range is refused whole
+  // A write with a bit set outside its register's fields, or a field outside its range, is refused
+  // whole. The gains belong to calibration while gain_auto is set.
   logic [1:0] post_field;
   logic [3:0] alpha_field, rho_field;
-  logic       fcw_inside, filt_upper_clear, trim_upper_clear;
+  logic       fcw_inside, filt_upper_clear, trim_upper_clear, ctrl_upper_clear, status_fields_only;
 
   assign post_field       = reg_wdata[4:3];
   assign alpha_field      = reg_wdata[3:0];
@@ -67,18 +72,20 @@ module register_block (
   assign fcw_inside       = reg_wdata >= 16'(FCW_MIN) && reg_wdata <= 16'(FCW_MAX);
   assign filt_upper_clear = reg_wdata[15:10] == 6'd0;
   assign trim_upper_clear = reg_wdata[15:4] == 12'd0;
+  assign ctrl_upper_clear = reg_wdata[15:8] == 8'd0;
+  assign status_fields_only = reg_wdata[15:5] == 11'd0 && !reg_wdata[0];
 
   always_comb
     case (reg_addr)
-      CTRL:    accept = post_field != 2'd3;
+      CTRL:    accept = post_field != 2'd3 && ctrl_upper_clear;
       FCW:     accept = fcw_inside;
-      REGA:    accept = reg_wdata != 16'd0;
-      REGT:    accept = reg_wdata >= REGT_MIN && reg_wdata <= REGT_MAX;
+      REGA:    accept = !gain_auto && reg_wdata >= REGA_MIN && reg_wdata <= REGA_MAX;
+      REGT:    accept = !gain_auto && reg_wdata >= REGT_MIN && reg_wdata <= REGT_MAX;
       // the settings that meet every loop row in the model at every corner over +-25 % gain
       FILT:    accept = alpha_field == 4'd3 && rho_field >= 4'd10 && rho_field <= 4'd14 && reg_wdata[9]
                         && filt_upper_clear;
       TRIM:    accept = trim_upper_clear;
-      STATUS:  accept = 1'b1;
+      STATUS:  accept = status_fields_only;
       CODES:   accept = 1'b0;
       default: accept = 1'b0;
     endcase
@@ -148,7 +155,7 @@ module register_block (
 
   // sticky status, write 1 to clear; a new event wins over the clear
   logic clear_write;
-  assign clear_write = reg_we && reg_addr == STATUS;
+  assign clear_write = reg_we && accept && reg_addr == STATUS;
 
   always_ff @(posedge ref_b or negedge rst_n)
     if (!rst_n) begin

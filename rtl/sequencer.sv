@@ -127,7 +127,8 @@ module sequencer (
   logic [3:0]  stable;
   logic [2:0]  saturated;
   logic [7:0]  acq_timer;
-  logic signed [32:0] acq_product;
+  logic signed [10:0] acq_error;
+  logic signed [27:0] acq_product;
   logic signed [16:0] acq_offset;
   logic signed [17:0] acq_want;
   logic [4:0]  acq_next;
@@ -157,9 +158,10 @@ module sequencer (
   logic        candidate_take;
   logic [13:0] tv_swept;
   logic [13:0] tv_held;
-  logic [16:0] reciprocal_held;
-  // the period in use by the phase detector: the running one until calibration holds one
-  logic [16:0] reciprocal;
+  logic [13:0] reciprocal_held;
+  // The period in use by the phase detector, 2^16 over t_v in steps: the running one until
+  // calibration holds one. A trimmed line has t_v of 8 steps or more, so it fits 14 bits.
+  logic [13:0] reciprocal;
   logic        held_valid;
   logic        trimmed;
 
@@ -260,7 +262,7 @@ module sequencer (
   // |phe| thresholds of one, three and four tdc steps in phe lsb: the held reciprocal is a step in
   // 1/65536 of a period, so its top bits are the thresholds to within one part in 256
   assign one_step    = 16'(reciprocal_held >> 8);
-  assign three_steps = 16'((18'(reciprocal_held) + (18'(reciprocal_held) << 1)) >> 8);
+  assign three_steps = 16'((16'(reciprocal_held) + (16'(reciprocal_held) << 1)) >> 8);
   assign four_steps  = 16'(reciprocal_held >> 6);
 
   phase_detector u_detector (
@@ -269,8 +271,11 @@ module sequencer (
   );
 
   // acq as a type-I loop on the registered phase error, or held
-  assign acq_product = $signed({1'b0, rega_used}) * phase_error;
-  assign acq_offset  = 17'((acq_product + 33'sd32768) >>> 16);
+  // beyond 4 periods every accepted regA already drives acq to an end
+  assign acq_error   = (phase_error > 16'sd1023) ? 11'sd1023 : (phase_error < -16'sd1024) ? -11'sd1024
+                                                               : 11'(phase_error);
+  assign acq_product = $signed({1'b0, rega_used}) * acq_error;
+  assign acq_offset  = 17'((acq_product + 28'sd32768) >>> 16);
   assign acq_want    = 18'(acq_base) + 18'(acq_offset);
   assign acq_over    = acq_want > 18'sd31;
   assign acq_under   = acq_want < 18'sd0;
@@ -444,9 +449,9 @@ module sequencer (
       JOB_REGA: begin
         divide_by = 16'(gain_e); divide_remainder = 16'd49; divide_bits = 18'h20000; divide_rounds = 4'd8;
       end
-      // running reciprocal 2^20 / average, 18 bits
+      // running reciprocal 2^20 / average, 14 bits for t_v of 8 steps or more
       JOB_PERIOD: begin
-        divide_by = 16'(average); divide_remainder = 16'd4; divide_rounds = 4'd9;
+        divide_by = 16'(average); divide_remainder = 16'd64; divide_rounds = 4'd7;
       end
       default: ;
     endcase
@@ -610,7 +615,7 @@ module sequencer (
           end
           JOB_HELD: begin
             // |phe| * 256 t_v below 2^16 is within one step, above 2^18 beyond four
-            reciprocal_held <= 17'((quotient + 18'd1) >> 1);
+            reciprocal_held <= 14'((quotient + 18'd1) >> 1);
 
             step_valid      <= 1'b0;
             pending[JOB_STEP] <= 1'b1;
@@ -619,7 +624,7 @@ module sequencer (
             // GAIN's fits and TRK run on the held period: the running one can be several per cent
             // off after the frequency steps of ACQ, or at another trim
             if (state == TRK || state == GAIN)
-              reciprocal <= 17'((quotient + 18'd1) >> 1);
+              reciprocal <= 14'((quotient + 18'd1) >> 1);
             if (state == TRK)
               realign_request <= 1'b1;
           end
@@ -648,7 +653,7 @@ module sequencer (
             calibrated <= ~calibrated;
           end
           JOB_PERIOD: begin
-            reciprocal       <= 17'(quotient);
+            reciprocal       <= 14'(quotient);
             reciprocal_valid <= 1'b1;
           end
           default: ;
@@ -662,7 +667,7 @@ module sequencer (
       end
 
       // a new block of half periods before calibration refreshes the running reciprocal
-      if (average_new && average_valid && average >= 10'd16 && (state == PVT || state == ACQ))
+      if (average_new && average_valid && average >= 10'd128 && (state == PVT || state == ACQ))
         pending[JOB_PERIOD] <= 1'b1;
 
       if (ref_gap) begin

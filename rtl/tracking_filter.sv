@@ -21,8 +21,8 @@ module tracking_filter (
   // states Q9.20 in dco periods, regt Q12.4, integral Q8.24 in trk codes, shift Q6.6 in trk codes
   localparam int STATE_WIDTH = 29;
   localparam int WIDE        = 38;
-  localparam int TAKEN       = 17;
-  localparam int TERM_WIDTH  = 44;
+  localparam int TAKEN       = 15;
+  localparam int TERM_WIDTH  = 39;
   localparam int FRACTION    = 24;
   localparam int DIGITS      = 9;
 
@@ -100,8 +100,9 @@ module tracking_filter (
       y4_next = y4_sum;
     end
 
-  // The product takes the last stage at 2^-12 of a period, limited to 8 periods: a larger error
-  // already drives the proportional path past the code range at every accepted regT.
+  // The product takes the last stage at 2^-10 of a period, limited to 8 periods: a larger error
+  // already drives the proportional path past the code range at every accepted regT, and 2^-10
+  // keeps the integral step above the integral's lsb at the smallest regT and rho.
   logic signed [TAKEN-1:0] taken;
   always_comb
     if (y4 > (state_t'(8) <<< 20) - 1)
@@ -109,9 +110,9 @@ module tracking_filter (
     else if (y4 < -(state_t'(8) <<< 20))
       taken = {1'b1, {(TAKEN - 1){1'b0}}};
     else
-      taken = TAKEN'(y4 >>> 8);
+      taken = TAKEN'(y4 >>> 10);
 
-  // radix-4 booth partial products of taken * regt in Q.16 trk codes; a negative one is the
+  // radix-4 booth partial products of taken * regt in Q.14 trk codes; a negative one is the
   // inverted operand with its +1 gathered in one correction word
   term_t partial [DIGITS];
   term_t correction;
@@ -163,7 +164,7 @@ module tracking_filter (
   assign rho_scale       = 3'(rho_shift - 4'd8);
   assign shift_scaled    = term_t'(shift) <<< (FRACTION - 6);
   assign integral_scaled = (term_t'(integral) - shift_scaled) <<< rho_scale;
-  assign integral_pair   = compress_term(integral_scaled, product_sum, product_carry);
+  assign integral_pair   = compress_term(integral_scaled, product_sum <<< 2, product_carry <<< 2);
   assign integral_sum    = (integral_pair[0] + integral_pair[1]) >>> rho_scale;
 
   always_comb
@@ -179,9 +180,9 @@ module tracking_filter (
   term_t [1:0] total_a, total_b, total_c;
   term_t total;
   assign total_a = compress_term(term_t'(integral) - shift_scaled + (term_t'(1) <<< (FRACTION - 1)),
-                                 product_sum <<< 3, product_sum <<< 4);
-  assign total_b = compress_term(total_a[0], total_a[1], product_carry <<< 3);
-  assign total_c = compress_term(total_b[0], total_b[1], product_carry <<< 4);
+                                 product_sum <<< 5, product_sum <<< 6);
+  assign total_b = compress_term(total_a[0], total_a[1], product_carry <<< 5);
+  assign total_c = compress_term(total_b[0], total_b[1], product_carry <<< 6);
   assign total   = total_c[0] + total_c[1];
 
   always_comb
