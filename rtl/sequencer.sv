@@ -809,7 +809,7 @@ module sequencer (
                 tv_swept        <= {trim_sum, 4'd0};
                 pending[JOB_SWEPT] <= 1'b1;
                 pending[JOB_TAU_SCALE] <= 1'b0;
-                if (job == JOB_TAU_SCALE)
+                if (job == JOB_TAU_SCALE && !divide_start)
                   job <= JOB_NONE;
                 held_valid      <= 1'b0;
                 trimmed         <= 1'b1;
@@ -1007,8 +1007,9 @@ module sequencer (
     pending[JOB_SUM_HIGH]  <= 1'b1;
     pending[JOB_SUM_LOW]   <= 1'b1;
     pending[JOB_TAU_SCALE] <= 1'b1;
+    // a running period job is dropped, unless another job starts in its place this cycle
     pending[JOB_PERIOD]  <= 1'b0;
-    if (job == JOB_PERIOD)
+    if (job == JOB_PERIOD && !divide_start)
       job <= JOB_NONE;
     if (!trim_auto)
       trim <= trim_written;

@@ -100,14 +100,14 @@ module tracking_filter (
       y4_next = y4_sum;
     end
 
-  // The product takes the last stage at 2^-10 of a period, limited to 8 periods: a larger error
+  // The product takes the last stage at 2^-10 of a period, limited to 16 periods: a larger error
   // already drives the proportional path past the code range at every accepted regT, and 2^-10
   // keeps the integral step above the integral's lsb at the smallest regT and rho.
   logic signed [TAKEN-1:0] taken;
   always_comb
-    if (y4 > (state_t'(8) <<< 20) - 1)
+    if (y4 > (state_t'(16) <<< 20) - 1)
       taken = {1'b0, {(TAKEN - 1){1'b1}}};
-    else if (y4 < -(state_t'(8) <<< 20))
+    else if (y4 < -(state_t'(16) <<< 20))
       taken = {1'b1, {(TAKEN - 1){1'b0}}};
     else
       taken = TAKEN'(y4 >>> 10);
