@@ -123,6 +123,17 @@ module adpll_ctrl_tb;
     reg_we = 1'b0;
   endtask
 
+  function automatic real truncated(input real value, input int bits);
+    return $floor(value * 2.0 ** bits) / 2.0 ** bits;
+  endfunction
+
+  // last stage as the regT product takes it, in 2^-10 period and saturated from 8 periods on
+  function automatic real taken(input real last);
+    if (last >= 8.0) return 16383.0 / 1024.0;
+    if (last < -8.0) return -16.0;
+    return truncated(last, 10);
+  endfunction
+
   // cycle from which the true phase error stays within one step of its final value
   function automatic int locked_from(input int first, input int last);
     real final_error = 0.0;
@@ -177,7 +188,7 @@ module adpll_ctrl_tb;
 
   initial begin
     int          from, state, written, fell, returned, matched, far, expected;
-    real         integral, regt, target, mean;
+    real         integral, regt, target, mean, product, total;
     real         stage[4];
     logic [15:0] status;
     fork
@@ -205,28 +216,35 @@ module adpll_ctrl_tb;
     join
     recording = 1'b0;
 
-    // trk against a real-valued filter fed with the same errors, from the state after the first
+    // trk against a real-valued filter fed with the same errors, from the state after the first.
+    // Each stage holds its exact sum truncated to 2^-20 period, and the next stage takes the exact
+    // sum. The code and the integral step read the last stage of the cycle before.
     foreach (stage[i]) stage[i] = first_stage[i];
     integral = first_integral;
     matched = 0;
     far = 0;
     for (int w = 1; w < measured.size(); w++) begin
+      product = regt * taken(stage[3]);
+      total = integral + 3.0 / 32.0 * product;
+      expected = $rtoi($floor(total + 0.5));
+      expected = expected < 0 ? 0 : expected > 63 ? 63 : expected;
+      integral += truncated(product / 1024.0, 24);
+      integral = integral < 0.0 ? 0.0 : integral > 63.0 ? 63.0 : integral;
+
       target = measured[w];
       foreach (stage[i]) begin
-        stage[i] += 0.75 * (target - stage[i]);
-        target = stage[i];
+        target = stage[i] + 0.75 * (target - stage[i]);
+        stage[i] = truncated(target, 20);
       end
-      integral += regt / 1024.0 * stage[3];
-      integral = integral < 0.0 ? 0.0 : integral > 63.0 ? 63.0 : integral;
-      expected = $rtoi($floor(integral + regt * 3.0 / 32.0 * stage[3] + 0.5));
-      expected = expected < 0 ? 0 : expected > 63 ? 63 : expected;
+
       if (code[w] == expected) matched++;
       else begin
-        $display("filter model: cycle %0d trk %0d model %0d (%0.4f)", w, code[w], expected,
-                 integral + regt * 3.0 / 32.0 * stage[3]);
+        $display("filter model: cycle %0d trk %0d model %0d (%0.4f)", w, code[w], expected, total);
         if (code[w] - expected > 1 || expected - code[w] > 1) far++;
       end
     end
+    $display("filter model: %0d of %0d cycles match, %0d more than a code off", matched,
+             measured.size() - 1, far);
     check($sformatf("trk follows the filter model in %0d of %0d cycles", matched, measured.size() - 1),
           far == 0 && matched >= 0.98 * (measured.size() - 1));
 
