@@ -32,14 +32,17 @@ PHASE_STEP = 4
 SETTLE_CYCLES = 36
 LAST = 10
 RELEASE_NS = 5.0
-TEN_CYCLES = 10
+# The transistor run holds four locked cycles, the step, and eight cycles after it: with the pipeline
+# cut of the tracking path, trk answers the step a cycle later, and ten cycles left a response of
+# about 10 ps, on which the model comparison read one bank step's error as 40 %.
+TRANSISTOR_CYCLES = 13
 # the fcw step down, at most 1/8 and within 80 % of half the trk range, beyond which the logic
 # restarts at PVT
 STEP_LSB_MAX = 32
 STEP_MARGIN = 0.8
-# ten reference cycles: the transistor run ends a little after the eleventh reference edge
+# the transistor run ends a little after its last reference edge
 FIRST_REFERENCE = 2.5e-9
-TRANSISTOR_STOP = FIRST_REFERENCE + TEN_CYCLES / F_REF + 2e-9
+TRANSISTOR_STOP = FIRST_REFERENCE + TRANSISTOR_CYCLES / F_REF + 2e-9
 # start delays of the step model's DCO within one TDC step
 SHIFTS = 16
 # clock-to-output delay of the vpa_div8 stand-in's flip-flops (benches/models/vpa_div8_behav.sp)

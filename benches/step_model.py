@@ -98,7 +98,7 @@ def load_state(dut, preset, fcw):
     sequencer.acq_settled.value = preset["acq"]
     sequencer.trim.value = trim
     sequencer.trimmed.value = 1
-    sequencer.tv_held.value = tv256
+    sequencer.tv_swept.value = tv256
     sequencer.reciprocal_held.value = (2 ** 25 // tv256 + 1) // 2
     sequencer.reciprocal.value = (2 ** 25 // tv256 + 1) // 2
     sequencer.reciprocal_valid.value = 1

@@ -176,7 +176,7 @@ module adpll_cosim (
     dut.u_sequencer.acq_settled     = acq_preset;
     dut.u_sequencer.trim            = trim_preset;
     dut.u_sequencer.trimmed         = 1'b1;
-    dut.u_sequencer.tv_held         = 14'(tv_code);
+    dut.u_sequencer.tv_swept        = 14'(tv_code);
     dut.u_sequencer.reciprocal_held = 14'(((2 ** 25) / tv_code + 1) / 2);
     dut.u_sequencer.reciprocal      = 14'(((2 ** 25) / tv_code + 1) / 2);
     dut.u_sequencer.reciprocal_valid = 1'b1;
@@ -278,7 +278,7 @@ module adpll_cosim (
       $fdisplay(trace, "%0d %.6f %0d %0d %.4f %.6f %0d %.8f",
                 cycle, rise, dut.count,
                 dut.edge_valid ? int'(dut.edge_tap) + 1 : -1,
-                dut.u_sequencer.tv_held / 256.0,
+                (2.0 ** 16 / dut.u_sequencer.reciprocal_held),
                 dut.u_sequencer.phase_error / 256.0,
                 trk, used / 256.0);
       $fflush(trace);

@@ -137,16 +137,21 @@ module sequencer (
 
   // trim
   logic [4:0]  acq_settled;
+  logic [7:0]  acq_sum;
+  logic [4:0]  acq_held;
   logic        sweep_up;
   logic [1:0]  sweep_multiple;
   logic [1:0]  trim_pass;
   logic [5:0]  trim_cycle;
   logic [9:0]  trim_sum;
   logic        trim_full, block_ready;
-  logic [9:0]  sum_low, sum_high;
+  logic [9:0]  sum_low;
+  logic [15:0] sum_high_fine;
   logic        bounds_ready;
   logic        trim_in_range;
-  logic [15:0] tau_scale;
+  logic [15:0] swept_share;
+  logic [22:0] held_scale;
+  logic [22:0] tau_numerator;
   logic [7:0]  tau;
   logic        tau_ready;
   logic [3:0]  candidate;
@@ -157,7 +162,6 @@ module sequencer (
   logic [15:0] limit_low, limit_high, limit_target;
   logic        candidate_take;
   logic [13:0] tv_swept;
-  logic [13:0] tv_held;
   logic [13:0] reciprocal_held;
   // The period in use by the phase detector, 2^16 over t_v in steps: the running one until
   // calibration holds one. A trimmed line has t_v of 8 steps or more, so it fits 14 bits.
@@ -203,10 +207,10 @@ module sequencer (
 
   // jobs on the shared divider, in order of priority
   typedef enum logic [3:0] {
-    JOB_NONE, JOB_SUM_HIGH, JOB_SUM_LOW, JOB_TAU_SCALE, JOB_TAU, JOB_SWEPT, JOB_HELD, JOB_PRESET,
+    JOB_NONE, JOB_SUM_HIGH, JOB_SUM_LOW, JOB_SWEPT, JOB_TAU, JOB_HELD, JOB_PRESET,
     JOB_REGT, JOB_BOUND, JOB_STEP, JOB_RATIO, JOB_REGA, JOB_PERIOD
   } job_t;
-  localparam int JOBS = 14;
+  localparam int JOBS = 13;
 
   job_t        job, job_next;
   logic [JOBS-1:0] pending;
@@ -219,7 +223,6 @@ module sequencer (
   logic        divide_done;
   logic [15:0] preset_magnitude;
   logic        preset_negative;
-  logic [11:0] swept_product;
 
   assign state_code = state;
   assign cal_fail   = state == FAIL;
@@ -281,15 +284,17 @@ module sequencer (
   assign acq_under   = acq_want < 18'sd0;
   assign acq_next    = acq_over ? 5'd31 : acq_under ? 5'd0 : 5'(acq_want);
 
-  // pvt keeps a trial bit while the dco runs below the target plus half a band step (2.3 %)
-  assign half_band  = 12'((14'(fcw) * 14'd3) >> 7);
+  // Pvt keeps a trial bit while the dco runs below the target plus 1.86 %, which puts the target
+  // within the chosen band's acq range for band steps of 2.4 to 7 % and acq spans of 2.9 to 9.7 %,
+  // the schematic's corners.
+  assign half_band  = 12'(fcw >> 6) + 12'(fcw >> 9) + 12'(fcw >> 10);
   assign keep_bound = long_window ? 15'(fcw + half_band) <<< 3 : 15'(fcw + half_band) <<< 2;
 
   // tau in 100 to 125 ps: 20 ns / (increment * t_v) in range, the sum being 16 t_v
   assign trim_sum      = average;
   // a block that ends as a restart is issued belongs to the old trim or sweep
   assign trim_full     = average_new && !average_restart || block_ready;
-  assign trim_in_range = trim_sum >= sum_low && trim_sum <= sum_high;
+  assign trim_in_range = trim_sum >= sum_low && trim_sum <= 10'(sum_high_fine >> 6);
 
   // a candidate trim code keeps the measured tau scaled by its step over the present one
   assign candidate_value = 16'(tau) * 16'(step_ps(candidate));
@@ -369,13 +374,15 @@ module sequencer (
     .bits_start (divide_bits), .rounds (divide_rounds), .quotient, .done (divide_done)
   );
 
+  // held divides the result of the swept job, so it waits for the cycle after that job ends
   always_comb begin
     job_next = JOB_NONE;
     for (int j = JOBS - 1; j > 0; j--)
-      if (pending[j]) job_next = job_t'(j);
+      if (pending[j] && !(j == int'(JOB_HELD) && job == JOB_SWEPT)) job_next = job_t'(j);
   end
 
-  assign swept_product    = (sweep_multiple[0] ? 12'(trim_sum) : 12'd0) + (sweep_multiple[1] ? 12'(trim_sum) << 1 : 12'd0);
+  assign held_scale    = sweep_up ? 23'h200000 - 23'(swept_share) : 23'h200000 + 23'(swept_share);
+  assign tau_numerator = (23'(sum_high_fine) << 6) + (23'(sum_high_fine) << 5) + (23'(sum_high_fine) << 2);
   assign preset_negative  = weight_16 + weight_48 < 0;
   assign preset_magnitude = 16'(preset_negative ? -(weight_16 + weight_48) : weight_16 + weight_48);
 
@@ -386,9 +393,9 @@ module sequencer (
     divide_bits      = '0;
     divide_rounds    = '0;
     case (job_next)
-      // 819200 / increment, 10 bits
+      // 64 * 819200 / increment, 16 bits: the upper bound on the sum and, with it, tau
       JOB_SUM_HIGH: begin
-        divide_by = 16'(increment); divide_remainder = 16'd800; divide_rounds = 4'd5;
+        divide_by = 16'(increment); divide_remainder = 16'd800; divide_rounds = 4'd8;
       end
       // ceil(655360 / increment), 10 bits
       JOB_SUM_LOW: begin
@@ -397,30 +404,25 @@ module sequencer (
         divide_bits      = 18'(increment_less[9:0]) << 8;
         divide_rounds    = 4'd5;
       end
-      // 81920000 / increment, 16 bits
-      JOB_TAU_SCALE: begin
-        divide_by = 16'(increment); divide_remainder = 16'd1250; divide_rounds = 4'd8;
+      // 2^21 * offset / increment, 16 bits: the swept ratio's share of the held period
+      JOB_SWEPT: begin
+        divide_by = 16'(increment); divide_remainder = 16'({sweep_multiple, 9'd0}); divide_rounds = 4'd8;
       end
-      // tau in ps, 8 bits
-      // tau in ps, 8 bits, 255 where it would not fit
+      // tau in ps as 100 * sum_high_fine / (64 * sum), 8 bits, 255 where it would not fit
       JOB_TAU: begin
-        divide_by = 16'(trim_sum); divide_rounds = 4'd4;
-        if (tau_scale >> 8 < 16'(trim_sum)) begin
-          divide_remainder = 16'(tau_scale >> 8);
-          divide_bits      = 18'(tau_scale[7:0]) << 10;
+        divide_by = {trim_sum, 6'd0}; divide_rounds = 4'd4;
+        if (tau_numerator >> 8 < 23'({trim_sum, 6'd0})) begin
+          divide_remainder = 16'(tau_numerator >> 8);
+          divide_bits      = 18'(tau_numerator[7:0]) << 10;
         end else begin
-          divide_remainder = 16'(trim_sum) - 16'd1;
+          divide_remainder = {trim_sum, 6'd0} - 16'd1;
           divide_bits      = 18'h3fc00;
         end
       end
-      // t_v at fcw from t_v at the swept ratio: 256 t_v * offset / fcw, 10 bits
-      JOB_SWEPT: begin
-        divide_by = 16'(fcw); divide_remainder = 16'(swept_product >> 2);
-        divide_bits = 18'(swept_product[1:0]) << 16; divide_rounds = 4'd5;
-      end
-      // 2^25 / 256 t_v, 14 bits, for t_v of 8 steps or more
+      // 2^25 / 256 t_v at fcw, as 2^21 fcw / increment over the swept sum, 14 bits
       JOB_HELD: begin
-        divide_by = 16'(tv_held); divide_remainder = 16'd2048; divide_rounds = 4'd7;
+        divide_by = 16'(trim_sum); divide_remainder = 16'(held_scale >> 14);
+        divide_bits = 18'(held_scale[13:0]) << 4; divide_rounds = 4'd7;
       end
       // 128 |W16 + W48| / D, 10 bits: the trk offset of the preset in 1/8 code
       JOB_PRESET: begin
@@ -435,9 +437,10 @@ module sequencer (
       JOB_BOUND: begin
         divide_by = regt_used; divide_remainder = 16'd31; divide_bits = 18'h20000; divide_rounds = 4'd6;
       end
-      // largest fcw step whose phase excursion the loss-of-lock blank covers: C(rho) / 256 t_v, 8 bits
+      // largest fcw step whose phase excursion the loss-of-lock blank covers: C(rho) / 256 t_v, 8 bits,
+      // with t_v at the swept ratio, within 2 % of the held one
       JOB_STEP: begin
-        divide_by = 16'(tv_held); divide_remainder = 16'(step_scale >> 8);
+        divide_by = 16'(tv_swept); divide_remainder = 16'(step_scale >> 8);
         divide_bits = 18'(step_scale[7:0]) << 10; divide_rounds = 4'd4;
       end
       // trk codes per acq code, 32 E / D in Q6.6: 2048 E / D, 12 bits
@@ -520,14 +523,16 @@ module sequencer (
       acq_under_q        <= 1'b0;
       acq_fresh          <= 1'b0;
       acq_settled        <= 5'd16;
+      acq_sum            <= '0;
+      acq_held           <= 5'd16;
       sweep_up           <= 1'b0;
       sweep_multiple     <= 2'd1;
       trim_pass          <= '0;
       trim_cycle         <= '0;
       sum_low            <= '0;
-      sum_high           <= '0;
+      sum_high_fine      <= '0;
       bounds_ready       <= 1'b0;
-      tau_scale          <= '0;
+      swept_share        <= '0;
       tau                <= '0;
       tau_ready          <= 1'b0;
       candidate          <= '0;
@@ -535,7 +540,6 @@ module sequencer (
       best_found         <= 1'b0;
       best_error         <= '1;
       tv_swept           <= '0;
-      tv_held            <= '0;
       reciprocal_held    <= '0;
 
       held_valid         <= 1'b0;
@@ -593,25 +597,15 @@ module sequencer (
       // divider results
       if (divide_done)
         case (job)
-          JOB_SUM_HIGH:  sum_high <= 10'(quotient);
+          JOB_SUM_HIGH:  sum_high_fine <= 16'(quotient);
           JOB_SUM_LOW: begin
             sum_low      <= 10'(quotient);
             bounds_ready <= 1'b1;
           end
-          JOB_TAU_SCALE: tau_scale <= 16'(quotient);
+          JOB_SWEPT:     swept_share <= 16'(quotient);
           JOB_TAU: begin
             tau       <= 8'(quotient);
             tau_ready <= 1'b1;
-          end
-          JOB_SWEPT: begin
-            logic [13:0] held;
-            held    = sweep_up ? tv_swept + 14'(quotient) : tv_swept - 14'(quotient);
-            tv_held <= held;
-            // a period under 8 steps cannot be a trimmed line
-            if (held <= 14'd2048)
-              state <= FAIL;
-            else
-              pending[JOB_HELD] <= 1'b1;
           end
           JOB_HELD: begin
             // |phe| * 256 t_v below 2^16 is within one step, above 2^18 beyond four
@@ -776,8 +770,17 @@ module sequencer (
           end
 
           TRIM: begin
-            if (!realign_request)
+            // The second measurement runs at a new trim, against which the running period can be
+            // off by the ratio of the steps, and the acquisition loop would ring on it. acq is held
+            // there at its mean over the last 8 candidate cycles, where it followed the sweep.
+            if (trim_pass == 2'd2)
+              acq <= acq_held;
+            else if (!realign_request)
               acq <= acq_next;
+            if (trim_pass == 2'd1 && tau_ready && candidate[3])
+              acq_sum <= acq_sum + 8'(acq);
+            if (trim_pass == 2'd1 && tau_ready && candidate == 4'd15)
+              acq_held <= 5'((acq_sum + 8'(acq) + 8'd4) >> 3);
             trim_cycle <= trim_cycle + 6'd1;
             // the block of half periods starts once acq follows the sweep, or the new trim is in the line
             if (trim_cycle == (trim_pass == 2'd2 ? 6'd1 : 6'(TRIM_DROP - 1))) begin
@@ -807,10 +810,11 @@ module sequencer (
             end else if (trim_cycle >= 6'(TRIM_DROP) && trim_full && bounds_ready) begin
               if (trim_in_range || !trim_auto) begin
                 tv_swept        <= {trim_sum, 4'd0};
-                pending[JOB_SWEPT] <= 1'b1;
-                pending[JOB_TAU_SCALE] <= 1'b0;
-                if (job == JOB_TAU_SCALE && !divide_start)
-                  job <= JOB_NONE;
+                // a period under about 8.3 steps cannot be a trimmed line
+                if (10'(held_scale >> 14) >= trim_sum)
+                  state <= FAIL;
+                else
+                  pending[JOB_HELD] <= 1'b1;
                 held_valid      <= 1'b0;
                 trimmed         <= 1'b1;
                 acq             <= acq_settled;
@@ -821,6 +825,7 @@ module sequencer (
                   enter_trk(acq_settled, 32'sd32 <<< 24);
               end else if (trim_pass == 2'd0) begin
                 trim_pass  <= 2'd1;
+                acq_sum    <= '0;
                 candidate  <= '0;
                 best_found <= 1'b0;
                 best_error <= '1;
@@ -1006,7 +1011,7 @@ module sequencer (
     bounds_ready   <= 1'b0;
     pending[JOB_SUM_HIGH]  <= 1'b1;
     pending[JOB_SUM_LOW]   <= 1'b1;
-    pending[JOB_TAU_SCALE] <= 1'b1;
+    pending[JOB_SWEPT]    <= 1'b1;
     // a running period job is dropped, unless another job starts in its place this cycle
     pending[JOB_PERIOD]  <= 1'b0;
     if (job == JOB_PERIOD && !divide_start)

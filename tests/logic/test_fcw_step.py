@@ -105,8 +105,8 @@ async def largest_step_down_and_up(dut, corner, gain, word=FILT_RESET):
     bench.set_scale(frequency=bench.dco.frequency_scale * held, trk_gain=gain)
     await bench.wait(1e-6)
     regt = await bench.read(REGT)
-    # T_V as the logic holds it, which the step limit divides; no register shows it
-    tv256 = int(dut.u_sequencer.tv_held.value)
+    # T_V at the swept ratio, which the step limit divides; no register shows it
+    tv256 = int(dut.u_sequencer.tv_swept.value)
     distance = largest_step(regt, tv256, word)
     verdict.note(f"{corner}, DCO gains x{gain}, FILT {word:#05x}: regT {regt / 16:.2f}, T_V {tv256 / 256:.2f} "
                  f"steps, largest step {distance}/256")

@@ -251,7 +251,7 @@ module adpll_ctrl_tb;
     // the standing error returns to zero after the step, so the integral path has not vanished
     mean = 0.0;
     for (int w = measured.size() - 100; w < measured.size(); w++)
-      mean += measured[w] * dut.u_sequencer.tv_held / 256.0 / 100.0;
+      mean += measured[w] * (2.0 ** 16 / dut.u_sequencer.reciprocal_held) / 256.0 / 100.0;
     check($sformatf("standing error %0.3f steps after the step", mean), mean < 0.25 && mean > -0.25);
     read(3'd6, status);
     from = locked_from(written, window);
