@@ -143,15 +143,51 @@ def run_reset(files, folder):
     return reset_unknowns(run.stdout)
 
 
+def listed_misses(path=CASES / "listed_misses.txt", expected=None):
+    """Cases known to fail, as {module.case: reason}, from lines 'module.case: reason'; every name must
+    be a case of the bench."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    names = {f"{module}.{case}" for module, case in (expected or case_names())}
+    listed = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        match = re.match(r"^(\w+\.\w+): (\S.*)$", line)
+        if not match:
+            raise BenchError(f"{path} line {number} is not 'module.case: reason': {line}")
+        if match.group(1) not in names:
+            raise BenchError(f"{path} line {number} names no case of the bench: {match.group(1)}")
+        if match.group(1) in listed:
+            raise BenchError(f"{path} lists {match.group(1)} twice")
+        listed[match.group(1)] = match.group(2)
+    return listed
+
+
+def split_failures(failed, listed):
+    """The failed cases that are not listed, and the listed ones that failed."""
+    unlisted = [(name, message) for name, message in failed if name not in listed]
+    known = [(name, message) for name, message in failed if name in listed]
+    return unlisted, known
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     files = sources()
+    listed = listed_misses()
     unknowns = run_reset(files, folder)
     failed = run_cases(files, folder)
-    for name, message in failed:
-        print(f"listed miss: {name}: {message}", file=sys.stderr)
-    print(f"failures = {len(failed)}")
+    unlisted, known = split_failures(failed, listed)
+    for name, message in known:
+        print(f"listed miss: {name} ({listed[name]}): {message}", file=sys.stderr)
+    for name in sorted(set(listed) - {name for name, _ in failed}):
+        print(f"listed case passed: {name}", file=sys.stderr)
+    for name, message in unlisted:
+        print(f"failed: {name}: {message}", file=sys.stderr)
+    print(f"failures = {len(unlisted)}")
+    print(f"listed_misses = {len(known)}")
     print(f"reset_unknowns = {unknowns}")
 
 

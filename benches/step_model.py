@@ -23,7 +23,7 @@ from model.loop import Reference  # noqa: E402
 HELD_RESETS = ("ckr_rst_n", "lock_rst_n", "ckv8_rst_n", "gap_n")
 RELEASED = ("ckr_release",) + HELD_RESETS
 RHO_RESET = 10
-REGA_RESET = 2304
+REGA_RESET = 2048
 
 
 class LoopTable:

@@ -159,7 +159,7 @@ module adpll_cosim (
     int  tv_code;
     tv256   = value_of("tv_steps") * 256.0;
     tv_code = $rtoi(tv256 + 0.5);
-    fields = {fcw, 16'd2304, regt, 4'd10, 1'b0, trim_preset, 1'b0, 1'b0};
+    fields = {fcw, 16'd2048, regt, 4'd10, 1'b0, trim_preset, 1'b0, 1'b0};
 
     dut.u_registers.fcw       = fcw;
     dut.u_registers.regt      = regt;

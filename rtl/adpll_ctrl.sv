@@ -24,7 +24,7 @@ module adpll_ctrl (
 );
 
   localparam int FIELDS = 55;
-  localparam logic [FIELDS-1:0] FIELDS_RESET = {12'hc00, 16'd2304, 16'd4800, 4'd10, 1'b0, 4'b1010, 1'b1, 1'b1};
+  localparam logic [FIELDS-1:0] FIELDS_RESET = {12'hc00, 16'd2048, 16'd4800, 4'd10, 1'b0, 4'b1010, 1'b1, 1'b1};
 
   // ref_b domain
   wire         ref_rst_n;

@@ -47,10 +47,11 @@ module register_block (
   // regT from a quarter of the least schematic K_TRK to four times the largest, Q12.4
   localparam logic [15:0] REGT_MIN = 16'd833;
   localparam logic [15:0] REGT_MAX = 16'd62686;
-  // regA keeps regA K_acq within 1/16 to 1, where the type-I loop converges within its time-out and
-  // is stable, at the ACQ gain of some corner (K_acq 0.0079 to 0.0405 periods a cycle a code), Q8.8
-  localparam logic [15:0] REGA_MIN = 16'd395;
-  localparam logic [15:0] REGA_MAX = 16'd32404;
+  // regA from 2 to 24 codes a period, Q8.8: regA K_acq stays under 1, where the type-I loop with its
+  // two cycles of delay is stable, at the largest ACQ gain of every corner (0.0405 periods a cycle a
+  // code); a small gain is stable but slow where the ACQ gain is small
+  localparam logic [15:0] REGA_MIN = 16'd512;
+  localparam logic [15:0] REGA_MAX = 16'd6144;
 
   logic lol, cal_fail_seen, ref_lost_seen, fcw_err;
   logic accept;
@@ -100,7 +101,7 @@ module register_block (
       gain_auto      <= 1'b1;
       restart_toggle <= 1'b0;
       fcw            <= FCW_MAX;
-      rega           <= 16'd2304;
+      rega           <= 16'd2048;
       regt           <= 16'd4800;
       rho_shift      <= 4'd10;
       smoothing_off  <= 1'b0;

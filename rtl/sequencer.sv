@@ -54,7 +54,7 @@ module sequencer (
   localparam int TRIM_LIMIT    = 40;
   localparam int GAIN_SAMPLES  = 10;
 
-  localparam logic [15:0] REGA_NOMINAL = 16'd2304;
+  localparam logic [15:0] REGA_NOMINAL = 16'd2048;
   localparam logic [15:0] REGT_NOMINAL = 16'd4800;
   // trk codes per acq code until GAIN measures it, Q6.6
   localparam logic [11:0] RATIO_NOMINAL = 12'd455;
@@ -158,7 +158,8 @@ module sequencer (
   logic [3:0]  best;
   logic        best_found;
   logic [15:0] best_error;
-  logic [15:0] candidate_value, candidate_error;
+  logic [15:0] candidate_error;
+  logic [3:0]  candidate_pick;
   logic [15:0] limit_low, limit_high, limit_target;
   logic        candidate_take;
   logic [13:0] tv_swept;
@@ -249,7 +250,8 @@ module sequencer (
     end
 
   assign window_sum_now = window_sum + 12'(advance);
-  assign window_done    = window_cycle == (long_window ? 4'd9 : 4'd5);
+  // a window that a restart has just replaced ends nothing
+  assign window_done    = !window_start && window_cycle == (long_window ? 4'd9 : 4'd5);
   assign count_error    = (long_window ? 20'(fcw) <<< 3 : 20'(fcw) <<< 2) - (20'(window_sum_now) <<< 8);
   // within 2 counts of the target
   assign count_close    = count_error >= -20'sd512 && count_error <= 20'sd512;
@@ -296,15 +298,30 @@ module sequencer (
   assign trim_full     = average_new && !average_restart || block_ready;
   assign trim_in_range = trim_sum >= sum_low && trim_sum <= 10'(sum_high_fine >> 6);
 
-  // a candidate trim code keeps the measured tau scaled by its step over the present one
-  assign candidate_value = 16'(tau) * 16'(step_ps(candidate));
+  // A candidate trim code keeps the measured tau scaled by its step over the present one. Two
+  // codes are weighed a cycle, an even one and the odd one after it.
   assign limit_low       = 16'(step_ps(trim)) * 16'd100;
   assign limit_high      = 16'(step_ps(trim)) * 16'd125;
   assign limit_target    = 16'(step_ps(trim)) * 16'd112;
-  assign candidate_error = (candidate_value > limit_target) ? candidate_value - limit_target
-                                                            : limit_target - candidate_value;
-  assign candidate_take  = candidate_value >= limit_low && candidate_value <= limit_high
-                           && (!best_found || candidate_error < best_error);
+
+  always_comb begin
+    logic [15:0] even_value, odd_value, even_error, odd_error;
+    logic        even_in, odd_in;
+    even_value = 16'(tau) * 16'(step_ps(candidate));
+    odd_value  = 16'(tau) * 16'(step_ps(candidate | 4'd1));
+    even_error = (even_value > limit_target) ? even_value - limit_target : limit_target - even_value;
+    odd_error  = (odd_value > limit_target) ? odd_value - limit_target : limit_target - odd_value;
+    even_in    = even_value >= limit_low && even_value <= limit_high;
+    odd_in     = odd_value >= limit_low && odd_value <= limit_high;
+    if (odd_in && (!even_in || odd_error < even_error)) begin
+      candidate_error = odd_error;
+      candidate_pick  = candidate | 4'd1;
+    end else begin
+      candidate_error = even_error;
+      candidate_pick  = candidate;
+    end
+    candidate_take = (even_in || odd_in) && (!best_found || candidate_error < best_error);
+  end
 
   // gain fit: the weighted sum is 11 S1 - 2 S2 of two running sums, one cycle behind the samples
   assign sum_first_now  = sum_first + 20'(phase_error);
@@ -448,9 +465,10 @@ module sequencer (
         divide_by = slope_d; divide_remainder = 16'(gain_e >>> 1);
         divide_bits = 18'(gain_e[0]) << 17; divide_rounds = 4'd6;
       end
-      // regA = 0.3 / K_acq = 3244032 / E in Q8.8, 16 bits
+      // regA = 0.2 / K_acq = 2162688 / E in Q8.8, 16 bits: a loop gain of 0.2, where the two cycles
+      // of delay of the type-I loop, the phase error registered before the product, damp it well
       JOB_REGA: begin
-        divide_by = 16'(gain_e); divide_remainder = 16'd49; divide_bits = 18'h20000; divide_rounds = 4'd8;
+        divide_by = 16'(gain_e); divide_remainder = 16'd33; divide_rounds = 4'd8;
       end
       // running reciprocal 2^20 / average, 14 bits for t_v of 8 steps or more
       JOB_PERIOD: begin
@@ -772,15 +790,15 @@ module sequencer (
           TRIM: begin
             // The second measurement runs at a new trim, against which the running period can be
             // off by the ratio of the steps, and the acquisition loop would ring on it. acq is held
-            // there at its mean over the last 8 candidate cycles, where it followed the sweep.
+            // there at its mean over the last 4 candidate cycles, where it followed the sweep.
             if (trim_pass == 2'd2)
               acq <= acq_held;
             else if (!realign_request)
               acq <= acq_next;
             if (trim_pass == 2'd1 && tau_ready && candidate[3])
               acq_sum <= acq_sum + 8'(acq);
-            if (trim_pass == 2'd1 && tau_ready && candidate == 4'd15)
-              acq_held <= 5'((acq_sum + 8'(acq) + 8'd4) >> 3);
+            if (trim_pass == 2'd1 && tau_ready && candidate == 4'd14)
+              acq_held <= 5'((acq_sum + 8'(acq) + 8'd2) >> 2);
             trim_cycle <= trim_cycle + 6'd1;
             // the block of half periods starts once acq follows the sweep, or the new trim is in the line
             if (trim_cycle == (trim_pass == 2'd2 ? 6'd1 : 6'(TRIM_DROP - 1))) begin
@@ -789,19 +807,19 @@ module sequencer (
             end else if (average_new && !average_restart)
               block_ready <= 1'b1;
             if (trim_pass == 2'd1) begin
-              // one candidate code a cycle against the nominal steps, once tau is known
+              // two candidate codes a cycle against the nominal steps, once tau is known
               if (tau_ready) begin
                 if (candidate_take) begin
-                  best       <= candidate;
+                  best       <= candidate_pick;
                   best_found <= 1'b1;
                   best_error <= candidate_error;
                 end
-                candidate <= candidate + 4'd1;
-                if (candidate == 4'd15) begin
+                candidate <= candidate + 4'd2;
+                if (candidate == 4'd14) begin
                   if (!best_found && !candidate_take)
                     state <= FAIL;
                   else begin
-                    trim       <= candidate_take ? candidate : best;
+                    trim       <= candidate_take ? candidate_pick : best;
                     trim_pass  <= 2'd2;
                     trim_cycle <= '0;
                   end
@@ -904,7 +922,7 @@ module sequencer (
                 pending[JOB_RATIO] <= 1'b1;
               else
                 ratio <= (gain_e > 26'sd0) ? 12'd2047 : 12'd64;
-              if (gain_e >= 26'sd50 && gain_e < 26'sd65536)
+              if (gain_e >= 26'sd34 && gain_e < 26'sd65536)
                 pending[JOB_REGA] <= 1'b1;
               else
                 calibrated <= ~calibrated;
@@ -967,9 +985,6 @@ module sequencer (
     returning    <= 1'b0;
     gap_seen     <= 1'b0;
     far_valid    <= 1'b0;
-    // a gain written while gain_auto was clear must not steer the next acquisition
-    if (gain_auto)
-      rega_used <= REGA_NOMINAL;
     pending       <= '0;
     job           <= JOB_NONE;
     step_valid    <= 1'b0;
@@ -983,8 +998,12 @@ module sequencer (
     window_start <= 1'b1;
     returning    <= 1'b0;
     gap_seen     <= 1'b0;
+    // A restart reaches the sequencer before the CTRL word that set gain_auto, so the gain is
+    // chosen here: the written one, or the nominal one until a calibration has measured it.
     if (!gain_auto)
       rega_used <= rega_written;
+    else if (!trimmed)
+      rega_used <= REGA_NOMINAL;
     if (fresh)
       acq_timer <= '0;
   endtask

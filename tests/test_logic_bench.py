@@ -100,3 +100,28 @@ def test_reset_test_counts_unknown_outputs(tmp_path):
 
 def test_reset_test_of_the_logic_finds_none(tmp_path):
     assert logic.run_reset(logic.sources(), tmp_path) == 0
+
+
+def test_listed_misses_are_read_by_case(tmp_path):
+    path = tmp_path / "listed.txt"
+    path.write_text("# known\ntest_a.case_one: a reason\n\ntest_b.case_two: another\n")
+    expected = [("test_a", "case_one"), ("test_b", "case_two"), ("test_b", "case_three")]
+    listed = logic.listed_misses(path, expected)
+    assert listed == {"test_a.case_one": "a reason", "test_b.case_two": "another"}
+    unlisted, known = logic.split_failures([("test_b.case_three", "x"), ("test_a.case_one", "y")], listed)
+    assert unlisted == [("test_b.case_three", "x")]
+    assert known == [("test_a.case_one", "y")]
+
+
+@pytest.mark.parametrize("text", ["test_a.case_one a reason\n", "test_a.nothing: gone\n",
+                                  "test_a.case_one: one\ntest_a.case_one: twice\n"])
+def test_garbled_or_unknown_listed_misses_stop_the_bench(tmp_path, text):
+    path = tmp_path / "listed.txt"
+    path.write_text(text)
+    with pytest.raises(logic.BenchError):
+        logic.listed_misses(path, [("test_a", "case_one")])
+
+
+def test_a_missing_list_of_misses_stops_the_bench(tmp_path):
+    with pytest.raises(logic.BenchError):
+        logic.listed_misses(tmp_path / "none.txt", [("test_a", "case_one")])
