@@ -7,7 +7,7 @@ CELLS := dco_core dco_buf tdc_line edge_aligner edge_enabler saff_bank vpa_div8 
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all deps netlist lint test loop cases crossings fcw-sweep signoff clean
+.PHONY: all deps netlist lint test loop cases crossings fcw-sweep synth signoff clean
 
 all: netlist lint
 
@@ -77,6 +77,11 @@ FCW_SWEEP_OUT ?= doc/fcw_sweep.md
 
 fcw-sweep: deps
 	$(PYTHON) benches/fcw_sweep.py --workers $(FCW_SWEEP_WORKERS) --corners $(FCW_SWEEP_CORNERS) --out $(FCW_SWEEP_OUT)
+
+# the logic through Yosys on the kit's cells and OpenSTA at the slow and fast corners, outside CI;
+# writes flow/synth_results.md
+synth:
+	$(PYTHON) flow/synth.py --out flow/synth_results.md
 
 # each block's shortest bench at the crossings, once, outside CI; writes doc/crossings.md
 crossings: deps netlist

@@ -332,3 +332,88 @@ holds it is named.
        the locked cycles, and starts at the sub-step phase whose PHE over those cycles matches the
        transistors' (five attempts in doc/failures/loop.md).
      - loop bench ``model_match`` (7.6, 6.0 and 9.9 % at tt, ss, ff against 20 %)
+
+Findings of the review of the model stage
+-----------------------------------------
+
+A review of the logic as built at the model stage, tried away from the benches' grid and put through
+the kit's synthesis, added M1 to M5 and M13; a reading of the plan's rules for them added DR22 to
+DR26. Lock times are from the model closed around the logic on the committed corner tables, and
+cell figures from ``make synth`` (Yosys on the kit's cells, OpenSTA with a wire-load estimate).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1, DR23
+     - Cold starts at tt ended in cal_fail at FCW 0x910, 0x9F0, 0xAEC to 0xAF3, 0xB10 and 0xBF0
+       (30 of 769 codes in the sweep): where FCW ± 1/16 is nearly whole, the DCO edge hardly moves
+       through the window and TRIM reaches its limit. A plain 1/8 fallback still sweeps 32 cycles a
+       period at 0x918.
+     - blocks lock_time
+     - The swept offset is 1/16 in the direction farther from a whole number; where acq lies within
+       5 codes of that end, the other direction takes the least of 1/16, 1/8 and 3/16 that keeps
+       the swept ratio 1/16 from a whole number. τ and T_V are taken against the offset held.
+     - model bench ``lock_time`` over FCW 9, 10.5, 12, 16 codes of the classes where a rule changes
+       and 6 drawn ones; ``make fcw-sweep`` (doc/fcw_sweep.md)
+   * - M2, DR22
+     - Locked at 12 at ss (regT 208.5), an accepted step of −38/256 drove |PHE| to 22.7 steps,
+       6.4 remained when the 128-cycle blank ended, and lol was set. A blank that ends at the
+       first |PHE| under 4 steps ends before the excursion, and one that ends on a single reading
+       under 4 steps was ended early by the reading's wobble in five of ten cases.
+     - blocks lock
+     - Loss of lock is blanked for 32 cycles and then until |PHE| is under 3 steps, for at most 256.
+       The accepted step is the least of half the TRK range (⌊129024 / regT⌋ in 1/256 with regT in
+       Q12.4), C(ρ_T) / 256 T_V from the linear model of the pipelined loop with a margin of 1.25,
+       and 55/256 for the count check; a larger step restarts at PVT.
+     - logic bench ``largest_step_*`` at every corner, at 0.75 and 1.25 of the TRK gain moved after
+       lock, and at ρ_T 1/2048
+   * - M3
+     - Q10.6 held regT up to 1024 while GAIN accepted slopes down to regT 1200; at ff and FCW 9 a
+       TRK gain of 0.8 of the table left REGT at 0xFFFF.
+     - loses loop gain
+     - REGT is Q12.4. GAIN accepts K_TRK from a quarter of the least schematic value (51 kHz) to four
+       times the largest (240 kHz), regT 52 to 3922 codes a period, inside the format.
+     - logic bench ``regt_ff_fcw_9_gains_low`` and ``_high``; the low case is a listed miss: GAIN's
+       fits resolve the slope to about 10 % at 35 kHz a code, and regT came out 19 % high
+   * - M4
+     - At tt and FCW 10.5, relock after a 3 µs stop took up to 6.5 µs, and lock stayed high for
+       0.86 to 1.02 µs after the last edge with the DCO up to 1.5 % off. The cause was regA: its
+       product wrapped for slopes E under 792, so every later acquisition ran at a twentieth of its
+       gain.
+     - blocks relock
+     - regA is a division on the shared divider. The watchdog watches a two-bit Gray count of ckr
+       edges, sets ref_lost after 8 ckv8 cycles and is armed by its first change after reset.
+     - logic bench ``reference_stop_*``: lock falls 0.15 to 0.19 µs after the last edge and rises
+       0.66 to 3.33 µs after the return, for drifts of −8 to +8 % at four alignments
+   * - M5, DR22
+     - A REGA written with gain_auto clear stayed in use after a restart with gain_auto set; FILT
+       took settings that lose lock or lock late; bits outside a field were taken in CTRL and
+       STATUS.
+     - breaks the loop
+     - One rule in every register: a bit outside the fields or a field out of range refuses the
+       write and sets fcw_err. FILT takes only α_T 3/32, ρ_T 2^-10 to 2^-14 and λ 3/4 or 1, the
+       settings that meet every loop row in the linear model with margin at every corner over
+       ±25 % gain; REGA and REGT are refused outside their ranges and while gain_auto is set, and
+       calibration writes every gain it measures into them. ACQ takes the nominal regA until a
+       calibration has measured one.
+     - logic bench ``test_registers`` and ``random_register_sequences`` (64 seeded sequences with a
+       reference model; sequences 14, 41 and 46, which write gains or a trim by hand, are listed
+       misses of their lock check)
+   * - M13, DR24, DR25, DR26
+     - The logic computed 32 multipliers and a divider every cycle: 0.84 mm² of cells and −75 ns
+       of ckr slack at the slow corner with the same synthesis script (0.52 mm² and −46 ns in the
+       flow before this review).
+     - blocks the flow
+     - One shared divider of two quotient bits a cycle with each job's cycles counted (doc/logic.md);
+       thresholds computed once for TRIM and lock; per-cycle checks as shifts and compares; the
+       tracking path cut once before the regT product, its sums as carry-save trees; GAIN's weighted
+       sums from two running sums; the REGA, REGT and trim read-back synchronisers and the period
+       history removed.
+     - ``make synth`` (flow/synth_results.md): 0.222 mm², −1.75 ns at the slow corner and +0.57 ns at
+       the fast, after four attempts; the 0.15 mm² and the slow-corner slack are not met

@@ -8,31 +8,69 @@ ckv8, the DCO divided by 8, clocks the upper VPA counts, the reference watchdog 
 
 ## Sequence
 
-| State | Code | Action | Leaves when | Cycles at tt (adpll_ctrl_tb) |
+| State | Code | Action | Leaves when | Cycles at FCW 12, tt / ss |
 |---|---|---|---|---|
 | RESET | 0 | codes mid-scale, trims mid, DCO off, dividers reset | rst_n released, two ref_b edges | 2 |
-| START | 1 | DCO on; the ckr domain leaves reset 8 reference cycles later and waits for the register fields | fields received | 12 |
-| PVT | 2 | successive approximation from the MSB at acq 16, trk 32; a bit is kept while the count shows the DCO below the target plus half a band step (2.3 %); 4-cycle counts, 8-cycle counts in the last two trials, each after two cycles of settling | fifth trial | 43 |
-| ACQ | 3 | frequency loop on 8-cycle counts, about four acq codes a count, until the count is within ±2 of 8·FCW; then the phase error is realigned and acq = acq_base + regA·PHE; acq stuck at an end for 4 cycles moves pvt one band | acq within ±1 of its reference for 8 cycles | 28 |
-| TRIM | 4 | the reference accumulator gains FCW ± 1/16 a cycle, away from the nearer end of the ACQ range, so the DCO phase sweeps one period past the window; 4 samples dropped, then the mean of 16 like-edge distances; τ = 20 ns / ((FCW ± 1/16)·T_V) must lie in 100 to 125 ps, otherwise the code predicted nearest 112 ps from the typical step table is tried once | τ in range | 21, or 57 with a second try |
-| GAIN | 5 | open loop at acq_settled: trk 48, trk 16, and acq ± 1 at trk 16, each two cycles of settling and a least-squares slope over 10 phase samples; regT = 32 codes over the slope difference, the ACQ-to-TRK ratio, and trk and the integral preset to cancel the error | fit done | 39 |
+| START | 1 | DCO on; the ckr domain leaves reset 8 reference cycles later and waits for the register fields | fields received | 14 |
+| PVT | 2 | successive approximation from the MSB at acq 16, trk 32; a bit is kept while the count shows the DCO below the target plus 1.86 %; 4-cycle counts, 8-cycle counts in the last two trials, each after two cycles of settling | fifth trial | 43 |
+| ACQ | 3 | frequency loop on 8-cycle counts, about four acq codes a count, until the count is within ±2 of 8·FCW; then the phase error is realigned and acq = acq_base + regA·PHE on the registered PHE; acq stuck at an end for 4 cycles moves pvt one band | acq within ±1 of its reference for 8 cycles | 21 / 21 |
+| TRIM | 4 | the reference accumulator gains FCW plus or minus a sweep offset a cycle (below), so the DCO phase sweeps one period past the window within 16 cycles; 4 cycles dropped, then a block of 8 high and 8 low times; τ = 20 ns / (increment·T_V) must lie in 100 to 125 ps, checked as bounds on the block's sum, otherwise the trim code predicted nearest 112 ps from the typical step table is measured once more | τ in range | 27 / 62 |
+| GAIN | 5 | waits for the held period (8 cycles), then open loop at acq_settled: trk 48, trk 16, and acq ± 1 at trk 16, each two cycles of settling and a least-squares slope over 10 phase samples; regT = 32 codes over the slope difference D, the ACQ-to-TRK ratio, regA, and trk and the integral preset to cancel the error | fits done, preset and regT known | 50 |
 | TRK | 6 | type-II filter on PHE; re-centring; count check every 8 cycles; reference return | runs on | |
 | FAIL | 7 | cal_fail, codes held | restart, FCW write | |
 
-The cycle counts are those of the cold start at FCW 12 in tests/rtl/adpll_ctrl_tb.sv, whose DCO has
-the typical corner's band ratio and bank gains. The DCO phase stays within one TDC step of the
-reference from cycle 143 (2.9 µs), and lock is asserted 16 cycles after TRK begins.
+The cycle counts are those of cold starts in the model closed around the logic (logic bench tables,
+FCW 12). At tt the DCO phase stays within one TDC step of the reference 2.9 µs after release, and at
+ss, where TRIM needs its second measurement, 3.9 µs. The lock times over every FCW code are in
+doc/fcw_sweep.md.
+
+TRIM's sweep offset keeps the swept ratio at least 1/16 from a whole number, where a nearly whole
+ratio would leave the DCO edge standing in the window. The offset is 1/16 in the direction that lies
+farther from a whole number (away from the nearer ACQ end when both are equal); where acq is within 5
+codes of the end that way, it is the least of 1/16, 1/8 and 3/16 in the other direction that keeps
+the distance. The second measurement runs at a new trim code, against which the running period can
+be off by the ratio of the steps, so acq is held there at its mean over the last candidate cycles,
+which keeps the sweep within one ACQ step of its offset. Two candidate codes are weighed a cycle.
 
 The phase error is PHE = R_R − R_V − Δt_r/T_V in DCO periods, Q8.8, unwrapped to within half a
-period of its last value and clamped at ±128 periods. A realignment sets R_R to the measured DCO
-phase plus half a TDC step, so that the loop settles on a tap boundary. T_V is the running average
-of 16 like-edge distances until TRIM has measured it; TRK holds the TRIM value, corrected from the
-swept frequency to FCW, because a running average in lock is biased by the static phase.
+period of its last value and clamped at ±128 periods. The unwrap uses the fraction alone: the
+measured fraction and the previous PHE decide whether the whole periods move up or down by one, so no
+adder spans the word. A realignment sets R_R to the measured DCO phase plus half a TDC step, so that
+the loop settles on a tap boundary. Δt_r/T_V is the edge tap times 2^16/T_V, held in 14 bits. Until
+TRIM has measured T_V, 2^16/T_V comes from each completed block of 8 high and 8 low times (T_V of 8
+steps or more); TRIM's held value is 2^21·FCW/increment over the swept block's sum, the period at
+FCW, and GAIN and TRK use it. The lock thresholds of one, three and four steps are the top bits of
+that reciprocal.
 
 The tracking filter has four IIR stages y += λ(x − y), a proportional path α_T·regT and an integral
-ρ_T·regT, with states carrying 20 fractional bits and rounding at every step (FILT sets α_T, ρ_T and
-λ). The regT product reads the registered last IIR stage, a pipeline cut that halves the path, so a
-trk code is registered on the second ckr edge after its window.
+ρ_T·regT. FILT accepts α_T = 3/32, ρ_T = 2^-10 to 2^-14 and λ = 3/4 or 1, so the datapath is built for
+those: each stage's new value is a sum of the registered states and x (16y2' = 4y2 + 3y1 + 9x, and
+y3', y4' from 16y2' in carry-save form), truncated once to 20 fractional bits, and λ = 1 passes x to
+every stage. The regT product reads the registered last stage, limited to ±16 periods and taken at
+2^-10 of a period, a pipeline cut that halves the path, so a trk code is registered on the second
+ckr edge after its window. The code adds the proportional path to the integral before this cycle's
+integral step, which is under a hundredth of it.
+
+## Shared divider
+
+Calibration's arithmetic runs on one restoring divider of two quotient bits a cycle
+(rtl/divider_unit.sv). Jobs queue by priority; each takes its rounds plus one cycle, and one whose
+operand is another's result starts the cycle after it.
+
+| Job | Quotient | Rounds | Queued |
+|---|---|---|---|
+| sum high: 64·819200 / increment | upper bound on the block sum, and τ | 8 | TRIM entry |
+| sum low: ⌈655360 / increment⌉ | lower bound on the block sum | 5 | TRIM entry |
+| swept: 2^21·offset / increment | the held period's share from the swept one | 8 | TRIM entry |
+| tau: 100·sum high / (64·sum) | τ in ps for the second measurement | 4 | τ out of range |
+| held: (2^21 ∓ swept) / sum | 2^25 / 256·T_V at FCW | 7 | τ in range |
+| step: C(ρ_T) / 256·T_V | the FCW step that the blank covers | 4 | held, FILT change |
+| preset: 128·\|W16 + W48\| / D | the trk preset in 1/8 code | 5 | second GAIN fit |
+| regT: 21626880 / D | regT in Q12.4 | 8 | second GAIN fit |
+| bound: 129024 / regT | half the TRK range in 1/256 of FCW | 6 | regT |
+| ratio: 2048·E / D | trk codes per acq code in Q6.6 | 6 | GAIN end |
+| regA: 2162688 / E | regA in Q8.8, a loop gain of 0.2 | 8 | GAIN end |
+| period: 2^20 / block sum | the running 2^16 / T_V | 7 | each block in PVT and ACQ |
 
 ## Tracking
 
@@ -41,9 +79,10 @@ ACQ-to-TRK ratio measured in GAIN, in the same cycle. With acq at an end, the mo
 band is a declared relock: lock is cleared and the sequence runs ACQ and GAIN in the new band. trk at
 0 or 63 for 4 cycles, or an 8-cycle count more than 2 from 8·FCW, sends the loop back to ACQ.
 
-An FCW write within half the TRK range (31.5 codes at the regT in use) is followed in TRK, and loss
-of lock is blanked for 128 cycles after it. A larger change restarts at PVT and clears lock on the
-ref_b edge of the write, because the ckr domain takes the new word a few cycles later.
+An FCW write within the step that TRK accepts is followed in TRK with loss of lock blanked (below);
+a larger change restarts at PVT and clears lock on the ref_b edge of the write, because the ckr
+domain takes the new word a few cycles later. The sequencer acts on an FCW change a cycle after it
+arrives, while the reference accumulator takes the new word at once.
 
 ## Lock and reference loss
 
@@ -87,33 +126,39 @@ DCO, after 0.19 µs.
 ## Registers
 
 The register port (reg_addr, reg_wdata, reg_we) is sampled on the rising edge of ref_b, and
-reg_rdata is a combinational read. A write outside a field's range is refused whole and sets
-fcw_err. Fields cross into the ckr domain as one word behind a request and acknowledge handshake,
-and are sent again whenever the ckr domain leaves reset. Status and codes cross back through
-synchronisers, a word being taken only when two successive samples agree.
+reg_rdata is a combinational read. One rule holds in every register: a write with a bit set outside
+the register's fields, or with a field out of its range, is refused whole and sets fcw_err. Fields
+cross into the ckr domain as one word behind a request and acknowledge handshake, and are sent again
+whenever the ckr domain leaves reset. Status and codes cross back through synchronisers, a word being
+taken only when two successive samples agree.
 
 | Address | Register | Bits | Reset |
 |---|---|---|---|
-| 0 | CTRL | [0] en, [1] pd, [2] gate, [4:3] post_sel (0 ÷1, 1 ÷2, 2 ÷4; 3 refused), [5] trim_auto, [6] gain_auto, [7] restart (write 1, reads 0) | 0x65 |
+| 0 | CTRL | [0] en, [1] pd, [2] gate, [4:3] post_sel (0 ÷1, 1 ÷2, 2 ÷4; 3 refused), [5] trim_auto, [6] gain_auto, [7] restart (write 1, reads 0); [15:8] must be 0 | 0x65 |
 | 1 | FCW | [11:0] Q4.8, 0x900 to 0xC00 | 0xC00 |
-| 2 | REGA | [15:0] ACQ codes per DCO period, Q8.8, not 0 | 12.0 |
-| 3 | REGT | [15:0] TRK codes per DCO period, Q10.6, not 0 | 300.0 |
-| 4 | FILT | [3:0] α_T·32 (1 to 15), [7:4] −log2 ρ_T (6 to 14), [9:8] 4λ − 1 | 3, 10, 2 |
+| 2 | REGA | [15:0] ACQ codes per DCO period, Q8.8, 0x200 to 0x1800 (2 to 24); refused while gain_auto is set | 8.0 |
+| 3 | REGT | [15:0] TRK codes per DCO period, Q12.4, 0x341 to 0xF4DE (52 to 3918); refused while gain_auto is set | 300.0 |
+| 4 | FILT | [3:0] α_T·32, 3 only; [7:4] −log2 ρ_T, 10 to 14; [9:8] 4λ − 1, 2 or 3 | 3, 10, 2 |
 | 5 | TRIM | [1:0] va, [3:2] cs | 2, 2 |
-| 6 | STATUS | [0] lock, [1] lol, [2] cal_fail, [3] ref_lost, [4] fcw_err, [10:8] state | 0 |
+| 6 | STATUS | [0] lock, [1] lol, [2] cal_fail, [3] ref_lost, [4] fcw_err, [10:8] state; a write may set only [4:1] | 0 |
 | 7 | CODES | [4:0] pvt, [9:5] acq, [15:10] trk, read only | |
 
-lol, cal_fail, ref_lost and fcw_err are sticky and cleared by writing 1. REGA, REGT and TRIM read
-the values in use while the DCO runs: the calibrated ones while gain_auto or trim_auto is set, the
-written ones otherwise. CTRL.pd stops the DCO, holds the dividers in reset and gates the TDC.
+lol, cal_fail, ref_lost and fcw_err are sticky and cleared by writing 1. While gain_auto is set,
+calibration writes every regA and regT it measures into REGA and REGT, and while trim_auto is set,
+the trim it chooses into TRIM, so the registers read the values in use. ACQ starts on the nominal
+regA until a calibration has measured one, whatever was written while gain_auto was clear. REGA's
+range keeps regA·K_acq under 1, where the ACQ loop with its two cycles of delay is stable, at the
+largest ACQ gain of every corner (0.0405 periods a cycle a code); REGT's holds every gain that GAIN
+accepts. CTRL.pd stops the DCO, holds the dividers in reset and gates the TDC.
 
 cal_fail is set, with the codes held, when pvt would move beyond 0 or 31, when ACQ has not settled
-after 128 cycles, when no trim code gives τ in range, or when the fitted TRK gain lies outside a
-quarter to four times its nominal 166 kHz a code.
+after 128 cycles, when no trim code gives τ in range, when T_V is under about 8.3 steps, or when the
+fitted TRK gain lies outside 12.75 to 960 kHz a code (a quarter of the least schematic K_TRK to four
+times the largest).
 
 ## FILT settings and FCW steps
 
-FILT is to accept only the settings that meet every loop row of the specification in the linear model
+FILT accepts only the settings that meet every loop row of the specification in the linear model
 of the tracking loop (`model/tracking.py`), at tt, ss_1v14_125c and ff_1v26_m40c and over ±25 % of
 loop gain: bandwidth 0.5 to 2 MHz, peaking at most 1.5 dB, lock within 5 µs of reset release and
 jitter at most 15 ps at the slow corner. `python3 model/filt_table.py` screens all 540 settings and
@@ -173,9 +218,10 @@ dithers by up to 0.8 step on the falling tail: a blank that ended at 4 steps los
 crossing in 5 of the 10 step cases below, and so did the 128-cycle blank. The step in 1/256 of the
 FCW that TRK accepts is
 
-d ≤ min(⌊516096 / regT⌋, ⌊C(r) / tv256⌋, 55),
+d ≤ min(⌊129024 / regT⌋, ⌊C(r) / tv256⌋, 55),
 
-with regT in Q10.6 and tv256 the held T_V in 1/256 TDC step, evaluated once before TRK. C(r) is the
+with regT in Q12.4 and tv256 the swept T_V in 1/256 TDC step, within 2 % of the held one, evaluated
+on the shared divider once regT and T_V are known. C(r) is the
 largest step in TDC steps a cycle (table above) for which the linear model loses no lock at any
 corner and gain with the reading taken half a step from its linear value, divided by 1.25 and scaled
 by 65536, the least over l. The 55 holds the 8-cycle count check of TRK within 2 periods. A larger
@@ -194,12 +240,9 @@ step restarts at PVT. At the nominal FILT half the TRK range sets the limit at a
 | ff | 1.25 | 460.2 | 14.46 | 17/256 | 9.4, 9.2 | 108, 113 |
 | ss, 0x2B3 | 1.00 | 208.5 | 15.97 | 11/256 | 7.6, 5.6 | 150, 124 |
 
-These are the cases largest_step_* of `tests/logic/test_fcw_step.py` (DCO gains set before the start,
-so GAIN moves regT with them, FILT 0x2A3 unless named), run on the logic with the blank and the limit
-above. Each step went down, settled for 6 µs and came back, with lock held and no lol. The same steps
-with the loop gain moved after lock to 0.70 to 1.25 held lock too, with blanks of 80 to 214 cycles.
-At each corner's own loop gain the linear model gives the peaks 0.2 to 1.8 steps lower and the
-blanks 6 to 16 cycles longer. As built, FILT
-accepts every setting within its field ranges and loss of lock is blanked for 128 cycles with the
-step bounded by half the TRK range alone. On that logic five of the cases (tt, tt_gain_high and the
-three at ss) lose lock when the blank ends, and they stay listed misses until the rule is built.
+These figures come from the cases largest_step_* of `tests/logic/test_fcw_step.py` in an earlier
+form, with the DCO gains set before the start, so that GAIN moved regT with them, run on the earlier
+datapath with this blank and limit patched in. Each step went down, settled for 6 µs
+and came back, with lock held and no lol. The cases now move the TRK gain to 0.75 and 1.25 of the
+table after lock, about the codes in use so that the frequency does not jump, which is a loop-gain
+error that GAIN did not see, and they hold lock at every corner on the logic as built.

@@ -39,3 +39,43 @@ In the testbench's DCO model, `$isunknown({pvt, acq, trk})` went on returning 1 
 ## FILT reset word in the ckr domain
 
 The ckr-domain copy of the register fields reset FILT to 0x0A3 (λ code 0, λ = 1/4) where the register block resets it to 0x2A3 (λ = 3/4). The ckr domain takes the register block's word within a few cycles of leaving reset, so only the co-simulation wrapper, which loads the fields itself, used the wrong λ. One transistor run was stopped before it ended. Both now give 0x2A3.
+
+## The regA product wrapped
+
+GAIN formed regA as a 22-bit constant times a 24-bit reciprocal in a 40-bit word, which wraps when the ACQ-to-TRK slope E is below 792. At tt and FCW 10.5 (E = 742) regA came out 276 where it should be 4372, so every later acquisition ran at a twentieth of its gain: after a reference stop with −3 % drift, acq crawled to a code 9 below the target and the loop had not locked 8 µs after the return. regA is now one division of the constant by E on the shared divider, which has no intermediate product.
+
+## Multipliers and a divider in every ckr cycle
+
+The logic as first written computed 32 multipliers and a divider in every reference cycle, most of them used once in calibration. Yosys with the slow Liberty gave 0.84 mm² of cells and the worst ckr path missed 20 ns by 75 ns at the slow corner, from the sequencer state through the phase detector, four IIR stages, the regT product and the α scaling (flow/synth.py on that revision, wire-load estimate). The calibration arithmetic now runs on one divider of two quotient bits a cycle, the per-cycle checks compare with thresholds computed once, the tracking path is split by one pipeline stage, and its sums are carry-save trees; the figures are in flow/synth_results.md.
+
+## Sign of the unwrapped phase error
+
+The phase detector was changed to form the unwrapped error from its fraction alone, taking the whole periods of the previous error plus or minus one. The whole part was first widened with zeros, so an error of −8 LSB became +65280 and was clamped at +128 periods; every cold start ended in cal_fail. It is now sign-extended.
+
+## ACQ-to-TRK ratio off by 32
+
+The ratio that re-centring applies was first divided as 64 E / D, but the ratio in Q6.6 is 32 E / D times 64, that is 2048 E / D, so every re-centring moved trk by a thirty-second of the ACQ step. In the drift case across a band the loop stayed in TRK with the DCO 0.5 % off until it relocked twice. The job now divides 2048 E.
+
+## GAIN on a stale running period
+
+GAIN first fitted its slopes on the running period from ACQ's last block of half periods. That block was taken while ACQ was still moving the frequency, and at tt it was 9 % off the period that TRIM measured a few cycles later. An edge that wrapped through the line during a fit then added a false step, and the slope at acq + 1 came out a fifth of the true one, so regA (0.3 over that slope) was 176 codes a period and the next acquisition rang between the bank's ends. GAIN now waits for the held period from TRIM, which takes one division of 8 cycles.
+
+## A job lost in the cycle it started
+
+The sequencer dropped a running period job when TRIM began, by clearing its job register. In the cycle where another job started in its place, that clear overrode the start, the new job's result was never taken, and at ss with FCW 0xA1C TRIM waited for a τ that stayed zero and ended in cal_fail. A job is now dropped only if no other starts in the same cycle, and a job that divides another's result (held after swept) waits for the cycle after it.
+
+## Ringing ACQ loop on a registered phase error
+
+To keep the regA product out of the paths that change state, ACQ's product reads the registered phase error, one more cycle of delay in its type-I loop. At the reset regA of 12 codes a period and the ss ACQ gain, the loop gain reached 0.44; with two cycles of delay acq rang by ±2 codes, the settling monitor restarted, and ACQ took 45 cycles at FCW 9 against 26 before. The reset regA is now 8 and calibration sets a loop gain of 0.2, where the two-delay loop is well damped, and the monitor looks at the code set a cycle earlier.
+
+## TRIM's second measurement on the old period
+
+The second TRIM measurement runs at a new trim code, but the acquisition loop still converted the TDC word with the period of the old one, up to 1.6 times off at ss. acq swung between 22 and 31, the sweep stalled, the block of half periods never filled and TRIM failed at its 40-cycle limit (FCW 0xAEC at ss). acq is now held at its mean over the last candidate cycles during the second measurement, which keeps the sweep within one ACQ step of FCW ± offset.
+
+## Model comparison on a small response
+
+With the pipeline cut, trk answers an FCW step a cycle later, and the ten-cycle transistor run left a DCO phase response of about 10 ps after the step. The model's trk codes matched the transistors' cycle for cycle, but one TRK step of the code table (33 to 34) was 36 % smaller than in the loop, and model_match read 40 % at tt against 20 %. The transistor run now has 13 cycles, eight of them after the step.
+
+## PVT threshold against the band step
+
+PVT kept a trial bit while the DCO ran below the target plus 2.3 %, half the band step at tt. At ff the bands step by 2.4 to 3.2 % and the ACQ span is ±1.95 %, so the chosen band often missed the target and ACQ moved one band (FCW 11.2 at ff took 63 cycles of ACQ). The threshold is now 1.86 %, which keeps the target inside the chosen band at all three corners; the count quantisation of ±1.1 % in the last trials still moves a band now and then.
