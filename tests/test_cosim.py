@@ -25,7 +25,7 @@ module bench;
   adpll_cosim wrapper (.count_in, .tdc_in, .codes_out);
   initial #10 $display("trim before release %0d", codes_out[7:4]);
   initial #41 $display("integral %.6f tv %0d", wrapper.dut.u_sequencer.u_filter.integral / 2.0 ** 24,
-                       wrapper.dut.u_sequencer.tv_held);
+                       wrapper.dut.u_sequencer.tv_swept);
   initial begin
     for (int k = 0; k < 30; k++)
       tdc_in[k] = ((k + 2) % 15 < 7) ^ (k % 2 == 0);
@@ -127,7 +127,9 @@ def test_wrapper_reads_preset_and_writes_trace(tmp_path):
     records = cosim.read_trace(tmp_path)
     assert records[0].trk == 34
     assert records[0].time_ns == pytest.approx(52.0)
-    assert all(record.t_v == pytest.approx(3829 / 256, abs=1e-4) for record in records)
+    # the trace gives t_v as the phase detector uses it, 2^16 over the 14-bit reciprocal
+    # round(2^24 / 3829) = 4382
+    assert all(record.t_v == pytest.approx(2 ** 16 / 4382, abs=1e-4) for record in records)
     # the rising edge lies between taps 4 and 5, so it is 5 steps before the freeze
     assert all(record.delta_t_r == 5 for record in records)
     assert [record.fcw for record in records[3:7]] == [11.9375, 11.9375, 12.0, 12.0]

@@ -10,7 +10,7 @@ from register_model import (CAL_FAIL, CODES, CTRL, FCW, FCW_ERR, FILT, LOL, REGA
 
 @pytest.mark.parametrize("address, data, taken", [
     (FCW, 0x8FF, False), (FCW, 0x900, True), (FCW, 0xC00, True), (FCW, 0xC01, False), (FCW, 0x1A00, False),
-    (REGA, 394, False), (REGA, 395, True), (REGA, 32404, True), (REGA, 32405, False),
+    (REGA, 511, False), (REGA, 512, True), (REGA, 6144, True), (REGA, 6145, False),
     (REGT, 832, False), (REGT, 833, True), (REGT, 62686, True), (REGT, 62687, False),
     (FILT, 0x2A3, True), (FILT, 0x3E3, True), (FILT, 0x293, False), (FILT, 0x2F3, False),
     (FILT, 0x2A2, False), (FILT, 0x1A3, False), (FILT, 0x6A3, False),
@@ -40,7 +40,7 @@ def test_refused_write_changes_nothing_and_sets_fcw_err():
     model = RegisterModel()
     assert model.clock((CTRL, 0x25)) is True
     assert model.clock((REGA, 0xBFF3)) is False
-    assert model.values[REGA] == 0x900 and model.fcw_err
+    assert model.values[REGA] == 0x800 and model.fcw_err
     assert model.check(STATUS, 0) == ["STATUS fcw_err reads 0, 1 expected"]
     assert model.clock((STATUS, FCW_ERR | 1)) is False and model.fcw_err
     assert model.clock((STATUS, FCW_ERR)) is True and not model.fcw_err

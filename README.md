@@ -78,7 +78,7 @@ hours a corner (doc/loop_bench.md). The settling run holds event stand-ins for t
 dividers, TDC and ref_buf fitted to the corner's own DCO and TDC runs, with the logic in d_cosim
 behind its kit cells. It starts in lock from preset codes, steps the reference phase by four TDC
 steps at cycle 6 and lasts 36 reference cycles. The transistor run holds all nine leaves and the
-logic for ten reference cycles, started in lock at FCW 12 and stepped down after three locked
+logic for 13 reference cycles, started in lock at FCW 12 and stepped down after three locked
 cycles, by 1/8 or by the largest step within 80 % of half the TRK range, beyond which the logic
 restarts at PVT. Its trk preset comes from the same deck cut to 40 ns with trk held, so that the
 offset of the DCO in the loop is measured where it applies; the same short deck gives the settling
@@ -111,6 +111,7 @@ The project needs these tools on the path, as installed on the build machine:
 | xschem | netlists of the leaf cells |
 | Icarus Verilog 13 | the logic in co-simulation and its unit tests |
 | Verilator, Yosys with read_slang | lint and synthesis check of the logic |
+| OpenROAD and OpenSTA | `make synth`: fanout repair and timing of the synthesised logic |
 | IHP SG13G2 PDK under `$PDK_ROOT` | devices, models and standard cells |
 | Python 3 with numpy, pytest and cocotb 1.9.2 | benches, measurements, the model and tests (installed by `make`) |
 
@@ -124,6 +125,7 @@ make cases    # remakes the model's corner tables in tests/cases from the dco an
 make plots    # redraws doc/plots from the bench outputs in build/ (python3 doc/plots.py --only NAME for one)
 make crossings  # each block's shortest bench at the crossings of the ranges, into doc/crossings.md
 make fcw-sweep  # a cold start of the model at every FCW code and corner, into doc/fcw_sweep.md (about 12 CPU-minutes a corner)
+make synth      # Yosys on the kit's cells and OpenSTA at the slow and fast corners, into flow/synth_results.md
 ```
 
 Both targets install the Python packages they need. `make signoff` runs `signoff run` on
@@ -138,6 +140,7 @@ its reason. `.ci/run` prints its own elapsed and CPU time.
 | cells/ | xschem leaf schematics |
 | spice/ | hand-written levels above the leaves (dco, tdc, analog top, logic interface) |
 | rtl/ | SystemVerilog logic (top adpll_ctrl) and the d_cosim wrapper |
+| flow/ | synthesis and timing scripts of the logic, its constraints and the committed results |
 | model/ | Python loop model and its corner-table generator |
 | benches/ | bench scripts and measurement code; models/ holds the behavioural stand-ins, dev/ development decks |
 | tests/ | pytest for the measurement code, the model and the logic; logic/ holds the cocotb cases, cases/ the corner tables |

@@ -32,7 +32,7 @@ a corner. The bench therefore makes the two runs that stand in its place.
 | Run | Blocks | Content | Figures |
 |---|---|---|---|
 | settling | event stand-ins (benches/models/) for dco_core and dco_buf, vpa_div8, the TDC and its edge blocks, and ref_buf, fitted to the corner's DCO and TDC runs and to the delays of the 40 ns deck; logic_io and the logic | FCW 12 locked from the presets, the reference phase stepped late by four TDC steps at cycle 6, 36 reference cycles | lock_wander_ps, final_phase_error_steps, settling_cycles |
-| transistors | all nine leaves (spice/adpll_analog.sp), logic_io and the logic; each supply through 1 nH and 0.5 Ω with 100 pF of MIM | FCW 12 locked at reset release, stepped down from ckr 5, ten reference cycles | transistor_count_errors, transistor_wander_ps, locked_wander_steps, ref_spur_dbc, power_analog_mw, correction_gain_ratio |
+| transistors | all nine leaves (spice/adpll_analog.sp), logic_io and the logic; each supply through 1 nH and 0.5 Ω with 100 pF of MIM | FCW 12 locked at reset release, stepped down from ckr 5, 13 reference cycles | transistor_count_errors, transistor_wander_ps, locked_wander_steps, ref_spur_dbc, power_analog_mw, correction_gain_ratio |
 | model step | the loop model (model/) around the same logic under cocotb, its DCO from the bench's trk table shifted to the transistors' frequency over their locked cycles, its TDC at the bench's trim code, 16 start delays within one TDC step | the transistor run's presets, release and FCW step | model_error_pct |
 
 The settling run replaces the TDC, its edge blocks and ref_buf as well as the oscillator and

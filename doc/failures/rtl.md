@@ -79,3 +79,16 @@ With the pipeline cut, trk answers an FCW step a cycle later, and the ten-cycle 
 ## PVT threshold against the band step
 
 PVT kept a trial bit while the DCO ran below the target plus 2.3 %, half the band step at tt. At ff the bands step by 2.4 to 3.2 % and the ACQ span is ±1.95 %, so the chosen band often missed the target and ACQ moved one band (FCW 11.2 at ff took 63 cycles of ACQ). The threshold is now 1.86 %, which keeps the target inside the chosen band at all three corners; the count quantisation of ±1.1 % in the last trials still moves a band now and then.
+
+## Area and slow-corner slack still over their targets
+
+The plan asks for at most 0.15 mm² of cells and no negative slack at either corner. Four runs of `make synth` on the reworked datapath, all with the slow and fast Liberty, a 5 % derate and the 30k wire-load model, gave:
+
+| Run | ABC script | Cell area | Worst ckr setup slack, slow / fast |
+|---|---|---|---|
+| 1 | Yosys default | 0.2045 mm² | −16.9 ns / not read |
+| 2 | flow's speed script | 0.2515 mm² | −6.0 ns register to register / not read |
+| 3 | flow's area script, decisions of the phase detector and the decode pipelined | 0.2133 mm² | −2.17 ns / +0.57 ns |
+| 4 | flow's area script, the run committed in flow/synth_results.md | 0.2221 mm² | −1.75 ns / +0.57 ns |
+
+The logic as first written gave 0.8386 mm² and −75.41 ns / −22.18 ns on the same script. The ref_b and ckv8 clocks and every hold check are met at both corners. The worst ckr path of run 4 arrives at 21.25 ns at the slow corner against 19.5 ns required. The area is a quarter of the first; the 1,173 flip-flops take 0.0575 mm² of it (Yosys stat of run 4) and the combinational logic the other 0.1646 mm², so meeting 0.15 mm² needs fewer operators, not a different mapping. Both targets stay open; the routed flow will replace the wire-load estimate with placement and sizing. Reset recovery is reported apart: each synchronised reset drives every flip-flop of its domain with no buffer tree before placement.
