@@ -478,3 +478,10 @@ time with its code, and the CPU time. A share whose Icarus run fails, and a code
 with two, fail the target, and the report is then not written. A corner costs about 12 CPU-minutes
 (735 s at tt at revision 2251c98, 4.2 minutes of wall time with three workers).
 
+
+The sweep at revision 1d82347 (model, all three corners, 44 CPU-minutes) failed no code at tt, two
+at ss_1v14_125c and one at ff_1v26_m40c; the worst lock times were 4.29 µs (0xBDB), 4.97 µs (0x9B0)
+and 5.07 µs (0x99E, the one miss at ff). The two misses at ss, 0xA51 and 0xBE3, end in cal_fail in
+TRIM's second measurement, and the miss at ff is an ACQ that moved a band; their causes are in
+doc/failures/rtl.md. None of the three lies in a class window, so the lock_time row, which takes
+the class codes, does not run them.

@@ -92,3 +92,11 @@ The plan asks for at most 0.15 mm² of cells and no negative slack at either cor
 | 4 | flow's area script, the run committed in flow/synth_results.md | 0.2221 mm² | −1.75 ns / +0.57 ns |
 
 The logic as first written gave 0.8386 mm² and −75.41 ns / −22.18 ns on the same script. The ref_b and ckv8 clocks and every hold check are met at both corners. The worst ckr path of run 4 arrives at 21.25 ns at the slow corner against 19.5 ns required. The area is a quarter of the first; the 1,173 flip-flops take 0.0575 mm² of it (Yosys stat of run 4) and the combinational logic the other 0.1646 mm², so meeting 0.15 mm² needs fewer operators, not a different mapping. Both targets stay open; the routed flow will replace the wire-load estimate with placement and sizing. Reset recovery is reported apart: each synchronised reset drives every flip-flop of its domain with no buffer tree before placement.
+
+## TRIM's check on an undithered period (open)
+
+At ss, FCW 0xA51 and 0xBE3 end in cal_fail (the FCW sweep at revision 1d82347, model). At 0xA51 TRIM measured τ = 169 ps at trim 10, which is right (168 ps in the corner table), and chose trim 12, predicted at 108 ps from the nominal step ratios and 104.7 ps in the table. The second measurement read an average of 310 sixteenths of a step, t_v = 19.4 steps or 100.1 ps, outside 100 to 125 ps, where 296 was due; the next block read 300, in range, but the check had already failed. The swept ratio there is 10.379, and its fraction times t_v is 7.01 steps, so the DCO edge keeps nearly the same place within a step for the whole block: the half periods do not dither over the step grid and their sum is off by up to one step, 5 % of t_v. The check allows no margin for that, so a trim predicted within 4 % of the range's end can fail it. Not repaired: the sweep offset should also keep the edge's motion per cycle away from a whole number of steps, or the second measurement should take a block at each of two offsets. The cases stand as misses of the sweep.
+
+## ACQ moving a band at ff (open)
+
+At ff, FCW 0x99E (the FCW sweep at revision 1d82347, model) locked at 5.07 µs, over the 5 µs limit. PVT chose band 4, ACQ spent 82 cycles, moved to band 3 and settled at acq 6, and TRIM began at 2.86 µs where other codes begin near 2 µs. This is the count quantisation of PVT's last trials (±1.1 %) named in the PVT threshold note above. Not repaired.
