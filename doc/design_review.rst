@@ -360,7 +360,8 @@ cell figures from ``make synth`` (Yosys on the kit's cells, OpenSTA with a wire-
        5 codes of that end, the other direction takes the least of 1/16, 1/8 and 3/16 that keeps
        the swept ratio 1/16 from a whole number. τ and T_V are taken against the offset held.
      - model bench ``lock_time`` over FCW 9, 10.5, 12, 16 codes of the classes where a rule changes
-       and 6 drawn ones; ``make fcw-sweep`` (doc/fcw_sweep.md)
+       and 6 drawn ones; ``make fcw-sweep`` (doc/fcw_sweep.md): 3 misses of 2,307 cold starts, two
+       cal_fail at ss and one lock at 5.07 µs at ff, none in a class window (doc/failures/rtl.md)
    * - M2, DR22
      - Locked at 12 at ss (regT 208.5), an accepted step of −38/256 drove |PHE| to 22.7 steps,
        6.4 remained when the 128-cycle blank ended, and lol was set. A blank that ends at the
