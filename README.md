@@ -28,7 +28,7 @@ dco_core ──p/n──► dco_buf ──ckv──┴────────�
 ## Results
 
 Every figure below was made by `signoff run signoff/adpll.toml` in `.ci/run` on a fresh clone of
-the revision that moved the transistor decks to trtol 7 (25.3 minutes, 134 CPU-minutes). Rows marked "model" come from the loop model closed around the logic, with its
+revision 432ed09, which reworked the logic for its clock and area (30.8 minutes, 157 CPU-minutes). Rows marked "model" come from the loop model closed around the logic, with its
 tables measured on the schematic at the corner; every other figure comes from a schematic
 simulation. None comes from an extraction yet. Limits marked "plan" are design aims, not rows of
 the specification.
@@ -49,28 +49,28 @@ the specification.
 | Wrong divider output periods | 0 | 0 | 0 | 0 | dividers bench |
 | dco_core alone: lowest and highest frequency | 288.9, 1122.2 MHz | 184.7, 782.8 MHz | 442.9, 1557.4 MHz | ≤ 450, ≥ 600 MHz after extraction | ring bench (`signoff/dco_core.toml`) |
 | dco_core alone: band overlap | 31.1 % | 30.6 % | 30.6 % | ≥ 10 % after extraction | ring bench |
-| Lock wander, last ten cycles after a phase step of four TDC steps | 16 ps | 26 ps | 19 ps | ≤ 250 ps | loop bench, settling run |
+| Lock wander, last ten cycles after a phase step of four TDC steps | 23 ps | 34 ps | 21 ps | ≤ 250 ps | loop bench, settling run |
 | Phase error over the last ten cycles | 0.514 steps | 0.514 steps | 0.510 steps | < 1 step (own row) | loop bench, settling run |
 | Cycles from the phase step to settled | 13 | 13 | 14 |  | loop bench, settling run |
 | Offset of the DCO in the loop from its code table | −756.5 kHz | +703.3 kHz | −1572.9 kHz |  | loop bench, transistor deck with trk held |
 | Delays for the settling run's stand-ins: ref_b, ckv8, smp after the window | 268, 273, 1053 ps | 329, 380, 1279 ps | 219, 192, 779 ps |  | loop bench, transistor deck with trk held |
 | FCW step of the transistor run, in 1/256 | 19 | 30 | 11 | within 80 % of half the TRK range, at most 32 | loop bench |
 | Count errors of the VPA | 0 | 0 | 0 | 0 (own row) | loop bench, transistor run |
-| Lock wander over the four locked cycles | 28.5 ps | 18.2 ps | 3.7 ps | ≤ 250 ps (own row) | loop bench, transistor run |
-| The same in TDC steps | 0.250 | 0.159 | 0.032 | ≤ 1 step (own row) | loop bench, transistor run |
-| Reference spur over the locked cycles | −64.6 dBc | −64.8 dBc | −56.9 dBc | ≤ −35 dBc | loop bench, transistor run |
-| trk change after the FCW step | −3.70 codes | −3.83 codes | −3.75 codes |  | loop bench, transistor run |
-| DCO frequency change per trk code, over the code table's TRK gain | 1.126 | 1.127 | 0.893 | 0.5 to 2 (own row) | loop bench, transistor run |
+| Lock wander over the four locked cycles | 22.7 ps | 12.7 ps | 1.7 ps | ≤ 250 ps (own row) | loop bench, transistor run |
+| The same in TDC steps | 0.199 | 0.111 | 0.015 | ≤ 1 step (own row) | loop bench, transistor run |
+| Reference spur over the locked cycles | −59.1 dBc | −62.7 dBc | −56.4 dBc | ≤ −35 dBc | loop bench, transistor run |
+| trk change after the FCW step | −7.77 codes | −8.37 codes | −7.50 codes |  | loop bench, transistor run |
+| DCO frequency change per trk code, over the code table's TRK gain | 1.077 | 1.000 | 0.954 | 0.5 to 2 (own row) | loop bench, transistor run |
 | Power of the analog blocks | 3.30 mW | 2.21 mW | 4.87 mW | whole IP ≤ 22 mW at tt | loop bench, transistor run |
-| Model against transistors, DCO output phase after the FCW step | 7.6 % | 6.0 % | 9.9 % | ≤ 20 % | loop bench, model step against the transistor run |
-| Lock time from reset release, worst of FCW 9, 10.5 and 12 | 2.71 µs | 3.73 µs | 3.85 µs | ≤ 5 µs | model bench (model) |
-| Tracking bandwidth, −3 dB | 1.186 MHz | 1.222 MHz | 1.244 MHz | 0.5 to 2 MHz | model bench (model) |
-| Tracking peaking | 0.35 dB | 0.10 dB | 0.24 dB | ≤ 1.5 dB | model bench (model) |
-| Jitter, 10 kHz to 25 MHz, FCW 12 | – | 7.83 ps | – | ≤ 15 ps at ss | model bench (model, estimated from .noise and impulse sensitivity; doc/plots/phase_noise_ss.png) |
-| of which loop quantisation (TDC and TRK steps) | – | 6.83 ps | – |  | model bench (model) |
-| of which DCO, white and flicker together | – | 3.74 ps | – |  | model bench (model, estimated) |
+| Model against transistors, DCO output phase after the FCW step | 6.8 % | 4.3 % | 6.9 % | ≤ 20 % | loop bench, model step against the transistor run |
+| Lock time from reset release, worst of FCW 9, 10.5, 12 and 22 codes where a TRIM rule changes | 4.05 µs | 4.49 µs | 4.63 µs | ≤ 5 µs | model bench (model) |
+| Tracking bandwidth, −3 dB | 1.489 MHz | 1.436 MHz | 1.305 MHz | 0.5 to 2 MHz | model bench (model) |
+| Tracking peaking | 0.67 dB | 0.57 dB | 0.43 dB | ≤ 1.5 dB | model bench (model) |
+| Jitter, 10 kHz to 25 MHz, FCW 12 | – | 10.60 ps | – | ≤ 15 ps at ss | model bench (model, estimated from .noise and impulse sensitivity; doc/plots/phase_noise_ss.png) |
+| of which loop quantisation (TDC and TRK steps, run with the noise off) | – | 8.55 ps | – |  | model bench (model) |
+| of which DCO, white and flicker together | – | 5.23 ps | – |  | model bench (model, estimated) |
 | DCO L(1 MHz) at 600 MHz | – | −101.2 dBc/Hz | – | plan: ≤ −100 dBc/Hz at ss | model bench (schematic, estimated from .noise and impulse sensitivity) |
-| Logic bench, failed cases of 34 | 0 | | | 0 | logic bench (model, committed corner tables), no corners |
+| Logic bench, failed cases of 61 | 0, and 1 listed miss | | | 0 | logic bench (model, committed corner tables), no corners |
 | Logic outputs unknown after reset | 0 | | | 0 | logic bench, Icarus reset test |
 
 The loop bench makes two runs in place of one transistor run until settled, which would take many
@@ -95,10 +95,29 @@ the dco, tdc and dividers benches at ss, 1.14 V, −40 °C; ff, 1.14 V, 125 °C;
 with best passives, and every row was met there (doc/crossings.md, schematic).
 
 The logic bench (no corners) closes the logic around the model on committed corner tables
-(tests/cases) in 34 cocotb cases, among them cold starts at every corner, FCW steps, a stopping
-reference with and without DCO drift, calibration that cannot succeed, drift within and across a
-PVT band, refused register writes and the review's cases. In CI it reported 0 failed cases and 0
-outputs unknown after reset, and the planted settling-monitor fault is caught by it.
+(tests/cases) in 61 cocotb cases, among them cold starts at every corner, FCW steps up to the largest
+accepted step at every corner and at 0.75 and 1.25 of the TRK gain, REGT from cold starts at ff and
+FCW 9 with both gains at 0.75 and 1.25, a stopping reference with drifts of −8 to +8 % at four
+alignments, calibration that cannot succeed, drift within and across a PVT band, refused register
+writes, 64 seeded random register sequences checked against a reference model, and the review's
+cases. In CI it reported 0 failed cases, 1 listed miss (regt_ff_fcw_9_gains_low: GAIN's fits resolve
+the slope to about 10 % at 35 kHz a code, and regT came out 19 % high; tests/logic/listed_misses.txt)
+and 0 outputs unknown after reset, and the planted settling-monitor fault is caught by it. Three of
+the register sequences, which write a gain or a trim by hand outside what calibration would set, are
+listed misses of their lock check. After a reference stop, lock fell 0.15 to 0.19 µs after the last
+edge and rose 0.66 to 3.33 µs after the first edge back.
+
+Outside CI, `make fcw-sweep` started the model cold at each of the 769 FCW codes at each corner
+(doc/fcw_sweep.md, revision 1d82347): no code failed at tt (worst lock 4.29 µs); at ss_1v14_125c two
+codes ended in cal_fail (worst lock 4.97 µs) and at ff_1v26_m40c one locked at 5.07 µs, over the
+5 µs limit (doc/failures/rtl.md). `make synth` gave 19,495 cells, 1,173 flip-flops and 0.2221 mm² of
+cells for adpll_ctrl before placement, with a worst ckr setup slack of −1.75 ns at the slow corner
+and +0.57 ns at the fast; ref_b, ckv8 and every hold check are met (flow/synth_results.md). The
+0.15 mm² and the slow-corner ckr slack that the plan asks for are not met after four attempts. The
+jitter at ss rose from 7.83 to 10.60 ps with the reworked tracking loop (the run with the noise off
+from 6.83 to 8.55 ps, the DCO part from 3.74 to 5.23 ps), while its bandwidth there rose from 1.22
+to 1.44 MHz; how much of the rise the pipeline stage makes and how much the bandwidth was not
+measured.
 
 ## Tools
 

@@ -100,8 +100,9 @@ the same machine with its load, so these figures move by that much.
 | first loop, second pass | 54 min | 186 CPU-minutes | both configurations, SIGNOFF OPEN |
 | whole logic | 52.5 min | 210 CPU-minutes | both configurations side by side, the model and logic benches and the fault added, SIGNOFF OPEN |
 | trtol 7 on the transistor decks | 25.3 min | 134 CPU-minutes (and 0.9 of system time) | the trim deck one line a deck, fitted stand-in delays, the step model from the transistors' locked cycles; SIGNOFF OPEN, model_match met |
+| logic for its clock and area | 30.8 min | 156 CPU-minutes (and 1.1 of system time) | the transistor run at 13 reference cycles (900, 806 and 863 s at tt, ss and ff; bench wall 1,199, 1,043 and 1,098 s), the model bench over 25 FCW codes a corner, 61 logic cases; SIGNOFF OPEN, 24 of 28 items of adpll |
 
-Three changes brought the pass under the 150 CPU-minute budget. ngspice lowers trtol from 7 to 1 in
+Three changes brought the pass under 150 CPU-minutes. ngspice lowers trtol from 7 to 1 in
 any deck with an XSPICE device, so the transistor decks had taken time steps of 17 ps on average
 under a truncation tolerance seven times tighter than the other decks'; `.options xtrtol=7` gives
 them the trtol of every other deck of the benches, and the transistor run fell from 11,854 to 6,572 time
@@ -124,7 +125,7 @@ pair. On the ring bench at tt, whose decks hold only the DCO, it gave no gain (1
 
 ## Results
 
-From the `.ci/run` pass of the revision that moved the transistor decks to trtol 7 (schematic):
+From the `.ci/run` pass of revision 432ed09, which reworked the logic for its clock and area, with the transistor run at 13 reference cycles (schematic):
 
 | Figure | tt | ss_1v14_125c | ff_1v26_m40c | Run |
 |---|---|---|---|---|
@@ -132,26 +133,26 @@ From the `.ci/run` pass of the revision that moved the transistor decks to trtol
 | preset_trk | 33.11 | 32.41 | 48.75 | |
 | fcw_step_lsb | 19 | 30 | 11 | |
 | stand_in_ref_b_ps, stand_in_ckv8_ps, stand_in_smp_settle_ps | 268, 273, 1053 | 329, 380, 1279 | 219, 192, 779 | transistor deck cut to 40 ns |
-| lock_wander_ps | 16 | 26 | 19 | settling |
+| lock_wander_ps | 23 | 34 | 21 | settling |
 | final_phase_error_steps | 0.514 | 0.514 | 0.510 | settling |
 | settling_cycles | 13 | 13 | 14 | settling |
 | transistor_count_errors | 0 | 0 | 0 | transistors |
-| transistor_wander_ps | 28.5 | 18.2 | 3.7 | transistors |
-| locked_wander_steps | 0.250 | 0.159 | 0.032 | transistors |
+| transistor_wander_ps | 22.7 | 12.7 | 1.7 | transistors |
+| locked_wander_steps | 0.199 | 0.111 | 0.015 | transistors |
 | locked_phe_steps | 0.457 | 0.457 | 0.453 | transistors (trace) |
-| ref_spur_dbc | −64.6 | −64.8 | −56.9 | transistors |
+| ref_spur_dbc | −59.1 | −62.7 | −56.4 | transistors |
 | power_analog_mw | 3.30 | 2.21 | 4.87 | transistors |
-| trk_change_codes | −3.70 | −3.83 | −3.75 | transistors |
-| correction_khz_per_code | 170.8 | 270.4 | 81.4 | transistors |
+| trk_change_codes | −7.77 | −8.37 | −7.50 | transistors |
+| correction_khz_per_code | 163.4 | 240.0 | 87.0 | transistors |
 | trk_gain_khz (code table) | 151.7 | 239.9 | 91.2 | dco runs of the bench |
-| correction_gain_ratio | 1.126 | 1.127 | 0.893 | transistors |
-| model_offset_khz | −591.8 | +747.1 | −1601.3 | transistors, locked cycles |
-| model_shift_steps, model_phe_mismatch | 0.688, 0 | 0.563, 0 | 0.938, 0.0117 | step model |
-| model_error_pct | 7.6 | 6.0 | 9.9 | model step against transistors |
+| correction_gain_ratio | 1.077 | 1.000 | 0.954 | transistors |
+| model_offset_khz | −599.2 | +744.9 | −1598.4 | transistors, locked cycles |
+| model_shift_steps, model_phe_mismatch | 0.688, 0 | 0.375, 0 | 0.813, 0.0117 | step model |
+| model_error_pct | 6.8 | 4.3 | 6.9 | model step against transistors |
 
 The locked PHE now stays below one step at every corner (L2). At ff no start delay reproduces the
 transistors' PHE exactly: every one reads 9/256 of a period where the transistors read 8/256, one
 step of the PHE word, so all sixteen tie and the commonest trace is kept. At tt the wander over the
-four locked cycles is 28.5 ps, a quarter of a TDC step, against 7.5 ps at trtol 1 in the pass
-before; the row allows 250 ps and one step. The spur comes from four reference cycles of a
+four locked cycles is 22.7 ps, a fifth of a TDC step (28.5 ps in the pass at trtol 7 before the
+logic was reworked, 7.5 ps at trtol 1); the row allows 250 ps and one step. The spur comes from four reference cycles of a
 noiseless run, so it shows deterministic coupling only. Every figure is from the schematic.
