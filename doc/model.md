@@ -277,6 +277,7 @@ slope at the locked code):
 | One cycle, linear model | 1.124 MHz, 0.50 dB | 1.242 MHz, 0.48 dB | 1.128 MHz, 0.50 dB |
 | Pipelined, model on the committed tables | 1.305 MHz, 0.42 dB | 1.436 MHz, 0.54 dB | 1.383 MHz, 0.40 dB |
 | Pipelined, linear model | 1.314 MHz, 0.56 dB | 1.453 MHz, 0.54 dB | 1.319 MHz, 0.56 dB |
+| Pipelined, model bench (its own tables, CI pass of revision 432ed09) | 1.489 MHz, 0.67 dB | 1.436 MHz, 0.57 dB | 1.305 MHz, 0.43 dB |
 
 The model reads the bandwidth 1 % below to 10 % above the linear model and the peaking up to 0.4 dB
 below it, the peaking being good to a few tenths of a dB in the model. On the bench's grid the
@@ -430,6 +431,12 @@ In the `.ci/run` pass of the revision that moved the loop's transistor decks to 
 bench itself unchanged but for the TDC trim deck, one line a deck) the figures were 2.71, 3.73 and
 3.85 µs, 1.186, 1.222 and 1.244 MHz, and 0.352, 0.100 and 0.239 dB at tt, ss_1v14_125c and
 ff_1v26_m40c, within the spread that the peaking and bandwidth show from run to run.
+
+In the `.ci/run` pass of revision 432ed09, on the pipelined tracking loop and over the 25 codes, the
+worst lock times were 4.05 µs (0x9EC), 4.49 µs (0xA6C) and 4.63 µs (0xB33), the bandwidth 1.489,
+1.436 and 1.305 MHz and the peaking 0.674, 0.566 and 0.425 dB at tt, ss_1v14_125c and ff_1v26_m40c,
+and the jitter at ss_1v14_125c 10.60 ps (8.55 ps with the DCO noise off, 5.23 ps of DCO noise in the
+run with both). The lol bit was set during the modulation at every corner.
 
 No pvt or acq code moved during the modulation at any corner. At tt the lol bit was set. Near
 2.4 MHz |1 − H| is largest (about 1.3), and the phase error reaches about 4.1 steps there, just
