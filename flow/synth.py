@@ -12,8 +12,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
-TOP = "adpll_ctrl"
-COSIM_WRAPPER = "adpll_cosim.sv"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import logic  # noqa: E402
+
+TOP = logic.TOP
 CORNERS = {"slow": "sg13g2_stdcell_slow_1p08V_125C.lib", "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
 CLOCKS = ("ref_b", "ckr", "ckv8")
 # the Liberty's own wire-load model for a design of 0.06 to 0.19 mm2
@@ -30,13 +33,6 @@ def liberty(corner):
     if not path.is_file():
         raise SynthError(f"Liberty file {path} is missing")
     return path
-
-
-def sources():
-    files = sorted(p for p in (ROOT / "rtl").glob("*.sv") if p.name != COSIM_WRAPPER)
-    if not files:
-        raise SynthError("no RTL in rtl/")
-    return files
 
 
 def fill(template, values):
@@ -107,7 +103,7 @@ def abc_script():
 
 
 def synthesise(work):
-    files = " ".join(str(p) for p in sources())
+    files = " ".join(str(p) for p in logic.sources())
     script = work / "synth.ys"
     script.write_text(fill(FLOW / "synth.ys.in", {
         "SOURCES": files, "LIBERTY": liberty("slow"), "PERIOD_PS": SYNTH_PERIOD_PS,
@@ -197,6 +193,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SynthError, OSError) as error:
+    except (SynthError, logic.BenchError, OSError) as error:
         print(f"synthesis failed: {error}", file=sys.stderr)
         sys.exit(1)
