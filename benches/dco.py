@@ -62,15 +62,21 @@ def mean_between(time, value, start, stop):
 
 
 def band_overlap(bands):
-    """Least overlap of each band with the next, in % of the band's own span."""
+    """Least overlap of each band with the next, in % of the lower band's own span.
+
+    The bisection over PVT needs bands that rise, so a band whose ends do not both lie above
+    those of the band below counts as -100 %, however far the two spans cross."""
     if len(bands) < 2:
         raise ValueError("overlap needs at least two bands")
     worst = None
-    for (low, high), (next_low, _) in zip(bands, bands[1:]):
+    for (low, high), (next_low, next_high) in zip(bands, bands[1:]):
         span = high - low
         if not span > 0:
             raise ValueError(f"band {low}..{high} has no positive span")
-        share = 100.0 * (high - next_low) / span
+        if next_low > low and next_high > high:
+            share = 100.0 * (min(high, next_high) - max(low, next_low)) / span
+        else:
+            share = -100.0
         worst = share if worst is None else min(worst, share)
     return worst
 

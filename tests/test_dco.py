@@ -52,6 +52,17 @@ def test_band_overlap_takes_the_worst_pair():
     assert dco.band_overlap([(400.0, 420.0), (430.0, 450.0)]) == pytest.approx(-50.0)
 
 
+def test_band_overlap_fails_a_band_that_steps_back():
+    forward = [(500.0, 540.0), (530.0, 570.0)]
+    backward = [(500.0, 540.0), (530.0, 570.0), (500.0, 540.0), (530.0, 570.0)]
+    assert dco.band_overlap(forward) == pytest.approx(25.0)
+    assert dco.band_overlap(backward) == pytest.approx(-100.0)
+    assert dco.band_overlap(list(reversed(forward))) == pytest.approx(-100.0)
+    # a band inside the one below, and one that only its top end passes
+    assert dco.band_overlap([(500.0, 560.0), (510.0, 550.0), (540.0, 600.0)]) == pytest.approx(-100.0)
+    assert dco.band_overlap([(540.0, 600.0), (500.0, 620.0)]) == pytest.approx(-100.0)
+
+
 def test_band_overlap_rejects_bad_bands():
     with pytest.raises(ValueError):
         dco.band_overlap([(400.0, 440.0)])
