@@ -62,8 +62,11 @@ cases: deps netlist
 	done
 
 .PHONY: plots
+# every plot from one signoff run, named in its titles
+PLOT_RUN ?= build/signoff/adpll/spec
 plots: build/plots.stamp
-	$(PYTHON) doc/plots.py build
+	@test -n "$(LABEL)" || { echo "usage: make plots LABEL='CI pass of revision 1a2b3c4' [PLOT_RUN=$(PLOT_RUN)]"; exit 1; }
+	$(PYTHON) doc/plots.py $(PLOT_RUN) "$(LABEL)"
 
 build/plots.stamp:
 	@mkdir -p build

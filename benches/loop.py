@@ -1,17 +1,14 @@
-"""Loop bench: the DCO and TDC measured at the corner, then the loop in ngspice with the logic in d_cosim.
-
-The whole transistor loop costs about 150 ms a time point, so a run until settled (330 reference
-cycles) would take over half a day a corner. The bench therefore makes the two runs that stand in for
-it: the settling run, on event stand-ins for the oscillator, dividers, TDC and ref_buf fitted to this
-corner's DCO and TDC runs, with the logic behind its kit cells, started in lock and then given a
-reference phase step of a few TDC steps; and a run of ten reference cycles with every block as
-transistors, started in lock at FCW 12 and stepped down by up to 1/8.
+"""Loop bench: the DCO and TDC measured at the corner, then the whole loop on transistors with the logic
+in d_cosim, released from preset codes, given a reference phase step of a few TDC steps, run until
+settled, held for ten settled cycles and then stepped down in FCW; the same run in the loop model,
+compared on the FCW step.
 """
 
 import math
+import os
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -27,40 +24,32 @@ import tdc  # noqa: E402
 
 F_REF = 50e6
 FCW_FINAL = 12.0
-STEP_CYCLE = 6
-PHASE_STEP = 4
-SETTLE_CYCLES = 36
-LAST = 10
 RELEASE_NS = 5.0
-# The transistor run holds four locked cycles, the step, and eight cycles after it: with the pipeline
-# cut of the tracking path, trk answers the step a cycle later, and ten cycles left a response of
-# about 10 ps, on which the model comparison read one bank step's error as 40 %.
-TRANSISTOR_CYCLES = 13
+# reference edges are numbered from 0 at FIRST_REFERENCE, and ckr k reads edge k; from PHASE_EDGE on
+# every edge comes PHASE_STEPS TDC steps late
+FIRST_REFERENCE = 2.5e-9
+PHASE_EDGE = 3
+PHASE_STEPS = 2
+SETTLED = 10
+# with the pipeline cut of the tracking path, trk answers the FCW step a cycle late, and fewer than
+# eight cycles after it left a response of about 10 ps, on which one bank step read as 40 % error
+AFTER_STEP = 8
+SETTLE_TOLERANCE = 0.25
 # the fcw step down, at most 1/8 and within 80 % of half the trk range, beyond which the logic
 # restarts at PVT
 STEP_LSB_MAX = 32
 STEP_MARGIN = 0.8
-# the transistor run ends a little after its last reference edge
-FIRST_REFERENCE = 2.5e-9
-TRANSISTOR_STOP = FIRST_REFERENCE + TRANSISTOR_CYCLES / F_REF + 2e-9
 # start delays of the step model's DCO within one TDC step
 SHIFTS = 16
-# clock-to-output delay of the vpa_div8 stand-in's flip-flops (benches/models/vpa_div8_behav.sp)
-STAND_IN_FLOP = 20e-12
-STEP_AT = 5
-LOCKED_FROM = 2
+MODEL_WORKERS = 4
 IN_PLACE_NS = (25, 40)
 # ngspice cuts trtol from 7 to 1 wherever an XSPICE device (d_cosim, a bridge) is present; xtrtol keeps
 # the transistor decks at the 7 of every other deck of the benches. On the first 18 ns of the
 # transistor deck at tt that took 42 % less CPU, and the ring ran 0.045 % slower, which the in-place
-# offset takes up (ad hoc runs). The settling run keeps trtol at 1: with 7 its event stand-ins
-# met rejected time steps that Icarus cannot step back from ('time reversal', loop bench at tt).
+# offset takes up (ad hoc runs).
 TRANSISTOR_OPTIONS = ".options method=trap klu xtrtol=7"
-SETTLING_OPTIONS = ".options method=trap klu"
 
 LEVELS = ["spice/dco.sp", "spice/tdc.sp", "spice/adpll_analog.sp", "spice/logic_io.sp"]
-MODELS = ["benches/models/dco_behav.sp", "benches/models/vpa_div8_behav.sp", "benches/models/tdc_behav.sp",
-          "benches/models/ref_buf_behav.sp"]
 
 
 def bus(name, width):
@@ -75,17 +64,8 @@ TDC_Q = bus("tdc_q", 30)
 FEEDBACK = ["ref_b", "ckr", "ckv8"] + bus("vpa_q", 3) + TDC_Q
 
 
-def flat(net):
-    return net.replace("[", "").replace("]", "")
-
-
 def logic_instance():
     return "xlogic " + " ".join(FEEDBACK + LOGIC_OUTPUTS + ["vdd_logic", "0", "logic_io"])
-
-
-def ideal_supplies():
-    # the stand-ins draw no current that matters, and a ringing package would only cost time steps
-    return "\n".join(f"vsup_{net} {net} 0 {{vdd}}" for net in ("vdd", "vdd_dco", "vdd_logic"))
 
 
 def supply_network():
@@ -102,23 +82,50 @@ def supply_network():
     return "\n".join(lines)
 
 
-def reference_source():
-    return "vref ref_src 0 pulse(0 {vdd} 2n 1n 1n 9n 20n)\nrref ref_src ref_in 100\n"
+class Schedule:
+    """Reference cycles of the run, counted as ckr counts them: the phase step, the settled cycles
+    (read at ckr locked_from to step_at + 1), the FCW write at ckr step_at and the cycles after it."""
+
+    def __init__(self, settle):
+        if not isinstance(settle, int) or settle < 1:
+            raise ValueError(f"settle must be a whole number of cycles, got {settle!r}")
+        self.settle = settle
+        self.locked_from = PHASE_EDGE + settle
+        self.step_at = self.locked_from + SETTLED - 1
+        self.cycles = self.step_at + AFTER_STEP
+        self.stop = FIRST_REFERENCE + self.cycles / F_REF + 2e-9
+
+    def locked(self):
+        return range(self.locked_from, self.step_at + 2)
 
 
-def stepped_reference(cycles, step_s):
-    """The reference with every edge from STEP_CYCLE on late by STEP_S, and a mark source that puts a
-    time point just after each of its crossings, so ref_b lands within a few ps."""
-    stop = 2e-9 + (cycles + 0.5) / F_REF
-    ref, mark = ["0 0"], ["0 0"]
-    for cycle in range(cycles + 1):
-        start = 2e-9 + cycle / F_REF + (step_s if cycle >= STEP_CYCLE else 0.0)
-        ref += [f"{start:.6e} 0", f"{start + 1e-9:.6e} {{vdd}}",
-                f"{start + 10e-9:.6e} {{vdd}}", f"{start + 11e-9:.6e} 0"]
-        mark += [f"{start + 0.501e-9:.6e} 0", f"{start + 0.502e-9:.6e} 1",
-                 f"{start + 10.5e-9:.6e} 1", f"{start + 10.501e-9:.6e} 0"]
-    return ("vref ref_src 0 pwl(" + " ".join(ref) + ")\n" + "rref ref_src ref_in 100\n"
-            + "vmark mark 0 pwl(" + " ".join(mark) + ")\n" + "rmark mark 0 1k\n"), stop
+def settle_cycles(argv, corner):
+    """Settling cycles of this corner from '--settle tt=N,ss_1v14_125c=N,...' on the command line."""
+    if len(argv) != 2 or argv[0] != "--settle":
+        raise ValueError("usage: loop.py --settle CORNER=CYCLES,...")
+    table = {}
+    for item in argv[1].split(","):
+        name, _, value = item.partition("=")
+        if not name or not value.isdigit():
+            raise ValueError(f"--settle: '{item}' is not CORNER=CYCLES")
+        table[name] = int(value)
+    if corner not in table:
+        raise ValueError(f"--settle gives no cycles for corner {corner}")
+    return table[corner]
+
+
+def stepped_reference(stop, late_s):
+    """ref_in through 100 ohm, 1 ns edges, every edge from PHASE_EDGE on late_s late."""
+    points = ["0 0"]
+    cycle = 0
+    while True:
+        start = FIRST_REFERENCE - 0.5e-9 + cycle / F_REF + (late_s if cycle >= PHASE_EDGE else 0.0)
+        if start > stop:
+            break
+        points += [f"{start:.6e} 0", f"{start + 1e-9:.6e} {{vdd}}",
+                   f"{start + 10e-9:.6e} {{vdd}}", f"{start + 11e-9:.6e} 0"]
+        cycle += 1
+    return "vref ref_src 0 pwl(" + " ".join(points) + ")\nrref ref_src ref_in 100\n"
 
 
 def wire_loads(nets):
@@ -130,10 +137,13 @@ def analog_instance():
     return "xana " + " ".join(["ref_in"] + CONTROLS + FEEDBACK + ["clk_out", "ckv", "vdd", "vdd_dco", "0", "adpll_analog"])
 
 
-def transistor_deck(stop, title):
-    source = reference_source()
+def analog_instance():
+    return "xana " + " ".join(["ref_in"] + CONTROLS + FEEDBACK + ["clk_out", "ckv", "vdd", "vdd_dco", "0", "adpll_analog"])
+
+
+def transistor_deck(stop, title, late_s):
     period = 1 / 600e6
-    body = [f".include {spicerun.STDCELLS}", supply_network(), source,
+    body = [f".include {spicerun.STDCELLS}", supply_network(), stepped_reference(stop, late_s),
             analog_instance(), logic_instance(), wire_loads(CONTROLS + FEEDBACK),
             # clk_out into 200 fF of MIM
             "xload clk_out 0 cap_cmim w=11.5u l=11.5u",
@@ -148,7 +158,7 @@ def transistor_deck(stop, title):
 
 def in_place(folder, codes, trim):
     """Frequency of the DCO in the loop less that of the code table, at the table's trk for 600 MHz,
-    and the delays of the transistor blocks that the settling run's stand-ins take.
+    and the delays of ref_buf, vpa_div8 and the TDC's smp in place.
 
     The run is the transistor run itself, cut short, with regT at zero so that trk holds its preset.
     A ring with only kit drivers on its code pins ran 1.2 MHz faster than in the loop at
@@ -157,7 +167,8 @@ def in_place(folder, codes, trim):
     cosim.compile(folder)
     trk = trk_for(codes, FCW_FINAL * F_REF)
     preset(folder, codes, trim, FCW_FINAL, FCW_FINAL, 0, trk, FCW_FINAL * F_REF, regt=0.0)
-    run_in(folder, "in_place", transistor_deck(IN_PLACE_NS[1] * 1e-9, "loop on transistors with trk held"))
+    run_in(folder, "in_place", transistor_deck(IN_PLACE_NS[1] * 1e-9, "loop on transistors with trk held",
+                                               PHASE_STEPS * trim["step_s"]))
     time_s, ref_in, ckv, _, _, _, tap_p, tap_n, ref_b, ckv8, smp = waves(folder)
     taps = edges.crossings(time_s, tap_p - tap_n, 0.0, "rise")
     measured = loop_measure.mean_frequency(taps, IN_PLACE_NS[0] * 1e-9, IN_PLACE_NS[1] * 1e-9)
@@ -166,37 +177,6 @@ def in_place(folder, codes, trim):
                                           rising(time_s, ckv, vdd), rising(time_s, ckv8, vdd),
                                           rising(time_s, smp, vdd), trim["window_s"])
     return measured - dco_table(codes)[round(trk)], delays
-
-
-def settling_deck(cycles, trim, delays):
-    """Stand-ins fitted to this corner's DCO and TDC runs and to the delays of the in-place run,
-    joined by digital nodes; the logic as in the transistor runs, behind its kit cells; the reference
-    phase steps by PHASE_STEP TDC steps."""
-    source, stop = stepped_reference(cycles, PHASE_STEP * trim["step_s"])
-    digital = ["d_" + flat(net) for net in FEEDBACK]
-    analog = [flat(net) for net in FEEDBACK]
-    body = [f".include {spicerun.STDCELLS}", ".include dco_table.inc", ideal_supplies(), source,
-            f"xref ref_in smp d_ckv d_ref_b d_cks d_ckr vdd 0 ref_buf_behav_core delay={delays['ref_b_s']:.4e}",
-            "xtdc d_ckv d_ref_b smp " + " ".join("d_" + flat(net) for net in TDC_Q)
-            + f" tdc_behav_core tau={trim['step_s']:.4e} twin={trim['window_s']:.4e}"
-            + f" settle={delays['smp_settle_s']:.4e}",
-            "xdco b_dco_en " + " ".join("b_" + flat(net) for net in bus("trk", 6))
-            + " d_ckv dco_behav_core",
-            "xdiv d_ckv d_cks d_div_rst " + " ".join("d_" + flat(net) for net in bus("vpa_q", 3))
-            + f" d_ckv8 vpa_div8_behav_core delay={delays['ckv8_s'] - STAND_IN_FLOP:.4e}",
-            "ardr [" + " ".join(digital) + "] [" + " ".join(analog) + "] stand_in_drive",
-            ".model stand_in_drive dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p",
-            "arst [b_div_rst] [d_div_rst] stand_in_sense",
-            ".model stand_in_sense adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p",
-            "xlogic " + " ".join(analog + ["b_" + flat(net) for net in LOGIC_OUTPUTS]) + " vdd_logic 0 logic_io",
-            SETTLING_OPTIONS,
-            # the stand-ins are event models, so their edges do not depend on the time step
-            f".tran 1n {stop:.4e}",
-            ".control", "run",
-            "eprvcd d_ckv d_ref_b > edges.vcd",
-            "rusage", ".endc"]
-    return spicerun.deck("loop settling run on stand-ins fitted to the corner",
-                         "\n".join(body), ["spice/logic_io.sp"] + MODELS)
 
 
 def run_in(folder, name, text):
@@ -253,6 +233,13 @@ def step_fcw(regt):
     return FCW_FINAL - min(STEP_LSB_MAX, math.floor(STEP_MARGIN * 31.5 * 256 / regt)) / 256
 
 
+def step_fcw(regt):
+    """FCW after the transistor run's step, for the regT in use."""
+    if regt <= 0:
+        raise ValueError("regT must be positive")
+    return FCW_FINAL - min(STEP_LSB_MAX, math.floor(STEP_MARGIN * 31.5 * 256 / regt)) / 256
+
+
 def preset_values(codes, trim, fcw_start, fcw_final, fcw_cycle, trk, frequency, regt=None):
     """The wrapper's presets; regT comes from the code table's TRK gain unless given."""
     return dict(release_ns=RELEASE_NS, pvt=codes["pvt"], acq=codes["acq"], trk=trk,
@@ -266,70 +253,94 @@ def preset(folder, *args, **options):
     return cosim.write_preset(folder, **preset_values(*args, **options))
 
 
-def settling_run(folder, codes, trim, delays):
-    folder.mkdir(parents=True, exist_ok=True)
-    cosim.compile(folder)
-    table = dco_table(codes)
-    (folder / cosim.DCO_TABLE).write_text("".join(f"{code} {freq:.9e}\n" for code, freq in table.items()))
-    cosim.write_dco_model(folder)
-    preset(folder, codes, trim, FCW_FINAL, FCW_FINAL, 0, codes["trk_exact"], FCW_FINAL * F_REF)
-    return run_in(folder, "settling", settling_deck(SETTLE_CYCLES, trim, delays))
-
-
-def transistor_presets(codes, trim):
+def transistor_presets(codes, trim, schedule):
     fcw = step_fcw(regt_of(codes["trk_gain_khz"]))
-    return preset_values(codes, trim, FCW_FINAL, fcw, STEP_AT, codes["trk_exact"], FCW_FINAL * F_REF)
+    return preset_values(codes, trim, FCW_FINAL, fcw, schedule.step_at, codes["trk_exact"], FCW_FINAL * F_REF)
 
 
-def transistor_run(folder, codes, trim):
+def transistor_run(folder, codes, trim, schedule):
     folder.mkdir(parents=True, exist_ok=True)
     cosim.compile(folder)
-    cosim.write_preset(folder, **transistor_presets(codes, trim))
-    return run_in(folder, "transistors", transistor_deck(TRANSISTOR_STOP, "loop on transistors, started in lock"))
+    cosim.write_preset(folder, **transistor_presets(codes, trim, schedule))
+    return run_in(folder, "transistors", transistor_deck(schedule.stop, "loop on transistors from a phase step",
+                                                         PHASE_STEPS * trim["step_s"]))
 
 
-def model_step_run(folder, codes, trim, offset, smp_settle, transistor_phe):
-    """The transistor run's FCW step in the loop model, from the same presets, with the DCO's trk
-    table shifted by offset (the transistors' over their locked cycles) and smp smp_settle after the
+def model_step_run(folder, codes, trim, offset, smp_settle, transistor_phe, schedule):
+    """The transistor run in the loop model, from the same presets and phase step, with the DCO's trk
+    table shifted by offset (the transistors' over their settled cycles) and smp smp_settle after the
     window (the in-place run's); the model's reference and DCO edges, ckr times and trace.
 
     Where the DCO sits within a TDC step decides when the quantised PHE moves, so the model runs
     with its DCO started SHIFTS times, evenly within one step, and keeps the run whose PHE over the
-    locked cycles matches the transistors' (transistor_phe, {ckr: PHE}): the transistors' sub-step
+    settled cycles matches the transistors' (transistor_phe, {ckr: PHE}): the transistors' sub-step
     phase as their own TDC read it. Where several match equally, those whose whole trace is the
     commonest among them, the likeliest outcome, and of those the middle of the longest run.
-    Returns the kept run, its shift in steps and its PHE mismatch over the locked cycles."""
+    Returns the kept run, its shift in steps and its PHE mismatch over the settled cycles."""
     folder.mkdir(parents=True, exist_ok=True)
     trk_codes = sorted(codes["trk_table_mhz"])
     table = {"pvt": codes["pvt"], "acq": codes["acq"], "trk_codes": trk_codes,
              "trk_hz": [codes["trk_table_mhz"][code] * 1e6 for code in trk_codes], "offset_hz": offset,
              "cs": trim["cs"], "va": trim["va"], "step_s": trim["step_s"], "window_s": trim["window_s"],
              "smp_delay_s": trim["window_s"] + smp_settle}
-    data = {"preset": transistor_presets(codes, trim), "table": table,
-            "first_reference_s": FIRST_REFERENCE, "stop_s": TRANSISTOR_STOP}
-    runs, scores, histories = [], [], []
-    for shift in range(SHIFTS):
-        run = step_model_runner.run(folder / f"shift_{shift}",
-                                    dict(data, dco_delay_s=shift * trim["step_s"] / SHIFTS))
-        runs.append(run)
+    data = {"preset": transistor_presets(codes, trim, schedule), "table": table,
+            "first_reference_s": FIRST_REFERENCE, "stop_s": schedule.stop,
+            "phase_step_s": PHASE_STEPS * trim["step_s"], "phase_step_edge": PHASE_EDGE}
+    # processes, not threads: the cocotb runner swaps sys.stdout while it runs
+    jobs = [(folder / f"shift_{shift}", dict(data, dco_delay_s=shift * trim["step_s"] / SHIFTS))
+            for shift in range(SHIFTS)]
+    with ProcessPoolExecutor(MODEL_WORKERS) as pool:
+        runs = list(pool.map(step_model_runner.run, *zip(*jobs)))
+    scores, histories = [], []
+    for run in runs:
         scores.append(loop_measure.trace_mismatch({ckr: line["phe"] for ckr, line in run["trace"].items()},
-                                                  transistor_phe, range(LOCKED_FROM, STEP_AT + 1)))
+                                                  transistor_phe, range(schedule.locked_from, schedule.step_at + 1)))
         histories.append(tuple((ckr, line["phe"], line["trk"]) for ckr, line in sorted(run["trace"].items())))
     chosen = loop_measure.typical_start(scores, histories)
     return runs[chosen], chosen / SHIFTS, scores[chosen]
 
 
-def step_response(ref_edges, dco_edges, ckr_times):
-    """DCO output phase after the FCW step against the locked cycles, in s, at every reference edge
+def edge_read_at(ref_edges, ckr_time):
+    """Index of the reference edge that the ckr edge at ckr_time reads, the last one before it."""
+    return int(np.searchsorted(ref_edges, ckr_time)) - 1
+
+
+def step_response(ref_edges, dco_edges, ckr_times, schedule):
+    """DCO output phase after the FCW step against the settled cycles, in s, at every reference edge
     that has DCO edges after it; ckr_times maps a ckr cycle to its time."""
     ref_edges = np.asarray(ref_edges, dtype=float)
-    missing = [ckr for ckr in range(LOCKED_FROM, STEP_AT + 2) if ckr not in ckr_times]
+    missing = [ckr for ckr in schedule.locked() if ckr not in ckr_times]
     if missing:
-        raise ValueError(f"no ckr {missing} to place the locked cycles")
-    locked = [int(np.searchsorted(ref_edges, ckr_times[ckr])) - 1 for ckr in range(LOCKED_FROM, STEP_AT + 2)]
+        raise ValueError(f"no ckr {missing} to place the settled cycles")
+    locked = [edge_read_at(ref_edges, ckr_times[ckr]) for ckr in schedule.locked()]
     last = int(np.searchsorted(ref_edges, dco_edges[-1])) - 1
     after = list(range(locked[-1] + 1, last + 1))
     return loop_measure.output_phase_deviation(ref_edges, dco_edges, locked, after)
+
+
+def settling(ref_edges, dco_edges, fcw, step_s, locked):
+    """Phase of the DCO at each reference edge against the reference, in TDC steps (positive where
+    the DCO leads), from two edges before the phase step to the last settled edge (indices into
+    ref_edges, locked the settled ones). Returns the phase step as the DCO first sees it, the
+    largest shift of the settled phase from the phase held before the step, the cycles after the step
+    until the phase stays within SETTLE_TOLERANCE of its settled mean, and the margin of the settled
+    cycles over that."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    first = PHASE_EDGE - 2
+    if locked[0] <= PHASE_EDGE or list(locked) != list(range(locked[0], locked[-1] + 1)):
+        raise ValueError(f"settled edges {list(locked)} do not follow the phase step at edge {PHASE_EDGE}")
+    if abs(ref_edges[PHASE_EDGE] - ref_edges[PHASE_EDGE - 1] - 1 / F_REF) < 0.5 * PHASE_STEPS * step_s:
+        raise ValueError("the reference edges do not show the phase step where it was placed")
+    excess, period = loop_measure.reference_phase(ref_edges[first:locked[-1] + 1], dco_edges, fcw)
+    error = excess * period / step_s
+    before = float(np.mean(error[:PHASE_EDGE - first]))
+    settled = error[locked[0] - first:]
+    tail = error[PHASE_EDGE - first:] - np.mean(settled)
+    cycles = loop_measure.settled_from(tail, SETTLE_TOLERANCE)
+    return {"phase_step_steps": float(error[PHASE_EDGE - first] - before),
+            "phase_shift_steps": float(np.max(np.abs(settled - before))),
+            "settling_cycles": cycles,
+            "settle_margin_cycles": locked[0] - PHASE_EDGE - cycles}
 
 
 def waves(folder):
@@ -349,25 +360,15 @@ def count_errors(records, cks_edges, ckv_edges):
         counted = int(np.sum((ckv_edges > start) & (ckv_edges <= stop)))
         checked += 1
         errors += int((record.r_v - previous.r_v) % 256 != counted)
-    if checked < LAST - 2:
+    if checked < SETTLED - 2:
         raise spicerun.SimulationError(f"only {checked} cycles could be checked for the count")
     return errors
 
 
-def analyse_settling(folder):
-    """Lock wander over the last ten reference cycles, and the phase error left at the end."""
-    events = cosim.vcd_edges(folder / "edges.vcd", ["d_ckv", "d_ref_b"])
-    ref_edges, ckv_edges = np.array(events["d_ref_b"]["rise"]), np.array(events["d_ckv"]["rise"])
-    records = cosim.read_trace(folder)
-    final = records[-LAST:]
-    return {"lock_wander_ps": f"{loop_measure.lock_wander_ps(ref_edges, ckv_edges, 12, LAST):.2f}",
-            "final_phase_error_steps": f"{max(abs(record.phe) * record.t_v for record in final):.3f}",
-            "settling_cycles": cosim.settling(records, STEP_CYCLE)}
-
-
-def analyse_transistors(folder, vdd, preset_trk, trk_gain_hz, step_s):
-    """Count over every cycle; wander, spur and power over the locked cycles; then the DCO's own
-    frequency change per trk code after the FCW step, against the TRK gain of the code table."""
+def analyse_transistors(folder, vdd, preset_trk, trk_gain_hz, step_s, schedule, fcw):
+    """Count over every cycle; settling from the phase step; wander, spur and power over the settled
+    cycles; then the DCO's own frequency change per trk code after the FCW step, against the TRK
+    gain of the code table."""
     time_s, ref_in, ckv, cks, i_vdd, i_dco, tap_p, tap_n, *_ = waves(folder)
     records = cosim.read_trace(folder)
     ckv_edges = rising(time_s, ckv, vdd)
@@ -375,27 +376,31 @@ def analyse_transistors(folder, vdd, preset_trk, trk_gain_hz, step_s):
     ref_edges = rising(time_s, ref_in, vdd)
     taps = edges.crossings(time_s, tap_p - tap_n, 0.0, "rise")
     by_ckr = {record.ckr: record for record in records}
-    missing = [ckr for ckr in (LOCKED_FROM, STEP_AT + 1) if ckr not in by_ckr]
+    missing = [ckr for ckr in schedule.locked() if ckr not in by_ckr]
     if missing:
         raise spicerun.SimulationError(f"transistor run has no ckr {missing}")
 
-    # locked: from the reference edge read at ckr LOCKED_FROM, about 8 ns before it, until the stepped
-    # FCW first moves trk at ckr STEP_AT + 1
-    first = by_ckr[LOCKED_FROM].time_ns * 1e-9 - 15e-9
-    last = by_ckr[STEP_AT + 1].time_ns * 1e-9
-    ref_locked = ref_edges[(ref_edges >= first) & (ref_edges <= last)]
-    if ref_locked.size < 4:
-        raise spicerun.SimulationError(f"{ref_locked.size} reference edges in the locked span, 4 needed")
+    # settled: the reference edges read at ckr locked_from to step_at + 1; the stepped FCW first moves
+    # trk at ckr step_at + 1
+    locked = [edge_read_at(ref_edges, by_ckr[ckr].time_ns * 1e-9) for ckr in schedule.locked()]
+    try:
+        settle = settling(ref_edges, ckv_edges, fcw, step_s, locked)
+    except ValueError as error:
+        raise spicerun.SimulationError(f"settling: {error}") from error
+    ref_locked = ref_edges[locked[0]:locked[-1] + 1]
     ckv_locked = ckv_edges[(ckv_edges >= ref_locked[0]) & (ckv_edges <= ref_locked[-1])]
     start, stop = ref_locked[0], ref_locked[-1]
     power = (loop_measure.average_power_mw(time_s, i_vdd, vdd, start, stop)
              + loop_measure.average_power_mw(time_s, i_dco, vdd, start, stop))
-    wander = loop_measure.lock_wander_ps(ref_locked, ckv_edges, 12, len(ref_locked))
-    locked_phe = max(abs(by_ckr[ckr].phe) * by_ckr[ckr].t_v for ckr in range(LOCKED_FROM, STEP_AT))
+    wander = loop_measure.lock_wander_ps(ref_locked, ckv_edges, fcw, len(ref_locked))
+    # the loop's own phase error as its TDC reads it, over the settled cycles; the DCO's phase
+    # itself may come to rest up to about a step from where it was before the phase step, since the
+    # TDC cannot tell positions within a step
+    locked_phe = max(abs(by_ckr[ckr].phe) * by_ckr[ckr].t_v for ckr in range(schedule.locked_from, schedule.step_at + 1))
 
     # correction: the last two reference cycles that have DCO edges after them
     ref_usable = ref_edges[ref_edges < taps[-1]]
-    if ref_usable.size < 3 or ref_usable[-3] <= last:
+    if ref_usable.size < 3 or ref_usable[-3] <= stop:
         raise spicerun.SimulationError("transistor run ends before two cycles after the FCW step")
     after_start, after_stop = ref_usable[-3], ref_usable[-1]
     change_times = [record.time_ns * 1e-9 for record in records]
@@ -406,33 +411,48 @@ def analyse_transistors(folder, vdd, preset_trk, trk_gain_hz, step_s):
     trk_locked = loop_measure.held_mean(change_times, codes, initial, start, stop)
     trk_after = loop_measure.held_mean(change_times, codes, initial, after_start, after_stop)
     gain = loop_measure.code_gain(f_locked, trk_locked, f_after, trk_after)
-    response = step_response(ref_edges, ckv_edges, {record.ckr: record.time_ns * 1e-9 for record in records})
-    locked = {"frequency_hz": f_locked, "trk": trk_locked,
-              "phe": {record.ckr: record.phe for record in records}}
-    return response, locked, {"transistor_count_errors": errors,
-            "locked_cycles": ref_locked.size - 1,
-            "transistor_wander_ps": f"{wander:.2f}",
-            "locked_wander_steps": f"{wander * 1e-12 / step_s:.3f}",
-            "locked_phe_steps": f"{locked_phe:.3f}",
-            "ref_spur_dbc": f"{loop_measure.ref_spur_dbc(ckv_locked, F_REF)[0]:.1f}",
-            "power_analog_mw": f"{power:.3f}",
-            "locked_mhz": f"{f_locked / 1e6:.4f}",
-            "trk_change_codes": f"{trk_after - trk_locked:.2f}",
-            "correction_khz_per_code": f"{gain / 1e3:.2f}",
-            "correction_gain_ratio": f"{gain / trk_gain_hz:.3f}"}
+    response = step_response(ref_edges, ckv_edges, {record.ckr: record.time_ns * 1e-9 for record in records},
+                             schedule)
+    settled = {"frequency_hz": f_locked, "trk": trk_locked,
+               "phe": {record.ckr: record.phe for record in records}}
+    return response, settled, {
+        "phase_step_steps": f"{settle['phase_step_steps']:.3f}",
+        "settling_cycles": settle["settling_cycles"],
+        "settle_margin_cycles": settle["settle_margin_cycles"],
+        "final_phase_error_steps": f"{locked_phe:.3f}",
+        "phase_shift_steps": f"{settle['phase_shift_steps']:.3f}",
+        "lock_wander_ps": f"{wander:.2f}",
+        "transistor_count_errors": errors,
+        "locked_cycles": ref_locked.size - 1,
+        "transistor_wander_ps": f"{wander:.2f}",
+        "locked_wander_steps": f"{wander * 1e-12 / step_s:.3f}",
+        "ref_spur_dbc": f"{loop_measure.ref_spur_dbc(ckv_locked, F_REF)[0]:.1f}",
+        "power_analog_mw": f"{power:.3f}",
+        "locked_mhz": f"{f_locked / 1e6:.4f}",
+        "preset_error_codes": f"{trk_locked - preset_trk:.2f}",
+        "trk_change_codes": f"{trk_after - trk_locked:.2f}",
+        "correction_khz_per_code": f"{gain / 1e3:.2f}",
+        "correction_gain_ratio": f"{gain / trk_gain_hz:.3f}"}
+
+
+def model_settling(model, step_s, schedule):
+    """Settling cycles of the model's run, measured as for the transistors."""
+    ref = np.asarray(model["reference"], dtype=float)
+    locked = [edge_read_at(ref, model["ckr"][ckr]) for ckr in schedule.locked()]
+    return settling(ref, model["dco"], FCW_FINAL, step_s, locked)
 
 
 def main():
     folder = spicerun.workdir()
     vdd = spicerun.supply()
+    schedule = Schedule(settle_cycles(sys.argv[1:], os.environ.get("SIGNOFF_CORNER", "")))
     begin = time.time()
 
-    # blocks at this corner, measured in this folder; both runs start from the codes found for 600 MHz
+    # blocks at this corner, measured in this folder; the run starts from the codes found for 600 MHz
     with ThreadPoolExecutor(2) as pool:
         codes = pool.submit(dco_codes.find_codes, FCW_FINAL * F_REF / 1e6, folder / "dco", 12, 2)
         trim = pool.submit(tdc.trim_search, folder / "tdc")
         codes, trim = codes.result(), trim.result()
-    settle_codes = dict(codes, trk_exact=trk_for(codes, FCW_FINAL * F_REF))
     print(f"trim_cs = {trim['cs']}")
     print(f"trim_va = {trim['va']}")
     print(f"tdc_step_ps = {trim['step_s'] * 1e12:.2f}")
@@ -440,42 +460,39 @@ def main():
     print(f"preset_pvt = {codes['pvt']}")
     print(f"preset_acq = {codes['acq']}")
     print(f"fcw_step_lsb = {round((FCW_FINAL - step_fcw(regt_of(codes['trk_gain_khz']))) * 256)}")
+    print(f"settle_cycles_allowed = {schedule.settle}")
+    print(f"run_cycles = {schedule.cycles}")
 
-    # the transistor run starts from the trk that gives 600 MHz in place, not on ideal supplies, and
-    # the settling run's stand-ins take the delays of the same in-place run
+    # trk and the integral start from the code that gives 600 MHz in place, not on ideal supplies
     offset, delays = in_place(folder / "in_place", codes, trim)
     lock_codes = dict(codes, trk_exact=trk_for(codes, FCW_FINAL * F_REF - offset))
     print(f"dco_offset_khz = {offset / 1e3:.1f}")
+    print(f"dco_offset_trk_steps = {offset / (codes['trk_gain_khz'] * 1e3):.2f}")
     print(f"preset_trk = {lock_codes['trk_exact']:.3f}")
     for name, value in delays.items():
-        print(f"stand_in_{name[:-2]}_ps = {value * 1e12:.1f}")
+        print(f"in_place_{name[:-2]}_ps = {value * 1e12:.1f}")
 
-    # both runs side by side
-    with ThreadPoolExecutor(2) as pool:
-        settle = pool.submit(settling_run, folder / "settling", settle_codes, trim, delays)
-        transistors = pool.submit(transistor_run, folder / "transistors", lock_codes, trim)
-        settle_elapsed = settle.result()[1]
-        _, transistor_elapsed = transistors.result()
-
-    for name, value in analyse_settling(folder / "settling").items():
-        print(f"{name} = {value}")
-    print(f"settling_elapsed_s = {settle_elapsed:.0f}")
-    response, locked, results = analyse_transistors(folder / "transistors", vdd, lock_codes["trk_exact"],
-                                                    codes["trk_gain_khz"] * 1e3, trim["step_s"])
+    _, transistor_elapsed = transistor_run(folder / "transistors", lock_codes, trim, schedule)
+    response, settled, results = analyse_transistors(folder / "transistors", vdd, lock_codes["trk_exact"],
+                                                     codes["trk_gain_khz"] * 1e3, trim["step_s"], schedule,
+                                                     FCW_FINAL)
     for name, value in results.items():
         print(f"{name} = {value}")
     print(f"transistor_elapsed_s = {transistor_elapsed:.0f}")
 
-    # the same step in the model, compared on the DCO's output phase
-    # the model's DCO runs at the transistors' frequency over the locked cycles at their mean trk code
+    # the same run in the model, compared on the DCO's output phase after the FCW step; the model's
+    # DCO runs at the transistors' frequency over the settled cycles at their mean trk code
     known, values = trk_points(codes)
-    model_offset = locked["frequency_hz"] - float(np.interp(locked["trk"], known, values))
+    model_offset = settled["frequency_hz"] - float(np.interp(settled["trk"], known, values))
     print(f"model_offset_khz = {model_offset / 1e3:.1f}")
     model, shift, mismatch = model_step_run(folder / "model_step", lock_codes, trim, model_offset,
-                                            delays["smp_settle_s"], locked["phe"])
+                                            delays["smp_settle_s"], settled["phe"], schedule)
     print(f"model_shift_steps = {shift:.4f}")
     print(f"model_phe_mismatch = {mismatch:.4f}")
-    model_response = step_response(model["reference"], model["dco"], model["ckr"])
+    predicted = model_settling(model, trim["step_s"], schedule)
+    print(f"model_settling_cycles = {predicted['settling_cycles']}")
+    print(f"model_phase_shift_steps = {predicted['phase_shift_steps']:.3f}")
+    model_response = step_response(model["reference"], model["dco"], model["ckr"], schedule)
     cycles = min(len(response), len(model_response))
     if cycles < 3:
         raise spicerun.SimulationError(f"{cycles} reference cycles after the FCW step to compare, 3 needed")

@@ -50,19 +50,53 @@ def _usable(ref, dco):
     return ref[ref <= dco[-1]]
 
 
+def _ratio(name, value):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{name} must be a positive number, got {value!r}")
+    return float(value)
+
+
+def reference_phase(ref_edges, dco_edges, fcw):
+    """DCO phase at each reference edge less fcw cycles a reference cycle, in cycles, and the DCO's
+    mean period over the edges in s. A DCO locked at fcw times the reference holds it constant, at
+    any fractional fcw; where it leads, the value rises."""
+    fcw = _ratio("fcw", fcw)
+    ref = _edges("reference", ref_edges, 2)
+    dco = _edges("dco", dco_edges, 2)
+    phase = dco_phase_at(dco, ref)
+    if not phase[-1] > phase[0]:
+        raise ValueError("the dco does not advance between the reference edges")
+    period = (ref[-1] - ref[0]) / (phase[-1] - phase[0])
+    return phase - fcw * np.arange(ref.size), period
+
+
 def lock_wander_ps(ref_edges, dco_edges, fcw, cycles=10):
-    """Peak-to-peak delay in ps from each of the last reference edges to its fcw-th dco edge."""
-    fcw = _count("fcw", fcw, 1)
+    """Peak-to-peak delay in ps from each of the last reference edges to the DCO, read as the DCO's
+    phase at the edge less fcw cycles a reference cycle; at a whole fcw this is the delay to every
+    fcw-th dco edge."""
+    fcw = _ratio("fcw", fcw)
     cycles = _count("cycles", cycles, 2)
     ref = _edges("reference", ref_edges, cycles)
     dco = _edges("dco", dco_edges, 2)
 
     ref = _usable(ref, dco)
+    ref = ref[ref >= dco[0]]
     if ref.size < cycles:
-        raise ValueError(f"only {ref.size} reference edges have dco edges after them, "
-                         f"{cycles} needed")
-    _, delays = _pair(ref[-cycles:], dco, fcw)
-    return float(np.ptp(delays)) * 1e12
+        raise ValueError(f"only {ref.size} reference edges lie within the dco edges, {cycles} needed")
+    excess, period = reference_phase(ref[-cycles:], dco, fcw)
+    return float(np.ptp(excess)) * period * 1e12
+
+
+def settled_from(errors, tolerance):
+    """Index of the first value from which every later one lies within +-tolerance; len(errors)
+    where the last does not."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise ValueError("settling needs a flat list of finite values")
+    if not tolerance > 0:
+        raise ValueError("the tolerance must be positive")
+    outside = np.flatnonzero(np.abs(errors) >= tolerance)
+    return int(outside[-1] + 1) if outside.size else 0
 
 
 def phase_error_trend(ref_edges, dco_edges, fcw, t_start=-math.inf, t_stop=math.inf):

@@ -123,6 +123,13 @@ def step_fcw(dut, fcw):
         handle.value = (word & ~(0xFFF << 43)) | (fcw << 43)
 
 
+def phase_step(data):
+    """The transistor run's reference: every edge from phase_step_edge on late by phase_step_s."""
+    late, first = float(data["phase_step_s"]), float(data["first_reference_s"])
+    threshold = first + (int(data["phase_step_edge"]) - 0.5) * Reference().period
+    return lambda due: late if due >= threshold else 0.0
+
+
 @cocotb.test()
 async def transistor_step(dut):
     data = json.loads(Path(os.environ["STEP_MODEL_INPUT"]).read_text())
@@ -148,7 +155,7 @@ async def transistor_step(dut):
 
     # a later start moves the model's DCO within a TDC step against the reference (the bench tries
     # several, to find the transistors' sub-step phase)
-    analog = Analog(dut, table, reference=Reference(first=data["first_reference_s"]),
+    analog = Analog(dut, table, reference=Reference(first=data["first_reference_s"], modulation=phase_step(data)),
                     start_delay=data.get("dco_delay_s", 0.0))
     analog.start()
 

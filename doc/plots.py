@@ -16,11 +16,14 @@ from matplotlib.ticker import MaxNLocator  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 import cosim  # noqa: E402
+import loop  # noqa: E402
+import loop_measure  # noqa: E402
+import spicerun  # noqa: E402
 from model import jitter  # noqa: E402
 
-DCO_CSV = "signoff/adpll.sim.dco/spec/dco/tt/dco_points.csv"
-LOOP = "signoff/adpll.sim.loop"
-JITTER = "signoff/adpll.sim.model/spec/model/ss_1v14_125c/jitter.json"
+DCO_CSV = "dco/tt/dco_points.csv"
+LOOP = "loop/tt"
+JITTER = "model/ss_1v14_125c/jitter.json"
 
 
 def finished(folder, figure):
@@ -96,7 +99,48 @@ def loop_figure(records, abscissa, xlabel, title, marker):
     return figure
 
 
-def dco_figure(ends, sweep, where):
+def read_phase(folder):
+    """The transistor run's DCO phase at each reference edge against the reference, in TDC steps,
+    with the settled cycles and the FCW step, from its waves and the figures its bench printed."""
+    finished(folder.parent, "model_error_pct")
+    printed = {}
+    for line in (folder.parent / "command.log").read_text().splitlines():
+        name, _, value = line.partition(" = ")
+        printed[name.strip()] = value.strip()
+    try:
+        step = float(printed["tdc_step_ps"]) * 1e-12
+        schedule = loop.Schedule(int(printed["settle_cycles_allowed"]))
+        time_s, ref_in, ckv, *_ = loop.waves(folder)
+        vdd = float(np.max(ref_in))
+        ref, dco = loop.rising(time_s, ref_in, vdd), loop.rising(time_s, ckv, vdd)
+        ref = ref[(ref > dco[0]) & (ref < dco[-1])]
+        excess, period = loop_measure.reference_phase(ref, dco, loop.FCW_FINAL)
+    except (KeyError, ValueError, spicerun.SimulationError) as error:
+        sys.exit(f"plots: {folder}: garbled or incomplete ({error!r})")
+    error = excess * period / step
+    # edges are numbered from the first at FIRST_REFERENCE; the ones before the DCO runs are dropped
+    first = round((ref[0] - loop.FIRST_REFERENCE) * loop.F_REF)
+    cycles = first + np.arange(ref.size)
+    before = np.mean(error[(cycles >= loop.PHASE_EDGE - 2) & (cycles < loop.PHASE_EDGE)])
+    return cycles, error - before, schedule
+
+
+def phase_figure(cycles, error, schedule, label):
+    figure, axis = plt.subplots(figsize=(6, 3.5), dpi=100, layout="tight")
+    axis.plot(cycles, error, "o-", markersize=3, linewidth=1)
+    axis.axvspan(schedule.locked_from, schedule.step_at + 1, color="tab:green", alpha=0.12, label="ten settled cycles")
+    axis.axvline(loop.PHASE_EDGE, color="tab:red", linestyle=":", linewidth=1,
+                 label=f"reference {loop.PHASE_STEPS} TDC steps late")
+    axis.axvline(schedule.step_at + 1, color="grey", linestyle=":", linewidth=1, label="FCW step down")
+    axis.set_xlabel("reference cycle (ckr count)")
+    axis.set_ylabel("DCO phase lead (TDC steps)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7, loc="best")
+    axis.set_title(f"Lock transient on transistors, loop bench, tt, schematic\n{label}", fontsize=8)
+    return figure
+
+
+def dco_figure(ends, sweep, where, label):
     figure, (bands, fine) = plt.subplots(1, 2, figsize=(6, 4), dpi=100, layout="tight")
     for panel in (bands, fine):
         panel.set_ylabel("frequency (MHz)")
@@ -109,7 +153,7 @@ def dco_figure(ends, sweep, where):
     fine.plot(*zip(*sweep), "o-", markersize=3, linewidth=1)
     fine.set_xlabel(f"trk code (pvt {where[0]}, acq {where[1]})")
     fine.set_title("trk sweep", fontsize=9)
-    figure.suptitle("DCO tuning, dco bench, tt, schematic", fontsize=9)
+    figure.suptitle(f"DCO tuning, dco bench, tt, schematic\n{label}", fontsize=8)
     return figure
 
 
@@ -128,7 +172,7 @@ def read_jitter(path):
     return frequency, spectra, carrier, white, flicker, data["jitter_ps"]
 
 
-def phase_noise_figure(frequency, spectra, carrier, white, flicker, jitter_ps):
+def phase_noise_figure(frequency, spectra, carrier, white, flicker, jitter_ps, label):
     """L(f) of the locked loop by source, and of the free-running DCO from the same noise levels:
     white period jitter gives f0^2 sigma^2 / (T f^2), flicker S_y = h / f gives f0^2 h / (2 f^3)."""
     # densities averaged in power over bins of a tenth of a decade, so that each line reads
@@ -154,38 +198,32 @@ def phase_noise_figure(frequency, spectra, carrier, white, flicker, jitter_ps):
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7, loc="upper right")
     axis.set_title(f"Phase noise by source, FCW 12, ss_1v14_125c: {jitter_ps:.2f} ps rms, 10 kHz to 25 MHz\n"
-                   "model bench; DCO noise estimated on the schematic", fontsize=8)
+                   f"model bench, DCO noise estimated on the schematic, {label}", fontsize=8)
     return figure
 
 
-def settling_figure(records):
-    return loop_figure(records, [record.time_ns / 1e3 for record in records], "time (µs)",
-                       "Reference phase step of four TDC steps, loop bench settling run on stand-ins, tt, schematic",
-                       "-")
-
-
-def transistor_figure(records):
+def transistor_figure(records, label):
     return loop_figure(records, [record.ckr for record in records], "reference cycle (ckr count)",
-                       "Loop on transistors, loop bench transistor run, tt, schematic", "o-")
+                       f"Logic trace of the transistor run, loop bench, tt, schematic\n{label}", "o-")
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Documentation plots from the signoff outputs")
-    parser.add_argument("build", nargs="?", default=ROOT / "build", type=Path, help="build folder")
-    parser.add_argument("--loop", type=Path, help="loop bench output folder (BUILD/" + LOOP + ")")
-    parser.add_argument("--jitter", type=Path, help="jitter.json of the model bench at ss (BUILD/" + JITTER + ")")
+    parser = argparse.ArgumentParser(description="Documentation plots from one signoff run")
+    parser.add_argument("run", type=Path, help="the run's bench folder, e.g. build/signoff/adpll/spec")
+    parser.add_argument("label", help="the run named in every title, e.g. 'CI pass of revision 1a2b3c4'")
     parser.add_argument("--only", nargs="+", metavar="NAME", help="make only these plots, e.g. phase_noise_ss.png")
     parser.add_argument("--out", default=ROOT / "doc" / "plots", type=Path, help="plot folder (doc/plots)")
     options = parser.parse_args()
 
     # a trace grows while its run goes on, so no input is read before the bench has printed the
     # figures of its run, and every input is read before any file is written
-    loop = (options.loop or options.build / LOOP) / "spec" / "loop" / "tt"
+    run, label = options.run, options.label
     makers = {
-        "dco_tuning.png": lambda: dco_figure(*read_dco(options.build / DCO_CSV)),
-        "lock_transient.png": lambda: settling_figure(read_run(loop / "settling", "settling_cycles")),
-        "transistor_run.png": lambda: transistor_figure(read_run(loop / "transistors", "transistor_count_errors")),
-        "phase_noise_ss.png": lambda: phase_noise_figure(*read_jitter(options.jitter or options.build / JITTER)),
+        "dco_tuning.png": lambda: dco_figure(*read_dco(run / DCO_CSV), label),
+        "lock_transient.png": lambda: phase_figure(*read_phase(run / LOOP / "transistors"), label),
+        "transistor_run.png": lambda: transistor_figure(read_run(run / LOOP / "transistors", "model_error_pct"),
+                                                        label),
+        "phase_noise_ss.png": lambda: phase_noise_figure(*read_jitter(run / JITTER), label),
     }
     unknown = set(options.only or []) - set(makers)
     if unknown:

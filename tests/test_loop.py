@@ -74,17 +74,88 @@ def pwl_points(text, name):
 
 
 def test_stepped_reference_moves_only_the_later_edges():
-    text, stop = loop.stepped_reference(10, 460e-12)
-    # the first point at the top of each edge, and the mark's first point at 1
+    text = loop.stepped_reference(10 / 50e6, 460e-12)
     tops = [time for time, value in pwl_points(text, "vref") if value == "{vdd}"][::2]
-    marks = [time for time, value in pwl_points(text, "vmark") if value == "1"][::2]
     gaps = np.diff(tops)
-    shifted = loop.STEP_CYCLE - 1
-    assert len(tops) == 11
+    shifted = loop.PHASE_EDGE - 1
+    assert len(tops) == 10
+    assert tops[0] == pytest.approx(loop.FIRST_REFERENCE + 0.5e-9, abs=1e-15)
     assert gaps[shifted] == pytest.approx(20e-9 + 460e-12, abs=1e-15)
     assert np.delete(gaps, shifted) == pytest.approx(20e-9, abs=1e-15)
-    assert np.array(marks) - np.array(tops) == pytest.approx(-0.498e-9, abs=1e-15)
-    assert stop == pytest.approx(2e-9 + 10.5 * 20e-9)
+
+
+def test_schedule_counts_from_the_phase_step():
+    schedule = loop.Schedule(9)
+    assert schedule.locked_from == loop.PHASE_EDGE + 9
+    assert list(schedule.locked()) == list(range(schedule.locked_from, schedule.locked_from + 11))
+    assert schedule.step_at == schedule.locked_from + 9
+    assert schedule.cycles == schedule.step_at + loop.AFTER_STEP
+    for bad in (0, 2.5, "9"):
+        with pytest.raises(ValueError):
+            loop.Schedule(bad)
+
+
+def test_settle_cycles_of_the_corner():
+    argv = ["--settle", "tt=9,ss_1v14_125c=12,ff_1v26_m40c=10"]
+    assert loop.settle_cycles(argv, "tt") == 9
+    assert loop.settle_cycles(argv, "ss_1v14_125c") == 12
+    with pytest.raises(ValueError):
+        loop.settle_cycles(argv, "nokit_corner")
+    for bad in ([], ["--settle"], ["--settle", "tt=nine"], ["--cycles", "tt=9"], ["--settle", "tt9"]):
+        with pytest.raises(ValueError):
+            loop.settle_cycles(bad, "tt")
+
+
+def following_dco(ref, delays, fcw=12):
+    """DCO edges spread evenly between reference edges, the fcw-th after edge k delays[k] after it."""
+    anchors = np.asarray(ref) + np.asarray(delays)
+    dco = [anchors[0] - (anchors[1] - anchors[0]) / fcw * n for n in range(fcw, 0, -1)]
+    for start, stop in zip(anchors, anchors[1:]):
+        dco += list(start + (stop - start) * np.arange(fcw) / fcw)
+    return np.array(dco + [anchors[-1]])
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_of_a_decaying_phase_error(sign):
+    step = 100e-12
+    ref = loop.FIRST_REFERENCE + np.arange(24) / 50e6
+    ref[loop.PHASE_EDGE:] += sign * loop.PHASE_STEPS * step
+    # the DCO holds 1 ns after the reference, loses the step at the late edge and 55 % of what is
+    # left each cycle
+    late = np.arange(24) - loop.PHASE_EDGE
+    delays = 1e-9 - np.where(late >= 0, sign * loop.PHASE_STEPS * step * 0.45 ** np.maximum(late, 0), 0.0)
+    dco = following_dco(ref, delays)
+    locked = list(range(loop.PHASE_EDGE + 8, loop.PHASE_EDGE + 19))
+    result = loop.settling(ref, dco, 12, step, locked)
+    assert result["phase_step_steps"] == pytest.approx(sign * loop.PHASE_STEPS, abs=0.01)
+    # 2, 0.9, 0.41 steps, then 0.18 inside a quarter step
+    assert result["settling_cycles"] == 3
+    assert result["settle_margin_cycles"] == 5
+    assert result["phase_shift_steps"] == pytest.approx(loop.PHASE_STEPS * 0.45 ** 8, abs=1e-3)
+
+
+def test_settling_that_outlasts_its_cycles_has_a_negative_margin():
+    step = 100e-12
+    ref = loop.FIRST_REFERENCE + np.arange(24) / 50e6
+    ref[loop.PHASE_EDGE:] += loop.PHASE_STEPS * step
+    late = np.arange(24) - loop.PHASE_EDGE
+    delays = 1e-9 - np.where(late >= 0, loop.PHASE_STEPS * step * 0.8 ** np.maximum(late, 0), 0.0)
+    result = loop.settling(ref, following_dco(ref, delays), 12, step, list(range(6, 17)))
+    assert result["settle_margin_cycles"] < 0
+    assert result["phase_shift_steps"] > 0.1
+
+
+def test_settling_refuses_a_missing_step_or_broken_edges():
+    step = 100e-12
+    ref = loop.FIRST_REFERENCE + np.arange(24) / 50e6
+    dco = following_dco(ref, np.full(24, 1e-9))
+    with pytest.raises(ValueError, match="phase step"):
+        loop.settling(ref, dco, 12, step, list(range(12, 23)))
+    ref[loop.PHASE_EDGE:] += loop.PHASE_STEPS * step
+    with pytest.raises(ValueError):
+        loop.settling(ref, dco, 12, step, [12, 13, 15])
+    with pytest.raises(ValueError):
+        loop.settling(ref, dco, 12, step, list(range(2, 13)))
 
 
 @pytest.mark.parametrize("regt, lsb", [(300.0, 21), (541.0, 11), (180.0, 32), (100.0, 32)])
@@ -133,17 +204,18 @@ def test_step_model_table_must_rise():
         loop_table(trk_hz=[600e6, 599e6, 605e6])
 
 
-def test_step_response_places_the_locked_cycles_by_ckr():
-    ref = 2.5e-9 + np.arange(11) / 50e6
+def test_step_response_places_the_settled_cycles_by_ckr():
+    schedule = loop.Schedule(1)
+    ref = 2.5e-9 + np.arange(25) / 50e6
     edges, t = [], 0.1e-9
     while t < ref[-1] + 2e-9:
         edges.append(t)
-        t += 1 / (600e6 if t < ref[6] else 597e6)
+        t += 1 / (600e6 if t < ref[schedule.step_at + 1] else 597e6)
     # ckr k rises 8 ns after reference edge k
-    ckr = {cycle: ref[cycle] + 8e-9 for cycle in range(1, 10)}
-    response = loop.step_response(ref, np.array(edges), ckr)
-    assert len(response) == 4
-    assert np.diff(response) == pytest.approx([-100e-12] * 3, abs=1e-12)
-    del ckr[4]
+    ckr = {cycle: ref[cycle] + 8e-9 for cycle in range(1, 25)}
+    response = loop.step_response(ref, np.array(edges), ckr, schedule)
+    assert len(response) == 24 - schedule.step_at - 1
+    assert np.diff(response) == pytest.approx([-100e-12] * (len(response) - 1), abs=1e-12)
+    del ckr[schedule.locked_from + 3]
     with pytest.raises(ValueError):
-        loop.step_response(ref, np.array(edges), ckr)
+        loop.step_response(ref, np.array(edges), ckr, schedule)

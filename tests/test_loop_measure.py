@@ -74,7 +74,7 @@ def test_wander_skips_reference_after_last_dco_edge():
     assert lock_wander_ps(ref, edges, FCW) == pytest.approx(0.0, abs=1e-3)
 
 
-@pytest.mark.parametrize("fcw", [12.5, "12", True, 0, None])
+@pytest.mark.parametrize("fcw", ["12", True, 0, -12, None, math.nan])
 def test_wander_rejects_bad_fcw(fcw):
     ref = reference(20)
     with pytest.raises(ValueError):
@@ -93,7 +93,7 @@ def test_wander_rejects_garbled_edges():
 
     with pytest.raises(ValueError, match="at least"):
         lock_wander_ps(ref[:9], edges, FCW)
-    with pytest.raises(ValueError, match="have dco edges"):
+    with pytest.raises(ValueError, match="within the dco edges"):
         lock_wander_ps(ref, edges[edges < ref[8]], FCW)
     with pytest.raises(ValueError, match="increasing"):
         lock_wander_ps(ref[::-1], edges, FCW)
@@ -110,11 +110,56 @@ def test_wander_rejects_garbled_edges():
         lock_wander_ps(ref.reshape(4, 5), edges, FCW)
 
 
-def test_wander_runs_out_with_wrong_fcw():
+def test_wander_with_wrong_fcw_is_a_ramp():
+    # one dco cycle a reference cycle too many: nine dco periods across the last ten edges
     ref = reference(20)
     edges = dco(ref[-1] + 3e-9, 0.5e-9)
-    with pytest.raises(ValueError, match="run out"):
-        lock_wander_ps(ref, edges, FCW + 1)
+    assert lock_wander_ps(ref, edges, FCW + 1) == pytest.approx(9 * T_DCO * 1e12, rel=1e-6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_wander_at_fractional_fcw(sign):
+    # fcw 10.5: a dco edge falls on every second reference edge only, so no edge pairing serves
+    fcw = 10.5
+    period = T_REF / fcw
+    shifts = np.zeros(24)
+    shifts[-10:] = sign * np.array([0, 15, -25, 5, 30, -10, 0, 10, -5, 20]) * 1e-12
+    ref = reference(24, shifts)
+    edges = dco(ref[-1] + 3e-9, 0.3e-9, period)
+    assert lock_wander_ps(ref, edges, fcw) == pytest.approx(55.0, abs=1e-3)
+    assert lock_wander_ps(ref, edges, 10.5) == pytest.approx(lock_wander_ps(ref, edges, fcw), abs=1e-9)
+    # read at 12 the locked 10.5 loop is a ramp of 1.5 dco periods a reference cycle
+    assert lock_wander_ps(ref, edges, 12) > 10 * period * 1e12
+
+
+def test_reference_phase_of_a_late_step():
+    # the reference moves 300 ps late from edge 5 on: the dco's phase there rises by 300 ps worth
+    shifts = np.where(np.arange(12) >= 5, 300e-12, 0.0)
+    ref = reference(12, shifts)
+    edges = dco(ref[-1] + 3e-9, 0.5e-9 - T_DCO)
+    excess, period = loop_measure.reference_phase(ref, edges, FCW)
+    assert period == pytest.approx(T_DCO, rel=1e-3)
+    steps = (excess - excess[0]) * T_DCO
+    assert steps[:5] == pytest.approx(np.zeros(5), abs=1e-15)
+    assert steps[5:] == pytest.approx(np.full(7, 300e-12), abs=1e-15)
+    with pytest.raises(ValueError):
+        loop_measure.reference_phase(ref, edges, 0)
+    with pytest.raises(ValueError):
+        loop_measure.reference_phase(ref, edges[:3], FCW)
+
+
+def test_settled_from():
+    assert loop_measure.settled_from([3.0, 1.2, 0.3, 0.1, -0.2, 0.05], 0.25) == 3
+    assert loop_measure.settled_from([-3.0, -1.2, -0.3, -0.1, 0.2, -0.05], 0.25) == 3
+    # a late excursion restarts the count
+    assert loop_measure.settled_from([3.0, 0.1, 0.1, 0.4, 0.1], 0.25) == 4
+    assert loop_measure.settled_from([0.1, 0.0], 0.25) == 0
+    assert loop_measure.settled_from([0.1, 0.3], 0.25) == 2
+    for bad in ([], [0.1, math.nan], [[0.1, 0.2]]):
+        with pytest.raises(ValueError):
+            loop_measure.settled_from(bad, 0.25)
+    with pytest.raises(ValueError):
+        loop_measure.settled_from([0.1], 0)
 
 
 # phase trend
