@@ -22,6 +22,10 @@ TSTEP = "33p"
 
 TRIM_TAPS = 12
 
+# steady decks: code settling time, and the room left for each pass over the estimated step
+SETTLE = 0.4e-9
+SPAN_FACTOR = 1.2
+
 # window deck; the slowest window at the slow corner is about 10 ns
 REPLICA_STAGES = 32
 WINDOW_REF = 1e-9
@@ -103,17 +107,24 @@ def span_steps(step, window, enter, stop, hold):
     return usable_steps(step, window, enter, stop, hold) - T_450 / step
 
 
-def window_margin(windows, steps):
-    """Least over the trim codes of the window less STAGES steps, in steps of that code."""
+def window_margins(windows, steps):
+    """Window less STAGES steps at every trim code, in steps of that code."""
     if not windows or set(windows) != set(steps):
         raise ValueError("windows and steps must cover the same trim codes")
-    margins = []
+    margins = {}
     for code, window in windows.items():
         _finite(window=window, step=steps[code])
         if steps[code] <= 0:
             raise ValueError(f"step of code {code} is not positive")
-        margins.append(window / steps[code] - STAGES)
-    return min(margins)
+        margins[code] = window / steps[code] - STAGES
+    return margins
+
+
+def window_margin(windows, steps):
+    """Least over the trim codes of the window less STAGES steps, and the code that sets it."""
+    margins = window_margins(windows, steps)
+    code = min(margins, key=margins.get)
+    return margins[code], code
 
 
 def latest(times):
@@ -221,26 +232,54 @@ def enabler_levels(vdd):
     return levels
 
 
+def enabler_loads():
+    """edge_enabler with the gate area it drives on en and sclk."""
+    return "\n".join([
+        "Xenabler ref_b gate cs1 cs0 va1 va0 en sclk smp vdd vss edge_enabler",
+        # gate area of the leg drivers and the aligner on en, and of the flip-flop clocks on sclk
+        "Xen_n vss en vss vss sg13_lv_nmos w=4u l=0.13u", "Xen_p vdd en vdd vdd sg13_lv_pmos w=6u l=0.13u",
+        "Xsclk_n vss sclk vss vss sg13_lv_nmos w=9u l=0.13u",
+        "Xsclk_p vdd sclk vdd vdd sg13_lv_pmos w=9u l=0.13u",
+        "Cen en vss 3f", "Csclk sclk vss 3f", "Csmp smp vss 1.5f"])
+
+
+def enabler_nodesets(vdd):
+    ports = {"en", "sclk", "smp"}
+    levels = " ".join(f"v({'' if net in ports else 'xenabler.'}{net})={level:.4f}"
+                      for net, level in enabler_levels(vdd).items())
+    return ".nodeset " + levels + f" v(gate)={vdd:.4f} v(ref_b)=0"
+
+
+def steady_window_deck(vdd, estimates):
+    """edge_enabler alone through every pass of steady_order in one run: ref_b rises at each pass,
+    falls once the window has surely closed, and the replica resets before the next code."""
+    halves = {code: REPLICA_STAGES * estimates[code] * SPAN_FACTOR + 1e-9 for code in range(16)}
+    passes = timeline({code: 2 * half for code, half in halves.items()})
+    changes = []
+    for code, _, _, edge, _ in passes:
+        changes += [edge, edge + halves[code]]
+    parts = [supplies(), f".include {spicerun.STDCELLS}",
+             pwl("Vrf", "rfp", changes, 0, "{vdd}", False, 100e-12), "Rrf rfp rfa 100",
+             "Xbr ref_b rfa vdd vss sg13g2_buf_4", "Xg gate vdd vdd vss sg13g2_buf_1",
+             code_steps(passes, vdd), enabler_loads(), enabler_nodesets(vdd),
+             f".tran {TSTEP} {passes[-1][4]:.5e}"]
+    for code, measured, _, edge, end in passes:
+        if measured:
+            parts += [f".meas tran c{code}_en_rise when v(en)={vdd / 2:.4f} rise=1 from={edge:.5e} to={end:.5e}",
+                      f".meas tran c{code}_en_fall when v(en)={vdd / 2:.4f} fall=1 from={edge:.5e} to={end:.5e}"]
+    return "\n".join(parts)
+
+
 def window_deck(vdd, codes=range(16), until="sclk"):
     """edge_enabler alone at each trim code in turn, one window each, stopped at sclk or smp."""
     if until not in ("sclk", "smp"):
         raise ValueError(f"the window deck stops at sclk or smp, not {until}")
     ref = f"0 {{vdd}} {WINDOW_REF:.3e} 100p 100p 40n 80n"
-    ports = {"en", "sclk", "smp"}
-    levels = " ".join(f"v({'' if net in ports else 'xenabler.'}{net})={level:.4f}"
-                      for net, level in enabler_levels(vdd).items())
-    levels += f" v(gate)={vdd:.4f} v(ref_b)=0"
     parts = [supplies(), f".include {spicerun.STDCELLS}",
              f"Vrf rfp 0 PULSE({ref})", "Rrf rfp rfa 100", "Xbr ref_b rfa vdd vss sg13g2_buf_4",
-             "Xg gate vdd vdd vss sg13g2_buf_1", code_sources(),
-             "Xenabler ref_b gate cs1 cs0 va1 va0 en sclk smp vdd vss edge_enabler",
-             # gate area of the leg drivers and the aligner on en, and of the flip-flop clocks on sclk
-             "Xen_n vss en vss vss sg13_lv_nmos w=4u l=0.13u", "Xen_p vdd en vdd vdd sg13_lv_pmos w=6u l=0.13u",
-             "Xsclk_n vss sclk vss vss sg13_lv_nmos w=9u l=0.13u",
-             "Xsclk_p vdd sclk vdd vdd sg13_lv_pmos w=9u l=0.13u",
-             "Cen en vss 3f", "Csclk sclk vss 3f", "Csmp smp vss 1.5f",
+             "Xg gate vdd vdd vss sg13g2_buf_1", code_sources(), enabler_loads(),
              # without node sets the operating point of the replica costs more than its window
-             ".nodeset " + levels,
+             enabler_nodesets(vdd),
              ".control"]
     for code in codes:
         cs, va = code >> 2, code & 3
@@ -330,13 +369,101 @@ def trim_deck(code):
     return "\n".join(parts)
 
 
+def trim_run(folder, code):
+    log = spicerun.run(f"trim{code}", spicerun.deck(f"tdc trim code {code}", trim_deck(code)), folder)
+    return spicerun.measures(log)
+
+
 def trim_runs(folder):
     """Tap crossings of every trim code, one line a deck in turn."""
     crossings = {}
     for code in range(16):
-        log = spicerun.run(f"trim{code}", spicerun.deck(f"tdc trim code {code}", trim_deck(code)), folder)
-        crossings.update(spicerun.measures(log))
+        crossings.update(trim_run(folder, code))
     return crossings
+
+
+def steady_order():
+    """Trim codes in the order of the steady decks, each marked whether it is measured.
+
+    The first fall of a node after the operating point, or after its va switch opens, pulls the
+    floating MIM plate onto the switch's junction and runs up to 10 % slow, so an unmeasured pass
+    goes first wherever a va switch has just opened."""
+    order = []
+    for group, va in enumerate((0, 2, 3, 1)):
+        codes = [4 * cs + va for cs in (range(4) if group % 2 == 0 else range(3, -1, -1))]
+        if va in (0, 1):
+            order.append((codes[0], False))
+        order += [(code, True) for code in codes]
+    return order
+
+
+def timeline(spans, settle=SETTLE):
+    """Start of each pass of steady_order: (code, measured, code change, edge, end)."""
+    passes, t = [], 0.0
+    for code, measured in steady_order():
+        edge = t + settle
+        end = edge + spans[code]
+        passes.append((code, measured, t, edge, end))
+        t = end
+    return passes
+
+
+def pwl(name, node, changes, low, high, start_high, slew):
+    """PWL source stepping between low and high at each change time."""
+    level = high if start_high else low
+    points = [f"0 {level}"]
+    for time in changes:
+        points.append(f"{time:.5e} {level}")
+        level = low if level == high else high
+        points.append(f"{time + slew:.5e} {level}")
+    return f"{name} {node} 0 PWL({' '.join(points)})"
+
+
+def code_steps(passes, vdd):
+    """Trim bits through kit buffers, switched at each pass's code change."""
+    lines = []
+    for net, shift in (("cs1", 3), ("cs0", 2), ("va1", 1), ("va0", 0)):
+        bits = [(code >> shift) & 1 for code, *_ in passes]
+        changes = [passes[n][2] for n in range(1, len(passes)) if bits[n] != bits[n - 1]]
+        lines.append(pwl(f"V{net}", f"p{net}", changes, 0, f"{vdd:.4f}", bits[0], 100e-12))
+        lines.append(f"X{net} {net} p{net} vdd vss sg13g2_buf_1")
+    return "\n".join(lines)
+
+
+def placed_deck(vdd, estimates):
+    """The whole tdc level running (gate low) with ref_b low, so en stays high, sclk stays low and
+    every tap carries the loads it has in the window. One ckv edge runs through all STAGES taps at
+    each pass of steady_order, timed from the estimated step of each code."""
+    spans = {code: STAGES * estimates[code] * SPAN_FACTOR + 0.3e-9 for code in range(16)}
+    passes = timeline(spans)
+    edges = [edge for _, _, _, edge, _ in passes]
+    parts = [supplies(), f".include {spicerun.STDCELLS}",
+             pwl("Vck", "ckp", edges, 0, "{vdd}", False, 60e-12), "Rck ckp cka 100",
+             "Xbc ckv cka vdd vss sg13g2_buf_4",
+             "Xbr ref_b vss vdd vss sg13g2_buf_4", "Xg gate vss vdd vss sg13g2_buf_1",
+             code_steps(passes, vdd), tdc_instance(), f".tran {TSTEP} {passes[-1][4]:.5e}"]
+    for number, (code, measured, _, edge, end) in enumerate(passes):
+        if not measured:
+            continue
+        # even passes carry a rising ckv edge, which makes tap 0 fall
+        for k in range(STAGES):
+            edge_kind = "fall" if (k + number) % 2 == 0 else "rise"
+            parts.append(f".meas tran p{code}_{k} when v(xtdc.tap{k})={vdd / 2:.4f} {edge_kind}=1 "
+                         f"from={edge:.5e} to={end:.5e}")
+    return "\n".join(parts)
+
+
+def placed_run(folder, estimates):
+    """Tap crossings of the line in place at every trim code."""
+    vdd = spicerun.supply()
+    deck = spicerun.deck("tdc line in place", placed_deck(vdd, estimates), ["spice/tdc.sp"])
+    return spicerun.measures(spicerun.run("placed", deck, folder))
+
+
+def placed_steps(crossings):
+    """Step of the line in place at every trim code, fitted over all of its taps."""
+    return {(code >> 2, code & 3): line_step([crossings.get(f"p{code}_{k}", np.nan) for k in range(STAGES)])
+            for code in range(16)}
 
 
 def line_steps(trim):
@@ -401,22 +528,34 @@ def main():
     folder = spicerun.workdir()
     includes = ["spice/tdc.sp"]
 
-    codes = trim_codes(folder)
-    steps = {code: timing["step"] for code, timing in codes.items()}
-    with open(folder / "tdc_codes.csv", "w") as handle:
-        handle.write("cs,va,step_ps,window_ns\n")
-        for (cs, va), timing in sorted(codes.items()):
-            handle.write(f"{cs},{va},{timing['step'] * 1e12:.3f},{timing['window'] * 1e9:.4f}\n")
-    cs, va = choose_code(steps)
-
     with ThreadPoolExecutor(max_workers=2) as pool:
+        trim = {}
+        for job in [pool.submit(trim_run, folder, code) for code in range(16)]:
+            trim.update(job.result())
+        steps = line_steps(trim)
+        cs, va = choose_code(steps)
+
+        # the line-alone steps time the passes of the steady decks
+        estimates = {4 * code[0] + code[1]: step for code, step in steps.items()}
         ramp_job = pool.submit(spicerun.run, "ramp",
                                spicerun.deck("tdc phase ramp", ramp_deck(cs, va), includes), folder)
+        placed_job = pool.submit(placed_run, folder, estimates)
         running_job = pool.submit(spicerun.run, "running",
                                   spicerun.deck("tdc running", ramp_deck(cs, va, gate_on=False, cycles=1),
                                                 includes), folder)
+        window_job = pool.submit(spicerun.run, "windows",
+                                 spicerun.deck("tdc steady windows", steady_window_deck(vdd, estimates)), folder)
         ramp = spicerun.measures(ramp_job.result())
         running = spicerun.measures(running_job.result())
+        placed = placed_steps(placed_job.result())
+        windows_of_codes = windows(spicerun.measures(window_job.result()), range(16))
+
+    with open(folder / "tdc_codes.csv", "w") as handle:
+        handle.write("cs,va,step_ps,placed_step_ps,window_ns,margin_steps\n")
+        margins = window_margins(windows_of_codes, placed)
+        for code in sorted(steps):
+            handle.write(f"{code[0]},{code[1]},{steps[code] * 1e12:.3f},{placed[code] * 1e12:.3f},"
+                         f"{windows_of_codes[code] * 1e9:.4f},{margins[code]:.3f}\n")
 
     # every rising edge in a word is one ckv period older than the one before it
     delays, positions = [], []
@@ -444,12 +583,16 @@ def main():
     if gated_current <= 0 or running_current <= 0:
         raise spicerun.SimulationError("supply current has the wrong sign")
 
-    windows = {code: timing["window"] for code, timing in codes.items()}
+    margin, margin_code = window_margin(windows_of_codes, placed)
     last = cycles[-1]
     print(f"step_ps = {step * 1e12:.2f}")
     print(f"span_steps = {min(spans):.2f}")
     print(f"gating_ratio = {gated_current / running_current:.4f}")
-    print(f"window_margin_steps = {window_margin(windows, steps):.2f}")
+    print(f"window_margin_steps = {margin:.2f}")
+    print(f"window_margin_cs = {margin_code[0]}")
+    print(f"window_margin_va = {margin_code[1]}")
+    print(f"placed_step_ps = {placed[(cs, va)] * 1e12:.2f}")
+    print(f"placed_step_max_ps = {max(placed.values()) * 1e12:.2f}")
     print(f"sclk_after_leg_ps = {sclk_margin * 1e12:.1f}")
     print(f"trim_cs = {cs}")
     print(f"trim_va = {va}")

@@ -93,11 +93,24 @@ def test_span_steps_rejects_missing_timing():
 def test_window_margin_takes_the_least_code():
     windows = {(0, 0): 3.4e-9, (1, 1): 3.2e-9}
     steps = {(0, 0): 110e-12, (1, 1): 100e-12}
-    assert tdc.window_margin(windows, steps) == pytest.approx(3.4 / 0.11 - 30)
+    margin, code = tdc.window_margin(windows, steps)
+    assert margin == pytest.approx(3.4 / 0.11 - 30) and code == (0, 0)
     reordered = {(1, 1): 3.2e-9, (0, 0): 3.4e-9}
-    assert tdc.window_margin(reordered, steps) == pytest.approx(3.4 / 0.11 - 30)
+    assert tdc.window_margin(reordered, steps) == (pytest.approx(3.4 / 0.11 - 30), (0, 0))
     short = {(0, 0): 3.4e-9, (1, 1): 2.9e-9}
-    assert tdc.window_margin(short, steps) == pytest.approx(-1)
+    assert tdc.window_margin(short, steps) == (pytest.approx(-1), (1, 1))
+    assert tdc.window_margin(short, {(1, 1): 100e-12, (0, 0): 110e-12}) == (pytest.approx(-1), (1, 1))
+
+
+def test_window_margin_follows_the_step_in_place():
+    windows = {(3, 3): 3.84e-9, (0, 0): 3.70e-9}
+    line = {(3, 3): 119.2e-12, (0, 0): 103.4e-12}
+    placed = {(3, 3): 122.0e-12, (0, 0): 120.0e-12}
+    assert tdc.window_margin(windows, line) == (pytest.approx(3.84 / 0.1192 - 30), (3, 3))
+    # a step 16 % longer in place takes the least margin to the other code
+    assert tdc.window_margin(windows, placed) == (pytest.approx(3.70 / 0.120 - 30), (0, 0))
+    assert tdc.window_margin(dict(reversed(windows.items())), dict(reversed(placed.items()))) == \
+        (pytest.approx(3.70 / 0.120 - 30), (0, 0))
 
 
 def test_window_margin_rejects_unmatched_codes():
@@ -184,3 +197,121 @@ def test_window_deck_stops_at_sclk_or_smp():
     assert "stop when v(smp) >" in deck and "c3_smp" in deck and "c3_ref" in deck
     with pytest.raises(ValueError):
         tdc.window_deck(1.2, [3], until="en")
+
+
+def placed_crossings(step_of_code, start=0.4e-9):
+    values = {}
+    for code in range(16):
+        for k in range(tdc.STAGES):
+            values[f"p{code}_{k}"] = start + step_of_code(code) * k
+    return values
+
+
+def test_placed_steps_of_every_code():
+    steps = tdc.placed_steps(placed_crossings(lambda code: 100e-12 + 5e-12 * code))
+    assert len(steps) == 16
+    assert steps[(0, 0)] == pytest.approx(100e-12, rel=1e-6)
+    assert steps[(3, 1)] == pytest.approx(165e-12, rel=1e-6)
+    assert steps[(1, 3)] == pytest.approx(135e-12, rel=1e-6)
+
+
+def test_placed_steps_fit_the_whole_line():
+    values = placed_crossings(lambda code: 100e-12)
+    # a slow second half shows in the fit, which the first 12 taps alone would miss
+    for k in range(15, tdc.STAGES):
+        values[f"p6_{k}"] += 40e-12 * (k - 14)
+    steps = tdc.placed_steps(values)
+    assert steps[(1, 2)] > 115e-12
+    assert steps[(1, 1)] == pytest.approx(100e-12, rel=1e-6)
+
+
+def test_placed_steps_reject_missing_or_reversed_crossings():
+    values = placed_crossings(lambda code: 110e-12)
+    del values["p9_29"]
+    with pytest.raises(ValueError):
+        tdc.placed_steps(values)
+    values = placed_crossings(lambda code: 110e-12)
+    for k in range(tdc.STAGES):
+        values[f"p4_{k}"] = 5e-9 - 110e-12 * k
+    with pytest.raises(ValueError):
+        tdc.placed_steps(values)
+    with pytest.raises(ValueError):
+        tdc.placed_steps({})
+
+
+def test_steady_order_measures_every_code_once():
+    order = tdc.steady_order()
+    measured = [code for code, flag in order if flag]
+    assert sorted(measured) == list(range(16))
+    # an unmeasured pass opens the run and follows the opening of the va1 switches
+    conditioning = [n for n, (_, flag) in enumerate(order) if not flag]
+    assert conditioning == [0, 13]
+    assert order[1][0] == order[0][0] and order[0][0] & 3 == 0
+    assert order[14][0] == order[13][0] and order[13][0] & 3 == 1
+    # no va switch opens between a conditioning pass and the measured codes after it
+    for (before, _), (after, _) in zip(order, order[1:]):
+        opened = (before & 3) & ~(after & 3)
+        assert not opened or (after & 3) == 1 and before == 15
+
+
+def test_timeline_follows_the_spans():
+    spans = {code: (code + 1) * 1e-9 for code in range(16)}
+    passes = tdc.timeline(spans, settle=0.5e-9)
+    assert passes[0] == (0, False, 0.0, pytest.approx(0.5e-9), pytest.approx(1.5e-9))
+    assert passes[1] == (0, True, pytest.approx(1.5e-9), pytest.approx(2.0e-9), pytest.approx(3.0e-9))
+    code, _, start, edge, end = passes[2]
+    assert code == 4 and start == pytest.approx(3.0e-9) and end - edge == pytest.approx(5e-9)
+    assert all(a[4] == b[2] for a, b in zip(passes, passes[1:]))
+
+
+def test_pwl_steps_between_levels():
+    line = tdc.pwl("Vx", "px", [1e-9, 3e-9], 0, "{vdd}", False, 100e-12)
+    assert line == ("Vx px 0 PWL(0 0 1.00000e-09 0 1.10000e-09 {vdd} "
+                    "3.00000e-09 {vdd} 3.10000e-09 0)")
+    assert tdc.pwl("Vx", "px", [], 0, "1.2", True, 1e-10) == "Vx px 0 PWL(0 1.2)"
+
+
+def test_placed_deck_holds_the_window_state(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    estimates = {code: 100e-12 for code in range(16)}
+    deck = tdc.placed_deck(1.2, estimates)
+    assert "Xtdc ckv ref_b gate cs1 cs0 va1 va0" in deck
+    assert "Xg gate vss vdd vss" in deck and "Xbr ref_b vss vdd vss" in deck
+    passes = tdc.timeline({code: 30 * 100e-12 * tdc.SPAN_FACTOR + 0.3e-9 for code in range(16)})
+    # the first measured pass carries the second ckv edge, which falls, so tap 0 rises
+    code, measured, _, edge, end = passes[1]
+    assert measured and f"p{code}_0 when v(xtdc.tap0)=0.6000 rise=1 from={edge:.5e} to={end:.5e}" in deck
+    assert f"p{code}_29 when v(xtdc.tap29)=0.6000 fall=1" in deck
+    code, _, _, edge, _ = passes[2]
+    assert f"p{code}_0 when v(xtdc.tap0)=0.6000 fall=1 from={edge:.5e}" in deck
+    assert deck.count(".meas tran p") == 16 * tdc.STAGES
+    assert f".tran {tdc.TSTEP} {passes[-1][4]:.5e}" in deck
+
+
+def test_code_steps_follow_the_passes():
+    passes = [(0, False, 0.0, 0.4e-9, 1e-9), (5, True, 1e-9, 1.4e-9, 2e-9), (6, True, 2e-9, 2.4e-9, 3e-9)]
+    lines = tdc.code_steps(passes, 1.2).splitlines()
+    assert lines[0] == "Vcs1 pcs1 0 PWL(0 0)"
+    assert lines[2] == "Vcs0 pcs0 0 PWL(0 0 1.00000e-09 0 1.10000e-09 1.2000)"
+    assert lines[4] == "Vva1 pva1 0 PWL(0 0 2.00000e-09 0 2.10000e-09 1.2000)"
+    assert lines[6] == ("Vva0 pva0 0 PWL(0 0 1.00000e-09 0 1.10000e-09 1.2000 "
+                        "2.00000e-09 1.2000 2.10000e-09 0)")
+
+
+def test_steady_window_deck_measures_each_code_after_its_reset():
+    estimates = {code: 100e-12 for code in range(16)}
+    deck = tdc.steady_window_deck(1.2, estimates)
+    assert deck.count("_en_rise when") == 16 and deck.count("_en_fall when") == 16
+    half = 32 * 100e-12 * tdc.SPAN_FACTOR + 1e-9
+    passes = tdc.timeline({code: 2 * half for code in range(16)})
+    code, _, _, edge, end = passes[1]
+    assert f"c{code}_en_fall when v(en)=0.6000 fall=1 from={edge:.5e} to={end:.5e}" in deck
+    assert f"{edge + half:.5e} {{vdd}} {edge + half + 100e-12:.5e} 0" in deck
+
+
+def test_windows_of_the_steady_deck():
+    values = {"c0_en_rise": 1.2e-9, "c0_en_fall": 4.6e-9, "c13_en_rise": 30.1e-9, "c13_en_fall": 32.9e-9}
+    assert tdc.windows(values, [0, 13]) == {(0, 0): pytest.approx(3.4e-9), (3, 1): pytest.approx(2.8e-9)}
+    del values["c13_en_fall"]
+    with pytest.raises(ValueError):
+        tdc.windows(values, [0, 13])

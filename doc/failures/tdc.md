@@ -38,9 +38,9 @@ The replica in edge_enabler had 30 stages at 0.68 of the line's width, but its c
 
 A scaled replica cannot keep the line's proportions, because the line's cs0 n leg is already at the minimum width of 0.15 µm. Each replica stage is now a copy of a line stage: the same inverter, base and cs legs at the same lengths, the same va MIMs and switches, the same 4 µm stage wire, a 10 µm dummy stub for the tap's run to the bank, and one n and one p gate standing in for a flip-flop input. The margin comes from two extra stages (32 in all, an even number, so the logic after the replica is unchanged). The fixed MIMs are gone.
 
-The window margin is the least over the 16 trim codes of the window (en rise to en fall, window deck) divided by the line step of the same code (trim deck), less 30. The set-up of the flip-flops is not part of it, because sclk is timed from the last leg off (next section). At tt it is 2.16 steps, at cs=3, va=3 (tdc bench, schematic). The fastest codes have up to 5.8 steps, because the replica's first and last gates add about 0.4 ns that does not scale with the step (a fit over the 16 codes at tt).
+The window margin was then the least over the 16 trim codes of the window (en rise to en fall, window deck) divided by the line step of the same code (trim deck), less 30. The set-up of the flip-flops is not part of it, because sclk is timed from the last leg off (next section). At tt it was 2.16 steps, at cs=3, va=3 (tdc bench, schematic). The fastest codes showed up to 5.8 steps, which was put down to a fixed delay in the replica's first and last gates. Both figures were wrong, since the line was measured alone and both decks measured first edges (see Window margin against the line alone and first edges).
 
-| Corner | window_margin_steps |
+| Corner | window_margin_steps, line alone and first edges |
 |---|---|
 | tt | 2.16 |
 | ss_1v14_125c | 2.05 |
@@ -82,6 +82,28 @@ The running current was taken at 612 MHz and the gated current from the last of 
 
 With the leg drivers widened and the cs legs at 0.26 µm length, the tdc bench at tt gave a gating ratio of 0.345 at trim cs=3, va=3. A run with a separate supply for each cell (one reference cycle each way, tt) split the gated current into 68 µA for tdc_line, 31 µA for edge_enabler, 19 µA for saff_bank and 5 µA for edge_aligner. The line's share is over twice what its window activity explains, because the six leg gate nets (about 350 fF with their 130 µm runs) are charged every reference cycle. The cs legs were moved to 0.13 µm length at half the width, which quarters their gate area, and the leg drivers were made smaller again. The ratio was then 0.318 at cs=2, va=2, which meets the specification's 1/3 but not the 0.28 budget. The next steps are a shorter leg gate run (the line drawn as two rows of 15) and a replica without its fixed MIM. With the full-size replica, the shorter leg buses and the averaged gated current at exactly 600 MHz, the ratio is 0.3187 at cs=2, va=2 (118.4 µA gated, 371.5 µA running, tdc bench, tt). The replica now costs about half as much again as the 0.68 replica with its fixed MIMs, and the 70 µm buses recover part of that.
 
+## Window margin against the line alone and first edges
+
+The window margin divided each code's window by the step of tdc_line alone in the trim deck, with 2.4 fF on each tap and a fit over the first 12 taps. In the tdc level each tap also drives a flip-flop input of saff_bank and a 10 µm run to the bank, and tap 14 carries the turn between the two rows. Over all 30 taps the line in place is 2.0 to 4.2 % slower than the trim deck gives at the same code (tdc bench, schematic, all three corners).
+
+Both decks also measured first edges. The lower plate of a va MIM whose switch is off floats, and the operating point leaves it near vss. The first fall of the tap after the operating point drives that plate below vss onto the switch's drain junction, so the edge is loaded by nearly the whole MIM. Later edges do not clamp. In the line in place at cs=2, va=0 (tt, schematic, one code a deck with three edges) the first edge gave 90.9 ps a step and the next two 83.0 ps. The window deck ran each code from its own operating point, so every window it gave was a first window, up to 10 % longer than in steady operation (3.697 against 3.367 ns at cs=0, va=0, tt). The ramp deck shows the same at cs=2, va=2, where its first window lasts 3.765 ns and the three after it 3.673 ns. At va=3 every switch is on, nothing floats and the first edge is like the rest. The large margins of the fast codes came from these first windows.
+
+The bench now takes both from steady edges. The placed deck runs the tdc level with gate low and ref_b low, so en stays high, sclk stays low and the taps carry their loads as in the window, and sends one ckv edge through all 30 taps at each code. The window deck runs edge_enabler alone, one window and one reset of the replica at each code. Each deck takes the 16 codes in one transient, in the order va = 0, 2, 3, 1, with an unmeasured pass at the start and where the va1 switches open. Each pass is timed from the code's line-alone step with 20 % to spare. The steady window at cs=2, va=2 is 3.675 ns at tt, against 3.673 ns in the ramp deck's later cycles, and the steady step there is 116.96 ps, against 118.36 ps from the ramp fit.
+
+| Corner | window_margin_steps | Code | Step in place there | Line alone there |
+|---|---|---|---|---|
+| tt | 1.13 | cs=3, va=0 | 76.07 ps | 73.43 ps |
+| ss_1v14_125c | 1.11 | cs=3, va=0 | 107.86 ps | 104.70 ps |
+| ff_1v26_m40c | 1.20 | cs=3, va=0 | 54.96 ps | 52.76 ps |
+
+The tdc bench was not run at the crossings. At ss, 1.14 V and −40 °C the window deck alone and the trim deck give an estimate of 1.14 steps at cs=3, va=0, with the step in place taken as 1.030 of the line alone as at ss_1v14_125c.
+
+## Window two steps long less en's logic
+
+Over the 16 codes at tt the steady window is 31.99 steps in place less 62 ps (least squares, residuals within 16 ps). The replica therefore follows the line in place stage for stage, and the margin is two steps less the 62 ps by which the closing path of en (replica output, wb, en) is quicker than its opening path (rbn, rbp, wb, en). It is least at the fastest code, cs=3, va=0, at every corner, and it meets the 1-step row at all three corners without a change.
+
+A scratch copy of edge_enabler with two minimum inverters and a 1.14 µm MIM between the replica output and both wb and rd1 (so sclk keeps its place after the last leg) lengthened every window by about 100 ps at tt. Against the steps in place of the runs above, its least margin was 2.20, 2.20 and 2.21 steps at tt, ss_1v14_125c and ff_1v26_m40c (window deck alone, schematic). It was not adopted, because the margin already holds and the longer window would raise the gating ratio at tt, which was not run with it.
+
 ## Bench CPU time
 
 One tdc bench run costs 8.4, 9.1 and 7.8 CPU-minutes at tt, ss_1v14_125c and ff_1v26_m40c (5.5, 6.0 and 5.2 minutes of wall time on two processes), against 5.6 CPU-minutes for the bench before the replica, span, sclk and 600 MHz changes, and against the 3-minute aim. The machine carried other work in both runs, so the decks were not compared in one run. The decks cost, in seconds of wall time each:
@@ -92,6 +114,8 @@ One tdc bench run costs 8.4, 9.1 and 7.8 CPU-minutes at tt, ss_1v14_125c and ff_
 | window | edge_enabler alone at the 16 codes in turn (alter), each stopped at sclk (ss and ff by difference from the total) | 66 | 86 | 50 |
 | ramp | whole TDC, four gated reference cycles at 600 MHz | 248 | 250 | 225 |
 | running | whole TDC, one reference cycle with gate low | 106 | 103 | 104 |
+
+With the steady decks the bench cost 671, 810 and 675 s of user CPU at tt, ss_1v14_125c and ff_1v26_m40c, against 388, 449 and 435 s just before them (`/usr/bin/time`, on a machine carrying other work). At tt the placed deck took 199 s, the steady window deck 122 s, the ramp 221 s, the running deck 92 s and the 16 trim decks about 40 s in all. The placed deck holds the whole tdc level for 84 ns at tt and the window deck edge_enabler for 196 ns. edge_enabler is a third of the placed deck's devices, although there it only holds en high and sclk low.
 
 The window deck gives the replica node sets, because its operating point otherwise took over 1,400 iterations, as long as its window. Its first attempt with the whole TDC at each code cost about 50 s a code, mostly in operating points of the flip-flop bank, and a start from initial conditions (uic) does not hold the nets that carry only PSP devices. Three ramp cycles in place of four would save about a quarter of the ramp, at some loss of step resolution.
 
