@@ -18,8 +18,8 @@ LEVELS = ("spice/dco.sp",)
 NOMINAL_TOP = 1.0 / 1120.0
 NOMINAL_SLOPE = {"pvt": 7.9e-5, "acq": 3.4e-6, "trk": 4.2e-7}
 
-ACQ_CODES = (0, 1, 7, 8, 15, 16, 30, 31)
-TRK_CODES = (0, 1, 7, 8, 15, 16, 31, 32, 62, 63)
+ACQ_CODES = tuple(range(32))
+TRK_CODES = tuple(range(64))
 
 
 # measurement
@@ -82,6 +82,24 @@ def largest_step(freqs):
         raise ValueError("no pair of codes one apart")
     steps = [freqs[b] - freqs[a] for a, b in pairs]
     return max(steps), min(steps)
+
+
+def step_spread(freqs):
+    """Largest departure of a step from the mean step, in mean steps, over a {code: frequency}
+    map that holds every code from its lowest to its highest."""
+    codes = sorted(freqs)
+    if len(codes) < 3:
+        raise ValueError("a step spread needs at least three codes")
+    if codes != list(range(codes[0], codes[-1] + 1)):
+        raise ValueError(f"codes {codes[0]} to {codes[-1]} are not all present")
+    values = np.array([freqs[code] for code in codes], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a frequency is not finite")
+    steps = np.diff(values)
+    mean = steps.mean()
+    if not mean > 0:
+        raise ValueError("the mean step does not rise")
+    return float(np.max(np.abs(steps - mean)) / mean)
 
 
 def bank_capacitance(netlist, prefix):
@@ -249,10 +267,12 @@ def table_points(folder, workers=WORKERS):
     band_runs, bands = band_ends(folder, model, workers=workers)
     pvt = sweep_band(bands)
 
-    # steps at the carries, where a binary bank is worst
-    acq_runs = measure([(pvt, code, 32) for code in ACQ_CODES], folder, "acq", skip=2, periods=5, model=model,
+    # every code of both banks
+    # Over two periods the tap's timing noise is about 1 % of an ACQ step. TRK takes three, which
+    # keeps it near 0.05 of a step rms, because the spread is the worst of 63 steps.
+    acq_runs = measure([(pvt, code, 32) for code in ACQ_CODES], folder, "acq", skip=1, periods=2, model=model,
                        workers=workers)
-    trk_runs = measure([(pvt, 16, code) for code in TRK_CODES], folder, "trk", skip=2, periods=5, model=model,
+    trk_runs = measure([(pvt, 16, code) for code in TRK_CODES], folder, "trk", skip=1, periods=3, model=model,
                        workers=workers)
     return {"points": [low, high] + band_runs + acq_runs + trk_runs, "bands": bands, "pvt": pvt,
             "acq": acq_runs, "trk": trk_runs}
@@ -268,6 +288,7 @@ def main():
     acq_max, acq_min = largest_step({r["acq"]: r["f_tap_mhz"] for r in runs["acq"]})
     trk_freqs = {r["trk"]: r["f_tap_mhz"] for r in runs["trk"]}
     trk_max, trk_min = largest_step(trk_freqs)
+    trk_spread = step_spread(trk_freqs)
     trk_range = trk_freqs[63] - trk_freqs[0]
     nominal = [r for r in runs["trk"] if r["trk"] == 32][0]
 
@@ -289,6 +310,7 @@ def main():
         "acq_step_min_mhz": acq_min,
         "trk_step_khz": trk_max * 1e3,
         "trk_step_min_khz": trk_min * 1e3,
+        "trk_step_spread_lsb": trk_spread,
         "trk_range_acq_steps": trk_range / acq_max,
         "ring_cap_pf": ring_cap,
         "f_nominal_mhz": nominal["f_mhz"],

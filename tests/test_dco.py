@@ -68,6 +68,46 @@ def test_largest_step_and_monotonicity():
         dco.largest_step({0: 100.0, 2: 101.0})
 
 
+def even_bank(steps):
+    """Frequencies of a bank whose step from code c to c + 1 is steps[c]."""
+    return dict(enumerate(100.0 + np.concatenate(([0.0], np.cumsum(steps)))))
+
+
+def test_step_spread_of_one_doubled_carry():
+    steps = np.full(63, 0.1)
+    steps[31] = 0.2
+    mean = (62 * 0.1 + 0.2) / 63
+    assert dco.step_spread(even_bank(steps)) == pytest.approx((0.2 - mean) / mean)
+    assert dco.step_spread(even_bank(np.full(63, 0.1))) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_step_spread_takes_the_worst_step_of_either_sign_in_either_order():
+    high_first = np.full(63, 1.0)
+    high_first[3], high_first[35] = 1.3, 0.5
+    low_first = np.full(63, 1.0)
+    low_first[3], low_first[35] = 0.5, 1.3
+    mean = (61 + 1.8) / 63
+    for steps in (high_first, low_first):
+        assert dco.step_spread(even_bank(steps)) == pytest.approx((mean - 0.5) / mean)
+    high_first[3], high_first[35] = 1.7, 0.7
+    low_first[3], low_first[35] = 0.7, 1.7
+    mean = (61 + 2.4) / 63
+    for steps in (high_first, low_first):
+        assert dco.step_spread(even_bank(steps)) == pytest.approx((1.7 - mean) / mean)
+
+
+def test_step_spread_rejects_gaps_and_garbage():
+    bank = even_bank(np.full(63, 0.1))
+    with pytest.raises(ValueError):
+        dco.step_spread({code: f for code, f in bank.items() if code != 17})
+    with pytest.raises(ValueError):
+        dco.step_spread({**bank, 5: float("nan")})
+    with pytest.raises(ValueError):
+        dco.step_spread({0: 100.0, 1: 100.1})
+    with pytest.raises(ValueError):
+        dco.step_spread({code: -f for code, f in bank.items()})
+
+
 def test_code_solver_inverts_a_known_law():
     def law(code):
         return 1.0 / (2e-3 - 2e-5 * code)
