@@ -4,8 +4,10 @@
 The DCO period is taken as linear in the switched capacitance. Each PVT band is pinned at its two
 measured ends (acq and trk all 0, and all 1), and inside a band the period falls by a share of the
 band's span that depends on the ACQ and TRK codes alone. The shares come from the ACQ and TRK sweeps
-in the one band where they were measured, interpolated linearly between the measured codes and
-scaled so that the two banks together make up exactly the span; the same shares apply in every band.
+in the one band where they were measured, scaled so that the two banks together make up exactly the
+span; the same shares apply in every band. The dco bench measures every code, so each share is a
+measured one. A sweep of fewer codes is interpolated linearly between them, which misses any uneven
+carry between two measured codes.
 
 The worst error at the measured points, band ends and sweeps, is 239 kHz (386 ppm) at tt, 1004 kHz
 (1588 ppm) at ss_1v14_125c and 81 kHz (134 ppm) at ff_1v26_m40c, each at acq 31 of the ACQ sweep.

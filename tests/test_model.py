@@ -26,17 +26,29 @@ def true_period(pvt, acq, trk):
     return slow - span * (0.8 * acq / 31 + 0.2 * trk / 63)
 
 
-def write_points(path, extra=(), skip=()):
+def binary_share(code, weights):
+    return sum(weight for bit, weight in enumerate(weights) if code >> bit & 1) / sum(weights)
+
+
+def uneven_period(pvt, acq, trk):
+    """Periods of banks whose carries into bit 2 step unevenly, still linear in the capacitance."""
+    slow = 1 / (300e6 + 25e6 * pvt)
+    span = 0.12 * slow
+    return slow - span * (0.8 * binary_share(acq, (1, 2, 4.6, 8, 16))
+                          + 0.2 * binary_share(trk, (1.1, 1.8, 4.5, 8, 16, 32)))
+
+
+def write_points(path, extra=(), skip=(), sweeps=(ACQ_SWEEP, TRK_SWEEP), period=true_period):
     rows = [("cal", 0, 0, 0), ("cal", 31, 31, 63)]
     rows += [("band", p, 0, 0) for p in range(32)] + [("band", p, 31, 63) for p in range(32)]
-    rows += [("acq", 21, code, 32) for code in ACQ_SWEEP] + [("trk", 21, 16, code) for code in TRK_SWEEP]
+    rows += [("acq", 21, code, 32) for code in sweeps[0]] + [("trk", 21, 16, code) for code in sweeps[1]]
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["run", "pvt", "acq", "trk", "f_mhz", "f_tap_mhz", "duty_pct", "power_mw"])
         for row in rows:
             if row in skip:
                 continue
-            frequency = 1e-6 / true_period(*row[1:]) + dict(extra).get(row, 0.0)
+            frequency = 1e-6 / period(*row[1:]) + dict(extra).get(row, 0.0)
             writer.writerow([*row, frequency, frequency, 50.0, 2.0])
 
 
@@ -68,6 +80,19 @@ def test_fit_recovers_a_linear_bank_in_every_band(table):
     assert table.corner == "tt"
     assert table.smp_delay == pytest.approx(4.751e-9)
     assert table.step(2, 2) == pytest.approx(114.0e-12)
+
+
+def test_sweeps_of_every_code_fit_an_uneven_bank_exactly(tmp_path):
+    write_points(tmp_path / "all.csv", sweeps=(range(32), range(64)), period=uneven_period)
+    fit = make_cases.fit_dco(make_cases.read_dco_points(tmp_path / "all.csv"))
+    assert fit["fit_error_khz"] < 0.01
+    write_points(tmp_path / "sparse.csv", period=uneven_period)
+    sparse = make_cases.fit_dco(make_cases.read_dco_points(tmp_path / "sparse.csv"))
+    for pvt, acq, trk in [(21, 4, 32), (9, 3, 36), (30, 28, 35)]:
+        true = 1 / uneven_period(pvt, acq, trk)
+        assert make_cases.dco_frequency(fit, pvt, acq, trk) == pytest.approx(true, rel=1e-8)
+        # the sparse sweeps interpolate across the heavy carries into bit 2
+        assert abs(make_cases.dco_frequency(sparse, pvt, acq, trk) - true) > 100e3
 
 
 @pytest.mark.parametrize("first, second", [(50e3, -80e3), (-80e3, 50e3)])
