@@ -1,6 +1,6 @@
 # DCO design failures
 
-dco_core is a four-stage pseudo-differential ring of starved inverters (16/10 µm at twice minimum length), with a cross-coupled inverter pair on each stage at 18 % and 14 % of the main devices. One always-on header and footer starve the ring lightly (68 mV and 15 mV near 600 MHz at tt). The PVT, ACQ and TRK banks are cap_cmim units whose bottom plate a pmos switch ties to vdd. The switch gate is the code bit itself, so a 1 opens the switch and removes the unit, and no inversion is needed in the cell. A TRK unit is two minimum cap_cmim in series, with the switch across the lower one. Bits 0 to 2 of each bank sit on seven different ring nodes, and every higher bit is spread evenly over all eight. With en low, the pull-up of p0 and the pull-down of n0 are cut, p0 is held low and n0 high, and the ring rests with every node at a rail and under 0.1 µA of leakage. The p0 side is released by en_b and the n0 side by en_d one fast inverter later. The first tap edge follows the rise of en by 1.75 ns with every code at 0 (ad hoc tt run). dco_buf squares the tap with a latched input pair and drives ckv and ckv_d through two equal chains. Junction areas and perimeters come from the kit subcircuit, which computes them from w and ng when as is 0 (pre_layout).
+dco_core is a four-stage pseudo-differential ring of starved inverters (16/10 µm at twice minimum length), with a cross-coupled inverter pair on each stage at 18 % and 14 % of the main devices. One always-on header and footer starve the ring lightly (68 mV and 15 mV near 600 MHz at tt). The PVT, ACQ and TRK banks are cap_cmim units whose bottom plate a pmos switch ties to vdd. The switch gate is the code bit itself, so a 1 opens the switch and removes the unit, and no inversion is needed in the cell. A TRK unit is two minimum cap_cmim in series, with the switch across the lower one. Bits 0 to 2 of each bank sit on seven different ring nodes (PVT on n2, then n0 and p1, then p0, n1, p2 and n; ACQ and TRK on p2, then p1 and n1, then p0, n0, n2 and n), and every higher bit is spread evenly over all eight. With en low, the pull-up of p0 and the pull-down of n0 are cut, p0 is held low and n0 high, and the ring rests with every node at a rail and under 0.1 µA of leakage. The p0 side is released by en_b and the n0 side by en_d one fast inverter later. The first tap edge follows the rise of en by 1.75 ns with every code at 0 (ad hoc tt run). dco_buf squares the tap with a latched input pair and drives ckv and ckv_d through two equal chains. Junction areas and perimeters come from the kit subcircuit, which computes them from w and ng when as is 0 (pre_layout).
 
 The wire loads of the ring nodes follow a floorplan in which each node runs along its own row of four PVT, four ACQ and eight TRK unit sites at 11.5, 3.2 and 3 µm pitch (83 µm), plus 22 µm to its driver, the next stage and the latch. A row with fewer units keeps dummy sites so that the eight rows match, which gives every ring node 105 µm (15.75 fF). The eight rows are stacked, so each code line runs 100 µm (15 fF) down the bank.
 
@@ -65,10 +65,30 @@ With the narrower ring the dividers bench at ff_1v26_m40c gave no ckv_d edge at 
 
 In the transistor loop run at tt the narrowed ring, powered up from 0 V with en already high, never oscillated: p and n sat at 37 mV and dco_core drew 2 mA (loop bench, schematic). With en high from the start the hold devices never set p0 low and n0 high, and the ring settled in the common-mode state that the latch cannot break. The ring is not changed. RESET holds the DCO off until the supplies are up, and the loop bench's co-simulation does the same until the first reference edge (doc/failures/loop.md). Whether the ring can be made to leave that state by itself has not been studied.
 
+## Uneven TRK steps at the carries
+
+At tt (pvt 18, acq 15) trk 32 to 37 stepped by 107.8, 99.4, 108.0, 173.6 and 108.1 kHz on the schematic, so the carry into bit 2 was 1.6 times its neighbours. An ad hoc run of the dco level gave 109.5 kHz from 32 to 33 and 174.0 kHz from 35 to 36. The loop model's code table held trk 0, 16, 32, 48 and 63 only and could not show it, and in the transistor loop run that step moved the model comparison's error from 7.6 to 14.8 %. TRK bit 0 then sat on n, bit 1 on n1 and p2, and bit 2 on p1, n2, p and n0.
+
+The ring nodes do not load the frequency equally, and the pattern moves with the PVT code. In ad hoc runs of the dco level, 8 fF added to one node at a time lowered the frequency at pvt 18 (tt) by 1289 kHz on n1 up to 1617 kHz on p1, 0.90 to 1.13 of the mean over the eight nodes. A TRK unit added beside it moved the frequency by 0.31 to 0.32 of the 8 fF figure on every node, so a unit weighs what its node weighs. Over pvt 16 to 23 at tt, 24 to 31 at ss_1v14_125c and 8 to 15 at ff_1v26_m40c, which cover every pattern of PVT bits 0 to 2 around each corner's sweep band, a node weighed 4 to 16 % less while a 145 fF unit of those bits was connected to it than while it was not, and p0, whose pull-up runs through the en gate device, stayed 0 to 17 % above the mean. At pvt 18, bit 2 weighed 4.23 units and bits 0 and 1 together 2.74, hence the carry.
+
+The off switch plays a small part. A unit whose switch is off leaves its lower plate floating at the charge it had with the ring at rest, so units on nodes that rest high weighed about 3 % more than units on nodes that rest low. The wire loads are equal by construction.
+
+Every placement of bits 0 to 2 on seven of the eight nodes was scored with those 24 sets of node weights, taking a unit's weight from its node and the higher bits at the mean. The old placement scored a worst TRK step spread of 0.63 LSB at tt, 0.93 at ss and 0.46 at ff, and its sweep of all 64 codes in the tt sweep band (pvt 21, eleven periods a code) measured 0.169 where the score was 0.173. Bit 0 on p2, bit 1 on p1 and n1, and bit 2 on p0, n0, n2 and n (nothing on p) gave 0.14, 0.16 and 0.11. The ACQ bank had the same fault, with its largest step scored at 1.40 times the mean at tt (1.65 over the corners) and its least at 0.29, and it takes the same placement, which scores 1.11 at tt, 1.17 over the corners and at least 0.85.
+
+With that placement and every code swept, the largest ACQ step in the tt sweep band was 1.357 MHz, against 1.185 MHz from the eight codes that the bench swept before. The steps rise by 13 % from acq 0 to acq 31 at tt (21 % at ss) because the frequency rises with the code, so even steps still ran over 1.25 MHz near acq 31. The ACQ unit went from 1.95 to 1.86 µm (6.0 to 5.5 fF), which lowered the band overlap from 31.2 to 25.3 % at tt. The dco bench then gave, on the schematic with one run a corner:
+
+| Corner | TRK step spread | TRK step (kHz) | ACQ step, least to largest (MHz) | Band overlap |
+|---|---|---|---|---|
+| tt | 0.149 LSB | 129.9 to 167.6 | 0.915 to 1.229 | 25.3 % |
+| ss_1v14_125c | 0.143 LSB | 208.7 to 268.4 | 1.409 to 2.020 | 24.9 % |
+| ff_1v26_m40c | 0.140 LSB | 77.7 to 101.1 | 0.586 to 0.737 | 24.7 % |
+
+The remaining spread is the bit 0 unit on p2 against the pair on p1 and n1 (at tt the steps from even codes are about 158 kHz and the carries into bit 1 about 133 kHz) and the tap's timing noise, about 0.05 of a TRK step rms a code with three periods measured.
+
 ## Open items
 
-- Band overlap is 31.1 % at tt (30.6 % at ss and ff), under the 40 % design target, for the reason given above.
-- At the slow corner the steps at 600 MHz are 1.85 MHz (ACQ) and 278.4 kHz (TRK), because the ring's charge per cycle falls with its drive. At the fast corner the DCO draws 4.21 mW.
+- Band overlap is 25.3 % at tt (24.9 % at ss, 24.7 % at ff), under the 40 % design target, for the reasons given above.
+- At the slow corner the largest steps in the sweep band are 2.02 MHz (ACQ) and 268.4 kHz (TRK), because the ring's charge per cycle falls with its drive. At the fast corner the DCO draws 4.21 mW.
 - The ff bottom of 442.4 MHz leaves 15 MHz short of the 427 MHz design margin.
 - The narrower ring devices raise the flicker noise of each device, relative to its current, by about 2 dB (pmos) and 1 dB (nmos) against the 26/13 µm ring. The jitter estimate has not been redone.
 - The calibration runs of the dco and ring benches are sized for a ring within 1.6 times of the nominal top (1120 MHz at tt). An extracted ring near 0.45 of its schematic frequency would fall outside that, so NOMINAL_TOP must move with the first extraction.
