@@ -89,6 +89,8 @@ The remaining spread is the bit 0 unit on p2 against the pair on p1 and n1 (at t
 
 - Band overlap is 25.3 % at tt (24.9 % at ss, 24.7 % at ff), under the 40 % design target, for the reasons given above.
 - At the slow corner the largest steps in the sweep band are 2.02 MHz (ACQ) and 268.4 kHz (TRK), because the ring's charge per cycle falls with its drive. At the fast corner the DCO draws 4.21 mW.
-- The ff bottom of 442.4 MHz leaves 15 MHz short of the 427 MHz design margin.
+- The 1.86 µm ACQ unit narrows every ACQ span by about 9 % (3.78 to 3.43 % of the frequency in the ff sweep band, dco bench). The sequencer's PVT threshold was set for spans of 2.9 to 9.7 % and has not been checked against the narrower ones.
+- The dco bench now runs 162 transients a corner and took 342, 381 and 358 s of CPU at tt, ss and ff (one run each, two ngspice processes), against about 4 minutes in the plan and 193, 178 and 174 s for the eight ACQ and ten TRK codes swept before.
+- The ff bottom of 442.7 MHz leaves 15.7 MHz short of the 427 MHz design margin.
 - The narrower ring devices raise the flicker noise of each device, relative to its current, by about 2 dB (pmos) and 1 dB (nmos) against the 26/13 µm ring. The jitter estimate has not been redone.
 - The calibration runs of the dco and ring benches are sized for a ring within 1.6 times of the nominal top (1120 MHz at tt). An extracted ring near 0.45 of its schematic frequency would fall outside that, so NOMINAL_TOP must move with the first extraction.
