@@ -156,16 +156,15 @@ def transistor_deck(stop, title, late_s):
     return spicerun.deck(title, "\n".join(body), LEVELS)
 
 
-def in_place(folder, codes, trim):
-    """Frequency of the DCO in the loop less that of the code table, at the table's trk for 600 MHz,
-    and the delays of ref_buf, vpa_div8 and the TDC's smp in place.
+def in_place(folder, codes, trim, trk):
+    """Frequency of the DCO in the loop with trk held at round(trk), the code held, and the delays of
+    ref_buf, vpa_div8 and the TDC's smp in place.
 
     The run is the transistor run itself, cut short, with regT at zero so that trk holds its preset.
     A ring with only kit drivers on its code pins ran 1.2 MHz faster than in the loop at
     ss_1v14_125c, so nothing less than the whole deck serves."""
     folder.mkdir(parents=True, exist_ok=True)
     cosim.compile(folder)
-    trk = trk_for(codes, FCW_FINAL * F_REF)
     preset(folder, codes, trim, FCW_FINAL, FCW_FINAL, 0, trk, FCW_FINAL * F_REF, regt=0.0)
     run_in(folder, "in_place", transistor_deck(IN_PLACE_NS[1] * 1e-9, "loop on transistors with trk held",
                                                PHASE_STEPS * trim["step_s"]))
@@ -176,7 +175,17 @@ def in_place(folder, codes, trim):
     delays = loop_measure.stand_in_delays(rising(time_s, ref_in, vdd), rising(time_s, ref_b, vdd),
                                           rising(time_s, ckv, vdd), rising(time_s, ckv8, vdd),
                                           rising(time_s, smp, vdd), trim["window_s"])
-    return measured - dco_table(codes)[round(trk)], delays
+    return measured, round(trk), delays
+
+
+def refined_preset(codes, held, measured, target):
+    """trk for the target from a run in place at the held code, over the table's local TRK gain."""
+    table = dco_table(codes)
+    low, high = max(held - 1, 0), min(held + 1, 63)
+    gain = (table[high] - table[low]) / (high - low)
+    if not gain > 0:
+        raise spicerun.SimulationError(f"the trk table does not rise about code {held}")
+    return float(min(max(held + (target - measured) / gain, 0.0), 63.0))
 
 
 def run_in(folder, name, text):
@@ -464,10 +473,16 @@ def main():
     print(f"run_cycles = {schedule.cycles}")
 
     # trk and the integral start from the code that gives 600 MHz in place, not on ideal supplies
-    offset, delays = in_place(folder / "in_place", codes, trim)
-    lock_codes = dict(codes, trk_exact=trk_for(codes, FCW_FINAL * F_REF - offset))
+    # the ring in place runs off the table and moves by a little more or less per code than the table
+    # says, so a second run in place at the first estimate refines the preset
+    target = FCW_FINAL * F_REF
+    measured, held, delays = in_place(folder / "in_place", codes, trim, trk_for(codes, target))
+    offset = measured - dco_table(codes)[held]
+    measured, held, _ = in_place(folder / "in_place_refined", codes, trim, trk_for(codes, target - offset))
+    lock_codes = dict(codes, trk_exact=refined_preset(codes, held, measured, target))
     print(f"dco_offset_khz = {offset / 1e3:.1f}")
     print(f"dco_offset_trk_steps = {offset / (codes['trk_gain_khz'] * 1e3):.2f}")
+    print(f"in_place_refined_khz = {(measured - target) / 1e3:.1f}")
     print(f"preset_trk = {lock_codes['trk_exact']:.3f}")
     for name, value in delays.items():
         print(f"in_place_{name[:-2]}_ps = {value * 1e12:.1f}")

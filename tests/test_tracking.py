@@ -94,7 +94,7 @@ def test_a_loop_outside_the_logic_fails(options):
 def test_corner_timing_from_the_table():
     table = CornerTable.load("tt")
     sample, update = tracking.cycle_timing(table, (2, 2))
-    assert sample == pytest.approx(3.7667e-9 * F_REF)
+    assert sample == pytest.approx(3.6754e-9 * F_REF)
     assert update == pytest.approx((4.751e-9 + 1.5 / 600e6 + 0.5e-9) * F_REF)
 
 

@@ -137,17 +137,20 @@ The project needs these tools on the path, as installed on the build machine:
 ## Use
 
 ```
-make loop     # netlists the cells and runs the loop bench at the typical corner
+make loop     # netlists the cells and runs the loop bench at the typical corner (see below)
 make test     # netlists the cells and runs the tests
 make lint     # Verilator lint and a Yosys elaboration with no latch
 make cases    # remakes the model's corner tables in tests/cases from the dco and tdc benches
-make plots    # redraws doc/plots from the bench outputs in build/ (python3 doc/plots.py --only NAME for one)
+make plots LABEL='CI pass of revision 1a2b3c4'  # redraws doc/plots from one signoff run (PLOT_RUN=build/signoff/adpll/spec)
 make crossings  # each block's shortest bench at the crossings of the ranges, into doc/crossings.md
 make fcw-sweep  # a cold start of the model at every FCW code and corner, into doc/fcw_sweep.md (about 12 CPU-minutes a corner)
 make synth      # Yosys on the kit's cells and OpenSTA at the slow and fast corners, into flow/synth_results.md
 ```
 
-Both targets install the Python packages they need. `make signoff` runs `signoff run` on
+`make loop` runs for about 45 minutes with nothing on the screen and then ends in make's Error 1:
+`signoff sim` counts the whole-IP power row as missed, because its figure (power_mw) needs the logic's
+power from the OpenROAD flow, which is not built yet. The figures printed above that line are the
+run's, and the analog part of the power is printed as power_analog_mw. `make loop` and `make test` install the Python packages they need. `make signoff` runs `signoff run` on
 `signoff/dco_core.toml` (dco_core alone, kind analog) and `signoff/adpll.toml` (the whole IP) at
 every corner, and `signoff/pending` lists every row and part that is not met or not built yet, with
 its reason. `.ci/run` prints its own elapsed and CPU time.

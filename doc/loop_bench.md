@@ -12,7 +12,7 @@ of the bench finds its own presets:
 | regT | f_ref over the TRK gain fitted at trk 16, 32 and 48 |
 | cs, va, TDC step, window | `tdc.trim_search`: the trim deck, then one gated cycle of the TDC |
 | T_V | 1/(f · step) |
-| delays of the settling run's stand-ins | the same 40 ns deck: ref_in to ref_b, ckv to ckv8, and smp after the window |
+| smp after the window, for the model | the same 40 ns deck |
 
 The logic is the product RTL (adpll_ctrl) behind `rtl/adpll_cosim.sv`. The wrapper starts the DCO
 on the first reference edge, shows the line the preset trim code and holds the ckr and ckv8 domains in
@@ -24,59 +24,57 @@ cycle, as a register write would arrive a few cycles after it was made.
 
 ## Runs
 
-A transistor loop that runs until settled is the run the specification asks for first. All nine
-leaves, logic_io and the logic cost about 150 ms a time point (about 1,800 PSP devices, every one
-evaluated at every Newton iteration), so a run of a few hundred reference cycles would take many hours
-a corner. The bench therefore makes the two runs that stand in its place.
+One run holds every block as transistors: all nine leaves (spice/adpll_analog.sp), logic_io and the
+logic, each supply through 1 nH and 0.5 Ω with 100 pF of MIM. It is released in lock from preset
+codes, given a reference phase error, run until it has settled, held for ten settled cycles and then
+stepped down in FCW. The same run is then made in the loop model and the two are compared after the
+FCW step.
 
-| Run | Blocks | Content | Figures |
-|---|---|---|---|
-| settling | event stand-ins (benches/models/) for dco_core and dco_buf, vpa_div8, the TDC and its edge blocks, and ref_buf, fitted to the corner's DCO and TDC runs and to the delays of the 40 ns deck; logic_io and the logic | FCW 12 locked from the presets, the reference phase stepped late by four TDC steps at cycle 6, 36 reference cycles | lock_wander_ps, final_phase_error_steps, settling_cycles |
-| transistors | all nine leaves (spice/adpll_analog.sp), logic_io and the logic; each supply through 1 nH and 0.5 Ω with 100 pF of MIM | FCW 12 locked at reset release, stepped down from ckr 5, 13 reference cycles | transistor_count_errors, transistor_wander_ps, locked_wander_steps, ref_spur_dbc, power_analog_mw, correction_gain_ratio |
-| model step | the loop model (model/) around the same logic under cocotb, its DCO from the bench's trk table shifted to the transistors' frequency over their locked cycles, its TDC at the bench's trim code, 16 start delays within one TDC step | the transistor run's presets, release and FCW step | model_error_pct |
+| Cycles (ckr) | Content | Figures |
+|---|---|---|
+| 1 to 2 | released at FCW 12 with trk and the integral at the preset, PHE realigned on the first windows | phase held before the step |
+| 3 | every reference edge from the fourth on arrives two TDC steps late | phase_step_steps |
+| 3 to 2 + S | settling, S fixed per corner in `signoff/adpll.toml` (`--settle`) | settling_cycles, settle_margin_cycles |
+| 3 + S to 13 + S | ten settled cycles | lock_wander_ps, final_phase_error_steps, phase_shift_steps, ref_spur_dbc, power_analog_mw, transistor_count_errors (every cycle) |
+| from 12 + S | the FCW steps down, trk first answers at ckr 13 + S, eight cycles follow | correction_gain_ratio, model_error_pct |
 
-The settling run replaces the TDC, its edge blocks and ref_buf as well as the oscillator and
-dividers, which the specification does not allow, and that stands in `signoff/pending`. Its
-stand-ins take the corner's delays from the 40 ns transistor deck: ref_in to ref_b for ref_buf, ckv to
-ckv8 for vpa_div8 (less its flip-flop's 20 ps), and smp after the window for the TDC. They had held
-100 ps, 40 ps and 0.5 ns at every corner; at ss_1v14_125c the deck gave 329 ps, 380 ps and 1.28 ns.
+The reference is a PWL source, so the late edges land exactly. The phase of the DCO is read on its
+edges: at each reference edge, the DCO's phase (ckv rising edges, linear between them) less FCW cycles
+a reference cycle, in TDC steps. That reading works at any FCW, whole or fractional, and the lock
+wander is its peak-to-peak over the ten settled cycles. The run has settled from the first cycle
+after the step from which this phase stays within a quarter step of its mean over the settled
+cycles; settle_margin_cycles is the number of cycles between that and the first settled cycle, and
+must not be negative. final_phase_error_steps is the loop's own phase error over the settled cycles
+as its TDC reads it (PHE times T_V); the DCO's phase itself can come to rest up to about a step from
+where it was before the reference moved, since the TDC cannot tell positions within a step
+(phase_shift_steps).
 
-The transistor run starts in lock. The supplies ramp up in 2 ns and the co-simulation wrapper holds
-dco_en low until the first edge of ref_b, as RESET does on the chip, because a ring that powers up
-enabled can settle in its common-mode state. The trk preset is the code table's trk for 600 MHz
-shifted by the offset of the DCO in the loop. That offset comes from the transistor deck itself, cut
-to 40 ns with regT at zero so that trk holds the table's code, over 25 to 40 ns. Reduced decks did
-not serve: a deck of the DCO with kit drivers on its code pins read 250 kHz low at tt from its coarser
-time step, and 1.2 MHz high at ss_1v14_125c for a reason inside logic_io that was not found
-(doc/failures/loop.md).
+The trk preset is the code table's trk for 600 MHz shifted by the offset of the DCO in the loop, from
+the transistor deck cut to 40 ns with regT at zero so that trk holds the table's code. The supplies
+ramp up in 2 ns and the wrapper holds dco_en low until the first edge of ref_b, as RESET does on the
+chip. preset_error_codes is the time-weighted trk over the settled cycles less the preset.
 
-The locked cycles are the reference edges read at ckr 2 to 6, four cycles. Over them the bench takes
-the wander (peak-to-peak delay from reference edge to DCO edge, also in TDC steps), the spur and the
-analog power. The FCW steps down at ckr 5, so trk first moves at ckr 6. The step is 1/8, or the
-largest multiple of 1/256 within 80 % of half the TRK range at the corner's regT where that is less
-(fcw_step_lsb), because the logic restarts at PVT after a larger change. A step of 1/16 had moved trk
-by only 1.2 codes at ss_1v14_125c, where the ring also drifted up by about 0.2 MHz over the run, and
-the ratio came out at 0.495. The correction is
-judged on the DCO itself: its frequency from the ring taps over the last two reference cycles, less
-that over the locked cycles, divided by the change of the time-weighted trk code over the same spans,
-and over the TRK gain of the corner's code table. A TRK bank that is cut gives a ratio near zero and
-a reversed one a negative ratio, while a reference ramp alone still moves trk. The count is checked
-on every cycle (the VPA count advance against the DCO edges between cks edges).
+The FCW steps down by 1/8, or by the largest multiple of 1/256 within 80 % of half the TRK range at
+the corner's regT where that is less (fcw_step_lsb), because the logic restarts at PVT after a larger
+change. The correction is judged on the DCO itself: its frequency from the ring taps over the last
+two reference cycles, less that over the settled cycles, divided by the change of the time-weighted
+trk code over the same spans, and over the TRK gain of the corner's code table. A TRK bank that is
+cut gives a ratio near zero and a reversed one a negative ratio, while a reference ramp alone still
+moves trk.
 
-The model step compares the phase response on the DCO's output, not on the phase error, because
-just after an FCW step PHE is mostly the reference ramp that the step imposes. In each run the DCO
-phase at the reference edges of ckr 2 to 6 gives a line, and the deviation of the DCO phase from
-that line at every later reference edge is taken in seconds of the locked period (step_transistor_ps_N
-and step_model_ps_N). model_error_pct is the largest difference of the two deviations over the
-transistors' largest deviation. Two choices set the model's starting state from the transistor run's
-cycles before the step, and nothing after it. The model's DCO runs at the frequency that the
-transistors' ring ran at over the locked cycles, at their time-weighted trk code (model_offset_khz
-against the code table), because the in-place offset is taken several codes away from the preset.
-And since where the DCO sits within a TDC step decides when the quantised PHE moves, the model runs
-with its DCO started at 16 delays evenly within one step and keeps the run whose PHE over ckr 2 to 5
-matches the transistors' trace, the middle of the longest run of matches (model_shift_steps,
-model_phe_mismatch). smp follows the window by the in-place run's delay; it moves only the count's
-sampling time. The attempts that led here are in doc/failures/loop.md.
+The model run compares the phase response on the DCO's output, not on the phase error, because just
+after an FCW step PHE is mostly the reference ramp that the step imposes. In each run the DCO phase at
+the reference edges of the settled cycles gives a line, and the deviation of the DCO phase from that
+line at every later reference edge is taken in seconds of the locked period (step_transistor_ps_N and
+step_model_ps_N). model_error_pct is the largest difference of the two deviations over the
+transistors' largest deviation. The model's DCO runs at the frequency that the transistors' ring ran
+at over the settled cycles, at their time-weighted trk code (model_offset_khz against the code
+table), and since where the DCO sits within a TDC step decides when the quantised PHE moves, the
+model runs with its DCO started at 16 delays evenly within one step (four processes) and keeps the
+run whose PHE over the settled cycles matches the transistors' trace (model_shift_steps,
+model_phe_mismatch). The kept model run also gives model_settling_cycles, measured as for the
+transistors. smp follows the window by the in-place run's delay. The attempts that led here are in
+doc/failures/loop.md.
 
 ## CPU time
 

@@ -85,6 +85,42 @@ With that placement and every code swept, the largest ACQ step in the tt sweep b
 
 The remaining spread is the bit 0 unit on p2 against the pair on p1 and n1 (at tt the steps from even codes are about 158 kHz and the carries into bit 1 about 133 kHz) and the tap's timing noise, about 0.05 of a TRK step rms a code with three periods measured.
 
+## Code table against the DCO in the loop
+
+The code table was measured on a deck that held the DCO on ideal supplies, drove its codes from ideal sources, loaded ckv and ckv_d with one sg13g2_inv_2 each and started from the operating point. In the loop the ring ran −757, +703 and −1573 kHz off that table at tt, ss_1v14_125c and ff_1v26_m40c, which is 5, 3 and 17 TRK steps (in-place run of the loop bench in the CI pass of revision 432ed09; a scratch driver that calls `dco_codes.find_codes` and `loop.in_place` as the bench does gave the same −756.5 kHz at tt). Scratch decks of the DCO at the loop's codes, each with one part of the loop's surroundings added, sorted the difference out. They were run ad hoc on the schematic at tt with pvt 21 and acq 16, and each frequency is taken from the ring taps over 25 to 40 ns.
+
+| Deck | trk | Frequency (MHz) | Change (kHz) |
+|---|---|---|---|
+| table deck: operating point, ideal supplies and sources, 57.5 steps a period | 32 | 600.499 | |
+| powered up from zero, en after the supply ramp | 32 | 601.608 | +1109 |
+| the same at 50 steps a period, as in the transistor deck | 32 | 601.374 | −234 |
+| powered up, with kit buffers on the code pins and en | 32 | 601.608 | 0 |
+| powered up, with the next stages on ckv and ckv_d | 32 | 601.610 | +2 |
+| powered up, with every supply through 1 nH, 0.5 Ω and 100 pF | 32 | 600.572 | −1036 |
+| powered up, package, the next stages against inverters | 28 | 599.861 against 599.928 | −67 |
+| the loop's surroundings at 50 steps, codes held from power-up | 28 | 599.623 | |
+| the same, codes stepped from pvt 16, acq 16, trk 32 at 15.8 ns | 28 | 599.158 | −465 |
+| the same without the package's 1 nH | 28 | 599.068 | −90 |
+| the loop itself, transistor deck cut to 40 ns | 28 | 599.227 | |
+
+KLU left the frequency unchanged to 0.1 kHz. The table runs also read the ring in its first 12 ns, while it was still 0.1 to 0.2 MHz fast. Three causes make up the offset. The package drops vdd_dco by 1.1 mV under the ring's 2.3 mA at tt, and the ring loses about 0.9 MHz a millivolt. The transistor deck takes 50 time steps a 600 MHz period where the table took 57.5, and trap reads a ring about 0.23 MHz slower at 50 (0.22 MHz at ff_1v26_m40c, ad hoc runs). And the bottom plate of a bank unit whose switch is off floats, so its level is set by its history.
+
+The plate of an off unit is held only by its capacitor to the ring node and by the junction and leakage of its switch. Powered up from zero, a unit that is off from the start swings its plate between about 0 V and vdd (0.03 to 1.13 V at tt). At the operating point with en low, the plates sit at vdd, and those on ring nodes that the stopped ring holds low are driven above vdd by the first swings until the switch conducts backwards, which leaves them swinging from 0.42 to 1.54 V. A unit switched off while the ring runs starts from vdd too, so it should end in one state or the other as its node was high or low at that moment (not probed). The higher plate leaves less reverse bias on the switch junction, so the unit loads the ring more: with every plate low the ring at pvt 21, acq 16 and trk 32 ran 1.1 MHz faster than with half of them high. In the loop deck the logic holds the sequencer's reset codes (pvt 16, acq 16, trk 32) until the release at the first fall of ckr after 5 ns (15.7 ns at tt), and only then loads the preset, so the units that the preset turns off have half their plates high, while those off since reset keep theirs low. This is the likely reason, rather than logic_io's cells, why a reduced deck with its codes held from power-up read 1.2 MHz above the loop at ss_1v14_125c (loop design failures, "Offset of a reduced deck at the slow corner"); that deck was not rerun. At 125 °C the switch leakage is far larger and may move the plates within a run; neither that nor the drift of the ss ring over the transistor run was checked.
+
+A table deck that holds the DCO as it sits in the loop was built and run: edge_aligner with its en low and ref_buf on ckv, vpa_div8 and post_div counting on ckv_d with clk_out into 200 fF of MIM, the wires of the analog top, the codes and en from sg13g2_buf_1 on vdd_logic, every supply through the package, and each run powered up from zero, enabled at the reset codes and stepped to the point's codes at 5 ns while the ring runs, with the waveforms kept from 10 ns on. Against that table the in-place offset came out as follows (loop bench's code search and in-place run called from a scratch driver, schematic; direct means against the table's own run at the held code, where dco_offset_khz interpolates the table between trk 16 and 32).
+
+| Corner | TRK step (kHz) | dco_offset_khz before | with the loaded deck | in TRK steps | against the direct run | the transistor deck at 57.5 steps, against the direct run |
+|---|---|---|---|---|---|---|
+| tt | 154.2 | −756.5 | −374.2 | −2.43 | −234 kHz | +9 kHz |
+| ss_1v14_125c | 245.9 | +703.3 | −602.3 | −2.45 | −350 kHz | −70 kHz |
+| ff_1v26_m40c | 92.5 | −1572.9 | −200.0 | −2.16 | −225 kHz | −29 kHz |
+
+The offset left with the loaded deck is mostly the transistor deck's time step: the same in-place runs at 57.5 steps a period agreed with the table's runs at the held code to 9, 70 and 29 kHz, 0.06, 0.29 and 0.32 TRK steps. The rest of dco_offset_khz came from the interpolation across the carry into trk bit 5 (TRK_LIST of the loop bench's code search has no 31): at tt the table's run at trk 31 gave 599.912 MHz where the line between trk 16 and 32 gives 600.053 MHz.
+
+The loaded deck was not kept. The dco bench at tt took 1,583 s of user time against 192 s, because the next stages and the 10 ns before each run's waveform each more than double a run, and the model bench's table runs, the loop bench's code search and the ACQ fault's reruns of the dco bench would pay the same factor, far beyond the CI budget of 240 CPU-minutes. It also carried the history of the loop's preset into the table, with a step that the bank does not have: at the reset codes a unit of the top bit that is off since power-up keeps its plate low, so at tt the TRK step from 31 to 32 read 306 kHz against 166 kHz. The dco bench and the model's tables therefore still run the DCO on ideal supplies and sources, and the loop bench presets trk from its in-place run, which holds the loop's own history. That offset is listed in signoff/pending (dco_table_loads).
+
+The fix belongs in dco_core: an off unit needs a defined plate level, for example a weak path to vdd, so that the table no longer depends on the order in which the codes were set. Until then a table describes the ring for one history of its codes only, and at fixed codes the ring differed by 1.1 MHz at tt between two histories.
+
 ## Open items
 
 - Band overlap is 25.3 % at tt (24.9 % at ss, 24.7 % at ff), under the 40 % design target, for the reasons given above.

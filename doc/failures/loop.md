@@ -40,7 +40,7 @@ That first in-place run held the DCO, the package network, kit buffers on the co
 
 ## Offset of a reduced deck at the slow corner
 
-With the table's step the reduced deck agreed with the loop at tt (600.18 against 600.20 MHz at trk 37), but not at ss_1v14_125c. In the first CI run of the narrowed ring it read +2.26 MHz, while the transistor run at the preset trk of 26 ran at 598.80 MHz, 1.2 MHz below what the reduced deck gave at that code (599.96 MHz), so PHE rose to 2.5 steps in the locked cycles and trk moved by only 0.13 codes after the FCW step, too little to judge the correction. Two ad hoc runs at ss with pvt 28, acq 14 and trk 26 located the difference: the whole analog top with kit drivers on its code pins gave 599.75 MHz, and the transistor deck with logic_io and the logic in d_cosim, with regT at zero so that trk held, gave 598.80 MHz, as the loop did. The cause inside logic_io was not found. The offset is now measured with the transistor run itself, cut to 40 ns with regT at zero, over 25 to 40 ns.
+With the table's step the reduced deck agreed with the loop at tt (600.18 against 600.20 MHz at trk 37), but not at ss_1v14_125c. In the first CI run of the narrowed ring it read +2.26 MHz, while the transistor run at the preset trk of 26 ran at 598.80 MHz, 1.2 MHz below what the reduced deck gave at that code (599.96 MHz), so PHE rose to 2.5 steps in the locked cycles and trk moved by only 0.13 codes after the FCW step, too little to judge the correction. Two ad hoc runs at ss with pvt 28, acq 14 and trk 26 located the difference: the whole analog top with kit drivers on its code pins gave 599.75 MHz, and the transistor deck with logic_io and the logic in d_cosim, with regT at zero so that trk held, gave 598.80 MHz, as the loop did. The cause inside logic_io was not found then. A later study of the code table's deck found that the bottom plates of off bank units float and keep the level of their code history, and that the loop's wrapper holds the reset codes until the release, which moved the ring by 465 kHz at tt against codes held from power-up; that is the likely cause, though this reduced deck was not rerun (doc/failures/dco.md, "Code table against the DCO in the loop"). The offset is now measured with the transistor run itself, cut to 40 ns with regT at zero, over 25 to 40 ns.
 
 ## DCO stuck at power-up in the transistor run
 
@@ -139,3 +139,26 @@ whole logic). The step model failed there too, since its table knows only the pr
 release the wrapper now shows the line the preset trim, the code that TRIM would have chosen long
 before TRK, and the step model forces the same on its cs and va outputs. At tt the preset is the
 mid code, so the typical runs did not show it.
+
+## Settling of the whole transistor run
+
+The whole transistor run was first built with the reference stepped three TDC steps late at the fifth
+edge and ten cycles allowed for settling before the ten settled cycles (31 cycles, loop bench at tt,
+schematic, 2,269 s of ngspice time). The DCO's phase, read on its edges, held the step for four
+cycles, fell about a quarter step a cycle and then crept: 1.08 steps 12 cycles after the step, 0.52
+after 16 and 0.24 after 20, so the run settled within a quarter step only after 21 cycles
+(settle_margin_cycles −11). Over the ten "settled" cycles the phase still fell by 1.3 steps, which
+failed transistor_locked_phase (1.297 steps against 1), and the line through them, on which the FCW
+step's response is read, was bent by the tail: model_error_pct came out at 73.6 %. The model run of
+the same sequence, on the bench's own tables, also settled in 21 cycles, so the loop does what the
+model says. The slow part is the integral path's pole (ρ_T of 1/1024 with the pipelined proportional
+path), and the plan's 28 to 32 cycles had assumed about ten cycles to settle.
+
+A phase error of two steps does not settle faster once quantisation is counted. Model runs of the
+sequence with the reference two steps late at the fourth edge, at eight sub-step starting phases,
+settled within a quarter step in 11 to 24 cycles at tt, 14 to 35 at ss_1v14_125c and 12 to 19 at
+ff_1v26_m40c (ad hoc runs on the tables of the CI pass of revision 432ed09). The spread comes from the
+TDC: once the error is inside a step the loop moves only when the quantised reading changes, and
+the settled phase can lie up to about a step from where it was before the step, so the row on the
+settled phase error is the loop's own reading of it (PHE times T_V) and the shift of the DCO's phase
+is printed beside it.

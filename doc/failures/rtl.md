@@ -100,3 +100,14 @@ At ss, FCW 0xA51 and 0xBE3 end in cal_fail (the FCW sweep at revision 1d82347, m
 ## ACQ moving a band at ff (open)
 
 At ff, FCW 0x99E (the FCW sweep at revision 1d82347, model) locked at 5.07 µs, over the 5 µs limit. PVT chose band 4, ACQ spent 82 cycles, moved to band 3 and settled at acq 6, and TRIM began at 2.86 µs where other codes begin near 2 µs. This is the count quantisation of PVT's last trials (±1.1 %) named in the PVT threshold note above. Not repaired.
+
+## Logic bench on the re-placed DCO's tables
+
+The corner tables were remade (`make cases` steps, schematic) after the bank units of dco_core were
+re-placed for even TRK steps and the ACQ unit shrunk to 5.5 fF. On them four cases of the logic bench
+fail that passed on the tables before: at ff the largest accepted FCW step down (at nominal gain and
+with the TRK gain moved to 0.75 and 1.25 after lock) loses lock 0.33 to 0.37 µs after the step, and the
+relock after a reference stop at FCW 10.5 with a drift of −8 % ends in cal_fail. At ff the TRK step
+rose from 92 to 101 kHz and the ACQ spans fell by about 9 %, and the bounds that the logic takes
+for the accepted step and for the PVT threshold were set on the earlier tables (doc/logic.md). The
+causes were not traced; the four cases are listed misses of the bench (tests/logic/listed_misses.txt).

@@ -1,0 +1,45 @@
+# Planted fault failures
+
+One of the circuit faults must move a row of the model. It is planted in dco_core, whose tables the model reads, and each candidate slip is simulated at ss_1v14_125c before it is planted, because the jitter row holds at that corner only. The figures below are schematic and come from the model bench (`signoff sim signoff/adpll.toml model --corner ss_1v14_125c`) and the dco bench at the same corner, on revision 33b308a, clean and with the slip applied to cells/dco_core.sch. The clean run repeated the figures of the last CI pass exactly.
+
+## Ring devices at minimum length
+
+The first candidate drew the 32 ring devices (the main and cross-coupled inverters) at 0.13 µm in place of 0.26 µm. It left every row of the model met at the slow corner, the jitter row by 0.5 ps.
+
+| Figure at ss_1v14_125c | Clean | Ring at 0.13 µm |
+|---|---|---|
+| jitter_ps (row, at most 15) | 10.60 | 14.47 |
+| jitter_quantisation_ps | 8.55 | 13.48 |
+| jitter_dco_white_ps | 4.20 | 4.99 |
+| jitter_dco_flicker_ps | 3.98 | 7.20 |
+| jitter_dco_in_total_ps | 5.23 | 8.12 |
+| dco_l_1mhz_dbc | −101.16 | −96.80 |
+| dco_white_jitter_fs | 274.6 | 331.3 |
+| dco_flicker_h | 3.32e-10 | 1.02e-9 |
+| lock_time_us (row, at most 5) | 4.49 | 4.65 |
+| bandwidth_mhz (row, 0.5 to 2) | 1.436 | 1.275 |
+| peaking_db (row, at most 1.5) | 0.566 | 0.587 |
+| dco fmin_mhz, fmax_mhz | 184.7, 786.5 | 286.5, 1466.7 |
+| dco band_overlap_pct | 30.6 | 29.8 |
+| dco trk_step_khz | 278.4 | 204.4 |
+| dco power_mw near 600 MHz | 1.69 | 2.39 |
+
+The short ring is noisier, but the loop removes most of it. The main inverters carry most of the flicker (82 to 89 %), and at half their gate area the flicker level rose 3.1 times and L(1 MHz) rose by 4.4 dB. The loop high-passes the DCO, and the DCO's coherent part of the jitter rose only from 5.23 to 8.12 ps. The quantisation part rose from 8.55 to 13.48 ps although the TRK step fell, to 185 kHz a code against 239 kHz (mean slope in the model's table). The step is not the cause, since the clean table with its TRK steps scaled by 0.774 gave 7.46 ps of quantisation in an ad hoc run of the jitter case (last section). The quantisation part depends on where 600 MHz falls between two trk codes, and the larger DCO noise of the short ring dithers the code, so that the total stays between 13.6 and 14.5 ps at the four positions tried (table below). The ring's length sets only the DCO part, which is too small to carry the row past 15 ps.
+
+The slip is caught, but at the fast corner and not on the jitter row. At ff_1v26_m40c the short ring runs from 705.5 MHz to 3.04 GHz, so the dco bench misses dco_fmin (at most 450 MHz). The model bench there locks at none of the 25 FCW codes, because the lowest band starts above the 600 MHz of FCW 12. It stops with no lock time and no transfer, so lock_time, bandwidth and peaking are not measured at that corner.
+
+## TRK unit at twice its width
+
+The slip that replaced it draws both cap_cmim of every TRK unit 2.28 µm wide in place of 1.14 µm. The dco bench gave a TRK step of 630.2 kHz (278.4 kHz clean) with fmin, fmax and band_overlap met (180.5 MHz, 746.8 MHz and 46.6 %). The model bench gave 32.54 ps of jitter, 31.77 ps of it quantisation, and a lock time of 5.55 µs at FCW 0xBEE. The bandwidth (1.338 MHz) and the peaking (0.721 dB) stayed met, because GAIN scales regT to the measured step. The trk code is still rounded to whole codes, and a code held for one reference cycle now moves the phase by 18.8 ps (8.0 ps clean). One TDC step of phase error (104.7 ps) gives 0.52 of a code on the proportional path (1.23 clean), so the code cannot follow the TDC and the loop settles into a wider limit cycle. The clean table with its TRK steps scaled by 2.26 gave 25.21 ps of quantisation in the same kind of ad hoc run, so the step accounts for most of the rise. The DCO noise itself did not change (L(1 MHz) −101.28 dBc/Hz).
+
+## Position of the target between trk codes
+
+The jitter case was run again on each bench's table with every trk code moved by a fraction of a step, with the DCO noise levels of that bench run. These are ad hoc model runs of `model/jitter_case.py` (fixed seed, the ideal period for the noise), and the column at 0 for the clean table repeats the bench within 0.1 ps. Figures are the jitter and, in parentheses, its quantisation part, in ps.
+
+| Table | 0 | 0.25 step | 0.5 step | 0.75 step |
+|---|---|---|---|---|
+| Clean | 10.68 (8.55) | 12.85 (16.93) | 18.95 (18.78) | 18.46 (12.10) |
+| Ring at 0.13 µm | 14.47 (13.48), bench | 14.44 (7.38) | 14.02 (15.09) | 13.58 (14.26) |
+| TRK unit at twice its width | 32.54 (31.77), bench | 31.88 (23.98) | 20.60 (23.27) | 20.56 (21.48) |
+
+The TRK fault misses the row at all four positions. The clean design misses it at two of them. Half a TRK step is about 120 kHz, which the ring moves for about 0.1 mV of supply, so the 10.60 ps of the bench is one point of a range that reaches 19 ps. The first-order ΣΔ on the trk fraction, held in reserve for this case in the jitter budget of the architecture (litetdcpll architecture, Jitter and power budgets), is not built.
