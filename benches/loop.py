@@ -31,6 +31,9 @@ FIRST_REFERENCE = 2.5e-9
 PHASE_EDGE = 3
 PHASE_STEPS = 2
 SETTLED = 10
+# the step run: locked from the release, the FCW written at ckr 5, so trk first moves at ckr 6
+LOCKED_FROM = 2
+STEP_AT = 5
 # with the pipeline cut of the tracking path, trk answers the FCW step a cycle late, and fewer than
 # eight cycles after it left a response of about 10 ps, on which one bank step read as 40 % error
 AFTER_STEP = 8
@@ -83,20 +86,28 @@ def supply_network():
 
 
 class Schedule:
-    """Reference cycles of the run, counted as ckr counts them: the phase step, the settled cycles
-    (read at ckr locked_from to step_at + 1), the FCW write at ckr step_at and the cycles after it."""
+    """Reference cycles of a transistor run, counted as ckr counts them, and the edges read at
+    ckr locked_from to locked_to as its locked or settled cycles. With settle, the settling run: the
+    reference late from PHASE_EDGE on, settle cycles, then SETTLED settled cycles. Without, the step
+    run: started in lock, four locked cycles, the FCW write at ckr STEP_AT and AFTER_STEP cycles."""
 
-    def __init__(self, settle):
-        if not isinstance(settle, int) or settle < 1:
-            raise ValueError(f"settle must be a whole number of cycles, got {settle!r}")
-        self.settle = settle
-        self.locked_from = PHASE_EDGE + settle
-        self.step_at = self.locked_from + SETTLED - 1
-        self.cycles = self.step_at + AFTER_STEP
+    def __init__(self, settle=None):
+        if settle is None:
+            self.settle, self.late = None, False
+            self.locked_from, self.step_at = LOCKED_FROM, STEP_AT
+            self.locked_to = STEP_AT + 1
+            self.cycles = STEP_AT + AFTER_STEP
+        else:
+            if isinstance(settle, bool) or not isinstance(settle, int) or settle < 1:
+                raise ValueError(f"settle must be a whole number of cycles, got {settle!r}")
+            self.settle, self.late = settle, True
+            self.locked_from, self.step_at = PHASE_EDGE + settle, None
+            self.locked_to = self.locked_from + SETTLED
+            self.cycles = self.locked_to + 1
         self.stop = FIRST_REFERENCE + self.cycles / F_REF + 2e-9
 
     def locked(self):
-        return range(self.locked_from, self.step_at + 2)
+        return range(self.locked_from, self.locked_to + 1)
 
 
 def settle_cycles(argv, corner):
@@ -263,6 +274,8 @@ def preset(folder, *args, **options):
 
 
 def transistor_presets(codes, trim, schedule):
+    if schedule.late:
+        return preset_values(codes, trim, FCW_FINAL, FCW_FINAL, 0, codes["trk_exact"], FCW_FINAL * F_REF)
     fcw = step_fcw(regt_of(codes["trk_gain_khz"]))
     return preset_values(codes, trim, FCW_FINAL, fcw, schedule.step_at, codes["trk_exact"], FCW_FINAL * F_REF)
 
@@ -271,8 +284,9 @@ def transistor_run(folder, codes, trim, schedule):
     folder.mkdir(parents=True, exist_ok=True)
     cosim.compile(folder)
     cosim.write_preset(folder, **transistor_presets(codes, trim, schedule))
-    return run_in(folder, "transistors", transistor_deck(schedule.stop, "loop on transistors from a phase step",
-                                                         PHASE_STEPS * trim["step_s"]))
+    late = PHASE_STEPS * trim["step_s"] if schedule.late else 0.0
+    title = "loop on transistors from a phase step" if schedule.late else "loop on transistors, FCW step"
+    return run_in(folder, folder.name, transistor_deck(schedule.stop, title, late))
 
 
 def model_step_run(folder, codes, trim, offset, smp_settle, transistor_phe, schedule):
@@ -294,7 +308,7 @@ def model_step_run(folder, codes, trim, offset, smp_settle, transistor_phe, sche
              "smp_delay_s": trim["window_s"] + smp_settle}
     data = {"preset": transistor_presets(codes, trim, schedule), "table": table,
             "first_reference_s": FIRST_REFERENCE, "stop_s": schedule.stop,
-            "phase_step_s": PHASE_STEPS * trim["step_s"], "phase_step_edge": PHASE_EDGE}
+            "phase_step_s": PHASE_STEPS * trim["step_s"] if schedule.late else 0.0, "phase_step_edge": PHASE_EDGE}
     # processes, not threads: the cocotb runner swaps sys.stdout while it runs
     jobs = [(folder / f"shift_{shift}", dict(data, dco_delay_s=shift * trim["step_s"] / SHIFTS))
             for shift in range(SHIFTS)]
@@ -374,43 +388,73 @@ def count_errors(records, cks_edges, ckv_edges):
     return errors
 
 
-def analyse_transistors(folder, vdd, preset_trk, trk_gain_hz, step_s, schedule, fcw):
-    """Count over every cycle; settling from the phase step; wander, spur and power over the settled
-    cycles; then the DCO's own frequency change per trk code after the FCW step, against the TRK
-    gain of the code table."""
+def run_edges(folder, vdd, schedule):
+    """Waves, trace and edges of a transistor run, with the reference edges of its locked cycles."""
     time_s, ref_in, ckv, cks, i_vdd, i_dco, tap_p, tap_n, *_ = waves(folder)
     records = cosim.read_trace(folder)
-    ckv_edges = rising(time_s, ckv, vdd)
-    errors = count_errors(records, rising(time_s, cks, vdd), ckv_edges)
-    ref_edges = rising(time_s, ref_in, vdd)
-    taps = edges.crossings(time_s, tap_p - tap_n, 0.0, "rise")
     by_ckr = {record.ckr: record for record in records}
     missing = [ckr for ckr in schedule.locked() if ckr not in by_ckr]
     if missing:
-        raise spicerun.SimulationError(f"transistor run has no ckr {missing}")
+        raise spicerun.SimulationError(f"{folder.name}: no ckr {missing}")
+    ckv_edges = rising(time_s, ckv, vdd)
+    ref_edges = rising(time_s, ref_in, vdd)
+    run = {"time": time_s, "i_vdd": i_vdd, "i_dco": i_dco, "records": records, "by_ckr": by_ckr,
+           "ckv": ckv_edges, "ref": ref_edges, "taps": edges.crossings(time_s, tap_p - tap_n, 0.0, "rise"),
+           "errors": count_errors(records, rising(time_s, cks, vdd), ckv_edges)}
+    run["locked"] = [edge_read_at(ref_edges, by_ckr[ckr].time_ns * 1e-9) for ckr in schedule.locked()]
+    return run
 
-    # settled: the reference edges read at ckr locked_from to step_at + 1; the stepped FCW first moves
-    # trk at ckr step_at + 1
-    locked = [edge_read_at(ref_edges, by_ckr[ckr].time_ns * 1e-9) for ckr in schedule.locked()]
+
+def analyse_settling(folder, vdd, preset_trk, step_s, schedule, fcw):
+    """Settling from the phase step; wander, the loop's phase error, spur and power over the settled
+    cycles; the count over every cycle."""
+    run = run_edges(folder, vdd, schedule)
     try:
-        settle = settling(ref_edges, ckv_edges, fcw, step_s, locked)
+        settle = settling(run["ref"], run["ckv"], fcw, step_s, run["locked"])
     except ValueError as error:
         raise spicerun.SimulationError(f"settling: {error}") from error
-    ref_locked = ref_edges[locked[0]:locked[-1] + 1]
-    ckv_locked = ckv_edges[(ckv_edges >= ref_locked[0]) & (ckv_edges <= ref_locked[-1])]
+    ref_locked = run["ref"][run["locked"][0]:run["locked"][-1] + 1]
+    ckv_locked = run["ckv"][(run["ckv"] >= ref_locked[0]) & (run["ckv"] <= ref_locked[-1])]
     start, stop = ref_locked[0], ref_locked[-1]
-    power = (loop_measure.average_power_mw(time_s, i_vdd, vdd, start, stop)
-             + loop_measure.average_power_mw(time_s, i_dco, vdd, start, stop))
-    wander = loop_measure.lock_wander_ps(ref_locked, ckv_edges, fcw, len(ref_locked))
-    # the loop's own phase error as its TDC reads it, over the settled cycles; the DCO's phase
-    # itself may come to rest up to about a step from where it was before the phase step, since the
-    # TDC cannot tell positions within a step
-    locked_phe = max(abs(by_ckr[ckr].phe) * by_ckr[ckr].t_v for ckr in range(schedule.locked_from, schedule.step_at + 1))
+    power = (loop_measure.average_power_mw(run["time"], run["i_vdd"], vdd, start, stop)
+             + loop_measure.average_power_mw(run["time"], run["i_dco"], vdd, start, stop))
+    wander = loop_measure.lock_wander_ps(ref_locked, run["ckv"], fcw, len(ref_locked))
+    # the loop's own phase error as its TDC reads it; the DCO's phase itself may come to rest up to
+    # about a step from where it was before the phase step, since the TDC cannot tell positions
+    # within a step
+    by_ckr = run["by_ckr"]
+    locked_phe = max(abs(by_ckr[ckr].phe) * by_ckr[ckr].t_v for ckr in schedule.locked())
+    trk_locked = loop_measure.held_mean([record.time_ns * 1e-9 for record in run["records"]],
+                                        [record.trk for record in run["records"]], round(preset_trk), start, stop)
+    return run["errors"], {
+        "phase_step_steps": f"{settle['phase_step_steps']:.3f}",
+        "settling_cycles": settle["settling_cycles"],
+        "settle_margin_cycles": settle["settle_margin_cycles"],
+        "final_phase_error_steps": f"{locked_phe:.3f}",
+        "phase_shift_steps": f"{settle['phase_shift_steps']:.3f}",
+        "lock_wander_ps": f"{wander:.2f}",
+        "locked_cycles": ref_locked.size - 1,
+        "transistor_wander_ps": f"{wander:.2f}",
+        "locked_wander_steps": f"{wander * 1e-12 / step_s:.3f}",
+        "ref_spur_dbc": f"{loop_measure.ref_spur_dbc(ckv_locked, F_REF)[0]:.1f}",
+        "power_analog_mw": f"{power:.3f}",
+        "locked_mhz": f"{loop_measure.mean_frequency(run['taps'], start, stop) / 1e6:.4f}",
+        "preset_error_codes": f"{trk_locked - preset_trk:.2f}"}
+
+
+def analyse_step(folder, vdd, preset_trk, trk_gain_hz, step_s, schedule):
+    """The step run's locked cycles, then the DCO's own frequency change per trk code after the FCW
+    step against the TRK gain of the code table, and its output phase after the step."""
+    run = run_edges(folder, vdd, schedule)
+    ref_edges, taps, records = run["ref"], run["taps"], run["records"]
+    start, stop = ref_edges[run["locked"][0]], ref_edges[run["locked"][-1]]
+    wander = loop_measure.lock_wander_ps(ref_edges[run["locked"][0]:run["locked"][-1] + 1], run["ckv"], FCW_FINAL,
+                                         len(run["locked"]))
 
     # correction: the last two reference cycles that have DCO edges after them
     ref_usable = ref_edges[ref_edges < taps[-1]]
     if ref_usable.size < 3 or ref_usable[-3] <= stop:
-        raise spicerun.SimulationError("transistor run ends before two cycles after the FCW step")
+        raise spicerun.SimulationError("step run ends before two cycles after the FCW step")
     after_start, after_stop = ref_usable[-3], ref_usable[-1]
     change_times = [record.time_ns * 1e-9 for record in records]
     codes = [record.trk for record in records]
@@ -420,41 +464,22 @@ def analyse_transistors(folder, vdd, preset_trk, trk_gain_hz, step_s, schedule, 
     trk_locked = loop_measure.held_mean(change_times, codes, initial, start, stop)
     trk_after = loop_measure.held_mean(change_times, codes, initial, after_start, after_stop)
     gain = loop_measure.code_gain(f_locked, trk_locked, f_after, trk_after)
-    response = step_response(ref_edges, ckv_edges, {record.ckr: record.time_ns * 1e-9 for record in records},
+    response = step_response(ref_edges, run["ckv"], {record.ckr: record.time_ns * 1e-9 for record in records},
                              schedule)
-    settled = {"frequency_hz": f_locked, "trk": trk_locked,
-               "phe": {record.ckr: record.phe for record in records}}
-    return response, settled, {
-        "phase_step_steps": f"{settle['phase_step_steps']:.3f}",
-        "settling_cycles": settle["settling_cycles"],
-        "settle_margin_cycles": settle["settle_margin_cycles"],
-        "final_phase_error_steps": f"{locked_phe:.3f}",
-        "phase_shift_steps": f"{settle['phase_shift_steps']:.3f}",
-        "lock_wander_ps": f"{wander:.2f}",
-        "transistor_count_errors": errors,
-        "locked_cycles": ref_locked.size - 1,
-        "transistor_wander_ps": f"{wander:.2f}",
-        "locked_wander_steps": f"{wander * 1e-12 / step_s:.3f}",
-        "ref_spur_dbc": f"{loop_measure.ref_spur_dbc(ckv_locked, F_REF)[0]:.1f}",
-        "power_analog_mw": f"{power:.3f}",
-        "locked_mhz": f"{f_locked / 1e6:.4f}",
-        "preset_error_codes": f"{trk_locked - preset_trk:.2f}",
+    locked = {"frequency_hz": f_locked, "trk": trk_locked, "phe": {record.ckr: record.phe for record in records}}
+    return run["errors"], response, locked, {
+        "step_locked_wander_ps": f"{wander:.2f}",
+        "step_locked_mhz": f"{f_locked / 1e6:.4f}",
         "trk_change_codes": f"{trk_after - trk_locked:.2f}",
         "correction_khz_per_code": f"{gain / 1e3:.2f}",
         "correction_gain_ratio": f"{gain / trk_gain_hz:.3f}"}
 
 
-def model_settling(model, step_s, schedule):
-    """Settling cycles of the model's run, measured as for the transistors."""
-    ref = np.asarray(model["reference"], dtype=float)
-    locked = [edge_read_at(ref, model["ckr"][ckr]) for ckr in schedule.locked()]
-    return settling(ref, model["dco"], FCW_FINAL, step_s, locked)
-
-
 def main():
     folder = spicerun.workdir()
     vdd = spicerun.supply()
-    schedule = Schedule(settle_cycles(sys.argv[1:], os.environ.get("SIGNOFF_CORNER", "")))
+    settling_schedule = Schedule(settle_cycles(sys.argv[1:], os.environ.get("SIGNOFF_CORNER", "")))
+    step_schedule = Schedule()
     begin = time.time()
 
     # blocks at this corner, measured in this folder; the run starts from the codes found for 600 MHz
@@ -469,8 +494,9 @@ def main():
     print(f"preset_pvt = {codes['pvt']}")
     print(f"preset_acq = {codes['acq']}")
     print(f"fcw_step_lsb = {round((FCW_FINAL - step_fcw(regt_of(codes['trk_gain_khz']))) * 256)}")
-    print(f"settle_cycles_allowed = {schedule.settle}")
-    print(f"run_cycles = {schedule.cycles}")
+    print(f"settle_cycles_allowed = {settling_schedule.settle}")
+    print(f"settling_run_cycles = {settling_schedule.cycles}")
+    print(f"step_run_cycles = {step_schedule.cycles}")
 
     # trk and the integral start from the code that gives 600 MHz in place, not on ideal supplies
     # the ring in place runs off the table and moves by a little more or less per code than the table
@@ -487,27 +513,32 @@ def main():
     for name, value in delays.items():
         print(f"in_place_{name[:-2]}_ps = {value * 1e12:.1f}")
 
-    _, transistor_elapsed = transistor_run(folder / "transistors", lock_codes, trim, schedule)
-    response, settled, results = analyse_transistors(folder / "transistors", vdd, lock_codes["trk_exact"],
-                                                     codes["trk_gain_khz"] * 1e3, trim["step_s"], schedule,
-                                                     FCW_FINAL)
-    for name, value in results.items():
+    # the settling run and the step run side by side
+    with ThreadPoolExecutor(2) as pool:
+        settling_job = pool.submit(transistor_run, folder / "settling", lock_codes, trim, settling_schedule)
+        step_job = pool.submit(transistor_run, folder / "step", lock_codes, trim, step_schedule)
+        settling_elapsed, step_elapsed = settling_job.result()[1], step_job.result()[1]
+    settling_errors, results = analyse_settling(folder / "settling", vdd, lock_codes["trk_exact"], trim["step_s"],
+                                                settling_schedule, FCW_FINAL)
+    step_errors, response, locked, step_results = analyse_step(folder / "step", vdd, lock_codes["trk_exact"],
+                                                               codes["trk_gain_khz"] * 1e3, trim["step_s"],
+                                                               step_schedule)
+    print(f"transistor_count_errors = {settling_errors + step_errors}")
+    for name, value in {**results, **step_results}.items():
         print(f"{name} = {value}")
-    print(f"transistor_elapsed_s = {transistor_elapsed:.0f}")
+    print(f"settling_elapsed_s = {settling_elapsed:.0f}")
+    print(f"step_elapsed_s = {step_elapsed:.0f}")
 
-    # the same run in the model, compared on the DCO's output phase after the FCW step; the model's
-    # DCO runs at the transistors' frequency over the settled cycles at their mean trk code
+    # the step run in the model, compared on the DCO's output phase after the FCW step; the model's
+    # DCO runs at the transistors' frequency over the locked cycles at their mean trk code
     known, values = trk_points(codes)
-    model_offset = settled["frequency_hz"] - float(np.interp(settled["trk"], known, values))
+    model_offset = locked["frequency_hz"] - float(np.interp(locked["trk"], known, values))
     print(f"model_offset_khz = {model_offset / 1e3:.1f}")
     model, shift, mismatch = model_step_run(folder / "model_step", lock_codes, trim, model_offset,
-                                            delays["smp_settle_s"], settled["phe"], schedule)
+                                            delays["smp_settle_s"], locked["phe"], step_schedule)
     print(f"model_shift_steps = {shift:.4f}")
     print(f"model_phe_mismatch = {mismatch:.4f}")
-    predicted = model_settling(model, trim["step_s"], schedule)
-    print(f"model_settling_cycles = {predicted['settling_cycles']}")
-    print(f"model_phase_shift_steps = {predicted['phase_shift_steps']:.3f}")
-    model_response = step_response(model["reference"], model["dco"], model["ckr"], schedule)
+    model_response = step_response(model["reference"], model["dco"], model["ckr"], step_schedule)
     cycles = min(len(response), len(model_response))
     if cycles < 3:
         raise spicerun.SimulationError(f"{cycles} reference cycles after the FCW step to compare, 3 needed")

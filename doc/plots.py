@@ -100,8 +100,8 @@ def loop_figure(records, abscissa, xlabel, title, marker):
 
 
 def read_phase(folder):
-    """The transistor run's DCO phase at each reference edge against the reference, in TDC steps,
-    with the settled cycles and the FCW step, from its waves and the figures its bench printed."""
+    """The settling run's DCO phase at each reference edge against the reference, in TDC steps, with
+    its settled cycles, from its waves and the figures its bench printed."""
     finished(folder.parent, "model_error_pct")
     printed = {}
     for line in (folder.parent / "command.log").read_text().splitlines():
@@ -128,15 +128,14 @@ def read_phase(folder):
 def phase_figure(cycles, error, schedule, label):
     figure, axis = plt.subplots(figsize=(6, 3.5), dpi=100, layout="tight")
     axis.plot(cycles, error, "o-", markersize=3, linewidth=1)
-    axis.axvspan(schedule.locked_from, schedule.step_at + 1, color="tab:green", alpha=0.12, label="ten settled cycles")
+    axis.axvspan(schedule.locked_from, schedule.locked_to, color="tab:green", alpha=0.12, label="ten settled cycles")
     axis.axvline(loop.PHASE_EDGE, color="tab:red", linestyle=":", linewidth=1,
                  label=f"reference {loop.PHASE_STEPS} TDC steps late")
-    axis.axvline(schedule.step_at + 1, color="grey", linestyle=":", linewidth=1, label="FCW step down")
     axis.set_xlabel("reference cycle (ckr count)")
     axis.set_ylabel("DCO phase lead (TDC steps)")
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7, loc="best")
-    axis.set_title(f"Lock transient on transistors, loop bench, tt, schematic\n{label}", fontsize=8)
+    axis.set_title(f"Settling run on transistors, loop bench, tt, schematic\n{label}", fontsize=8)
     return figure
 
 
@@ -204,7 +203,7 @@ def phase_noise_figure(frequency, spectra, carrier, white, flicker, jitter_ps, l
 
 def transistor_figure(records, label):
     return loop_figure(records, [record.ckr for record in records], "reference cycle (ckr count)",
-                       f"Logic trace of the transistor run, loop bench, tt, schematic\n{label}", "o-")
+                       f"Step run on transistors, logic trace, loop bench, tt, schematic\n{label}", "o-")
 
 
 def main():
@@ -220,9 +219,8 @@ def main():
     run, label = options.run, options.label
     makers = {
         "dco_tuning.png": lambda: dco_figure(*read_dco(run / DCO_CSV), label),
-        "lock_transient.png": lambda: phase_figure(*read_phase(run / LOOP / "transistors"), label),
-        "transistor_run.png": lambda: transistor_figure(read_run(run / LOOP / "transistors", "model_error_pct"),
-                                                        label),
+        "lock_transient.png": lambda: phase_figure(*read_phase(run / LOOP / "settling"), label),
+        "transistor_run.png": lambda: transistor_figure(read_run(run / LOOP / "step", "model_error_pct"), label),
         "phase_noise_ss.png": lambda: phase_noise_figure(*read_jitter(run / JITTER), label),
     }
     unknown = set(options.only or []) - set(makers)

@@ -84,13 +84,17 @@ def test_stepped_reference_moves_only_the_later_edges():
     assert np.delete(gaps, shifted) == pytest.approx(20e-9, abs=1e-15)
 
 
-def test_schedule_counts_from_the_phase_step():
-    schedule = loop.Schedule(9)
-    assert schedule.locked_from == loop.PHASE_EDGE + 9
-    assert list(schedule.locked()) == list(range(schedule.locked_from, schedule.locked_from + 11))
-    assert schedule.step_at == schedule.locked_from + 9
-    assert schedule.cycles == schedule.step_at + loop.AFTER_STEP
-    for bad in (0, 2.5, "9"):
+def test_schedules_of_the_two_runs():
+    settling = loop.Schedule(9)
+    assert settling.late and settling.step_at is None
+    assert settling.locked_from == loop.PHASE_EDGE + 9
+    assert list(settling.locked()) == list(range(settling.locked_from, settling.locked_from + loop.SETTLED + 1))
+    assert settling.cycles == settling.locked_to + 1
+    step = loop.Schedule()
+    assert not step.late
+    assert list(step.locked()) == [2, 3, 4, 5, 6]
+    assert step.step_at == 5 and step.cycles == 13
+    for bad in (0, 2.5, "9", True):
         with pytest.raises(ValueError):
             loop.Schedule(bad)
 
@@ -204,22 +208,20 @@ def test_step_model_table_must_rise():
         loop_table(trk_hz=[600e6, 599e6, 605e6])
 
 
-def test_step_response_places_the_settled_cycles_by_ckr():
-    schedule = loop.Schedule(1)
-    ref = 2.5e-9 + np.arange(25) / 50e6
+def test_step_response_places_the_locked_cycles_by_ckr():
+    ref = 2.5e-9 + np.arange(11) / 50e6
     edges, t = [], 0.1e-9
     while t < ref[-1] + 2e-9:
         edges.append(t)
-        t += 1 / (600e6 if t < ref[schedule.step_at + 1] else 597e6)
+        t += 1 / (600e6 if t < ref[6] else 597e6)
     # ckr k rises 8 ns after reference edge k
-    ckr = {cycle: ref[cycle] + 8e-9 for cycle in range(1, 25)}
-    response = loop.step_response(ref, np.array(edges), ckr, schedule)
-    assert len(response) == 24 - schedule.step_at - 1
-    assert np.diff(response) == pytest.approx([-100e-12] * (len(response) - 1), abs=1e-12)
-    del ckr[schedule.locked_from + 3]
+    ckr = {cycle: ref[cycle] + 8e-9 for cycle in range(1, 10)}
+    response = loop.step_response(ref, np.array(edges), ckr, loop.Schedule())
+    assert len(response) == 4
+    assert np.diff(response) == pytest.approx([-100e-12] * 3, abs=1e-12)
+    del ckr[4]
     with pytest.raises(ValueError):
-        loop.step_response(ref, np.array(edges), ckr, schedule)
-
+        loop.step_response(ref, np.array(edges), ckr, loop.Schedule())
 
 def test_refined_preset_follows_the_local_gain():
     codes = {"trk_table_mhz": {0: 590.0, 16: 595.0, 32: 600.0, 48: 605.0, 63: 609.6875}}

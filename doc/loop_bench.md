@@ -24,19 +24,27 @@ cycle, as a register write would arrive a few cycles after it was made.
 
 ## Runs
 
-One run holds every block as transistors: all nine leaves (spice/adpll_analog.sp), logic_io and the
-logic, each supply through 1 nH and 0.5 Ω with 100 pF of MIM. It is released in lock from preset
-codes, given a reference phase error, run until it has settled, held for ten settled cycles and then
-stepped down in FCW. The same run is then made in the loop model and the two are compared after the
-FCW step.
+Two runs hold every block as transistors: all nine leaves (spice/adpll_analog.sp), logic_io and the
+logic, each supply through 1 nH and 0.5 Ω with 100 pF of MIM. They run side by side from the same
+presets. The settling run is released in lock, given a reference phase error and run until settled,
+then held for ten settled cycles, and gives the lock rows. The step run is released in lock and
+stepped down in FCW after four locked cycles, and gives the correction and, with the same run in the
+loop model, the model comparison.
 
-| Cycles (ckr) | Content | Figures |
-|---|---|---|
-| 1 to 2 | released at FCW 12 with trk and the integral at the preset, PHE realigned on the first windows | phase held before the step |
-| 3 | every reference edge from the fourth on arrives two TDC steps late | phase_step_steps |
-| 3 to 2 + S | settling, S fixed per corner in `signoff/adpll.toml` (`--settle`) | settling_cycles, settle_margin_cycles |
-| 3 + S to 13 + S | ten settled cycles | lock_wander_ps, final_phase_error_steps, phase_shift_steps, ref_spur_dbc, power_analog_mw, transistor_count_errors (every cycle) |
-| from 12 + S | the FCW steps down, trk first answers at ckr 13 + S, eight cycles follow | correction_gain_ratio, model_error_pct |
+| Run | Cycles (ckr) | Content | Figures |
+|---|---|---|---|
+| settling | 1 to 2 | released at FCW 12 with trk and the integral at the preset, PHE realigned on the first windows | phase held before the step |
+| settling | 3 | every reference edge from the fourth on arrives two TDC steps late | phase_step_steps |
+| settling | 3 to 2 + S | settling, S fixed in `signoff/adpll.toml` (`--settle`) | settling_cycles, settle_margin_cycles |
+| settling | 3 + S to 13 + S | ten settled cycles | lock_wander_ps, final_phase_error_steps, phase_shift_steps, ref_spur_dbc, power_analog_mw |
+| step | 2 to 6 | released in lock at FCW 12, four locked cycles | step_locked_wander_ps |
+| step | 5 to 12 | the FCW written at ckr 5, trk first answers at ckr 6, eight cycles follow | correction_gain_ratio, model_error_pct |
+| both | every cycle | the VPA count against the DCO edges | transistor_count_errors |
+
+A single run of both parts, with the FCW step after the ten settled cycles, was tried first and
+failed the model comparison (doc/failures/loop.md, "Settling of the whole transistor run"): the phase
+still creeps over the settled cycles, and the line through them, on which the FCW step's response
+is read, is bent by it.
 
 The reference is a PWL source, so the late edges land exactly. The phase of the DCO is read on its
 edges: at each reference edge, the DCO's phase (ckv rising edges, linear between them) less FCW cycles
@@ -49,32 +57,35 @@ as its TDC reads it (PHE times T_V); the DCO's phase itself can come to rest up 
 where it was before the reference moved, since the TDC cannot tell positions within a step
 (phase_shift_steps).
 
-The trk preset is the code table's trk for 600 MHz shifted by the offset of the DCO in the loop, from
-the transistor deck cut to 40 ns with regT at zero so that trk holds the table's code. The supplies
+The trk preset comes from two runs of the transistor deck cut to 40 ns with regT at zero, so that trk
+holds its code. The first holds the table's trk for 600 MHz and gives the offset of the DCO in the
+loop (dco_offset_khz); the second holds the code that the table gives for 600 MHz less that offset,
+and the preset is that code moved by the second run's error over the table's local TRK gain
+(in_place_refined_khz), since the ring in place moves by a little more or less per code than the
+table says. The supplies
 ramp up in 2 ns and the wrapper holds dco_en low until the first edge of ref_b, as RESET does on the
 chip. preset_error_codes is the time-weighted trk over the settled cycles less the preset.
 
-The FCW steps down by 1/8, or by the largest multiple of 1/256 within 80 % of half the TRK range at
+In the step run the FCW steps down by 1/8, or by the largest multiple of 1/256 within 80 % of half the TRK range at
 the corner's regT where that is less (fcw_step_lsb), because the logic restarts at PVT after a larger
 change. The correction is judged on the DCO itself: its frequency from the ring taps over the last
-two reference cycles, less that over the settled cycles, divided by the change of the time-weighted
+two reference cycles, less that over the locked cycles, divided by the change of the time-weighted
 trk code over the same spans, and over the TRK gain of the corner's code table. A TRK bank that is
 cut gives a ratio near zero and a reversed one a negative ratio, while a reference ramp alone still
 moves trk.
 
-The model run compares the phase response on the DCO's output, not on the phase error, because just
-after an FCW step PHE is mostly the reference ramp that the step imposes. In each run the DCO phase at
-the reference edges of the settled cycles gives a line, and the deviation of the DCO phase from that
-line at every later reference edge is taken in seconds of the locked period (step_transistor_ps_N and
-step_model_ps_N). model_error_pct is the largest difference of the two deviations over the
-transistors' largest deviation. The model's DCO runs at the frequency that the transistors' ring ran
-at over the settled cycles, at their time-weighted trk code (model_offset_khz against the code
-table), and since where the DCO sits within a TDC step decides when the quantised PHE moves, the
-model runs with its DCO started at 16 delays evenly within one step (four processes) and keeps the
-run whose PHE over the settled cycles matches the transistors' trace (model_shift_steps,
-model_phe_mismatch). The kept model run also gives model_settling_cycles, measured as for the
-transistors. smp follows the window by the in-place run's delay. The attempts that led here are in
-doc/failures/loop.md.
+The model comparison is made on the step run, on the DCO's output, not on the phase error, because
+just after an FCW step PHE is mostly the reference ramp that the step imposes. In each run the DCO
+phase at the reference edges of ckr 2 to 6 gives a line, and the deviation of the DCO phase from
+that line at every later reference edge is taken in seconds of the locked period
+(step_transistor_ps_N and step_model_ps_N). model_error_pct is the largest difference of the two
+deviations over the transistors' largest deviation. The model's DCO runs at the frequency that the
+transistors' ring ran at over the locked cycles, at their time-weighted trk code (model_offset_khz
+against the code table), and since where the DCO sits within a TDC step decides when the quantised
+PHE moves, the model runs with its DCO started at 16 delays evenly within one step (four processes)
+and keeps the run whose PHE over the locked cycles matches the transistors' trace (model_shift_steps,
+model_phe_mismatch). smp follows the window by the in-place run's delay. The attempts that led here
+are in doc/failures/loop.md.
 
 ## CPU time
 

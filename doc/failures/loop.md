@@ -162,3 +162,15 @@ TDC: once the error is inside a step the loop moves only when the quantised read
 the settled phase can lie up to about a step from where it was before the step, so the row on the
 settled phase error is the loop's own reading of it (PHE times T_V) and the shift of the DCO's phase
 is printed beside it.
+
+A second pass of the single run, with the reference two steps late at the fourth edge and 14 cycles
+allowed for settling (34 cycles, loop bench at all three corners, schematic, revision before the
+re-placed DCO banks), settled within a quarter step after 13, 25 and 25 cycles at tt, ss_1v14_125c
+and ff_1v26_m40c (margins +1, −11 and −11). The lock rows held (wander 28.6, 61.8 and 79.4 ps; the
+loop's own phase error 0.51 steps), but model_error_pct came out at 21.2 % at tt and 27.5 % at ss,
+over the 20 % of model_match, with the model's PHE over the settled cycles matching the transistors'
+only to 0.27 and 0.40 of a reading. At ss the settled phase still swings by 0.54 steps peak to peak,
+wider than the ±0.25 step band of the settling rule, so no number of cycles meets that rule there;
+at ff the preset had landed 2.9 codes off, and the phase drifted down by about a step while the
+integral moved. The FCW step therefore went back into its own run, started in lock as before, beside
+the settling run, and the preset is now refined by a second run in place.
