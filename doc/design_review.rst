@@ -363,12 +363,12 @@ cell figures from ``make synth`` (Yosys on the kit's cells, OpenSTA with a wire-
        and 6 drawn ones; ``make fcw-sweep`` (doc/fcw_sweep.md): 3 misses of 2,307 cold starts, two
        cal_fail at ss and one lock at 5.07 µs at ff, none in a class window (doc/failures/rtl.md)
    * - M2, DR22
-     - Locked at 12 at ss (regT 208.5), an accepted step of −38/256 drove |PHE| to 22.7 steps,
+     - Locked at 12 at ss (regT 208.5), an accepted step of −38/256 drove \|PHE\| to 22.7 steps,
        6.4 remained when the 128-cycle blank ended, and lol was set. A blank that ends at the
-       first |PHE| under 4 steps ends before the excursion, and one that ends on a single reading
+       first \|PHE\| under 4 steps ends before the excursion, and one that ends on a single reading
        under 4 steps was ended early by the reading's wobble in five of ten cases.
      - blocks lock
-     - Loss of lock is blanked for 32 cycles and then until |PHE| is under 3 steps, for at most 256.
+     - Loss of lock is blanked for 32 cycles and then until \|PHE\| is under 3 steps, for at most 256.
        The accepted step is the least of half the TRK range (⌊129024 / regT⌋ in 1/256 with regT in
        Q12.4), C(ρ_T) / 256 T_V from the linear model of the pipelined loop with a margin of 1.25,
        and 55/256 for the count check; a larger step restarts at PVT.
@@ -418,3 +418,98 @@ cell figures from ``make synth`` (Yosys on the kit's cells, OpenSTA with a wire-
        history removed.
      - ``make synth`` (flow/synth_results.md): 0.222 mm², −1.75 ns at the slow corner and +0.57 ns at
        the fast, after four attempts; the 0.15 mm² and the slow-corner slack are not met
+
+Findings of the review of the loop and DCO benches
+--------------------------------------------------
+
+A review of the benches of the model stage added M6 to M12 and M14; a reading of the plan's rules for
+the transistor run added DR19 to DR21. Figures are from the schematic, in the ``.ci/run`` pass named
+in the README unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M6
+     - band_overlap took each band's top less the next band's bottom, so bands of (500, 540), (530,
+       570), (500, 540) and (530, 570) MHz gave 25 %, as a rising table does, while the PVT
+       bisection needs rising bands.
+     - hides a failure
+     - The overlap of neighbours is min(high) − max(low) over the lower band's span, and a band whose
+       ends do not both lie above those of the band below counts as −100 %.
+     - ``tests/test_dco.py`` (a backward band at the start and in the middle, a swallowed band);
+       dco bench ``band_overlap``
+   * - M7
+     - The dco bench ran the DCO from ideal code sources and an ideal supply into one inverter on
+       each output, while the loop's DCO ran −0.76, +0.70 and −1.57 MHz off that table at tt, ss and
+       ff (17 TRK steps at ff), and the model's tables carried the error.
+     - costs model accuracy
+     - Causes found with scratch decks at tt (doc/failures/dco.md): the package's 0.5 Ω drops
+       vdd_dco by 1.1 mV (−1.04 MHz), the bottom plates of off bank units float and keep their code
+       history (up to 1.1 MHz), and the transistor deck's coarser time step reads 0.23 MHz slow; the
+       next stages move 67 kHz. A table deck with the loop's loads, drivers, package and code history
+       brought the offset to 2.2 to 2.5 TRK steps, but cost 1,583 s of CPU at tt against 192 s and was
+       not kept. The loop bench presets trk from two runs of the transistor deck in place.
+     - pending ``dco_table_loads``; loop bench ``dco_offset_khz``, ``in_place_refined_khz``
+       and ``preset_error_codes``
+   * - M8
+     - At tt (pvt 18, acq 15) trk 32 to 37 stepped 107.8, 99.4, 108.0, 173.6 and 108.1 kHz: 1.6 LSB
+       at the carry into bit 2, which the five-point table could not show; at FCW 10.5 the model
+       error rose from 7.6 to 14.8 %.
+     - costs model accuracy
+     - The ring nodes load the frequency by 0.90 to 1.13 of their mean, and the pattern moves with
+       the PVT code. Units are placed so that each bit's nodes weigh what its binary weight needs
+       over 24 measured bands (bit 0 on p2, bit 1 on p1 and n1, bit 2 on p0, n0, n2 and n), in the
+       TRK and ACQ banks alike; the ACQ unit is 5.5 fF. The dco bench sweeps all 64 TRK and 32 ACQ
+       codes and the model takes every measured code (doc/failures/dco.md).
+     - dco bench ``trk_step_spread`` and ``acq_step_least`` at every corner (met at every corner in the pass cited)
+   * - M9
+     - tdc_window_margin divided each code's window by the step of the line alone (2.4 fF on its
+       first 12 taps), while in place the step is 2.0 to 4.2 % longer; and both decks measured first
+       edges, which run up to 10 % slow while an open va switch drags its plate below ground.
+     - hides a failure
+     - The margin takes the step of the line as it sits in the tdc level and the steady window of
+       every trim code, each measured after an unmeasured first edge (doc/failures/tdc.md).
+     - tdc bench ``tdc_window_margin`` (1.13, 1.11 and 1.20 steps at tt, ss, ff in the tdc bench runs of the change)
+   * - M10, DR19, DR20
+     - The lock rows rested on a settling run of event stand-ins for the TDC, its edge blocks and
+       ref_buf as well as the oscillator and dividers, which the specification does not allow.
+     - blocks the lock rows
+     - The settling run holds every block as transistors: released in lock from the preset, with the
+       reference two TDC steps late from the fourth edge, S cycles to settle and ten settled cycles
+       for the lock rows. The FCW step runs beside it on transistors, started in lock, for the
+       correction and model_match, because a single run with the step after the settled cycles read
+       the step's response on a line bent by the settling tail (model_error_pct 21.2 and 27.5 % at tt
+       and ss). The quarter-step rule is checked on the DCO's edges; at ss the settled phase swings
+       by 0.54 steps, wider than the rule (doc/failures/loop.md).
+     - loop bench ``loop_settled``, ``lock_typical``, ``lock_corners``, ``model_match`` at every
+       corner; ``settle_margin`` pending at the corners that miss it
+   * - M11
+     - No circuit fault moved a row of the model.
+     - leaves a gate untested
+     - Both candidates were simulated at ss_1v14_125c (doc/failures/faults.md): ring devices at
+       minimum length left the jitter at 14.47 ps (met), a TRK unit at twice its width raised it to
+       32.54 ps. The TRK fault is planted as a patch of dco_core's schematic. The same runs showed the
+       clean jitter moving from 10.7 to 19.0 ps with the position of 600 MHz between trk codes.
+     - fault ``trk_unit_double`` on the model bench's ``jitter`` row; pending
+       ``jitter_trk_position``
+   * - M12
+     - doc/plots/transistor_run.png showed an FCW step of 1/8 at tt where the pass that the README
+       cited stepped 19/256.
+     - misleads
+     - ``make plots LABEL=...`` draws every plot from one signoff run folder and names it in each
+       title.
+     - doc/plots, drawn from the pass that the README cites
+   * - M14, DR21
+     - ``make loop`` on a fresh clone ended in make's Error 1 without the README saying why, and this
+       review named met rows as pending.
+     - misleads
+     - The README says that ``make loop`` ends in an error while the power row has no figure. Each
+       entry of this review names the pass of its figures. The CPU time of ``.ci/run`` is stated
+       item by item in doc/loop_bench.md.
+     - README, doc/loop_bench.md

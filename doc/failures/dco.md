@@ -75,7 +75,7 @@ The off switch plays a small part. A unit whose switch is off leaves its lower p
 
 Every placement of bits 0 to 2 on seven of the eight nodes was scored with those 24 sets of node weights, taking a unit's weight from its node and the higher bits at the mean. The old placement scored a worst TRK step spread of 0.63 LSB at tt, 0.93 at ss and 0.46 at ff, and its sweep of all 64 codes in the tt sweep band (pvt 21, eleven periods a code) measured 0.169 where the score was 0.173. Bit 0 on p2, bit 1 on p1 and n1, and bit 2 on p0, n0, n2 and n (nothing on p) gave 0.14, 0.16 and 0.11. The ACQ bank had the same fault, with its largest step scored at 1.40 times the mean at tt (1.65 over the corners) and its least at 0.29, and it takes the same placement, which scores 1.11 at tt, 1.17 over the corners and at least 0.85.
 
-With that placement and every code swept, the largest ACQ step in the tt sweep band was 1.357 MHz, against 1.185 MHz from the eight codes that the bench swept before. The steps rise by 13 % from acq 0 to acq 31 at tt (21 % at ss) because the frequency rises with the code, so even steps still ran over 1.25 MHz near acq 31. The ACQ unit went from 1.95 to 1.86 µm (6.0 to 5.5 fF), which lowered the band overlap from 31.2 to 25.3 % at tt. The dco bench then gave, on the schematic with one run a corner:
+With that placement and every code swept, the largest ACQ step in the tt sweep band was 1.357 MHz, against 1.185 MHz from the eight codes that the bench swept before. The steps rise by 13 % from acq 0 to acq 31 at tt (21 % at ss) because the frequency rises with the code, so even steps still ran over 1.25 MHz near acq 31. The ACQ unit was first taken from 1.95 to 1.86 µm (6.0 to 5.5 fF), which lowered the band overlap from 31.2 to 25.3 % at tt. The dco bench then gave, on the schematic with one run a corner:
 
 | Corner | TRK step spread | TRK step (kHz) | ACQ step, least to largest (MHz) | Band overlap |
 |---|---|---|---|---|
@@ -83,7 +83,7 @@ With that placement and every code swept, the largest ACQ step in the tt sweep b
 | ss_1v14_125c | 0.143 LSB | 208.7 to 268.4 | 1.409 to 2.020 | 24.9 % |
 | ff_1v26_m40c | 0.140 LSB | 77.7 to 101.1 | 0.586 to 0.737 | 24.7 % |
 
-The remaining spread is the bit 0 unit on p2 against the pair on p1 and n1 (at tt the steps from even codes are about 158 kHz and the carries into bit 1 about 133 kHz) and the tap's timing noise, about 0.05 of a TRK step rms a code with three periods measured.
+That unit was then set back to 1.95 µm (Open items below), and with it the dco bench gave 0.133, 0.144 and 0.121 LSB of TRK step spread, least ACQ steps of 0.995, 1.516 and 0.648 MHz and band overlaps of 31.2, 30.8 and 30.7 % at tt, ss_1v14_125c and ff_1v26_m40c (schematic, one run a corner). The remaining spread is the bit 0 unit on p2 against the pair on p1 and n1 (at tt the steps from even codes are about 158 kHz and the carries into bit 1 about 133 kHz) and the tap's timing noise, about 0.05 of a TRK step rms a code with three periods measured.
 
 ## Code table against the DCO in the loop
 
@@ -125,7 +125,7 @@ The fix belongs in dco_core: an off unit needs a defined plate level, for exampl
 
 - Band overlap is 25.3 % at tt (24.9 % at ss, 24.7 % at ff), under the 40 % design target, for the reasons given above.
 - At the slow corner the largest steps in the sweep band are 2.02 MHz (ACQ) and 268.4 kHz (TRK), because the ring's charge per cycle falls with its drive. At the fast corner the DCO draws 4.21 mW.
-- The 1.86 µm ACQ unit narrows every ACQ span by about 9 % (3.78 to 3.43 % of the frequency in the ff sweep band, dco bench). The sequencer's PVT threshold was set for spans of 2.9 to 9.7 % and has not been checked against the narrower ones.
+- The ACQ step at tt is 1.357 MHz at the top of the sweep band, over the plan's 1.25 MHz. A 5.5 fF unit met it, but narrowed every ACQ span by about 9 %, and the model bench's lock time at ff_1v26_m40c then rose to 5.17 µs (FCW 0x95A) while four logic-bench cases lost lock; with the 6.0 fF unit back the lock time there is 4.65 µs (model bench, schematic, ad hoc run). The unit stays at 6.0 fF.
 - The dco bench now runs 162 transients a corner and took 342, 381 and 358 s of CPU at tt, ss and ff (one run each, two ngspice processes), against about 4 minutes in the plan and 193, 178 and 174 s for the eight ACQ and ten TRK codes swept before.
 - The ff bottom of 442.7 MHz leaves 15.7 MHz short of the 427 MHz design margin.
 - The narrower ring devices raise the flicker noise of each device, relative to its current, by about 2 dB (pmos) and 1 dB (nmos) against the 26/13 µm ring. The jitter estimate has not been redone.

@@ -104,10 +104,10 @@ At ff, FCW 0x99E (the FCW sweep at revision 1d82347, model) locked at 5.07 µs, 
 ## Logic bench on the re-placed DCO's tables
 
 The corner tables were remade (`make cases` steps, schematic) after the bank units of dco_core were
-re-placed for even TRK steps and the ACQ unit shrunk to 5.5 fF. On them four cases of the logic bench
-fail that passed on the tables before: at ff the largest accepted FCW step down (at nominal gain and
-with the TRK gain moved to 0.75 and 1.25 after lock) loses lock 0.33 to 0.37 µs after the step, and the
-relock after a reference stop at FCW 10.5 with a drift of −8 % ends in cal_fail. At ff the TRK step
-rose from 92 to 101 kHz and the ACQ spans fell by about 9 %, and the bounds that the logic takes
-for the accepted step and for the PVT threshold were set on the earlier tables (doc/logic.md). The
-causes were not traced; the four cases are listed misses of the bench (tests/logic/listed_misses.txt).
+re-placed for even TRK steps. With the ACQ unit first shrunk to 5.5 fF (ACQ spans about 9 % narrower),
+four cases failed that had passed before: at ff the largest accepted FCW step down lost lock 0.33 to
+0.37 µs after the step at three gains, and the relock at FCW 10.5 after a stop with −8 % drift ended
+in cal_fail; the model bench's lock time at ff rose to 5.17 µs (FCW 0x95A). With the unit back at
+6.0 fF those pass, and one other case fails: the cold start at ss with the DCO at 0.92 of its table
+and FCW 9.0 (ref_lost_clear_through_calibration) does not lock within 5 µs. The cause was not traced;
+the case is a listed miss of the bench (tests/logic/listed_misses.txt).
