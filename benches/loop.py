@@ -176,7 +176,9 @@ def in_place(folder, codes, trim, trk):
     ss_1v14_125c, so nothing less than the whole deck serves."""
     folder.mkdir(parents=True, exist_ok=True)
     cosim.compile(folder)
-    preset(folder, codes, trim, FCW_FINAL, FCW_FINAL, 0, trk, FCW_FINAL * F_REF, regt=0.0)
+    # a whole code, since the sigma-delta of the tracking filter would dither a fraction
+    held = round(trk)
+    preset(folder, codes, trim, FCW_FINAL, FCW_FINAL, 0, float(held), FCW_FINAL * F_REF, regt=0.0)
     run_in(folder, "in_place", transistor_deck(IN_PLACE_NS[1] * 1e-9, "loop on transistors with trk held",
                                                PHASE_STEPS * trim["step_s"]))
     time_s, ref_in, ckv, _, _, _, tap_p, tap_n, ref_b, ckv8, smp = waves(folder)
@@ -186,7 +188,7 @@ def in_place(folder, codes, trim, trk):
     delays = loop_measure.stand_in_delays(rising(time_s, ref_in, vdd), rising(time_s, ref_b, vdd),
                                           rising(time_s, ckv, vdd), rising(time_s, ckv8, vdd),
                                           rising(time_s, smp, vdd), trim["window_s"])
-    return measured, round(trk), delays
+    return measured, held, delays
 
 
 def refined_preset(codes, held, measured, target):

@@ -35,6 +35,7 @@ module tracking_filter (
   logic signed [31:0] integral;
   logic signed [31:0] integral_next;
   logic [5:0]         trk_next;
+  logic [FRACTION-1:0] residue, residue_next;
 
   // carry-save adders: three operands to a sum and a carry vector, exact modulo the width
   function automatic wide_t [1:0] compress(input wide_t a, input wide_t b, input wide_t c);
@@ -176,22 +177,28 @@ module tracking_filter (
       integral_next = 32'(integral_sum);
 
   // The code adds the proportional path, alpha = 3/32, to the integral before this cycle's step,
-  // which is under a hundredth of it, and rounds half up.
+  // which is under a hundredth of it. The fraction below a code is carried to the next cycle, a
+  // first-order sigma-delta at reference rate, so that the code averages to the loop's value; a code
+  // rounded once and held let the loop limit-cycle over several TRK steps.
   term_t [1:0] total_a, total_b, total_c;
   term_t total;
-  assign total_a = compress_term(term_t'(integral) - shift_scaled + (term_t'(1) <<< (FRACTION - 1)),
+  assign total_a = compress_term(term_t'(integral) - shift_scaled + term_t'({1'b0, residue}),
                                  product_sum <<< 5, product_sum <<< 6);
   assign total_b = compress_term(total_a[0], total_a[1], product_carry <<< 5);
   assign total_c = compress_term(total_b[0], total_b[1], product_carry <<< 6);
   assign total   = total_c[0] + total_c[1];
 
   always_comb
-    if (total < 0)
-      trk_next = 6'd0;
-    else if (total >= (term_t'(64) <<< FRACTION))
-      trk_next = 6'd63;
-    else
-      trk_next = 6'(total >>> FRACTION);
+    if (total < 0) begin
+      trk_next     = 6'd0;
+      residue_next = FRACTION'(1) << (FRACTION - 1);
+    end else if (total >= (term_t'(64) <<< FRACTION)) begin
+      trk_next     = 6'd63;
+      residue_next = FRACTION'(1) << (FRACTION - 1);
+    end else begin
+      trk_next     = 6'(total >>> FRACTION);
+      residue_next = total[FRACTION-1:0];
+    end
 
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin
@@ -201,6 +208,7 @@ module tracking_filter (
       y4       <= '0;
       integral <= 32'sd32 <<< FRACTION;
       trk      <= 6'd32;
+      residue  <= FRACTION'(1) << (FRACTION - 1);
     end else if (load) begin
       y1       <= '0;
       y2       <= '0;
@@ -208,6 +216,7 @@ module tracking_filter (
       y4       <= '0;
       integral <= load_integral;
       trk      <= 6'((load_integral + (32'sd1 <<< (FRACTION - 1))) >>> FRACTION);
+      residue  <= FRACTION'(1) << (FRACTION - 1);
     end else if (run) begin
       y1       <= y1_next;
       y2       <= y2_next;
@@ -215,6 +224,7 @@ module tracking_filter (
       y4       <= y4_next;
       integral <= integral_next;
       trk      <= trk_next;
+      residue  <= residue_next;
     end
 
 endmodule

@@ -152,6 +152,7 @@ module adpll_ctrl_tb;
   int  code[$];
   real first_stage[4];
   real first_integral;
+  real first_residue;
   bit  recording = 1'b0;
 
   always @(posedge ckr)
@@ -165,6 +166,7 @@ module adpll_ctrl_tb;
         first_stage[2] = real'(dut.u_sequencer.u_filter.y3) / 2.0 ** 20;
         first_stage[3] = real'(dut.u_sequencer.u_filter.y4) / 2.0 ** 20;
         first_integral = real'(dut.u_sequencer.u_filter.integral) / 2.0 ** 24;
+        first_residue = real'(dut.u_sequencer.u_filter.residue) / 2.0 ** 24;
       end
     end
 
@@ -188,7 +190,7 @@ module adpll_ctrl_tb;
 
   initial begin
     int          from, state, written, fell, returned, matched, far, expected;
-    real         integral, regt, target, mean, product, total;
+    real         integral, regt, target, mean, product, total, residue;
     real         stage[4];
     logic [15:0] status;
     fork
@@ -221,12 +223,16 @@ module adpll_ctrl_tb;
     // sum. The code and the integral step read the last stage of the cycle before.
     foreach (stage[i]) stage[i] = first_stage[i];
     integral = first_integral;
+    residue = first_residue;
     matched = 0;
     far = 0;
     for (int w = 1; w < measured.size(); w++) begin
       product = regt * taken(stage[3]);
-      total = integral + 3.0 / 32.0 * product;
-      expected = $rtoi($floor(total + 0.5));
+      // the fraction below a code carries to the next cycle
+      total = integral + 3.0 / 32.0 * product + residue;
+      expected = $rtoi($floor(total));
+      residue = total - $floor(total);
+      if (expected < 0 || expected > 63) residue = 0.5;
       expected = expected < 0 ? 0 : expected > 63 ? 63 : expected;
       integral += truncated(product / 1024.0, 24);
       integral = integral < 0.0 ? 0.0 : integral > 63.0 ? 63.0 : integral;

@@ -73,26 +73,23 @@ the specification.
 | Logic bench, failed cases of 61 | 0, and 1 listed miss | | | 0 | logic bench (model, committed corner tables), no corners |
 | Logic outputs unknown after reset | 0 | | | 0 | logic bench, Icarus reset test |
 
-The loop bench makes two runs in place of one transistor run until settled, which would take many
-hours a corner (doc/loop_bench.md). The settling run holds event stand-ins for the oscillator,
-dividers, TDC and ref_buf fitted to the corner's own DCO and TDC runs, with the logic in d_cosim
-behind its kit cells. It starts in lock from preset codes, steps the reference phase by four TDC
-steps at cycle 6 and lasts 36 reference cycles. The transistor run holds all nine leaves and the
-logic for 13 reference cycles, started in lock at FCW 12 and stepped down after three locked
-cycles, by 1/8 or by the largest step within 80 % of half the TRK range, beyond which the logic
-restarts at PVT. Its trk preset comes from the same deck cut to 40 ns with trk held, so that the
-offset of the DCO in the loop is measured where it applies; the same short deck gives the settling
-run's stand-ins their delays. The same step then runs in the model from the same presets, with the
-model's DCO at the transistors' frequency over their locked cycles and started at the sub-step phase
-that reproduces their PHE there, and the two DCO output phases after the step are compared
-(doc/loop_bench.md, doc/failures/loop.md). The model bench measures the corner's DCO and TDC tables on the schematic,
-runs cold starts and a reference phase modulation in the model, and at the slow corner adds the DCO
-noise from impulse sensitivity and .noise and a 400 µs jitter run (doc/model.md). The ring bench of
-`signoff/dco_core.toml` measures dco_core alone with its taps loaded by dco_buf, and its rows stay
-pending until the block is drawn. Rows that need the flow or the layout are not measured yet and
-stand in `signoff/pending`, as do the unbuilt parts of the design. Outside CI, `make crossings` ran
-the dco, tdc and dividers benches at ss, 1.14 V, −40 °C; ff, 1.14 V, 125 °C; and tt with worst and
-with best passives, and every row was met there (doc/crossings.md, schematic).
+The loop bench makes two runs with every block as transistors, side by side (doc/loop_bench.md). The
+settling run is released in lock from preset codes, the reference moves two TDC steps late at its
+fourth edge, and after 12 cycles to settle it holds ten settled cycles for the lock rows, the spur
+and the power. The step run is released in lock and steps the FCW down after four locked cycles, by
+1/8 or by the largest step within 80 % of half the TRK range, beyond which the logic restarts at
+PVT; it gives the correction, and the same run in the model, with the model's DCO at the
+transistors' frequency over their locked cycles and started at the sub-step phase that reproduces
+their PHE there, gives model_match. Both start from a trk preset that two 40 ns cuts of the same deck
+with trk held measure in place (doc/failures/loop.md). The model bench measures the corner's DCO and
+TDC tables on the schematic, runs cold starts and a reference phase modulation in the model, and at
+the slow corner adds the DCO noise from impulse sensitivity and .noise and a 400 µs jitter run
+(doc/model.md). The ring bench of `signoff/dco_core.toml` measures dco_core alone with its taps
+loaded by dco_buf, and its rows stay pending until the block is drawn. Rows that need the flow or the
+layout are not measured yet and stand in `signoff/pending`, as do the unbuilt parts of the design.
+Outside CI, `make crossings` ran the dco, tdc and dividers benches at ss, 1.14 V, −40 °C; ff, 1.14 V,
+125 °C; and tt with worst and with best passives, before the DCO's bank units were re-placed, and
+every row was met there (doc/crossings.md, schematic); it was not run again after.
 
 The logic bench (no corners) closes the logic around the model on committed corner tables
 (tests/cases) in 61 cocotb cases, among them cold starts at every corner, FCW steps up to the largest
