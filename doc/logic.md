@@ -49,7 +49,10 @@ y3', y4' from 16y2' in carry-save form), truncated once to 20 fractional bits, a
 every stage. The regT product reads the registered last stage, limited to ±16 periods and taken at
 2^-10 of a period, a pipeline cut that halves the path, so a trk code is registered on the second
 ckr edge after its window. The code adds the proportional path to the integral before this cycle's
-integral step, which is under a hundredth of it.
+integral step, which is under a hundredth of it. The fraction below a whole code is kept and added
+on the next cycle (a first-order sigma-delta at reference rate), so trk averages to the loop's
+value and its error is shaped up in frequency; a code clamped at 0 or 63, a load and a reset return
+the fraction to one half, so a whole preset holds a steady code.
 
 ## Shared divider
 

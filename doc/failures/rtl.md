@@ -111,3 +111,19 @@ in cal_fail; the model bench's lock time at ff rose to 5.17 µs (FCW 0x95A). Wit
 6.0 fF those pass, and one other case fails: the cold start at ss with the DCO at 0.92 of its table
 and FCW 9.0 (ref_lost_clear_through_calibration) does not lock within 5 µs. The cause was not traced;
 the case is a listed miss of the bench (tests/logic/listed_misses.txt).
+
+## Jitter that depended on where the target falls between trk codes
+
+The tracking filter rounded its code once a cycle and held it, so the loop could only reach the
+target frequency by moving between two codes at the pace of its own dynamics, a limit cycle of
+several TRK steps at a few hundred kilohertz. The model's jitter at ss_1v14_125c then depended on where
+600 MHz fell between two codes: 10.7, 12.9, 19.0 and 18.5 ps with the table moved by 0, 1/4, 1/2 and
+3/4 of a step (ad hoc model runs on the tables of revision 33b308a, doc/failures/faults.md), and on the
+re-placed DCO's tables the model bench gave 16.66 ps against the row's 15 ps (quantisation alone
+14.58 ps; CI pass started on revision 58a1ad2 and stopped once that figure was in, since the model
+bench had finished). The filter now carries the fraction below a code to the next cycle, a
+first-order sigma-delta at reference rate. On the same tables a 200 µs run of the jitter case gave
+11.59 ps with the DCO noise off (14.59 ps before) and 11.34 ps with it (15.66 ps before), and 11.92
+to 12.11 ps with the table moved by 1/4, 1/2 and 3/4 of a step (ad hoc model runs). The plan had held
+the sigma-delta in reserve in the ckv8 domain; at reference rate it needs no crossing and keeps the
+code's one cycle of latency.
