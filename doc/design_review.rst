@@ -494,10 +494,11 @@ in the README unless another run is named.
      - leaves a gate untested
      - Both candidates were simulated at ss_1v14_125c (doc/failures/faults.md): ring devices at
        minimum length left the jitter at 14.47 ps (met), a TRK unit at twice its width raised it to
-       32.54 ps. The TRK fault is planted as a patch of dco_core's schematic. The same runs showed the
-       clean jitter moving from 10.7 to 19.0 ps with the position of 600 MHz between trk codes, and
-       the tracking filter now carries the fraction below a code to the next cycle (doc/failures/rtl.md).
-     - fault ``trk_unit_double`` on the model bench's ``jitter`` row
+       32.54 ps. The same runs showed the clean jitter moving from 10.7 to 19.0 ps with the position
+       of 600 MHz between trk codes, and the tracking filter now carries the fraction below a code to
+       the next cycle (doc/failures/rtl.md). With that, a table with its TRK steps 2.26 times larger
+       gave 13.5 ps in an ad hoc model run, under the row, so the TRK fault was not planted.
+     - pending ``fault_model_row``: no planted fault moves a model row yet
    * - M12
      - doc/plots/transistor_run.png showed an FCW step of 1/8 at tt where the pass that the README
        cited stepped 19/256.

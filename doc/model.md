@@ -28,8 +28,8 @@ measured ends, T_bot(pvt) at acq and trk 0 and T_top(pvt) at acq 31 and trk 63, 
 T_table = T_bot − (T_bot − T_top) · (a(acq) + b(trk)),
 
 where a and b are each bank's share of the band's span in period. The shares come from the ACQ and
-TRK sweeps of the one band in which the dco bench measures them, interpolated linearly between the
-measured codes and scaled so that a(31) + b(63) = 1, and the same shares serve every band. Every
+TRK sweeps of the one band in which the dco bench measures them, at every one of the 32 ACQ and 64
+TRK codes, scaled so that a(31) + b(63) = 1, and the same shares serve every band. Every
 bank code raises the frequency. The ACQ and TRK gain scales of a case multiply a(acq) − a(16) and
 b(trk) − b(32), so the band's centre stays where it was measured.
 

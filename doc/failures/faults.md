@@ -43,3 +43,14 @@ The jitter case was run again on each bench's table with every trk code moved by
 | TRK unit at twice its width | 32.54 (31.77), bench | 31.88 (23.98) | 20.60 (23.27) | 20.56 (21.48) |
 
 The TRK fault misses the row at all four positions. The clean design misses it at two of them. Half a TRK step is about 120 kHz, which the ring moves for about 0.1 mV of supply, so the 10.60 ps of the bench is one point of a range that reaches 19 ps. The first-order ΣΔ on the trk fraction, held in reserve for this case in the jitter budget of the architecture (litetdcpll architecture, Jitter and power budgets), is not built.
+
+## TRK unit fault after the sigma-delta
+
+The jitter's dependence on the trk position was removed by carrying the fraction below a trk code to
+the next cycle in the tracking filter (doc/failures/rtl.md). With that filter, an ad hoc model run
+of the jitter case at ss_1v14_125c on the re-placed DCO's table with its TRK steps scaled 2.26 times
+about trk 32 gave 13.52 ps (200 µs span, DCO noise on), under the 15 ps row, where the clean table
+gave 11.34 ps; scaled 4.6 times, as a unit drawn at twice its side in both directions would give,
+the model did not lock within 10 µs of the release, so the model bench would end without a lock time
+rather than fail a row. The TRK unit patch was therefore not kept as a fault, and the fault that moves
+a row of the model stays in signoff/pending.
