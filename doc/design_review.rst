@@ -467,7 +467,7 @@ in the README unless another run is named.
        over 24 measured bands (bit 0 on p2, bit 1 on p1 and n1, bit 2 on p0, n0, n2 and n), in the
        TRK and ACQ banks alike; the ACQ unit is 5.5 fF. The dco bench sweeps all 64 TRK and 32 ACQ
        codes and the model takes every measured code (doc/failures/dco.md).
-     - dco bench ``trk_step_spread`` and ``acq_step_least`` at every corner (met at every corner in the pass cited)
+     - dco bench ``trk_step_spread`` (0.133, 0.144 and 0.121 LSB) and ``acq_step_least`` (0.995, 1.516 and 0.648 MHz) at tt, ss, ff; fault ``acq_msb_unit`` caught by the latter
    * - M9
      - tdc_window_margin divided each code's window by the step of the line alone (2.4 fF on its
        first 12 taps), while in place the step is 2.0 to 4.2 % longer; and both decks measured first
@@ -475,7 +475,7 @@ in the README unless another run is named.
      - hides a failure
      - The margin takes the step of the line as it sits in the tdc level and the steady window of
        every trim code, each measured after an unmeasured first edge (doc/failures/tdc.md).
-     - tdc bench ``tdc_window_margin`` (1.13, 1.11 and 1.20 steps at tt, ss, ff in the tdc bench runs of the change)
+     - tdc bench ``tdc_window_margin`` (1.13, 1.11 and 1.20 steps at tt, ss, ff)
    * - M10, DR19, DR20
      - The lock rows rested on a settling run of event stand-ins for the TDC, its edge blocks and
        ref_buf as well as the oscillator and dividers, which the specification does not allow.
@@ -487,8 +487,9 @@ in the README unless another run is named.
        the step's response on a line bent by the settling tail (model_error_pct 21.2 and 27.5 % at tt
        and ss). The quarter-step rule is checked on the DCO's edges; at ss the settled phase swings
        by 0.54 steps, wider than the rule (doc/failures/loop.md).
-     - loop bench ``loop_settled``, ``lock_typical``, ``lock_corners``, ``model_match`` at every
-       corner; ``settle_margin`` pending at the corners that miss it
+     - loop bench ``lock_typical``, ``lock_corners`` and ``model_match`` at every corner (1.6, 19.1
+       and 9.9 %); ``loop_settled`` fails at ss and ff (1.54 and 1.53 steps), because the ring drifts
+       from its preset over the run; ``settle_margin`` pending
    * - M11
      - No circuit fault moved a row of the model.
      - leaves a gate untested

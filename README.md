@@ -28,49 +28,58 @@ dco_core ──p/n──► dco_buf ──ckv──┴────────�
 ## Results
 
 Every figure below was made by `signoff run signoff/adpll.toml` in `.ci/run` on a fresh clone of
-revision 432ed09, which reworked the logic for its clock and area (30.8 minutes, 157 CPU-minutes). Rows marked "model" come from the loop model closed around the logic, with its
-tables measured on the schematic at the corner; every other figure comes from a schematic
-simulation. None comes from an extraction yet. Limits marked "plan" are design aims, not rows of
-the specification.
+revision b7b123a (55.9 minutes, 305 CPU-minutes). That pass ended in SIGNOFF FAIL for adpll: the
+settling run's phase error over its ten settled cycles, as the loop's TDC read it, was 1.54 and 1.53
+steps at ss_1v14_125c and ff_1v26_m40c against the own row's 1 step (doc/failures/loop.md), and its
+CPU time is over the 240 CPU-minutes that CI may take (doc/loop_bench.md). Rows marked "model" come
+from the loop model closed around the logic, with its tables measured on the schematic at the
+corner; every other figure comes from a schematic simulation. None comes from an extraction yet.
+Limits marked "plan" are design aims, not rows of the specification.
 
 | Figure | tt | ss_1v14_125c | ff_1v26_m40c | Limit | Run |
 |---|---|---|---|---|---|
 | DCO lowest frequency | 288.8 MHz | 184.7 MHz | 442.4 MHz | ≤ 450 MHz | dco bench |
-| DCO highest frequency | 1127.5 MHz | 786.5 MHz | 1564.0 MHz | ≥ 600 MHz (plan: ≥ 760 at ss) | dco bench |
-| PVT band overlap | 31.1 % | 30.6 % | 30.6 % | ≥ 10 % (plan: 40 %) | dco bench |
-| ACQ step near 600 MHz | 1.185 MHz | 1.849 MHz | 0.797 MHz | plan: ≤ 1.25 MHz at tt | dco bench |
-| TRK step near 600 MHz | 166.5 kHz | 278.4 kHz | 92.4 kHz | plan: ≤ 200 kHz at tt | dco bench |
-| DCO core and buffer power near 600 MHz | 2.72 mW | 1.69 mW | 4.21 mW | plan: 3.8 mW at tt | dco bench |
-| TDC step after trim | 118.4 ps | 120.7 ps | 117.3 ps | 100 to 125 ps | tdc bench |
+| DCO highest frequency | 1127.2 MHz | 786.4 MHz | 1563.9 MHz | ≥ 600 MHz (plan: ≥ 760 at ss) | dco bench |
+| PVT band overlap | 31.2 % | 30.8 % | 30.7 % | ≥ 10 % (plan: 40 %) | dco bench |
+| Largest ACQ step in the sweep band, over all 32 codes | 1.357 MHz | 2.225 MHz | 0.814 MHz | plan: ≤ 1.25 MHz at tt | dco bench |
+| Least ACQ step, over all 32 codes | 0.995 MHz | 1.516 MHz | 0.648 MHz | > 0 (own row) | dco bench |
+| Largest TRK step, over all 64 codes | 164.4 kHz | 275.5 kHz | 99.0 kHz | plan: ≤ 200 kHz at tt | dco bench |
+| Largest departure of a TRK step from the mean | 0.133 LSB | 0.144 LSB | 0.121 LSB | ≤ 0.5 LSB (own row) | dco bench |
+| DCO core and buffer power near 600 MHz | 2.71 mW | 1.68 mW | 4.21 mW | plan: 3.8 mW at tt | dco bench |
+| TDC step after trim | 118.4 ps | 120.7 ps | 117.2 ps | 100 to 125 ps | tdc bench |
 | TDC span beyond a 450 MHz period | 9.74 steps | 9.66 steps | 10.03 steps | ≥ 4 steps | tdc bench |
-| TDC window beyond 30 steps, least over trim codes | 2.16 steps | 2.05 steps | 2.34 steps | ≥ 1 step (own row) | tdc bench |
-| sclk after the last leg is off | 180 ps | 323 ps | 102 ps | ≥ 50 ps (own row) | tdc bench |
+| TDC window beyond 30 steps in place, least over trim codes | 1.13 steps | 1.11 steps | 1.20 steps | ≥ 1 step (own row) | tdc bench |
+| sclk after the last leg is off | 180 ps | 322 ps | 102 ps | ≥ 50 ps (own row) | tdc bench |
 | TDC current, gated over running, 600 MHz | 0.319 | 0.336 | 0.318 | ≤ 0.333 at tt (plan 0.28) | tdc bench |
 | Wrong divider output periods | 0 | 0 | 0 | 0 | dividers bench |
-| dco_core alone: lowest and highest frequency | 288.9, 1122.2 MHz | 184.7, 782.8 MHz | 442.9, 1557.4 MHz | ≤ 450, ≥ 600 MHz after extraction | ring bench (`signoff/dco_core.toml`) |
-| dco_core alone: band overlap | 31.1 % | 30.6 % | 30.6 % | ≥ 10 % after extraction | ring bench |
-| Lock wander, last ten cycles after a phase step of four TDC steps | 23 ps | 34 ps | 21 ps | ≤ 250 ps | loop bench, settling run |
-| Phase error over the last ten cycles | 0.514 steps | 0.514 steps | 0.510 steps | < 1 step (own row) | loop bench, settling run |
-| Cycles from the phase step to settled | 13 | 13 | 14 |  | loop bench, settling run |
-| Offset of the DCO in the loop from its code table | −756.5 kHz | +703.3 kHz | −1572.9 kHz |  | loop bench, transistor deck with trk held |
-| Delays for the settling run's stand-ins: ref_b, ckv8, smp after the window | 268, 273, 1053 ps | 329, 380, 1279 ps | 219, 192, 779 ps |  | loop bench, transistor deck with trk held |
-| FCW step of the transistor run, in 1/256 | 19 | 30 | 11 | within 80 % of half the TRK range, at most 32 | loop bench |
-| Count errors of the VPA | 0 | 0 | 0 | 0 (own row) | loop bench, transistor run |
-| Lock wander over the four locked cycles | 22.7 ps | 12.7 ps | 1.7 ps | ≤ 250 ps (own row) | loop bench, transistor run |
-| The same in TDC steps | 0.199 | 0.111 | 0.015 | ≤ 1 step (own row) | loop bench, transistor run |
-| Reference spur over the locked cycles | −59.1 dBc | −62.7 dBc | −56.4 dBc | ≤ −35 dBc | loop bench, transistor run |
-| trk change after the FCW step | −7.77 codes | −8.37 codes | −7.50 codes |  | loop bench, transistor run |
-| DCO frequency change per trk code, over the code table's TRK gain | 1.077 | 1.000 | 0.954 | 0.5 to 2 (own row) | loop bench, transistor run |
-| Power of the analog blocks | 3.30 mW | 2.21 mW | 4.87 mW | whole IP ≤ 22 mW at tt | loop bench, transistor run |
-| Model against transistors, DCO output phase after the FCW step | 6.8 % | 4.3 % | 6.9 % | ≤ 20 % | loop bench, model step against the transistor run |
-| Lock time from reset release, worst of FCW 9, 10.5, 12 and 22 codes where a TRIM rule changes | 4.05 µs | 4.49 µs | 4.63 µs | ≤ 5 µs | model bench (model) |
-| Tracking bandwidth, −3 dB | 1.489 MHz | 1.436 MHz | 1.305 MHz | 0.5 to 2 MHz | model bench (model) |
-| Tracking peaking | 0.67 dB | 0.57 dB | 0.43 dB | ≤ 1.5 dB | model bench (model) |
-| Jitter, 10 kHz to 25 MHz, FCW 12 | – | 10.60 ps | – | ≤ 15 ps at ss | model bench (model, estimated from .noise and impulse sensitivity; doc/plots/phase_noise_ss.png) |
-| of which loop quantisation (TDC and TRK steps, run with the noise off) | – | 8.55 ps | – |  | model bench (model) |
-| of which DCO, white and flicker together | – | 5.23 ps | – |  | model bench (model, estimated) |
-| DCO L(1 MHz) at 600 MHz | – | −101.2 dBc/Hz | – | plan: ≤ −100 dBc/Hz at ss | model bench (schematic, estimated from .noise and impulse sensitivity) |
-| Logic bench, failed cases of 61 | 0, and 1 listed miss | | | 0 | logic bench (model, committed corner tables), no corners |
+| dco_core alone: lowest frequency | 288.9 MHz | 184.7 MHz | 442.9 MHz | ≤ 450 MHz after extraction | ring bench (`signoff/dco_core.toml`) |
+| dco_core alone: highest frequency | 1122.1 MHz | 782.7 MHz | 1557.3 MHz | ≥ 600 MHz after extraction | ring bench |
+| dco_core alone: band overlap | 31.2 % | 30.8 % | 30.7 % | ≥ 10 % after extraction | ring bench |
+| Offset of the DCO in the loop from its code table | -737.9 kHz | +410.1 kHz | -1651.2 kHz |  | loop bench, transistor deck with trk held |
+| The same in TRK steps | -4.88 | +1.70 | -18.09 | plan: within 2 steps | loop bench |
+| Second run in place, at the first estimate, against 600 MHz | -48.8 kHz | -17.5 kHz | +86.7 kHz |  | loop bench, transistor deck with trk held |
+| Phase step as the DCO first sees it | 2.02 steps | 2.01 steps | 2.02 steps | 2 to 4 steps | loop bench, settling run |
+| Cycles from the phase step to within a quarter step of the settled phase | 13 | 11 | 23 |  | loop bench, settling run (edges) |
+| Margin of the 12 cycles allowed over that | -1 | +1 | -11 | ≥ 0 (own row) | loop bench, settling run |
+| Lock wander over the ten settled cycles | 47.6 ps | 34.2 ps | 99.6 ps | ≤ 250 ps | loop bench, settling run |
+| The same in TDC steps | 0.418 | 0.300 | 0.867 | ≤ 1 step (own row) | loop bench, settling run |
+| Loop's phase error over the settled cycles (PHE × T_V) | 0.514 steps | 1.541 steps | 1.530 steps | ≤ 1 step (own row) | loop bench, settling run |
+| Shift of the settled phase from the phase before the step | 0.67 steps | 1.71 steps | 0.96 steps |  | loop bench, settling run |
+| Reference spur over the settled cycles | -57.6 dBc | -64.6 dBc | -61.8 dBc | ≤ −35 dBc | loop bench, settling run |
+| Power of the analog blocks | 3.30 mW | 2.21 mW | 4.86 mW | whole IP ≤ 22 mW at tt | loop bench, settling run |
+| Count errors of the VPA, both runs | 0 | 0 | 0 | 0 (own row) | loop bench |
+| FCW step of the step run, in 1/256 | 19 | 31 | 11 | within 80 % of half the TRK range, at most 32 | loop bench |
+| trk change after the FCW step | -8.27 codes | -8.63 codes | -7.25 codes |  | loop bench, step run |
+| DCO frequency change per trk code, over the code table's TRK gain | 0.978 | 0.915 | 0.959 | 0.5 to 2 (own row) | loop bench, step run |
+| Model against transistors, DCO output phase after the FCW step | 1.6 % | 19.1 % | 9.9 % | ≤ 20 % | loop bench, model against the step run |
+| Lock time from reset release, worst of 25 FCW codes | 3.93 µs | 4.87 µs | 4.65 µs | ≤ 5 µs | model bench (model) |
+| Tracking bandwidth, −3 dB | 1.323 MHz | 1.386 MHz | 1.403 MHz | 0.5 to 2 MHz | model bench (model) |
+| Tracking peaking | 0.53 dB | 0.50 dB | 0.53 dB | ≤ 1.5 dB | model bench (model) |
+| Jitter, 10 kHz to 25 MHz, FCW 12 | – | 10.99 ps | – | ≤ 15 ps at ss | model bench (model, estimated from .noise and impulse sensitivity; doc/plots/phase_noise_ss.png) |
+| of which loop quantisation (run with the noise off) | – | 11.60 ps | – |  | model bench (model) |
+| of which DCO, white and flicker together | – | 5.72 ps | – |  | model bench (model, estimated) |
+| DCO L(1 MHz) at 600 MHz | – | -101.1 dBc/Hz | – | plan: ≤ −100 dBc/Hz at ss | model bench (schematic, estimated from .noise and impulse sensitivity) |
+| Logic bench, failed cases | 0, and 2 listed misses | | | 0 | logic bench (model, committed corner tables), no corners |
 | Logic outputs unknown after reset | 0 | | | 0 | logic bench, Icarus reset test |
 
 The loop bench makes two runs with every block as transistors, side by side (doc/loop_bench.md). The
@@ -97,24 +106,29 @@ accepted step at every corner and at 0.75 and 1.25 of the TRK gain, REGT from co
 FCW 9 with both gains at 0.75 and 1.25, a stopping reference with drifts of −8 to +8 % at four
 alignments, calibration that cannot succeed, drift within and across a PVT band, refused register
 writes, 64 seeded random register sequences checked against a reference model, and the review's
-cases. In CI it reported 0 failed cases, 1 listed miss (regt_ff_fcw_9_gains_low: GAIN's fits resolve
-the slope to about 10 % at 35 kHz a code, and regT came out 19 % high; tests/logic/listed_misses.txt)
-and 0 outputs unknown after reset, and the planted settling-monitor fault is caught by it. Three of
-the register sequences, which write a gain or a trim by hand outside what calibration would set, are
-listed misses of their lock check. After a reference stop, lock fell 0.15 to 0.19 µs after the last
-edge and rose 0.66 to 3.33 µs after the first edge back.
+cases. In CI it reported 0 failed cases, 2 listed misses (regt_ff_fcw_9_gains_low: GAIN's fits
+resolve the slope to about 10 % at 35 kHz a code, and regT came out 19 % high; and
+ref_lost_clear_through_calibration, whose cold start at ss with the DCO at 0.92 of its table and FCW
+9.0 does not lock within 5 µs on the corner tables of the re-placed DCO; tests/logic/listed_misses.txt)
+and 0 outputs unknown after reset, and the planted settling-monitor fault is caught by it, as the
+ACQ fault (the bank's largest unit at the size of the next) is by the dco bench's acq_step_least row.
+Three of the register sequences, which write a gain or a trim by hand outside what calibration would
+set, are listed misses of their lock check. The reference-stop figures of the logic (lock falling
+0.15 to 0.19 µs after the last edge and rising 0.66 to 3.33 µs after the first edge back) are from
+the pass of revision 432ed09, on the tables before the DCO's banks were re-placed.
 
 Outside CI, `make fcw-sweep` started the model cold at each of the 769 FCW codes at each corner
-(doc/fcw_sweep.md, revision 1d82347): no code failed at tt (worst lock 4.29 µs); at ss_1v14_125c two
+(doc/fcw_sweep.md, revision 1d82347, on the tables and the tracking filter before this pass; not
+run again): no code failed at tt (worst lock 4.29 µs); at ss_1v14_125c two
 codes ended in cal_fail (worst lock 4.97 µs) and at ff_1v26_m40c one locked at 5.07 µs, over the
 5 µs limit (doc/failures/rtl.md). `make synth` gave 19,495 cells, 1,173 flip-flops and 0.2221 mm² of
 cells for adpll_ctrl before placement, with a worst ckr setup slack of −1.75 ns at the slow corner
 and +0.57 ns at the fast; ref_b, ckv8 and every hold check are met (flow/synth_results.md). The
-0.15 mm² and the slow-corner ckr slack that the plan asks for are not met after four attempts. The
-jitter at ss rose from 7.83 to 10.60 ps with the reworked tracking loop (the run with the noise off
-from 6.83 to 8.55 ps, the DCO part from 3.74 to 5.23 ps), while its bandwidth there rose from 1.22
-to 1.44 MHz; how much of the rise the pipeline stage makes and how much the bandwidth was not
-measured.
+0.15 mm² and the slow-corner ckr slack that the plan asks for are not met after four attempts;
+`make synth` was not run again after the tracking filter took its sigma-delta. The jitter at ss had
+depended on where 600 MHz falls between two trk codes (10.7 to 19.0 ps, 16.66 ps on the re-placed
+DCO's tables); with the fraction below a code carried to the next cycle it is 10.99 ps in this pass
+(doc/failures/rtl.md).
 
 ## Tools
 

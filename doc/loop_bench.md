@@ -89,19 +89,35 @@ are in doc/failures/loop.md.
 
 ## CPU time
 
-Elapsed times that ngspice reported in the loop bench of the `.ci/run` pass on a fresh clone of the
-revision that moved the transistor decks to trtol 7, with the benches of all three corners and both
-configurations running side by side on eight cores; the pass before it (the revision that landed
-the whole logic, trtol 1) is beside it. Passes of nearly the same decks have moved by 15 to 70 % on
-the same machine with its load, so these figures move by that much.
+The `.ci/run` pass of revision b7b123a took 55.9 minutes and 305 CPU-minutes (18,294 s of user time
+and 84 s of system time) on this 8-core machine, over the 240 CPU-minutes that CI may take and under
+its 60 minutes. Each bench's share, from the elapsed times that ngspice and the model report in that
+pass (benches of all three corners and both configurations running side by side, so a figure under
+load runs up to about 1.5 times its time alone):
 
-| Run | tt | ss_1v14_125c | ff_1v26_m40c | before (tt, ss, ff) |
+| Item | tt | ss_1v14_125c | ff_1v26_m40c | Note |
 |---|---|---|---|---|
-| transistor run, ten reference cycles, KLU, xtrtol=7 | 668 s (6,572 points) | 611 s (6,404) | 690 s (6,809) | 1,652, 1,296, 1,862 s (11,854 points at tt) |
-| transistor deck cut to 40 ns, trk held | 146 s | 121 s | 156 s | 383, 297, 403 s |
-| settling run, 36 reference cycles, KLU, trtol 1 | 74 s | 77 s | 109 s | 151, 138, 117 s |
-| step model, 16 start delays | about 30 s of CPU | | | one run |
-| whole bench, wall clock | 914 s | 801 s | 897 s | 2,201, 1,738, 2,392 s |
+| loop bench, settling run (26 reference cycles) | 1,952 s | 1,771 s | 1,958 s | ngspice elapsed |
+| loop bench, step run (13 reference cycles) | 978 s | 876 s | 1,018 s | ngspice elapsed, beside the settling run |
+| loop bench, two runs in place (40 ns each) | 417 s | 314 s | 345 s | ngspice elapsed |
+| loop bench, wall clock | 2,464 s | 2,172 s | 2,367 s | with code search, trim search and 16 model runs |
+| tdc bench, every deck | 1,326 s | 1,393 s | 1,296 s | ngspice elapsed; the step in place and the steady windows added about 280 s a corner |
+| model bench, tables and model | 1,052 s | 2,042 s | 1,004 s | table_cpu_s plus model_cpu_s; the noise decks and the jitter run at ss only |
+| dco bench, wall clock | 293 s | 315 s | 299 s | four ngspice processes, every ACQ and TRK code |
+| dividers bench, wall clock | 360 s | 361 s | 269 s | |
+| logic bench, wall clock | 181 s | | | no corners |
+| faults (ACQ unit on the dco bench at three corners, settling monitor on the logic bench) | 216 s wall | | | after every bench |
+
+The loop bench is the critical path and starts first. Its two transistor runs cost about 2,900 s of
+ngspice time a corner, some 145 CPU-minutes over the three corners, against about 47 for the 13-cycle
+run and the stand-in settling run that they replace. The settling run needs about 60 to 75 s a
+reference cycle; a coarser time step did not help (period/25 in place of period/50 saved 7 % on the
+40 ns deck at tt and moved the ring by 1.75 MHz; reltol 2e-3 and xtrtol 12 saved about 11 % each and
+moved it by 14 to 17 kHz; ad hoc runs). What would bring CI back under 240 CPU-minutes was not done:
+the dco and model benches each sweep every ACQ and TRK code of the sweep band, the tdc bench measures
+the step in place, and the model bench repeats the dco and tdc decks that the dco and tdc benches run.
+
+Earlier passes:
 
 | Pass | Elapsed | CPU (user) | Note |
 |---|---|---|---|
@@ -110,58 +126,38 @@ the same machine with its load, so these figures move by that much.
 | whole logic | 52.5 min | 210 CPU-minutes | both configurations side by side, the model and logic benches and the fault added, SIGNOFF OPEN |
 | trtol 7 on the transistor decks | 25.3 min | 134 CPU-minutes (and 0.9 of system time) | the trim deck one line a deck, fitted stand-in delays, the step model from the transistors' locked cycles; SIGNOFF OPEN, model_match met |
 | logic for its clock and area | 30.8 min | 156 CPU-minutes (and 1.1 of system time) | the transistor run at 13 reference cycles (900, 806 and 863 s at tt, ss and ff; bench wall 1,199, 1,043 and 1,098 s), the model bench over 25 FCW codes a corner, 61 logic cases; SIGNOFF OPEN, 24 of 28 items of adpll |
-
-Three changes brought the pass under 150 CPU-minutes. ngspice lowers trtol from 7 to 1 in
-any deck with an XSPICE device, so the transistor decks had taken time steps of 17 ps on average
-under a truncation tolerance seven times tighter than the other decks'; `.options xtrtol=7` gives
-them the trtol of every other deck of the benches, and the transistor run fell from 11,854 to 6,572 time
-points at tt. The settling run keeps trtol 1, since at 7 its event stand-ins met time steps that
-ngspice rejected after Icarus had moved on (doc/failures/loop.md). The ring runs about 0.045 %
-slower at trtol 7 (ad hoc runs on the first 18 ns of the deck), which the in-place offset takes up:
-it moved from −114, +1,195 and −989 kHz to −757, +703 and −1,573 kHz at tt, ss and ff. And the
-TDC trim deck, which held all 16 lines in one transient so that every line's edges set every
-line's time step, runs one line a deck, stopped once the tap after the last one read has crossed:
-at tt that took 43 s of CPU against 72 s, with the same steps to 0.02 ps. The tdc, model and loop
-benches each run it. Three ramp cycles in place of four would have saved 166 s of CPU a corner in
-the tdc bench, but moved the gating ratio at tt from 0.3187 to 0.3236 against the row's 0.3333, so
-the bench keeps four (ad hoc run).
-
-KLU was tried on the transient decks and kept there. On the first 50 ns of the transistor run at tt
-it took 349 s against 386 s for the default solver (9 % less), on ten cycles of the settling run
-17.5 s against 25.0 s, and on the dividers bench at tt 147 s against 152 s, with equal figures in each
-pair. On the ring bench at tt, whose decks hold only the DCO, it gave no gain (144 s of CPU against
-137 s), so the dco and ring decks keep the default solver. It is not used on .noise, which it breaks.
+| two transistor runs, re-placed DCO banks, sigma-delta in the tracking filter | 55.9 min | 305 CPU-minutes (and 1.4 of system time) | the settling and step runs side by side at every corner, the ACQ fault; SIGNOFF FAIL on loop_settled at ss and ff |
 
 ## Results
 
-From the `.ci/run` pass of revision 432ed09, which reworked the logic for its clock and area, with the transistor run at 13 reference cycles (schematic):
+From the `.ci/run` pass of revision b7b123a (schematic), with 12 cycles allowed to settle at every corner:
 
 | Figure | tt | ss_1v14_125c | ff_1v26_m40c | Run |
 |---|---|---|---|---|
-| dco_offset_khz | −756.5 | +703.3 | −1572.9 | transistor deck cut to 40 ns |
-| preset_trk | 33.11 | 32.41 | 48.75 | |
-| fcw_step_lsb | 19 | 30 | 11 | |
-| stand_in_ref_b_ps, stand_in_ckv8_ps, stand_in_smp_settle_ps | 268, 273, 1053 | 329, 380, 1279 | 219, 192, 779 | transistor deck cut to 40 ns |
-| lock_wander_ps | 23 | 34 | 21 | settling |
-| final_phase_error_steps | 0.514 | 0.514 | 0.510 | settling |
-| settling_cycles | 13 | 13 | 14 | settling |
-| transistor_count_errors | 0 | 0 | 0 | transistors |
-| transistor_wander_ps | 22.7 | 12.7 | 1.7 | transistors |
-| locked_wander_steps | 0.199 | 0.111 | 0.015 | transistors |
-| locked_phe_steps | 0.457 | 0.457 | 0.453 | transistors (trace) |
-| ref_spur_dbc | −59.1 | −62.7 | −56.4 | transistors |
-| power_analog_mw | 3.30 | 2.21 | 4.87 | transistors |
-| trk_change_codes | −7.77 | −8.37 | −7.50 | transistors |
-| correction_khz_per_code | 163.4 | 240.0 | 87.0 | transistors |
-| trk_gain_khz (code table) | 151.7 | 239.9 | 91.2 | dco runs of the bench |
-| correction_gain_ratio | 1.077 | 1.000 | 0.954 | transistors |
-| model_offset_khz | −599.2 | +744.9 | −1598.4 | transistors, locked cycles |
-| model_shift_steps, model_phe_mismatch | 0.688, 0 | 0.375, 0 | 0.813, 0.0117 | step model |
-| model_error_pct | 6.8 | 4.3 | 6.9 | model step against transistors |
+| dco_offset_khz | −737.9 | 410.1 | −1651.2 | transistor deck cut to 40 ns, table's trk held |
+| dco_offset_trk_steps | −4.88 | 1.70 | −18.09 |  |
+| in_place_refined_khz | −48.8 | −17.5 | 86.7 | second run in place |
+| preset_trk | 40.321 | 27.073 | 48.055 |  |
+| fcw_step_lsb | 19 | 31 | 11 |  |
+| phase_step_steps | 2.022 | 2.008 | 2.015 | settling run |
+| settling_cycles | 13 | 11 | 23 | settling run |
+| settle_margin_cycles | −1 | 1 | −11 | settling run |
+| final_phase_error_steps | 0.514 | 1.541 | 1.530 | settling run (trace) |
+| phase_shift_steps | 0.674 | 1.706 | 0.962 | settling run |
+| lock_wander_ps | 47.62 | 34.23 | 99.62 | settling run |
+| locked_wander_steps | 0.418 | 0.300 | 0.867 | settling run |
+| ref_spur_dbc | −57.6 | −64.6 | −61.8 | settling run |
+| power_analog_mw | 3.301 | 2.212 | 4.862 | settling run |
+| preset_error_codes | −1.23 | −2.01 | −3.79 | settling run |
+| transistor_count_errors | 0 | 0 | 0 | both runs |
+| step_locked_wander_ps | 11.18 | 17.86 | 4.27 | step run |
+| trk_change_codes | −8.27 | −8.63 | −7.25 | step run |
+| correction_khz_per_code | 147.79 | 220.47 | 87.52 | step run |
+| trk_gain_khz | 151.13 | 240.98 | 91.29 | dco runs of the bench |
+| correction_gain_ratio | 0.978 | 0.915 | 0.959 | step run |
+| model_offset_khz | −703.8 | 540.5 | −1593.4 | step run, locked cycles |
+| model_shift_steps | 0.1250 | 0.8125 | 0.8750 | model |
+| model_phe_mismatch | 0.0000 | 0.0000 | 0.0117 | model |
+| model_error_pct | 1.6 | 19.1 | 9.9 | model against the step run |
 
-The locked PHE now stays below one step at every corner (L2). At ff no start delay reproduces the
-transistors' PHE exactly: every one reads 9/256 of a period where the transistors read 8/256, one
-step of the PHE word, so all sixteen tie and the commonest trace is kept. At tt the wander over the
-four locked cycles is 22.7 ps, a fifth of a TDC step (28.5 ps in the pass at trtol 7 before the
-logic was reworked, 7.5 ps at trtol 1); the row allows 250 ps and one step. The spur comes from four reference cycles of a
-noiseless run, so it shows deterministic coupling only. Every figure is from the schematic.
+loop_settled fails at ss_1v14_125c and ff_1v26_m40c and settle_margin at tt and ff_1v26_m40c (doc/failures/loop.md, "Settled phase error at ss and ff in the CI pass of the two runs"). The step responses are printed by the bench as step_transistor_ps_N and step_model_ps_N.

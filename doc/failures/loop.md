@@ -174,3 +174,19 @@ wider than the ±0.25 step band of the settling rule, so no number of cycles mee
 at ff the preset had landed 2.9 codes off, and the phase drifted down by about a step while the
 integral moved. The FCW step therefore went back into its own run, started in lock as before, beside
 the settling run, and the preset is now refined by a second run in place.
+
+## Settled phase error at ss and ff in the CI pass of the two runs
+
+In the `.ci/run` pass of revision b7b123a (settling run with 12 cycles to settle, schematic) the
+loop's own phase error over the ten settled cycles was 0.514, 1.541 and 1.530 steps at tt,
+ss_1v14_125c and ff_1v26_m40c, so loop_settled (at most 1 step) failed at ss and ff. At ss the TDC read
+−1.54 steps from the phase step until ckr 19 and −0.51 from ckr 20, so the first five settled cycles
+still held the old reading. The cause is the preset: the second run in place put the ring within
+−17.5 and +86.7 kHz of 600 MHz over 25 to 40 ns at ss and ff, yet over the settled cycles the loop's
+trk sat 2.01 and 3.79 codes below the preset (1.23 at tt), so the ring ran faster later in the run
+than in its first 40 ns and the integral path, with its slow pole, was still walking the code down.
+The likeliest reason is the floating bottom plates of the off bank units, whose level follows the
+code history and, at 125 °C, the switch leakage (doc/failures/dco.md, "Code table against the DCO in
+the loop"); it was not isolated in a run of its own. The fixes open are a defined plate level in
+dco_core, an in-place measurement taken later in the run, or more cycles to settle where the drift is
+largest (at ss the reading had moved by ckr 20, so 17 cycles would have held it).
