@@ -32,7 +32,8 @@ Findings of the first review
      - blocks lock_time
      - GAIN measures the open-loop frequency at trk 48 and 16 and presets trk and the integral to
        the code that cancels the measured error (mean of the two estimates).
-     - logic bench ``dr1_acq_residual_of_one_step``; pending ``adpll:spec:lock_time`` (model bench)
+     - logic bench ``dr1_acq_residual_of_one_step``; model bench ``lock_time`` (3.93, 4.87 and 4.65 µs at
+       tt, ss, ff in the pass of revision b7b123a)
    * - DR2
      - Taken as the −3 dB point, α·f_ref/2π = 1 MHz gives 1.76 MHz with four IIR stages and one
        cycle of latency, over 2 MHz at +20 % gain.
@@ -40,13 +41,16 @@ Findings of the first review
      - α_T = 3/32, ρ_T = 1/1024, λ = 3/4 as built, with exactly one reference cycle from the TDC
        window to the trk code.
      - ``tests/rtl`` filter case; logic bench ``dr2_dco_gains_low`` and ``_high`` (lock at 0.75 and
-       1.25 of the table gains); pending ``adpll:spec:bandwidth``, ``adpll:spec:peaking``
+       1.25 of the table gains); model bench ``bandwidth`` and ``peaking`` (1.32 to 1.40 MHz, 0.50 to
+       0.53 dB in the pass of revision b7b123a)
    * - DR3
      - The jitter budget used the wrong noise bandwidth and understated the TRK step term.
      - costs margin
      - Budget recomputed in the plan. The model with DCO noise from impulse sensitivity and .noise
-       gives 7.6 ps at ss_1v14_125c (quantisation 6.8 ps, DCO 3.7 ps), so the ΣΔ dither of the TRK
-       LSBs is not needed.
+       gave 7.83 ps at ss_1v14_125c in the pass that landed the whole logic. On later tables the jitter
+       came to depend on where 600 MHz falls between trk codes (up to 19 ps), and the tracking filter
+       now carries the fraction below a code to the next cycle (a first-order ΣΔ at reference rate):
+       10.99 ps, quantisation 11.60 ps with the noise off, in the pass of revision b7b123a.
      - model bench ``jitter`` at ss_1v14_125c
    * - DR4
      - Fast VPA bits sampled on ckr and read on the same edge give the previous cycle's count.
@@ -126,7 +130,7 @@ Findings of the second reading
      - Realignment adds half a TDC step (0.5/T_V of a period) to R_R, so lock sits on a tap
        boundary and the quantiser always sees a sign.
      - ``tests/rtl`` realignment case; settling run; logic bench ``r1_no_dead_zone``; the quantised
-       model estimate is pending (``adpll:spec:jitter``)
+       model bench ``jitter`` (10.99 ps at ss in the pass of revision b7b123a)
    * - R2
      - After a reference stop and a supply drop the loop can lock at FCW − 1 (550 MHz) and report
        lock, since the PHE unwrap discards the missing cycle.
@@ -205,8 +209,9 @@ Findings of the second review of the plan
    * - DR17
      - Once dco_core is drawn, a fault planted in its schematic no longer reaches the benches.
      - blocks CI from the layout stage
-     - Not built: faults on dco_core will patch the layout script with the schematic.
-     - pending ``fault_acq_msb_unit``, ``fault_cap_off_switch``
+     - Not built: faults on dco_core will patch the layout script with the schematic once it is drawn;
+       until then the ACQ fault patches the schematic.
+     - fault ``acq_msb_unit`` (schematic); pending ``fault_cap_off_switch``
    * - DR18
      - TRIM's sweep holds the DCO off the target, so τ reads high, ACQ lags the ramp and acq leaves
        TRIM off its settled code.
@@ -312,9 +317,8 @@ holds it is named.
        settles in tens of cycles (36 reference cycles in all). Its stand-ins take the corner's
        delays from the in-place transistor deck: ref_in to ref_b, ckv to ckv8 and smp after the
        window (329 ps, 380 ps and 1.28 ns at ss against the 100 ps, 40 ps and 0.5 ns held before).
-       The run with the TDC, edge blocks and ref_buf as transistors is not built: it is estimated at
-       about 85 CPU-minutes over the three corners.
-     - loop bench ``stand_in_*_ps``; pending ``settling_run_transistor_tdc``
+       Superseded by M10: the settling run now holds every block as transistors.
+     - loop bench settling run (M10)
    * - L12
      - The transistor run took 13 reference cycles against ten, and CI took 77 minutes and 261
        CPU-minutes on a slower machine.
