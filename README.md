@@ -55,21 +55,21 @@ Limits marked "plan" are design aims, not rows of the specification.
 | dco_core alone: lowest frequency | 288.9 MHz | 184.7 MHz | 442.9 MHz | ≤ 450 MHz after extraction | ring bench (`signoff/dco_core.toml`) |
 | dco_core alone: highest frequency | 1122.1 MHz | 782.7 MHz | 1557.3 MHz | ≥ 600 MHz after extraction | ring bench |
 | dco_core alone: band overlap | 31.2 % | 30.8 % | 30.7 % | ≥ 10 % after extraction | ring bench |
-| Offset of the DCO in the loop from its code table | -737.9 kHz | +410.1 kHz | -1651.2 kHz |  | loop bench, transistor deck with trk held |
-| The same in TRK steps | -4.88 | +1.70 | -18.09 | plan: within 2 steps | loop bench |
-| Second run in place, at the first estimate, against 600 MHz | -48.8 kHz | -17.5 kHz | +86.7 kHz |  | loop bench, transistor deck with trk held |
+| Offset of the DCO in the loop from its code table | −737.9 kHz | +410.1 kHz | −1651.2 kHz |  | loop bench, transistor deck with trk held |
+| The same in TRK steps | −4.88 | +1.70 | −18.09 | plan: within 2 steps | loop bench |
+| Second run in place, at the first estimate, against 600 MHz | −48.8 kHz | −17.5 kHz | +86.7 kHz |  | loop bench, transistor deck with trk held |
 | Phase step as the DCO first sees it | 2.02 steps | 2.01 steps | 2.02 steps | 2 to 4 steps | loop bench, settling run |
 | Cycles from the phase step to within a quarter step of the settled phase | 13 | 11 | 23 |  | loop bench, settling run (edges) |
-| Margin of the 12 cycles allowed over that | -1 | +1 | -11 | ≥ 0 (own row) | loop bench, settling run |
+| Margin of the 12 cycles allowed over that | −1 | +1 | −11 | ≥ 0 (own row) | loop bench, settling run |
 | Lock wander over the ten settled cycles | 47.6 ps | 34.2 ps | 99.6 ps | ≤ 250 ps | loop bench, settling run |
 | The same in TDC steps | 0.418 | 0.300 | 0.867 | ≤ 1 step (own row) | loop bench, settling run |
 | Loop's phase error over the settled cycles (PHE × T_V) | 0.514 steps | 1.541 steps | 1.530 steps | ≤ 1 step (own row) | loop bench, settling run |
 | Shift of the settled phase from the phase before the step | 0.67 steps | 1.71 steps | 0.96 steps |  | loop bench, settling run |
-| Reference spur over the settled cycles | -57.6 dBc | -64.6 dBc | -61.8 dBc | ≤ −35 dBc | loop bench, settling run |
+| Reference spur over the settled cycles | −57.6 dBc | −64.6 dBc | −61.8 dBc | ≤ −35 dBc | loop bench, settling run |
 | Power of the analog blocks | 3.30 mW | 2.21 mW | 4.86 mW | whole IP ≤ 22 mW at tt | loop bench, settling run |
 | Count errors of the VPA, both runs | 0 | 0 | 0 | 0 (own row) | loop bench |
 | FCW step of the step run, in 1/256 | 19 | 31 | 11 | within 80 % of half the TRK range, at most 32 | loop bench |
-| trk change after the FCW step | -8.27 codes | -8.63 codes | -7.25 codes |  | loop bench, step run |
+| trk change after the FCW step | −8.27 codes | −8.63 codes | −7.25 codes |  | loop bench, step run |
 | DCO frequency change per trk code, over the code table's TRK gain | 0.978 | 0.915 | 0.959 | 0.5 to 2 (own row) | loop bench, step run |
 | Model against transistors, DCO output phase after the FCW step | 1.6 % | 19.1 % | 9.9 % | ≤ 20 % | loop bench, model against the step run |
 | Lock time from reset release, worst of 25 FCW codes | 3.93 µs | 4.87 µs | 4.65 µs | ≤ 5 µs | model bench (model) |
@@ -78,7 +78,7 @@ Limits marked "plan" are design aims, not rows of the specification.
 | Jitter, 10 kHz to 25 MHz, FCW 12 | – | 10.99 ps | – | ≤ 15 ps at ss | model bench (model, estimated from .noise and impulse sensitivity; doc/plots/phase_noise_ss.png) |
 | of which loop quantisation (run with the noise off) | – | 11.60 ps | – |  | model bench (model) |
 | of which DCO, white and flicker together | – | 5.72 ps | – |  | model bench (model, estimated) |
-| DCO L(1 MHz) at 600 MHz | – | -101.1 dBc/Hz | – | plan: ≤ −100 dBc/Hz at ss | model bench (schematic, estimated from .noise and impulse sensitivity) |
+| DCO L(1 MHz) at 600 MHz | – | −101.1 dBc/Hz | – | plan: ≤ −100 dBc/Hz at ss | model bench (schematic, estimated from .noise and impulse sensitivity) |
 | Logic bench, failed cases | 0, and 2 listed misses | | | 0 | logic bench (model, committed corner tables), no corners |
 | Logic outputs unknown after reset | 0 | | | 0 | logic bench, Icarus reset test |
 
