@@ -190,3 +190,11 @@ code history and, at 125 °C, the switch leakage (doc/failures/dco.md, "Code tab
 the loop"); it was not isolated in a run of its own. The fixes open are a defined plate level in
 dco_core, an in-place measurement taken later in the run, or more cycles to settle where the drift is
 largest (at ss the reading had moved by ckr 20, so 17 cycles would have held it).
+
+A loop bench run at ss_1v14_125c with 17 cycles allowed to settle (31 cycles, schematic, after the CI
+pass, not in CI) settled within a quarter step after 12 cycles (margin +5) with a wander of 28.7 ps,
+but the loop's reading again reached 1.541 steps: it sat at −0.51 steps from ckr 20 to 27 and went
+back to −1.54 at ckr 28 to 30, while trk held 25 to 26 codes against the preset of 27.07. More cycles
+therefore do not mend it. The reading sits near the step below because the ring keeps speeding up
+through the run, and a type-II loop follows a frequency ramp with a standing phase error; the drift
+itself, most likely the off units' floating plates at 125 °C, has to be removed in dco_core.
