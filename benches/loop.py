@@ -45,12 +45,13 @@ STEP_MARGIN = 0.8
 # start delays of the step model's DCO within one TDC step
 SHIFTS = 16
 MODEL_WORKERS = 4
-IN_PLACE_NS = (25, 40)
-# ngspice cuts trtol from 7 to 1 wherever an XSPICE device (d_cosim, a bridge) is present; xtrtol keeps
-# the transistor decks at the 7 of every other deck of the benches. On the first 18 ns of the
-# transistor deck at tt that took 42 % less CPU, and the ring ran 0.045 % slower, which the in-place
-# offset takes up (ad hoc runs).
-TRANSISTOR_OPTIONS = ".options method=trap klu xtrtol=7"
+# the plates of pvt units turned off at the release settle within about 45 ns at ss_1v14_125c
+IN_PLACE_NS = (60, 80)
+# ngspice cuts trtol from 7 to 1 wherever an XSPICE device (d_cosim, a bridge) is present; xtrtol sets it
+# for the transistor decks. At 7 the first 18 ns at tt took 42 % less CPU than at 1, with the ring 0.045 %
+# slower; 12 and reltol 2e-3 each took about 11 % less again on the 40 ns deck at tt and moved the ring by
+# 14 to 17 kHz, a tenth of a TRK step. The in-place offset takes up such shifts (ad hoc runs).
+TRANSISTOR_OPTIONS = ".options method=trap klu xtrtol=12 reltol=2e-3"
 
 LEVELS = ["spice/dco.sp", "spice/tdc.sp", "spice/adpll_analog.sp", "spice/logic_io.sp"]
 
@@ -185,7 +186,7 @@ def in_place(folder, codes, trim, trk):
     taps = edges.crossings(time_s, tap_p - tap_n, 0.0, "rise")
     measured = loop_measure.mean_frequency(taps, IN_PLACE_NS[0] * 1e-9, IN_PLACE_NS[1] * 1e-9)
     vdd = spicerun.supply()
-    delays = loop_measure.stand_in_delays(rising(time_s, ref_in, vdd), rising(time_s, ref_b, vdd),
+    delays = loop_measure.block_delays(rising(time_s, ref_in, vdd), rising(time_s, ref_b, vdd),
                                           rising(time_s, ckv, vdd), rising(time_s, ckv8, vdd),
                                           rising(time_s, smp, vdd), trim["window_s"])
     return measured, held, delays
@@ -407,6 +408,12 @@ def run_edges(folder, vdd, schedule):
     return run
 
 
+def trk_held(records, preset_trk, start, stop):
+    """Mean trk over start to stop (s), from the logic's trace, starting from the preset's code."""
+    return loop_measure.held_mean([record.time_ns * 1e-9 for record in records], [record.trk for record in records],
+                                  round(preset_trk), start, stop)
+
+
 def analyse_settling(folder, vdd, preset_trk, step_s, schedule, fcw):
     """Settling from the phase step; wander, the loop's phase error, spur and power over the settled
     cycles; the count over every cycle."""
@@ -426,8 +433,7 @@ def analyse_settling(folder, vdd, preset_trk, step_s, schedule, fcw):
     # within a step
     by_ckr = run["by_ckr"]
     locked_phe = max(abs(by_ckr[ckr].phe) * by_ckr[ckr].t_v for ckr in schedule.locked())
-    trk_locked = loop_measure.held_mean([record.time_ns * 1e-9 for record in run["records"]],
-                                        [record.trk for record in run["records"]], round(preset_trk), start, stop)
+    trk_locked = trk_held(run["records"], preset_trk, start, stop)
     return run["errors"], {
         "phase_step_steps": f"{settle['phase_step_steps']:.3f}",
         "settling_cycles": settle["settling_cycles"],
@@ -458,13 +464,10 @@ def analyse_step(folder, vdd, preset_trk, trk_gain_hz, step_s, schedule):
     if ref_usable.size < 3 or ref_usable[-3] <= stop:
         raise spicerun.SimulationError("step run ends before two cycles after the FCW step")
     after_start, after_stop = ref_usable[-3], ref_usable[-1]
-    change_times = [record.time_ns * 1e-9 for record in records]
-    codes = [record.trk for record in records]
-    initial = round(preset_trk)
     f_locked = loop_measure.mean_frequency(taps, start, stop)
     f_after = loop_measure.mean_frequency(taps, after_start, after_stop)
-    trk_locked = loop_measure.held_mean(change_times, codes, initial, start, stop)
-    trk_after = loop_measure.held_mean(change_times, codes, initial, after_start, after_stop)
+    trk_locked = trk_held(records, preset_trk, start, stop)
+    trk_after = trk_held(records, preset_trk, after_start, after_stop)
     gain = loop_measure.code_gain(f_locked, trk_locked, f_after, trk_after)
     response = step_response(ref_edges, run["ckv"], {record.ckr: record.time_ns * 1e-9 for record in records},
                              schedule)

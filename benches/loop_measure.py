@@ -350,8 +350,8 @@ def _delays(name, causes, effects, longest):
     return float(np.mean(delays))
 
 
-def stand_in_delays(ref_in, ref_b, ckv, ckv8, smp, window):
-    """Delays (s) of the transistor blocks for the settling run's stand-ins, from rising edges:
+def block_delays(ref_in, ref_b, ckv, ckv8, smp, window):
+    """Delays (s) of the transistor blocks in the loop, from rising edges:
     ref_in to ref_b (ref_buf), ckv to ckv8 (vpa_div8 and the ckv_d branch of dco_buf), and smp after
     the window, smp less ref_b less the window of the trim code (the TDC's settling)."""
     if not window > 0:

@@ -37,6 +37,9 @@ module tracking_filter (
   logic [5:0]         trk_next;
   logic [FRACTION-1:0] residue, residue_next;
 
+  // the sigma-delta restarts from half a code after reset, load and either clamp
+  localparam logic [FRACTION-1:0] RESIDUE_HALF = FRACTION'(1) << (FRACTION - 1);
+
   // carry-save adders: three operands to a sum and a carry vector, exact modulo the width
   function automatic wide_t [1:0] compress(input wide_t a, input wide_t b, input wide_t c);
     compress[0] = a ^ b ^ c;
@@ -191,10 +194,10 @@ module tracking_filter (
   always_comb
     if (total < 0) begin
       trk_next     = 6'd0;
-      residue_next = FRACTION'(1) << (FRACTION - 1);
+      residue_next = RESIDUE_HALF;
     end else if (total >= (term_t'(64) <<< FRACTION)) begin
       trk_next     = 6'd63;
-      residue_next = FRACTION'(1) << (FRACTION - 1);
+      residue_next = RESIDUE_HALF;
     end else begin
       trk_next     = 6'(total >>> FRACTION);
       residue_next = total[FRACTION-1:0];
@@ -208,7 +211,7 @@ module tracking_filter (
       y4       <= '0;
       integral <= 32'sd32 <<< FRACTION;
       trk      <= 6'd32;
-      residue  <= FRACTION'(1) << (FRACTION - 1);
+      residue  <= RESIDUE_HALF;
     end else if (load) begin
       y1       <= '0;
       y2       <= '0;
@@ -216,7 +219,7 @@ module tracking_filter (
       y4       <= '0;
       integral <= load_integral;
       trk      <= 6'((load_integral + (32'sd1 <<< (FRACTION - 1))) >>> FRACTION);
-      residue  <= FRACTION'(1) << (FRACTION - 1);
+      residue  <= RESIDUE_HALF;
     end else if (run) begin
       y1       <= y1_next;
       y2       <= y2_next;

@@ -513,3 +513,36 @@ def test_typical_start_keeps_the_commonest_history_of_the_best_scores():
         loop_measure.typical_start([], [])
     with pytest.raises(ValueError):
         loop_measure.typical_start([0.0, float("nan")], ["x", "y"])
+
+
+# delays of the blocks in place
+
+def block_edges():
+    ref_in = np.arange(5) * 20e-9 + 1e-9
+    ckv = np.arange(60) * (1 / 600e6) + 0.3e-9
+    ckv8 = ckv[::8] + 250e-12
+    ref_b = ref_in + 300e-12
+    smp = ref_b + 3e-9 + 1.2e-9
+    return ref_in, ref_b, ckv, ckv8, smp
+
+
+def test_block_delays_of_known_edges():
+    delays = loop_measure.block_delays(*block_edges(), window=3e-9)
+    assert delays["ref_b_s"] == pytest.approx(300e-12, abs=1e-15)
+    assert delays["ckv8_s"] == pytest.approx(250e-12, abs=1e-15)
+    assert delays["smp_settle_s"] == pytest.approx(1.2e-9, abs=1e-15)
+
+
+def test_block_delays_fail_where_smp_rises_inside_the_window():
+    with pytest.raises(ValueError):
+        loop_measure.block_delays(*block_edges(), window=5e-9)
+
+
+def test_block_delays_fail_on_missing_or_garbled_edges():
+    ref_in, ref_b, ckv, ckv8, smp = block_edges()
+    with pytest.raises(ValueError):
+        loop_measure.block_delays(ref_in, [], ckv, ckv8, smp, window=3e-9)
+    with pytest.raises(ValueError):
+        loop_measure.block_delays(ref_in, ref_b, ckv, ckv8 + np.nan, smp, window=3e-9)
+    with pytest.raises(ValueError):
+        loop_measure.block_delays(ref_in, ref_b, ckv[:2], ckv8, smp, window=3e-9)

@@ -1,6 +1,6 @@
 # DCO design failures
 
-dco_core is a four-stage pseudo-differential ring of starved inverters (16/10 µm at twice minimum length), with a cross-coupled inverter pair on each stage at 18 % and 14 % of the main devices. One always-on header and footer starve the ring lightly (68 mV and 15 mV near 600 MHz at tt). The PVT, ACQ and TRK banks are cap_cmim units whose bottom plate a pmos switch ties to vdd. The switch gate is the code bit itself, so a 1 opens the switch and removes the unit, and no inversion is needed in the cell. A TRK unit is two minimum cap_cmim in series, with the switch across the lower one. Bits 0 to 2 of each bank sit on seven different ring nodes (PVT on n2, then n0 and p1, then p0, n1, p2 and n; ACQ and TRK on p2, then p1 and n1, then p0, n0, n2 and n), and every higher bit is spread evenly over all eight. With en low, the pull-up of p0 and the pull-down of n0 are cut, p0 is held low and n0 high, and the ring rests with every node at a rail and under 0.1 µA of leakage. The p0 side is released by en_b and the n0 side by en_d one fast inverter later. The first tap edge follows the rise of en by 1.75 ns with every code at 0 (ad hoc tt run). dco_buf squares the tap with a latched input pair and drives ckv and ckv_d through two equal chains. Junction areas and perimeters come from the kit subcircuit, which computes them from w and ng when as is 0 (pre_layout).
+dco_core is a four-stage pseudo-differential ring of starved inverters (16/10 µm at twice minimum length), with a cross-coupled inverter pair on each stage at 18 % and 14 % of the main devices. One always-on header and footer starve the ring lightly (68 mV and 15 mV near 600 MHz at tt). The PVT, ACQ and TRK banks are cap_cmim units whose bottom plate a pmos switch ties to vdd. The switch gate is the code bit itself, so a 1 opens the switch and removes the unit, and no inversion is needed in the cell. Each PVT plate also has a 0.15/1 µm nmos to vss with the same bit on its gate, which holds an off plate low so that the ring does not drift as the plate leaks. A TRK unit is two minimum cap_cmim in series, with the switch across the lower one. Bits 0 to 2 of each bank sit on seven different ring nodes (PVT on n2, then n0 and p1, then p0, n1, p2 and n; ACQ and TRK on p2, then p1 and n1, then p0, n0, n2 and n), and every higher bit is spread evenly over all eight. With en low, the pull-up of p0 and the pull-down of n0 are cut, p0 is held low and n0 high, and the ring rests with every node at a rail and under 0.1 µA of leakage. The p0 side is released by en_b and the n0 side by en_d one fast inverter later. The first tap edge follows the rise of en by 1.75 ns with every code at 0 (ad hoc tt run). dco_buf squares the tap with a latched input pair and drives ckv and ckv_d through two equal chains. Junction areas and perimeters come from the kit subcircuit, which computes them from w and ng when as is 0 (pre_layout).
 
 The wire loads of the ring nodes follow a floorplan in which each node runs along its own row of four PVT, four ACQ and eight TRK unit sites at 11.5, 3.2 and 3 µm pitch (83 µm), plus 22 µm to its driver, the next stage and the latch. A row with fewer units keeps dummy sites so that the eight rows match, which gives every ring node 105 µm (15.75 fF). The eight rows are stacked, so each code line runs 100 µm (15 fF) down the bank.
 
@@ -119,7 +119,33 @@ The offset left with the loaded deck is mostly the transistor deck's time step: 
 
 The loaded deck was not kept. The dco bench at tt took 1,583 s of user time against 192 s, because the next stages and the 10 ns before each run's waveform each more than double a run, and the model bench's table runs, the loop bench's code search and the ACQ fault's reruns of the dco bench would pay the same factor, far beyond the CI budget of 240 CPU-minutes. It also carried the history of the loop's preset into the table, with a step that the bank does not have: at the reset codes a unit of the top bit that is off since power-up keeps its plate low, so at tt the TRK step from 31 to 32 read 306 kHz against 166 kHz. The dco bench and the model's tables therefore still run the DCO on ideal supplies and sources, and the loop bench presets trk from its in-place run, which holds the loop's own history. That offset is listed in signoff/pending (dco_table_loads).
 
-The fix belongs in dco_core: an off unit needs a defined plate level, for example a weak path to vdd, so that the table no longer depends on the order in which the codes were set. Until then a table describes the ring for one history of its codes only, and at fixed codes the ring differed by 1.1 MHz at tt between two histories.
+The fix belonged in dco_core, and is described in the next section.
+
+## Drift of the ring from the floating plates of the PVT bank
+
+In the transistor runs of the loop the ring ran faster as the run went on, most at ss_1v14_125c, so that the loop held a standing phase error of 1.5 steps there. The DCO alone (dco_core and dco_buf on ideal supplies, codes from pvt 16, acq 16 and trk 32 to the loop's preset at 15.7 ns, 500 ns, ad hoc runs on the schematic) showed the same drift, and located it:
+
+| Case at ss_1v14_125c | 20 to 50 ns | 80 to 110 ns | 460 to 490 ns |
+|---|---|---|---|
+| preset pvt 28, acq 15, trk 27 | 599.641 MHz | 599.926 MHz | 600.389 MHz |
+| the same, codes held from power-up | 599.702 MHz | 600.049 MHz | 600.522 MHz |
+| every unit on (codes 0) | 184.904 MHz | 184.904 MHz | 184.904 MHz |
+| every PVT unit off, ACQ and TRK on | 683.422 MHz | 683.693 MHz | 684.121 MHz |
+| PVT on, every ACQ and TRK unit off | 192.098 MHz | 192.105 MHz | 192.114 MHz |
+
+The drift is a slow relaxation of the bottom plates of off PVT units, the same from either code history, and it grows with temperature (+0.25 MHz over the same 440 ns at tt, +0.09 MHz at ff_1v26_m40c). A PVT unit is 145 fF against a few fF of switch junction, so its plate follows the full swing of its node, and the plate settles between the leakage of the switch (towards vdd) and the switch and its junction conducting whenever the plate rises above vdd. At 125 °C that takes microseconds. The ACQ and TRK plates swing far less and drifted by under 0.01 %.
+
+Three weak paths were tried on every plate (77 switches) and then on the PVT plates alone:
+
+| Path on each plate | R at ss / ff | Ring at the preset, ss (80 to 460 ns) | Settled by |
+|---|---|---|---|
+| pmos 0.15/8 µm to vdd, gate at vss | 900 / 400 kΩ | 569.4 to 567.3 MHz (−30 MHz) | not within 500 ns |
+| nmos 0.15/8 µm to vss, gate the code bit | 290 / 110 kΩ | 562.8 to 559.5 MHz (−40 MHz) | 300 ns |
+| nmos 0.15/2 µm, PVT only | | 597.0 to 597.1 MHz | 80 ns |
+| nmos 0.15/1 µm, PVT only | 36 / 14 kΩ | 602.03 to 602.12 MHz | 60 ns |
+| nmos 0.15/0.5 µm, PVT only | | 603.7 to 603.8 MHz | 40 ns |
+
+The long devices failed on their own channel: 0.15 by 8 µm of inverted gate puts about 11 fF on a plate whose junction is a few fF, so every off unit stayed half on. The pull-up also held the plate where the switch conducts backwards on every swing. An nmos of 0.15 by 1 µm to vss, with the PVT bit on its gate, is now on every PVT plate. It is off while the unit is on, so it draws no static current. It pulls an off plate to vss within about 45 ns at ss and 15 ns at ff, and the drift left is +0.09 MHz over 380 ns at ss (0.35 of a TRK step) and +0.02 MHz at ff. A plate held low leaves more reverse bias on the switch junction, so the off unit is lighter and the ring at the loop's preset runs about 2 MHz faster at ss. The 0.5 µm device settles faster but doubles the loss that the pull-down puts on the node. At tt the dco bench then gave band_overlap 29.2 % (31.2 % before), trk_step_spread 0.150 LSB and power 2.770 mW against 2.705 mW (signoff sim, schematic). The plates still move for the first 45 ns after a PVT code changes while the ring runs, so the loop bench now reads the ring in place from 60 to 80 ns.
 
 ## Open items
 
