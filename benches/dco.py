@@ -150,7 +150,13 @@ def estimate_mhz(codes, model=(NOMINAL_TOP, 1.0)):
 
 
 def batch_deck(points):
-    """One deck that runs a transient per point; points are (codes, tstop, maxstep, file)."""
+    """One deck that runs a transient per point; points are (codes, tstop, maxstep, file, stop).
+
+    stop is None or (rises, first, period, check), all in time points but rises. The transient
+    then pauses at point first and jumps ahead by the last tap period (period until two tap edges
+    are in) for each tap edge still missing, and then in steps of check points, until ckv and the
+    tap have each risen rises times.
+    """
     first = points[0][0]
     vdd = spicerun.supply()
     body = [
@@ -167,14 +173,64 @@ def batch_deck(points):
         ".control",
         "set wr_singlescale",
     ]
-    for codes, tstop, maxstep, name in points:
+    for codes, tstop, maxstep, name, stop in points:
         body += [f"alter {source} dc = {vdd if high else 0}"
                  for source, _, high in code_levels(codes)]
-        body.append(f"tran {maxstep:.4g} {tstop:.4g} 0 {maxstep:.4g}")
+        if stop:
+            body += stop_lines(stop, tstop, maxstep, vdd)
+        else:
+            body.append(f"tran {maxstep:.4g} {tstop:.4g} 0 {maxstep:.4g}")
         body.append(f"wrdata {name} v(ckv) i(vdco) v(xdco.p) v(xdco.n)")
         body.append("destroy all")
     body += ["quit", ".endc", f".include {spicerun.STDCELLS}"]
     return "\n".join(body)
+
+
+def stop_lines(stop, tstop, maxstep, vdd):
+    """Control lines of a transient that ends once ckv and the tap have each risen enough times.
+
+    A stop at a time would add a breakpoint there, so the stops count time points. tstop stays as
+    it is without them, and so every time step is that of the whole run. A pause costs about as
+    much as two time points.
+    """
+    rises, first, period, check = stop
+    if not (isinstance(rises, int) and isinstance(first, int) and isinstance(check, int)):
+        raise ValueError("rises, first and check must be whole numbers")
+    if rises < 1 or first < 1 or check < 1 or not period > 0:
+        raise ValueError(f"bad stop {stop}")
+    count = [
+        "let span = length(time) - 1",
+        "let index = vector(span)",
+        f"let high = v(ckv) ge {vdd / 2}",
+        "let ckv_rises = mean(pos(high[1,span] - high[0,span-1])) * span + 0.5",
+        "let high = (v(xdco.p) - v(xdco.n)) ge 0",
+        "let rising = pos(high[1,span] - high[0,span-1])",
+        "let tap_rises = mean(rising) * span + 0.5",
+        "let tap_last = vecmax(rising * index)",
+        "let tap_prev = vecmax(rising * index * (index lt tap_last))",
+    ]
+    return [
+        f"stop after {first}",
+        f"tran {maxstep:.4g} {tstop:.4g} 0 {maxstep:.4g}",
+        *count,
+        f"while (ckv_rises lt {rises} or tap_rises lt {rises}) and vecmax(time) lt {tstop:.4g}",
+        "delete all",
+        f"let period = {period}",
+        "if tap_rises gt 2",
+        "let period = tap_last - tap_prev",
+        "end",
+        # a point short a period, because the period is read to a whole point
+        f"let jump = floor(tap_last + ({rises} + 0.5 - tap_rises) * (period - 1))",
+        f"let next = length(time) + {check}",
+        "if jump gt next",
+        "let next = jump",
+        "end",
+        "stop after $&next",
+        "resume",
+        *count,
+        "end",
+        "delete all",
+    ]
 
 
 def simulate(points, folder, tag, levels=LEVELS):
@@ -182,8 +238,8 @@ def simulate(points, folder, tag, levels=LEVELS):
     text = spicerun.deck(f"dco {tag}", batch_deck(points), includes=levels)
     spicerun.run(tag, text, folder)
     waves = []
-    for _, _, _, name in points:
-        path = Path(folder) / name
+    for point in points:
+        path = Path(folder) / point[3]
         if not path.exists():
             raise spicerun.SimulationError(f"{path} was not written")
         data = np.loadtxt(path, ndmin=2)
@@ -198,7 +254,8 @@ def measure(codes_list, folder, tag, skip, periods, model=(NOMINAL_TOP, 1.0), ma
     """Frequency (MHz), duty and supply power (mW) of each code set, from rising edges of ckv.
 
     Each transient is sized from the 1/f model, long enough for a ring `margin` times slower
-    and with at least 50 steps a period for one `margin` times faster.
+    and with at least 50 steps a period for one `margin` times faster, and it ends at the last
+    edge that the measurement uses.
     """
     vdd = spicerun.supply()
     jobs = []
@@ -206,7 +263,9 @@ def measure(codes_list, folder, tag, skip, periods, model=(NOMINAL_TOP, 1.0), ma
         period = 1e-6 / estimate_mhz(codes, model)
         tstop = 100e-12 + (skip + periods + 1.6) * period * margin
         maxstep = period / 50 / margin
-        jobs.append((codes, tstop, maxstep, f"{tag}_{index}.dat"))
+        # end at the last edge used, with 50 points a period for a ring `margin` times faster
+        stop = (skip + periods + 1, 50 * (skip + periods + 1), 50, 2)
+        jobs.append((codes, tstop, maxstep, f"{tag}_{index}.dat", stop))
     # every process gets its own folder, because spicerun rewrites .spiceinit on each run
     chunks = [jobs[i::workers] for i in range(workers) if jobs[i::workers]]
     with ThreadPoolExecutor(max_workers=len(chunks)) as pool:
@@ -217,7 +276,7 @@ def measure(codes_list, folder, tag, skip, periods, model=(NOMINAL_TOP, 1.0), ma
             for job, wave in zip(chunk, future.result()):
                 waves[job[3]] = wave
     out = []
-    for codes, _, _, name in jobs:
+    for codes, _, _, name, _ in jobs:
         time, ckv, current, tap_p, tap_n = waves[name]
         rises = edges.crossings(time, ckv, vdd / 2, "rise")
         falls = edges.crossings(time, ckv, vdd / 2, "fall")

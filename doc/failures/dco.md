@@ -121,12 +121,20 @@ The loaded deck was not kept. The dco bench at tt took 1,583 s of user time agai
 
 The fix belongs in dco_core: an off unit needs a defined plate level, for example a weak path to vdd, so that the table no longer depends on the order in which the codes were set. Until then a table describes the ring for one history of its codes only, and at fixed codes the ring differed by 1.1 MHz at tt between two histories.
 
+## Codes stepped while the ring runs
+
+Stepping the codes inside one transient would save the start of the ring for every code. The 64 TRK codes at pvt 21 and acq 16 were run that way at tt, once from 0 up to 63 and once from 63 down to 0, with 50 ps code edges every six periods and each frequency read from the tap over three periods from the first edge 1.6 periods after the step (ad hoc runs on the schematic, at the time step of the bench's trk 0 run for every code). Against the dco bench's fresh starts the codes read 0 to 262 kHz low going up and 7 to 271 kHz low going down, up to 1.8 mean TRK steps of 151 kHz, and the TRK step spread came out at 1.62 and 1.80 LSB against 0.133. Fresh starts of all 64 codes at that one time step read 40 kHz below to 9 kHz above the bench, so most of the difference comes from the order of the codes. A unit that is switched off while the ring runs keeps a plate level set by its node at that moment (Code table against the DCO in the loop), which a fresh start never sees. The bench keeps a fresh start from en for every code, each at its own time step.
+
+## Breakpoints from a stop on time
+
+Each dco bench run used to last long enough for a ring 1.15 times slower than its estimate, so about a quarter of its time points came after the last edge that the measurement reads. The first version of an early end paused the run with `stop when time > t` and checked the edges. In ngspice 45 that stop adds a breakpoint at t, and the step after a breakpoint is cut short, so the TRK runs left the time points of the whole run from the 218th point on and every figure moved. The runs now pause with `stop after n`, which counts time points and adds no breakpoint, and the points up to the end are those of the whole run. A pause costs about as much as two time points (18 pauses a run added 9 % to an ad hoc deck of four TRK runs at tt, schematic), so each run jumps ahead by its last tap period for every edge still missing and then checks every two points, about four pauses a run.
+
 ## Open items
 
 - Band overlap is 25.3 % at tt (24.9 % at ss, 24.7 % at ff), under the 40 % design target, for the reasons given above.
 - At the slow corner the largest steps in the sweep band are 2.02 MHz (ACQ) and 268.4 kHz (TRK), because the ring's charge per cycle falls with its drive. At the fast corner the DCO draws 4.21 mW.
 - The ACQ step at tt is 1.357 MHz at the top of the sweep band, over the plan's 1.25 MHz. A 5.5 fF unit met it, but narrowed every ACQ span by about 9 %, and the model bench's lock time at ff_1v26_m40c then rose to 5.17 µs (FCW 0x95A) while four logic-bench cases lost lock; with the 6.0 fF unit back the lock time there is 4.65 µs (model bench, schematic, ad hoc run). The unit stays at 6.0 fF.
-- The dco bench now runs 162 transients a corner and took 342, 381 and 358 s of CPU at tt, ss and ff (one run each, two ngspice processes), against about 4 minutes in the plan and 193, 178 and 174 s for the eight ACQ and ten TRK codes swept before.
+- The dco bench runs 162 transients a corner, against about 4 minutes of CPU in the plan. With each run ended at the last edge that it measures, the bench takes 44,019 time points at tt against 57,192 on the schematic and gives the same figures and dco_points.csv to the last digit at tt and ff_1v26_m40c. At tt it took 360 s of CPU against 436 s (median of three whole runs of each, taken in turn on a loaded machine, three ngspice processes), and at ff_1v26_m40c 348 s against 468 s (one run each).
 - The ff bottom of 442.7 MHz leaves 15.7 MHz short of the 427 MHz design margin.
 - The narrower ring devices raise the flicker noise of each device, relative to its current, by about 2 dB (pmos) and 1 dB (nmos) against the 26/13 µm ring. The jitter estimate has not been redone.
 - The calibration runs of the dco and ring benches are sized for a ring within 1.6 times of the nominal top (1120 MHz at tt). An extracted ring near 0.45 of its schematic frequency would fall outside that, so NOMINAL_TOP must move with the first extraction.
