@@ -72,7 +72,7 @@ def core_devices(netlist):
 def group_of(device):
     """Noise group of a dco_core MOS instance: main, cross, starving or bank."""
     name = device.lower()
-    if name.startswith(("xmsp", "xmsa", "xmst")):
+    if name.startswith(("xmsp", "xmsa", "xmst", "xmpd")):
         return "bank"
     if name.startswith("xmx"):
         return "cross"
