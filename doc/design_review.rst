@@ -469,7 +469,7 @@ in the README unless another run is named.
      - The ring nodes load the frequency by 0.90 to 1.13 of their mean, and the pattern moves with
        the PVT code. Units are placed so that each bit's nodes weigh what its binary weight needs
        over 24 measured bands (bit 0 on p2, bit 1 on p1 and n1, bit 2 on p0, n0, n2 and n), in the
-       TRK and ACQ banks alike; the ACQ unit is 5.5 fF. The dco bench sweeps all 64 TRK and 32 ACQ
+       TRK and ACQ banks alike; the ACQ unit stays at 6.0 fF. The dco bench sweeps all 64 TRK and 32 ACQ
        codes and the model takes every measured code (doc/failures/dco.md).
      - dco bench ``trk_step_spread`` (0.133, 0.144 and 0.121 LSB) and ``acq_step_least`` (0.995, 1.516 and 0.648 MHz) at tt, ss, ff; fault ``acq_msb_unit`` caught by the latter
    * - M9

@@ -35,12 +35,17 @@ module adpll_cosim (
     .pvt, .acq, .trk, .dco_en, .cs, .va, .gate, .post_sel, .div_rst, .lock
   );
 
-  // until the release the line sees the preset trim, the code that TRIM would have chosen long
-  // before TRK, since the first windows decide the realignment
+  // until the release the DCO and the line see the preset codes, which calibration would have set
+  // long before TRK: the first windows decide the realignment, and the plate of a PVT unit takes
+  // tens of ns to settle once its switch opens
   logic       released = 1'b0;
   logic [3:0] trim_preset;
+  logic [4:0] pvt_preset;
+  logic [4:0] acq_preset;
+  logic [5:0] trk_preset;
 
-  assign codes_out = {pvt, acq, trk, dco_en, released ? {cs, va} : trim_preset, gate, post_sel, div_rst};
+  assign codes_out = {released ? {pvt, acq, trk} : {pvt_preset, acq_preset, trk_preset}, dco_en,
+                      released ? {cs, va} : trim_preset, gate, post_sel, div_rst};
 
   // preset file
   localparam int KEYS = 15;
@@ -133,8 +138,6 @@ module adpll_cosim (
   // The run starts in TRK: the wrapper holds the ckr and ckv8 domains in reset, starts the dco at
   // the first reference edge as RESET and START would, and at release loads the state that
   // calibration would have left. The paths follow adpll_ctrl.
-  logic [4:0] pvt_preset;
-  logic [4:0] acq_preset;
   logic       realign_preset;
   logic       dco_en_preset;
   logic [54:0] fields;
@@ -191,7 +194,7 @@ module adpll_cosim (
     dut.u_sequencer.long_window     = 1'b1;
     dut.u_sequencer.window_start    = 1'b1;
     dut.u_sequencer.u_filter.integral = $rtoi(value_of("trk") * 2.0 ** 24 + 0.5);
-    dut.u_sequencer.u_filter.trk      = 6'($rtoi(value_of("trk") + 0.5));
+    dut.u_sequencer.u_filter.trk      = trk_preset;
   endtask
 
   // the fcw step reaches the ckr-domain copy on a known cycle, as a register write would a few
@@ -226,6 +229,7 @@ module adpll_cosim (
     trim_preset    = {2'(code_of("cs", 1.0, 3)), 2'(code_of("va", 1.0, 3))};
     pvt_preset     = 5'(code_of("pvt", 1.0, 31));
     acq_preset     = 5'(code_of("acq", 1.0, 31));
+    trk_preset     = 6'($rtoi(value_of("trk") + 0.5));
     realign_preset = 1'(code_of("realign", 1.0, 1));
     if (code_of("gate", 1.0, 1) != 1 || code_of("post_sel", 1.0, 3) != 0)
       $fatal(1, "cosim_preset.txt: the run is made with gate 1 and post_sel 0, the register reset values");
