@@ -15,8 +15,8 @@ of the bench finds its own presets:
 | smp after the window, for the model | the same 80 ns deck |
 
 The logic is the product RTL (adpll_ctrl) behind `rtl/adpll_cosim.sv`. The wrapper starts the DCO
-on the first reference edge, shows the line the preset trim code and holds the ckr and ckv8 domains in
-reset until the release, then loads the
+on the first reference edge, shows the DCO its preset pvt, acq and trk and the line its preset trim
+code, and holds the ckr and ckv8 domains in reset until the release, then loads the
 state that calibration would have left (TRK, the preset codes, T_V, regT, the trim code and the
 register fields with trim_auto and gain_auto clear) and writes one trace line a reference cycle. The
 FCW step is written into the register block and into the ckr domain's copy of the fields on a known

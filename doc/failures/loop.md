@@ -198,3 +198,21 @@ back to −1.54 at ckr 28 to 30, while trk held 25 to 26 codes against the prese
 therefore do not mend it. The reading sits near the step below because the ring keeps speeding up
 through the run, and a type-II loop follows a frequency ramp with a standing phase error; the drift
 itself, most likely the off units' floating plates at 125 °C, has to be removed in dco_core.
+
+## Plates of the PVT bank settling at the release
+
+The drift was the slow relaxation of the plates of off PVT units at 125 °C, and each PVT plate now
+has a pull-down (doc/failures/dco.md, "Drift of the ring from the floating plates of the PVT bank").
+A loop bench run at all three corners with it (15 cycles to settle, in-place runs read from 60 to
+80 ns, xtrtol 12 and reltol 2e-3 on the transistor decks; signoff sim, schematic, not in CI) met
+loop_settled at every corner (0.514, 0.514 and 0.510 steps at tt, ss_1v14_125c and ff_1v26_m40c),
+with the TDC reading −0.51 steps from ckr 13, 4 and 12, and the correction (1.008, 0.980 and 0.987).
+It failed model_match at tt and ss (34.9 and 51.3 %, 5.4 % at ff). The wrapper still released the
+logic's reset codes (pvt 16) to the preset at 15.7 ns, so the PVT units that the preset opened had
+their plates pulled from vdd to vss while the step run's locked cycles began: at ss the ring ran at
+592.2 MHz over 20 to 30 ns and reached 600 MHz only after 60 ns, and the TDC read +1.48 steps by
+ckr 3. The line through ckr 2 to 6, against which both runs' responses to the FCW step are read,
+was bent by that recovery, which the model, started settled, does not have. The wrapper now shows
+the DCO its preset pvt, acq and trk from time zero, as calibration would have left them long before
+TRK, so the plates start near their settled level.
+
