@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """TDC bench: trim codes, phase ramp of ckv against ref_b, gated and running current."""
 
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -19,6 +20,13 @@ STEP_RANGE = (100e-12, 125e-12)
 MID_CODE = (2, 2)
 RAMP_CYCLES = 4
 TSTEP = "33p"
+
+# steps of up to COARSE_STEP are taken outside the fine windows, where no measured edge moves
+COARSE_STEP = 200e-12
+STEP_LIMIT = Path(__file__).resolve().parent / "models" / "step_limit.va"
+EDGE_LEAD = 50e-12
+# ramp cycles: from before ref_b rises until smp has risen and the flip-flops have settled
+RAMP_FINE = (-0.3e-9, 8e-9)
 
 TRIM_TAPS = 12
 
@@ -152,7 +160,36 @@ def leg_nets(cs):
 
 
 def supplies():
-    return "Vdd vdd 0 {vdd}\nVss vss 0 0\n.option method=trap\n"
+    return "Vdd vdd 0 {vdd}\nVss vss 0 0\n.option method=trap klu\n"
+
+
+def step_limiter(folder):
+    """Compile the step limiter into the run folder and return the path of its library."""
+    target = Path(folder) / "step_limit.osdi"
+    result = subprocess.run(["openvaf", str(STEP_LIMIT), "-o", str(target)], capture_output=True, text=True)
+    if result.returncode != 0 or not target.exists():
+        raise spicerun.SimulationError(f"openvaf failed on {STEP_LIMIT}:\n{result.stdout}{result.stderr}")
+    return target
+
+
+def fine_steps(windows, limiter, ramp=10e-12):
+    """Steps of at most TSTEP inside each (start, end) window and of at most COARSE_STEP between them.
+
+    The limiter device bounds the step from the level of its control net, and each window edge is a
+    breakpoint of that net, so the fine steps begin exactly at the start of a window."""
+    points, last = ["0 0"], 0.0
+    for start, end in windows:
+        if not (np.isfinite(start) and np.isfinite(end)) or start <= last or end <= start + ramp:
+            raise ValueError(f"fine windows must be finite, in order and apart: {windows!r}")
+        points += [f"{start:.5e} 0", f"{start + ramp:.5e} 1", f"{end:.5e} 1", f"{end + ramp:.5e} 0"]
+        last = end + ramp
+    return "\n".join([f"Vfine fine 0 PWL({' '.join(points)})", "Nfine fine step_limit",
+                      f".model step_limit step_limit fine={TSTEP} coarse={COARSE_STEP:.3e}",
+                      ".control", f"pre_osdi {limiter}", ".endc"])
+
+
+def transient(stop):
+    return f".tran {TSTEP} {stop:.5e} 0 {COARSE_STEP:.3e}"
 
 
 def code_sources(cs=None, va=None):
@@ -250,7 +287,7 @@ def enabler_nodesets(vdd):
     return ".nodeset " + levels + f" v(gate)={vdd:.4f} v(ref_b)=0"
 
 
-def steady_window_deck(vdd, estimates):
+def steady_window_deck(vdd, estimates, limiter):
     """edge_enabler alone through every pass of steady_order in one run: ref_b rises at each pass,
     falls once the window has surely closed, and the replica resets before the next code."""
     halves = {code: REPLICA_STAGES * estimates[code] * SPAN_FACTOR + 1e-9 for code in range(16)}
@@ -262,7 +299,9 @@ def steady_window_deck(vdd, estimates):
              pwl("Vrf", "rfp", changes, 0, "{vdd}", False, 100e-12), "Rrf rfp rfa 100",
              "Xbr ref_b rfa vdd vss sg13g2_buf_4", "Xg gate vdd vdd vss sg13g2_buf_1",
              code_steps(passes, vdd), enabler_loads(), enabler_nodesets(vdd),
-             f".tran {TSTEP} {passes[-1][4]:.5e}"]
+             fine_steps([(edge - EDGE_LEAD, edge + halves[code]) for code, measured, _, edge, _ in passes
+                         if measured], limiter),
+             transient(passes[-1][4])]
     for code, measured, _, edge, end in passes:
         if measured:
             parts += [f".meas tran c{code}_en_rise when v(en)={vdd / 2:.4f} rise=1 from={edge:.5e} to={end:.5e}",
@@ -295,7 +334,7 @@ def window_deck(vdd, codes=range(16), until="sclk"):
     return "\n".join(parts)
 
 
-def ramp_deck(cs, va, gate_on=True, cycles=RAMP_CYCLES):
+def ramp_deck(cs, va, limiter, gate_on=True, cycles=RAMP_CYCLES):
     """ckv runs at exactly 600 MHz and each reference cycle is T_CKV / cycles longer than T_REF,
     so the cycles step ckv through one whole period against ref_b."""
     shift = T_CKV / cycles if gate_on else 0.0
@@ -309,7 +348,9 @@ def ramp_deck(cs, va, gate_on=True, cycles=RAMP_CYCLES):
              clock_sources(f"0 {{vdd}} 0.3n 60p 60p {high:.6e} {T_CKV:.6e}",
                            f"0 {{vdd}} {t_ref0:.3e} 100p 100p 9.9n {period:.6e}", gate),
              code_sources(cs, va), tdc_instance(),
-             f".tran {TSTEP} {stop:.4e}"]
+             fine_steps([(t_ref0 + n * period + RAMP_FINE[0], t_ref0 + n * period + RAMP_FINE[1])
+                         for n in range(cycles if gate_on else 0)], limiter),
+             transient(stop)]
     # the charge of whole reference cycles, each from just before its ref_b edge
     parts.append(f".meas tran iavg avg i(Vtdc) from={t_ref0 - 0.5e-9:.4e} to={stop - 0.5e-9:.4e}")
     for n in range(cycles if gate_on else 0):
@@ -430,7 +471,7 @@ def code_steps(passes, vdd):
     return "\n".join(lines)
 
 
-def placed_deck(vdd, estimates):
+def placed_deck(vdd, estimates, limiter):
     """The whole tdc level running (gate low) with ref_b low, so en stays high, sclk stays low and
     every tap carries the loads it has in the window. One ckv edge runs through all STAGES taps at
     each pass of steady_order, timed from the estimated step of each code."""
@@ -441,7 +482,9 @@ def placed_deck(vdd, estimates):
              pwl("Vck", "ckp", edges, 0, "{vdd}", False, 60e-12), "Rck ckp cka 100",
              "Xbc ckv cka vdd vss sg13g2_buf_4",
              "Xbr ref_b vss vdd vss sg13g2_buf_4", "Xg gate vss vdd vss sg13g2_buf_1",
-             code_steps(passes, vdd), tdc_instance(), f".tran {TSTEP} {passes[-1][4]:.5e}"]
+             code_steps(passes, vdd), tdc_instance(),
+             fine_steps([(edge - EDGE_LEAD, end) for _, measured, _, edge, end in passes if measured], limiter),
+             transient(passes[-1][4])]
     for number, (code, measured, _, edge, end) in enumerate(passes):
         if not measured:
             continue
@@ -453,10 +496,10 @@ def placed_deck(vdd, estimates):
     return "\n".join(parts)
 
 
-def placed_run(folder, estimates):
+def placed_run(folder, estimates, limiter):
     """Tap crossings of the line in place at every trim code."""
     vdd = spicerun.supply()
-    deck = spicerun.deck("tdc line in place", placed_deck(vdd, estimates), ["spice/tdc.sp"])
+    deck = spicerun.deck("tdc line in place", placed_deck(vdd, estimates, limiter), ["spice/tdc.sp"])
     return spicerun.measures(spicerun.run("placed", deck, folder))
 
 
@@ -537,14 +580,16 @@ def main():
 
         # the line-alone steps time the passes of the steady decks
         estimates = {4 * code[0] + code[1]: step for code, step in steps.items()}
+        limiter = step_limiter(folder)
         ramp_job = pool.submit(spicerun.run, "ramp",
-                               spicerun.deck("tdc phase ramp", ramp_deck(cs, va), includes), folder)
-        placed_job = pool.submit(placed_run, folder, estimates)
+                               spicerun.deck("tdc phase ramp", ramp_deck(cs, va, limiter), includes), folder)
+        placed_job = pool.submit(placed_run, folder, estimates, limiter)
         running_job = pool.submit(spicerun.run, "running",
-                                  spicerun.deck("tdc running", ramp_deck(cs, va, gate_on=False, cycles=1),
+                                  spicerun.deck("tdc running", ramp_deck(cs, va, limiter, gate_on=False, cycles=1),
                                                 includes), folder)
         window_job = pool.submit(spicerun.run, "windows",
-                                 spicerun.deck("tdc steady windows", steady_window_deck(vdd, estimates)), folder)
+                                 spicerun.deck("tdc steady windows", steady_window_deck(vdd, estimates, limiter)),
+                                 folder)
         ramp = spicerun.measures(ramp_job.result())
         running = spicerun.measures(running_job.result())
         placed = placed_steps(placed_job.result())
