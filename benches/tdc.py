@@ -23,7 +23,7 @@ TSTEP = "33p"
 
 # steps of up to COARSE_STEP are taken outside the fine windows, where no measured edge moves
 COARSE_STEP = 200e-12
-STEP_LIMIT = Path(__file__).resolve().parent / "models" / "step_limit.va"
+STEP_WINDOW = Path(__file__).resolve().parent / "models" / "step_window.va"
 EDGE_LEAD = 50e-12
 # ramp cycles: from before ref_b rises until smp has risen and the flip-flops have settled
 RAMP_FINE = (-0.3e-9, 8e-9)
@@ -164,28 +164,25 @@ def supplies():
 
 
 def step_limiter(folder):
-    """Compile the step limiter into the run folder and return the path of its library."""
-    target = Path(folder) / "step_limit.osdi"
-    result = subprocess.run(["openvaf", str(STEP_LIMIT), "-o", str(target)], capture_output=True, text=True)
+    """Compile the step window device into the run folder and return the path of its library."""
+    target = Path(folder) / "step_window.osdi"
+    result = subprocess.run(["openvaf", str(STEP_WINDOW), "-o", str(target)], capture_output=True, text=True)
     if result.returncode != 0 or not target.exists():
-        raise spicerun.SimulationError(f"openvaf failed on {STEP_LIMIT}:\n{result.stdout}{result.stderr}")
+        raise spicerun.SimulationError(f"openvaf failed on {STEP_WINDOW}:\n{result.stdout}{result.stderr}")
     return target
 
 
-def fine_steps(windows, limiter, ramp=10e-12):
-    """Steps of at most TSTEP inside each (start, end) window and of at most COARSE_STEP between them.
-
-    The limiter device bounds the step from the level of its control net, and each window edge is a
-    breakpoint of that net, so the fine steps begin exactly at the start of a window."""
-    points, last = ["0 0"], 0.0
-    for start, end in windows:
-        if not (np.isfinite(start) and np.isfinite(end)) or start <= last or end <= start + ramp:
+def fine_steps(windows, limiter):
+    """Steps of at most TSTEP inside each (start, end) window and of at most COARSE_STEP between them,
+    one step window device a window."""
+    lines, last = [], 0.0
+    for number, (start, end) in enumerate(windows):
+        if not (np.isfinite(start) and np.isfinite(end)) or start <= last or end <= start:
             raise ValueError(f"fine windows must be finite, in order and apart: {windows!r}")
-        points += [f"{start:.5e} 0", f"{start + ramp:.5e} 1", f"{end:.5e} 1", f"{end + ramp:.5e} 0"]
-        last = end + ramp
-    return "\n".join([f"Vfine fine 0 PWL({' '.join(points)})", "Nfine fine step_limit",
-                      f".model step_limit step_limit fine={TSTEP} coarse={COARSE_STEP:.3e}",
-                      ".control", f"pre_osdi {limiter}", ".endc"])
+        lines.append(f"Nfine{number} 0 step_window start={start:.5e} stop={end:.5e}")
+        last = end
+    return "\n".join(lines + [f".model step_window step_window fine={TSTEP} coarse={COARSE_STEP:.3e}",
+                               ".control", f"pre_osdi {limiter}", ".endc"])
 
 
 def transient(stop):
@@ -584,6 +581,7 @@ def main():
         ramp_job = pool.submit(spicerun.run, "ramp",
                                spicerun.deck("tdc phase ramp", ramp_deck(cs, va, limiter), includes), folder)
         placed_job = pool.submit(placed_run, folder, estimates, limiter)
+        # the running deck gives only the mean current, which coarse steps move by about 0.2 %
         running_job = pool.submit(spicerun.run, "running",
                                   spicerun.deck("tdc running", ramp_deck(cs, va, limiter, gate_on=False, cycles=1),
                                                 includes), folder)

@@ -274,7 +274,7 @@ def test_pwl_steps_between_levels():
 def test_placed_deck_holds_the_window_state(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     estimates = {code: 100e-12 for code in range(16)}
-    deck = tdc.placed_deck(1.2, estimates, "/run/step_limit.osdi")
+    deck = tdc.placed_deck(1.2, estimates, "/run/step_window.osdi")
     assert "Xtdc ckv ref_b gate cs1 cs0 va1 va0" in deck
     assert "Xg gate vss vdd vss" in deck and "Xbr ref_b vss vdd vss" in deck
     passes = tdc.timeline({code: 30 * 100e-12 * tdc.SPAN_FACTOR + 0.3e-9 for code in range(16)})
@@ -288,8 +288,8 @@ def test_placed_deck_holds_the_window_state(monkeypatch):
     assert f".tran {tdc.TSTEP} {passes[-1][4]:.5e} 0 2.000e-10" in deck
     # fine steps from just before each measured edge to the end of its pass
     code, _, _, edge, end = passes[1]
-    assert f"{edge - tdc.EDGE_LEAD:.5e} 0 {edge - tdc.EDGE_LEAD + 10e-12:.5e} 1 {end:.5e} 1" in deck
-    assert deck.count("Vfine fine 0 PWL(") == 1 and "pre_osdi /run/step_limit.osdi" in deck
+    assert f"Nfine0 0 step_window start={edge - tdc.EDGE_LEAD:.5e} stop={end:.5e}" in deck
+    assert deck.count("Nfine") == 16 and "pre_osdi /run/step_window.osdi" in deck
 
 
 def test_code_steps_follow_the_passes():
@@ -304,14 +304,14 @@ def test_code_steps_follow_the_passes():
 
 def test_steady_window_deck_measures_each_code_after_its_reset():
     estimates = {code: 100e-12 for code in range(16)}
-    deck = tdc.steady_window_deck(1.2, estimates, "/run/step_limit.osdi")
+    deck = tdc.steady_window_deck(1.2, estimates, "/run/step_window.osdi")
     assert deck.count("_en_rise when") == 16 and deck.count("_en_fall when") == 16
     half = 32 * 100e-12 * tdc.SPAN_FACTOR + 1e-9
     passes = tdc.timeline({code: 2 * half for code in range(16)})
     code, _, _, edge, end = passes[1]
     assert f"c{code}_en_fall when v(en)=0.6000 fall=1 from={edge:.5e} to={end:.5e}" in deck
     assert f"{edge + half:.5e} {{vdd}} {edge + half + 100e-12:.5e} 0" in deck
-    assert f"{edge - tdc.EDGE_LEAD + 10e-12:.5e} 1 {edge + half:.5e} 1 {edge + half + 10e-12:.5e} 0" in deck
+    assert f"Nfine0 0 step_window start={edge - tdc.EDGE_LEAD:.5e} stop={edge + half:.5e}" in deck
 
 
 def test_windows_of_the_steady_deck():
@@ -323,26 +323,29 @@ def test_windows_of_the_steady_deck():
 
 
 def test_fine_steps_between_window_edges():
-    text = tdc.fine_steps([(1e-9, 2e-9), (5e-9, 6.5e-9)], "/run/step_limit.osdi")
-    assert text.splitlines()[0] == ("Vfine fine 0 PWL(0 0 1.00000e-09 0 1.01000e-09 1 2.00000e-09 1 2.01000e-09 0 "
-                                    "5.00000e-09 0 5.01000e-09 1 6.50000e-09 1 6.51000e-09 0)")
-    assert "fine=33p coarse=2.000e-10" in text and "pre_osdi /run/step_limit.osdi" in text
-    assert tdc.fine_steps([], "x").splitlines()[0] == "Vfine fine 0 PWL(0 0)"
+    lines = tdc.fine_steps([(1e-9, 2e-9), (5e-9, 6.5e-9)], "/run/step_window.osdi").splitlines()
+    assert lines[:3] == ["Nfine0 0 step_window start=1.00000e-09 stop=2.00000e-09",
+                         "Nfine1 0 step_window start=5.00000e-09 stop=6.50000e-09",
+                         ".model step_window step_window fine=33p coarse=2.000e-10"]
+    assert "pre_osdi /run/step_window.osdi" in lines
+    assert "Nfine" not in tdc.fine_steps([], "x")
 
 
 def test_fine_steps_reject_disordered_windows():
     for windows in ([(2e-9, 1e-9)], [(1e-9, 3e-9), (2e-9, 4e-9)], [(0.0, 1e-9)], [(1e-9, np.nan)],
-                    [(1e-9, 1.005e-9)]):
+                    [(1e-9, 1e-9)]):
         with pytest.raises(ValueError):
             tdc.fine_steps(windows, "x")
 
 
 def test_ramp_deck_fine_over_each_window(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    deck = tdc.ramp_deck(2, 2, "/run/step_limit.osdi")
+    deck = tdc.ramp_deck(2, 2, "/run/step_window.osdi")
     period = tdc.T_REF + tdc.T_CKV / tdc.RAMP_CYCLES
-    fine = deck.split("Vfine fine 0 PWL(")[1].split(")")[0].split()
-    starts = [float(t) for t in fine[0::2]][1::4]
-    assert starts == pytest.approx([2e-9 + n * period + tdc.RAMP_FINE[0] for n in range(tdc.RAMP_CYCLES)], abs=1e-13)
+    windows = [line.split()[3:5] for line in deck.splitlines() if line.startswith("Nfine")]
+    assert [float(start.split("=")[1]) for start, _ in windows] == pytest.approx(
+        [2e-9 + n * period + tdc.RAMP_FINE[0] for n in range(tdc.RAMP_CYCLES)], abs=1e-13)
+    assert [float(stop.split("=")[1]) for _, stop in windows] == pytest.approx(
+        [2e-9 + n * period + tdc.RAMP_FINE[1] for n in range(tdc.RAMP_CYCLES)], abs=1e-13)
     # the running deck has no window to measure
-    assert "Vfine fine 0 PWL(0 0)" in tdc.ramp_deck(2, 2, "x", gate_on=False, cycles=1)
+    assert "Nfine" not in tdc.ramp_deck(2, 2, "x", gate_on=False, cycles=1)

@@ -119,6 +119,35 @@ With the steady decks the bench cost 671, 810 and 675 s of user CPU at tt, ss_1v
 
 The window deck gives the replica node sets, because its operating point otherwise took over 1,400 iterations, as long as its window. Its first attempt with the whole TDC at each code cost about 50 s a code, mostly in operating points of the flip-flop bank, and a start from initial conditions (uic) does not hold the nets that carry only PSP devices. Three ramp cycles in place of four would save about a quarter of the ramp, at some loss of step resolution.
 
+### Time step of the whole-TDC decks
+
+In the placed and ramp decks nearly every time point sat at the 33 ps maximum step (`.option acct`, tt, schematic, one deck a process). The placed deck took 2,784 points and 11,045 Newton iterations for its 84 ns, with 18 points rejected, and the ramp 3,383 points and 12,009 iterations, with 101 rejected. Device evaluation took 87 % of the transient time, about 18 ms an iteration for the tdc level's PSP devices, and the sparse factor and solve 10 %. The operating point took about 23 s (some 460 iterations of dynamic gmin stepping), and reading and expanding the netlist 10 to 15 s a deck.
+
+The truncation error at trtol 7 would allow far longer steps, so the maximum step and not the error control sets the accuracy of the crossings. With a 100 ps maximum the steps in place came out 2 to 11 % longer and the ramp window 2.3 % longer (whole decks, tt). With 16.5 ps the steps in place were 0.5 to 0.9 % shorter, the first ramp window 10 ps shorter and one flip-flop word changed (first four passes and first ramp cycle, tt). Every figure of the bench therefore carries a bias of that order from the 33 ps step, and the step is kept wherever a measured edge moves.
+
+A step window device (benches/models/step_window.va, compiled by the bench with OpenVAF) now holds the step to 33 ps only over the measured spans and lets it grow to 200 ps under the usual error control elsewhere. The spans are:
+
+| Deck | Fine steps |
+|---|---|
+| placed | from 50 ps before each measured ckv edge to the end of its pass |
+| windows (steady) | from 50 ps before each measured ref_b edge until ref_b falls |
+| ramp | from 0.3 ns before each ref_b edge to 8 ns after it (smp at 5.3 ns at ss_1v14_125c) |
+| running | none, since the deck gives only the mean supply current |
+
+Every deck also uses KLU. The first version drove the device from a PWL control net. Its four breakpoints at each window added about as many short steps as the coarse spans of the placed deck saved (2,739 points against 2,784), so each window is now an instance of the device with its own start and stop, and no breakpoint is added.
+
+| Deck | Points before | Points after | Iterations before | Iterations after | CPU before | CPU after |
+|---|---|---|---|---|---|---|
+| placed | 2,784 | 2,607 | 11,045 | 10,856 | 240 s | 225 s |
+| ramp | 3,383 | 2,509 | 12,009 | 9,635 | 276 s | 197 s |
+| windows (steady) | 6,331 | 4,012 | 23,138 | 17,090 | 153 s | 103 s |
+| running | 891 | 529 | 4,121 | 3,242 | 115 s | 80 s |
+| all four | | | | | 784 s | 605 s |
+
+CPU is the user and system time of ngspice for the whole deck, each new deck run in turn with the old one on a machine carrying other work (tt, schematic). The 16 trim decks, about 3.5 s each, were not changed beyond KLU. In the placed deck the spans between measured edges are short and the line still switches in the two unmeasured passes, so it kept 94 % of its points, and most of its saving is the faster factor and solve of KLU. Against the tdc bench's figures before the change, every timing figure printed at tt moved by less than 0.06 %, the gated current by +0.11 %, the running current by +0.18 % and the gating ratio by −0.09 % (tdc bench, tt, schematic). At ss_1v14_125c the bench gave the step of the last CI pass (120.74 ps) and a span of 9.67 steps against its 9.66.
+
+The ramp deck still spends many points between its windows, because every corner of the 600 MHz ckv pulse is a breakpoint that cuts the next step to a tenth. A vntol of 1e-4 saved 2 % of the iterations and was not kept.
+
 ## Step from the first decoded edge only
 
 The ramp first fitted only the first rising edge of each of the four words, and gave 102.5 ps against 109 ps from the crossing times (tdc bench, tt). Four points quantized to whole steps cannot resolve a few percent. The fit now takes every rising edge in each word, each one ckv period older than the one before, which gives nine points over 28 taps and 115.0 ps against 114.0 ps from the crossing times.
