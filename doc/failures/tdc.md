@@ -144,7 +144,7 @@ Every deck also uses KLU. The first version drove the device from a PWL control 
 | running | 891 | 529 | 4,121 | 3,242 | 115 s | 80 s |
 | all four | | | | | 784 s | 605 s |
 
-CPU is the user and system time of ngspice for the whole deck, each new deck run in turn with the old one on a machine carrying other work (tt, schematic). The 16 trim decks, about 3.5 s each, were not changed beyond KLU. In the placed deck the spans between measured edges are short and the line still switches in the two unmeasured passes, so it kept 94 % of its points, and most of its saving is the faster factor and solve of KLU. Against the tdc bench's figures before the change, every timing figure printed at tt moved by less than 0.06 %, the gated current by +0.11 %, the running current by +0.18 % and the gating ratio by −0.09 % (tdc bench, tt, schematic). At ss_1v14_125c the bench gave the step of the last CI pass (120.74 ps) and a span of 9.67 steps against its 9.66.
+CPU is the user and system time of ngspice for the whole deck, each new deck run in turn with the old one on a machine carrying other work (tt, schematic). The 16 trim decks, about 3.5 s each, were not changed beyond KLU. In the placed deck the spans between measured edges are short and the line still switches in the two unmeasured passes, so it kept 94 % of its points, and most of its saving is the faster factor and solve of KLU. Against the tdc bench's figures before the change, every timing figure printed at tt moved by less than 0.06 %, the gated current by +0.11 %, the running current by +0.18 % and the gating ratio by −0.09 % (tdc bench, tt, schematic). At ss_1v14_125c, against a run of the bench before the change, the step stayed at 120.74 ps, the span went from 9.66 to 9.67 steps and the sclk margin from 322.5 to 322.6 ps. The running current there came out 0.7 % higher (266.12 against 264.36 µA) and the gating ratio 0.5 % lower (0.334 against 0.3358), which is the largest change that the coarse steps of the running deck make.
 
 The ramp deck still spends many points between its windows, because every corner of the 600 MHz ckv pulse is a breakpoint that cuts the next step to a tenth. A vntol of 1e-4 saved 2 % of the iterations and was not kept.
 
