@@ -581,7 +581,7 @@ def main():
         ramp_job = pool.submit(spicerun.run, "ramp",
                                spicerun.deck("tdc phase ramp", ramp_deck(cs, va, limiter), includes), folder)
         placed_job = pool.submit(placed_run, folder, estimates, limiter)
-        # the running deck gives only the mean current, which coarse steps move by about 0.2 %
+        # the running deck gives only the mean current, which coarse steps move by under 1 %
         running_job = pool.submit(spicerun.run, "running",
                                   spicerun.deck("tdc running", ramp_deck(cs, va, limiter, gate_on=False, cycles=1),
                                                 includes), folder)
