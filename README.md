@@ -138,6 +138,7 @@ The project needs these tools on the path, as installed on the build machine:
 |---|---|
 | `signoff` | sign-off of every row of the specification; only a last line of `SIGNOFF PASS` from `signoff run` on each configuration in `signoff/` is signed off |
 | ngspice 45 with XSPICE and d_cosim (ivlng) | every bench |
+| OpenVAF | compiles the tdc bench's time-step window device (benches/models/step_window.va) |
 | xschem | netlists of the leaf cells |
 | Icarus Verilog 13 | the logic in co-simulation and its unit tests |
 | Verilator, Yosys with read_slang | lint and synthesis check of the logic |
