@@ -45,7 +45,9 @@ STEP_MARGIN = 0.8
 # start delays of the step model's DCO within one TDC step
 SHIFTS = 16
 MODEL_WORKERS = 4
-# the plates of pvt units turned off at the release settle within about 45 ns at ss_1v14_125c
+# the plates of off pvt units settle within about 45 ns of the ring's start at ss_1v14_125c; the first
+# run in place only picks the code for the second, which is read once they have settled
+FIRST_IN_PLACE_NS = (35, 50)
 IN_PLACE_NS = (60, 80)
 # ngspice cuts trtol from 7 to 1 wherever an XSPICE device (d_cosim, a bridge) is present; xtrtol sets it
 # for the transistor decks. At 7 the first 18 ns at tt took 42 % less CPU than at 1, with the ring 0.045 %
@@ -168,7 +170,7 @@ def transistor_deck(stop, title, late_s):
     return spicerun.deck(title, "\n".join(body), LEVELS)
 
 
-def in_place(folder, codes, trim, trk):
+def in_place(folder, codes, trim, trk, window=IN_PLACE_NS):
     """Frequency of the DCO in the loop with trk held at round(trk), the code held, and the delays of
     ref_buf, vpa_div8 and the TDC's smp in place.
 
@@ -180,11 +182,11 @@ def in_place(folder, codes, trim, trk):
     # a whole code, since the sigma-delta of the tracking filter would dither a fraction
     held = round(trk)
     preset(folder, codes, trim, FCW_FINAL, FCW_FINAL, 0, float(held), FCW_FINAL * F_REF, regt=0.0)
-    run_in(folder, "in_place", transistor_deck(IN_PLACE_NS[1] * 1e-9, "loop on transistors with trk held",
+    run_in(folder, "in_place", transistor_deck(window[1] * 1e-9, "loop on transistors with trk held",
                                                PHASE_STEPS * trim["step_s"]))
     time_s, ref_in, ckv, _, _, _, tap_p, tap_n, ref_b, ckv8, smp = waves(folder)
     taps = edges.crossings(time_s, tap_p - tap_n, 0.0, "rise")
-    measured = loop_measure.mean_frequency(taps, IN_PLACE_NS[0] * 1e-9, IN_PLACE_NS[1] * 1e-9)
+    measured = loop_measure.mean_frequency(taps, window[0] * 1e-9, window[1] * 1e-9)
     vdd = spicerun.supply()
     delays = loop_measure.block_delays(rising(time_s, ref_in, vdd), rising(time_s, ref_b, vdd),
                                           rising(time_s, ckv, vdd), rising(time_s, ckv8, vdd),
@@ -507,7 +509,7 @@ def main():
     # the ring in place runs off the table and moves by a little more or less per code than the table
     # says, so a second run in place at the first estimate refines the preset
     target = FCW_FINAL * F_REF
-    measured, held, delays = in_place(folder / "in_place", codes, trim, trk_for(codes, target))
+    measured, held, delays = in_place(folder / "in_place", codes, trim, trk_for(codes, target), FIRST_IN_PLACE_NS)
     offset = measured - dco_table(codes)[held]
     measured, held, _ = in_place(folder / "in_place_refined", codes, trim, trk_for(codes, target - offset))
     lock_codes = dict(codes, trk_exact=refined_preset(codes, held, measured, target))
