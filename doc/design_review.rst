@@ -458,7 +458,10 @@ in the README unless another run is named.
        history (up to 1.1 MHz), and the transistor deck's coarser time step reads 0.23 MHz slow; the
        next stages move 67 kHz. A table deck with the loop's loads, drivers, package and code history
        brought the offset to 2.2 to 2.5 TRK steps, but cost 1,583 s of CPU at tt against 192 s and was
-       not kept. The loop bench presets trk from two runs of the transistor deck in place.
+       not kept. The floating PVT plates also relaxed over microseconds at 125 °C, which drifted the
+       ring by 0.75 MHz over a transistor run at ss; each PVT plate now has a 0.15/1 µm pull-down
+       gated by its bit. The loop bench presets trk from two runs of the transistor deck in place,
+       the second read once the plates have settled.
      - pending ``dco_table_loads``; loop bench ``dco_offset_khz``, ``in_place_refined_khz``
        and ``preset_error_codes``
    * - M8
