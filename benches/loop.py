@@ -47,8 +47,8 @@ SHIFTS = 16
 MODEL_WORKERS = 4
 # the plates of off pvt units settle within about 45 ns of the ring's start at ss_1v14_125c; the first
 # run in place only picks the code for the second, which is read once they have settled
-FIRST_IN_PLACE_NS = (35, 50)
-IN_PLACE_NS = (60, 80)
+FIRST_IN_PLACE_NS = (25, 40)
+IN_PLACE_NS = (50, 70)
 # ngspice cuts trtol from 7 to 1 wherever an XSPICE device (d_cosim, a bridge) is present; xtrtol sets it
 # for the transistor decks. At 7 the first 18 ns at tt took 42 % less CPU than at 1, with the ring 0.045 %
 # slower; 12 and reltol 2e-3 each took about 11 % less again on the 40 ns deck at tt and moved the ring by

@@ -8,11 +8,11 @@ of the bench finds its own presets:
 |---|---|
 | pvt, acq, trk table | `dco_codes.find_codes` at 600 MHz on dco_core and dco_buf (about 9 DCO runs) |
 | trk for a frequency | linear interpolation in the measured trk table (trk 0, 16, 32, 48, 63) |
-| offset of the DCO in the loop | the transistor deck cut to 50 ns and read from 35 ns, with regT at zero so that trk holds the table's trk for 600 MHz |
+| offset of the DCO in the loop | the transistor deck cut to 40 ns and read from 25 ns, with regT at zero so that trk holds the table's trk for 600 MHz |
 | regT | f_ref over the TRK gain fitted at trk 16, 32 and 48 |
 | cs, va, TDC step, window | `tdc.trim_search`: the trim deck, then one gated cycle of the TDC |
 | T_V | 1/(f · step) |
-| smp after the window, for the model | the same 50 ns deck |
+| smp after the window, for the model | the same 40 ns deck |
 
 The logic is the product RTL (adpll_ctrl) behind `rtl/adpll_cosim.sv`. The wrapper starts the DCO
 on the first reference edge, shows the DCO its preset pvt, acq and trk and the line its preset trim
@@ -58,9 +58,9 @@ where it was before the reference moved, since the TDC cannot tell positions wit
 (phase_shift_steps).
 
 The trk preset comes from two runs of the transistor deck with regT at zero, so that trk holds its
-code. The plates of off PVT units settle within about 45 ns of the ring's start at ss_1v14_125c, so the
-first run, which only picks the code for the second, is read from 35 to 50 ns, and the second is cut
-to 80 ns and read from 60 ns. The first holds the table's trk for 600 MHz and gives the offset of the DCO in the
+code. The wrapper shows the DCO its preset codes from the start, and the plates of off PVT units settle
+within about 45 ns of the ring's start at ss_1v14_125c, so the first run, which only picks the code
+for the second, is read from 25 to 40 ns, and the second is cut to 70 ns and read from 50 ns. The first holds the table's trk for 600 MHz and gives the offset of the DCO in the
 loop (dco_offset_khz); the second holds the code that the table gives for 600 MHz less that offset,
 and the preset is that code moved by the second run's error over the table's local TRK gain
 (in_place_refined_khz), since the ring in place moves by a little more or less per code than the
