@@ -216,3 +216,9 @@ was bent by that recovery, which the model, started settled, does not have. The 
 the DCO its preset pvt, acq and trk from time zero, as calibration would have left them long before
 TRK, so the plates start near their settled level.
 
+
+With the preset codes shown from the start, a loop bench run at all three corners (signoff sim,
+schematic, not in CI, 15 cycles to settle, both runs in place read from 60 to 80 ns) met
+model_match at 6.2, 9.0 and 6.9 % at tt, ss_1v14_125c and ff_1v26_m40c, and loop_settled at 0.514,
+0.514 and 0.510 steps; the TDC read −0.51 steps from 8, 7 and 10 cycles after the phase step. The
+step run at ss read +0.46 steps before its FCW step, against +1.48 before the change.
