@@ -344,10 +344,14 @@ def ramp_deck(cs, va, limiter, gate_on=True, cycles=RAMP_CYCLES):
     parts = [supplies(), f".include {spicerun.STDCELLS}",
              clock_sources(f"0 {{vdd}} 0.3n 60p 60p {high:.6e} {T_CKV:.6e}",
                            f"0 {{vdd}} {t_ref0:.3e} 100p 100p 9.9n {period:.6e}", gate),
-             code_sources(cs, va), tdc_instance(),
-             fine_steps([(t_ref0 + n * period + RAMP_FINE[0], t_ref0 + n * period + RAMP_FINE[1])
-                         for n in range(cycles if gate_on else 0)], limiter),
-             transient(stop)]
+             code_sources(cs, va), tdc_instance()]
+    # the line running ungated failed on coarse steps at ff_1v26_m40c (timestep too small on cka), so
+    # that deck keeps the fine step throughout
+    if gate_on:
+        parts += [fine_steps([(t_ref0 + n * period + RAMP_FINE[0], t_ref0 + n * period + RAMP_FINE[1])
+                              for n in range(cycles)], limiter), transient(stop)]
+    else:
+        parts.append(f".tran {TSTEP} {stop:.5e}")
     # the charge of whole reference cycles, each from just before its ref_b edge
     parts.append(f".meas tran iavg avg i(Vtdc) from={t_ref0 - 0.5e-9:.4e} to={stop - 0.5e-9:.4e}")
     for n in range(cycles if gate_on else 0):
@@ -581,7 +585,6 @@ def main():
         ramp_job = pool.submit(spicerun.run, "ramp",
                                spicerun.deck("tdc phase ramp", ramp_deck(cs, va, limiter), includes), folder)
         placed_job = pool.submit(placed_run, folder, estimates, limiter)
-        # the running deck gives only the mean current, which coarse steps move by under 1 %
         running_job = pool.submit(spicerun.run, "running",
                                   spicerun.deck("tdc running", ramp_deck(cs, va, limiter, gate_on=False, cycles=1),
                                                 includes), folder)
