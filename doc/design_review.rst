@@ -32,8 +32,8 @@ Findings of the first review
      - blocks lock_time
      - GAIN measures the open-loop frequency at trk 48 and 16 and presets trk and the integral to
        the code that cancels the measured error (mean of the two estimates).
-     - logic bench ``dr1_acq_residual_of_one_step``; model bench ``lock_time`` (3.93, 4.87 and 4.65 µs at
-       tt, ss, ff in the pass of revision b7b123a)
+     - logic bench ``dr1_acq_residual_of_one_step``; model bench ``lock_time`` (3.91, 4.67 and 4.75 µs at
+       tt, ss, ff in the pass of revision 5cf8f22)
    * - DR2
      - Taken as the −3 dB point, α·f_ref/2π = 1 MHz gives 1.76 MHz with four IIR stages and one
        cycle of latency, over 2 MHz at +20 % gain.
@@ -41,8 +41,8 @@ Findings of the first review
      - α_T = 3/32, ρ_T = 1/1024, λ = 3/4 as built, with exactly one reference cycle from the TDC
        window to the trk code.
      - ``tests/rtl`` filter case; logic bench ``dr2_dco_gains_low`` and ``_high`` (lock at 0.75 and
-       1.25 of the table gains); model bench ``bandwidth`` and ``peaking`` (1.32 to 1.40 MHz, 0.50 to
-       0.53 dB in the pass of revision b7b123a)
+       1.25 of the table gains); model bench ``bandwidth`` and ``peaking`` (1.26 to 1.39 MHz, 0.48 to
+       0.62 dB in the pass of revision 5cf8f22)
    * - DR3
      - The jitter budget used the wrong noise bandwidth and understated the TRK step term.
      - costs margin
@@ -50,7 +50,8 @@ Findings of the first review
        gave 7.83 ps at ss_1v14_125c in the pass that landed the whole logic. On later tables the jitter
        came to depend on where 600 MHz falls between trk codes (up to 19 ps), and the tracking filter
        now carries the fraction below a code to the next cycle (a first-order ΣΔ at reference rate):
-       10.99 ps, quantisation 11.60 ps with the noise off, in the pass of revision b7b123a.
+       10.99 ps in the pass of revision b7b123a. On the tables of the pulled-down PVT plates it gave
+       12.86 ps, quantisation 12.05 ps with the noise off, in the pass of revision 5cf8f22.
      - model bench ``jitter`` at ss_1v14_125c
    * - DR4
      - Fast VPA bits sampled on ckr and read on the same edge give the previous cycle's count.
@@ -130,7 +131,7 @@ Findings of the second reading
      - Realignment adds half a TDC step (0.5/T_V of a period) to R_R, so lock sits on a tap
        boundary and the quantiser always sees a sign.
      - ``tests/rtl`` realignment case; settling run; logic bench ``r1_no_dead_zone``; the quantised
-       model bench ``jitter`` (10.99 ps at ss in the pass of revision b7b123a)
+       model bench ``jitter`` (12.86 ps at ss in the pass of revision 5cf8f22)
    * - R2
      - After a reference stop and a supply drop the loop can lock at FCW − 1 (550 MHz) and report
        lock, since the PHE unwrap discards the missing cycle.
@@ -474,7 +475,7 @@ in the README unless another run is named.
        over 24 measured bands (bit 0 on p2, bit 1 on p1 and n1, bit 2 on p0, n0, n2 and n), in the
        TRK and ACQ banks alike; the ACQ unit stays at 6.0 fF. The dco bench sweeps all 64 TRK and 32 ACQ
        codes and the model takes every measured code (doc/failures/dco.md).
-     - dco bench ``trk_step_spread`` (0.133, 0.144 and 0.121 LSB) and ``acq_step_least`` (0.995, 1.516 and 0.648 MHz) at tt, ss, ff; fault ``acq_msb_unit`` caught by the latter
+     - dco bench ``trk_step_spread`` (0.150, 0.186 and 0.136 LSB) and ``acq_step_least`` (0.990, 1.517 and 0.699 MHz) at tt, ss, ff; fault ``acq_msb_unit`` caught by the latter
    * - M9
      - tdc_window_margin divided each code's window by the step of the line alone (2.4 fF on its
        first 12 taps), while in place the step is 2.0 to 4.2 % longer; and both decks measured first
@@ -492,11 +493,13 @@ in the README unless another run is named.
        for the lock rows. The FCW step runs beside it on transistors, started in lock, for the
        correction and model_match, because a single run with the step after the settled cycles read
        the step's response on a line bent by the settling tail (model_error_pct 21.2 and 27.5 % at tt
-       and ss). The quarter-step rule is checked on the DCO's edges; at ss the settled phase swings
-       by 0.54 steps, wider than the rule (doc/failures/loop.md).
-     - loop bench ``lock_typical``, ``lock_corners`` and ``model_match`` at every corner (1.6, 19.1
-       and 9.9 %); ``loop_settled`` fails at ss and ff (1.54 and 1.53 steps), because the ring drifts
-       from its preset over the run; ``settle_margin`` pending
+       and ss). The quarter-step rule is checked on the DCO's edges. loop_settled then failed at ss and
+       ff because the ring drifted through the run, which the pull-downs on the PVT plates removed
+       (M7); the wrapper shows the DCO its preset codes from the start, and the second run in place
+       is read once the plates have settled (doc/failures/loop.md).
+     - loop bench ``lock_typical``, ``lock_corners``, ``loop_settled`` (0.514, 0.514 and 0.510
+       steps) and ``model_match`` (12.9, 10.2 and 8.1 %) at tt, ss, ff with 14 cycles to settle, in
+       the pass of revision 5cf8f22; ``settle_margin`` pending (−11, +3 and −1 cycles)
    * - M11
      - No circuit fault moved a row of the model.
      - leaves a gate untested
@@ -506,7 +509,9 @@ in the README unless another run is named.
        of 600 MHz between trk codes, and the tracking filter now carries the fraction below a code to
        the next cycle (doc/failures/rtl.md). With that, a table with its TRK steps 2.26 times larger
        gave 13.5 ps in an ad hoc model run, under the row, so the TRK fault was not planted.
-     - pending ``fault_model_row``: no planted fault moves a model row yet
+     - pending ``fault_model_row``: no planted fault moves a model row yet; the cheapest, on the
+       jitter row at ss alone, would rerun the whole model bench there (about 40 CPU-minutes in the
+       pass of revision 5cf8f22), which the CI budget cannot carry
    * - M12
      - doc/plots/transistor_run.png showed an FCW step of 1/8 at tt where the pass that the README
        cited stepped 19/256.

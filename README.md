@@ -28,10 +28,9 @@ dco_core ──p/n──► dco_buf ──ckv──┴────────�
 ## Results
 
 Every figure below was made by `signoff run signoff/adpll.toml` in `.ci/run` on a fresh clone of
-revision b7b123a (55.9 minutes, 305 CPU-minutes). That pass ended in SIGNOFF FAIL for adpll: the
-settling run's phase error over its ten settled cycles, as the loop's TDC read it, was 1.54 and 1.53
-steps at ss_1v14_125c and ff_1v26_m40c against the own row's 1 step (doc/failures/loop.md), and its
-CPU time is over the 240 CPU-minutes that CI may take (doc/loop_bench.md). Rows marked "model" come
+revision 5cf8f22 (58.4 minutes, 316 CPU-minutes). That pass ended in SIGNOFF OPEN for adpll and for
+dco_core, with every failed item on the pending list; its CPU time is over the 240 CPU-minutes that
+CI may take (doc/loop_bench.md). Rows marked "model" come
 from the loop model closed around the logic, with its tables measured on the schematic at the
 corner; every other figure comes from a schematic simulation. None comes from an extraction yet.
 Limits marked "plan" are design aims, not rows of the specification.
@@ -39,58 +38,59 @@ Limits marked "plan" are design aims, not rows of the specification.
 | Figure | tt | ss_1v14_125c | ff_1v26_m40c | Limit | Run |
 |---|---|---|---|---|---|
 | DCO lowest frequency | 288.8 MHz | 184.7 MHz | 442.4 MHz | ≤ 450 MHz | dco bench |
-| DCO highest frequency | 1127.2 MHz | 786.4 MHz | 1563.9 MHz | ≥ 600 MHz (plan: ≥ 760 at ss) | dco bench |
-| PVT band overlap | 31.2 % | 30.8 % | 30.7 % | ≥ 10 % (plan: 40 %) | dco bench |
-| Largest ACQ step in the sweep band, over all 32 codes | 1.357 MHz | 2.225 MHz | 0.814 MHz | plan: ≤ 1.25 MHz at tt | dco bench |
-| Least ACQ step, over all 32 codes | 0.995 MHz | 1.516 MHz | 0.648 MHz | > 0 (own row) | dco bench |
-| Largest TRK step, over all 64 codes | 164.4 kHz | 275.5 kHz | 99.0 kHz | plan: ≤ 200 kHz at tt | dco bench |
-| Largest departure of a TRK step from the mean | 0.133 LSB | 0.144 LSB | 0.121 LSB | ≤ 0.5 LSB (own row) | dco bench |
-| DCO core and buffer power near 600 MHz | 2.71 mW | 1.68 mW | 4.21 mW | plan: 3.8 mW at tt | dco bench |
+| DCO highest frequency | 1129.5 MHz | 788.4 MHz | 1567.5 MHz | ≥ 600 MHz (plan: ≥ 760 at ss) | dco bench |
+| PVT band overlap | 29.2 % | 30.2 % | 28.7 % | ≥ 10 % (plan: 40 %) | dco bench |
+| Largest ACQ step in the sweep band, over all 32 codes | 1.379 MHz | 2.316 MHz | 0.880 MHz | plan: ≤ 1.25 MHz at tt | dco bench |
+| Least ACQ step, over all 32 codes | 0.990 MHz | 1.517 MHz | 0.699 MHz | > 0 (own row) | dco bench |
+| Largest TRK step, over all 64 codes | 164.7 kHz | 280.8 kHz | 107.1 kHz | plan: ≤ 200 kHz at tt | dco bench |
+| Largest departure of a TRK step from the mean | 0.150 LSB | 0.186 LSB | 0.136 LSB | ≤ 0.5 LSB (own row) | dco bench |
+| DCO core and buffer power near 600 MHz | 2.77 mW | 1.74 mW | 4.29 mW | plan: 3.8 mW at tt | dco bench |
 | TDC step after trim | 118.4 ps | 120.7 ps | 117.2 ps | 100 to 125 ps | tdc bench |
-| TDC span beyond a 450 MHz period | 9.74 steps | 9.66 steps | 10.03 steps | ≥ 4 steps | tdc bench |
+| TDC span beyond a 450 MHz period | 9.74 steps | 9.67 steps | 10.03 steps | ≥ 4 steps | tdc bench |
 | TDC window beyond 30 steps in place, least over trim codes | 1.13 steps | 1.11 steps | 1.20 steps | ≥ 1 step (own row) | tdc bench |
-| sclk after the last leg is off | 180 ps | 322 ps | 102 ps | ≥ 50 ps (own row) | tdc bench |
+| sclk after the last leg is off | 180 ps | 323 ps | 102 ps | ≥ 50 ps (own row) | tdc bench |
 | TDC current, gated over running, 600 MHz | 0.319 | 0.336 | 0.318 | ≤ 0.333 at tt (plan 0.28) | tdc bench |
 | Wrong divider output periods | 0 | 0 | 0 | 0 | dividers bench |
 | dco_core alone: lowest frequency | 288.9 MHz | 184.7 MHz | 442.9 MHz | ≤ 450 MHz after extraction | ring bench (`signoff/dco_core.toml`) |
-| dco_core alone: highest frequency | 1122.1 MHz | 782.7 MHz | 1557.3 MHz | ≥ 600 MHz after extraction | ring bench |
-| dco_core alone: band overlap | 31.2 % | 30.8 % | 30.7 % | ≥ 10 % after extraction | ring bench |
-| Offset of the DCO in the loop from its code table | −737.9 kHz | +410.1 kHz | −1651.2 kHz |  | loop bench, transistor deck with trk held |
-| The same in TRK steps | −4.88 | +1.70 | −18.09 | plan: within 2 steps | loop bench |
-| Second run in place, at the first estimate, against 600 MHz | −48.8 kHz | −17.5 kHz | +86.7 kHz |  | loop bench, transistor deck with trk held |
-| Phase step as the DCO first sees it | 2.02 steps | 2.01 steps | 2.02 steps | 2 to 4 steps | loop bench, settling run |
-| Cycles from the phase step to within a quarter step of the settled phase | 13 | 11 | 23 |  | loop bench, settling run (edges) |
-| Margin of the 12 cycles allowed over that | −1 | +1 | −11 | ≥ 0 (own row) | loop bench, settling run |
-| Lock wander over the ten settled cycles | 47.6 ps | 34.2 ps | 99.6 ps | ≤ 250 ps | loop bench, settling run |
-| The same in TDC steps | 0.418 | 0.300 | 0.867 | ≤ 1 step (own row) | loop bench, settling run |
-| Loop's phase error over the settled cycles (PHE × T_V) | 0.514 steps | 1.541 steps | 1.530 steps | ≤ 1 step (own row) | loop bench, settling run |
-| Shift of the settled phase from the phase before the step | 0.67 steps | 1.71 steps | 0.96 steps |  | loop bench, settling run |
-| Reference spur over the settled cycles | −57.6 dBc | −64.6 dBc | −61.8 dBc | ≤ −35 dBc | loop bench, settling run |
-| Power of the analog blocks | 3.30 mW | 2.21 mW | 4.86 mW | whole IP ≤ 22 mW at tt | loop bench, settling run |
+| dco_core alone: highest frequency | 1125.0 MHz | 785.5 MHz | 1561.3 MHz | ≥ 600 MHz after extraction | ring bench |
+| dco_core alone: band overlap | 29.2 % | 30.2 % | 28.7 % | ≥ 10 % after extraction | ring bench |
+| Offset of the DCO in the loop from its code table | −1299.6 kHz | −1368.4 kHz | −1319.4 kHz |  | loop bench, transistor deck with trk held, read from 25 ns |
+| The same in TRK steps | −8.59 | −5.70 | −14.43 | plan: within 2 steps | loop bench |
+| Second run in place, at the first estimate, against 600 MHz, read from 50 ns | +289.0 kHz | +999.5 kHz | +91.4 kHz |  | loop bench, transistor deck with trk held |
+| Phase step as the DCO first sees it | 1.94 steps | 1.80 steps | 1.99 steps | 2 to 4 steps | loop bench, settling run |
+| Cycles from the phase step to within a quarter step of the settled phase | 25 | 11 | 15 |  | loop bench, settling run (edges) |
+| Margin of the 14 cycles allowed over that | −11 | +3 | −1 | ≥ 0 (own row) | loop bench, settling run |
+| Lock wander over the ten settled cycles | 72.7 ps | 22.1 ps | 43.6 ps | ≤ 250 ps | loop bench, settling run |
+| The same in TDC steps | 0.638 | 0.194 | 0.379 | ≤ 1 step (own row) | loop bench, settling run |
+| Loop's phase error over the settled cycles (PHE × T_V) | 0.514 steps | 0.514 steps | 0.510 steps | ≤ 1 step (own row) | loop bench, settling run |
+| Shift of the settled phase from the phase before the step | 0.80 steps | 1.10 steps | 0.50 steps |  | loop bench, settling run |
+| Reference spur over the settled cycles | −74.9 dBc | −76.4 dBc | −73.0 dBc | ≤ −35 dBc | loop bench, settling run |
+| Power of the analog blocks | 3.35 mW | 2.25 mW | 4.93 mW | whole IP ≤ 22 mW at tt | loop bench, settling run |
 | Count errors of the VPA, both runs | 0 | 0 | 0 | 0 (own row) | loop bench |
-| FCW step of the step run, in 1/256 | 19 | 31 | 11 | within 80 % of half the TRK range, at most 32 | loop bench |
-| trk change after the FCW step | −8.27 codes | −8.63 codes | −7.25 codes |  | loop bench, step run |
-| DCO frequency change per trk code, over the code table's TRK gain | 0.978 | 0.915 | 0.959 | 0.5 to 2 (own row) | loop bench, step run |
-| Model against transistors, DCO output phase after the FCW step | 1.6 % | 19.1 % | 9.9 % | ≤ 20 % | loop bench, model against the step run |
-| Lock time from reset release, worst of 25 FCW codes | 3.93 µs | 4.87 µs | 4.65 µs | ≤ 5 µs | model bench (model) |
-| Tracking bandwidth, −3 dB | 1.323 MHz | 1.386 MHz | 1.403 MHz | 0.5 to 2 MHz | model bench (model) |
-| Tracking peaking | 0.53 dB | 0.50 dB | 0.53 dB | ≤ 1.5 dB | model bench (model) |
-| Jitter, 10 kHz to 25 MHz, FCW 12 | – | 10.99 ps | – | ≤ 15 ps at ss | model bench (model, estimated from .noise and impulse sensitivity; doc/plots/phase_noise_ss.png) |
-| of which loop quantisation (run with the noise off) | – | 11.60 ps | – |  | model bench (model) |
-| of which DCO, white and flicker together | – | 5.72 ps | – |  | model bench (model, estimated) |
-| DCO L(1 MHz) at 600 MHz | – | −101.1 dBc/Hz | – | plan: ≤ −100 dBc/Hz at ss | model bench (schematic, estimated from .noise and impulse sensitivity) |
-| Logic bench, failed cases | 0, and 2 listed misses | | | 0 | logic bench (model, committed corner tables), no corners |
+| FCW step of the step run, in 1/256 | 19 | 30 | 11 | within 80 % of half the TRK range, at most 32 | loop bench |
+| trk change after the FCW step | −7.95 codes | −8.44 codes | −7.14 codes |  | loop bench, step run |
+| DCO frequency change per trk code, over the code table's TRK gain | 1.056 | 1.037 | 1.023 | 0.5 to 2 (own row) | loop bench, step run |
+| Model against transistors, DCO output phase after the FCW step | 12.9 % | 10.2 % | 8.1 % | ≤ 20 % | loop bench, model against the step run |
+| Lock time from reset release, worst of 25 FCW codes | 3.91 µs | 4.67 µs | 4.75 µs | ≤ 5 µs | model bench (model) |
+| Tracking bandwidth, −3 dB | 1.303 MHz | 1.264 MHz | 1.385 MHz | 0.5 to 2 MHz | model bench (model) |
+| Tracking peaking | 0.48 dB | 0.62 dB | 0.50 dB | ≤ 1.5 dB | model bench (model) |
+| Jitter, 10 kHz to 25 MHz, FCW 12 | – | 12.86 ps | – | ≤ 15 ps at ss | model bench (model, estimated from .noise and impulse sensitivity; doc/plots/phase_noise_ss.png) |
+| of which loop quantisation (run with the noise off) | – | 12.05 ps | – |  | model bench (model) |
+| of which DCO, white and flicker together | – | 6.79 ps | – |  | model bench (model, estimated) |
+| DCO L(1 MHz) at 600 MHz | – | −100.9 dBc/Hz | – | plan: ≤ −100 dBc/Hz at ss | model bench (schematic, estimated from .noise and impulse sensitivity) |
+| Logic bench, failed cases | 0, and 1 listed miss | | | 0 | logic bench (model, committed corner tables), no corners |
 | Logic outputs unknown after reset | 0 | | | 0 | logic bench, Icarus reset test |
 
 The loop bench makes two runs with every block as transistors, side by side (doc/loop_bench.md). The
 settling run is released in lock from preset codes, the reference moves two TDC steps late at its
-fourth edge, and after 12 cycles to settle it holds ten settled cycles for the lock rows, the spur
+fourth edge, and after 14 cycles to settle it holds ten settled cycles for the lock rows, the spur
 and the power. The step run is released in lock and steps the FCW down after four locked cycles, by
 1/8 or by the largest step within 80 % of half the TRK range, beyond which the logic restarts at
 PVT; it gives the correction, and the same run in the model, with the model's DCO at the
 transistors' frequency over their locked cycles and started at the sub-step phase that reproduces
-their PHE there, gives model_match. Both start from a trk preset that two 40 ns cuts of the same deck
-with trk held measure in place (doc/failures/loop.md). The model bench measures the corner's DCO and
+their PHE there, gives model_match. Both start from a trk preset that two cuts of the same deck
+with trk held measure in place (40 and 70 ns, the second read once the plates of the off PVT units
+have settled), and the DCO sees its preset codes from the start (doc/failures/loop.md). The model bench measures the corner's DCO and
 TDC tables on the schematic, runs cold starts and a reference phase modulation in the model, and at
 the slow corner adds the DCO noise from impulse sensitivity and .noise and a 400 µs jitter run
 (doc/model.md). The ring bench of `signoff/dco_core.toml` measures dco_core alone with its taps
@@ -106,12 +106,12 @@ accepted step at every corner and at 0.75 and 1.25 of the TRK gain, REGT from co
 FCW 9 with both gains at 0.75 and 1.25, a stopping reference with drifts of −8 to +8 % at four
 alignments, calibration that cannot succeed, drift within and across a PVT band, refused register
 writes, 64 seeded random register sequences checked against a reference model, and the review's
-cases. In CI it reported 0 failed cases, 2 listed misses (regt_ff_fcw_9_gains_low: GAIN's fits
-resolve the slope to about 10 % at 35 kHz a code, and regT came out 19 % high; and
-ref_lost_clear_through_calibration, whose cold start at ss with the DCO at 0.92 of its table and FCW
-9.0 does not lock within 5 µs on the corner tables of the re-placed DCO; tests/logic/listed_misses.txt)
-and 0 outputs unknown after reset, and the planted settling-monitor fault is caught by it, as the
-ACQ fault (the bank's largest unit at the size of the next) is by the dco bench's acq_step_least row.
+cases. In CI it reported 0 failed cases, 1 listed miss (regt_ff_fcw_9_gains_low: GAIN's fits
+resolve the slope to about 10 % at 35 kHz a code, and regT came out 19 % high;
+tests/logic/listed_misses.txt) and 0 outputs unknown after reset. The listed case
+ref_lost_clear_through_calibration, which missed on the tables of the re-placed DCO, passed on the
+tables made after the PVT plates were pulled down. The planted settling-monitor fault is caught by
+the logic bench, as the ACQ fault (the bank's largest unit at the size of the next) is by the dco bench's acq_step_least row.
 Three of the register sequences, which write a gain or a trim by hand outside what calibration would
 set, are listed misses of their lock check. The reference-stop figures of the logic (lock falling
 0.15 to 0.19 µs after the last edge and rising 0.66 to 3.33 µs after the first edge back) are from
@@ -127,8 +127,9 @@ and +0.57 ns at the fast; ref_b, ckv8 and every hold check are met (flow/synth_r
 0.15 mm² and the slow-corner ckr slack that the plan asks for are not met after four attempts;
 `make synth` was not run again after the tracking filter took its sigma-delta. The jitter at ss had
 depended on where 600 MHz falls between two trk codes (10.7 to 19.0 ps, 16.66 ps on the re-placed
-DCO's tables); with the fraction below a code carried to the next cycle it is 10.99 ps in this pass
-(doc/failures/rtl.md).
+DCO's tables); with the fraction below a code carried to the next cycle it was 10.99 ps in the pass
+of revision b7b123a, and it is 12.86 ps in this pass, on the tables made after the PVT plates were
+pulled down (doc/failures/rtl.md).
 
 ## Tools
 

@@ -91,33 +91,41 @@ are in doc/failures/loop.md.
 
 ## CPU time
 
-The `.ci/run` pass of revision b7b123a took 55.9 minutes and 305 CPU-minutes (18,294 s of user time
-and 84 s of system time) on this 8-core machine, over the 240 CPU-minutes that CI may take and under
-its 60 minutes. Each bench's share, from the elapsed times that ngspice and the model report in that
-pass (benches of all three corners and both configurations running side by side, so a figure under
-load runs up to about 1.5 times its time alone):
+The `.ci/run` pass of revision 5cf8f22 took 58.4 minutes and 316 CPU-minutes (18,972 s of user time
+and 102 s of system time) on this 8-core machine: under the 60 minutes that CI may take and over its
+240 CPU-minutes. The netlists, lint, the Python packages and `make test` took the first minute.
+signoff takes the bench runs in the order of the rows that need them, the specification's first,
+eight at a time, so the dco, tdc and dividers runs started at once and the loop bench, whose rows
+come later in the specification, started 7.3 minutes in. Every bench but the loop runs under
+`nice -n 10`, which kept the loop's own runs near their pace once it had started. The spec check took
+3,256 s and the two faults 206 s after it. Each item's share, from the elapsed times that ngspice and
+the model report and from the files of each run (both configurations and all three corners side by
+side):
 
 | Item | tt | ss_1v14_125c | ff_1v26_m40c | Note |
 |---|---|---|---|---|
-| loop bench, settling run (26 reference cycles) | 1,952 s | 1,771 s | 1,958 s | ngspice elapsed |
-| loop bench, step run (13 reference cycles) | 978 s | 876 s | 1,018 s | ngspice elapsed, beside the settling run |
-| loop bench, two runs in place (40 ns each) | 417 s | 314 s | 345 s | ngspice elapsed |
-| loop bench, wall clock | 2,464 s | 2,172 s | 2,367 s | with code search, trim search and 16 model runs |
-| tdc bench, every deck | 1,326 s | 1,393 s | 1,296 s | ngspice elapsed; the step in place and the steady windows added about 280 s a corner |
-| model bench, tables and model | 1,052 s | 2,042 s | 1,004 s | table_cpu_s plus model_cpu_s; the noise decks and the jitter run at ss only |
-| dco bench, wall clock | 293 s | 315 s | 299 s | four ngspice processes, every ACQ and TRK code |
-| dividers bench, wall clock | 360 s | 361 s | 269 s | |
-| logic bench, wall clock | 181 s | | | no corners |
-| faults (ACQ unit on the dco bench at three corners, settling monitor on the logic bench) | 216 s wall | | | after every bench |
+| loop bench, settling run (28 reference cycles) | 1,963 s | 1,823 s | 2,012 s | ngspice elapsed |
+| loop bench, step run (13 reference cycles) | 1,020 s | 905 s | 1,021 s | ngspice elapsed, beside the settling run |
+| loop bench, runs in place (40 and 70 ns) | 153 + 269 s | 143 + 244 s | 152 + 278 s | ngspice elapsed |
+| loop bench, wall clock | 2,442 s | 2,284 s | 2,505 s | with code search, trim search and 16 model runs |
+| tdc bench, placed, ramp, running and windows decks | 528 + 477 + 207 + 198 s | 628 + 437 + 179 + 157 s | 416 + 486 + 209 + 179 s | ngspice elapsed, under nice; the 16 trim decks took about a minute more |
+| tdc bench, wall clock | 815 s | 867 s | 749 s | |
+| model bench, tables and model | 494 + 665 s | 573 + 1,822 s | 505 + 696 s | table_cpu_s plus model_cpu_s; the noise decks and the jitter run at ss only |
+| dco bench, wall clock | 328 s | 352 s | 332 s | four ngspice processes, every ACQ and TRK code |
+| dividers bench, wall clock | 422 s | 437 s | 342 s | |
+| ring bench (`signoff/dco_core.toml`), wall clock | 259 s | 299 s | 260 s | four ngspice processes, the band ends |
+| logic bench, wall clock | 153 s | | | no corners |
+| faults (ACQ unit on the dco bench at three corners, settling monitor on the logic bench) | 206 s wall | | | after every bench |
 
-The loop bench is the critical path and starts first. Its two transistor runs cost about 2,900 s of
-ngspice time a corner, some 145 CPU-minutes over the three corners, against about 47 for the 13-cycle
-run and the stand-in settling run that they replace. The settling run needs about 60 to 75 s a
-reference cycle; a coarser time step did not help (period/25 in place of period/50 saved 7 % on the
-40 ns deck at tt and moved the ring by 1.75 MHz; reltol 2e-3 and xtrtol 12 saved about 11 % each and
-moved it by 14 to 17 kHz; ad hoc runs). What would bring CI back under 240 CPU-minutes was not done:
-the dco and model benches each sweep every ACQ and TRK code of the sweep band, the tdc bench measures
-the step in place, and the model bench repeats the dco and tdc decks that the dco and tdc benches run.
+Against the pass of revision b7b123a the loop bench gained three settling cycles and a longer second
+run in place, the transient decks of the dco bench now end at the last edge that they measure (the
+same figures to the last digit, about 18 % less CPU alone at tt), and the tdc bench keeps its 33 ps
+step only inside the windows that it measures, through a small Verilog-A device (about 23 % less CPU
+on its four decks alone at tt, not seen under CI's load). xtrtol 12 and reltol 2e-3 on the transistor
+decks saved 3.5 % on a 30 ns cut of the deck at tt in a paired run, against about 11 % each seen
+before. What would bring CI under 240 CPU-minutes was not done: the model bench repeats the dco and
+tdc decks that the dco and tdc benches run, the dco bench runs again at three corners for the ACQ
+fault, and the first run in place could be a reduced deck, since only the second sets the preset.
 
 Earlier passes:
 
@@ -128,38 +136,47 @@ Earlier passes:
 | whole logic | 52.5 min | 210 CPU-minutes | both configurations side by side, the model and logic benches and the fault added, SIGNOFF OPEN |
 | trtol 7 on the transistor decks | 25.3 min | 134 CPU-minutes (and 0.9 of system time) | the trim deck one line a deck, fitted stand-in delays, the step model from the transistors' locked cycles; SIGNOFF OPEN, model_match met |
 | logic for its clock and area | 30.8 min | 156 CPU-minutes (and 1.1 of system time) | the transistor run at 13 reference cycles (900, 806 and 863 s at tt, ss and ff; bench wall 1,199, 1,043 and 1,098 s), the model bench over 25 FCW codes a corner, 61 logic cases; SIGNOFF OPEN, 24 of 28 items of adpll |
-| two transistor runs, re-placed DCO banks, sigma-delta in the tracking filter | 55.9 min | 305 CPU-minutes (and 1.4 of system time) | the settling and step runs side by side at every corner, the ACQ fault; SIGNOFF FAIL on loop_settled at ss and ff |
+| two transistor runs, re-placed DCO banks, sigma-delta in the tracking filter (b7b123a) | 55.9 min | 305 CPU-minutes (and 1.4 of system time) | the settling and step runs side by side at every corner, the ACQ fault; SIGNOFF FAIL on loop_settled at ss and ff |
+
 
 ## Results
 
-From the `.ci/run` pass of revision b7b123a (schematic), with 12 cycles allowed to settle at every corner:
+From the `.ci/run` pass of revision 5cf8f22 (schematic), with 14 cycles allowed to settle at every corner:
 
 | Figure | tt | ss_1v14_125c | ff_1v26_m40c | Run |
 |---|---|---|---|---|
-| dco_offset_khz | −737.9 | 410.1 | −1651.2 | transistor deck cut to 40 ns, table's trk held |
-| dco_offset_trk_steps | −4.88 | 1.70 | −18.09 |  |
-| in_place_refined_khz | −48.8 | −17.5 | 86.7 | second run in place |
-| preset_trk | 40.321 | 27.073 | 48.055 |  |
-| fcw_step_lsb | 19 | 31 | 11 |  |
-| phase_step_steps | 2.022 | 2.008 | 2.015 | settling run |
-| settling_cycles | 13 | 11 | 23 | settling run |
-| settle_margin_cycles | −1 | 1 | −11 | settling run |
-| final_phase_error_steps | 0.514 | 1.541 | 1.530 | settling run (trace) |
-| phase_shift_steps | 0.674 | 1.706 | 0.962 | settling run |
-| lock_wander_ps | 47.62 | 34.23 | 99.62 | settling run |
-| locked_wander_steps | 0.418 | 0.300 | 0.867 | settling run |
-| ref_spur_dbc | −57.6 | −64.6 | −61.8 | settling run |
-| power_analog_mw | 3.301 | 2.212 | 4.862 | settling run |
-| preset_error_codes | −1.23 | −2.01 | −3.79 | settling run |
+| dco_offset_khz | −1299.6 | −1368.4 | −1319.4 | transistor deck cut to 40 ns, table's trk held |
+| dco_offset_trk_steps | −8.59 | −5.70 | −14.43 |  |
+| in_place_refined_khz | 289.0 | 999.5 | 91.4 | second run in place, 70 ns |
+| preset_trk | 37.097 | 35.863 | 43.003 |  |
+| fcw_step_lsb | 19 | 30 | 11 |  |
+| phase_step_steps | 1.937 | 1.804 | 1.989 | settling run |
+| settling_cycles | 25 | 11 | 15 | settling run |
+| settle_margin_cycles | −11 | 3 | −1 | settling run |
+| final_phase_error_steps | 0.514 | 0.514 | 0.510 | settling run (trace) |
+| phase_shift_steps | 0.795 | 1.102 | 0.503 | settling run |
+| lock_wander_ps | 72.70 | 22.09 | 43.60 | settling run |
+| locked_wander_steps | 0.638 | 0.194 | 0.379 | settling run |
+| ref_spur_dbc | −74.9 | −76.4 | −73.0 | settling run |
+| power_analog_mw | 3.352 | 2.254 | 4.934 | settling run |
+| preset_error_codes | −1.40 | −0.86 | −0.96 | settling run |
 | transistor_count_errors | 0 | 0 | 0 | both runs |
-| step_locked_wander_ps | 11.18 | 17.86 | 4.27 | step run |
-| trk_change_codes | −8.27 | −8.63 | −7.25 | step run |
-| correction_khz_per_code | 147.79 | 220.47 | 87.52 | step run |
-| trk_gain_khz | 151.13 | 240.98 | 91.29 | dco runs of the bench |
-| correction_gain_ratio | 0.978 | 0.915 | 0.959 | step run |
-| model_offset_khz | −703.8 | 540.5 | −1593.4 | step run, locked cycles |
-| model_shift_steps | 0.1250 | 0.8125 | 0.8750 | model |
+| step_locked_wander_ps | 5.36 | 12.88 | 4.47 | step run |
+| trk_change_codes | −7.95 | −8.44 | −7.14 | step run |
+| correction_khz_per_code | 159.73 | 248.93 | 93.53 | step run |
+| trk_gain_khz | 151.27 | 240.05 | 91.45 | dco runs of the bench |
+| correction_gain_ratio | 1.056 | 1.037 | 1.023 | step run |
+| model_offset_khz | −1045.6 | −282.2 | −1295.4 | step run, locked cycles |
+| model_shift_steps | 0.9375 | 0.3125 | 0.8750 | model |
 | model_phe_mismatch | 0.0000 | 0.0000 | 0.0117 | model |
-| model_error_pct | 1.6 | 19.1 | 9.9 | model against the step run |
+| model_error_pct | 12.9 | 10.2 | 8.1 | model against the step run |
 
-loop_settled fails at ss_1v14_125c and ff_1v26_m40c and settle_margin at tt and ff_1v26_m40c (doc/failures/loop.md, "Settled phase error at ss and ff in the CI pass of the two runs"). The step responses are printed by the bench as step_transistor_ps_N and step_model_ps_N.
+loop_settled and model_match are met at every corner; settle_margin fails at tt, where the settled
+phase wanders by 0.64 steps peak to peak, wider than the band of a quarter step either side of its
+mean, and at ff_1v26_m40c, where the phase entered that band one cycle after the settled cycles
+began, and stays pending. The first run in place reads the ring from 25 to 40 ns, while the plates
+of the off PVT units are still pumping up from their operating point, so dco_offset_khz there reads
+low (at ss_1v14_125c −1,368 kHz against −247 kHz read from 60 ns in a signoff sim of the same
+circuit), and the second run lands up to 1 MHz from 600 MHz; the preset takes that reading over the
+table's local TRK gain, and the trk held over the settled cycles sat 1.40, 0.86 and 0.96 codes below
+it. The step responses are printed by the bench as step_transistor_ps_N and step_model_ps_N.
