@@ -166,3 +166,13 @@ the cause and was not kept), and the transient runs slowly: the running deck too
 841 time points, against 105 to 240 s at the other corners. Nothing was wrong with the circuit. The
 crossing runner now gives the tdc bench 120 minutes, and in the next run every tdc row was met at
 that crossing (step 116.6 ps, span 9.08 steps, window margin 2.05 steps, sclk margin 317 ps).
+
+## Coarse steps in the running deck at the fast corner
+
+With the step window in the tdc bench, the running deck (the line ungated, ckv at 600 MHz, no
+measured window) ran on steps of up to 200 ps throughout. At tt and ss_1v14_125c it gave the mean
+current within 0.7 % of the fine-step deck, but in the first CI pass with it (revision 3780178, not
+landed) it stopped at ff_1v26_m40c with "timestep too small" on cka at 21.7 ns, so the bench printed
+no figure there. The running deck keeps the 33 ps step throughout again; run alone on the same deck
+at ff it took 90 s and read 426.7 µA, and in the CI pass of revision 5cf8f22 every tdc row was met at
+every corner.
