@@ -152,10 +152,10 @@ def estimate_mhz(codes, model=(NOMINAL_TOP, 1.0)):
 def batch_deck(points):
     """One deck that runs a transient per point; points are (codes, tstop, maxstep, file, stop).
 
-    stop is None or (rises, first, period, check), all in time points but rises. The transient
-    then pauses at point first and jumps ahead by the last tap period (period until two tap edges
-    are in) for each tap edge still missing, and then in steps of check points, until ckv and the
-    tap have each risen rises times.
+    stop is (rises, first, period, check), all in time points but rises. The transient pauses at
+    point first and jumps ahead by the last tap period (period until two tap edges are in) for each
+    tap edge still missing, and then in steps of check points, until ckv and the tap have each risen
+    rises times.
     """
     first = points[0][0]
     vdd = spicerun.supply()
@@ -176,10 +176,7 @@ def batch_deck(points):
     for codes, tstop, maxstep, name, stop in points:
         body += [f"alter {source} dc = {vdd if high else 0}"
                  for source, _, high in code_levels(codes)]
-        if stop:
-            body += stop_lines(stop, tstop, maxstep, vdd)
-        else:
-            body.append(f"tran {maxstep:.4g} {tstop:.4g} 0 {maxstep:.4g}")
+        body += stop_lines(stop, tstop, maxstep, vdd)
         body.append(f"wrdata {name} v(ckv) i(vdco) v(xdco.p) v(xdco.n)")
         body.append("destroy all")
     body += ["quit", ".endc", f".include {spicerun.STDCELLS}"]
