@@ -54,3 +54,47 @@ gave 11.34 ps; scaled 4.6 times, as a unit drawn at twice its side in both direc
 the model did not lock within 10 µs of the release, so the model bench would end without a lock time
 rather than fail a row. The TRK unit patch was therefore not kept as a fault, and the fault that moves
 a row of the model stays in signoff/pending.
+
+## TDC line slips
+
+A slip in tdc_line cannot carry the model's jitter past 15 ps while the model still locks. The model
+bench takes the line step of each of the 16 trim codes from the trim decks (the line alone, 12 taps),
+and the sequencer's TRIM state then keeps a code only if the period it measures puts the step between
+100 and 125 ps. Otherwise TRIM ends in FAIL and the loop never locks, and if no code of the table lies
+in that range the bench stops at its own trim choice before the loop model runs. The clean line at
+ss_1v14_125c is trimmed to cs=3, va=0 at 104.7 ps, so a slip that leaves the model locked can raise
+its step by 19 % at most.
+
+The jitter case was run on the committed ss table in ad hoc model runs (`benches/dev/run_jitter.py`,
+seed 1, σ_w 275 fs, h 3.32 × 10⁻¹⁰): clean, with the TDC codes of the slip's tdc bench run below, and
+with every code set to its tt step in the sequencer's table times a factor that puts cs=2, va=2 at the
+step given, which TRIM then keeps without a search.
+
+| TDC table | Step in the model (code) | jitter_ps | jitter_quantisation_ps |
+|---|---|---|---|
+| Clean | 104.70 ps (cs=3, va=0) | 12.32 | 12.68 |
+| va1 load 1.61 × 1.14 µm | 121.47 ps (cs=1, va=0) | 12.85 | 13.78 |
+| Scaled | 104.7 ps (cs=2, va=2) | 11.28 | 11.33 |
+| Scaled | 121.7 ps | 12.73 | 11.29 |
+| Scaled | 124.0 ps | 13.42 | 12.45 |
+| Scaled | 125.0 ps | 13.37 | 9.66 |
+
+The clean run gave 12.32 ps where the model bench gave 12.86 ps (12.05 ps of quantisation) on its own
+table in the CI pass of revision 5cf8f22. At the top of the range the jitter is about 9 % over the
+clean figure, and the quantisation part does not follow the step closely.
+
+Two slips were simulated with the tdc bench (`signoff sim signoff/adpll.toml tdc --corner
+ss_1v14_125c`, schematic, revision c4b4dbe with the slip applied to cells/tdc_line.sch). The model
+bench was not run for either.
+
+The first drew the va1 load of every stage 1.61 µm by 1.14 µm, one side left at the va0 size. The
+bench kept cs=2, va=0 at a line step of 113.85 ps (114.05 ps in the committed table), and its step_ps
+fell to 118.33 ps from 120.74 ps. Untrimmed, cs=2, va=2 fell from 167.96 to 151.23 ps. TRIM, scaling
+the 151 ps that it measures there by its tt ratios, picks cs=1, va=0, which the slip leaves at
+121.47 ps. This is inside a narrow window: below about 148 ps at cs=2, va=2 it would pick cs=3, va=1,
+which the slip leaves at 128 ps, and then fail. The jitter row stays met (12.85 ps, table above).
+
+The second drew the line's inverters (MP_k, MN_k) at 0.26 µm. The line steps rose to 174.5 to
+347.3 ps (1.52 to 1.67 times the clean ones), no code fell in range, and the tdc bench stopped with
+"no trim code gives a step in range". The model bench makes the same choice on the same decks, so it
+would stop without a lock time or a jitter figure.
