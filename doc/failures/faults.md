@@ -98,3 +98,59 @@ The second drew the line's inverters (MP_k, MN_k) at 0.26 µm. The line steps ro
 347.3 ps (1.52 to 1.67 times the clean ones), no code fell in range, and the tdc bench stopped with
 "no trim code gives a step in range". The model bench makes the same choice on the same decks, so it
 would stop without a lock time or a jitter figure.
+
+## DCO slips after the sigma-delta
+
+No slip of dco_core was found that carries the model's jitter to 17 ps with the loop still locked, so
+no DCO fault that moves a row of the model is planted. Three slips were simulated with the model bench
+(`signoff sim signoff/adpll.toml model --corner ss_1v14_125c`, schematic, revision 49a773d with the
+slip applied to cells/dco_core.sch). The clean figures are those of the CI pass of revision 5cf8f22,
+whose circuits, logic and model are the same as at 49a773d.
+
+| Figure at ss_1v14_125c | Clean | Main inverters 8 µm / 5 µm at 0.13 µm | TRK unit at 1.95 µm |
+|---|---|---|---|
+| jitter_ps (row, at most 15) | 12.86 | not measured | 12.08 |
+| jitter_quantisation_ps | 12.05 | not measured | 11.28 |
+| jitter_dco_white_ps | 3.13 | not measured | 2.89 |
+| jitter_dco_flicker_ps | 5.06 | not measured | 4.18 |
+| jitter_dco_in_total_ps | 6.79 | not measured | 5.50 |
+| jitter_rest_in_total_ps | 10.92 | not measured | 10.76 |
+| dco_flicker_h | 3.55e-10 | 1.50e-9 (replayed) | 3.34e-10 |
+| dco_white_jitter_fs | 287 | 373 (replayed) | 281 |
+| dco_l_1mhz_dbc | −100.86 | −95.19 (replayed) | −101.11 |
+| flicker share of the main inverters | 88.5 % | 96.6 % (replayed) | 88.8 % |
+| lock_time_us (row, at most 5) | 4.67 | FCW 12 ends in FAIL | 4.61 |
+| bandwidth_mhz | 1.264 | not measured | 1.347 |
+| peaking_db | 0.623 | not measured | 0.503 |
+| Ring span in the bench's table | 184.7 to 785.5 MHz | 167.1 to 1088.0 MHz | 176.8 to 714.8 MHz |
+| TRK step in the 600 MHz band | 245 kHz | 326 kHz | 800 kHz |
+
+The clean column of the last two rows comes from the committed ss table of the model cases (made
+from dco and tdc bench runs), not from a model bench run. The TRK step is the mean over the 64 codes
+of the band that holds 600 MHz.
+
+The first slip drew the 16 main inverters at 0.13 µm with half their width, a quarter of the gate
+area at the same W/L. It raised the flicker level 4.2 times and L(1 MHz) by 5.7 dB. The 24 other
+codes of the lock case locked in 3.69 to 4.59 µs, but at FCW 12 TRIM failed and the sequencer ended
+in FAIL with the line at 167.96 ps (cs=2, va=2 untrimmed). The transfer case at FCW 12 left TRK for
+FAIL as well, and the jitter case found no lock within 10 µs, so the bench stopped before it printed
+the DCO noise. The noise figures marked as replayed were computed afterwards from that run's own
+noise outputs by the bench's noise code, with no deck simulated again. Why this table makes TRIM
+fail at FCW 12 was not found.
+
+The second slip drew both cap_cmim of every TRK unit 1.95 µm square, the ACQ unit's size, in place of
+1.14 µm. The TRK step rose 3.3 times, and the transfer case locked at pvt 29, acq 31. The jitter
+stayed met at 12.08 ps, so with the tracking filter's sigma-delta the TRK step no longer sets the
+quantisation part. The transfer case flagged a loss of lock during the modulation but stayed in TRK.
+
+A third slip drew the main inverters at 0.13 µm with a third of their width (5.3 µm and 3.3 µm). Its
+model bench was stopped after 14 minutes, because the DCO calibration deck with every code at 0 had
+not ended (the deck with every code at 1 took under a minute, and its wave gives 842 MHz). It gave
+no figures, and why that deck did not end was not found.
+
+Two ad hoc runs of the jitter case (`benches/dev/run_jitter.py`, committed ss table, seed 1, σ_w
+400 fs) show how much DCO noise the row would need. They gave 15.72 ps at h = 2.13 × 10⁻⁹ (6 times
+the clean level) and 16.84 ps at h = 3.20 × 10⁻⁹ (9 times), with 10.4 to 10.9 ps outside the DCO.
+The first slip gave 4.6 times the main inverters' flicker for a quarter of their gate area, so 17 ps
+would need about a tenth of it. At 0.13 µm that is a fifth of the clean width, which was not
+simulated and would leave the ring far weaker than the third slip's.
