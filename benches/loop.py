@@ -45,9 +45,7 @@ STEP_MARGIN = 0.8
 # start delays of the step model's DCO within one TDC step
 SHIFTS = 16
 MODEL_WORKERS = 4
-# the plates of off pvt units settle within about 45 ns of the ring's start at ss_1v14_125c; the first
-# run in place only picks the code for the second, which is read once they have settled
-FIRST_IN_PLACE_NS = (25, 40)
+# the plates of off pvt units settle within about 45 ns of the ring's start at ss_1v14_125c
 IN_PLACE_NS = (50, 70)
 # ngspice cuts trtol from 7 to 1 wherever an XSPICE device (d_cosim, a bridge) is present; xtrtol sets it
 # for the transistor decks. At 7 the first 18 ns at tt took 42 % less CPU than at 1, with the ring 0.045 %
@@ -151,10 +149,6 @@ def analog_instance():
     return "xana " + " ".join(["ref_in"] + CONTROLS + FEEDBACK + ["clk_out", "ckv", "vdd", "vdd_dco", "0", "adpll_analog"])
 
 
-def analog_instance():
-    return "xana " + " ".join(["ref_in"] + CONTROLS + FEEDBACK + ["clk_out", "ckv", "vdd", "vdd_dco", "0", "adpll_analog"])
-
-
 def transistor_deck(stop, title, late_s):
     period = 1 / 600e6
     body = [f".include {spicerun.STDCELLS}", supply_network(), stepped_reference(stop, late_s),
@@ -192,16 +186,6 @@ def in_place(folder, codes, trim, trk, window=IN_PLACE_NS):
                                           rising(time_s, ckv, vdd), rising(time_s, ckv8, vdd),
                                           rising(time_s, smp, vdd), trim["window_s"])
     return measured, held, delays
-
-
-def refined_preset(codes, held, measured, target):
-    """trk for the target from a run in place at the held code, over the table's local TRK gain."""
-    table = dco_table(codes)
-    low, high = max(held - 1, 0), min(held + 1, 63)
-    gain = (table[high] - table[low]) / (high - low)
-    if not gain > 0:
-        raise spicerun.SimulationError(f"the trk table does not rise about code {held}")
-    return float(min(max(held + (target - measured) / gain, 0.0), 63.0))
 
 
 def run_in(folder, name, text):
@@ -249,13 +233,6 @@ def trk_for(codes, frequency):
 
 def regt_of(gain_khz):
     return round(F_REF / (gain_khz * 1e3) * 16) / 16
-
-
-def step_fcw(regt):
-    """FCW after the transistor run's step, for the regT in use."""
-    if regt <= 0:
-        raise ValueError("regT must be positive")
-    return FCW_FINAL - min(STEP_LSB_MAX, math.floor(STEP_MARGIN * 31.5 * 256 / regt)) / 256
 
 
 def step_fcw(regt):
@@ -505,17 +482,14 @@ def main():
     print(f"settling_run_cycles = {settling_schedule.cycles}")
     print(f"step_run_cycles = {step_schedule.cycles}")
 
-    # trk and the integral start from the code that gives 600 MHz in place, not on ideal supplies
-    # the ring in place runs off the table and moves by a little more or less per code than the table
-    # says, so a second run in place at the first estimate refines the preset
+    # trk and the integral start from the code that gives 600 MHz in place, not on ideal supplies: the
+    # table less the offset of the ring in place at the table's code for 600 MHz
     target = FCW_FINAL * F_REF
-    measured, held, delays = in_place(folder / "in_place", codes, trim, trk_for(codes, target), FIRST_IN_PLACE_NS)
+    measured, held, delays = in_place(folder / "in_place", codes, trim, trk_for(codes, target))
     offset = measured - dco_table(codes)[held]
-    measured, held, _ = in_place(folder / "in_place_refined", codes, trim, trk_for(codes, target - offset))
-    lock_codes = dict(codes, trk_exact=refined_preset(codes, held, measured, target))
+    lock_codes = dict(codes, trk_exact=trk_for(codes, target - offset))
     print(f"dco_offset_khz = {offset / 1e3:.1f}")
     print(f"dco_offset_trk_steps = {offset / (codes['trk_gain_khz'] * 1e3):.2f}")
-    print(f"in_place_refined_khz = {(measured - target) / 1e3:.1f}")
     print(f"preset_trk = {lock_codes['trk_exact']:.3f}")
     for name, value in delays.items():
         print(f"in_place_{name[:-2]}_ps = {value * 1e12:.1f}")

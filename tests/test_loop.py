@@ -222,13 +222,3 @@ def test_step_response_places_the_locked_cycles_by_ckr():
     del ckr[4]
     with pytest.raises(ValueError):
         loop.step_response(ref, np.array(edges), ckr, loop.Schedule())
-
-def test_refined_preset_follows_the_local_gain():
-    codes = {"trk_table_mhz": {0: 590.0, 16: 595.0, 32: 600.0, 48: 605.0, 63: 609.6875}}
-    # 312.5 kHz a code about trk 30; the ring in place 0.5 MHz slow there
-    assert loop.refined_preset(codes, 30, 598.875e6, 600e6) == pytest.approx(33.6, abs=1e-6)
-    assert loop.refined_preset(codes, 30, 599.6e6, 599.4e6) == pytest.approx(29.36, abs=1e-6)
-    assert loop.refined_preset(codes, 62, 600e6, 620e6) == 63.0
-    falling = {"trk_table_mhz": {0: 610.0, 63: 600.0}}
-    with pytest.raises(loop.spicerun.SimulationError):
-        loop.refined_preset(falling, 30, 600e6, 605e6)

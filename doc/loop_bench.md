@@ -8,11 +8,11 @@ of the bench finds its own presets:
 |---|---|
 | pvt, acq, trk table | `dco_codes.find_codes` at 600 MHz on dco_core and dco_buf (about 9 DCO runs) |
 | trk for a frequency | linear interpolation in the measured trk table (trk 0, 16, 32, 48, 63) |
-| offset of the DCO in the loop | the transistor deck cut to 40 ns and read from 25 ns, with regT at zero so that trk holds the table's trk for 600 MHz |
+| offset of the DCO in the loop | the transistor deck cut to 70 ns and read from 50 ns, with regT at zero so that trk holds the table's trk for 600 MHz |
 | regT | f_ref over the TRK gain fitted at trk 16, 32 and 48 |
 | cs, va, TDC step, window | `tdc.trim_search`: the trim deck, then one gated cycle of the TDC |
 | T_V | 1/(f · step) |
-| smp after the window, for the model | the same 40 ns deck |
+| smp after the window, for the model | the same 70 ns deck |
 
 The logic is the product RTL (adpll_ctrl) behind `rtl/adpll_cosim.sv`. The wrapper starts the DCO
 on the first reference edge, shows the DCO its preset pvt, acq and trk and the line its preset trim
@@ -41,10 +41,11 @@ loop model, the model comparison.
 | step | 5 to 12 | the FCW written at ckr 5, trk first answers at ckr 6, eight cycles follow | correction_gain_ratio, model_error_pct |
 | both | every cycle | the VPA count against the DCO edges | transistor_count_errors |
 
-A single run of both parts, with the FCW step after the ten settled cycles, was tried first and
-failed the model comparison (doc/failures/loop.md, "Settling of the whole transistor run"): the phase
-still creeps over the settled cycles, and the line through them, on which the FCW step's response
-is read, is bent by it.
+A single run of both parts, with the FCW step after the ten settled cycles, would cost seven
+reference cycles a corner less. It was tried three times and failed the model comparison each time
+(doc/failures/loop.md, "Settling of the whole transistor run" and "The single transistor run with the
+plates pulled down"): the phase still creeps or wanders over the settled cycles, and the line through
+them, on which the FCW step's response is read, carries it.
 
 The reference is a PWL source, so the late edges land exactly. The phase of the DCO is read on its
 edges: at each reference edge, the DCO's phase (ckv rising edges, linear between them) less FCW cycles
@@ -57,14 +58,11 @@ as its TDC reads it (PHE times T_V); the DCO's phase itself can come to rest up 
 where it was before the reference moved, since the TDC cannot tell positions within a step
 (phase_shift_steps).
 
-The trk preset comes from two runs of the transistor deck with regT at zero, so that trk holds its
-code. The wrapper shows the DCO its preset codes from the start, and the plates of off PVT units settle
-within about 45 ns of the ring's start at ss_1v14_125c, so the first run, which only picks the code
-for the second, is read from 25 to 40 ns, and the second is cut to 70 ns and read from 50 ns. The first holds the table's trk for 600 MHz and gives the offset of the DCO in the
-loop (dco_offset_khz); the second holds the code that the table gives for 600 MHz less that offset,
-and the preset is that code moved by the second run's error over the table's local TRK gain
-(in_place_refined_khz), since the ring in place moves by a little more or less per code than the
-table says. The supplies
+The trk preset comes from a run of the transistor deck with regT at zero, so that trk holds its code.
+The wrapper shows the DCO its preset codes from the start, and the plates of off PVT units settle
+within about 45 ns of the ring's start at ss_1v14_125c, so the run is cut to 70 ns and read from
+50 ns. It holds the table's trk for 600 MHz and gives the offset of the DCO in the loop
+(dco_offset_khz), and the preset is the code that the table gives for 600 MHz less that offset. The supplies
 ramp up in 2 ns and the wrapper holds dco_en low until the first edge of ref_b, as RESET does on the
 chip. preset_error_codes is the time-weighted trk over the settled cycles less the preset.
 

@@ -65,8 +65,8 @@ in that range the bench stops at its own trim choice before the loop model runs.
 ss_1v14_125c is trimmed to cs=3, va=0 at 104.7 ps, so a slip that leaves the model locked can raise
 its step by 19 % at most.
 
-The jitter case was run on the committed ss table in ad hoc model runs (`benches/dev/run_jitter.py`,
-seed 1, σ_w 275 fs, h 3.32 × 10⁻¹⁰): clean, with the TDC codes of the slip's tdc bench run below, and
+The jitter case was run on the committed ss table in ad hoc model runs (a driver of model/jitter_case.py,
+not committed, seed 1, σ_w 275 fs, h 3.32 × 10⁻¹⁰): clean, with the TDC codes of the slip's tdc bench run below, and
 with every code set to its tt step in the sequencer's table times a factor that puts cs=2, va=2 at the
 step given, which TRIM then keeps without a search.
 
@@ -148,7 +148,7 @@ model bench was stopped after 14 minutes, because the DCO calibration deck with 
 not ended (the deck with every code at 1 took under a minute, and its wave gives 842 MHz). It gave
 no figures, and why that deck did not end was not found.
 
-Two ad hoc runs of the jitter case (`benches/dev/run_jitter.py`, committed ss table, seed 1, σ_w
+Two ad hoc runs of the jitter case (the same ad hoc driver, committed ss table, seed 1, σ_w
 400 fs) show how much DCO noise the row would need. They gave 15.72 ps at h = 2.13 × 10⁻⁹ (6 times
 the clean level) and 16.84 ps at h = 3.20 × 10⁻⁹ (9 times), with 10.4 to 10.9 ps outside the DCO.
 The first slip gave 4.6 times the main inverters' flicker for a quarter of their gate area, so 17 ps

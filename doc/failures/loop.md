@@ -222,3 +222,27 @@ schematic, not in CI, 15 cycles to settle, both runs in place read from 60 to 80
 model_match at 6.2, 9.0 and 6.9 % at tt, ss_1v14_125c and ff_1v26_m40c, and loop_settled at 0.514,
 0.514 and 0.510 steps; the TDC read −0.51 steps from 8, 7 and 10 cycles after the phase step. The
 step run at ss read +0.46 steps before its FCW step, against +1.48 before the change.
+
+## The single transistor run with the plates pulled down
+
+With the PVT plates pulled down and the preset codes shown from the start, the single run was tried
+a third time, since it would save seven reference cycles a corner against the settling and step runs
+side by side: 14 cycles to settle, ten settled cycles, the FCW written at the ckr before the last
+settled one and eight cycles after it, 34 cycles in all, the preset from one run in place read from
+50 to 70 ns (loop bench at the three corners, signoff sim, schematic, working tree of revision
+c4b4dbe, not in CI). The settling part behaved as in the two runs: the TDC read −0.51 steps from ckr
+12, 11 and 14 at tt, ss_1v14_125c and ff_1v26_m40c, the wander over the settled cycles was 66.5, 21.7
+and 56.4 ps, the correction 1.055, 1.086 and 0.997, and the count right. Two things failed.
+
+The loop's own reading over the settled cycles came out at 1.600 and 2.226 steps at tt and ss,
+because a FCW written at ckr N already changes the reference phase that PHE reads at ckr N + 1, the
+last settled cycle; the write belongs at the last settled ckr, one cycle later.
+
+The model comparison came out at 31.5, 10.8 and 22.9 %. At tt the settled phase still wanders by 0.58
+steps peak to peak and first stays within a quarter step of its mean 25 cycles after the phase step,
+and at ff after 15, so the line through the settled cycles, on which the response to the FCW step is
+read, still carries the tail, and the model run whose PHE best matches the transistors' over those
+cycles (0.070 of a reading apart at tt) does not carry the same tail. Reading the line through fewer
+of the last settled edges, from the same runs, gave 20.9, 4.9 and 29.5 % with eight edges and 19.9,
+1.3 and 16.4 % with five, so no span passes at every corner with margin. The two runs stay, with the
+preset now from one run in place.
