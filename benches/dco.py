@@ -11,7 +11,7 @@ import spicerun  # noqa: E402
 
 WIDTHS = (("pvt", 5), ("acq", 5), ("trk", 6))
 TARGET_MHZ = 600.0
-WORKERS = 4
+WORKERS = 2
 LEVELS = ("spice/dco.sp",)
 
 # nominal 1/f sensitivities at tt (1/MHz per LSB), only used to size each transient

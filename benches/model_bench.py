@@ -5,7 +5,7 @@ import json
 import os
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -185,7 +185,16 @@ def main():
     print(f"smp_delay_ns = {table['tdc']['smp_delay_ns']:.3f}")
     print(f"table_cpu_s = {table_cpu:.0f}")
 
-    failed, results = run_model(folder / "model", table_path)
+    # the model cases and the jitter side by side, in processes, since the cocotb runner swaps sys.stdout
+    with ProcessPoolExecutor(2) as pool:
+        model_job = pool.submit(run_model, folder / "model", table_path)
+        jitter_job = pool.submit(model_jitter, folder, table_path) if corner in JITTER_CORNERS else None
+        failed, results = model_job.result()
+        try:
+            jitter = jitter_job.result() if jitter_job else None
+            jitter_error = None
+        except (noise.NoiseError, logic.BenchError, BenchError, KeyError) as error:
+            jitter, jitter_error = None, error
     for name, message in failed:
         print(f"model case failed: {name}: {message}", file=sys.stderr)
     errors = [f"{len(failed)} cocotb cases failed"] if failed else []
@@ -218,12 +227,11 @@ def main():
     except (BenchError, model_measure.MeasureError, KeyError, TypeError) as error:
         errors.append(f"transfer: {error}")
 
-    if corner in JITTER_CORNERS:
-        try:
-            for name, value in model_jitter(folder, table_path).items():
-                print(f"{name} = {value:.6g}")
-        except (noise.NoiseError, logic.BenchError, BenchError, KeyError) as error:
-            errors.append(f"jitter: {error}")
+    if jitter is not None:
+        for name, value in jitter.items():
+            print(f"{name} = {value:.6g}")
+    if jitter_error is not None:
+        errors.append(f"jitter: {jitter_error}")
 
     print(f"model_cpu_s = {cpu_seconds():.0f}")
     if errors:

@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dco  # noqa: E402
 import spicerun  # noqa: E402
 
-WORKERS = 2
+WORKERS = 1
 
 # The taps are loaded by the dco level itself, whole dco_buf and tap wires included, so a change
 # to either reaches this bench with no copy to keep in step. A copy of the input pair alone would

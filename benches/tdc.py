@@ -19,6 +19,8 @@ TARGET_STEP = 112e-12
 STEP_RANGE = (100e-12, 125e-12)
 MID_CODE = (2, 2)
 RAMP_CYCLES = 4
+# the gating row holds at the typical corner only, and the ungated deck is the costliest a step
+GATING_CORNERS = ("tt",)
 TSTEP = "33p"
 
 # steps of up to COARSE_STEP are taken outside the fine windows, where no measured edge moves
@@ -570,9 +572,11 @@ def trim_search(folder):
 def main():
     vdd = spicerun.supply()
     folder = spicerun.workdir()
+    gating = spicerun.signoff_env("SIGNOFF_CORNER") in GATING_CORNERS
     includes = ["spice/tdc.sp"]
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # one deck at a time, since CI runs the benches side by side
+    with ThreadPoolExecutor(max_workers=1) as pool:
         trim = {}
         for job in [pool.submit(trim_run, folder, code) for code in range(16)]:
             trim.update(job.result())
@@ -585,14 +589,15 @@ def main():
         ramp_job = pool.submit(spicerun.run, "ramp",
                                spicerun.deck("tdc phase ramp", ramp_deck(cs, va, limiter), includes), folder)
         placed_job = pool.submit(placed_run, folder, estimates, limiter)
-        running_job = pool.submit(spicerun.run, "running",
-                                  spicerun.deck("tdc running", ramp_deck(cs, va, limiter, gate_on=False, cycles=1),
-                                                includes), folder)
+        if gating:
+            running_job = pool.submit(spicerun.run, "running",
+                                      spicerun.deck("tdc running", ramp_deck(cs, va, limiter, gate_on=False, cycles=1),
+                                                    includes), folder)
         window_job = pool.submit(spicerun.run, "windows",
                                  spicerun.deck("tdc steady windows", steady_window_deck(vdd, estimates, limiter)),
                                  folder)
         ramp = spicerun.measures(ramp_job.result())
-        running = spicerun.measures(running_job.result())
+        running = spicerun.measures(running_job.result()) if gating else None
         placed = placed_steps(placed_job.result())
         windows_of_codes = windows(spicerun.measures(window_job.result()), range(16))
 
@@ -625,15 +630,16 @@ def main():
 
     # gated charge over the ramp, as a current at the 50 MHz reference
     gated_current = -ramp["iavg"] * (T_REF + T_CKV / RAMP_CYCLES) / T_REF
-    running_current = -running["iavg"]
-    if gated_current <= 0 or running_current <= 0:
+    running_current = -running["iavg"] if gating else None
+    if gated_current <= 0 or gating and running_current <= 0:
         raise spicerun.SimulationError("supply current has the wrong sign")
 
     margin, margin_code = window_margin(windows_of_codes, placed)
     last = cycles[-1]
     print(f"step_ps = {step * 1e12:.2f}")
     print(f"span_steps = {min(spans):.2f}")
-    print(f"gating_ratio = {gated_current / running_current:.4f}")
+    if gating:
+        print(f"gating_ratio = {gated_current / running_current:.4f}")
     print(f"window_margin_steps = {margin:.2f}")
     print(f"window_margin_cs = {margin_code[0]}")
     print(f"window_margin_va = {margin_code[1]}")
@@ -653,7 +659,8 @@ def main():
     print(f"sclk_after_en_ps = {min(t['sample'] for t in cycles) * 1e12:.1f}")
     print(f"smp_delay_ns = {(ramp[f'smp{RAMP_CYCLES - 1}'] - ramp[f'ref{RAMP_CYCLES - 1}']) * 1e9:.3f}")
     print(f"gated_current_ua = {gated_current * 1e6:.2f}")
-    print(f"running_current_ua = {running_current * 1e6:.2f}")
+    if gating:
+        print(f"running_current_ua = {running_current * 1e6:.2f}")
 
 
 if __name__ == "__main__":
