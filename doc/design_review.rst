@@ -33,7 +33,7 @@ Findings of the first review
      - GAIN measures the open-loop frequency at trk 48 and 16 and presets trk and the integral to
        the code that cancels the measured error (mean of the two estimates).
      - logic bench ``dr1_acq_residual_of_one_step``; model bench ``lock_time`` (3.91, 4.67 and 4.75 µs at
-       tt, ss, ff in the pass of revision 5cf8f22)
+       tt, ss, ff in the passes of revisions 5cf8f22 and 2c36bcf)
    * - DR2
      - Taken as the −3 dB point, α·f_ref/2π = 1 MHz gives 1.76 MHz with four IIR stages and one
        cycle of latency, over 2 MHz at +20 % gain.
@@ -42,7 +42,7 @@ Findings of the first review
        window to the trk code.
      - ``tests/rtl`` filter case; logic bench ``dr2_dco_gains_low`` and ``_high`` (lock at 0.75 and
        1.25 of the table gains); model bench ``bandwidth`` and ``peaking`` (1.26 to 1.39 MHz, 0.48 to
-       0.62 dB in the pass of revision 5cf8f22)
+       0.62 dB in the passes of revisions 5cf8f22 and 2c36bcf)
    * - DR3
      - The jitter budget used the wrong noise bandwidth and understated the TRK step term.
      - costs margin
@@ -51,7 +51,7 @@ Findings of the first review
        came to depend on where 600 MHz falls between trk codes (up to 19 ps), and the tracking filter
        now carries the fraction below a code to the next cycle (a first-order ΣΔ at reference rate):
        10.99 ps in the pass of revision b7b123a. On the tables of the pulled-down PVT plates it gave
-       12.86 ps, quantisation 12.05 ps with the noise off, in the pass of revision 5cf8f22.
+       12.86 ps, quantisation 12.05 ps with the noise off, in the passes of revisions 5cf8f22 and 2c36bcf.
      - model bench ``jitter`` at ss_1v14_125c
    * - DR4
      - Fast VPA bits sampled on ckr and read on the same edge give the previous cycle's count.
@@ -131,7 +131,7 @@ Findings of the second reading
      - Realignment adds half a TDC step (0.5/T_V of a period) to R_R, so lock sits on a tap
        boundary and the quantiser always sees a sign.
      - ``tests/rtl`` realignment case; settling run; logic bench ``r1_no_dead_zone``; the quantised
-       model bench ``jitter`` (12.86 ps at ss in the pass of revision 5cf8f22)
+       model bench ``jitter`` (12.86 ps at ss in the passes of revisions 5cf8f22 and 2c36bcf)
    * - R2
      - After a reference stop and a supply drop the loop can lock at FCW − 1 (550 MHz) and report
        lock, since the PHE unwrap discards the missing cycle.
@@ -252,7 +252,7 @@ holds it is named.
      - The trk preset came from a table on ideal supplies, so in the loop PHE stood near 1.5 steps
        and trk climbed during the locked cycles.
      - hides a failure
-     - The bench first runs the transistor deck itself for 40 ns with regT at zero, so trk holds its
+     - The bench first runs the transistor deck itself for 70 ns with regT at zero, so trk holds its
        table preset, and shifts the preset by the offset of the DCO's frequency from the table. A
        reduced deck of the DCO on kit drivers was 1.2 MHz off the loop at ss (doc/failures/loop.md).
        The shift uses the table's TRK gain, and in place the ring moves 11 to 13 % more or less per
@@ -461,10 +461,10 @@ in the README unless another run is named.
        brought the offset to 2.2 to 2.5 TRK steps, but cost 1,583 s of CPU at tt against 192 s and was
        not kept. The floating PVT plates also relaxed over microseconds at 125 °C, which drifted the
        ring by 0.75 MHz over a transistor run at ss; each PVT plate now has a 0.15/1 µm pull-down
-       gated by its bit. The loop bench presets trk from two runs of the transistor deck in place,
-       the second read once the plates have settled.
-     - pending ``dco_table_loads``; loop bench ``dco_offset_khz``, ``in_place_refined_khz``
-       and ``preset_error_codes``
+       gated by its bit. The loop bench presets trk from a run of the transistor deck in place, read
+       from 50 ns, once the plates have settled; the offset there is 7.1, 1.4 and 14.3 TRK steps at tt,
+       ss and ff, and trk over the settled cycles sat 1.48, 0.92 and 1.77 codes below the preset.
+     - pending ``dco_table_loads``; loop bench ``dco_offset_khz`` and ``preset_error_codes``
    * - M8
      - At tt (pvt 18, acq 15) trk 32 to 37 stepped 107.8, 99.4, 108.0, 173.6 and 108.1 kHz: 1.6 LSB
        at the carry into bit 2, which the five-point table could not show; at FCW 10.5 the model
@@ -475,7 +475,9 @@ in the README unless another run is named.
        over 24 measured bands (bit 0 on p2, bit 1 on p1 and n1, bit 2 on p0, n0, n2 and n), in the
        TRK and ACQ banks alike; the ACQ unit stays at 6.0 fF. The dco bench sweeps all 64 TRK and 32 ACQ
        codes and the model takes every measured code (doc/failures/dco.md).
-     - dco bench ``trk_step_spread`` (0.150, 0.186 and 0.136 LSB) and ``acq_step_least`` (0.990, 1.517 and 0.699 MHz) at tt, ss, ff; fault ``acq_msb_unit`` caught by the latter
+     - dco bench ``trk_step_spread`` (0.150, 0.186 and 0.136 LSB) and acq bench ``acq_step_least``
+       (0.994, 1.502 and 0.652 MHz, the ACQ bank alone, so that its fault reruns 38 DCO runs a corner
+       and not 162) at tt, ss, ff; fault ``acq_msb_unit`` caught by the latter
    * - M9
      - tdc_window_margin divided each code's window by the step of the line alone (2.4 fF on its
        first 12 taps), while in place the step is 2.0 to 4.2 % longer; and both decks measured first
@@ -493,13 +495,14 @@ in the README unless another run is named.
        for the lock rows. The FCW step runs beside it on transistors, started in lock, for the
        correction and model_match, because a single run with the step after the settled cycles read
        the step's response on a line bent by the settling tail (model_error_pct 21.2 and 27.5 % at tt
-       and ss). The quarter-step rule is checked on the DCO's edges. loop_settled then failed at ss and
-       ff because the ring drifted through the run, which the pull-downs on the PVT plates removed
-       (M7); the wrapper shows the DCO its preset codes from the start, and the second run in place
-       is read once the plates have settled (doc/failures/loop.md).
+       and ss; tried again with the plates pulled down, 31.5, 10.8 and 22.9 % at tt, ss and ff). The
+       quarter-step rule is checked on the DCO's edges. loop_settled then failed at ss and ff because
+       the ring drifted through the run, which the pull-downs on the PVT plates removed (M7); the
+       wrapper shows the DCO its preset codes from the start, and the run in place is read once the
+       plates have settled (doc/failures/loop.md).
      - loop bench ``lock_typical``, ``lock_corners``, ``loop_settled`` (0.514, 0.514 and 0.510
-       steps) and ``model_match`` (12.9, 10.2 and 8.1 %) at tt, ss, ff with 14 cycles to settle, in
-       the pass of revision 5cf8f22; ``settle_margin`` pending (−11, +3 and −1 cycles)
+       steps) and ``model_match`` (16.5, 11.4 and 1.8 %) at tt, ss, ff with 12, 12 and 14 cycles to
+       settle; ``settle_margin`` pending (−11, +2 and −1 cycles)
    * - M11
      - No circuit fault moved a row of the model.
      - leaves a gate untested
@@ -508,10 +511,14 @@ in the README unless another run is named.
        32.54 ps. The same runs showed the clean jitter moving from 10.7 to 19.0 ps with the position
        of 600 MHz between trk codes, and the tracking filter now carries the fraction below a code to
        the next cycle (doc/failures/rtl.md). With that, a table with its TRK steps 2.26 times larger
-       gave 13.5 ps in an ad hoc model run, under the row, so the TRK fault was not planted.
-     - pending ``fault_model_row``: no planted fault moves a model row yet; the cheapest, on the
-       jitter row at ss alone, would rerun the whole model bench there (about 40 CPU-minutes in the
-       pass of revision 5cf8f22), which the CI budget cannot carry
+       gave 13.5 ps in an ad hoc model run, under the row, so the TRK fault was not planted. Five
+       more slips were simulated at ss (doc/failures/faults.md): the TDC step cannot pass 125 ps while
+       TRIM accepts it, so no TDC slip carries the jitter past 13.4 ps; a TRK unit at 1.95 µm gave
+       12.08 ps; the main ring inverters at a quarter of their gate area raised the flicker level 4.2
+       times but made TRIM fail at FCW 12, so the bench printed no jitter. About ten times the clean
+       flicker level would be needed.
+     - pending ``fault_model_row`` (best figure 14.47 ps, ring devices at minimum length) and
+       ``trim_fail_short_ring``
    * - M12
      - doc/plots/transistor_run.png showed an FCW step of 1/8 at tt where the pass that the README
        cited stepped 19/256.
@@ -525,5 +532,7 @@ in the README unless another run is named.
      - misleads
      - The README says that ``make loop`` ends in an error while the power row has no figure. Each
        entry of this review names the pass of its figures. The CPU time of ``.ci/run`` is stated
-       item by item in doc/loop_bench.md.
+       item by item in doc/loop_bench.md: 37.8 minutes and 220 CPU-minutes in the pass of revision
+       2c36bcf, after one run in place, 12 settling cycles at tt and ss, the ACQ sweep in a bench of
+       its own and fewer ngspice processes a bench.
      - README, doc/loop_bench.md

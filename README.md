@@ -28,9 +28,9 @@ dco_core ──p/n──► dco_buf ──ckv──┴────────�
 ## Results
 
 Every figure below was made by `signoff run signoff/adpll.toml` in `.ci/run` on a fresh clone of
-revision 5cf8f22 (58.4 minutes, 316 CPU-minutes). That pass ended in SIGNOFF OPEN for adpll and for
-dco_core, with every failed item on the pending list; its CPU time is over the 240 CPU-minutes that
-CI may take (doc/loop_bench.md). Rows marked "model" come
+revision 2c36bcf (37.8 minutes, 220 CPU-minutes, within the 60 minutes and 240 CPU-minutes that CI
+may take; doc/loop_bench.md). That pass ended in SIGNOFF OPEN for adpll and for dco_core, with every
+failed item on the pending list. Rows marked "model" come
 from the loop model closed around the logic, with its tables measured on the schematic at the
 corner; every other figure comes from a schematic simulation. None comes from an extraction yet.
 Limits marked "plan" are design aims, not rows of the specification.
@@ -41,7 +41,7 @@ Limits marked "plan" are design aims, not rows of the specification.
 | DCO highest frequency | 1129.5 MHz | 788.4 MHz | 1567.5 MHz | ≥ 600 MHz (plan: ≥ 760 at ss) | dco bench |
 | PVT band overlap | 29.2 % | 30.2 % | 28.7 % | ≥ 10 % (plan: 40 %) | dco bench |
 | Largest ACQ step in the sweep band, over all 32 codes | 1.379 MHz | 2.316 MHz | 0.880 MHz | plan: ≤ 1.25 MHz at tt | dco bench |
-| Least ACQ step, over all 32 codes | 0.990 MHz | 1.517 MHz | 0.699 MHz | > 0 (own row) | dco bench |
+| Least ACQ step, over all 32 codes | 0.994 MHz | 1.502 MHz | 0.652 MHz | > 0 (own row) | acq bench |
 | Largest TRK step, over all 64 codes | 164.7 kHz | 280.8 kHz | 107.1 kHz | plan: ≤ 200 kHz at tt | dco bench |
 | Largest departure of a TRK step from the mean | 0.150 LSB | 0.186 LSB | 0.136 LSB | ≤ 0.5 LSB (own row) | dco bench |
 | DCO core and buffer power near 600 MHz | 2.77 mW | 1.74 mW | 4.29 mW | plan: 3.8 mW at tt | dco bench |
@@ -49,28 +49,27 @@ Limits marked "plan" are design aims, not rows of the specification.
 | TDC span beyond a 450 MHz period | 9.74 steps | 9.67 steps | 10.03 steps | ≥ 4 steps | tdc bench |
 | TDC window beyond 30 steps in place, least over trim codes | 1.13 steps | 1.11 steps | 1.20 steps | ≥ 1 step (own row) | tdc bench |
 | sclk after the last leg is off | 180 ps | 323 ps | 102 ps | ≥ 50 ps (own row) | tdc bench |
-| TDC current, gated over running, 600 MHz | 0.319 | 0.336 | 0.318 | ≤ 0.333 at tt (plan 0.28) | tdc bench |
+| TDC current, gated over running, 600 MHz | 0.319 | – | – | ≤ 0.333 at tt (plan 0.28) | tdc bench, ungated deck at tt only |
 | Wrong divider output periods | 0 | 0 | 0 | 0 | dividers bench |
 | dco_core alone: lowest frequency | 288.9 MHz | 184.7 MHz | 442.9 MHz | ≤ 450 MHz after extraction | ring bench (`signoff/dco_core.toml`) |
 | dco_core alone: highest frequency | 1125.0 MHz | 785.5 MHz | 1561.3 MHz | ≥ 600 MHz after extraction | ring bench |
 | dco_core alone: band overlap | 29.2 % | 30.2 % | 28.7 % | ≥ 10 % after extraction | ring bench |
-| Offset of the DCO in the loop from its code table | −1299.6 kHz | −1368.4 kHz | −1319.4 kHz |  | loop bench, transistor deck with trk held, read from 25 ns |
-| The same in TRK steps | −8.59 | −5.70 | −14.43 | plan: within 2 steps | loop bench |
-| Second run in place, at the first estimate, against 600 MHz, read from 50 ns | +289.0 kHz | +999.5 kHz | +91.4 kHz |  | loop bench, transistor deck with trk held |
-| Phase step as the DCO first sees it | 1.94 steps | 1.80 steps | 1.99 steps | 2 to 4 steps | loop bench, settling run |
-| Cycles from the phase step to within a quarter step of the settled phase | 25 | 11 | 15 |  | loop bench, settling run (edges) |
-| Margin of the 14 cycles allowed over that | −11 | +3 | −1 | ≥ 0 (own row) | loop bench, settling run |
-| Lock wander over the ten settled cycles | 72.7 ps | 22.1 ps | 43.6 ps | ≤ 250 ps | loop bench, settling run |
-| The same in TDC steps | 0.638 | 0.194 | 0.379 | ≤ 1 step (own row) | loop bench, settling run |
+| Offset of the DCO in the loop from its code table | −1074.9 kHz | −332.7 kHz | −1305.5 kHz |  | loop bench, transistor deck with trk held, read from 50 ns |
+| The same in TRK steps | −7.11 | −1.39 | −14.28 | plan: within 2 steps | loop bench |
+| Phase step as the DCO first sees it | 1.97 steps | 1.80 steps | 2.01 steps | 2 to 4 steps | loop bench, settling run |
+| Cycles from the phase step to within a quarter step of the settled phase | 23 | 10 | 15 |  | loop bench, settling run (edges) |
+| Margin of the cycles allowed over that (12 at tt and ss, 14 at ff) | −11 | +2 | −1 | ≥ 0 (own row) | loop bench, settling run |
+| Lock wander over the ten settled cycles | 66.2 ps | 20.5 ps | 56.4 ps | ≤ 250 ps | loop bench, settling run |
+| The same in TDC steps | 0.581 | 0.179 | 0.491 | ≤ 1 step (own row) | loop bench, settling run |
 | Loop's phase error over the settled cycles (PHE × T_V) | 0.514 steps | 0.514 steps | 0.510 steps | ≤ 1 step (own row) | loop bench, settling run |
-| Shift of the settled phase from the phase before the step | 0.80 steps | 1.10 steps | 0.50 steps |  | loop bench, settling run |
-| Reference spur over the settled cycles | −74.9 dBc | −76.4 dBc | −73.0 dBc | ≤ −35 dBc | loop bench, settling run |
+| Shift of the settled phase from the phase before the step | 0.98 steps | 1.19 steps | 0.60 steps |  | loop bench, settling run |
+| Reference spur over the settled cycles | −82.0 dBc | −77.4 dBc | −64.3 dBc | ≤ −35 dBc | loop bench, settling run |
 | Power of the analog blocks | 3.35 mW | 2.25 mW | 4.93 mW | whole IP ≤ 22 mW at tt | loop bench, settling run |
 | Count errors of the VPA, both runs | 0 | 0 | 0 | 0 (own row) | loop bench |
 | FCW step of the step run, in 1/256 | 19 | 30 | 11 | within 80 % of half the TRK range, at most 32 | loop bench |
-| trk change after the FCW step | −7.95 codes | −8.44 codes | −7.14 codes |  | loop bench, step run |
-| DCO frequency change per trk code, over the code table's TRK gain | 1.056 | 1.037 | 1.023 | 0.5 to 2 (own row) | loop bench, step run |
-| Model against transistors, DCO output phase after the FCW step | 12.9 % | 10.2 % | 8.1 % | ≤ 20 % | loop bench, model against the step run |
+| trk change after the FCW step | −7.90 codes | −8.15 codes | −6.89 codes |  | loop bench, step run |
+| DCO frequency change per trk code, over the code table's TRK gain | 1.055 | 1.045 | 1.030 | 0.5 to 2 (own row) | loop bench, step run |
+| Model against transistors, DCO output phase after the FCW step | 16.5 % | 11.4 % | 1.8 % | ≤ 20 % | loop bench, model against the step run |
 | Lock time from reset release, worst of 25 FCW codes | 3.91 µs | 4.67 µs | 4.75 µs | ≤ 5 µs | model bench (model) |
 | Tracking bandwidth, −3 dB | 1.303 MHz | 1.264 MHz | 1.385 MHz | 0.5 to 2 MHz | model bench (model) |
 | Tracking peaking | 0.48 dB | 0.62 dB | 0.50 dB | ≤ 1.5 dB | model bench (model) |
@@ -83,14 +82,14 @@ Limits marked "plan" are design aims, not rows of the specification.
 
 The loop bench makes two runs with every block as transistors, side by side (doc/loop_bench.md). The
 settling run is released in lock from preset codes, the reference moves two TDC steps late at its
-fourth edge, and after 14 cycles to settle it holds ten settled cycles for the lock rows, the spur
+fourth edge, and after 12 cycles to settle at tt and ss and 14 at ff it holds ten settled cycles for the lock rows, the spur
 and the power. The step run is released in lock and steps the FCW down after four locked cycles, by
 1/8 or by the largest step within 80 % of half the TRK range, beyond which the logic restarts at
 PVT; it gives the correction, and the same run in the model, with the model's DCO at the
 transistors' frequency over their locked cycles and started at the sub-step phase that reproduces
-their PHE there, gives model_match. Both start from a trk preset that two cuts of the same deck
-with trk held measure in place (40 and 70 ns, the second read once the plates of the off PVT units
-have settled), and the DCO sees its preset codes from the start (doc/failures/loop.md). The model bench measures the corner's DCO and
+their PHE there, gives model_match. Both start from a trk preset that a cut of the same deck with
+trk held measures in place (70 ns, read from 50 ns, once the plates of the off PVT units have
+settled), and the DCO sees its preset codes from the start (doc/failures/loop.md). The model bench measures the corner's DCO and
 TDC tables on the schematic, runs cold starts and a reference phase modulation in the model, and at
 the slow corner adds the DCO noise from impulse sensitivity and .noise and a 400 µs jitter run
 (doc/model.md). The ring bench of `signoff/dco_core.toml` measures dco_core alone with its taps
@@ -111,7 +110,7 @@ resolve the slope to about 10 % at 35 kHz a code, and regT came out 19 % high;
 tests/logic/listed_misses.txt) and 0 outputs unknown after reset. The listed case
 ref_lost_clear_through_calibration, which missed on the tables of the re-placed DCO, passed on the
 tables made after the PVT plates were pulled down. The planted settling-monitor fault is caught by
-the logic bench, as the ACQ fault (the bank's largest unit at the size of the next) is by the dco bench's acq_step_least row.
+the logic bench, as the ACQ fault (the bank's largest unit at the size of the next) is by the acq_step_least row of the acq bench, which sweeps the ACQ bank alone.
 Three of the register sequences, which write a gain or a trim by hand outside what calibration would
 set, are listed misses of their lock check. The reference-stop figures of the logic (lock falling
 0.15 to 0.19 µs after the last edge and rising 0.66 to 3.33 µs after the first edge back) are from
@@ -160,7 +159,7 @@ make fcw-sweep  # a cold start of the model at every FCW code and corner, into d
 make synth      # Yosys on the kit's cells and OpenSTA at the slow and fast corners, into flow/synth_results.md
 ```
 
-`make loop` runs for about 45 minutes with nothing on the screen and then ends in make's Error 1:
+`make loop` runs for about 30 minutes with nothing on the screen and then ends in make's Error 1:
 `signoff sim` counts the whole-IP power row as missed, because its figure (power_mw) needs the logic's
 power from the OpenROAD flow, which is not built yet. The figures printed above that line are the
 run's, and the analog part of the power is printed as power_analog_mw. `make loop` and `make test` install the Python packages they need. `make signoff` runs `signoff run` on

@@ -89,41 +89,45 @@ are in doc/failures/loop.md.
 
 ## CPU time
 
-The `.ci/run` pass of revision 5cf8f22 took 58.4 minutes and 316 CPU-minutes (18,972 s of user time
-and 102 s of system time) on this 8-core machine: under the 60 minutes that CI may take and over its
-240 CPU-minutes. The netlists, lint, the Python packages and `make test` took the first minute.
-signoff takes the bench runs in the order of the rows that need them, the specification's first,
-eight at a time, so the dco, tdc and dividers runs started at once and the loop bench, whose rows
-come later in the specification, started 7.3 minutes in. Every bench but the loop runs under
-`nice -n 10`, which kept the loop's own runs near their pace once it had started. The spec check took
-3,256 s and the two faults 206 s after it. Each item's share, from the elapsed times that ngspice and
-the model report and from the files of each run (both configurations and all three corners side by
-side):
+The `.ci/run` pass of revision 2c36bcf took 37.8 minutes and 220 CPU-minutes (13,189 s of user time
+and 71 s of system time) on this 8-core machine, within the 60 minutes and 240 CPU-minutes that CI may
+take. The netlists, lint, the Python packages and `make test` took the first half minute. signoff
+takes the bench runs in the order of the rows that need them, the specification's first, and
+`.ci/run` gives it ten slots for adpll, so the dco, tdc and dividers runs and the first model run
+started at once and the three loop runs started 4.7 to 6.0 minutes after signoff, as the dividers and
+dco runs ended. Every bench but the loop runs under `nice -n 10`, so the loop's own runs kept their pace. The
+spec check took 2,132 s and the two faults 110 s after it. Each item's share, from the elapsed times
+that ngspice and the model report and from the files of each run (both configurations and all three
+corners side by side):
 
 | Item | tt | ss_1v14_125c | ff_1v26_m40c | Note |
 |---|---|---|---|---|
-| loop bench, settling run (28 reference cycles) | 1,963 s | 1,823 s | 2,012 s | ngspice elapsed |
-| loop bench, step run (13 reference cycles) | 1,020 s | 905 s | 1,021 s | ngspice elapsed, beside the settling run |
-| loop bench, runs in place (40 and 70 ns) | 153 + 269 s | 143 + 244 s | 152 + 278 s | ngspice elapsed |
-| loop bench, wall clock | 2,442 s | 2,284 s | 2,505 s | with code search, trim search and 16 model runs |
-| tdc bench, placed, ramp, running and windows decks | 528 + 477 + 207 + 198 s | 628 + 437 + 179 + 157 s | 416 + 486 + 209 + 179 s | ngspice elapsed, under nice; the 16 trim decks took about a minute more |
-| tdc bench, wall clock | 815 s | 867 s | 749 s | |
-| model bench, tables and model | 494 + 665 s | 573 + 1,822 s | 505 + 696 s | table_cpu_s plus model_cpu_s; the noise decks and the jitter run at ss only |
-| dco bench, wall clock | 328 s | 352 s | 332 s | four ngspice processes, every ACQ and TRK code |
-| dividers bench, wall clock | 422 s | 437 s | 342 s | |
-| ring bench (`signoff/dco_core.toml`), wall clock | 259 s | 299 s | 260 s | four ngspice processes, the band ends |
-| logic bench, wall clock | 153 s | | | no corners |
-| faults (ACQ unit on the dco bench at three corners, settling monitor on the logic bench) | 206 s wall | | | after every bench |
+| loop bench, settling run (26, 26 and 28 reference cycles) | 1,383 s | 1,264 s | 1,494 s | ngspice elapsed |
+| loop bench, step run (13 reference cycles) | 713 s | 650 s | 732 s | ngspice elapsed, beside the settling run |
+| loop bench, run in place (70 ns) | 231 s | 223 s | 225 s | ngspice elapsed |
+| loop bench, wall clock | 1,656 s | 1,539 s | 1,770 s | with code search, trim search and 16 model runs |
+| tdc bench, placed, ramp, running and windows decks | 596 + 359 + 243 + 69 s | 730 + 332 + 163 s | 479 + 389 + 291 s | ngspice elapsed under nice, one deck at a time; the ungated running deck at tt only |
+| tdc bench, wall clock | 1,354 s | 1,323 s | 1,246 s | with the 16 trim decks |
+| model bench, tables and model | 384 + 160 s | 464 + 864 s | 407 + 136 s | CPU time (table_cpu_s, and model_cpu_s less it); the noise decks and the jitter run at ss only, beside the model cases |
+| model bench, wall clock | 774 s | 1,269 s | 1,012 s | |
+| dco bench, wall clock | 327 s | 407 s | 360 s | two ngspice processes, every ACQ and TRK code |
+| acq bench, wall clock | 212 s | 257 s | 180 s | two ngspice processes, the band search and the 32 ACQ codes |
+| dividers bench, wall clock | 270 s | 283 s | 279 s | |
+| ring bench (`signoff/dco_core.toml`), wall clock | 255 s | 279 s | 251 s | one ngspice process, the band ends |
+| logic bench, wall clock | 345 s | | | no corners |
+| faults (ACQ unit on the acq bench at three corners, settling monitor on the logic bench) | 110 s wall | | | after every bench |
 
-Against the pass of revision b7b123a the loop bench gained three settling cycles and a longer second
-run in place, the transient decks of the dco bench now end at the last edge that they measure (the
-same figures to the last digit, about 18 % less CPU alone at tt), and the tdc bench keeps its 33 ps
-step only inside the windows that it measures, through a small Verilog-A device (about 23 % less CPU
-on its four decks alone at tt, not seen under CI's load). xtrtol 12 and reltol 2e-3 on the transistor
-decks saved 3.5 % on a 30 ns cut of the deck at tt in a paired run, against about 11 % each seen
-before. What would bring CI under 240 CPU-minutes was not done: the model bench repeats the dco and
-tdc decks that the dco and tdc benches run, the dco bench runs again at three corners for the ACQ
-fault, and the first run in place could be a reduced deck, since only the second sets the preset.
+Against the pass of revision 5cf8f22 (58.4 minutes, 316 CPU-minutes) the loop bench presets trk from
+one run in place of 70 ns instead of runs of 40 and 70 ns, and its settling run allows 12 cycles at tt
+and ss instead of 14. The ACQ fault reruns the acq bench, which finds its band in six DCO runs at most
+and sweeps the 32 ACQ codes, instead of the dco bench's 162 runs. The model bench runs its model cases
+beside the noise decks and the jitter run, and the tdc bench runs its ungated deck at tt only, the
+gating row's corner. The dco bench runs two ngspice processes instead of four, the ring bench one
+instead of two and the tdc bench one instead of two, so that fewer processes share the cores while
+the loop runs: the model bench's table runs took 384 to 464 CPU-seconds against 494 to 573, and the
+transistor runs 49 to 55 s a reference cycle against 65 to 79. A single transistor run, with the FCW
+step after the settled cycles, would save seven more cycles a corner, but it failed the model
+comparison again (doc/failures/loop.md, "The single transistor run with the plates pulled down").
 
 Earlier passes:
 
@@ -135,46 +139,46 @@ Earlier passes:
 | trtol 7 on the transistor decks | 25.3 min | 134 CPU-minutes (and 0.9 of system time) | the trim deck one line a deck, fitted stand-in delays, the step model from the transistors' locked cycles; SIGNOFF OPEN, model_match met |
 | logic for its clock and area | 30.8 min | 156 CPU-minutes (and 1.1 of system time) | the transistor run at 13 reference cycles (900, 806 and 863 s at tt, ss and ff; bench wall 1,199, 1,043 and 1,098 s), the model bench over 25 FCW codes a corner, 61 logic cases; SIGNOFF OPEN, 24 of 28 items of adpll |
 | two transistor runs, re-placed DCO banks, sigma-delta in the tracking filter (b7b123a) | 55.9 min | 305 CPU-minutes (and 1.4 of system time) | the settling and step runs side by side at every corner, the ACQ fault; SIGNOFF FAIL on loop_settled at ss and ff |
+| pull-downs on the PVT plates, preset codes from the start (5cf8f22) | 58.4 min | 316 CPU-minutes (and 1.7 of system time) | 14 cycles to settle, two runs in place; SIGNOFF OPEN, over the CPU budget |
 
 
 ## Results
 
-From the `.ci/run` pass of revision 5cf8f22 (schematic), with 14 cycles allowed to settle at every corner:
+From the `.ci/run` pass of revision 2c36bcf (schematic), with 12 cycles allowed to settle at tt and
+ss_1v14_125c and 14 at ff_1v26_m40c:
 
 | Figure | tt | ss_1v14_125c | ff_1v26_m40c | Run |
 |---|---|---|---|---|
-| dco_offset_khz | −1299.6 | −1368.4 | −1319.4 | transistor deck cut to 40 ns, table's trk held |
-| dco_offset_trk_steps | −8.59 | −5.70 | −14.43 |  |
-| in_place_refined_khz | 289.0 | 999.5 | 91.4 | second run in place, 70 ns |
-| preset_trk | 37.097 | 35.863 | 43.003 |  |
+| dco_offset_khz | −1074.9 | −332.7 | −1305.5 | transistor deck cut to 70 ns and read from 50 ns, table's trk held |
+| dco_offset_trk_steps | −7.11 | −1.39 | −14.28 |  |
+| preset_trk | 37.284 | 35.917 | 43.379 |  |
 | fcw_step_lsb | 19 | 30 | 11 |  |
-| phase_step_steps | 1.937 | 1.804 | 1.989 | settling run |
-| settling_cycles | 25 | 11 | 15 | settling run |
-| settle_margin_cycles | −11 | 3 | −1 | settling run |
+| phase_step_steps | 1.968 | 1.804 | 2.008 | settling run |
+| settling_cycles | 23 | 10 | 15 | settling run |
+| settle_margin_cycles | −11 | 2 | −1 | settling run |
 | final_phase_error_steps | 0.514 | 0.514 | 0.510 | settling run (trace) |
-| phase_shift_steps | 0.795 | 1.102 | 0.503 | settling run |
-| lock_wander_ps | 72.70 | 22.09 | 43.60 | settling run |
-| locked_wander_steps | 0.638 | 0.194 | 0.379 | settling run |
-| ref_spur_dbc | −74.9 | −76.4 | −73.0 | settling run |
-| power_analog_mw | 3.352 | 2.254 | 4.934 | settling run |
-| preset_error_codes | −1.40 | −0.86 | −0.96 | settling run |
+| phase_shift_steps | 0.979 | 1.192 | 0.598 | settling run |
+| lock_wander_ps | 66.23 | 20.46 | 56.38 | settling run |
+| locked_wander_steps | 0.581 | 0.179 | 0.491 | settling run |
+| ref_spur_dbc | −82.0 | −77.4 | −64.3 | settling run |
+| power_analog_mw | 3.351 | 2.254 | 4.935 | settling run |
+| preset_error_codes | −1.48 | −0.92 | −1.77 | settling run |
 | transistor_count_errors | 0 | 0 | 0 | both runs |
-| step_locked_wander_ps | 5.36 | 12.88 | 4.47 | step run |
-| trk_change_codes | −7.95 | −8.44 | −7.14 | step run |
-| correction_khz_per_code | 159.73 | 248.93 | 93.53 | step run |
+| step_locked_wander_ps | 6.19 | 12.88 | 6.43 | step run |
+| trk_change_codes | −7.90 | −8.15 | −6.89 | step run |
+| correction_khz_per_code | 159.64 | 250.91 | 94.16 | step run |
 | trk_gain_khz | 151.27 | 240.05 | 91.45 | dco runs of the bench |
-| correction_gain_ratio | 1.056 | 1.037 | 1.023 | step run |
-| model_offset_khz | −1045.6 | −282.2 | −1295.4 | step run, locked cycles |
-| model_shift_steps | 0.9375 | 0.3125 | 0.8750 | model |
+| correction_gain_ratio | 1.055 | 1.045 | 1.030 | step run |
+| model_offset_khz | −1052.9 | −282.2 | −1295.4 | step run, locked cycles |
+| model_shift_steps | 0.9375 | 0.3125 | 0.0000 | model |
 | model_phe_mismatch | 0.0000 | 0.0000 | 0.0117 | model |
-| model_error_pct | 12.9 | 10.2 | 8.1 | model against the step run |
+| model_error_pct | 16.5 | 11.4 | 1.8 | model against the step run |
 
-loop_settled and model_match are met at every corner; settle_margin fails at tt, where the settled
-phase wanders by 0.64 steps peak to peak, wider than the band of a quarter step either side of its
-mean, and at ff_1v26_m40c, where the phase entered that band one cycle after the settled cycles
-began, and stays pending. The first run in place reads the ring from 25 to 40 ns, while the plates
-of the off PVT units are still pumping up from their operating point, so dco_offset_khz there reads
-low (at ss_1v14_125c −1,368 kHz against −247 kHz read from 60 ns in a signoff sim of the same
-circuit), and the second run lands up to 1 MHz from 600 MHz; the preset takes that reading over the
-table's local TRK gain, and the trk held over the settled cycles sat 1.40, 0.86 and 0.96 codes below
-it. The step responses are printed by the bench as step_transistor_ps_N and step_model_ps_N.
+loop_settled and model_match are met at every corner. settle_margin fails at tt and ff_1v26_m40c and
+stays pending. The loop's own reading holds at −0.51 steps over the settled cycles at every corner,
+but at tt the DCO's phase still falls by about 0.06 steps a cycle over them (0.58 steps in all) while
+the integral path walks trk down from the preset (preset_error_codes), so it leaves the band of a
+quarter step about its mean; at ff_1v26_m40c it entered that band one cycle after the settled cycles
+began. The run in place reads the ring once the plates of the off PVT units have settled, and the trk
+held over the settled cycles sat 1.48, 0.92 and 1.77 codes below the preset taken from it. The step
+responses are printed by the bench as step_transistor_ps_N and step_model_ps_N.
