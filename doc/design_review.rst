@@ -386,7 +386,8 @@ cell figures from ``make synth`` (Yosys on the kit's cells, OpenSTA with a wire-
      - REGT is Q12.4. GAIN accepts K_TRK from a quarter of the least schematic value (51 kHz) to four
        times the largest (240 kHz), regT 52 to 3922 codes a period, inside the format.
      - logic bench ``regt_ff_fcw_9_gains_low`` and ``_high``; the low case is a listed miss: GAIN's
-       fits resolve the slope to about 10 % at 35 kHz a code, and regT came out 19 % high
+       fits resolve the slope to about 10 % at 35 kHz a code, and regT came out 11.8 % low in the
+       pass of revision 2c36bcf (19 % high on the tables before the PVT plates were pulled down)
    * - M4
      - At tt and FCW 10.5, relock after a 3 µs stop took up to 6.5 µs, and lock stayed high for
        0.86 to 1.02 µs after the last edge with the DCO up to 1.5 % off. The cause was regA: its

@@ -106,11 +106,15 @@ FCW 9 with both gains at 0.75 and 1.25, a stopping reference with drifts of −8
 alignments, calibration that cannot succeed, drift within and across a PVT band, refused register
 writes, 64 seeded random register sequences checked against a reference model, and the review's
 cases. In CI it reported 0 failed cases, 1 listed miss (regt_ff_fcw_9_gains_low: GAIN's fits
-resolve the slope to about 10 % at 35 kHz a code, and regT came out 19 % high;
+resolve the slope to about 10 % at 35 kHz a code, and regT came out 11.8 % low;
 tests/logic/listed_misses.txt) and 0 outputs unknown after reset. The listed case
 ref_lost_clear_through_calibration, which missed on the tables of the re-placed DCO, passed on the
 tables made after the PVT plates were pulled down. The planted settling-monitor fault is caught by
-the logic bench, as the ACQ fault (the bank's largest unit at the size of the next) is by the acq_step_least row of the acq bench, which sweeps the ACQ bank alone.
+the logic bench, as the ACQ fault (the bank's largest unit at the size of the next) is by the
+acq_step_least row of the acq bench, which sweeps the ACQ bank alone. No circuit fault that fails a
+row of the model has been found: seven slips of the DCO and TDC were simulated at ss_1v14_125c, and
+none carried the jitter past 15 ps with the loop still locking (doc/failures/faults.md), so that
+fault stands in `signoff/pending`.
 Three of the register sequences, which write a gain or a trim by hand outside what calibration would
 set, are listed misses of their lock check. The reference-stop figures of the logic (lock falling
 0.15 to 0.19 µs after the last edge and rising 0.66 to 3.33 µs after the first edge back) are from
