@@ -49,11 +49,8 @@ def main():
     runs = dco.measure([(pvt, code, MIDDLE[1]) for code in dco.ACQ_CODES], folder, "acq", skip=1, periods=2,
                        model=model, workers=WORKERS)
     largest, least = dco.largest_step({run["acq"]: run["f_tap_mhz"] for run in runs})
-    figures = {"band_pvt": pvt, "f_middle_mhz": measured[pvt], "acq_step_mhz": largest, "acq_step_min_mhz": least}
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            raise spicerun.SimulationError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
+    dco.print_figures({"band_pvt": pvt, "f_middle_mhz": measured[pvt], "acq_step_mhz": largest,
+                       "acq_step_min_mhz": least})
 
 
 if __name__ == "__main__":

@@ -379,6 +379,11 @@ def main():
         "power_mw": nominal["power_mw"],
         "duty_pct": nominal["duty_pct"],
     }
+    print_figures(figures)
+
+
+def print_figures(figures):
+    """Each figure as 'name = value', stopping at the first that is not finite."""
     for name, value in figures.items():
         if not np.isfinite(value):
             raise spicerun.SimulationError(f"{name} is not finite")

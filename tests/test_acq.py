@@ -23,3 +23,46 @@ def test_nearest_band_refuses_nothing_and_garbage():
         acq.nearest_band({}, 600.0)
     with pytest.raises(ValueError):
         acq.nearest_band({18: float("nan"), 19: 601.0}, 600.0)
+
+
+class TableSearch:
+    """Stands in for dco_codes.Search, with frequencies from a {pvt: MHz} table."""
+
+    table = {}
+
+    def __init__(self, folder, max_runs, workers):
+        self.max_runs, self.runs, self.model = max_runs, 0, None
+
+    def measure(self, codes_list):
+        self.runs += len(codes_list)
+        assert self.runs <= self.max_runs
+        return [self.table[pvt] for pvt, _, _ in codes_list]
+
+    def fit(self, codes_a, codes_b):
+        self.model = (0.001, 1.0)
+
+
+def band_of(monkeypatch, table):
+    TableSearch.table = table
+    monkeypatch.setattr(acq.dco_codes, "Search", TableSearch)
+    return acq.find_band("unused", 600.0)
+
+
+def test_find_band_looks_one_further_when_the_nearest_is_at_an_end(monkeypatch):
+    # from 500 and 620 MHz at pvt 12 and 24 the guess is pvt 22; 21 ties 22 and wins, so 20 is run too
+    table = {12: 500.0, 24: 620.0, 20: 599.5, 21: 597.0, 22: 603.0, 23: 610.0}
+    pvt, measured, model = band_of(monkeypatch, table)
+    assert pvt == 20 and set(measured) == {20, 21, 22, 23} and model is not None
+
+
+def test_find_band_stays_when_the_nearest_is_inside(monkeypatch):
+    table = {12: 500.0, 24: 620.0, 21: 590.0, 22: 601.0, 23: 611.0}
+    pvt, measured, _ = band_of(monkeypatch, table)
+    assert pvt == 22 and set(measured) == {21, 22, 23}
+
+
+def test_find_band_at_the_top_code(monkeypatch):
+    # the guess clamps to pvt 31, and a nearest band at 31 has nothing further
+    table = {12: 300.0, 24: 420.0, 30: 560.0, 31: 575.0}
+    pvt, measured, _ = band_of(monkeypatch, table)
+    assert pvt == 31 and set(measured) == {30, 31}

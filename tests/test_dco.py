@@ -153,3 +153,10 @@ def test_sweep_band_holds_600_mhz_nearest_its_centre():
     # a corner that misses 600 MHz takes the nearest band
     assert dco.sweep_band([(400.0, 480.0), (470.0, 560.0), (550.0, 590.0)]) == 2
     assert dco.sweep_band([(610.0, 660.0), (650.0, 700.0)]) == 0
+
+
+def test_print_figures_prints_each_and_stops_at_one_not_finite(capsys):
+    dco.print_figures({"fmin_mhz": 184.71, "band_pvt": 21})
+    assert capsys.readouterr().out == "fmin_mhz = 184.71\nband_pvt = 21\n"
+    with pytest.raises(dco.spicerun.SimulationError):
+        dco.print_figures({"fmin_mhz": 184.71, "fmax_mhz": float("nan")})
