@@ -164,7 +164,7 @@ def transistor_deck(stop, title, late_s):
     return spicerun.deck(title, "\n".join(body), LEVELS)
 
 
-def in_place(folder, codes, trim, trk, window=IN_PLACE_NS):
+def in_place(folder, codes, trim, trk):
     """Frequency of the DCO in the loop with trk held at round(trk), the code held, and the delays of
     ref_buf, vpa_div8 and the TDC's smp in place.
 
@@ -176,11 +176,12 @@ def in_place(folder, codes, trim, trk, window=IN_PLACE_NS):
     # a whole code, since the sigma-delta of the tracking filter would dither a fraction
     held = round(trk)
     preset(folder, codes, trim, FCW_FINAL, FCW_FINAL, 0, float(held), FCW_FINAL * F_REF, regt=0.0)
-    run_in(folder, "in_place", transistor_deck(window[1] * 1e-9, "loop on transistors with trk held",
+    start, stop = (time_ns * 1e-9 for time_ns in IN_PLACE_NS)
+    run_in(folder, "in_place", transistor_deck(stop, "loop on transistors with trk held",
                                                PHASE_STEPS * trim["step_s"]))
     time_s, ref_in, ckv, _, _, _, tap_p, tap_n, ref_b, ckv8, smp = waves(folder)
     taps = edges.crossings(time_s, tap_p - tap_n, 0.0, "rise")
-    measured = loop_measure.mean_frequency(taps, window[0] * 1e-9, window[1] * 1e-9)
+    measured = loop_measure.mean_frequency(taps, start, stop)
     vdd = spicerun.supply()
     delays = loop_measure.block_delays(rising(time_s, ref_in, vdd), rising(time_s, ref_b, vdd),
                                           rising(time_s, ckv, vdd), rising(time_s, ckv8, vdd),
