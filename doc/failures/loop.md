@@ -246,3 +246,13 @@ cycles (0.070 of a reading apart at tt) does not carry the same tail. Reading th
 of the last settled edges, from the same runs, gave 20.9, 4.9 and 29.5 % with eight edges and 19.9,
 1.3 and 16.4 % with five, so no span passes at every corner with margin. The two runs stay, with the
 preset now from one run in place.
+
+## A coarser time step on the transistor decks
+
+The transistor decks take a step of a fiftieth of a 600 MHz period (33 ps), and nearly every accepted
+point sits at that step, so a coarser one looked like the largest saving left. The run in place (70 ns,
+tt, schematic, copied from the CI pass of revision 5cf8f22 and run ad hoc) took 175 s of CPU at 33 ps,
+146 s at 50 ps and 132 s at 67 ps, but at 50 and 67 ps the logic's Icarus logged "time reversal" at
+15.5 ns: ngspice rejected a step that the event side had already passed, which Icarus cannot undo. The
+step stays at 33 ps. On the same deck cut to 40 ns, vntol 1e-5 with abstol 1e-10 saved 1.8 % and reltol
+5e-3 saved 3.3 % of CPU, and gear cost 4.5 % more; none was kept.
