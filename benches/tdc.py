@@ -576,30 +576,25 @@ def main():
     includes = ["spice/tdc.sp"]
 
     # one deck at a time, since CI runs the benches side by side
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        trim = {}
-        for job in [pool.submit(trim_run, folder, code) for code in range(16)]:
-            trim.update(job.result())
-        steps = line_steps(trim)
-        cs, va = choose_code(steps)
+    trim = {}
+    for code in range(16):
+        trim.update(trim_run(folder, code))
+    steps = line_steps(trim)
+    cs, va = choose_code(steps)
 
-        # the line-alone steps time the passes of the steady decks
-        estimates = {4 * code[0] + code[1]: step for code, step in steps.items()}
-        limiter = step_limiter(folder)
-        ramp_job = pool.submit(spicerun.run, "ramp",
-                               spicerun.deck("tdc phase ramp", ramp_deck(cs, va, limiter), includes), folder)
-        placed_job = pool.submit(placed_run, folder, estimates, limiter)
-        if gating:
-            running_job = pool.submit(spicerun.run, "running",
-                                      spicerun.deck("tdc running", ramp_deck(cs, va, limiter, gate_on=False, cycles=1),
-                                                    includes), folder)
-        window_job = pool.submit(spicerun.run, "windows",
-                                 spicerun.deck("tdc steady windows", steady_window_deck(vdd, estimates, limiter)),
-                                 folder)
-        ramp = spicerun.measures(ramp_job.result())
-        running = spicerun.measures(running_job.result()) if gating else None
-        placed = placed_steps(placed_job.result())
-        windows_of_codes = windows(spicerun.measures(window_job.result()), range(16))
+    # the line-alone steps time the passes of the steady decks
+    estimates = {4 * code[0] + code[1]: step for code, step in steps.items()}
+    limiter = step_limiter(folder)
+    ramp = spicerun.measures(spicerun.run("ramp", spicerun.deck("tdc phase ramp", ramp_deck(cs, va, limiter), includes),
+                                          folder))
+    placed = placed_steps(placed_run(folder, estimates, limiter))
+    running = None
+    if gating:
+        running = spicerun.measures(spicerun.run(
+            "running", spicerun.deck("tdc running", ramp_deck(cs, va, limiter, gate_on=False, cycles=1), includes),
+            folder))
+    windows_of_codes = windows(spicerun.measures(spicerun.run(
+        "windows", spicerun.deck("tdc steady windows", steady_window_deck(vdd, estimates, limiter)), folder)), range(16))
 
     with open(folder / "tdc_codes.csv", "w") as handle:
         handle.write("cs,va,step_ps,placed_step_ps,window_ns,margin_steps\n")
