@@ -30,7 +30,8 @@ dco_core ──p/n──► dco_buf ──ckv──┴────────�
 Every figure below was made by `signoff run signoff/adpll.toml` in `.ci/run` on a fresh clone of
 revision 2c36bcf (37.8 minutes, 220 CPU-minutes, within the 60 minutes and 240 CPU-minutes that CI
 may take; doc/loop_bench.md). That pass ended in SIGNOFF OPEN for adpll and for dco_core, with every
-failed item on the pending list. Rows marked "model" come
+failed item on the pending list. The pass of revision a664334, whose changes leave every figure as it
+was, repeated every figure of the spec check in 35.5 minutes and 200 CPU-minutes. Rows marked "model" come
 from the loop model closed around the logic, with its tables measured on the schematic at the
 corner; every other figure comes from a schematic simulation. None comes from an extraction yet.
 Limits marked "plan" are design aims, not rows of the specification.

@@ -129,6 +129,11 @@ transistor runs 49 to 55 s a reference cycle against 65 to 79. A single transist
 step after the settled cycles, would save seven more cycles a corner, but it failed the model
 comparison again (doc/failures/loop.md, "The single transistor run with the plates pulled down").
 
+The later pass of revision a664334, which only removed copies and a pool of one from the benches,
+repeated every figure of the spec check and took 35.5 minutes and 200 CPU-minutes (11,980 s of user
+time and 67 s of system time), with the settling runs at 1,312, 1,214 and 1,450 s and the step runs at
+660, 607 and 683 s.
+
 Earlier passes:
 
 | Pass | Elapsed | CPU (user) | Note |
