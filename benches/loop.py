@@ -1,7 +1,6 @@
 """Loop bench: the DCO and TDC measured at the corner, then the whole loop on transistors with the logic
-in d_cosim, released from preset codes, given a reference phase step of a few TDC steps, run until
-settled, held for ten settled cycles and then stepped down in FCW; the same run in the loop model,
-compared on the FCW step.
+in d_cosim, in a settling run from a reference phase step and a step run stepped down in FCW from
+lock; the step run in the loop model, compared on the loop's phase error.
 """
 
 import math
@@ -34,17 +33,19 @@ SETTLED = 10
 # the step run: locked from the release, the FCW written at ckr 5, so trk first moves at ckr 6
 LOCKED_FROM = 2
 STEP_AT = 5
-# with the pipeline cut of the tracking path, trk answers the FCW step a cycle late, and fewer than
-# eight cycles after it left a response of about 10 ps, on which one bank step read as 40 % error
-AFTER_STEP = 8
 SETTLE_TOLERANCE = 0.25
 # the fcw step down, at most 1/8 and within 80 % of half the trk range, beyond which the logic
 # restarts at PVT
 STEP_LSB_MAX = 32
 STEP_MARGIN = 0.8
-# start delays of the step model's DCO within one TDC step
-SHIFTS = 16
-MODEL_WORKERS = 4
+# The sequencer re-centres trk below code 8 by moving acq, which the step model cannot follow, so the
+# step is also held to what the preset leaves above 8. The code overshoots its new level by up to
+# 10 % within the window (step model at the three corners) and dithers by a code, hence the
+# factor and two codes of margin.
+RECENTRE_BELOW = 8
+TRK_OVERSHOOT = 1.1
+TRK_MARGIN = 2
+MODEL_WORKERS = 3
 # the plates of off pvt units settle within about 45 ns of the ring's start at ss_1v14_125c
 IN_PLACE_NS = (50, 70)
 # ngspice cuts trtol from 7 to 1 wherever an XSPICE device (d_cosim, a bridge) is present; xtrtol sets it
@@ -86,22 +87,30 @@ def supply_network():
     return "\n".join(lines)
 
 
+def whole_cycles(name, value):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise ValueError(f"{name} must be a whole number of cycles, got {value!r}")
+    return value
+
+
 class Schedule:
     """Reference cycles of a transistor run, counted as ckr counts them, and the edges read at
     ckr locked_from to locked_to as its locked or settled cycles. With settle, the settling run: the
-    reference late from PHASE_EDGE on, settle cycles, then SETTLED settled cycles. Without, the step
-    run: started in lock, four locked cycles, the FCW write at ckr STEP_AT and AFTER_STEP cycles."""
+    reference late from PHASE_EDGE on, settle cycles, then SETTLED settled cycles. With after_step,
+    the step run: started in lock, four locked cycles, the FCW write at ckr STEP_AT and after_step
+    cycles from it."""
 
-    def __init__(self, settle=None):
+    def __init__(self, settle=None, after_step=None):
+        if (settle is None) == (after_step is None):
+            raise ValueError("a run is either a settling run or a step run")
+        self.after_step = after_step
         if settle is None:
             self.settle, self.late = None, False
             self.locked_from, self.step_at = LOCKED_FROM, STEP_AT
             self.locked_to = STEP_AT + 1
-            self.cycles = STEP_AT + AFTER_STEP
+            self.cycles = STEP_AT + whole_cycles("after_step", after_step)
         else:
-            if isinstance(settle, bool) or not isinstance(settle, int) or settle < 1:
-                raise ValueError(f"settle must be a whole number of cycles, got {settle!r}")
-            self.settle, self.late = settle, True
+            self.settle, self.late = whole_cycles("settle", settle), True
             self.locked_from, self.step_at = PHASE_EDGE + settle, None
             self.locked_to = self.locked_from + SETTLED
             self.cycles = self.locked_to + 1
@@ -111,19 +120,27 @@ class Schedule:
         return range(self.locked_from, self.locked_to + 1)
 
 
-def settle_cycles(argv, corner):
-    """Settling cycles of this corner from '--settle tt=N,ss_1v14_125c=N,...' on the command line."""
-    if len(argv) != 2 or argv[0] != "--settle":
-        raise ValueError("usage: loop.py --settle CORNER=CYCLES,...")
-    table = {}
-    for item in argv[1].split(","):
-        name, _, value = item.partition("=")
-        if not name or not value.isdigit():
-            raise ValueError(f"--settle: '{item}' is not CORNER=CYCLES")
-        table[name] = int(value)
-    if corner not in table:
-        raise ValueError(f"--settle gives no cycles for corner {corner}")
-    return table[corner]
+CYCLE_OPTIONS = ("--settle", "--after-step")
+
+
+def corner_cycles(argv, corner):
+    """Cycles of this corner from '--settle tt=N,... --after-step tt=N,...' on the command line, as
+    {'settle': N, 'after_step': N}."""
+    usage = "usage: loop.py --settle CORNER=CYCLES,... --after-step CORNER=CYCLES,..."
+    if len(argv) != 2 * len(CYCLE_OPTIONS) or sorted(argv[::2]) != sorted(CYCLE_OPTIONS):
+        raise ValueError(usage)
+    cycles = {}
+    for option, values in zip(argv[::2], argv[1::2]):
+        table = {}
+        for item in values.split(","):
+            name, _, value = item.partition("=")
+            if not name or not value.isdigit() or name in table:
+                raise ValueError(f"{option}: '{item}' is not CORNER=CYCLES once")
+            table[name] = int(value)
+        if corner not in table:
+            raise ValueError(f"{option} gives no cycles for corner {corner}")
+        cycles[option[2:].replace("-", "_")] = table[corner]
+    return cycles
 
 
 def stepped_reference(stop, late_s):
@@ -165,17 +182,18 @@ def transistor_deck(stop, title, late_s):
 
 
 def in_place(folder, codes, trim, trk):
-    """Frequency of the DCO in the loop with trk held at round(trk), the code held, and the delays of
+    """Frequency of the DCO in the loop with trk held at the whole code trk, and the delays of
     ref_buf, vpa_div8 and the TDC's smp in place.
 
     The run is the transistor run itself, cut short, with regT at zero so that trk holds its preset.
     A ring with only kit drivers on its code pins ran 1.2 MHz faster than in the loop at
     ss_1v14_125c, so nothing less than the whole deck serves."""
+    # a whole code, since the sigma-delta of the tracking filter would dither a fraction
+    if isinstance(trk, bool) or not isinstance(trk, int):
+        raise ValueError(f"trk is held at a whole code, got {trk!r}")
     folder.mkdir(parents=True, exist_ok=True)
     cosim.compile(folder)
-    # a whole code, since the sigma-delta of the tracking filter would dither a fraction
-    held = round(trk)
-    preset(folder, codes, trim, FCW_FINAL, FCW_FINAL, 0, float(held), FCW_FINAL * F_REF, regt=0.0)
+    preset(folder, codes, trim, FCW_FINAL, FCW_FINAL, 0, float(trk), FCW_FINAL * F_REF, regt=0.0)
     start, stop = (time_ns * 1e-9 for time_ns in IN_PLACE_NS)
     run_in(folder, "in_place", transistor_deck(stop, "loop on transistors with trk held",
                                                PHASE_STEPS * trim["step_s"]))
@@ -186,7 +204,7 @@ def in_place(folder, codes, trim, trk):
     delays = loop_measure.block_delays(rising(time_s, ref_in, vdd), rising(time_s, ref_b, vdd),
                                           rising(time_s, ckv, vdd), rising(time_s, ckv8, vdd),
                                           rising(time_s, smp, vdd), trim["window_s"])
-    return measured, held, delays
+    return measured, delays
 
 
 def run_in(folder, name, text):
@@ -236,11 +254,17 @@ def regt_of(gain_khz):
     return round(F_REF / (gain_khz * 1e3) * 16) / 16
 
 
-def step_fcw(regt):
-    """FCW after the transistor run's step, for the regT in use."""
+def step_fcw(regt, preset_trk=None):
+    """FCW after the transistor run's step, for the regT in use and, where given, the trk preset."""
     if regt <= 0:
         raise ValueError("regT must be positive")
-    return FCW_FINAL - min(STEP_LSB_MAX, math.floor(STEP_MARGIN * 31.5 * 256 / regt)) / 256
+    lsb = min(STEP_LSB_MAX, math.floor(STEP_MARGIN * 31.5 * 256 / regt))
+    if preset_trk is not None:
+        room = (preset_trk - RECENTRE_BELOW - TRK_MARGIN) / TRK_OVERSHOOT
+        lsb = min(lsb, math.floor(room * 256 / regt))
+        if lsb < 1:
+            raise ValueError(f"a trk preset of {preset_trk:.2f} leaves no room for an FCW step down")
+    return FCW_FINAL - lsb / 256
 
 
 def preset_values(codes, trim, fcw_start, fcw_final, fcw_cycle, trk, frequency, regt=None):
@@ -259,7 +283,7 @@ def preset(folder, *args, **options):
 def transistor_presets(codes, trim, schedule):
     if schedule.late:
         return preset_values(codes, trim, FCW_FINAL, FCW_FINAL, 0, codes["trk_exact"], FCW_FINAL * F_REF)
-    fcw = step_fcw(regt_of(codes["trk_gain_khz"]))
+    fcw = step_fcw(regt_of(codes["trk_gain_khz"]), codes["trk_exact"])
     return preset_values(codes, trim, FCW_FINAL, fcw, schedule.step_at, codes["trk_exact"], FCW_FINAL * F_REF)
 
 
@@ -272,38 +296,26 @@ def transistor_run(folder, codes, trim, schedule):
     return run_in(folder, folder.name, transistor_deck(schedule.stop, title, late))
 
 
-def model_step_run(folder, codes, trim, offset, smp_settle, transistor_phe, schedule):
-    """The transistor run in the loop model, from the same presets and phase step, with the DCO's trk
-    table shifted by offset (the transistors' over their settled cycles) and smp smp_settle after the
-    window (the in-place run's); the model's reference and DCO edges, ckr times and trace.
-
-    Where the DCO sits within a TDC step decides when the quantised PHE moves, so the model runs
-    with its DCO started SHIFTS times, evenly within one step, and keeps the run whose PHE over the
-    settled cycles matches the transistors' (transistor_phe, {ckr: PHE}): the transistors' sub-step
-    phase as their own TDC read it. Where several match equally, those whose whole trace is the
-    commonest among them, the likeliest outcome, and of those the middle of the longest run.
-    Returns the kept run, its shift in steps and its PHE mismatch over the settled cycles."""
-    folder.mkdir(parents=True, exist_ok=True)
+def model_data(codes, trim, offset, smp_settle, schedule):
+    """The step model's input for the transistor run: the same presets and schedule, the DCO's trk
+    table shifted by offset, and smp smp_settle after the window (the in-place run's)."""
     trk_codes = sorted(codes["trk_table_mhz"])
     table = {"pvt": codes["pvt"], "acq": codes["acq"], "trk_codes": trk_codes,
              "trk_hz": [codes["trk_table_mhz"][code] * 1e6 for code in trk_codes], "offset_hz": offset,
              "cs": trim["cs"], "va": trim["va"], "step_s": trim["step_s"], "window_s": trim["window_s"],
              "smp_delay_s": trim["window_s"] + smp_settle}
-    data = {"preset": transistor_presets(codes, trim, schedule), "table": table,
+    return {"preset": transistor_presets(codes, trim, schedule), "table": table,
             "first_reference_s": FIRST_REFERENCE, "stop_s": schedule.stop,
             "phase_step_s": PHASE_STEPS * trim["step_s"] if schedule.late else 0.0, "phase_step_edge": PHASE_EDGE}
+
+
+def model_runs(folder, data, delays):
+    """The step model with its DCO started each of delays (s) later, in folders of their own."""
+    folder.mkdir(parents=True, exist_ok=True)
+    jobs = [(folder / f"start_{index}", dict(data, dco_delay_s=delay)) for index, delay in enumerate(delays)]
     # processes, not threads: the cocotb runner swaps sys.stdout while it runs
-    jobs = [(folder / f"shift_{shift}", dict(data, dco_delay_s=shift * trim["step_s"] / SHIFTS))
-            for shift in range(SHIFTS)]
-    with ProcessPoolExecutor(MODEL_WORKERS) as pool:
-        runs = list(pool.map(step_model_runner.run, *zip(*jobs)))
-    scores, histories = [], []
-    for run in runs:
-        scores.append(loop_measure.trace_mismatch({ckr: line["phe"] for ckr, line in run["trace"].items()},
-                                                  transistor_phe, range(schedule.locked_from, schedule.step_at + 1)))
-        histories.append(tuple((ckr, line["phe"], line["trk"]) for ckr, line in sorted(run["trace"].items())))
-    chosen = loop_measure.typical_start(scores, histories)
-    return runs[chosen], chosen / SHIFTS, scores[chosen]
+    with ProcessPoolExecutor(min(MODEL_WORKERS, len(jobs))) as pool:
+        return list(pool.map(step_model_runner.run, *zip(*jobs)))
 
 
 def edge_read_at(ref_edges, ckr_time):
@@ -311,17 +323,46 @@ def edge_read_at(ref_edges, ckr_time):
     return int(np.searchsorted(ref_edges, ckr_time)) - 1
 
 
-def step_response(ref_edges, dco_edges, ckr_times, schedule):
-    """DCO output phase after the FCW step against the settled cycles, in s, at every reference edge
-    that has DCO edges after it; ckr_times maps a ckr cycle to its time."""
-    ref_edges = np.asarray(ref_edges, dtype=float)
-    missing = [ckr for ckr in schedule.locked() if ckr not in ckr_times]
+def locked_edges(ref_edges, ckr_times, schedule):
+    """Indices of the reference edges read by ckr locked_from to step_at, before the FCW counts."""
+    missing = [ckr for ckr in range(schedule.locked_from, schedule.step_at + 1) if ckr not in ckr_times]
     if missing:
-        raise ValueError(f"no ckr {missing} to place the settled cycles")
-    locked = [edge_read_at(ref_edges, ckr_times[ckr]) for ckr in schedule.locked()]
-    last = int(np.searchsorted(ref_edges, dco_edges[-1])) - 1
-    after = list(range(locked[-1] + 1, last + 1))
-    return loop_measure.output_phase_deviation(ref_edges, dco_edges, locked, after)
+        raise ValueError(f"no ckr {missing} to place the locked cycles")
+    return [edge_read_at(ref_edges, ckr_times[ckr]) for ckr in range(schedule.locked_from, schedule.step_at + 1)]
+
+
+def start_delay(ref_edges, dco_edges, ckr_times, schedule):
+    """Delay from the reference edges to the DCO over the locked cycles before the step, its spread
+    and the DCO's period there (s)."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    return loop_measure.edge_delay(ref_edges[locked_edges(ref_edges, ckr_times, schedule)], dco_edges)
+
+
+def phase_response(ref_edges, dco_edges, ckr_times, fcw_used, schedule):
+    """Phase of the DCO against the reference at the edges read by ckr step_at + 1 to the end of the
+    run, in s, positive where the DCO leads and zero at the mean over the edges of ckr locked_from to
+    step_at. ckr_times and fcw_used map each ckr to its time and to the FCW of its reference phase,
+    which counts from the edge that the ckr reads to the next."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    dco_edges = np.asarray(dco_edges, dtype=float)
+    if ref_edges.size == 0 or dco_edges.size == 0:
+        raise ValueError("no reference or DCO edges")
+    if schedule.locked_from not in ckr_times:
+        raise ValueError(f"no ckr {schedule.locked_from} to place the locked cycles")
+    first = edge_read_at(ref_edges, ckr_times[schedule.locked_from])
+    last = first + schedule.cycles - schedule.locked_from
+    if last >= ref_edges.size or ref_edges[last] >= dco_edges[-1]:
+        raise ValueError(f"the edges end before ckr {schedule.cycles}")
+    fcws = []
+    for ckr in range(schedule.locked_from, schedule.cycles):
+        if ckr not in ckr_times or ckr not in fcw_used:
+            raise ValueError(f"no ckr {ckr} for the FCW of its reference cycle")
+        if edge_read_at(ref_edges, ckr_times[ckr]) != first + ckr - schedule.locked_from:
+            raise ValueError(f"ckr {ckr} does not read the reference edge after the last ckr's")
+        fcws.append(fcw_used[ckr])
+    before = schedule.step_at - schedule.locked_from + 1
+    error = loop_measure.loop_phase_error(ref_edges[first:last + 1], dco_edges, fcws, range(before))
+    return error[before:]
 
 
 def settling(ref_edges, dco_edges, fcw, step_s, locked):
@@ -373,7 +414,7 @@ def count_errors(records, cks_edges, ckv_edges):
 
 def run_edges(folder, vdd, schedule):
     """Waves, trace and edges of a transistor run, with the reference edges of its locked cycles."""
-    time_s, ref_in, ckv, cks, i_vdd, i_dco, tap_p, tap_n, *_ = waves(folder)
+    time_s, ref_in, ckv, cks, i_vdd, i_dco, tap_p, tap_n, ref_b, *_ = waves(folder)
     records = cosim.read_trace(folder)
     by_ckr = {record.ckr: record for record in records}
     missing = [ckr for ckr in schedule.locked() if ckr not in by_ckr]
@@ -382,7 +423,8 @@ def run_edges(folder, vdd, schedule):
     ckv_edges = rising(time_s, ckv, vdd)
     ref_edges = rising(time_s, ref_in, vdd)
     run = {"time": time_s, "i_vdd": i_vdd, "i_dco": i_dco, "records": records, "by_ckr": by_ckr,
-           "ckv": ckv_edges, "ref": ref_edges, "taps": edges.crossings(time_s, tap_p - tap_n, 0.0, "rise"),
+           "ckv": ckv_edges, "ref": ref_edges, "ref_b": rising(time_s, ref_b, vdd),
+           "taps": edges.crossings(time_s, tap_p - tap_n, 0.0, "rise"),
            "errors": count_errors(records, rising(time_s, cks, vdd), ckv_edges)}
     run["locked"] = [edge_read_at(ref_edges, by_ckr[ckr].time_ns * 1e-9) for ckr in schedule.locked()]
     return run
@@ -431,8 +473,9 @@ def analyse_settling(folder, vdd, preset_trk, step_s, schedule, fcw):
 
 
 def analyse_step(folder, vdd, preset_trk, trk_gain_hz, step_s, schedule):
-    """The step run's locked cycles, then the DCO's own frequency change per trk code after the FCW
-    step against the TRK gain of the code table, and its output phase after the step."""
+    """The step run's locked cycles, the DCO's own frequency change per trk code after the FCW step
+    against the TRK gain of the code table, the loop's phase error after the step and the delay from
+    the reference to the DCO before it."""
     run = run_edges(folder, vdd, schedule)
     ref_edges, taps, records = run["ref"], run["taps"], run["records"]
     start, stop = ref_edges[run["locked"][0]], ref_edges[run["locked"][-1]]
@@ -449,25 +492,74 @@ def analyse_step(folder, vdd, preset_trk, trk_gain_hz, step_s, schedule):
     trk_locked = trk_held(records, preset_trk, start, stop)
     trk_after = trk_held(records, preset_trk, after_start, after_stop)
     gain = loop_measure.code_gain(f_locked, trk_locked, f_after, trk_after)
-    response = step_response(ref_edges, run["ckv"], {record.ckr: record.time_ns * 1e-9 for record in records},
-                             schedule)
-    locked = {"frequency_hz": f_locked, "trk": trk_locked, "phe": {record.ckr: record.phe for record in records}}
-    return run["errors"], response, locked, {
+
+    # phase error after the step, which must peak two cycles or more before the run ends; its top is
+    # flat within the locked wander over a few cycles, so the peak is where it first comes that close
+    ckr_times = {record.ckr: record.time_ns * 1e-9 for record in records}
+    try:
+        response = phase_response(ref_edges, run["ckv"], ckr_times, {record.ckr: record.fcw for record in records},
+                                  schedule)
+        delay, spread, period = start_delay(run["ref_b"], run["ckv"], ckr_times, schedule)
+    except ValueError as error:
+        raise spicerun.SimulationError(f"step run: {error}") from error
+    peak = loop_measure.peak_cycle(response, wander * 1e-12)
+    if peak > response.size - 3:
+        raise spicerun.SimulationError(f"the transistors' phase error peaks at cycle {peak + 1} of {response.size} "
+                                       "after the FCW step, without two cycles after it")
+    step = {"frequency_hz": f_locked, "trk": trk_locked, "response": response, "peak": peak,
+            "wander": wander * 1e-12, "delay": delay, "spread": spread, "period": period}
+    return run["errors"], step, {
         "step_locked_wander_ps": f"{wander:.2f}",
         "step_locked_mhz": f"{f_locked / 1e6:.4f}",
+        "step_trk_least": min(record.trk for record in records),
         "trk_change_codes": f"{trk_after - trk_locked:.2f}",
         "correction_khz_per_code": f"{gain / 1e3:.2f}",
-        "correction_gain_ratio": f"{gain / trk_gain_hz:.3f}"}
+        "correction_gain_ratio": f"{gain / trk_gain_hz:.3f}",
+        "step_locked_delay_ps": f"{delay * 1e12:.1f}",
+        "step_locked_delay_spread_ps": f"{spread * 1e12:.1f}"}
 
 
-def main():
-    folder = spicerun.workdir()
-    vdd = spicerun.supply()
-    settling_schedule = Schedule(settle_cycles(sys.argv[1:], os.environ.get("SIGNOFF_CORNER", "")))
-    step_schedule = Schedule()
-    begin = time.time()
+def model_comparison(folder, codes, trim, smp_settle, step, schedule):
+    """The step run in the model from the transistors' presets, its DCO at the transistors' locked
+    frequency and started so that it reproduces their delay from reference to DCO over the locked
+    cycles, or from either side of a tap boundary as well where the delay lies within its spread of
+    one. Prints the span of the figure over these starts and the worst start's response."""
+    known, values = trk_points(codes)
+    offset = step["frequency_hz"] - float(np.interp(step["trk"], known, values))
+    print(f"model_offset_khz = {offset / 1e3:.1f}")
+    data = model_data(codes, trim, offset, smp_settle, schedule)
 
-    # blocks at this corner, measured in this folder; the run starts from the codes found for 600 MHz
+    # the model's delay at no start delay, from which the start moves it one for one
+    (probe,) = model_runs(folder / "probe", data, [0.0])
+    probe_delay, _, period = start_delay(probe["reference"], probe["dco"], probe["ckr"], schedule)
+    margin = loop_measure.tap_margin(step["delay"], step["period"], trim["window_s"], trim["step_s"])
+    delays = loop_measure.start_delays(step["delay"], probe_delay, period, margin, step["spread"])
+    print(f"model_tap_margin_ps = {margin * 1e12:.1f}")
+    print(f"model_candidates = {len(delays)}")
+
+    figures, responses = [], []
+    for delay, run in zip(delays, model_runs(folder, data, delays)):
+        reached = start_delay(run["reference"], run["dco"], run["ckr"], schedule)[0]
+        wanted = (probe_delay + delay) % period
+        if abs((reached - wanted + period / 2) % period - period / 2) > trim["step_s"] / 16:
+            raise spicerun.SimulationError(f"the model started {delay * 1e12:.1f} ps late held its DCO "
+                                           f"{reached * 1e12:.1f} ps after the reference, not {wanted * 1e12:.1f} ps")
+        responses.append(phase_response(run["reference"], run["dco"], run["ckr"],
+                                        {ckr: line["fcw"] for ckr, line in run["trace"].items()}, schedule))
+        figures.append(loop_measure.model_error_pct(step["response"], responses[-1]))
+    worst = loop_measure.worst_candidate(figures)
+    for cycle, (transistor, model) in enumerate(zip(step["response"], responses[worst]), start=1):
+        print(f"step_transistor_ps_{cycle} = {transistor * 1e12:.2f}")
+        print(f"step_model_ps_{cycle} = {model * 1e12:.2f}")
+    print(f"step_transistor_peak_cycle = {step['peak'] + 1}")
+    print(f"step_model_peak_cycle = {loop_measure.peak_cycle(responses[worst], step['wander']) + 1}")
+    print(f"model_start_delay_ps = {delays[worst] * 1e12:.1f}")
+    print(f"model_error_min_pct = {min(figures):.1f}")
+    print(f"model_error_pct = {figures[worst]:.1f}")
+
+
+def block_presets(folder):
+    """Codes, trim and in-place delays of this corner, with the trk preset for 600 MHz in the loop."""
     with ThreadPoolExecutor(2) as pool:
         codes = pool.submit(dco_codes.find_codes, FCW_FINAL * F_REF / 1e6, folder / "dco", 12, 2)
         trim = pool.submit(tdc.trim_search, folder / "tdc")
@@ -478,56 +570,49 @@ def main():
     print(f"trk_gain_khz = {codes['trk_gain_khz']:.2f}")
     print(f"preset_pvt = {codes['pvt']}")
     print(f"preset_acq = {codes['acq']}")
-    print(f"fcw_step_lsb = {round((FCW_FINAL - step_fcw(regt_of(codes['trk_gain_khz']))) * 256)}")
-    print(f"settle_cycles_allowed = {settling_schedule.settle}")
-    print(f"settling_run_cycles = {settling_schedule.cycles}")
-    print(f"step_run_cycles = {step_schedule.cycles}")
 
-    # trk and the integral start from the code that gives 600 MHz in place, not on ideal supplies: the
-    # table less the offset of the ring in place at the table's code for 600 MHz
-    target = FCW_FINAL * F_REF
-    measured, held, delays = in_place(folder / "in_place", codes, trim, trk_for(codes, target))
-    offset = measured - dco_table(codes)[held]
-    lock_codes = dict(codes, trk_exact=trk_for(codes, target - offset))
+    # trk and the integral start from the code that gives 600 MHz in place, not on ideal supplies:
+    # the table less the offset of the ring in place at the searched code, against its own run
+    measured, delays = in_place(folder / "in_place", codes, trim, codes["trk"])
+    offset = measured - codes["f_mhz"] * 1e6
+    lock_codes = dict(codes, trk_exact=trk_for(codes, FCW_FINAL * F_REF - offset))
     print(f"dco_offset_khz = {offset / 1e3:.1f}")
     print(f"dco_offset_trk_steps = {offset / (codes['trk_gain_khz'] * 1e3):.2f}")
     print(f"preset_trk = {lock_codes['trk_exact']:.3f}")
+    print(f"fcw_step_lsb = {round((FCW_FINAL - step_fcw(regt_of(codes['trk_gain_khz']), lock_codes['trk_exact'])) * 256)}")
     for name, value in delays.items():
         print(f"in_place_{name[:-2]}_ps = {value * 1e12:.1f}")
+    return lock_codes, trim, delays
+
+
+def main():
+    folder = spicerun.workdir()
+    vdd = spicerun.supply()
+    cycles = corner_cycles(sys.argv[1:], os.environ.get("SIGNOFF_CORNER", ""))
+    settling_schedule = Schedule(settle=cycles["settle"])
+    step_schedule = Schedule(after_step=cycles["after_step"])
+    begin = time.time()
+    print(f"settle_cycles_allowed = {settling_schedule.settle}")
+    print(f"settling_run_cycles = {settling_schedule.cycles}")
+    print(f"step_run_cycles = {step_schedule.cycles}")
+    codes, trim, delays = block_presets(folder)
 
     # the settling run and the step run side by side
     with ThreadPoolExecutor(2) as pool:
-        settling_job = pool.submit(transistor_run, folder / "settling", lock_codes, trim, settling_schedule)
-        step_job = pool.submit(transistor_run, folder / "step", lock_codes, trim, step_schedule)
+        settling_job = pool.submit(transistor_run, folder / "settling", codes, trim, settling_schedule)
+        step_job = pool.submit(transistor_run, folder / "step", codes, trim, step_schedule)
         settling_elapsed, step_elapsed = settling_job.result()[1], step_job.result()[1]
-    settling_errors, results = analyse_settling(folder / "settling", vdd, lock_codes["trk_exact"], trim["step_s"],
+    settling_errors, results = analyse_settling(folder / "settling", vdd, codes["trk_exact"], trim["step_s"],
                                                 settling_schedule, FCW_FINAL)
-    step_errors, response, locked, step_results = analyse_step(folder / "step", vdd, lock_codes["trk_exact"],
-                                                               codes["trk_gain_khz"] * 1e3, trim["step_s"],
-                                                               step_schedule)
+    step_errors, step, step_results = analyse_step(folder / "step", vdd, codes["trk_exact"],
+                                                   codes["trk_gain_khz"] * 1e3, trim["step_s"], step_schedule)
     print(f"transistor_count_errors = {settling_errors + step_errors}")
     for name, value in {**results, **step_results}.items():
         print(f"{name} = {value}")
     print(f"settling_elapsed_s = {settling_elapsed:.0f}")
     print(f"step_elapsed_s = {step_elapsed:.0f}")
 
-    # the step run in the model, compared on the DCO's output phase after the FCW step; the model's
-    # DCO runs at the transistors' frequency over the locked cycles at their mean trk code
-    known, values = trk_points(codes)
-    model_offset = locked["frequency_hz"] - float(np.interp(locked["trk"], known, values))
-    print(f"model_offset_khz = {model_offset / 1e3:.1f}")
-    model, shift, mismatch = model_step_run(folder / "model_step", lock_codes, trim, model_offset,
-                                            delays["smp_settle_s"], locked["phe"], step_schedule)
-    print(f"model_shift_steps = {shift:.4f}")
-    print(f"model_phe_mismatch = {mismatch:.4f}")
-    model_response = step_response(model["reference"], model["dco"], model["ckr"], step_schedule)
-    cycles = min(len(response), len(model_response))
-    if cycles < 3:
-        raise spicerun.SimulationError(f"{cycles} reference cycles after the FCW step to compare, 3 needed")
-    for cycle in range(cycles):
-        print(f"step_transistor_ps_{cycle + 1} = {response[cycle] * 1e12:.2f}")
-        print(f"step_model_ps_{cycle + 1} = {model_response[cycle] * 1e12:.2f}")
-    print(f"model_error_pct = {loop_measure.model_error_pct(response[:cycles], model_response[:cycles]):.1f}")
+    model_comparison(folder / "model_step", codes, trim, delays["smp_settle_s"], step, step_schedule)
     print(f"bench_wall_s = {time.time() - begin:.0f}")
 
 

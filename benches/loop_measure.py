@@ -252,19 +252,45 @@ def dco_phase_at(dco_edges, times):
     return index + (times - dco[index]) / (dco[index + 1] - dco[index])
 
 
-def output_phase_deviation(ref_edges, dco_edges, locked, after):
-    """DCO output phase at the reference edges `after` against the line through the edges `locked`
-    (indices into ref_edges), in s of the DCO's locked period; positive when the DCO leads."""
+def loop_phase_error(ref_edges, dco_edges, fcws, zero):
+    """DCO phase against the reference at each edge, in s of the DCO's mean period over the zero
+    edges, positive where the DCO leads. The reference gains fcws[k] DCO cycles from edge k to k + 1,
+    and the mean over the zero edges (indices into ref_edges) is taken as zero."""
     ref = _edges("reference", ref_edges, 2)
-    locked, after = list(locked), list(after)
-    if len(locked) < 3 or not after:
-        raise ValueError("the deviation needs three locked edges and one after them")
-    if max(locked + after) >= ref.size or min(locked + after) < 0:
-        raise ValueError("an edge index lies outside the reference edges")
-    phase = dco_phase_at(dco_edges, ref[locked + after])
-    fit = np.polyfit(ref[locked], phase[:len(locked)], 1)
-    deviation = phase[len(locked):] - np.polyval(fit, ref[after])
-    return deviation / fit[0]
+    fcws = np.asarray(fcws, dtype=float)
+    if fcws.shape != (ref.size - 1,):
+        raise ValueError(f"{ref.size} reference edges need {ref.size - 1} FCW values, got {fcws.size}")
+    if not np.all(np.isfinite(fcws)) or np.any(fcws <= 0):
+        raise ValueError("an FCW value is not a positive number")
+    zero = list(zero)
+    if len(zero) < 2 or min(zero) < 0 or max(zero) >= ref.size:
+        raise ValueError("the zero needs two reference edges or more within the span")
+    phase = dco_phase_at(dco_edges, ref)
+    error = phase - phase[0] - np.concatenate(([0.0], np.cumsum(fcws)))
+    first, last = min(zero), max(zero)
+    period = (ref[last] - ref[first]) / (phase[last] - phase[first])
+    return (error - np.mean(error[zero])) * period
+
+
+def peak_cycle(response, tolerance=0.0):
+    """Index of a response's peak: the first value whose magnitude comes within tolerance of the
+    largest, so that a flat top is placed where it begins rather than wherever noise puts its
+    largest value."""
+    response = np.asarray(response, dtype=float)
+    if response.ndim != 1 or response.size == 0 or not np.all(np.isfinite(response)):
+        raise ValueError("a response must be a nonempty row of finite values")
+    if not (isinstance(tolerance, numbers.Real) and math.isfinite(tolerance) and tolerance >= 0):
+        raise ValueError(f"the tolerance must be a finite number, not negative, got {tolerance!r}")
+    magnitude = np.abs(response)
+    return int(np.argmax(magnitude >= magnitude.max() - tolerance))
+
+
+def worst_candidate(figures):
+    """Index of the largest figure, the first where two are equal."""
+    figures = np.asarray(figures, dtype=float)
+    if figures.ndim != 1 or figures.size == 0 or not np.all(np.isfinite(figures)):
+        raise ValueError("the candidates' figures must be a nonempty row of finite values")
+    return int(np.argmax(figures))
 
 
 def model_error_pct(transistor, model):
@@ -281,59 +307,41 @@ def model_error_pct(transistor, model):
     return float(np.max(np.abs(model - transistor)) / peak * 100)
 
 
-def trace_mismatch(model, transistor, cycles):
-    """Sum over the ckr cycles of |PHE| difference between two traces ({ckr: PHE}), in the PHE's unit."""
-    cycles = list(cycles)
-    if not cycles:
-        raise ValueError("no cycles to compare")
-    missing = [ckr for ckr in cycles if ckr not in model or ckr not in transistor]
-    if missing:
-        raise ValueError(f"ckr {missing} missing from a trace")
-    values = [(float(model[ckr]), float(transistor[ckr])) for ckr in cycles]
-    if not all(np.isfinite(pair).all() for pair in values):
-        raise ValueError("a PHE is not finite")
-    return sum(abs(a - b) for a, b in values)
+def edge_delay(ref_edges, dco_edges):
+    """Mean delay from the reference edges to the next DCO rising edge, its peak-to-peak spread and
+    the DCO's mean period over the edges, in s. Delays are unwrapped about the first, so a DCO edge
+    that wanders across a reference edge does not jump by a period."""
+    ref = _edges("reference", ref_edges, 2)
+    phase = dco_phase_at(dco_edges, ref)
+    if not phase[-1] > phase[0]:
+        raise ValueError("the dco does not advance between the reference edges")
+    period = (ref[-1] - ref[0]) / (phase[-1] - phase[0])
+    lag = np.ceil(phase) - phase
+    lag -= np.round(lag - lag[0])
+    return float(np.mean(lag) % 1.0 * period), float(np.ptp(lag) * period), float(period)
 
 
-def middle_of_run(chosen):
-    """Index in the middle of the longest run of True in chosen, the indices taken round a circle
-    (shifts that span one TDC step); the earlier middle where a run has even length."""
-    chosen = np.asarray(chosen, dtype=bool)
-    if chosen.ndim != 1 or not chosen.any():
-        raise ValueError("nothing is chosen")
-    size = chosen.size
-    if chosen.all():
-        return (size - 1) // 2
-    # start just after a miss, so that no run is cut by the circle's seam
-    start = int(np.nonzero(~chosen)[0][0]) + 1
-    longest, first, length = 0, None, 0
-    for offset in range(size):
-        index = (start + offset) % size
-        if chosen[index]:
-            length += 1
-            if length > longest:
-                longest, first = length, (index - length + 1) % size
-        else:
-            length = 0
-    return (first + (longest - 1) // 2) % size
+def tap_margin(delay, period, window, step):
+    """Distance of a DCO edge, delay after the reference edge, from the nearest tap boundary of a
+    line that freezes window after the reference edge and holds the newest rising edge, in s."""
+    for name, value in (("period", period), ("window", window), ("step", step)):
+        _ratio(name, value)
+    if not (isinstance(delay, numbers.Real) and 0 <= delay < period):
+        raise ValueError(f"the delay must lie within one period, got {delay!r}")
+    remainder = (window - delay) % period % step
+    return float(min(remainder, step - remainder))
 
 
-def typical_start(scores, histories, tolerance=1e-9):
-    """The start delay to keep: of those with the least score, the ones whose whole history is the
-    commonest (the likeliest outcome where the score cannot tell them apart), and of those the middle
-    of the longest run; the first history met wins a tie in count."""
-    scores = np.asarray(scores, dtype=float)
-    if scores.ndim != 1 or scores.size == 0 or not np.all(np.isfinite(scores)):
-        raise ValueError("the scores must be a nonempty row of finite numbers")
-    if len(histories) != scores.size:
-        raise ValueError("one history is needed for every score")
-    keys = [tuple(history) for history in histories]
-    best = scores <= scores.min() + tolerance
-    counts = {}
-    for index in np.nonzero(best)[0]:
-        counts[keys[index]] = counts.get(keys[index], 0) + 1
-    commonest = max(counts, key=counts.get)
-    return middle_of_run([bool(best[i]) and keys[i] == commonest for i in range(scores.size)])
+def start_delays(target, probe, period, margin, spread):
+    """Start delays of the model's DCO (s) that move its delay from probe (at no start delay) to
+    target: one, or three spread apart where target lies within spread of a tap boundary."""
+    for name, value in (("target", target), ("probe", probe), ("margin", margin), ("spread", spread)):
+        if not (isinstance(value, numbers.Real) and math.isfinite(value) and value >= 0):
+            raise ValueError(f"{name} must be a finite number, not negative, got {value!r}")
+    period = _ratio("period", period)
+    start = (target - probe) % period
+    offsets = (-spread, 0.0, spread) if margin < spread else (0.0,)
+    return [float((start + offset) % period) for offset in offsets]
 
 
 def _delays(name, causes, effects, longest):

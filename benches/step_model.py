@@ -37,6 +37,7 @@ class LoopTable:
         self.acq = data["acq"]
         self.trk_codes = [float(code) for code in data["trk_codes"]]
         self.trk_hz = [float(value) + data["offset_hz"] for value in data["trk_hz"]]
+        self.pivot = float(data.get("trk_pivot", self.trk_codes[len(self.trk_codes) // 2]))
         if any(b <= a for a, b in zip(self.trk_codes, self.trk_codes[1:])) or any(
                 b <= a for a, b in zip(self.trk_hz, self.trk_hz[1:])):
             raise ValueError("the trk table must rise with the code")
@@ -58,9 +59,11 @@ class LoopTable:
     def period(self, pvt, acq, trk, acq_gain=1.0, trk_gain=1.0):
         if not self.released:
             return 1.0 / self._trk_hz(self.trk_codes[len(self.trk_codes) // 2])
-        if (pvt, acq) != (self.pvt, self.acq) or acq_gain != 1.0 or trk_gain != 1.0:
+        if (pvt, acq) != (self.pvt, self.acq) or acq_gain != 1.0:
             raise ValueError(f"the step model knows only pvt {self.pvt}, acq {self.acq}")
-        return 1.0 / self._trk_hz(trk)
+        # a scaled bank turns about the pivot, so that the preset still runs at its own frequency
+        pivot = self._trk_hz(self.pivot)
+        return 1.0 / (pivot + trk_gain * (self._trk_hz(trk) - pivot))
 
     def step(self, cs, va):
         self._check(cs, va)
@@ -153,10 +156,9 @@ async def transistor_step(dut):
     await Timer(1, "ps")
     dut.ref_rst_n.value = Force(1)
 
-    # a later start moves the model's DCO within a TDC step against the reference (the bench tries
-    # several, to find the transistors' sub-step phase)
+    # a later start moves the model's DCO against the reference, to where the transistors' DCO sat
     analog = Analog(dut, table, reference=Reference(first=data["first_reference_s"], modulation=phase_step(data)),
-                    start_delay=data.get("dco_delay_s", 0.0))
+                    start_delay=data.get("dco_delay_s", 0.0), trk_gain=data.get("trk_gain", 1.0))
     analog.start()
 
     # the ring starts on the first reference edge, and the state is loaded on a falling edge of ckr
@@ -181,15 +183,16 @@ async def transistor_step(dut):
         await RisingEdge(dut.ckr)
         cycle += 1
         ckr_times[cycle] = analog.time()
+        used = int(dut.u_sequencer.fcw.value)
         if cycle == 2 and not released:
             await Timer(100, "ps")
             for name in HELD_RESETS + ("ref_rst_n",):
                 getattr(dut, name).value = Release()
             released = True
         await FallingEdge(dut.ckr)
-        # as the wrapper's trace line: PHE in reference periods, and trk
+        # as the wrapper's trace line: PHE in reference periods, trk and the FCW taken at the rising edge
         trace[cycle] = {"phe": dut.u_sequencer.phase_error.value.signed_integer / 256.0,
-                        "trk": int(dut.trk.value)}
+                        "trk": int(dut.trk.value), "fcw": used / 256.0}
         if cycle + 1 >= preset["fcw_cycle"] and int(dut.u_sequencer.fcw.value) != fcw_final:
             step_fcw(dut, fcw_final)
 

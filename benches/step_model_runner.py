@@ -34,7 +34,7 @@ def run(folder, data):
         output = json.loads(result.read_text())
         return {"reference": [float(t) for t in output["reference"]], "dco": [float(t) for t in output["dco"]],
                 "ckr": {int(cycle): float(t) for cycle, t in output["ckr"].items()},
-                "trace": {int(cycle): {"phe": float(line["phe"]), "trk": int(line["trk"])}
+                "trace": {int(cycle): {"phe": float(line["phe"]), "trk": int(line["trk"]), "fcw": float(line["fcw"])}
                           for cycle, line in output["trace"].items()}}
     except (ValueError, KeyError, TypeError) as error:
         raise StepModelError(f"the step model's result is garbled: {error}") from None

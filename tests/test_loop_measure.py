@@ -413,43 +413,103 @@ def test_code_gain_needs_a_code_change():
         code_gain(600.0e6, float("nan"), 599.0e6, 29.0)
 
 
-def stepped_dco(f0, df, t_step, stop, start=0.13e-9):
-    """Rising edges of a DCO at f0 that runs at f0 + df from t_step on."""
-    edges, t = [], start
-    while t < stop:
-        edges.append(t)
-        t += 1 / (f0 if t < t_step else f0 + df)
-    return np.array(edges)
+# loop phase error
+
+STEP = 19 / 256
 
 
-def test_output_phase_deviation_of_a_frequency_step():
-    ref = 2.5e-9 + np.arange(11) / 50e6
-    dco = stepped_dco(600e6, -3e6, ref[6], ref[-1] + 2e-9)
-    deviation = loop_measure.output_phase_deviation(ref, dco, range(2, 7), range(7, 11))
-    # the DCO falls behind by df / f0 of the time since its first edge at the new frequency,
-    # 100 ps a reference cycle
-    changed = dco[dco >= ref[6]][0]
-    expected = -3e6 / 600e6 * (ref[7:11] - changed)
-    assert deviation == pytest.approx(expected, abs=0.5e-12)
-    assert np.diff(deviation) == pytest.approx([-100e-12] * 3, abs=0.5e-12)
+def dco_through(ref, phases):
+    """Rising edges of a DCO whose phase in cycles is phases[k] at ref[k], linear between and for a
+    reference cycle beyond either end."""
+    ref = np.concatenate(([2 * ref[0] - ref[1]], ref, [2 * ref[-1] - ref[-2]]))
+    phases = np.concatenate(([2 * phases[0] - phases[1]], phases, [2 * phases[-1] - phases[-2]]))
+    whole = np.arange(math.ceil(phases[0]), math.floor(phases[-1]) + 1)
+    return np.interp(whole, phases, ref)
 
 
-def test_output_phase_deviation_leads_when_the_dco_speeds_up():
-    ref = 2.5e-9 + np.arange(11) / 50e6
-    dco = stepped_dco(450e6, 1.5e6, ref[6], ref[-1] + 3e-9)
-    deviation = loop_measure.output_phase_deviation(ref, dco, range(2, 7), range(7, 11))
-    changed = dco[dco >= ref[6]][0]
-    assert deviation[-1] == pytest.approx(1.5e6 / 450e6 * (ref[10] - changed), rel=0.01)
-    assert np.all(np.diff(deviation) > 0)
+def stepped(fcw_before, fcw_after, edges=12, at=5):
+    """FCW of each reference cycle, changed from the cycle that starts at edge `at`."""
+    return np.where(np.arange(edges - 1) < at, fcw_before, fcw_after)
 
 
-@pytest.mark.parametrize("locked, after", [(range(2, 4), range(7, 11)), (range(2, 7), []),
-                                           (range(2, 7), range(7, 12)), (range(-1, 3), range(7, 9))])
-def test_output_phase_deviation_refuses_bad_spans(locked, after):
-    ref = 2.5e-9 + np.arange(11) / 50e6
-    dco = stepped_dco(600e6, 0.0, ref[6], ref[-1] + 2e-9)
-    with pytest.raises(ValueError):
-        loop_measure.output_phase_deviation(ref, dco, locked, after)
+def test_loop_phase_error_ramps_while_the_dco_holds():
+    # the reference loses 19/256 of a cycle a cycle from edge 5 on, so a DCO that holds 600 MHz
+    # leads by 123.7 ps more at every edge after it
+    ref = reference(12)
+    fcws = stepped(FCW, FCW - STEP)
+    dco = dco_through(ref, FCW * np.arange(12) - 0.3)
+    error = loop_measure.loop_phase_error(ref, dco, fcws, range(6))
+    assert error[:6] == pytest.approx(np.zeros(6), abs=1e-15)
+    assert error[6:] == pytest.approx(STEP * T_DCO * np.arange(1, 7), abs=1e-15)
+
+
+def test_loop_phase_error_is_zero_for_a_dco_that_follows():
+    ref = reference(12)
+    fcws = stepped(FCW, FCW - STEP)
+    dco = dco_through(ref, np.concatenate(([0.0], np.cumsum(fcws))))
+    assert loop_measure.loop_phase_error(ref, dco, fcws, range(6)) == pytest.approx(np.zeros(12), abs=1e-15)
+
+
+def test_loop_phase_error_lags_after_a_step_up_at_another_frequency():
+    # fcw 9 at 450 MHz, stepped up by 1/8: the DCO falls behind by 1/8 of its own period a cycle
+    ref = reference(10)
+    fcws = stepped(9, 9.125, edges=10, at=3)
+    dco = dco_through(ref, 9 * np.arange(10) - 0.6)
+    error = loop_measure.loop_phase_error(ref, dco, fcws, range(4))
+    assert error[4:] == pytest.approx(-0.125 / 450e6 * np.arange(1, 7), abs=1e-15)
+
+
+def test_loop_phase_error_takes_the_mean_of_the_zero_edges():
+    ref = reference(8)
+    wander = np.array([10e-12, -10e-12, 0.0, 30e-12, 30e-12, 30e-12, 30e-12, 30e-12])
+    dco = dco_through(ref, FCW * np.arange(8) + wander / T_DCO)
+    error = loop_measure.loop_phase_error(ref, dco, np.full(7, FCW), range(3))
+    # the period is taken over the zero edges, which the wander moves by a few parts in 10^4
+    assert error == pytest.approx(wander, abs=0.05e-12)
+
+
+def test_loop_phase_error_refuses_garbled_input():
+    ref = reference(12)
+    fcws = stepped(FCW, FCW - STEP)
+    dco = dco_through(ref, FCW * np.arange(12) - 0.3)
+    bad_fcws = fcws.copy()
+    bad_fcws[4] = np.nan
+    for args in ((ref, dco, fcws[:-1], range(6)), (ref, dco, bad_fcws, range(6)), (ref, dco, fcws * 0, range(6)),
+                 (ref, dco, fcws, [3]), (ref, dco, fcws, range(10, 13)), (ref, dco[:100], fcws, range(6)),
+                 (ref[::-1], dco, fcws, range(6)), ([], dco, [], range(6))):
+        with pytest.raises(ValueError):
+            loop_measure.loop_phase_error(*args)
+
+
+def test_peak_cycle_takes_the_largest_magnitude_in_either_order():
+    assert loop_measure.peak_cycle([100e-12, -350e-12, 300e-12]) == 1
+    assert loop_measure.peak_cycle([2.0, 7.0]) == 1
+    assert loop_measure.peak_cycle([7.0, 2.0]) == 0
+
+
+def test_peak_cycle_of_a_flat_top_is_where_it_begins():
+    # the top lies within 8 ps from the fourth value, and its largest value comes two later
+    top = np.array([900.0, 1100.0, 1150.0, 1160.0, 1159.0, 1165.0, 1158.0, 1140.0]) * 1e-12
+    assert loop_measure.peak_cycle(top, 8e-12) == 3
+    assert loop_measure.peak_cycle(top) == 5
+    assert loop_measure.peak_cycle(-top, 8e-12) == 3
+    # a response still rising by more than the tolerance a cycle peaks at its end
+    assert loop_measure.peak_cycle(np.arange(1, 9) * 20e-12, 8e-12) == 7
+    for bad in ([], [1.0, np.nan], [[1.0, 2.0]]):
+        with pytest.raises(ValueError):
+            loop_measure.peak_cycle(bad)
+    for tolerance in (-1e-12, np.nan):
+        with pytest.raises(ValueError):
+            loop_measure.peak_cycle(top, tolerance)
+
+
+def test_worst_candidate_in_either_order():
+    assert loop_measure.worst_candidate([12.0, 31.5]) == 1
+    assert loop_measure.worst_candidate([31.5, 12.0]) == 0
+    assert loop_measure.worst_candidate([3.0, 9.0, 4.5]) == 1
+    for bad in ([], [12.0, np.nan], [[1.0, 2.0]]):
+        with pytest.raises(ValueError):
+            loop_measure.worst_candidate(bad)
 
 
 def test_dco_phase_needs_edges_around_the_times():
@@ -474,45 +534,91 @@ def test_model_error_refuses_garbled_responses(transistor, model):
         loop_measure.model_error_pct(transistor, model)
 
 
-def test_trace_mismatch_sums_the_phe_differences():
-    transistor = {2: 0.03, 3: 0.10, 4: 0.10, 5: 0.10}
-    assert loop_measure.trace_mismatch(transistor, transistor, range(2, 6)) == 0
-    model = {2: 0.03, 3: 0.03, 4: 0.10, 5: -0.04}
-    assert loop_measure.trace_mismatch(model, transistor, range(2, 6)) == pytest.approx(0.07 + 0.14)
-    assert loop_measure.trace_mismatch(transistor, model, range(2, 6)) == pytest.approx(0.21)
-    with pytest.raises(ValueError):
-        loop_measure.trace_mismatch({2: 0.0}, transistor, range(2, 6))
-    with pytest.raises(ValueError):
-        loop_measure.trace_mismatch({**model, 3: float("nan")}, transistor, range(2, 6))
+@pytest.mark.parametrize("model, percent", [([-90e-12, -200e-12, -330e-12], 10.0),
+                                            ([-100e-12, -180e-12, -240e-12], 20.0)])
+def test_model_error_is_the_worst_difference_over_the_peak(model, percent):
+    transistor = [-100e-12, -200e-12, -300e-12]
+    assert loop_measure.model_error_pct(transistor, model) == pytest.approx(percent)
+    # the same worst whichever cycle holds it
+    assert loop_measure.model_error_pct(transistor[::-1], model[::-1]) == pytest.approx(percent)
 
 
-def test_middle_of_run_takes_the_longest_run_round_the_circle():
-    assert loop_measure.middle_of_run([0, 1, 1, 1, 0, 1]) == 2
-    # the run 6, 7, 0, 1, 2 crosses the seam; its middle is 0
-    assert loop_measure.middle_of_run([1, 1, 1, 0, 0, 0, 1, 1]) == 0
-    assert loop_measure.middle_of_run([0, 0, 1, 0]) == 2
-    assert loop_measure.middle_of_run([1, 1, 1, 1]) == 1
+@pytest.mark.parametrize("transistor, model", [([], []), ([1e-12, 2e-12], [1e-12]), ([0.0, 0.0], [1e-12, 0.0]),
+                                               ([1e-12, float("nan")], [1e-12, 1e-12])])
+def test_model_error_refuses_garbled_responses(transistor, model):
     with pytest.raises(ValueError):
-        loop_measure.middle_of_run([0, 0])
+        loop_measure.model_error_pct(transistor, model)
 
 
-def test_typical_start_keeps_the_commonest_history_of_the_best_scores():
-    # all tie on the score; index 7 alone has another history, so the rest are kept
-    histories = ["a"] * 16
-    histories[7] = "b"
-    chosen = loop_measure.typical_start([0.0117] * 16, histories)
-    assert chosen != 7 and histories[chosen] == "a"
-    # the middle of the longest run 8..6 round the circle (15 members): 8 + 7 = 15
-    assert chosen == 15
-    # a better score wins over a commoner history, in either order
-    assert loop_measure.typical_start([0.0, 0.1, 0.1, 0.1], ["x", "y", "y", "y"]) == 0
-    assert loop_measure.typical_start([0.1, 0.1, 0.1, 0.0], ["y", "y", "y", "x"]) == 3
+# start phase of the model
+
+def delayed_dco(ref, delays, fcw=FCW):
+    """DCO edges spread evenly between reference edges, the first of each cycle delays[k] after ref[k]."""
+    anchors = np.asarray(ref) + np.asarray(delays)
+    dco = [anchors[0] - (anchors[1] - anchors[0]) / fcw * n for n in range(fcw, 0, -1)]
+    for start, stop in zip(anchors, anchors[1:]):
+        dco += list(start + (stop - start) * np.arange(fcw) / fcw)
+    return np.array(dco + [anchors[-1], anchors[-1] + T_DCO])
+
+
+@pytest.mark.parametrize("delay", [300e-12, 600e-12, 1500e-12])
+def test_edge_delay_of_a_known_delay(delay):
+    ref = reference(6)
+    mean, spread, period = loop_measure.edge_delay(ref, delayed_dco(ref, np.full(6, delay)))
+    assert mean == pytest.approx(delay, abs=1e-15)
+    assert spread == pytest.approx(0.0, abs=1e-15)
+    assert period == pytest.approx(T_DCO, rel=1e-9)
+
+
+def test_edge_delay_unwraps_a_dco_edge_that_wanders_across_the_reference():
+    # 5 ps after and 5 ps before the reference edge in turn: a mean of zero and a spread of 10 ps,
+    # not half a period
+    ref = reference(6)
+    mean, spread, _ = loop_measure.edge_delay(ref, delayed_dco(ref, [5e-12, -5e-12] * 3))
+    assert min(mean, T_DCO - mean) == pytest.approx(0.0, abs=0.05e-12)
+    assert spread == pytest.approx(10e-12, abs=0.05e-12)
+    mean, spread, _ = loop_measure.edge_delay(ref, delayed_dco(ref, [297e-12, 303e-12, 300e-12, 300e-12]
+                                                                 + [300e-12] * 2))
+    assert mean == pytest.approx(300e-12, abs=0.05e-12)
+    assert spread == pytest.approx(6e-12, abs=0.05e-12)
+
+
+def test_edge_delay_refuses_missing_edges():
+    ref = reference(6)
+    dco = delayed_dco(ref, np.full(6, 300e-12))
     with pytest.raises(ValueError):
-        loop_measure.typical_start([0.0, 0.1], ["x"])
+        loop_measure.edge_delay(ref[:1], dco)
     with pytest.raises(ValueError):
-        loop_measure.typical_start([], [])
+        loop_measure.edge_delay(ref, dco[dco < ref[3]])
     with pytest.raises(ValueError):
-        loop_measure.typical_start([0.0, float("nan")], ["x", "y"])
+        loop_measure.edge_delay(ref, np.concatenate((dco[:20], [np.nan], dco[21:])))
+
+
+def test_tap_margin_of_known_edges():
+    # the newest rising edge lies 3675 - 300 - 2 * 1666.7 = 41.7 ps before the freeze, 41.7 ps past
+    # a boundary of the 114 ps step, and from 1500 ps it lies 508.3 ps before it, 52.3 ps past the fourth
+    window, step = 3.675e-9, 114e-12
+    assert loop_measure.tap_margin(300e-12, T_DCO, window, step) == pytest.approx(41.667e-12, abs=0.001e-12)
+    assert loop_measure.tap_margin(1500e-12, T_DCO, window, step) == pytest.approx(52.333e-12, abs=0.001e-12)
+    # 20 ps later, 20 ps nearer that boundary
+    assert loop_measure.tap_margin(1520e-12, T_DCO, window, step) == pytest.approx(32.333e-12, abs=0.001e-12)
+    for bad in ((T_DCO, T_DCO, window, step), (-1e-12, T_DCO, window, step), (300e-12, T_DCO, window, 0.0),
+                (np.nan, T_DCO, window, step)):
+        with pytest.raises(ValueError):
+            loop_measure.tap_margin(*bad)
+
+
+def test_start_delays_move_the_probe_onto_the_target():
+    assert loop_measure.start_delays(540e-12, 520e-12, T_DCO, 40e-12, 10e-12) == pytest.approx([20e-12], abs=1e-18)
+    # the other way round the start wraps to a period less 20 ps
+    assert loop_measure.start_delays(520e-12, 540e-12, T_DCO, 40e-12, 10e-12) == pytest.approx([T_DCO - 20e-12],
+                                                                                              abs=1e-18)
+    # within the spread of a boundary: a start on either side of it and one on the reading
+    assert loop_measure.start_delays(525e-12, 520e-12, T_DCO, 4e-12, 10e-12) == pytest.approx(
+        [T_DCO - 5e-12, 5e-12, 15e-12], abs=1e-18)
+    for bad in ((np.nan, 0.0, T_DCO, 1e-12, 1e-12), (0.0, 0.0, 0.0, 1e-12, 1e-12), (0.0, 0.0, T_DCO, 1e-12, -1e-12)):
+        with pytest.raises(ValueError):
+            loop_measure.start_delays(*bad)
 
 
 # delays of the blocks in place
