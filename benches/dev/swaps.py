@@ -248,7 +248,7 @@ def run_step(step, folder):
     for stale in (cosim.TRACE, "waves.txt"):
         (work / stale).unlink(missing_ok=True)
     cosim.compile(work)
-    fcw = loop.step_fcw(loop.regt_of(codes["trk_gain_khz"]))
+    fcw = loop.step_fcw(loop.regt_of(codes["trk_gain_khz"]), codes["trk_exact"])
     loop.preset(work, codes, trim, loop.FCW_FINAL, fcw, loop.STEP_AT, codes["trk_exact"],
                 loop.FCW_FINAL * loop.F_REF)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
