@@ -1,4 +1,5 @@
-"""ACQ bench: every ACQ code at trk 32, in the band whose middle code runs nearest 600 MHz."""
+"""ACQ bench: every ACQ code at trk 32, stepped up and down while the ring runs, in the band whose
+middle code runs nearest 600 MHz."""
 
 import sys
 from pathlib import Path
@@ -10,7 +11,7 @@ import dco  # noqa: E402
 import dco_codes  # noqa: E402
 import spicerun  # noqa: E402
 
-MIDDLE = (16, 32)
+MIDDLE = dco.MIDDLE
 WORKERS = 2
 # two points to place the band, three about it, and a neighbour more where the nearest is at an end
 SEARCH_RUNS = 6
@@ -43,12 +44,16 @@ def find_band(folder, target_mhz=dco.TARGET_MHZ, workers=WORKERS):
     return pvt, measured, search.model
 
 
+def acq_steps(sweeps):
+    """Largest and least ACQ step (MHz) over the stepped sweeps, each a list of rows."""
+    steps = dco.sweep_steps([{row["acq"]: row["f_tap_mhz"] for row in sweep} for sweep in sweeps], spread=False)
+    return steps["largest"], steps["least"]
+
+
 def main():
     folder = spicerun.workdir()
-    pvt, measured, model = find_band(folder / "band")
-    runs = dco.measure([(pvt, code, MIDDLE[1]) for code in dco.ACQ_CODES], folder, "acq", skip=1, periods=2,
-                       model=model, workers=WORKERS)
-    largest, least = dco.largest_step({run["acq"]: run["f_tap_mhz"] for run in runs})
+    pvt, measured, _ = find_band(folder / "band")
+    largest, least = acq_steps(dco.stepped_sweeps(folder, pvt, banks=("acq",), workers=WORKERS)["acq"])
     dco.print_figures({"band_pvt": pvt, "f_middle_mhz": measured[pvt], "acq_step_mhz": largest,
                        "acq_step_min_mhz": least})
 

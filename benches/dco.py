@@ -1,4 +1,5 @@
 import csv
+import random
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -20,6 +21,28 @@ NOMINAL_SLOPE = {"pvt": 7.9e-5, "acq": 3.4e-6, "trk": 4.2e-7}
 
 ACQ_CODES = tuple(range(32))
 TRK_CODES = tuple(range(64))
+MIDDLE = (16, 32)
+
+# the transistor loop deck's time step, 50 points a 600 MHz period
+LOOP_STEP = 1 / (TARGET_MHZ * 1e6 * 50)
+
+# codes stepped while the ring runs, each held one reference cycle as the loop holds it
+HOLD = 20e-9
+CODE_EDGE = 50e-12
+READ_PERIODS = 3
+# The last three whole periods before a change are read. They span about 5 ns at 600 MHz, and the
+# window they are looked for in is 7.5 ns long, so that three whole periods fit down to 533 MHz.
+READ_WINDOW = 7.5e-9
+
+# a PVT move is read from the third reference cycle after it, as the sequencer counts
+PVT_HOLD = 80e-9
+PVT_READ_AFTER = 58e-9
+PVT_CARRY = (15, 16)
+
+# Fresh starts are run at both ends, both sides of every carry and a seeded sample of the other codes,
+# because a fresh start of every code would cost a quarter as much again as the stepped sweeps.
+FRESH_SAMPLE = {"trk": 6, "acq": 4}
+FRESH_SEED = 21
 
 
 # measurement
@@ -33,6 +56,20 @@ def frequency(rises, skip, periods):
         raise ValueError(f"{rises.size} rising edges, {skip + periods + 1} needed")
     first, last = rises[skip], rises[skip + periods]
     return periods / (last - first)
+
+
+def held_frequency(rises, start, stop, periods=READ_PERIODS, last=True):
+    """Mean frequency over `periods` whole periods whose rising edges lie from start to stop, the last
+    such periods in the window or, with last False, the first; also the first and last edge used."""
+    rises = np.asarray(rises, dtype=float)
+    if periods < 1 or not stop > start:
+        raise ValueError(f"bad window {start} to {stop} or period count {periods}")
+    inside = rises[(rises >= start) & (rises <= stop)]
+    if inside.size < periods + 1:
+        raise ValueError(f"{max(inside.size - 1, 0)} whole periods from {start * 1e9:.3f} to "
+                         f"{stop * 1e9:.3f} ns, {periods} needed")
+    chosen = inside[-periods - 1:] if last else inside[:periods + 1]
+    return periods / (chosen[-1] - chosen[0]), chosen[0], chosen[-1]
 
 
 def duty(rises, falls, skip, periods):
@@ -108,6 +145,63 @@ def step_spread(freqs):
     return float(np.max(np.abs(steps - mean)) / mean)
 
 
+def mean_step(freqs):
+    """Mean rise a code over a {code: frequency} map, from its lowest code to its highest."""
+    low, high = min(freqs), max(freqs)
+    if high == low:
+        raise ValueError("a mean step needs two codes")
+    return (freqs[high] - freqs[low]) / (high - low)
+
+
+def sweep_steps(sweeps, spread=True):
+    """Largest and least step, worst step spread and mean step over the sweeps of one bank (up and
+    down), each a {code: frequency} map."""
+    if not sweeps:
+        raise ValueError("no sweep")
+    steps = [largest_step(sweep) for sweep in sweeps]
+    return {"largest": max(step[0] for step in steps),
+            "least": min(step[1] for step in steps),
+            "spread": max(step_spread(sweep) for sweep in sweeps) if spread else None,
+            "mean": float(np.mean([mean_step(sweep) for sweep in sweeps]))}
+
+
+def running_fresh(stepped, fresh, step):
+    """Largest |stepped - fresh| over every code with a fresh start, in units of step, with its code
+    and bank.
+
+    stepped maps a bank name to its sweeps and fresh maps it to its fresh starts, all {code: MHz}."""
+    if not step > 0:
+        raise ValueError(f"step {step} is not positive")
+    worst = None
+    for bank in sorted(fresh):
+        if not fresh[bank]:
+            raise ValueError(f"no fresh start in bank {bank}")
+        for code, value in sorted(fresh[bank].items()):
+            for sweep in stepped[bank]:
+                if code not in sweep:
+                    raise ValueError(f"{bank} code {code} has a fresh start but no stepped reading")
+                offset = abs(sweep[code] - value) / step
+                if not np.isfinite(offset):
+                    raise ValueError(f"{bank} code {code} is not a number")
+                if worst is None or offset > worst[0]:
+                    worst = (float(offset), code, bank)
+    if worst is None:
+        raise ValueError("no fresh start")
+    return worst
+
+
+def fresh_codes(width, sample, seed=FRESH_SEED):
+    """Codes of a bank that get a fresh start: both ends, both sides of every carry, and a seeded sample
+    of `sample` others."""
+    top = 2 ** width - 1
+    chosen = {0, top}
+    for bit in range(width):
+        chosen |= {2 ** bit - 1, 2 ** bit}
+    others = sorted(set(range(top + 1)) - chosen)
+    chosen |= set(random.Random(seed).sample(others, sample))
+    return sorted(chosen)
+
+
 def bank_capacitance(netlist, prefix):
     """Drawn capacitance (pF) of the cap_cmim instances whose names start with prefix,
     at the nominal 1.5 fF/um2 and 0.04 fF/um of edge."""
@@ -149,6 +243,26 @@ def estimate_mhz(codes, model=(NOMINAL_TOP, 1.0)):
     return 1.0 / inverse
 
 
+def surroundings():
+    """Supplies, enable and loads of the DCO in every deck, the code sources excepted.
+
+    vdd_dco enters through the package's 0.5 ohm with 100 pF of MIM, as in the loop, so the ring runs
+    at the supply that the package leaves. The loop's 1 nH is left out, because it rings for
+    nanoseconds after a fresh start and the fresh starts read the ring within a few ns."""
+    return [
+        "vdco pad_dco 0 {vdd}",
+        "rpkg_dco pad_dco vdd_dco 0.5",
+        "xdecap_dco vdd_dco 0 cap_cmim w=25.8u l=25.8u m=100",
+        "vdd vdd 0 {vdd}",
+        "ven en_src 0 pulse(0 {vdd} 50p 50p 50p 1 2)",
+        "ren en_src en 100",
+        f"xdco en {code_ports()} ckv ckv_d vdd_dco 0 dco",
+        "xload_ckv ckv_y ckv vdd 0 sg13g2_inv_2",
+        "xload_ckv_d ckv_d_y ckv_d vdd 0 sg13g2_inv_2",
+        ".option method=trap",
+    ]
+
+
 def batch_deck(points):
     """One deck that runs a transient per point; points are (codes, tstop, maxstep, file, stop).
 
@@ -160,16 +274,9 @@ def batch_deck(points):
     first = points[0][0]
     vdd = spicerun.supply()
     body = [
-        "vdco vdd_dco 0 {vdd}",
-        "vdd vdd 0 {vdd}",
-        "ven en_src 0 pulse(0 {vdd} 50p 50p 50p 1 2)",
-        "ren en_src en 100",
+        *surroundings(),
         *(f"{source} {node} 0 {'{vdd}' if high else 0}"
           for source, node, high in code_levels(first)),
-        f"xdco en {code_ports()} ckv ckv_d vdd_dco 0 dco",
-        "xload_ckv ckv_y ckv vdd 0 sg13g2_inv_2",
-        "xload_ckv_d ckv_d_y ckv_d vdd 0 sg13g2_inv_2",
-        ".option method=trap",
         ".control",
         "set wr_singlescale",
     ]
@@ -208,7 +315,7 @@ def stop_lines(stop, tstop, maxstep, vdd):
     ]
     return [
         f"stop after {first}",
-        f"tran {maxstep:.4g} {tstop:.4g} 0 {maxstep:.4g}",
+        f"tran {maxstep:.5g} {tstop:.4g} 0 {maxstep:.5g}",
         *count,
         f"while (ckv_rises lt {rises} or tap_rises lt {rises}) and vecmax(time) lt {tstop:.4g}",
         "delete all",
@@ -247,22 +354,22 @@ def simulate(points, folder, tag, levels=LEVELS):
 
 
 def measure(codes_list, folder, tag, skip, periods, model=(NOMINAL_TOP, 1.0), margin=1.15,
-            workers=WORKERS, levels=LEVELS):
+            workers=WORKERS, levels=LEVELS, maxstep=None):
     """Frequency (MHz), duty and supply power (mW) of each code set, from rising edges of ckv.
 
     Each transient is sized from the 1/f model, long enough for a ring `margin` times slower
-    and with at least 50 steps a period for one `margin` times faster, and it ends at the last
-    edge that the measurement uses.
+    and, unless maxstep is given, with at least 50 steps a period for one `margin` times faster.
+    It ends at the last edge that the measurement uses.
     """
     vdd = spicerun.supply()
     jobs = []
     for index, codes in enumerate(codes_list):
         period = 1e-6 / estimate_mhz(codes, model)
         tstop = 100e-12 + (skip + periods + 1.6) * period * margin
-        maxstep = period / 50 / margin
+        step = period / 50 / margin if maxstep is None else maxstep
         # end at the last edge used, with 50 points a period for a ring `margin` times faster
         stop = (skip + periods + 1, 50 * (skip + periods + 1), 50, 2)
-        jobs.append((codes, tstop, maxstep, f"{tag}_{index}.dat", stop))
+        jobs.append((codes, tstop, step, f"{tag}_{index}.dat", stop))
     # every process gets its own folder, because spicerun rewrites .spiceinit on each run
     chunks = [jobs[i::workers] for i in range(workers) if jobs[i::workers]]
     with ThreadPoolExecutor(max_workers=len(chunks)) as pool:
@@ -288,6 +395,177 @@ def measure(codes_list, folder, tag, skip, periods, model=(NOMINAL_TOP, 1.0), ma
         out.append({"run": tag, "pvt": codes[0], "acq": codes[1], "trk": codes[2], "f_mhz": freq,
                     "f_tap_mhz": freq_tap, "duty_pct": 100 * high, "power_mw": power})
     return out
+
+
+def code_sources(changes):
+    """PWL source and 100 ohm for every code bit, from (time, codes) changes that start at time 0."""
+    vdd = spicerun.supply()
+    if not changes or changes[0][0] != 0:
+        raise ValueError("the first code must start at time 0")
+    times = [time for time, _ in changes]
+    if any(later - earlier <= CODE_EDGE for earlier, later in zip(times, times[1:])):
+        raise ValueError("codes must change in time order, each held longer than an edge")
+    lines = []
+    levels = [code_levels(codes) for _, codes in changes]
+    for bit, (source, node, high) in enumerate(levels[0]):
+        points = [f"0 {vdd if high else 0}"]
+        for time, level, previous in zip(times[1:], levels[1:], levels):
+            if level[bit][2] != previous[bit][2]:
+                points += [f"{time:.6g} {vdd if previous[bit][2] else 0}",
+                           f"{time + CODE_EDGE:.6g} {vdd if level[bit][2] else 0}"]
+        lines += [f"{source} {node}_src 0 pwl({' '.join(points)})", f"r{source[1:]} {node}_src {node} 100"]
+    return lines
+
+
+def stepped_deck(changes, tstop, windows, name):
+    """One transient from the operating point whose codes step at the given (time, codes) changes
+    while the ring runs, to a fixed stop, with the (start, stop) windows written to name."""
+    body = [*surroundings(), *code_sources(changes), ".control", *window_lines(tstop, windows, name),
+            "quit", ".endc", f".include {spicerun.STDCELLS}"]
+    return "\n".join(body)
+
+
+def window_lines(tstop, windows, name):
+    """Control lines of a transient at the loop deck's step that ends at tstop and writes only the
+    windows, one after the other, each with a time point beyond either end."""
+    bounds = [time for window in windows for time in window]
+    if not windows or any(later <= earlier for earlier, later in zip(bounds, bounds[1:])):
+        raise ValueError("windows must follow one another, none overlapping")
+    if bounds[0] <= 0 or bounds[-1] > tstop:
+        raise ValueError("windows must lie within the run")
+    return [
+        "set wr_singlescale",
+        "set appendwrite",
+        "save v(ckv) i(vdco) v(xdco.p) v(xdco.n)",
+        f"tran {LOOP_STEP:.5g} {tstop:.6g} 0 {LOOP_STEP:.5g}",
+
+        # slices of the run, copied into a plot of their own to give them their own scale
+        "set run = $curplot",
+        "setplot new",
+        # an if condition does not expand {$run}, so the length goes into a vector first
+        "let span = length({$run}.time)",
+        f"compose starts values {' '.join(f'{start:.6g}' for start, _ in windows)}",
+        f"compose stops values {' '.join(f'{stop:.6g}' for _, stop in windows)}",
+        "let k = 0",
+        "while k lt length(starts)",
+        "let first = floor(mean({$run}.time lt starts[k]) * span + 0.5) - 1",
+        "let last = floor(mean({$run}.time le stops[k]) * span + 0.5)",
+        "if last ge span",
+        "let last = span - 1",
+        "end",
+        "let window = {$run}.time[first,last]",
+        "let ckv = {$run}.v(ckv)[first,last]",
+        "let current = {$run}.i(vdco)[first,last]",
+        "let tap_p = {$run}.v(xdco.p)[first,last]",
+        "let tap_n = {$run}.v(xdco.n)[first,last]",
+        "setscale window",
+        f"wrdata {name} ckv current tap_p tap_n",
+        "let k = k + 1",
+        "end",
+    ]
+
+
+def read_windows(path, windows):
+    """(time, ckv, supply current, p, n) of each window from a stepped run's file, split half way
+    between one window and the next."""
+    path = Path(path)
+    if not path.exists():
+        raise spicerun.SimulationError(f"{path} was not written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 5:
+        raise spicerun.SimulationError(f"{path}: {data.shape[1]} columns, expected 5")
+    bounds = [-np.inf] + [(stop + start) / 2 for (_, stop), (start, _) in zip(windows, windows[1:])] + [np.inf]
+    parts = []
+    for low, high in zip(bounds, bounds[1:]):
+        rows = data[(data[:, 0] > low) & (data[:, 0] < high)]
+        parts.append(tuple(rows[:, column] for column in range(5)))
+    return parts
+
+
+def read_held(wave, start, stop, vdd, last=True):
+    """Frequencies (MHz), duty and supply power (mW) from one window of a stepped run."""
+    time, ckv, current, tap_p, tap_n = wave
+    tap = edges.crossings(time, tap_p - tap_n, 0.0, "rise")
+    f_tap, begin, end = held_frequency(tap, start, stop, last=last)
+    rises = edges.crossings(time, ckv, vdd / 2, "rise")
+    falls = edges.crossings(time, ckv, vdd / 2, "fall")
+    f_ckv, ckv_begin, _ = held_frequency(rises, start, stop, last=last)
+    skip = int(np.searchsorted(rises, ckv_begin))
+    return {"f_mhz": float(f_ckv / 1e6), "f_tap_mhz": float(f_tap / 1e6),
+            "duty_pct": 100 * duty(rises, falls, skip, READ_PERIODS),
+            "power_mw": -vdd * mean_between(time, current, begin, end) * 1e3}
+
+
+def run_stepped(folder, tag, changes, windows, tstop, last=True, levels=LEVELS):
+    """Readings of one stepped transient, one for each window, in its own folder."""
+    folder = Path(folder) / tag
+    folder.mkdir(parents=True, exist_ok=True)
+    name = f"{tag}.dat"
+    # the windows are appended, so a file left by an earlier run must go first
+    (folder / name).unlink(missing_ok=True)
+    spicerun.run(tag, spicerun.deck(f"dco {tag}", stepped_deck(changes, tstop, windows, name), includes=levels),
+                 folder)
+    readings = []
+    for wave, (start, stop) in zip(read_windows(folder / name, windows), windows):
+        try:
+            readings.append(read_held(wave, start, stop, spicerun.supply(), last))
+        except ValueError as error:
+            raise spicerun.SimulationError(f"{tag}, window {start * 1e9:.1f} to {stop * 1e9:.1f} ns: "
+                                           f"{error}") from error
+    return readings
+
+
+def stepped_sweep(folder, tag, bank, order, fixed):
+    """One transient that steps a bank through `order` at the fixed codes, a code each HOLD; a row for
+    each code, read over the last periods before the next change."""
+    changes = []
+    for index, code in enumerate(order):
+        codes = dict(zip(("pvt", "acq", "trk"), fixed), **{bank: code})
+        changes.append((index * HOLD, (codes["pvt"], codes["acq"], codes["trk"])))
+    tstop = len(order) * HOLD
+    windows = [(time + HOLD - READ_WINDOW, time + HOLD) for time, _ in changes]
+    readings = run_stepped(folder, tag, changes, windows, tstop)
+    return [{"run": tag, "pvt": codes[0], "acq": codes[1], "trk": codes[2], **reading}
+            for (_, codes), reading in zip(changes, readings)]
+
+
+def stepped_sweeps(folder, pvt, banks=("trk", "acq"), workers=WORKERS):
+    """Up and down sweeps of each bank in the band, TRK at acq 16 and ACQ at trk 32, as
+    {bank: (up, down)} lists of rows."""
+    sweeps = {"trk": TRK_CODES, "acq": ACQ_CODES}
+    jobs = [(bank, direction, order) for bank in banks
+            for direction, order in (("up", sweeps[bank]), ("down", sweeps[bank][::-1]))]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(stepped_sweep, folder, f"{bank}_{direction}", bank, order, (pvt, *MIDDLE))
+                   for bank, direction, order in jobs]
+        rows = [future.result() for future in futures]
+    result = {}
+    for (bank, direction, _), sweep in zip(jobs, rows):
+        result.setdefault(bank, {})[direction] = sorted(sweep, key=lambda row: row[bank])
+    return {bank: (value["up"], value["down"]) for bank, value in result.items()}
+
+
+def table_rows(bank, up, down):
+    """Rows of a bank for dco_points.csv, each the mean of the up and the down reading of a code."""
+    if [row[bank] for row in up] != [row[bank] for row in down]:
+        raise ValueError(f"the {bank} sweeps hold different codes")
+    rows = []
+    for rising, falling in zip(up, down):
+        row = {"run": bank, "pvt": rising["pvt"], "acq": rising["acq"], "trk": rising["trk"]}
+        for name in ("f_mhz", "f_tap_mhz", "duty_pct", "power_mw"):
+            row[name] = (rising[name] + falling[name]) / 2
+        rows.append(row)
+    return rows
+
+
+def pvt_move(folder, acq=MIDDLE[0], trk=MIDDLE[1]):
+    """Tap frequency (MHz) after pvt moves across its largest carry and back, each held PVT_HOLD and read
+    over the first periods from PVT_READ_AFTER, as {pvt: MHz}."""
+    low, high = PVT_CARRY
+    changes = [(0.0, (low, acq, trk)), (HOLD, (high, acq, trk)), (HOLD + PVT_HOLD, (low, acq, trk))]
+    windows = [(time + PVT_READ_AFTER, time + PVT_HOLD) for time, _ in changes[1:]]
+    readings = run_stepped(folder, "pvt_move", changes, windows, HOLD + 2 * PVT_HOLD, last=False)
+    return {codes[0]: reading["f_tap_mhz"] for (_, codes), reading in zip(changes[1:], readings)}
 
 
 def calibrate(folder, levels=LEVELS):
@@ -324,20 +602,64 @@ def sweep_band(bands):
 
 
 def table_points(folder, workers=WORKERS):
-    """Calibration, band-end, ACQ and TRK runs of the corner, as the rows of dco_points.csv."""
+    """Calibration, band-end, ACQ and TRK runs of the corner, as the rows of dco_points.csv.
+
+    The ACQ and TRK rows are the codes stepped while the ring runs, each the mean of the up and the
+    down sweep. Their f_mhz, duty_pct and power_mw come from the same reading windows as f_tap_mhz."""
     low, high, model = calibrate(folder)
     band_runs, bands = band_ends(folder, model, workers=workers)
     pvt = sweep_band(bands)
-
-    # every code of both banks
-    # Over two periods the tap's timing noise is about 1 % of an ACQ step. TRK takes three, which
-    # keeps it near 0.05 of a step rms, because the spread is the worst of 63 steps.
-    acq_runs = measure([(pvt, code, 32) for code in ACQ_CODES], folder, "acq", skip=1, periods=2, model=model,
-                       workers=workers)
-    trk_runs = measure([(pvt, 16, code) for code in TRK_CODES], folder, "trk", skip=1, periods=3, model=model,
-                       workers=workers)
+    stepped = stepped_sweeps(folder, pvt, workers=workers)
+    acq_runs = table_rows("acq", *stepped["acq"])
+    trk_runs = table_rows("trk", *stepped["trk"])
     return {"points": [low, high] + band_runs + acq_runs + trk_runs, "bands": bands, "pvt": pvt,
-            "acq": acq_runs, "trk": trk_runs}
+            "acq": acq_runs, "trk": trk_runs, "stepped": stepped, "model": model}
+
+
+def fresh_starts(folder, pvt, model, workers=WORKERS):
+    """Fresh starts at the codes that the running-versus-fresh comparison needs, each its own
+    transient from the operating point at the loop deck's time step, with the PVT move beside them.
+
+    Returns the fresh starts as {bank: {code: tap MHz}}, the fresh run at the middle codes, and the PVT
+    move and the fresh starts at its codes as {pvt: tap MHz}."""
+    wanted = {"trk": {code: (pvt, MIDDLE[0], code) for code in fresh_codes(6, FRESH_SAMPLE["trk"])},
+              "acq": {code: (pvt, code, MIDDLE[1]) for code in fresh_codes(5, FRESH_SAMPLE["acq"])},
+              "pvt": {code: (code, *MIDDLE) for code in PVT_CARRY}}
+    unique = list(dict.fromkeys(codes for group in wanted.values() for codes in group.values()))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        moved = pool.submit(pvt_move, folder)
+        halves = [pool.submit(measure, unique[index::2], folder, f"fresh{index}", skip=1, periods=READ_PERIODS,
+                              model=model, workers=1, maxstep=LOOP_STEP)
+                  for index in range(2)]
+        found = {(run["pvt"], run["acq"], run["trk"]): run for half in halves for run in half.result()}
+        moved = moved.result()
+    tap = {bank: {code: found[codes]["f_tap_mhz"] for code, codes in group.items()}
+           for bank, group in wanted.items()}
+    return {"trk": tap["trk"], "acq": tap["acq"]}, found[(pvt, *MIDDLE)], moved, tap["pvt"]
+
+
+def stepped_figures(stepped, fresh, moved, pvt_fresh):
+    """Step figures of the stepped sweeps and their departure from fresh starts.
+
+    stepped maps each bank to its up and down sweeps and fresh to its fresh starts, and moved and
+    pvt_fresh hold the PVT move and the fresh starts at its codes, all {code: tap MHz}."""
+    acq = sweep_steps(stepped["acq"], spread=False)
+    trk = sweep_steps(stepped["trk"])
+    worst, code, bank = running_fresh(stepped, fresh, trk["mean"])
+    if not moved or set(moved) != set(pvt_fresh):
+        raise ValueError("the PVT move and its fresh starts hold different codes")
+    pvt_worst = max(abs(moved[pvt] - pvt_fresh[pvt]) for pvt in moved) / trk["mean"]
+    return {
+        "acq_step_mhz": acq["largest"],
+        "acq_step_min_mhz": acq["least"],
+        "trk_step_khz": trk["largest"] * 1e3,
+        "trk_step_min_khz": trk["least"] * 1e3,
+        "trk_step_spread_lsb": trk["spread"],
+        "running_fresh_trk_steps": worst,
+        "running_fresh_code": code,
+        "running_fresh_bank": ("trk", "acq").index(bank),
+        "pvt_running_fresh_trk_steps": pvt_worst,
+    }
 
 
 def main():
@@ -345,14 +667,13 @@ def main():
     runs = table_points(folder)
     points, bands, pvt = runs["points"], runs["bands"], runs["pvt"]
     bottom = {code: band[0] for code, band in enumerate(bands)}
-    overlap = band_overlap(bands)
 
-    acq_max, acq_min = largest_step({r["acq"]: r["f_tap_mhz"] for r in runs["acq"]})
-    trk_freqs = {r["trk"]: r["f_tap_mhz"] for r in runs["trk"]}
-    trk_max, trk_min = largest_step(trk_freqs)
-    trk_spread = step_spread(trk_freqs)
-    trk_range = trk_freqs[63] - trk_freqs[0]
-    nominal = [r for r in runs["trk"] if r["trk"] == 32][0]
+    # stepped sweeps against fresh starts
+    fresh, nominal, moved, pvt_fresh = fresh_starts(folder, pvt, runs["model"])
+    stepped = {bank: [{row[bank]: row["f_tap_mhz"] for row in sweep} for sweep in runs["stepped"][bank]]
+               for bank in ("acq", "trk")}
+    steps = stepped_figures(stepped, fresh, moved, pvt_fresh)
+    trk_table = {row["trk"]: row["f_tap_mhz"] for row in runs["trk"]}
 
     # ring capacitance from the drawn PVT bank and its frequency ratio, 1/f taken linear in C
     drawn = bank_capacitance(Path(spicerun.signoff_env("SIGNOFF_NETLIST")).read_text(), "xcpvt")
@@ -363,17 +684,14 @@ def main():
         writer.writeheader()
         writer.writerows(points)
 
+    ends = [run for run in points if run["run"] in ("cal", "band")]
     figures = {
-        "fmin_mhz": min(r["f_mhz"] for r in points),
-        "fmax_mhz": max(r["f_mhz"] for r in points),
-        "band_overlap_pct": overlap,
+        "fmin_mhz": min(run["f_mhz"] for run in ends),
+        "fmax_mhz": max(run["f_mhz"] for run in ends),
+        "band_overlap_pct": band_overlap(bands),
         "band_pvt": pvt,
-        "acq_step_mhz": acq_max,
-        "acq_step_min_mhz": acq_min,
-        "trk_step_khz": trk_max * 1e3,
-        "trk_step_min_khz": trk_min * 1e3,
-        "trk_step_spread_lsb": trk_spread,
-        "trk_range_acq_steps": trk_range / acq_max,
+        **steps,
+        "trk_range_acq_steps": (trk_table[63] - trk_table[0]) / steps["acq_step_mhz"],
         "ring_cap_pf": ring_cap,
         "f_nominal_mhz": nominal["f_mhz"],
         "power_mw": nominal["power_mw"],

@@ -29,7 +29,7 @@ class Search:
             # until the model is fitted, size the runs for a ring 1.6 times off either way
             sizing = {"margin": 1.6} if self.model is None else {"model": self.model}
             for result in dco.measure(fresh, self.folder, f"codes{self.runs}_", skip=2, periods=5,
-                                      workers=self.workers, **sizing):
+                                      workers=self.workers, maxstep=dco.LOOP_STEP, **sizing):
                 self.seen[(result["pvt"], result["acq"], result["trk"])] = result["f_tap_mhz"]
             self.runs += len(fresh)
         return [self.seen[codes] for codes in codes_list]

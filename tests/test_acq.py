@@ -1,6 +1,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
@@ -66,3 +67,39 @@ def test_find_band_at_the_top_code(monkeypatch):
     table = {12: 300.0, 24: 420.0, 30: 560.0, 31: 575.0}
     pvt, measured, _ = band_of(monkeypatch, table)
     assert pvt == 31 and set(measured) == {30, 31}
+
+
+def acq_sweep(offsets=None):
+    """Rows of an ACQ sweep with 1.2 MHz steps, plus offsets in MHz at some codes."""
+    return [{"run": "acq_up", "pvt": 21, "acq": code, "trk": 32,
+             "f_tap_mhz": 580.0 + 1.2 * code + (offsets or {}).get(code, 0.0)} for code in range(32)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_acq_steps_from_both_directions_in_either_order(order):
+    even = acq_sweep()
+    # a carry that falls going down only, and a large step going up only
+    falling = acq_sweep({code: -1.5 for code in range(16, 32)})
+    rising = acq_sweep({code: 0.6 for code in range(8, 32)})
+    largest, least = acq.acq_steps([rising, falling][::order])
+    assert largest == pytest.approx(1.8) and least == pytest.approx(-0.3)
+    assert acq.acq_steps([even, even]) == pytest.approx((1.2, 1.2))
+
+
+def test_acq_steps_refuse_a_gap_or_no_sweep():
+    with pytest.raises(ValueError):
+        acq.acq_steps([[row for row in acq_sweep() if row["acq"] % 2 == 0]])
+    with pytest.raises(ValueError):
+        acq.acq_steps([])
+
+
+def test_acq_bench_prints_the_stepped_figures(monkeypatch, capsys, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(acq, "find_band", lambda folder: (21, {21: 600.5}, (0.001, 1.0)))
+    sweeps = (acq_sweep(), acq_sweep({code: -1.5 for code in range(16, 32)}))
+    monkeypatch.setattr(acq.dco, "stepped_sweeps", lambda folder, pvt, banks, workers: {"acq": sweeps})
+    acq.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["acq_step_min_mhz"]) == pytest.approx(-0.3)
+    assert float(printed["acq_step_mhz"]) == pytest.approx(1.2)
+    assert int(printed["band_pvt"]) == 21 and np.isclose(float(printed["f_middle_mhz"]), 600.5)

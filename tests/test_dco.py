@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -160,3 +161,258 @@ def test_print_figures_prints_each_and_stops_at_one_not_finite(capsys):
     assert capsys.readouterr().out == "fmin_mhz = 184.71\nband_pvt = 21\n"
     with pytest.raises(dco.spicerun.SimulationError):
         dco.print_figures({"fmin_mhz": 184.71, "fmax_mhz": float("nan")})
+
+
+# codes stepped while the ring runs
+
+def test_held_frequency_reads_the_last_or_the_first_whole_periods():
+    rises = np.array([0.0, 1.0, 2.0, 3.0, 4.1, 5.2, 6.3]) * 1e-9
+    frequency, first, last = dco.held_frequency(rises, 1.5e-9, 6.5e-9)
+    assert (frequency, first, last) == pytest.approx((3 / 3.3e-9, 3.0e-9, 6.3e-9))
+    frequency, first, last = dco.held_frequency(rises, 1.5e-9, 6.5e-9, last=False)
+    assert (frequency, first, last) == pytest.approx((3 / 3.2e-9, 2.0e-9, 5.2e-9))
+
+
+def test_held_frequency_fails_with_too_few_periods():
+    rises = np.arange(12) / 600e6
+    with pytest.raises(ValueError):
+        dco.held_frequency(rises, 2e-9, 5.5e-9)
+    # a 600 MHz ring holds only two whole periods in most 5 ns windows
+    with pytest.raises(ValueError):
+        dco.held_frequency(rises + 0.4e-9, 13e-9, 18e-9)
+    assert dco.held_frequency(rises + 0.4e-9, 10.5e-9, 18e-9)[0] == pytest.approx(600e6)
+    with pytest.raises(ValueError):
+        dco.held_frequency(rises, 5e-9, 5e-9)
+
+
+def stepped_file(path, freqs, hold=20e-9, edge=0.15, high=0.4, vdd=1.2, current=-2.5e-3):
+    """Windows of a ring whose tap runs at freqs[k] MHz in hold k, written as the stepped deck writes
+    them; returns the windows."""
+    rng = np.random.default_rng(3)
+    time = np.cumsum(rng.uniform(0.5, 1.5, int(len(freqs) * hold / 33e-12) + 50) * 33e-12)
+    time = time[time <= len(freqs) * hold]
+    index = np.minimum((time // hold).astype(int), len(freqs) - 1)
+    starts = np.concatenate(([0.0], np.cumsum(np.array(freqs) * 1e6 * hold)))
+    phase = starts[index] + np.array(freqs)[index] * 1e6 * (time - index * hold)
+    fraction = np.mod(phase - 0.3, 1.0)
+    ckv = vdd * (np.clip(fraction / edge, 0, 1) - np.clip((fraction - high) / edge, 0, 1))
+    # a triangle, whose crossings linear interpolation finds exactly
+    swing = 0.5 * np.arcsin(np.sin(2 * np.pi * phase)) * 2 / np.pi
+    waves = np.column_stack([time, ckv, np.full(time.size, current), 0.6 + swing, 0.6 - swing])
+    windows = [((k + 1) * hold - dco.READ_WINDOW, (k + 1) * hold) for k in range(len(freqs))]
+    rows = []
+    for start, stop in windows:
+        first = np.searchsorted(time, start) - 1
+        last = min(np.searchsorted(time, stop, side="right"), time.size - 1)
+        rows.append(waves[first:last + 1])
+    np.savetxt(path, np.vstack(rows))
+    return windows
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_stepped_windows_give_a_known_step(tmp_path, order):
+    codes = list(range(6))[::order]
+    law = {code: 600.0 + 0.15 * code for code in codes}
+    windows = stepped_file(tmp_path / "sweep.dat", [law[code] for code in codes])
+    waves = dco.read_windows(tmp_path / "sweep.dat", windows)
+    readings = {code: dco.read_held(wave, start, stop, 1.2)
+                for code, wave, (start, stop) in zip(codes, waves, windows)}
+    for code, reading in readings.items():
+        assert reading["f_tap_mhz"] == pytest.approx(law[code], abs=5e-4)
+        assert reading["f_mhz"] == pytest.approx(law[code], abs=5e-4)
+        assert reading["duty_pct"] == pytest.approx(40.0, abs=0.1)
+        assert reading["power_mw"] == pytest.approx(3.0, rel=1e-6)
+    steps = dco.sweep_steps([{code: reading["f_tap_mhz"] for code, reading in readings.items()}])
+    assert steps["largest"] == pytest.approx(0.15, abs=1e-3)
+    assert steps["least"] == pytest.approx(0.15, abs=1e-3)
+    assert steps["mean"] == pytest.approx(0.15, abs=5e-4)
+
+
+def test_read_windows_refuses_a_missing_or_garbled_file(tmp_path):
+    windows = stepped_file(tmp_path / "sweep.dat", [600.0, 600.15, 600.3])
+    with pytest.raises(dco.spicerun.SimulationError):
+        dco.read_windows(tmp_path / "none.dat", windows)
+    (tmp_path / "garbled.dat").write_text("1e-9 0.1 0.2 0.3 0.4\n2e-9 0.1 oops 0.3 0.4\n")
+    with pytest.raises(ValueError):
+        dco.read_windows(tmp_path / "garbled.dat", windows)
+    (tmp_path / "narrow.dat").write_text("1e-9 0.1 0.2 0.3\n2e-9 0.1 0.2 0.3\n")
+    with pytest.raises(dco.spicerun.SimulationError):
+        dco.read_windows(tmp_path / "narrow.dat", windows)
+
+    # a file that ends early leaves the last window without its periods
+    lines = (tmp_path / "sweep.dat").read_text().splitlines()
+    (tmp_path / "short.dat").write_text("\n".join(lines[:len(lines) * 2 // 3]) + "\n")
+    waves = dco.read_windows(tmp_path / "short.dat", windows)
+    with pytest.raises(ValueError):
+        dco.read_held(waves[-1], *windows[-1], 1.2)
+
+
+def linear_bank(codes, first, step, offsets=None):
+    return {code: first + step * code + (offsets or {}).get(code, 0.0) for code in codes}
+
+
+def known_table(trk_offsets=(None, None), acq_offsets=(None, None)):
+    stepped = {"trk": [linear_bank(dco.TRK_CODES, 595.0, 0.15, offsets) for offsets in trk_offsets],
+               "acq": [linear_bank(dco.ACQ_CODES, 580.0, 1.2, offsets) for offsets in acq_offsets]}
+    fresh = {"trk": linear_bank(dco.fresh_codes(6, 6), 595.0, 0.15),
+             "acq": linear_bank(dco.fresh_codes(5, 4), 580.0, 1.2)}
+    return stepped, fresh
+
+
+def test_stepped_figures_of_a_known_table():
+    stepped, fresh = known_table()
+    figures = dco.stepped_figures(stepped, fresh, {15: 462.0, 16: 483.0}, {15: 462.0, 16: 483.0})
+    assert figures["trk_step_khz"] == pytest.approx(150.0)
+    assert figures["trk_step_min_khz"] == pytest.approx(150.0)
+    assert figures["trk_step_spread_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["acq_step_mhz"] == pytest.approx(1.2)
+    assert figures["acq_step_min_mhz"] == pytest.approx(1.2)
+    assert figures["running_fresh_trk_steps"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["pvt_running_fresh_trk_steps"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_a_history_offset_fails_the_running_fresh_figure():
+    # trk 8 and 32 read 60 and 30 kHz high going up, as a floating plate would leave them
+    stepped, fresh = known_table(trk_offsets=({8: 0.06, 32: 0.03}, None))
+    moved = {15: 462.0 + 0.045, 16: 483.0}
+    figures = dco.stepped_figures(stepped, fresh, moved, {15: 462.0, 16: 483.0})
+    assert figures["running_fresh_trk_steps"] == pytest.approx(0.4)
+    assert figures["running_fresh_trk_steps"] > 0.25
+    assert (figures["running_fresh_code"], figures["running_fresh_bank"]) == (8, 0)
+    assert figures["pvt_running_fresh_trk_steps"] == pytest.approx(0.3)
+    # the up sweep's steps about trk 8 are 1.4 and 0.6 of the mean
+    assert figures["trk_step_spread_lsb"] == pytest.approx(0.4)
+    assert figures["trk_step_khz"] == pytest.approx(210.0)
+    assert figures["trk_step_min_khz"] == pytest.approx(90.0)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_running_fresh_picks_the_worst_in_either_order(swap):
+    # 0.4 TRK steps below fresh at trk 15 going up, and 0.6 at acq 22 going down, then the sizes swapped
+    small, large = (-0.06, -0.09) if not swap else (-0.09, -0.06)
+    stepped, fresh = known_table(trk_offsets=({15: small}, None), acq_offsets=(None, {22: large}))
+    worst = dco.running_fresh(stepped, fresh, 0.15)
+    assert worst == pytest.approx((0.6, 22, "acq") if not swap else (0.6, 15, "trk"))
+    reversed_sweeps = {bank: sweeps[::-1] for bank, sweeps in stepped.items()}
+    assert dco.running_fresh(reversed_sweeps, fresh, 0.15) == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sweep_steps_takes_the_worst_direction_in_either_order(order):
+    even = linear_bank(dco.TRK_CODES, 595.0, 0.15)
+    carry = linear_bank(dco.TRK_CODES, 595.0, 0.15, {code: 0.15 for code in range(32, 64)})
+    dip = linear_bank(dco.TRK_CODES, 595.0, 0.15, {code: -0.21 for code in range(16, 64)})
+    steps = dco.sweep_steps([carry, dip][::order])
+    assert steps["largest"] == pytest.approx(0.30)
+    assert steps["least"] == pytest.approx(-0.06)
+    mean_dip = (0.15 * 63 - 0.21) / 63
+    assert steps["spread"] == pytest.approx((mean_dip + 0.06) / mean_dip)
+    assert steps["mean"] == pytest.approx((0.15 * 64 / 63 + mean_dip) / 2)
+    assert dco.sweep_steps([even, even])["spread"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_running_fresh_refuses_gaps_and_garbage():
+    stepped, fresh = known_table()
+    with pytest.raises(ValueError):
+        dco.running_fresh(stepped, fresh, 0.0)
+    with pytest.raises(ValueError):
+        dco.running_fresh({"trk": [{0: 595.0}], "acq": stepped["acq"]}, fresh, 0.15)
+    with pytest.raises(ValueError):
+        dco.running_fresh(stepped, {**fresh, "trk": {**fresh["trk"], 8: float("nan")}}, 0.15)
+    with pytest.raises(ValueError):
+        dco.running_fresh(stepped, {**fresh, "acq": {}}, 0.15)
+    with pytest.raises(ValueError):
+        dco.stepped_figures(stepped, fresh, {15: 462.0}, {15: 462.0, 16: 483.0})
+
+
+def test_fresh_codes_hold_the_ends_and_both_sides_of_every_carry():
+    trk = dco.fresh_codes(6, 6)
+    assert {0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63} <= set(trk) and len(trk) == 18
+    acq = dco.fresh_codes(5, 4)
+    assert {0, 1, 2, 3, 4, 7, 8, 15, 16, 31} <= set(acq) and len(acq) == 14
+    assert dco.fresh_codes(6, 6) == trk and max(acq) == 31
+
+
+def test_table_rows_are_the_mean_of_up_and_down():
+    def row(trk, f_tap):
+        return {"run": "trk_up", "pvt": 21, "acq": 16, "trk": trk, "f_mhz": f_tap + 0.1, "f_tap_mhz": f_tap,
+                "duty_pct": 50.0, "power_mw": 2.7}
+
+    up, down = [row(0, 600.0), row(1, 600.2)], [row(0, 600.1), row(1, 600.2)]
+    rows = dco.table_rows("trk", up, down)
+    assert [r["run"] for r in rows] == ["trk", "trk"]
+    assert [r["f_tap_mhz"] for r in rows] == pytest.approx([600.05, 600.2])
+    assert rows[0]["f_mhz"] == pytest.approx(600.15) and rows[0]["power_mw"] == pytest.approx(2.7)
+    with pytest.raises(ValueError):
+        dco.table_rows("trk", up, down[:1])
+
+
+def test_code_bits_step_through_100_ohm_with_50_ps_edges(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    lines = dco.code_sources([(0.0, (21, 16, 1)), (20e-9, (21, 16, 2))])
+    assert "vtrk0 trk0_src 0 pwl(0 1.2 2e-08 1.2 2.005e-08 0)" in lines
+    assert "vtrk1 trk1_src 0 pwl(0 0 2e-08 0 2.005e-08 1.2)" in lines
+    assert "vtrk2 trk2_src 0 pwl(0 0)" in lines
+    assert "rtrk0 trk0_src trk0 100" in lines
+    with pytest.raises(ValueError):
+        dco.code_sources([(1e-9, (21, 16, 1))])
+    with pytest.raises(ValueError):
+        dco.code_sources([(0.0, (21, 16, 1)), (20e-12, (21, 16, 2))])
+
+
+def test_decks_run_at_the_loop_step_on_the_package_supply(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    step = "3.3333e-11"
+    stepped = dco.stepped_deck([(0.0, (21, 16, 0)), (20e-9, (21, 16, 1))], 40e-9,
+                               [(12.5e-9, 20e-9), (32.5e-9, 40e-9)], "sweep.dat").splitlines()
+    assert f"tran {step} 4e-08 0 {step}" in stepped
+    assert not any(line.startswith("stop") for line in stepped)
+    batch = dco.batch_deck([((21, 16, 0), 10e-9, dco.LOOP_STEP, "a.dat", (4, 200, 50, 2))]).splitlines()
+    assert f"tran {step} 1e-08 0 {step}" in batch
+    for deck in (stepped, batch):
+        assert "rpkg_dco pad_dco vdd_dco 0.5" in deck
+        assert "xdecap_dco vdd_dco 0 cap_cmim w=25.8u l=25.8u m=100" in deck
+        assert not any(line.startswith("vdco vdd_dco") for line in deck)
+    with pytest.raises(ValueError):
+        dco.window_lines(40e-9, [(12.5e-9, 20e-9), (19e-9, 25e-9)], "x.dat")
+    with pytest.raises(ValueError):
+        dco.window_lines(40e-9, [(32.5e-9, 41e-9)], "x.dat")
+
+
+def test_code_search_runs_at_the_loop_step(monkeypatch, tmp_path):
+    steps = []
+
+    def fake_measure(codes_list, folder, tag, skip, periods, maxstep=None, **sizing):
+        steps.append(maxstep)
+        return [{"pvt": p, "acq": a, "trk": t, "f_tap_mhz": 500.0 + p} for p, a, t in codes_list]
+
+    monkeypatch.setattr(dco_codes.dco, "measure", fake_measure)
+    search = dco_codes.Search(tmp_path, 4, 2)
+    assert search.measure([(12, 16, 32), (24, 16, 32)]) == [512.0, 524.0]
+    assert steps == [dco.LOOP_STEP] and dco.LOOP_STEP == pytest.approx(1 / (600e6 * 50))
+
+
+def test_a_stepped_run_writes_only_its_windows(tmp_path):
+    # ckv and the tap as 1 GHz clocks in ngspice itself, read through the stepped deck's control lines
+    windows = [(12.5e-9, 20e-9), (32.5e-9, 40e-9)]
+    body = ["* windows", "vdco vdd_dco 0 1.2", "rload vdd_dco 0 1k",
+            "vckv ckv 0 pulse(0 1.2 0.3n 100p 100p 0.3n 1n)", "rckv ckv 0 1k",
+            ".subckt taps vss", "vp p vss pulse(0 1.2 0.5n 400p 400p 0.1n 1n)", "vn n vss 0.6", ".ends",
+            "xdco 0 taps", ".control", *dco.window_lines(40e-9, windows, "windows.dat"), "quit", ".endc", ".end"]
+    (tmp_path / "windows.cir").write_text("\n".join(body) + "\n")
+    result = subprocess.run(["ngspice", "-b", "windows.cir"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    data = np.loadtxt(tmp_path / "windows.dat")
+    assert np.all(np.diff(data[:, 0]) > 0)
+    near = [(data[:, 0] > start - 2 * dco.LOOP_STEP) & (data[:, 0] < stop + 2 * dco.LOOP_STEP)
+            for start, stop in windows]
+    assert np.all(near[0] | near[1])
+    assert data[0, 0] < windows[0][0] and data[-1, 0] == pytest.approx(40e-9)
+    for wave, (start, stop) in zip(dco.read_windows(tmp_path / "windows.dat", windows), windows):
+        assert wave[0][0] < start and wave[0][-1] >= stop
+        reading = dco.read_held(wave, start, stop, 1.2)
+        assert reading["f_tap_mhz"] == pytest.approx(1000.0, rel=1e-4)
+        assert reading["f_mhz"] == pytest.approx(1000.0, rel=1e-4)
+        assert reading["power_mw"] == pytest.approx(1.44, rel=1e-3)
+        assert reading["duty_pct"] == pytest.approx(40.0, abs=0.5)
