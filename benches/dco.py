@@ -34,14 +34,25 @@ READ_PERIODS = 3
 # window they are looked for in is 7.5 ns long, so that three whole periods fit down to 533 MHz.
 READ_WINDOW = 7.5e-9
 
+# A ring started from the operating point runs up to 5 TRK steps slow at first, and the plates of off PVT
+# units take over 100 ns at ss_1v14_125c to come within a tenth of a step of their level. Every stepped
+# run therefore holds its first code LEAD before it steps, and every fresh start runs FRESH_AT and is
+# read over FRESH_PERIODS whole periods before its end.
+LEAD = 200e-9
+FRESH_AT = 200e-9
+FRESH_PERIODS = 10
+FRESH_WINDOW = 25e-9
+
 # a PVT move is read from the third reference cycle after it, as the sequencer counts
 PVT_HOLD = 80e-9
 PVT_READ_AFTER = 58e-9
 PVT_CARRY = (15, 16)
 
-# Fresh starts are run at both ends, both sides of every carry and a seeded sample of the other codes,
-# because a fresh start of every code would cost a quarter as much again as the stepped sweeps.
-FRESH_SAMPLE = {"trk": 6, "acq": 4}
+# Fresh starts are run at both sides of the carries into the two top bits, where the most units switch,
+# and at a seeded sample of other codes, since a settled fresh start costs ten held codes. The ends
+# take the leads of the sweeps that start there.
+FRESH_CARRIES = {"trk": (16, 32), "acq": (8, 16)}
+FRESH_SAMPLE = 1
 FRESH_SEED = 21
 
 
@@ -190,14 +201,14 @@ def running_fresh(stepped, fresh, step):
     return worst
 
 
-def fresh_codes(width, sample, seed=FRESH_SEED):
-    """Codes of a bank that get a fresh start: both ends, both sides of every carry, and a seeded sample
-    of `sample` others."""
+def fresh_codes(width, carries, sample, seed=FRESH_SEED):
+    """Codes of a bank that get a fresh start of their own: both sides of each carry (the code it
+    reaches), and a seeded sample of `sample` others that are not the ends."""
     top = 2 ** width - 1
-    chosen = {0, top}
-    for bit in range(width):
-        chosen |= {2 ** bit - 1, 2 ** bit}
-    others = sorted(set(range(top + 1)) - chosen)
+    if any(not 0 < carry <= top for carry in carries):
+        raise ValueError(f"carries {carries} lie outside codes 1 to {top}")
+    chosen = {code for carry in carries for code in (carry - 1, carry)}
+    others = sorted(set(range(1, top)) - chosen)
     chosen |= set(random.Random(seed).sample(others, sample))
     return sorted(chosen)
 
@@ -482,21 +493,21 @@ def read_windows(path, windows):
     return parts
 
 
-def read_held(wave, start, stop, vdd, last=True):
+def read_held(wave, start, stop, vdd, last=True, periods=READ_PERIODS):
     """Frequencies (MHz), duty and supply power (mW) from one window of a stepped run."""
     time, ckv, current, tap_p, tap_n = wave
     tap = edges.crossings(time, tap_p - tap_n, 0.0, "rise")
-    f_tap, begin, end = held_frequency(tap, start, stop, last=last)
+    f_tap, begin, end = held_frequency(tap, start, stop, periods, last=last)
     rises = edges.crossings(time, ckv, vdd / 2, "rise")
     falls = edges.crossings(time, ckv, vdd / 2, "fall")
-    f_ckv, ckv_begin, _ = held_frequency(rises, start, stop, last=last)
+    f_ckv, ckv_begin, _ = held_frequency(rises, start, stop, periods, last=last)
     skip = int(np.searchsorted(rises, ckv_begin))
     return {"f_mhz": float(f_ckv / 1e6), "f_tap_mhz": float(f_tap / 1e6),
-            "duty_pct": 100 * duty(rises, falls, skip, READ_PERIODS),
+            "duty_pct": 100 * duty(rises, falls, skip, periods),
             "power_mw": -vdd * mean_between(time, current, begin, end) * 1e3}
 
 
-def run_stepped(folder, tag, changes, windows, tstop, last=True, levels=LEVELS):
+def run_stepped(folder, tag, changes, windows, tstop, last=True, levels=LEVELS, periods=READ_PERIODS):
     """Readings of one stepped transient, one for each window, in its own folder."""
     folder = Path(folder) / tag
     folder.mkdir(parents=True, exist_ok=True)
@@ -508,33 +519,40 @@ def run_stepped(folder, tag, changes, windows, tstop, last=True, levels=LEVELS):
     readings = []
     for wave, (start, stop) in zip(read_windows(folder / name, windows), windows):
         try:
-            readings.append(read_held(wave, start, stop, spicerun.supply(), last))
+            readings.append(read_held(wave, start, stop, spicerun.supply(), last, periods))
         except ValueError as error:
             raise spicerun.SimulationError(f"{tag}, window {start * 1e9:.1f} to {stop * 1e9:.1f} ns: "
                                            f"{error}") from error
     return readings
 
 
-def stepped_sweep(folder, tag, bank, order, fixed):
-    """One transient that steps a bank through `order` at the fixed codes, a code each HOLD; a row for
-    each code, read over the last periods before the next change."""
+def sweep_changes(bank, order, fixed):
+    """(time, codes) of a sweep: the first code held LEAD, then a code each HOLD; and the run's end."""
     changes = []
     for index, code in enumerate(order):
         codes = dict(zip(("pvt", "acq", "trk"), fixed), **{bank: code})
-        changes.append((index * HOLD, (codes["pvt"], codes["acq"], codes["trk"])))
-    tstop = len(order) * HOLD
-    windows = [(time + HOLD - READ_WINDOW, time + HOLD) for time, _ in changes]
+        start = 0.0 if index == 0 else LEAD + (index - 1) * HOLD
+        changes.append((start, (codes["pvt"], codes["acq"], codes["trk"])))
+    return changes, LEAD + (len(order) - 1) * HOLD
+
+
+def stepped_sweep(folder, tag, bank, order, fixed):
+    """One transient that steps a bank through `order` at the fixed codes, the first held LEAD and then a
+    code each HOLD; a row for each code, read over the last periods before the next change."""
+    changes, tstop = sweep_changes(bank, order, fixed)
+    ends = [time for time, _ in changes[1:]] + [tstop]
+    windows = [(end - READ_WINDOW, end) for end in ends]
     readings = run_stepped(folder, tag, changes, windows, tstop)
     return [{"run": tag, "pvt": codes[0], "acq": codes[1], "trk": codes[2], **reading}
             for (_, codes), reading in zip(changes, readings)]
 
 
-def stepped_sweeps(folder, pvt, banks=("trk", "acq"), workers=WORKERS):
-    """Up and down sweeps of each bank in the band, TRK at acq 16 and ACQ at trk 32, as
-    {bank: (up, down)} lists of rows."""
+def stepped_sweeps(folder, pvt, banks=("trk", "acq"), workers=WORKERS, directions=("up", "down")):
+    """Sweeps of each bank in the band, TRK at acq 16 and ACQ at trk 32, up and down unless told, as
+    {bank: (sweep, ...)} lists of rows in the order of directions."""
     sweeps = {"trk": TRK_CODES, "acq": ACQ_CODES}
-    jobs = [(bank, direction, order) for bank in banks
-            for direction, order in (("up", sweeps[bank]), ("down", sweeps[bank][::-1]))]
+    orders = {"up": lambda codes: codes, "down": lambda codes: codes[::-1]}
+    jobs = [(bank, direction, orders[direction](sweeps[bank])) for bank in banks for direction in directions]
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(stepped_sweep, folder, f"{bank}_{direction}", bank, order, (pvt, *MIDDLE))
                    for bank, direction, order in jobs]
@@ -542,30 +560,44 @@ def stepped_sweeps(folder, pvt, banks=("trk", "acq"), workers=WORKERS):
     result = {}
     for (bank, direction, _), sweep in zip(jobs, rows):
         result.setdefault(bank, {})[direction] = sorted(sweep, key=lambda row: row[bank])
-    return {bank: (value["up"], value["down"]) for bank, value in result.items()}
+    return {bank: tuple(value[direction] for direction in directions) for bank, value in result.items()}
 
 
-def table_rows(bank, up, down):
-    """Rows of a bank for dco_points.csv, each the mean of the up and the down reading of a code."""
-    if [row[bank] for row in up] != [row[bank] for row in down]:
+def table_rows(bank, *sweeps):
+    """Rows of a bank for dco_points.csv, each the mean of the sweeps' readings of a code."""
+    if not sweeps:
+        raise ValueError(f"no {bank} sweep")
+    if any([row[bank] for row in sweep] != [row[bank] for row in sweeps[0]] for sweep in sweeps):
         raise ValueError(f"the {bank} sweeps hold different codes")
     rows = []
-    for rising, falling in zip(up, down):
-        row = {"run": bank, "pvt": rising["pvt"], "acq": rising["acq"], "trk": rising["trk"]}
+    for readings in zip(*sweeps):
+        first = readings[0]
+        row = {"run": bank, "pvt": first["pvt"], "acq": first["acq"], "trk": first["trk"]}
         for name in ("f_mhz", "f_tap_mhz", "duty_pct", "power_mw"):
-            row[name] = (rising[name] + falling[name]) / 2
+            row[name] = float(np.mean([reading[name] for reading in readings]))
         rows.append(row)
     return rows
 
 
 def pvt_move(folder, acq=MIDDLE[0], trk=MIDDLE[1]):
     """Tap frequency (MHz) after pvt moves across its largest carry and back, each held PVT_HOLD and read
-    over the first periods from PVT_READ_AFTER, as {pvt: MHz}."""
+    over the first periods from PVT_READ_AFTER, as {pvt: MHz}; and the lower code's reading at the
+    end of the lead, a settled fresh start."""
     low, high = PVT_CARRY
-    changes = [(0.0, (low, acq, trk)), (HOLD, (high, acq, trk)), (HOLD + PVT_HOLD, (low, acq, trk))]
+    changes = [(0.0, (low, acq, trk)), (LEAD, (high, acq, trk)), (LEAD + PVT_HOLD, (low, acq, trk))]
+    lead = (LEAD - FRESH_WINDOW, LEAD)
     windows = [(time + PVT_READ_AFTER, time + PVT_HOLD) for time, _ in changes[1:]]
-    readings = run_stepped(folder, "pvt_move", changes, windows, HOLD + 2 * PVT_HOLD, last=False)
-    return {codes[0]: reading["f_tap_mhz"] for (_, codes), reading in zip(changes[1:], readings)}
+    settled, *readings = run_stepped(folder, "pvt_move", changes, [lead] + windows, LEAD + 2 * PVT_HOLD,
+                                     last=False)
+    return ({codes[0]: reading["f_tap_mhz"] for (_, codes), reading in zip(changes[1:], readings)},
+            settled["f_tap_mhz"])
+
+
+def fresh_start(folder, tag, codes):
+    """A ring started at codes from the operating point, read over FRESH_PERIODS before FRESH_AT."""
+    (reading,) = run_stepped(folder, tag, [(0.0, codes)], [(FRESH_AT - FRESH_WINDOW, FRESH_AT)], FRESH_AT,
+                             periods=FRESH_PERIODS)
+    return {"run": tag, "pvt": codes[0], "acq": codes[1], "trk": codes[2], **reading}
 
 
 def calibrate(folder, levels=LEVELS):
@@ -601,41 +633,51 @@ def sweep_band(bands):
                                                  abs((bands[p][0] + bands[p][1]) / 2 - TARGET_MHZ)))
 
 
-def table_points(folder, workers=WORKERS):
+def table_points(folder, workers=WORKERS, directions=("up", "down")):
     """Calibration, band-end, ACQ and TRK runs of the corner, as the rows of dco_points.csv.
 
-    The ACQ and TRK rows are the codes stepped while the ring runs, each the mean of the up and the
-    down sweep. Their f_mhz, duty_pct and power_mw come from the same reading windows as f_tap_mhz."""
+    The ACQ and TRK rows are the codes stepped while the ring runs, each the mean of the sweeps in the
+    given directions. Their f_mhz, duty_pct and power_mw come from the same reading windows as f_tap_mhz."""
     low, high, model = calibrate(folder)
     band_runs, bands = band_ends(folder, model, workers=workers)
     pvt = sweep_band(bands)
-    stepped = stepped_sweeps(folder, pvt, workers=workers)
+    stepped = stepped_sweeps(folder, pvt, workers=workers, directions=directions)
     acq_runs = table_rows("acq", *stepped["acq"])
     trk_runs = table_rows("trk", *stepped["trk"])
     return {"points": [low, high] + band_runs + acq_runs + trk_runs, "bands": bands, "pvt": pvt,
             "acq": acq_runs, "trk": trk_runs, "stepped": stepped, "model": model}
 
 
-def fresh_starts(folder, pvt, model, workers=WORKERS):
-    """Fresh starts at the codes that the running-versus-fresh comparison needs, each its own
-    transient from the operating point at the loop deck's time step, with the PVT move beside them.
+def fresh_starts(folder, pvt, workers=WORKERS):
+    """Settled fresh starts at the codes that the running-versus-fresh comparison needs, with the PVT
+    move beside them.
 
     Returns the fresh starts as {bank: {code: tap MHz}}, the fresh run at the middle codes, and the PVT
-    move and the fresh starts at its codes as {pvt: tap MHz}."""
-    wanted = {"trk": {code: (pvt, MIDDLE[0], code) for code in fresh_codes(6, FRESH_SAMPLE["trk"])},
-              "acq": {code: (pvt, code, MIDDLE[1]) for code in fresh_codes(5, FRESH_SAMPLE["acq"])},
-              "pvt": {code: (code, *MIDDLE) for code in PVT_CARRY}}
-    unique = list(dict.fromkeys(codes for group in wanted.values() for codes in group.values()))
+    move and the settled readings at its codes as {pvt: tap MHz}."""
+    low, high = PVT_CARRY
+    wanted = {"trk": {code: (pvt, MIDDLE[0], code) for code in fresh_codes(6, FRESH_CARRIES["trk"], FRESH_SAMPLE)},
+              "acq": {code: (pvt, code, MIDDLE[1]) for code in fresh_codes(5, FRESH_CARRIES["acq"], FRESH_SAMPLE)}}
+    unique = list(dict.fromkeys([(pvt, *MIDDLE), (high, *MIDDLE)]
+                                + [codes for group in wanted.values() for codes in group.values()]))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         moved = pool.submit(pvt_move, folder)
-        halves = [pool.submit(measure, unique[index::2], folder, f"fresh{index}", skip=1, periods=READ_PERIODS,
-                              model=model, workers=1, maxstep=LOOP_STEP)
-                  for index in range(2)]
-        found = {(run["pvt"], run["acq"], run["trk"]): run for half in halves for run in half.result()}
-        moved = moved.result()
+        runs = [pool.submit(fresh_start, folder, f"fresh{index}", codes) for index, codes in enumerate(unique)]
+        found = dict(zip(unique, (run.result() for run in runs)))
+        moved, settled_low = moved.result()
     tap = {bank: {code: found[codes]["f_tap_mhz"] for code, codes in group.items()}
            for bank, group in wanted.items()}
-    return {"trk": tap["trk"], "acq": tap["acq"]}, found[(pvt, *MIDDLE)], moved, tap["pvt"]
+    pvt_settled = {low: settled_low, high: found[(high, *MIDDLE)]["f_tap_mhz"]}
+    return tap, found[(pvt, *MIDDLE)], moved, pvt_settled
+
+
+def with_leads(fresh, stepped):
+    """The fresh starts with each sweep's first code added, read at the end of its lead, which is a
+    settled fresh start of that code; stepped maps each bank to its sweeps as ({code: MHz}, first code)."""
+    merged = {bank: dict(codes) for bank, codes in fresh.items()}
+    for bank, sweeps in stepped.items():
+        for sweep, first in sweeps:
+            merged.setdefault(bank, {})[first] = sweep[first]
+    return merged
 
 
 def stepped_figures(stepped, fresh, moved, pvt_fresh):
@@ -668,11 +710,14 @@ def main():
     points, bands, pvt = runs["points"], runs["bands"], runs["pvt"]
     bottom = {code: band[0] for code, band in enumerate(bands)}
 
-    # stepped sweeps against fresh starts
-    fresh, nominal, moved, pvt_fresh = fresh_starts(folder, pvt, runs["model"])
-    stepped = {bank: [{row[bank]: row["f_tap_mhz"] for row in sweep} for sweep in runs["stepped"][bank]]
-               for bank in ("acq", "trk")}
-    steps = stepped_figures(stepped, fresh, moved, pvt_fresh)
+    # stepped sweeps against settled fresh starts; each sweep's first code counts as one
+    fresh, nominal, moved, pvt_fresh = fresh_starts(folder, pvt)
+    stepped = {bank: [({row[bank]: row["f_tap_mhz"] for row in sweep}, first)
+                      for sweep, first in zip(runs["stepped"][bank], (0, 2 ** width - 1))]
+               for bank, width in (("acq", 5), ("trk", 6))}
+    fresh = with_leads(fresh, stepped)
+    steps = stepped_figures({bank: [sweep for sweep, _ in sweeps] for bank, sweeps in stepped.items()},
+                            fresh, moved, pvt_fresh)
     trk_table = {row["trk"]: row["f_tap_mhz"] for row in runs["trk"]}
 
     # ring capacitance from the drawn PVT bank and its frequency ratio, 1/f taken linear in C

@@ -254,8 +254,8 @@ def linear_bank(codes, first, step, offsets=None):
 def known_table(trk_offsets=(None, None), acq_offsets=(None, None)):
     stepped = {"trk": [linear_bank(dco.TRK_CODES, 595.0, 0.15, offsets) for offsets in trk_offsets],
                "acq": [linear_bank(dco.ACQ_CODES, 580.0, 1.2, offsets) for offsets in acq_offsets]}
-    fresh = {"trk": linear_bank(dco.fresh_codes(6, 6), 595.0, 0.15),
-             "acq": linear_bank(dco.fresh_codes(5, 4), 580.0, 1.2)}
+    fresh = {"trk": linear_bank(dco.fresh_codes(6, (16, 32), 1) + [0, 63], 595.0, 0.15),
+             "acq": linear_bank(dco.fresh_codes(5, (8, 16), 1) + [0, 31], 580.0, 1.2)}
     return stepped, fresh
 
 
@@ -272,15 +272,15 @@ def test_stepped_figures_of_a_known_table():
 
 
 def test_a_history_offset_fails_the_running_fresh_figure():
-    # trk 8 and 32 read 60 and 30 kHz high going up, as a floating plate would leave them
-    stepped, fresh = known_table(trk_offsets=({8: 0.06, 32: 0.03}, None))
+    # trk 16 and 32 read 60 and 30 kHz high going up, as a floating plate would leave them
+    stepped, fresh = known_table(trk_offsets=({16: 0.06, 32: 0.03}, None))
     moved = {15: 462.0 + 0.045, 16: 483.0}
     figures = dco.stepped_figures(stepped, fresh, moved, {15: 462.0, 16: 483.0})
     assert figures["running_fresh_trk_steps"] == pytest.approx(0.4)
     assert figures["running_fresh_trk_steps"] > 0.25
-    assert (figures["running_fresh_code"], figures["running_fresh_bank"]) == (8, 0)
+    assert (figures["running_fresh_code"], figures["running_fresh_bank"]) == (16, 0)
     assert figures["pvt_running_fresh_trk_steps"] == pytest.approx(0.3)
-    # the up sweep's steps about trk 8 are 1.4 and 0.6 of the mean
+    # the up sweep's steps about trk 16 are 1.4 and 0.6 of the mean
     assert figures["trk_step_spread_lsb"] == pytest.approx(0.4)
     assert figures["trk_step_khz"] == pytest.approx(210.0)
     assert figures["trk_step_min_khz"] == pytest.approx(90.0)
@@ -288,11 +288,11 @@ def test_a_history_offset_fails_the_running_fresh_figure():
 
 @pytest.mark.parametrize("swap", [False, True])
 def test_running_fresh_picks_the_worst_in_either_order(swap):
-    # 0.4 TRK steps below fresh at trk 15 going up, and 0.6 at acq 22 going down, then the sizes swapped
+    # 0.4 TRK steps below fresh at trk 15 going up, and 0.6 at acq 16 going down, then the sizes swapped
     small, large = (-0.06, -0.09) if not swap else (-0.09, -0.06)
-    stepped, fresh = known_table(trk_offsets=({15: small}, None), acq_offsets=(None, {22: large}))
+    stepped, fresh = known_table(trk_offsets=({15: small}, None), acq_offsets=(None, {16: large}))
     worst = dco.running_fresh(stepped, fresh, 0.15)
-    assert worst == pytest.approx((0.6, 22, "acq") if not swap else (0.6, 15, "trk"))
+    assert worst == pytest.approx((0.6, 16, "acq") if not swap else (0.6, 15, "trk"))
     reversed_sweeps = {bank: sweeps[::-1] for bank, sweeps in stepped.items()}
     assert dco.running_fresh(reversed_sweeps, fresh, 0.15) == pytest.approx(worst)
 
@@ -318,19 +318,39 @@ def test_running_fresh_refuses_gaps_and_garbage():
     with pytest.raises(ValueError):
         dco.running_fresh({"trk": [{0: 595.0}], "acq": stepped["acq"]}, fresh, 0.15)
     with pytest.raises(ValueError):
-        dco.running_fresh(stepped, {**fresh, "trk": {**fresh["trk"], 8: float("nan")}}, 0.15)
+        dco.running_fresh(stepped, {**fresh, "trk": {**fresh["trk"], 16: float("nan")}}, 0.15)
     with pytest.raises(ValueError):
         dco.running_fresh(stepped, {**fresh, "acq": {}}, 0.15)
     with pytest.raises(ValueError):
         dco.stepped_figures(stepped, fresh, {15: 462.0}, {15: 462.0, 16: 483.0})
 
 
-def test_fresh_codes_hold_the_ends_and_both_sides_of_every_carry():
-    trk = dco.fresh_codes(6, 6)
-    assert {0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63} <= set(trk) and len(trk) == 18
-    acq = dco.fresh_codes(5, 4)
-    assert {0, 1, 2, 3, 4, 7, 8, 15, 16, 31} <= set(acq) and len(acq) == 14
-    assert dco.fresh_codes(6, 6) == trk and max(acq) == 31
+def test_fresh_codes_hold_both_sides_of_the_carries_and_a_seeded_sample():
+    trk = dco.fresh_codes(6, (16, 32), 1)
+    assert {15, 16, 31, 32} <= set(trk) and len(trk) == 5 and not {0, 63} & set(trk)
+    acq = dco.fresh_codes(5, (8, 16), 1)
+    assert {7, 8, 15, 16} <= set(acq) and len(acq) == 5 and 0 < min(acq) and max(acq) < 31
+    assert dco.fresh_codes(6, (16, 32), 1) == trk
+    with pytest.raises(ValueError):
+        dco.fresh_codes(5, (32,), 1)
+    with pytest.raises(ValueError):
+        dco.fresh_codes(5, (0,), 1)
+
+
+def test_a_sweep_holds_its_first_code_for_the_lead():
+    changes, stop = dco.sweep_changes("trk", (0, 1, 2), (21, 16, 32))
+    assert [time for time, _ in changes] == pytest.approx([0.0, dco.LEAD, dco.LEAD + dco.HOLD])
+    assert [codes for _, codes in changes] == [(21, 16, 0), (21, 16, 1), (21, 16, 2)]
+    assert stop == pytest.approx(dco.LEAD + 2 * dco.HOLD)
+    changes, _ = dco.sweep_changes("acq", (31, 30), (21, 16, 32))
+    assert [codes for _, codes in changes] == [(21, 31, 32), (21, 30, 32)]
+
+
+def test_each_sweep_lead_counts_as_a_fresh_start_of_its_first_code():
+    up = ({0: 595.0, 1: 595.2}, 0)
+    down = ({0: 595.1, 1: 595.3}, 1)
+    fresh = dco.with_leads({"trk": {5: 596.0}}, {"trk": [up, down]})
+    assert fresh == {"trk": {5: 596.0, 0: 595.0, 1: 595.3}}
 
 
 def test_table_rows_are_the_mean_of_up_and_down():
@@ -340,11 +360,14 @@ def test_table_rows_are_the_mean_of_up_and_down():
 
     up, down = [row(0, 600.0), row(1, 600.2)], [row(0, 600.1), row(1, 600.2)]
     rows = dco.table_rows("trk", up, down)
+    assert dco.table_rows("trk", up)[0]["f_tap_mhz"] == pytest.approx(600.0)
     assert [r["run"] for r in rows] == ["trk", "trk"]
     assert [r["f_tap_mhz"] for r in rows] == pytest.approx([600.05, 600.2])
     assert rows[0]["f_mhz"] == pytest.approx(600.15) and rows[0]["power_mw"] == pytest.approx(2.7)
     with pytest.raises(ValueError):
         dco.table_rows("trk", up, down[:1])
+    with pytest.raises(ValueError):
+        dco.table_rows("trk")
 
 
 def test_code_bits_step_through_100_ohm_with_50_ps_edges(monkeypatch):
