@@ -455,10 +455,11 @@ def window_lines(tstop, windows, name):
         "setplot new",
         # an if condition does not expand {$run}, so the length goes into a vector first
         "let span = length({$run}.time)",
-        f"compose starts values {' '.join(f'{start:.6g}' for start, _ in windows)}",
-        f"compose stops values {' '.join(f'{stop:.6g}' for _, stop in windows)}",
+        # a vector of one value is a scalar that cannot be indexed, so each gets a spare value at its end
+        f"compose starts values {' '.join(f'{start:.6g}' for start, _ in windows)} 0",
+        f"compose stops values {' '.join(f'{stop:.6g}' for _, stop in windows)} 0",
         "let k = 0",
-        "while k lt length(starts)",
+        f"while k lt {len(windows)}",
         "let first = floor(mean({$run}.time lt starts[k]) * span + 0.5) - 1",
         "let last = floor(mean({$run}.time le stops[k]) * span + 0.5)",
         "if last ge span",
