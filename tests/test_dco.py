@@ -415,9 +415,9 @@ def test_code_search_runs_at_the_loop_step(monkeypatch, tmp_path):
     assert steps == [dco.LOOP_STEP] and dco.LOOP_STEP == pytest.approx(1 / (600e6 * 50))
 
 
-def test_a_stepped_run_writes_only_its_windows(tmp_path):
+@pytest.mark.parametrize("windows", [[(12.5e-9, 20e-9), (32.5e-9, 40e-9)], [(32.5e-9, 40e-9)]])
+def test_a_stepped_run_writes_only_its_windows(tmp_path, windows):
     # ckv and the tap as 1 GHz clocks in ngspice itself, read through the stepped deck's control lines
-    windows = [(12.5e-9, 20e-9), (32.5e-9, 40e-9)]
     body = ["* windows", "vdco vdd_dco 0 1.2", "rload vdd_dco 0 1k",
             "vckv ckv 0 pulse(0 1.2 0.3n 100p 100p 0.3n 1n)", "rckv ckv 0 1k",
             ".subckt taps vss", "vp p vss pulse(0 1.2 0.5n 400p 400p 0.1n 1n)", "vn n vss 0.6", ".ends",
@@ -430,7 +430,7 @@ def test_a_stepped_run_writes_only_its_windows(tmp_path):
     assert np.all(np.diff(data[:, 0]) > 0)
     near = [(data[:, 0] > start - 2 * dco.LOOP_STEP) & (data[:, 0] < stop + 2 * dco.LOOP_STEP)
             for start, stop in windows]
-    assert np.all(near[0] | near[1])
+    assert np.all(np.any(near, axis=0))
     assert data[0, 0] < windows[0][0] and data[-1, 0] == pytest.approx(40e-9)
     for wave, (start, stop) in zip(dco.read_windows(tmp_path / "windows.dat", windows), windows):
         assert wave[0][0] < start and wave[0][-1] >= stop
