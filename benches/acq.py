@@ -2,6 +2,7 @@
 middle code runs nearest 600 MHz."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -50,12 +51,33 @@ def acq_steps(sweeps):
     return steps["largest"], steps["least"]
 
 
+def trk_step_mhz(low, high):
+    """Mean TRK step (MHz) from fresh starts at trk 0 and 63, whose start-up offsets nearly cancel."""
+    if low["trk"] != 0 or high["trk"] != 63:
+        raise ValueError("the TRK step needs fresh starts at trk 0 and 63")
+    step = (high["f_tap_mhz"] - low["f_tap_mhz"]) / 63
+    if not step > 0:
+        raise ValueError("trk does not raise the frequency")
+    return step
+
+
 def main():
     folder = spicerun.workdir()
-    pvt, measured, _ = find_band(folder / "band")
-    largest, least = acq_steps(dco.stepped_sweeps(folder, pvt, banks=("acq",), workers=WORKERS)["acq"])
+    pvt, measured, model = find_band(folder / "band")
+    fixed = (pvt, *MIDDLE)
+
+    # ACQ codes stepped while the ring runs, and the TRK step that their departure from fresh starts
+    # is counted in
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        ends = pool.submit(dco.measure, [(pvt, MIDDLE[0], 0), (pvt, MIDDLE[0], 63)], folder, "trk_ends", skip=1,
+                           periods=3, model=model, workers=1, maxstep=dco.LOOP_STEP)
+        sweeps, running, fresh = dco.bank_comparison("acq", 5, fixed, folder, pool)
+        step = trk_step_mhz(*ends.result())
+    largest, least = acq_steps(sweeps)
+    worst, code, _ = dco.running_fresh({"acq": running}, {"acq": fresh}, step)
     dco.print_figures({"band_pvt": pvt, "f_middle_mhz": measured[pvt], "acq_step_mhz": largest,
-                       "acq_step_min_mhz": least})
+                       "acq_step_min_mhz": least, "trk_step_khz": step * 1e3, "running_fresh_trk_steps": worst,
+                       "running_fresh_code": code})
 
 
 if __name__ == "__main__":

@@ -1,5 +1,4 @@
 import csv
-import random
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -36,24 +35,20 @@ READ_WINDOW = 7.5e-9
 
 # A ring started from the operating point runs up to 5 TRK steps slow at first, and the plates of off PVT
 # units take over 100 ns at ss_1v14_125c to come within a tenth of a step of their level. Every stepped
-# run therefore holds its first code LEAD before it steps, and every fresh start runs FRESH_AT and is
-# read over FRESH_PERIODS whole periods before its end.
+# run therefore holds its first code LEAD before it steps, and that first reading serves as a settled
+# fresh start of its code.
 LEAD = 200e-9
-FRESH_AT = 200e-9
-FRESH_PERIODS = 10
-FRESH_WINDOW = 25e-9
 
 # a PVT move is read from the third reference cycle after it, as the sequencer counts
 PVT_HOLD = 80e-9
 PVT_READ_AFTER = 58e-9
 PVT_CARRY = (15, 16)
 
-# Fresh starts are run at both sides of the carries into the two top bits, where the most units switch,
-# and at a seeded sample of other codes, since a settled fresh start costs ten held codes. The ends
-# take the leads of the sweeps that start there.
-FRESH_CARRIES = {"trk": (16, 32), "acq": (8, 16)}
-FRESH_SAMPLE = 1
-FRESH_SEED = 21
+# Running codes are held to settled fresh starts at both ends of a bank, from the leads of the sweeps
+# that start there, and at both sides of its top carry, where the most units switch, from two runs that
+# each settle on one side and cross the carry and back. A settled fresh start costs ten held codes, so no
+# other code gets one.
+TOP_CARRY = {"trk": 32, "acq": 16}
 
 
 # measurement
@@ -180,7 +175,9 @@ def running_fresh(stepped, fresh, step):
     """Largest |stepped - fresh| over every code with a fresh start, in units of step, with its code
     and bank.
 
-    stepped maps a bank name to its sweeps and fresh maps it to its fresh starts, all {code: MHz}."""
+    stepped maps a bank name to its readings of codes reached while the ring runs, each a {code: MHz}
+    map that need not hold every code, and fresh maps it to its fresh starts, {code: MHz}. Every fresh
+    start must be compared at least once."""
     if not step > 0:
         raise ValueError(f"step {step} is not positive")
     worst = None
@@ -188,10 +185,11 @@ def running_fresh(stepped, fresh, step):
         if not fresh[bank]:
             raise ValueError(f"no fresh start in bank {bank}")
         for code, value in sorted(fresh[bank].items()):
-            for sweep in stepped[bank]:
-                if code not in sweep:
-                    raise ValueError(f"{bank} code {code} has a fresh start but no stepped reading")
-                offset = abs(sweep[code] - value) / step
+            readings = [sweep[code] for sweep in stepped[bank] if code in sweep]
+            if not readings:
+                raise ValueError(f"{bank} code {code} has a fresh start but no stepped reading")
+            for reading in readings:
+                offset = abs(reading - value) / step
                 if not np.isfinite(offset):
                     raise ValueError(f"{bank} code {code} is not a number")
                 if worst is None or offset > worst[0]:
@@ -199,18 +197,6 @@ def running_fresh(stepped, fresh, step):
     if worst is None:
         raise ValueError("no fresh start")
     return worst
-
-
-def fresh_codes(width, carries, sample, seed=FRESH_SEED):
-    """Codes of a bank that get a fresh start of their own: both sides of each carry (the code it
-    reaches), and a seeded sample of `sample` others that are not the ends."""
-    top = 2 ** width - 1
-    if any(not 0 < carry <= top for carry in carries):
-        raise ValueError(f"carries {carries} lie outside codes 1 to {top}")
-    chosen = {code for carry in carries for code in (carry - 1, carry)}
-    others = sorted(set(range(1, top)) - chosen)
-    chosen |= set(random.Random(seed).sample(others, sample))
-    return sorted(chosen)
 
 
 def bank_capacitance(netlist, prefix):
@@ -548,57 +534,51 @@ def stepped_sweep(folder, tag, bank, order, fixed):
             for (_, codes), reading in zip(changes, readings)]
 
 
-def stepped_sweeps(folder, pvt, banks=("trk", "acq"), workers=WORKERS, directions=("up", "down")):
-    """Sweeps of each bank in the band, TRK at acq 16 and ACQ at trk 32, up and down unless told, as
-    {bank: (sweep, ...)} lists of rows in the order of directions."""
-    sweeps = {"trk": TRK_CODES, "acq": ACQ_CODES}
-    orders = {"up": lambda codes: codes, "down": lambda codes: codes[::-1]}
-    jobs = [(bank, direction, orders[direction](sweeps[bank])) for bank in banks for direction in directions]
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(stepped_sweep, folder, f"{bank}_{direction}", bank, order, (pvt, *MIDDLE))
-                   for bank, direction, order in jobs]
-        rows = [future.result() for future in futures]
-    result = {}
-    for (bank, direction, _), sweep in zip(jobs, rows):
-        result.setdefault(bank, {})[direction] = sorted(sweep, key=lambda row: row[bank])
-    return {bank: tuple(value[direction] for direction in directions) for bank, value in result.items()}
+def carry_runs(folder, bank, carry, fixed):
+    """Two runs about a carry of a bank, each settled LEAD on one side, then across the carry and back a
+    code each HOLD. Returns the settled reading of each side ({code: MHz}) and the readings of codes
+    reached while the ring runs, as a list of {code: MHz}."""
+    settled, reached = {}, []
+    for first, second in ((carry - 1, carry), (carry, carry - 1)):
+        changes, tstop = sweep_changes(bank, (first, second, first), fixed)
+        ends = [time for time, _ in changes[1:]] + [tstop]
+        readings = run_stepped(folder, f"{bank}_carry_{first}", changes, [(end - READ_WINDOW, end) for end in ends],
+                               tstop)
+        settled[first] = readings[0]["f_tap_mhz"]
+        reached += [{second: readings[1]["f_tap_mhz"]}, {first: readings[2]["f_tap_mhz"]}]
+    return settled, reached
 
 
-def table_rows(bank, *sweeps):
-    """Rows of a bank for dco_points.csv, each the mean of the sweeps' readings of a code."""
-    if not sweeps:
-        raise ValueError(f"no {bank} sweep")
-    if any([row[bank] for row in sweep] != [row[bank] for row in sweeps[0]] for sweep in sweeps):
-        raise ValueError(f"the {bank} sweeps hold different codes")
-    rows = []
-    for readings in zip(*sweeps):
-        first = readings[0]
-        row = {"run": bank, "pvt": first["pvt"], "acq": first["acq"], "trk": first["trk"]}
-        for name in ("f_mhz", "f_tap_mhz", "duty_pct", "power_mw"):
-            row[name] = float(np.mean([reading[name] for reading in readings]))
-        rows.append(row)
-    return rows
+def bank_comparison(bank, width, fixed, folder, pool):
+    """Up and down sweeps of a bank and the runs about its top carry, each a job of pool.
+
+    Returns the sweeps as (up, down) lists of rows, and the running readings and settled fresh starts
+    that running_fresh compares: the down sweep's reading of code 0 against the up sweep's lead, the up
+    sweep's of the top code against the down sweep's lead, and the sweeps' and carry runs' readings of
+    both sides of the top carry against the carry runs' leads."""
+    top = 2 ** width - 1
+    codes = tuple(range(top + 1))
+    up = pool.submit(stepped_sweep, folder, f"{bank}_up", bank, codes, fixed)
+    down = pool.submit(stepped_sweep, folder, f"{bank}_down", bank, codes[::-1], fixed)
+    carry = pool.submit(carry_runs, folder, bank, TOP_CARRY[bank], fixed)
+    up, down = (sorted(sweep.result(), key=lambda row: row[bank]) for sweep in (up, down))
+    settled, reached = carry.result()
+    up_map, down_map = ({row[bank]: row["f_tap_mhz"] for row in sweep} for sweep in (up, down))
+    fresh = {0: up_map[0], top: down_map[top], **settled}
+    running = [{code: value for code, value in up_map.items() if code != 0},
+               {code: value for code, value in down_map.items() if code != top}] + reached
+    return (up, down), running, fresh
 
 
 def pvt_move(folder, acq=MIDDLE[0], trk=MIDDLE[1]):
-    """Tap frequency (MHz) after pvt moves across its largest carry and back, each held PVT_HOLD and read
-    over the first periods from PVT_READ_AFTER, as {pvt: MHz}; and the lower code's reading at the
-    end of the lead, a settled fresh start."""
+    """Tap frequency (MHz) of the lower side of pvt's largest carry, settled LEAD from a fresh start, and
+    again once pvt has moved across the carry and back, each move held PVT_HOLD and read over the first
+    periods from PVT_READ_AFTER."""
     low, high = PVT_CARRY
     changes = [(0.0, (low, acq, trk)), (LEAD, (high, acq, trk)), (LEAD + PVT_HOLD, (low, acq, trk))]
-    lead = (LEAD - FRESH_WINDOW, LEAD)
-    windows = [(time + PVT_READ_AFTER, time + PVT_HOLD) for time, _ in changes[1:]]
-    settled, *readings = run_stepped(folder, "pvt_move", changes, [lead] + windows, LEAD + 2 * PVT_HOLD,
-                                     last=False)
-    return ({codes[0]: reading["f_tap_mhz"] for (_, codes), reading in zip(changes[1:], readings)},
-            settled["f_tap_mhz"])
-
-
-def fresh_start(folder, tag, codes):
-    """A ring started at codes from the operating point, read over FRESH_PERIODS before FRESH_AT."""
-    (reading,) = run_stepped(folder, tag, [(0.0, codes)], [(FRESH_AT - FRESH_WINDOW, FRESH_AT)], FRESH_AT,
-                             periods=FRESH_PERIODS)
-    return {"run": tag, "pvt": codes[0], "acq": codes[1], "trk": codes[2], **reading}
+    windows = [(LEAD - READ_WINDOW, LEAD)] + [(time + PVT_READ_AFTER, time + PVT_HOLD) for time, _ in changes[1:]]
+    settled, _, back = run_stepped(folder, "pvt_move", changes, windows, LEAD + 2 * PVT_HOLD, last=False)
+    return settled["f_tap_mhz"], back["f_tap_mhz"]
 
 
 def calibrate(folder, levels=LEVELS):
@@ -634,74 +614,40 @@ def sweep_band(bands):
                                                  abs((bands[p][0] + bands[p][1]) / 2 - TARGET_MHZ)))
 
 
-def table_points(folder, workers=WORKERS, directions=("up", "down")):
+def table_points(folder, workers=WORKERS):
     """Calibration, band-end, ACQ and TRK runs of the corner, as the rows of dco_points.csv.
 
-    The ACQ and TRK rows are the codes stepped while the ring runs, each the mean of the sweeps in the
-    given directions. Their f_mhz, duty_pct and power_mw come from the same reading windows as f_tap_mhz."""
+    The ACQ and TRK runs are fresh starts of every code, read from the second tap period on. The ring is
+    still speeding up then (up to 5 TRK steps below its settled frequency, nearly alike at every code),
+    so the table holds the steps and the bands, and the loop bench takes its presets from runs in place."""
     low, high, model = calibrate(folder)
     band_runs, bands = band_ends(folder, model, workers=workers)
     pvt = sweep_band(bands)
-    stepped = stepped_sweeps(folder, pvt, workers=workers, directions=directions)
-    acq_runs = table_rows("acq", *stepped["acq"])
-    trk_runs = table_rows("trk", *stepped["trk"])
+
+    # every code of both banks
+    # Over two periods the tap's timing noise is about 1 % of an ACQ step. TRK takes three, which
+    # keeps it near 0.05 of a step rms, because the spread is the worst of 63 steps.
+    acq_runs = measure([(pvt, code, 32) for code in ACQ_CODES], folder, "acq", skip=1, periods=2, model=model,
+                       workers=workers, maxstep=LOOP_STEP)
+    trk_runs = measure([(pvt, 16, code) for code in TRK_CODES], folder, "trk", skip=1, periods=3, model=model,
+                       workers=workers, maxstep=LOOP_STEP)
     return {"points": [low, high] + band_runs + acq_runs + trk_runs, "bands": bands, "pvt": pvt,
-            "acq": acq_runs, "trk": trk_runs, "stepped": stepped, "model": model}
+            "acq": acq_runs, "trk": trk_runs}
 
 
-def fresh_starts(folder, pvt, workers=WORKERS):
-    """Settled fresh starts at the codes that the running-versus-fresh comparison needs, with the PVT
-    move beside them.
-
-    Returns the fresh starts as {bank: {code: tap MHz}}, the fresh run at the middle codes, and the PVT
-    move and the settled readings at its codes as {pvt: tap MHz}."""
-    low, high = PVT_CARRY
-    wanted = {"trk": {code: (pvt, MIDDLE[0], code) for code in fresh_codes(6, FRESH_CARRIES["trk"], FRESH_SAMPLE)},
-              "acq": {code: (pvt, code, MIDDLE[1]) for code in fresh_codes(5, FRESH_CARRIES["acq"], FRESH_SAMPLE)}}
-    unique = list(dict.fromkeys([(pvt, *MIDDLE), (high, *MIDDLE)]
-                                + [codes for group in wanted.values() for codes in group.values()]))
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        moved = pool.submit(pvt_move, folder)
-        runs = [pool.submit(fresh_start, folder, f"fresh{index}", codes) for index, codes in enumerate(unique)]
-        found = dict(zip(unique, (run.result() for run in runs)))
-        moved, settled_low = moved.result()
-    tap = {bank: {code: found[codes]["f_tap_mhz"] for code, codes in group.items()}
-           for bank, group in wanted.items()}
-    pvt_settled = {low: settled_low, high: found[(high, *MIDDLE)]["f_tap_mhz"]}
-    return tap, found[(pvt, *MIDDLE)], moved, pvt_settled
-
-
-def with_leads(fresh, stepped):
-    """The fresh starts with each sweep's first code added, read at the end of its lead, which is a
-    settled fresh start of that code; stepped maps each bank to its sweeps as ({code: MHz}, first code)."""
-    merged = {bank: dict(codes) for bank, codes in fresh.items()}
-    for bank, sweeps in stepped.items():
-        for sweep, first in sweeps:
-            merged.setdefault(bank, {})[first] = sweep[first]
-    return merged
-
-
-def stepped_figures(stepped, fresh, moved, pvt_fresh):
-    """Step figures of the stepped sweeps and their departure from fresh starts.
-
-    stepped maps each bank to its up and down sweeps and fresh to its fresh starts, and moved and
-    pvt_fresh hold the PVT move and the fresh starts at its codes, all {code: tap MHz}."""
-    acq = sweep_steps(stepped["acq"], spread=False)
-    trk = sweep_steps(stepped["trk"])
-    worst, code, bank = running_fresh(stepped, fresh, trk["mean"])
-    if not moved or set(moved) != set(pvt_fresh):
-        raise ValueError("the PVT move and its fresh starts hold different codes")
-    pvt_worst = max(abs(moved[pvt] - pvt_fresh[pvt]) for pvt in moved) / trk["mean"]
+def stepped_figures(sweeps, running, fresh, pvt_settled, pvt_back):
+    """TRK step figures of the stepped sweeps (up, down; each {code: MHz}), the departure of running TRK
+    codes from settled fresh starts, and that of pvt after a move and back, all in mean TRK steps."""
+    trk = sweep_steps(sweeps)
+    worst, code, _ = running_fresh({"trk": running}, {"trk": fresh}, trk["mean"])
     return {
-        "acq_step_mhz": acq["largest"],
-        "acq_step_min_mhz": acq["least"],
         "trk_step_khz": trk["largest"] * 1e3,
         "trk_step_min_khz": trk["least"] * 1e3,
         "trk_step_spread_lsb": trk["spread"],
         "running_fresh_trk_steps": worst,
         "running_fresh_code": code,
-        "running_fresh_bank": ("trk", "acq").index(bank),
-        "pvt_running_fresh_trk_steps": pvt_worst,
+        "pvt_running_fresh_trk_steps": abs(pvt_back - pvt_settled) / trk["mean"],
+        "trk_mean_khz": trk["mean"] * 1e3,
     }
 
 
@@ -710,16 +656,17 @@ def main():
     runs = table_points(folder)
     points, bands, pvt = runs["points"], runs["bands"], runs["pvt"]
     bottom = {code: band[0] for code, band in enumerate(bands)}
+    acq_max, acq_min = largest_step({r["acq"]: r["f_tap_mhz"] for r in runs["acq"]})
+    nominal = [r for r in runs["trk"] if r["trk"] == 32][0]
 
-    # stepped sweeps against settled fresh starts; each sweep's first code counts as one
-    fresh, nominal, moved, pvt_fresh = fresh_starts(folder, pvt)
-    stepped = {bank: [({row[bank]: row["f_tap_mhz"] for row in sweep}, first)
-                      for sweep, first in zip(runs["stepped"][bank], (0, 2 ** width - 1))]
-               for bank, width in (("acq", 5), ("trk", 6))}
-    fresh = with_leads(fresh, stepped)
-    steps = stepped_figures({bank: [sweep for sweep, _ in sweeps] for bank, sweeps in stepped.items()},
-                            fresh, moved, pvt_fresh)
-    trk_table = {row["trk"]: row["f_tap_mhz"] for row in runs["trk"]}
+    # TRK codes stepped while the ring runs against settled fresh starts, and a PVT move
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        moved = pool.submit(pvt_move, folder)
+        sweeps, running, fresh = bank_comparison("trk", 6, (pvt, *MIDDLE), folder, pool)
+        pvt_settled, pvt_back = moved.result()
+    maps = [{row["trk"]: row["f_tap_mhz"] for row in sweep} for sweep in sweeps]
+    steps = stepped_figures(maps, running, fresh, pvt_settled, pvt_back)
+    stepped_table = {code: float(np.mean([sweep[code] for sweep in maps])) for code in TRK_CODES}
 
     # ring capacitance from the drawn PVT bank and its frequency ratio, 1/f taken linear in C
     drawn = bank_capacitance(Path(spicerun.signoff_env("SIGNOFF_NETLIST")).read_text(), "xcpvt")
@@ -730,14 +677,15 @@ def main():
         writer.writeheader()
         writer.writerows(points)
 
-    ends = [run for run in points if run["run"] in ("cal", "band")]
     figures = {
-        "fmin_mhz": min(run["f_mhz"] for run in ends),
-        "fmax_mhz": max(run["f_mhz"] for run in ends),
+        "fmin_mhz": min(run["f_mhz"] for run in points),
+        "fmax_mhz": max(run["f_mhz"] for run in points),
         "band_overlap_pct": band_overlap(bands),
         "band_pvt": pvt,
+        "acq_step_mhz": acq_max,
+        "acq_step_min_mhz": acq_min,
         **steps,
-        "trk_range_acq_steps": (trk_table[63] - trk_table[0]) / steps["acq_step_mhz"],
+        "trk_range_acq_steps": (stepped_table[63] - stepped_table[0]) / acq_max,
         "ring_cap_pf": ring_cap,
         "f_nominal_mhz": nominal["f_mhz"],
         "power_mw": nominal["power_mw"],

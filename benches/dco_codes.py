@@ -88,16 +88,29 @@ def find_codes(target_mhz=596.875, folder=None, max_runs=12, workers=2):
 
     # trk table and gain at the chosen pvt and acq, trk 32 included
     table = dict(zip(TRK_LIST, search.measure([(pvt, acq, code) for code in TRK_LIST])))
+    trk = int(min(max(round(32 + (target_mhz - table[32]) / trk_gain(table)), 0), 63))
+
+    # The fresh starts read the ring while it is still speeding up, so the code found and the table are
+    # taken again on a running ring: settled at the code for LEAD, then stepped through the table's codes.
+    changes, tstop = dco.sweep_changes("trk", (trk, *TRK_LIST), (pvt, acq, trk))
+    ends = [time for time, _ in changes[1:]] + [tstop]
+    readings = dco.run_stepped(search.folder, "codes_running", changes,
+                               [(end - dco.READ_WINDOW, end) for end in ends], tstop)
+    f_mhz = readings[0]["f_tap_mhz"]
+    table = {code: reading["f_tap_mhz"] for code, reading in zip(TRK_LIST, readings[1:])}
+
+    return {"pvt": pvt, "acq": acq, "trk": trk, "f_mhz": float(f_mhz),
+            "trk_gain_khz": trk_gain(table) * 1e3, "runs": search.runs,
+            "trk_table_mhz": {code: float(value) for code, value in table.items()}}
+
+
+def trk_gain(table):
+    """TRK gain (MHz a code) fitted at trk 16, 32 and 48 of a {trk: MHz} table."""
     codes = np.array([16, 32, 48])
     gain_mhz = float(np.polyfit(codes, [table[c] for c in codes], 1)[0])
     if gain_mhz <= 0:
         raise spicerun.SimulationError("trk does not raise the frequency")
-    trk = int(min(max(round(32 + (target_mhz - table[32]) / gain_mhz), 0), 63))
-    (f_mhz,) = search.measure([(pvt, acq, trk)])
-
-    return {"pvt": pvt, "acq": acq, "trk": trk, "f_mhz": float(f_mhz),
-            "trk_gain_khz": gain_mhz * 1e3, "runs": search.runs,
-            "trk_table_mhz": {code: float(value) for code, value in table.items()}}
+    return gain_mhz
 
 
 if __name__ == "__main__":

@@ -80,8 +80,7 @@ def cpu_seconds():
 def measure_tables(folder, corner):
     """Corner table from the dco runs and the tdc trim and window decks, three ngspice processes at most."""
     with ThreadPoolExecutor(2) as pool:
-        # one upward sweep a bank; the dco bench holds the sweeps up and down to fresh starts
-        dco_job = pool.submit(dco.table_points, folder / "dco", workers=2, directions=("up",))
+        dco_job = pool.submit(dco.table_points, folder / "dco", workers=2)
         tdc_job = pool.submit(tdc.trim_codes, folder / "tdc", workers=1, smp=True)
         runs, timing = dco_job.result(), tdc_job.result()
     codes = {code: (value["step"], value["window"]) for code, value in timing.items()}

@@ -97,9 +97,26 @@ def test_acq_bench_prints_the_stepped_figures(monkeypatch, capsys, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(acq, "find_band", lambda folder: (21, {21: 600.5}, (0.001, 1.0)))
     sweeps = (acq_sweep(), acq_sweep({code: -1.5 for code in range(16, 32)}))
-    monkeypatch.setattr(acq.dco, "stepped_sweeps", lambda folder, pvt, banks, workers: {"acq": sweeps})
+    # acq 16 reached while running reads 45 kHz above its settled fresh start, 0.3 of a 150 kHz TRK step
+    running = [{16: 580.0 + 1.2 * 16 + 0.045}, {15: 580.0 + 1.2 * 15}]
+    fresh = {15: 580.0 + 1.2 * 15, 16: 580.0 + 1.2 * 16}
+    monkeypatch.setattr(acq.dco, "bank_comparison", lambda bank, width, fixed, folder, pool: (sweeps, running, fresh))
+    ends = [{"pvt": 21, "acq": 16, "trk": 0, "f_tap_mhz": 595.0}, {"pvt": 21, "acq": 16, "trk": 63, "f_tap_mhz": 604.45}]
+    monkeypatch.setattr(acq.dco, "measure", lambda *args, **options: ends)
     acq.main()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["acq_step_min_mhz"]) == pytest.approx(-0.3)
     assert float(printed["acq_step_mhz"]) == pytest.approx(1.2)
+    assert float(printed["trk_step_khz"]) == pytest.approx(150.0)
+    assert float(printed["running_fresh_trk_steps"]) == pytest.approx(0.3)
+    assert int(printed["running_fresh_code"]) == 16
     assert int(printed["band_pvt"]) == 21 and np.isclose(float(printed["f_middle_mhz"]), 600.5)
+
+
+def test_trk_step_from_the_ends_refuses_wrong_codes_and_a_fall():
+    low = {"trk": 0, "f_tap_mhz": 595.0}
+    assert acq.trk_step_mhz(low, {"trk": 63, "f_tap_mhz": 604.45}) == pytest.approx(0.15)
+    with pytest.raises(ValueError):
+        acq.trk_step_mhz({"trk": 63, "f_tap_mhz": 604.45}, low)
+    with pytest.raises(ValueError):
+        acq.trk_step_mhz(low, {"trk": 63, "f_tap_mhz": 594.0})

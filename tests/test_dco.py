@@ -1,5 +1,6 @@
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -251,50 +252,60 @@ def linear_bank(codes, first, step, offsets=None):
     return {code: first + step * code + (offsets or {}).get(code, 0.0) for code in codes}
 
 
-def known_table(trk_offsets=(None, None), acq_offsets=(None, None)):
-    stepped = {"trk": [linear_bank(dco.TRK_CODES, 595.0, 0.15, offsets) for offsets in trk_offsets],
-               "acq": [linear_bank(dco.ACQ_CODES, 580.0, 1.2, offsets) for offsets in acq_offsets]}
-    fresh = {"trk": linear_bank(dco.fresh_codes(6, (16, 32), 1) + [0, 63], 595.0, 0.15),
-             "acq": linear_bank(dco.fresh_codes(5, (8, 16), 1) + [0, 31], 580.0, 1.2)}
-    return stepped, fresh
+def known_table(trk_offsets=(None, None)):
+    sweeps = [linear_bank(dco.TRK_CODES, 595.0, 0.15, offsets) for offsets in trk_offsets]
+    fresh = linear_bank((0, 31, 32, 63), 595.0, 0.15)
+    return sweeps, fresh
 
 
 def test_stepped_figures_of_a_known_table():
-    stepped, fresh = known_table()
-    figures = dco.stepped_figures(stepped, fresh, {15: 462.0, 16: 483.0}, {15: 462.0, 16: 483.0})
+    sweeps, fresh = known_table()
+    figures = dco.stepped_figures(sweeps, sweeps, fresh, 462.0, 462.0)
     assert figures["trk_step_khz"] == pytest.approx(150.0)
     assert figures["trk_step_min_khz"] == pytest.approx(150.0)
+    assert figures["trk_mean_khz"] == pytest.approx(150.0)
     assert figures["trk_step_spread_lsb"] == pytest.approx(0.0, abs=1e-9)
-    assert figures["acq_step_mhz"] == pytest.approx(1.2)
-    assert figures["acq_step_min_mhz"] == pytest.approx(1.2)
     assert figures["running_fresh_trk_steps"] == pytest.approx(0.0, abs=1e-9)
     assert figures["pvt_running_fresh_trk_steps"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_a_history_offset_fails_the_running_fresh_figure():
-    # trk 16 and 32 read 60 and 30 kHz high going up, as a floating plate would leave them
-    stepped, fresh = known_table(trk_offsets=({16: 0.06, 32: 0.03}, None))
-    moved = {15: 462.0 + 0.045, 16: 483.0}
-    figures = dco.stepped_figures(stepped, fresh, moved, {15: 462.0, 16: 483.0})
-    assert figures["running_fresh_trk_steps"] == pytest.approx(0.4)
+    # trk 32 and 63 read 60 and 30 kHz high going up, as a floating plate would leave them
+    sweeps, fresh = known_table(trk_offsets=({32: 0.06, 63: 0.03}, None))
+    figures = dco.stepped_figures(sweeps, sweeps, fresh, 462.0, 462.045)
+    assert figures["running_fresh_trk_steps"] == pytest.approx(0.4, rel=0.01)
     assert figures["running_fresh_trk_steps"] > 0.25
-    assert (figures["running_fresh_code"], figures["running_fresh_bank"]) == (16, 0)
-    assert figures["pvt_running_fresh_trk_steps"] == pytest.approx(0.3)
-    # the up sweep's steps about trk 16 are 1.4 and 0.6 of the mean
-    assert figures["trk_step_spread_lsb"] == pytest.approx(0.4)
+    assert figures["running_fresh_code"] == 32
+    assert figures["pvt_running_fresh_trk_steps"] == pytest.approx(0.3, rel=0.01)
+    # the up sweep's steps about trk 32 are 1.4 and 0.6 of the mean
+    assert figures["trk_step_spread_lsb"] == pytest.approx(0.4, rel=0.02)
     assert figures["trk_step_khz"] == pytest.approx(210.0)
     assert figures["trk_step_min_khz"] == pytest.approx(90.0)
 
 
 @pytest.mark.parametrize("swap", [False, True])
 def test_running_fresh_picks_the_worst_in_either_order(swap):
-    # 0.4 TRK steps below fresh at trk 15 going up, and 0.6 at acq 16 going down, then the sizes swapped
+    # 0.4 TRK steps below fresh at trk 31 going up, and 0.6 at trk 32 going down, then the sizes swapped
     small, large = (-0.06, -0.09) if not swap else (-0.09, -0.06)
-    stepped, fresh = known_table(trk_offsets=({15: small}, None), acq_offsets=(None, {16: large}))
-    worst = dco.running_fresh(stepped, fresh, 0.15)
-    assert worst == pytest.approx((0.6, 16, "acq") if not swap else (0.6, 15, "trk"))
-    reversed_sweeps = {bank: sweeps[::-1] for bank, sweeps in stepped.items()}
-    assert dco.running_fresh(reversed_sweeps, fresh, 0.15) == pytest.approx(worst)
+    sweeps, fresh = known_table(trk_offsets=({31: small}, {32: large}))
+    worst = dco.running_fresh({"trk": sweeps}, {"trk": fresh}, 0.15)
+    assert worst == pytest.approx((0.6, 32, "trk") if not swap else (0.6, 31, "trk"))
+    assert dco.running_fresh({"trk": sweeps[::-1]}, {"trk": fresh}, 0.15) == pytest.approx(worst)
+
+
+def test_running_fresh_reads_partial_maps_and_refuses_gaps_and_garbage():
+    sweeps, fresh = known_table()
+    # a carry run's reading holds one code only
+    partial = [{32: fresh[32] + 0.03}, {0: fresh[0]}, {31: fresh[31]}, {63: fresh[63]}]
+    assert dco.running_fresh({"trk": partial}, {"trk": fresh}, 0.15) == pytest.approx((0.2, 32, "trk"))
+    with pytest.raises(ValueError):
+        dco.running_fresh({"trk": sweeps}, {"trk": fresh}, 0.0)
+    with pytest.raises(ValueError):
+        dco.running_fresh({"trk": [{0: 595.0}]}, {"trk": fresh}, 0.15)
+    with pytest.raises(ValueError):
+        dco.running_fresh({"trk": sweeps}, {"trk": {**fresh, 32: float("nan")}}, 0.15)
+    with pytest.raises(ValueError):
+        dco.running_fresh({"trk": sweeps}, {"trk": {}}, 0.15)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -311,32 +322,6 @@ def test_sweep_steps_takes_the_worst_direction_in_either_order(order):
     assert dco.sweep_steps([even, even])["spread"] == pytest.approx(0.0, abs=1e-9)
 
 
-def test_running_fresh_refuses_gaps_and_garbage():
-    stepped, fresh = known_table()
-    with pytest.raises(ValueError):
-        dco.running_fresh(stepped, fresh, 0.0)
-    with pytest.raises(ValueError):
-        dco.running_fresh({"trk": [{0: 595.0}], "acq": stepped["acq"]}, fresh, 0.15)
-    with pytest.raises(ValueError):
-        dco.running_fresh(stepped, {**fresh, "trk": {**fresh["trk"], 16: float("nan")}}, 0.15)
-    with pytest.raises(ValueError):
-        dco.running_fresh(stepped, {**fresh, "acq": {}}, 0.15)
-    with pytest.raises(ValueError):
-        dco.stepped_figures(stepped, fresh, {15: 462.0}, {15: 462.0, 16: 483.0})
-
-
-def test_fresh_codes_hold_both_sides_of_the_carries_and_a_seeded_sample():
-    trk = dco.fresh_codes(6, (16, 32), 1)
-    assert {15, 16, 31, 32} <= set(trk) and len(trk) == 5 and not {0, 63} & set(trk)
-    acq = dco.fresh_codes(5, (8, 16), 1)
-    assert {7, 8, 15, 16} <= set(acq) and len(acq) == 5 and 0 < min(acq) and max(acq) < 31
-    assert dco.fresh_codes(6, (16, 32), 1) == trk
-    with pytest.raises(ValueError):
-        dco.fresh_codes(5, (32,), 1)
-    with pytest.raises(ValueError):
-        dco.fresh_codes(5, (0,), 1)
-
-
 def test_a_sweep_holds_its_first_code_for_the_lead():
     changes, stop = dco.sweep_changes("trk", (0, 1, 2), (21, 16, 32))
     assert [time for time, _ in changes] == pytest.approx([0.0, dco.LEAD, dco.LEAD + dco.HOLD])
@@ -346,28 +331,24 @@ def test_a_sweep_holds_its_first_code_for_the_lead():
     assert [codes for _, codes in changes] == [(21, 31, 32), (21, 30, 32)]
 
 
-def test_each_sweep_lead_counts_as_a_fresh_start_of_its_first_code():
-    up = ({0: 595.0, 1: 595.2}, 0)
-    down = ({0: 595.1, 1: 595.3}, 1)
-    fresh = dco.with_leads({"trk": {5: 596.0}}, {"trk": [up, down]})
-    assert fresh == {"trk": {5: 596.0, 0: 595.0, 1: 595.3}}
+def test_bank_comparison_holds_each_running_code_to_its_settled_fresh_start(monkeypatch):
+    def sweep(folder, tag, bank, order, fixed):
+        # the sweep's first code reads at its lead, the others 30 kHz high, as if stepped
+        return [{"trk": code, "f_tap_mhz": 595.0 + 0.15 * code + (0.0 if index == 0 else 0.03)}
+                for index, code in enumerate(order)]
 
+    def carry(folder, bank, top, fixed):
+        return {31: 595.0 + 0.15 * 31, 32: 595.0 + 0.15 * 32}, [{32: 595.0 + 0.15 * 32 - 0.06}]
 
-def test_table_rows_are_the_mean_of_up_and_down():
-    def row(trk, f_tap):
-        return {"run": "trk_up", "pvt": 21, "acq": 16, "trk": trk, "f_mhz": f_tap + 0.1, "f_tap_mhz": f_tap,
-                "duty_pct": 50.0, "power_mw": 2.7}
-
-    up, down = [row(0, 600.0), row(1, 600.2)], [row(0, 600.1), row(1, 600.2)]
-    rows = dco.table_rows("trk", up, down)
-    assert dco.table_rows("trk", up)[0]["f_tap_mhz"] == pytest.approx(600.0)
-    assert [r["run"] for r in rows] == ["trk", "trk"]
-    assert [r["f_tap_mhz"] for r in rows] == pytest.approx([600.05, 600.2])
-    assert rows[0]["f_mhz"] == pytest.approx(600.15) and rows[0]["power_mw"] == pytest.approx(2.7)
-    with pytest.raises(ValueError):
-        dco.table_rows("trk", up, down[:1])
-    with pytest.raises(ValueError):
-        dco.table_rows("trk")
+    monkeypatch.setattr(dco, "stepped_sweep", sweep)
+    monkeypatch.setattr(dco, "carry_runs", carry)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        sweeps, running, fresh = dco.bank_comparison("trk", 6, (21, 16, 32), None, pool)
+    assert [row["trk"] for row in sweeps[0]] == list(range(64)) == [row["trk"] for row in sweeps[1]]
+    assert fresh == pytest.approx({0: 595.0, 63: 595.0 + 0.15 * 63, 31: 595.0 + 0.15 * 31, 32: 595.0 + 0.15 * 32})
+    # the up sweep's lead is no running reading of code 0, nor the down sweep's of code 63
+    assert 0 not in running[0] and 63 not in running[1]
+    assert dco.running_fresh({"trk": running}, {"trk": fresh}, 0.15) == pytest.approx((0.4, 32, "trk"))
 
 
 def test_code_bits_step_through_100_ohm_with_50_ps_edges(monkeypatch):
@@ -439,3 +420,27 @@ def test_a_stepped_run_writes_only_its_windows(tmp_path, windows):
         assert reading["f_mhz"] == pytest.approx(1000.0, rel=1e-4)
         assert reading["power_mw"] == pytest.approx(1.44, rel=1e-3)
         assert reading["duty_pct"] == pytest.approx(40.0, abs=0.5)
+
+
+def test_code_search_takes_its_code_and_table_on_a_running_ring(monkeypatch, tmp_path):
+    def law(pvt, acq, trk):
+        return 300.0 + 12.0 * pvt + 1.2 * acq + 0.15 * trk
+
+    def fake_measure(codes_list, folder, tag, skip, periods, maxstep=None, **sizing):
+        # fresh starts read 0.8 MHz low, as a ring still speeding up does
+        return [{"pvt": p, "acq": a, "trk": t, "f_tap_mhz": law(p, a, t) - 0.8} for p, a, t in codes_list]
+
+    steps = []
+
+    def fake_stepped(folder, tag, changes, windows, tstop):
+        steps.append(changes)
+        return [{"f_tap_mhz": law(*codes)} for _, codes in changes]
+
+    monkeypatch.setattr(dco_codes.dco, "measure", fake_measure)
+    monkeypatch.setattr(dco_codes.dco, "run_stepped", fake_stepped)
+    found = dco_codes.find_codes(600.0, tmp_path)
+    assert found["f_mhz"] == pytest.approx(law(found["pvt"], found["acq"], found["trk"]))
+    assert found["trk_table_mhz"][32] == pytest.approx(law(found["pvt"], found["acq"], 32))
+    assert found["trk_gain_khz"] == pytest.approx(150.0)
+    (changes,) = steps
+    assert changes[0][1] == (found["pvt"], found["acq"], found["trk"]) and changes[1][0] == pytest.approx(dco.LEAD)
