@@ -240,15 +240,18 @@ def estimate_mhz(codes, model=(NOMINAL_TOP, 1.0)):
     return 1.0 / inverse
 
 
-def surroundings():
+def surroundings(settled=False):
     """Supplies, enable and loads of the DCO in every deck, the code sources excepted.
 
     vdd_dco enters through the package's 0.5 ohm with 100 pF of MIM, as in the loop, so the ring runs
-    at the supply that the package leaves. The loop's 1 nH is left out, because it rings for
-    nanoseconds after a fresh start and the fresh starts read the ring within a few ns."""
+    at the supply that the package leaves. A deck that reads the ring settled also has the package's
+    1 nH, which raised the ring at ff_1v26_m40c by 0.33 MHz, 3.4 TRK steps. The fresh starts leave it
+    out, because it rings for nanoseconds after the start and they read the ring within a few ns."""
+    package = ["lpkg_dco pad_dco bond_dco 1n", "rpkg_dco bond_dco vdd_dco 0.5"] if settled else \
+        ["rpkg_dco pad_dco vdd_dco 0.5"]
     return [
         "vdco pad_dco 0 {vdd}",
-        "rpkg_dco pad_dco vdd_dco 0.5",
+        *package,
         "xdecap_dco vdd_dco 0 cap_cmim w=25.8u l=25.8u m=100",
         "vdd vdd 0 {vdd}",
         "ven en_src 0 pulse(0 {vdd} 50p 50p 50p 1 2)",
@@ -417,7 +420,7 @@ def code_sources(changes):
 def stepped_deck(changes, tstop, windows, name):
     """One transient from the operating point whose codes step at the given (time, codes) changes
     while the ring runs, to a fixed stop, with the (start, stop) windows written to name."""
-    body = [*surroundings(), *code_sources(changes), ".control", *window_lines(tstop, windows, name),
+    body = [*surroundings(settled=True), *code_sources(changes), ".control", *window_lines(tstop, windows, name),
             "quit", ".endc", f".include {spicerun.STDCELLS}"]
     return "\n".join(body)
 

@@ -373,8 +373,9 @@ def test_decks_run_at_the_loop_step_on_the_package_supply(monkeypatch):
     assert not any(line.startswith("stop") for line in stepped)
     batch = dco.batch_deck([((21, 16, 0), 10e-9, dco.LOOP_STEP, "a.dat", (4, 200, 50, 2))]).splitlines()
     assert f"tran {step} 1e-08 0 {step}" in batch
+    assert "rpkg_dco pad_dco vdd_dco 0.5" in batch
+    assert "lpkg_dco pad_dco bond_dco 1n" in stepped and "rpkg_dco bond_dco vdd_dco 0.5" in stepped
     for deck in (stepped, batch):
-        assert "rpkg_dco pad_dco vdd_dco 0.5" in deck
         assert "xdecap_dco vdd_dco 0 cap_cmim w=25.8u l=25.8u m=100" in deck
         assert not any(line.startswith("vdco vdd_dco") for line in deck)
     with pytest.raises(ValueError):
