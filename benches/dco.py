@@ -39,9 +39,9 @@ READ_WINDOW = 7.5e-9
 # fresh start of its code.
 LEAD = 200e-9
 
-# a PVT move is read from the third reference cycle after it, as the sequencer counts
+# a PVT move is read from where the sequencer's count window starts summing, about 38 ns after it
 PVT_HOLD = 80e-9
-PVT_READ_AFTER = 58e-9
+PVT_READ_AFTER = 38e-9
 PVT_CARRY = (15, 16)
 
 # Running codes are held to settled fresh starts at both ends of a bank, from the leads of the sweeps
@@ -486,7 +486,7 @@ def read_windows(path, windows):
 def read_held(wave, start, stop, vdd, last=True, periods=READ_PERIODS):
     """Frequencies (MHz), duty and supply power (mW) from one window of a stepped run."""
     time, ckv, current, tap_p, tap_n = wave
-    tap = edges.crossings(time, tap_p - tap_n, 0.0, "rise")
+    tap = edges.crossings_cubic(time, tap_p - tap_n, 0.0, "rise")
     f_tap, begin, end = held_frequency(tap, start, stop, periods, last=last)
     rises = edges.crossings(time, ckv, vdd / 2, "rise")
     falls = edges.crossings(time, ckv, vdd / 2, "fall")

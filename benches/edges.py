@@ -32,6 +32,30 @@ def crossings(time, signal, level, edge="rise"):
     return time[starts] + share * (time[starts + 1] - time[starts])
 
 
+def crossings_cubic(time, signal, level, edge="rise"):
+    """Times at which signal crosses level on the given edge, from a cubic through the two samples on
+    either side of each crossing. At the loop deck's step a ring's tap is sampled about 50 times a
+    period, and a line between two samples leaves about 0.1 TRK step of rms noise on a frequency read
+    over 5 ns; the cubic leaves about a third of that. A crossing without two samples on each side, or
+    whose cubic has no root between its samples, is taken linearly."""
+    linear = crossings(time, signal, level, edge)
+    time, signal = _waveform(time, signal)
+    above = signal >= level if edge == "rise" else signal <= level
+    starts = np.flatnonzero(~above[:-1] & above[1:])
+    result = linear.copy()
+    for number, start in enumerate(starts):
+        if start < 1 or start + 3 > time.size:
+            continue
+        span = time[start + 1] - time[start]
+        local = (time[start - 1:start + 3] - time[start]) / span
+        roots = np.roots(np.polyfit(local, signal[start - 1:start + 3] - level, 3))
+        inside = [root.real for root in roots if abs(root.imag) < 1e-9 and -1e-9 <= root.real <= 1 + 1e-9]
+        if inside:
+            guess = (linear[number] - time[start]) / span
+            result[number] = time[start] + span * min(inside, key=lambda root: abs(root - guess))
+    return result
+
+
 def last_before(edges, moments):
     """For each moment, the latest edge at or before it (NaN where there is none)."""
     edges = np.asarray(edges, dtype=float)

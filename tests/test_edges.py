@@ -90,3 +90,28 @@ def test_bad_edge_and_short_lists_raise():
         edges.wrong_periods([1.0, 2.0], 0.0, 0.1, 0.0, 3.0)
     with pytest.raises(ValueError):
         edges.last_before([2.0, 1.0], [3.0])
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_cubic_crossings_of_a_coarse_sine(edge):
+    # 600 MHz sampled every 33.33 ps, 50 points a period, with an offset so that no sample sits on zero
+    period = 1 / 600e6
+    time = np.arange(0, 20e-9, period / 50) + 3.1e-12
+    signal = 0.6 * np.sin(2 * np.pi * time / period)
+    exact = np.arange(0 if edge == "rise" else 0.5, 20e-9 / period) * period
+    exact = exact[(exact > time[1]) & (exact < time[-3])]
+    cubic = edges.crossings_cubic(time, signal, 0.0, edge)
+    linear = edges.crossings(time, signal, 0.0, edge)
+    cubic, linear = (found[(found > time[1]) & (found < time[-3])] for found in (cubic, linear))
+    assert cubic.size == exact.size
+    assert np.max(np.abs(cubic - exact)) < 1e-3 * period / 50
+    assert np.max(np.abs(cubic - exact)) < np.max(np.abs(linear - exact)) / 10
+
+
+def test_cubic_crossings_fall_back_at_the_ends_and_refuse_garbage():
+    time = np.array([0.0, 1.0, 2.0])
+    assert edges.crossings_cubic(time, np.array([-1.0, 1.0, 2.0]), 0.0) == pytest.approx([0.5])
+    with pytest.raises(ValueError):
+        edges.crossings_cubic(time, np.array([-1.0, np.nan, 2.0]), 0.0)
+    with pytest.raises(ValueError):
+        edges.crossings_cubic(time[::-1], np.array([-1.0, 1.0, 2.0]), 0.0)
