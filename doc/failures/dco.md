@@ -1,6 +1,6 @@
 # DCO design failures
 
-dco_core is a four-stage pseudo-differential ring of starved inverters (16/10 µm at twice minimum length), with a cross-coupled inverter pair on each stage at 18 % and 14 % of the main devices. One always-on header and footer starve the ring lightly (68 mV and 15 mV near 600 MHz at tt). The PVT, ACQ and TRK banks are cap_cmim units whose bottom plate a pmos switch ties to vdd. The switch gate is the code bit itself, so a 1 opens the switch and removes the unit, and no inversion is needed in the cell. Each PVT plate also has a 0.15/1 µm nmos to vss with the same bit on its gate, which holds an off plate low so that the ring does not drift as the plate leaks. A TRK unit is two minimum cap_cmim in series, with the switch across the lower one. Bits 0 to 2 of each bank sit on seven different ring nodes (PVT on n2, then n0 and p1, then p0, n1, p2 and n; ACQ and TRK on p2, then p1 and n1, then p0, n0, n2 and n), and every higher bit is spread evenly over all eight. With en low, the pull-up of p0 and the pull-down of n0 are cut, p0 is held low and n0 high, and the ring rests with every node at a rail and under 0.1 µA of leakage. The p0 side is released by en_b and the n0 side by en_d one fast inverter later. The first tap edge follows the rise of en by 1.75 ns with every code at 0 (ad hoc tt run). dco_buf squares the tap with a latched input pair and drives ckv and ckv_d through two equal chains. Junction areas and perimeters come from the kit subcircuit, which computes them from w and ng when as is 0 (pre_layout).
+dco_core is a four-stage pseudo-differential ring of starved inverters (16/10 µm at twice minimum length), with a cross-coupled inverter pair on each stage at 18 % and 14 % of the main devices. One always-on header and footer starve the ring lightly (68 mV and 15 mV near 600 MHz at tt). The PVT, ACQ and TRK banks are cap_cmim units whose bottom plate a pmos switch ties to vdd. The switch gate is the code bit itself, so a 1 opens the switch and removes the unit. Each PVT plate also has a 0.15/0.7 µm nmos to vss with the same bit on its gate (two on the 290 fF units of bit 4), which holds an off plate centred on vss. Each ACQ and TRK plate has a minimum pmos clamp to vss, whose gate is the NAND of the code bit and en. While the unit is off and the ring runs, the clamp pulls the top of the plate's swing down to about |Vtp| within a few ns, and while the unit is on or en is low it is off, so that every off plate leaves vdd from above, whether its unit was switched off while the ring ran or at the start. An ACQ unit is one 5.9 fF cap_cmim (1.93 µm). A TRK unit is two minimum cap_cmim in series, with the switch across the lower one. Bits 0 to 2 of each bank sit on seven different ring nodes (PVT on n2, then n0 and p1, then p0, n1, p2 and n; ACQ and TRK on p2, then p1 and n1, then p0, n0, n2 and n), and every higher bit is spread evenly over all eight. With en low, the pull-up of p0 and the pull-down of n0 are cut, p0 is held low and n0 high, and the ring rests with every node at a rail and under 0.1 µA of leakage. The p0 side is released by en_b and the n0 side by en_d one fast inverter later. The first tap edge follows the rise of en by 1.75 ns with every code at 0 (ad hoc tt run). dco_buf squares the tap with a latched input pair and drives ckv and ckv_d through two equal chains. Junction areas and perimeters come from the kit subcircuit, which computes them from w and ng when as is 0 (pre_layout).
 
 The wire loads of the ring nodes follow a floorplan in which each node runs along its own row of four PVT, four ACQ and eight TRK unit sites at 11.5, 3.2 and 3 µm pitch (83 µm), plus 22 µm to its driver, the next stage and the latch. A row with fewer units keeps dummy sites so that the eight rows match, which gives every ring node 105 µm (15.75 fF). The eight rows are stacked, so each code line runs 100 µm (15 fF) down the bank.
 
@@ -151,6 +151,61 @@ The long devices failed on their own channel: 0.15 by 8 µm of inverted gate put
 
 Stepping the codes inside one transient would save the start of the ring for every code. The 64 TRK codes at pvt 21 and acq 16 were run that way at tt, once from 0 up to 63 and once from 63 down to 0, with 50 ps code edges every six periods and each frequency read from the tap over three periods from the first edge 1.6 periods after the step (ad hoc runs on the schematic, at the time step of the bench's trk 0 run for every code). Against the dco bench's fresh starts the codes read 0 to 262 kHz low going up and 7 to 271 kHz low going down, up to 1.8 mean TRK steps of 151 kHz, and the TRK step spread came out at 1.62 and 1.80 LSB against 0.133. Fresh starts of all 64 codes at that one time step read 40 kHz below to 9 kHz above the bench, so most of the difference comes from the order of the codes. A unit that is switched off while the ring runs keeps a plate level set by its node at that moment (Code table against the DCO in the loop), which a fresh start never sees. The bench keeps a fresh start from en for every code, each at its own time step.
 
+## Floating plates of the off ACQ and TRK units
+
+The bottom plate of an off ACQ or TRK unit had no path but its switch. A unit switched off while the ring ran kept the level that its node had at that moment, either swinging down from vdd or pushed above vdd until the switch conducted backwards, and the junction of the switch on the plate loaded the ring by that history. A fresh start saw a third state, since the plates sat at vdd with the ring stopped. After trk's top bit toggled in the loop the ring ran 70 to 106 kHz below its table.
+
+A linear pull cannot serve these plates. To leave a plate of 5 to 7 fF floating at 600 MHz its resistance must be well above 1/(ωC), 38 to 53 kΩ, and to settle within 20 ns at ss it must stay under about 1 MΩ. An nmos of that value at ss is about 0.15 by 28 µm and puts tens of fF of channel on the plate (0.15 by 8 µm already put 11 fF), and an rhigh resistor of 0.5 to 1 MΩ at 0.5 µm width is 180 to 370 µm long. A rectifying clamp avoids both. A minimum pmos from the plate to vss, with its gate low only while the unit is off, conducts only while the plate rises above about |Vtp|, so it pulls the top of the swing down from vdd within a few ns and adds a p+ junction that the swing below vss reverse-biases. Its residue is a subthreshold creep of the level that lasts microseconds at tt and ff.
+
+### Measurement
+
+The runs below are ad hoc transients of the dco level on the schematic with vdd_dco through 0.5 Ω and 100 pF of cap_cmim, ckv and ckv_d each loaded by an sg13g2_inv_2, trap with a 33.33 ps maximum step, and code bits from PWL sources through 100 Ω with 50 ps edges. The frequency is taken from the rising crossings of the tap p − n. Linear interpolation of those crossings at this time step gave 0.08 to 0.12 mean TRK steps rms on a 5 ns reading of a settled ring, which is too coarse for a 0.25-step limit, so each crossing is taken from a cubic through the four nearest points (0.03 to 0.04 steps rms). A stepped run holds its first code for 200 ns and then steps every 20 ns, reading each code over the whole periods in the last 5 ns of its hold. A fresh start runs from the operating point with en low and is read in the same way 195 to 200 ns after en, because the PVT plates of a fresh start settle only after 60 ns at ss (below). The bands are pvt 21, 28 and 10 at tt, ss_1v14_125c and ff_1v26_m40c, and the sample of fresh starts is trk 0, 1, 2, 3, 7, 8, 15, 16, 31, 32, 33, 47, 48, 62 and 63 at acq 16 and acq 0, 1, 7, 8, 15, 17, 30 and 31 at trk 32.
+
+### Alternatives
+
+Each clamp was first judged by one move while the ring runs, trk 31 to 32 (bit 5 off, 32 units) and acq 15 to 16 (bit 4 off, 16 units), after 100 ns at the first code, read 15 to 20 ns after the move against a fresh start at 395 to 400 ns, in mean TRK steps.
+
+| Off-plate path | tt, trk / acq | ss, trk / acq | ff, trk / acq |
+|---|---|---|---|
+| none (the cell before) | −0.58 / −0.47 | −0.62 / −0.48 | |
+| 0.15/0.13 µm clamp, gate from an inverter on the bit | −0.30 / −0.30 | −0.19 / −0.25 | |
+| 0.5/0.13 µm clamp, gate from an inverter on the bit | −0.37 / −0.44 | −0.33 / −0.41 | |
+| 0.15/0.13 µm clamp, gate from a NAND of the bit and en | −0.23 / −0.19 | −0.25 / −0.14 | −0.31 / −0.28 |
+
+With the inverter the clamp is on from the operating point, where an off plate sits near 0.1 to 0.3 V. In a fresh start the plates on nodes that rest low are then clamped from above, while those on nodes that rest high stay low and rise only by the leakage of their switch, so a fresh start and a moved code still differed. Gating the clamp with en holds every off plate at vdd while the ring is stopped, so a fresh start and a code switched off while running both pull the plate down from vdd. The wider clamp did worse, since it adds junction and loss to the plate for no gain in the creep. en for the gates is made again from en_b by a small inverter (en_c), so that en_d keeps its load and the release timing of the ring is unchanged.
+
+### PVT plates after a PVT move
+
+The sequencer skips two reference cycles after a code change. A move at ckr edge k sets window_start, edge k+1 clears the window, and the advances summed from window_cycle 2 are count(k+3) − count(k+2) onwards, where count at edge j holds vpa_q taken at cks, one DCO period before ckr j (checked with a short iverilog run of rtl/sequencer.sv). The first counted DCO edges therefore begin about 38 ns after the code reaches the DCO, not at the third ckr. The 0.15/1 µm pull-down, with one device on the 290 fF units of bit 4, did not settle by then. Moves 15 to 16 and 16 to 15, one step at the sweep band each way, and the bisection moves 16 to 24 to 20 were held 200 ns each and compared with fresh starts at 385 to 395 ns (worst of the carry and band moves, mean TRK steps, 3 periods from the time given).
+
+| PVT pull-down | tt, 38 / 58 ns | ss, 38 / 58 ns | ff, 38 / 58 ns |
+|---|---|---|---|
+| 0.15/1 µm, one on bit 4 | −0.85 / −0.11 | −1.97 / −0.60 | −0.22 / −0.25 |
+| 0.15/0.5 µm, one on bit 4 | −0.10 / −0.09 | −0.45 / −0.07 | −0.21 / −0.20 |
+| 0.15/1 µm, two on bit 4 | −0.09 / −0.04 | −0.23 / −0.06 | −0.22 / −0.24 |
+| 0.15/0.5 µm, two on bit 4 | | −0.06 / −0.05 | |
+| 0.15/0.7 µm, two on bit 4 (kept) | −0.05 / −0.06 | −0.09 / −0.06 | −0.21 / −0.25 |
+
+The kept pull-down was run with the 1.95 µm ACQ unit, which does not change the PVT plates. With it the bisection moves are within 0.13 steps at 38 ns at tt and ss, and 16 to 24 at tt then stays 0.25 steps low, as the fresh start at pvt 24 itself does between 60 and 400 ns. At ff the 15/16 carry sits near 700 MHz, and the fresh starts there stay 0.2 to 0.3 steps below their 400 ns reading for the whole run, so that residue is not the move. A shorter device settles faster but adds loss on every off unit, and the 0.7 µm device already raises the power at tt by 53 µW.
+
+### Result
+
+Before and after, on the same decks. Stepped minus fresh is the worst over the sampled codes of the four stepped runs (trk 0 to 63 and back at acq 16, acq 0 to 31 and back at trk 32), in mean TRK steps. The spread is that of the TRK steps of each stepped run, up / down.
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| stepped minus fresh, worst | −0.51 | +0.22 | −0.46 | +0.19 | −0.85 | −0.20 |
+| TRK step spread, up / down (LSB) | 0.27 / 0.61 | 0.19 / 0.25 | 0.25 / 0.59 | 0.22 / 0.24 | 0.26 / 0.59 | 0.19 / 0.29 |
+| mean TRK step (kHz) | 151.8 | 159.5 | 245.9 | 258.9 | 88.0 | 93.6 |
+| largest TRK step, up / down (kHz) | 175.4 / 243.7 | 190.7 / 198.4 | 297.7 / 391.1 | 315.2 / 320.1 | 107.7 / 139.6 | 111.6 / 120.8 |
+| ACQ step, least to largest (MHz) | 0.986 to 1.361 | 0.954 to 1.337 | 1.499 to 2.308 | 1.435 to 2.264 | 0.643 to 0.808 | 0.630 to 0.780 |
+| lowest / highest (MHz) | 288.6 / 1117.3 | 288.8 / 1120.2 | 184.7 / 783.6 | 184.8 / 786.1 | 442.0 / 1549.2 | 442.3 / 1552.9 |
+| least band overlap | 31.0 % | 31.7 % | 31.3 % | 30.8 % | 30.3 % | 31.0 % |
+
+The band ends are fresh starts read over 3 periods from 20 ns. The TRK range at tt is 10.05 MHz, 7.5 of the largest ACQ steps. The cell draws 2.821 mW at tt against 2.768 mW (pvt 21, acq 16, trk 32, 180 to 200 ns), most of it the loss of the shorter PVT pull-downs, and 0.03 µA with en low. Largest TRK steps of single runs carry about 20 kHz of reading noise at tt; taken from the mean of the up and down runs they are 186.6 kHz at tt (187.0 kHz before). The clamped plate is lower, so its switch junction is more reverse biased and an off unit lighter, which raised the mean TRK step by 5 % and the ACQ step by 1 %. The ACQ unit was trimmed from 1.95 to 1.93 µm to keep the top step where it was, and the acq bench at tt now gives 1.364 MHz (1.384 MHz before) with the least step 0.954 MHz. The dco bench at tt gives band_overlap 31.6 %, trk_step_khz 177.4, trk_step_spread 0.181 LSB, acq_step 1.357 MHz and 2.834 mW. The ring starts with en edges of 0.05 and 3 ns at the top and bottom codes at all three corners.
+
+Against fresh starts read at 15 to 20 ns instead, the stepped codes read up to 0.6 steps high at tt and 1.7 at ss, before and after, because the PVT plates of a fresh start are still moving. A fresh start read as the dco bench reads it, from the second tap edge, is 4.7 to 5.2 steps below its settled frequency at tt, 4.1 to 4.8 at ss and 2.8 to 3.2 at ff (1.4 to 1.9, 2.0 to 2.6 and 3.1 to 3.7 before), because every off plate now starts at vdd and is clamped in the first cycles. From 55 to 60 ns it is within 0.35 steps at every corner.
+
 ## Breakpoints from a stop on time
 
 Each dco bench run used to last long enough for a ring 1.15 times slower than its estimate, so about a quarter of its time points came after the last edge that the measurement reads. The first version of an early end paused the run with `stop when time > t` and checked the edges. In ngspice 45 that stop adds a breakpoint at t, and the step after a breakpoint is cut short, so the TRK runs left the time points of the whole run from the 218th point on and every figure moved. The runs now pause with `stop after n`, which counts time points and adds no breakpoint, and the points up to the end are those of the whole run. A pause costs about as much as two time points (18 pauses a run added 9 % to an ad hoc deck of four TRK runs at tt, schematic), so each run jumps ahead by its last tap period for every edge still missing and then checks every two points, about four pauses a run.
@@ -159,7 +214,10 @@ Each dco bench run used to last long enough for a ring 1.15 times slower than it
 
 - Band overlap is 25.3 % at tt (24.9 % at ss, 24.7 % at ff), under the 40 % design target, for the reasons given above.
 - At the slow corner the largest steps in the sweep band are 2.02 MHz (ACQ) and 268.4 kHz (TRK), because the ring's charge per cycle falls with its drive. At the fast corner the DCO draws 4.21 mW.
-- The ACQ step at tt is 1.357 MHz at the top of the sweep band, over the plan's 1.25 MHz. A 5.5 fF unit met it, but narrowed every ACQ span by about 9 %, and the model bench's lock time at ff_1v26_m40c then rose to 5.17 µs (FCW 0x95A) while four logic-bench cases lost lock; with the 6.0 fF unit back the lock time there is 4.65 µs (model bench, schematic, ad hoc run). The unit stays at 6.0 fF.
+- The ACQ step at tt is 1.357 MHz at the top of the sweep band (dco bench), over the plan's 1.25 MHz. A 5.5 fF unit met it, but narrowed every ACQ span by about 9 %, and the model bench's lock time at ff_1v26_m40c then rose to 5.17 µs (FCW 0x95A) while four logic-bench cases lost lock; with the 6.0 fF unit back the lock time there is 4.65 µs (model bench, schematic, ad hoc run). The unit is 5.9 fF since the clamps, to hold the step where the 6.0 fF unit had it, and the lock time has not been rerun.
+- The dco bench reads each fresh start from its second tap edge, where the off plates are still settling: 4.7 to 5.2 TRK steps low at tt, 4.1 to 4.8 at ss and 2.8 to 3.2 at ff since the clamps. Its table should be read after 55 ns, or taken on codes stepped while the ring runs after a lead-in of 200 ns, which gives the same frequencies within 0.25 steps.
+- An off ACQ or TRK plate still creeps below its clamp level by subthreshold conduction for microseconds at tt and ff. Against fresh starts read at 100 ns instead of 200 ns the stepped codes read up to 0.40 steps high at tt, so a table read early in a run and a unit off for a long time in the loop can differ by that much.
+- The loss of the 0.15/0.7 µm PVT pull-downs adds noise to the ring, and the jitter estimate has not been redone for it.
 - The dco bench runs 162 transients a corner, against about 4 minutes of CPU in the plan. With each run ended at the last edge that it measures, the bench takes 44,019 time points at tt against 57,192 on the schematic and gives the same figures and dco_points.csv to the last digit at tt and ff_1v26_m40c. At tt it took 360 s of CPU against 436 s (median of three whole runs of each, taken in turn on a loaded machine, three ngspice processes), and at ff_1v26_m40c 348 s against 468 s (one run each).
 - The ff bottom of 442.7 MHz leaves 15.7 MHz short of the 427 MHz design margin.
 - The narrower ring devices raise the flicker noise of each device, relative to its current, by about 2 dB (pmos) and 1 dB (nmos) against the 26/13 µm ring. The jitter estimate has not been redone.
