@@ -39,9 +39,11 @@ READ_WINDOW = 7.5e-9
 # fresh start of its code.
 LEAD = 200e-9
 
-# a PVT move is read from where the sequencer's count window starts summing, about 38 ns after it
+# a PVT move is read from where the sequencer's count window starts summing, about 38 ns after it; the
+# carry's lower side runs near 450 MHz, so its settled reading looks for three periods in 10 ns
 PVT_HOLD = 80e-9
 PVT_READ_AFTER = 38e-9
+PVT_WINDOW = 10e-9
 PVT_CARRY = (15, 16)
 
 # Running codes are held to settled fresh starts at both ends of a bank, from the leads of the sweeps
@@ -579,7 +581,7 @@ def pvt_move(folder, acq=MIDDLE[0], trk=MIDDLE[1]):
     periods from PVT_READ_AFTER."""
     low, high = PVT_CARRY
     changes = [(0.0, (low, acq, trk)), (LEAD, (high, acq, trk)), (LEAD + PVT_HOLD, (low, acq, trk))]
-    windows = [(LEAD - READ_WINDOW, LEAD)] + [(time + PVT_READ_AFTER, time + PVT_HOLD) for time, _ in changes[1:]]
+    windows = [(LEAD - PVT_WINDOW, LEAD)] + [(time + PVT_READ_AFTER, time + PVT_HOLD) for time, _ in changes[1:]]
     settled, _, back = run_stepped(folder, "pvt_move", changes, windows, LEAD + 2 * PVT_HOLD, last=False)
     return settled["f_tap_mhz"], back["f_tap_mhz"]
 
