@@ -149,7 +149,7 @@ The long devices failed on their own channel: 0.15 by 8 µm of inverted gate put
 
 ## Codes stepped while the ring runs
 
-Stepping the codes inside one transient would save the start of the ring for every code. The 64 TRK codes at pvt 21 and acq 16 were run that way at tt, once from 0 up to 63 and once from 63 down to 0, with 50 ps code edges every six periods and each frequency read from the tap over three periods from the first edge 1.6 periods after the step (ad hoc runs on the schematic, at the time step of the bench's trk 0 run for every code). Against the dco bench's fresh starts the codes read 0 to 262 kHz low going up and 7 to 271 kHz low going down, up to 1.8 mean TRK steps of 151 kHz, and the TRK step spread came out at 1.62 and 1.80 LSB against 0.133. Fresh starts of all 64 codes at that one time step read 40 kHz below to 9 kHz above the bench, so most of the difference comes from the order of the codes. A unit that is switched off while the ring runs keeps a plate level set by its node at that moment (Code table against the DCO in the loop), which a fresh start never sees. The bench keeps a fresh start from en for every code, each at its own time step.
+Stepping the codes inside one transient would save the start of the ring for every code. The 64 TRK codes at pvt 21 and acq 16 were run that way at tt, once from 0 up to 63 and once from 63 down to 0, with 50 ps code edges every six periods and each frequency read from the tap over three periods from the first edge 1.6 periods after the step (ad hoc runs on the schematic, at the time step of the bench's trk 0 run for every code). Against the dco bench's fresh starts the codes read 0 to 262 kHz low going up and 7 to 271 kHz low going down, up to 1.8 mean TRK steps of 151 kHz, and the TRK step spread came out at 1.62 and 1.80 LSB against 0.133. Fresh starts of all 64 codes at that one time step read 40 kHz below to 9 kHz above the bench, so most of the difference comes from the order of the codes. A unit that is switched off while the ring runs keeps a plate level set by its node at that moment (Code table against the DCO in the loop), which a fresh start never sees. The bench then kept a fresh start from en for every code. Since the plates are held, it takes its steps on codes stepped while the ring runs (Tables as the loop sees the DCO).
 
 ## Floating plates of the off ACQ and TRK units
 
@@ -206,6 +206,32 @@ The band ends are fresh starts read over 3 periods from 20 ns. The TRK range at 
 
 Against fresh starts read at 15 to 20 ns instead, the stepped codes read up to 0.6 steps high at tt and 1.7 at ss, before and after, because the PVT plates of a fresh start are still moving. A fresh start read as the dco bench reads it, from the second tap edge, is 4.7 to 5.2 steps below its settled frequency at tt, 4.1 to 4.8 at ss and 2.8 to 3.2 at ff (1.4 to 1.9, 2.0 to 2.6 and 3.1 to 3.7 before), because every off plate now starts at vdd and is clamped in the first cycles. From 55 to 60 ns it is within 0.35 steps at every corner.
 
+## Tables as the loop sees the DCO
+
+The code table used to come from fresh starts, each read from the second tap period after en. A ring
+started from the operating point is still speeding up then. Held at one code and read along the run,
+it came up 4.7 to 5.2 TRK steps at tt, 4.1 to 4.8 at ss_1v14_125c and 2.7 to 3.2 at ff_1v26_m40c
+between its first periods and 200 ns, most of it within 20 ns at tt and ff and within 60 to 100 ns at
+ss, where the plates of the off PVT units settle slowest (ad hoc runs on the schematic). The offset is
+nearly the same at every code, so steps and bands taken from fresh starts hold, but absolute
+frequencies do not. The loop's DCO, read in place from 50 ns, is past that transient.
+
+The dco bench therefore takes its TRK steps from codes stepped while the ring runs, and holds them to
+fresh starts settled for 200 ns. The acq bench does the same for the ACQ bank, and the code search
+that presets the loop takes its code and its trk table on a ring settled for 200 ns at the code and
+then stepped through trk 0, 16, 32, 48 and 63. Every deck runs at the loop deck's step of 33.33 ps
+with vdd_dco through the package's 0.5 Ω and 100 pF. The settled decks carry the package's 1 nH as
+well. With it the ring at ff_1v26_m40c ran 0.33 MHz (3.4 TRK steps) faster at pvt 11, acq 7 and
+trk 28, while a power-up from zero (uic) instead of the operating point, reltol 2e-3, trtol 12 and KLU
+each moved it by under 8 kHz (ad hoc runs). The fresh starts leave the inductor out, because it rings
+for several ns after a start and they read the ring within that time.
+
+A settled fresh start costs as much as ten codes held for a reference cycle, so running codes are held
+to fresh starts only at both ends of each bank (the leads of the sweeps that start there) and at
+both sides of its top carry (trk 31 and 32, acq 15 and 16), where the most units switch. The model
+bench keeps fresh starts of every code for its tables, because its rows depend on steps and bands and
+not on the absolute offset, which the loop bench takes from its run in place.
+
 ## Breakpoints from a stop on time
 
 Each dco bench run used to last long enough for a ring 1.15 times slower than its estimate, so about a quarter of its time points came after the last edge that the measurement reads. The first version of an early end paused the run with `stop when time > t` and checked the edges. In ngspice 45 that stop adds a breakpoint at t, and the step after a breakpoint is cut short, so the TRK runs left the time points of the whole run from the 218th point on and every figure moved. The runs now pause with `stop after n`, which counts time points and adds no breakpoint, and the points up to the end are those of the whole run. A pause costs about as much as two time points (18 pauses a run added 9 % to an ad hoc deck of four TRK runs at tt, schematic), so each run jumps ahead by its last tap period for every edge still missing and then checks every two points, about four pauses a run.
@@ -215,10 +241,10 @@ Each dco bench run used to last long enough for a ring 1.15 times slower than it
 - Band overlap is 25.3 % at tt (24.9 % at ss, 24.7 % at ff), under the 40 % design target, for the reasons given above.
 - At the slow corner the largest steps in the sweep band are 2.02 MHz (ACQ) and 268.4 kHz (TRK), because the ring's charge per cycle falls with its drive. At the fast corner the DCO draws 4.21 mW.
 - The ACQ step at tt is 1.357 MHz at the top of the sweep band (dco bench), over the plan's 1.25 MHz. A 5.5 fF unit met it, but narrowed every ACQ span by about 9 %, and the model bench's lock time at ff_1v26_m40c then rose to 5.17 µs (FCW 0x95A) while four logic-bench cases lost lock; with the 6.0 fF unit back the lock time there is 4.65 µs (model bench, schematic, ad hoc run). The unit is 5.9 fF since the clamps, to hold the step where the 6.0 fF unit had it, and the lock time has not been rerun.
-- The dco bench reads each fresh start from its second tap edge, where the off plates are still settling: 4.7 to 5.2 TRK steps low at tt, 4.1 to 4.8 at ss and 2.8 to 3.2 at ff since the clamps. Its table should be read after 55 ns, or taken on codes stepped while the ring runs after a lead-in of 200 ns, which gives the same frequencies within 0.25 steps.
+- The fresh-start table of dco_points.csv and the model bench is read from the second tap edge, where the off plates are still settling: 4.7 to 5.2 TRK steps low at tt, 4.1 to 4.8 at ss and 2.8 to 3.2 at ff. The model's rows depend on its steps and bands, and the loop bench takes its presets from the settled code search and its run in place, so the table was left so.
 - An off ACQ or TRK plate still creeps below its clamp level by subthreshold conduction for microseconds at tt and ff. Against fresh starts read at 100 ns instead of 200 ns the stepped codes read up to 0.40 steps high at tt, so a table read early in a run and a unit off for a long time in the loop can differ by that much.
 - The loss of the 0.15/0.7 µm PVT pull-downs adds noise to the ring, and the jitter estimate has not been redone for it.
-- The dco bench runs 162 transients a corner, against about 4 minutes of CPU in the plan. With each run ended at the last edge that it measures, the bench takes 44,019 time points at tt against 57,192 on the schematic and gives the same figures and dco_points.csv to the last digit at tt and ff_1v26_m40c. At tt it took 360 s of CPU against 436 s (median of three whole runs of each, taken in turn on a loaded machine, three ngspice processes), and at ff_1v26_m40c 348 s against 468 s (one run each).
+- The dco bench runs 162 fresh transients a corner, each ended at the last edge that it measures, and since the plates are held it adds the two TRK sweeps, the two runs about the top carry and the PVT move, about 3.4 µs of a running ring at 30 time points a ns. Its CPU time is in the loop bench notes (CPU time), against about 4 minutes in the plan.
 - The ff bottom of 442.7 MHz leaves 15.7 MHz short of the 427 MHz design margin.
 - The narrower ring devices raise the flicker noise of each device, relative to its current, by about 2 dB (pmos) and 1 dB (nmos) against the 26/13 µm ring. The jitter estimate has not been redone.
 - The calibration runs of the dco and ring benches are sized for a ring within 1.6 times of the nominal top (1120 MHz at tt). An extracted ring near 0.45 of its schematic frequency would fall outside that, so NOMINAL_TOP must move with the first extraction.
