@@ -256,3 +256,21 @@ tt, schematic, copied from the CI pass of revision 5cf8f22 and run ad hoc) took 
 15.5 ns: ngspice rejected a step that the event side had already passed, which Icarus cannot undo. The
 step stays at 33 ps. On the same deck cut to 40 ns, vntol 1e-5 with abstol 1e-10 saved 1.8 % and reltol
 5e-3 saved 3.3 % of CPU, and gear cost 4.5 % more; none was kept.
+
+## Settling with the off plates held
+
+With the ACQ and TRK plates clamped and the code search taken on a settled ring, the loop bench was run
+once at each corner (`signoff sim signoff/adpll.toml loop`, schematic, 2026-12-22, before the package's
+1 nH went into the code search's decks) with 12, 12 and 14 settling cycles. The offset of the DCO in
+place from its table fell to 0.12, 0.51 and 3.58 TRK steps at tt, ss_1v14_125c and ff_1v26_m40c, and
+the phase came within a quarter step of its settled mean after 13, 11 and 14 cycles (settle_margin
+−1, +1 and 0), against 23, 10 and 15 in the CI pass of revision 2c36bcf. trk over the settled cycles
+still sat 1.49, 0.45 and 1.2 codes below the preset, and at tt the ring ran at 599.81 MHz over them.
+That is the slow pole of the tracking loop, which the reference's phase step of two TDC steps
+charges through the integral path, and not the table: the DCO at that trk reads the same on the
+code search's table as in place. The configuration now allows 14, 12 and 15 cycles.
+
+The step run was taken 22, 22 and 23 cycles past the FCW write in the same runs. The transistors'
+phase error peaked at cycle 18, 20 and 18, and model_match read 2.0, 1.5 and 2.3 % with one start
+candidate at each corner. At ss the peak left exactly the two cycles that the bench needs after it,
+so the step run there goes on 24 cycles.
