@@ -40,10 +40,11 @@ READ_WINDOW = 7.5e-9
 LEAD = 200e-9
 
 # a PVT move is read from where the sequencer's count window starts summing, about 38 ns after it; the
-# carry's lower side runs near 450 MHz, so its settled reading looks for three periods in 10 ns
+# carry's lower side runs near 330 MHz at ss_1v14_125c, so its settled reading looks for three periods
+# in 20 ns
 PVT_HOLD = 80e-9
 PVT_READ_AFTER = 38e-9
-PVT_WINDOW = 10e-9
+PVT_WINDOW = 20e-9
 PVT_CARRY = (15, 16)
 
 # Running codes are held to settled fresh starts at both ends of a bank, from the leads of the sweeps
