@@ -608,7 +608,7 @@ table offset at ff_1v26_m40c from the ``.ci/run`` pass named in the README.
      - blocks settle_margin
      - With N1 and N2 the phase came within a quarter step after 13, 11 and 14 cycles at tt, ss and
        ff; what is left is the tail of the slow pole that the phase step charges, so trk still sits
-       1.49, 0.45 and 1.2 codes below the preset over the settled cycles. 14, 12 and 15 cycles are
+       1.49, 0.45 and 1.2 codes below the preset over the settled cycles. 16, 12 and 16 cycles are
        allowed.
      - loop bench ``settle_margin`` at every corner
    * - N5

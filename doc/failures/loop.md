@@ -268,7 +268,7 @@ the phase came within a quarter step of its settled mean after 13, 11 and 14 cyc
 still sat 1.49, 0.45 and 1.2 codes below the preset, and at tt the ring ran at 599.81 MHz over them.
 That is the slow pole of the tracking loop, which the reference's phase step of two TDC steps
 charges through the integral path, and not the table: the DCO at that trk reads the same on the
-code search's table as in place. The configuration now allows 14, 12 and 15 cycles.
+code search's table as in place. The configuration now allows 16, 12 and 16 cycles.
 
 The step run was taken 22, 22 and 23 cycles past the FCW write in the same runs. The transistors'
 phase error peaked at cycle 18, 20 and 18, and model_match read 2.0, 1.5 and 2.3 % with one start
