@@ -70,9 +70,10 @@ def core_devices(netlist):
 
 
 def group_of(device):
-    """Noise group of a dco_core MOS instance: main, cross, starving or bank."""
+    """Noise group of a dco_core MOS instance: main, cross, starving or bank (the bank's switches,
+    PVT pull-downs, off-plate clamps and the clamps' NAND gates)."""
     name = device.lower()
-    if name.startswith(("xmsp", "xmsa", "xmst", "xmpd")):
+    if name.startswith(("xmsp", "xmsa", "xmst", "xmpd", "xmcl", "xmnd")):
         return "bank"
     if name.startswith("xmx"):
         return "cross"

@@ -96,6 +96,8 @@ def test_groups_of_the_core_devices():
     assert noise.group_of("XMSTRK5_p") == "bank"
     assert noise.group_of("XMSPVT0_n2") == "bank"
     assert noise.group_of("XMPDPVT4_n") == "bank"
+    assert noise.group_of("XMCLACQ0_p2") == "bank"
+    assert noise.group_of("XMNDPTRK3") == "bank"
     with pytest.raises(ValueError):
         noise.group_of("XCPVT0_n2")
 
