@@ -248,3 +248,14 @@ Each dco bench run used to last long enough for a ring 1.15 times slower than it
 - The ff bottom of 442.7 MHz leaves 15.7 MHz short of the 427 MHz design margin.
 - The narrower ring devices raise the flicker noise of each device, relative to its current, by about 2 dB (pmos) and 1 dB (nmos) against the 26/13 µm ring. The jitter estimate has not been redone.
 - The calibration runs of the dco and ring benches are sized for a ring within 1.6 times of the nominal top (1120 MHz at tt). An extracted ring near 0.45 of its schematic frequency would fall outside that, so NOMINAL_TOP must move with the first extraction.
+
+## The noise groups after the plate clamps
+
+The `.ci/run` pass of revision f3f65e0 stopped the model bench at ss_1v14_125c, the jitter row's
+corner: the noise estimate sorts every MOS device of dco_core into a group (main, cross, starving,
+bank), and the new plate clamps and their NAND gates belonged to none, so lock_time, bandwidth,
+peaking and jitter gave no value there. Cause: the groups are named by device prefix, and the
+clamps came in with new prefixes. Fix: the clamps (xmcl) and their gates (xmnd) count with the
+bank (benches/noise.py, with a test). The model bench at ss then gave jitter 10.51 ps, lock time
+4.93 µs, bandwidth 1.334 MHz and peaking 0.617 dB (signoff sim, schematic tables, 2026-12-22), in
+1,130 s of CPU.

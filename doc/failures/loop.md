@@ -274,3 +274,23 @@ The step run was taken 22, 22 and 23 cycles past the FCW write in the same runs.
 phase error peaked at cycle 18, 20 and 18, and model_match read 2.0, 1.5 and 2.3 % with one start
 candidate at each corner. At ss the peak left exactly the two cycles that the bench needs after it,
 so the step run there goes on 24 cycles.
+
+### The settling run at tt with 16 cycles allowed
+
+The `.ci/run` pass of revision f3f65e0 (16, 12 and 16 cycles allowed) missed settle_margin at tt by
+11 cycles, and a `signoff sim` of the loop bench at tt on the same revision repeated it (settled after
+27 cycles, schematic, 2026-12-22). The DCO's phase against the reference, read on its edges, fell
+from 1.8 TDC steps after the phase step at about 0.1 steps a cycle through the whole run. The
+loop's PHE read −0.1 of a DCO period (1.5 TDC steps) until cycle 12, then −0.04 (0.6 steps) from
+cycle 13 to 24 and +0.04 from cycle 25, while trk sat 1.5 to 2 codes below the preset: within one
+TDC step the loop sees a constant error, so the phase drifts through the step at the rate that one
+step's correction sets, and a phase step of two TDC steps takes about 26 cycles at tt. The earlier
+run with 12 cycles allowed settled after 13 only because its settled window lay across the same
+drift, whose spread happened to stay inside the quarter-step band about its mean.
+
+Cause: the number of cycles allowed was taken from one run, whose figure depends on where the
+settled window falls on a drift through one TDC step. Fix: 28 cycles at tt. The loop bench at tt
+with 28 settled after 26 cycles (margin +2), and over its settled cycles the phase lay within a
+band of 0.37 steps (wander 41.7 ps), the ring at 600.12 MHz and the spur at −67.4 dBc (signoff sim,
+schematic, 2026-12-22). The twelve cycles more cost 182 s more of ngspice time for the settling run
+(1,390 s against 1,208 s).
