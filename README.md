@@ -83,14 +83,19 @@ Limits marked "plan" are design aims, not rows of the specification.
 
 The loop bench makes two runs with every block as transistors, side by side (doc/loop_bench.md). The
 settling run is released in lock from preset codes, the reference moves two TDC steps late at its
-fourth edge, and after 12 cycles to settle at tt and ss and 14 at ff it holds ten settled cycles for the lock rows, the spur
-and the power. The step run is released in lock and steps the FCW down after four locked cycles, by
-1/8 or by the largest step within 80 % of half the TRK range, beyond which the logic restarts at
-PVT; it gives the correction, and the same run in the model, with the model's DCO at the
-transistors' frequency over their locked cycles and started at the sub-step phase that reproduces
-their PHE there, gives model_match. Both start from a trk preset that a cut of the same deck with
-trk held measures in place (70 ns, read from 50 ns, once the plates of the off PVT units have
-settled), and the DCO sees its preset codes from the start (doc/failures/loop.md). The model bench measures the corner's DCO and
+fourth edge, and after 28 cycles to settle at tt, 12 at ss and 16 at ff it holds ten settled cycles
+for the lock rows, the spur and the power. The step run is released in lock and steps the FCW down
+after four locked cycles, by 1/8 or by the largest step within 80 % of half the TRK range above trk
+8, beyond which the logic restarts at PVT, and runs on 22, 24 and 23 cycles after the write, past the
+peak of the loop's phase error; it gives the correction, and the same step in the model, started at
+the delay from ref_b to ckv that the transistors held over their locked cycles, gives model_match on
+the loop's phase error over the whole response, normalised by the transistors' peak. Both runs start
+from a code that a stepped run of the DCO alone measures on a ring settled for 200 ns, with the trk
+preset that a cut of the same deck with trk held measures in place (70 ns, read from 50 ns); the
+table_offset row compares that in-place frequency with the code search's table. The dco bench steps
+trk 0 to 63 and back, and the acq bench acq 0 to 31 and back, each code held one reference cycle,
+and both compare the codes reached while running with fresh starts settled for 200 ns at both ends
+and both sides of the top carry (doc/failures/dco.md). The model bench measures the corner's DCO and
 TDC tables on the schematic, runs cold starts and a reference phase modulation in the model, and at
 the slow corner adds the DCO noise from impulse sensitivity and .noise and a 400 µs jitter run
 (doc/model.md). The ring bench of `signoff/dco_core.toml` measures dco_core alone with its taps
