@@ -48,11 +48,11 @@ CASE_RUNS := build/cases
 cases: deps netlist
 	@mkdir -p $(CASE_RUNS)
 	@set -e; for corner in $(CORNERS); do \
-	  for bench in dco tdc; do \
+	  for bench in model tdc; do \
 	    echo "signoff sim $$bench --corner $$corner"; \
 	    signoff sim signoff/adpll.toml $$bench --corner $$corner >$(CASE_RUNS)/$${bench}_$$corner.log 2>&1 \
 	      || echo "signoff sim $$bench --corner $$corner exited non-zero, see $(CASE_RUNS)/$${bench}_$$corner.log"; \
-	    case $$bench in dco) table=dco_points;; tdc) table=tdc_codes;; esac; \
+	    case $$bench in model) table=dco_points;; tdc) table=tdc_codes;; esac; \
 	    found=$$(find build/signoff/adpll.sim.$$bench -name $$table.csv); \
 	    test "$$(echo "$$found" | grep -c .)" = 1 || { echo "no single $$table.csv from the $$bench bench at $$corner"; exit 1; }; \
 	    cp "$$found" $(CASE_RUNS)/$${table}_$$corner.csv; \

@@ -620,15 +620,23 @@ def sweep_band(bands):
                                                  abs((bands[p][0] + bands[p][1]) / 2 - TARGET_MHZ)))
 
 
+def band_points(folder, workers=WORKERS):
+    """Calibration and band-end runs of the corner, its bands, the band for the sweeps and the sizing
+    model."""
+    low, high, model = calibrate(folder)
+    band_runs, bands = band_ends(folder, model, workers=workers)
+    return {"points": [low, high] + band_runs, "bands": bands, "pvt": sweep_band(bands), "model": model}
+
+
 def table_points(folder, workers=WORKERS):
-    """Calibration, band-end, ACQ and TRK runs of the corner, as the rows of dco_points.csv.
+    """Calibration, band-end, ACQ and TRK runs of the corner, as the rows of the model bench's
+    dco_points.csv.
 
     The ACQ and TRK runs are fresh starts of every code, read from the second tap period on. The ring is
     still speeding up then (up to 5 TRK steps below its settled frequency, nearly alike at every code),
     so the table holds the steps and the bands, and the loop bench takes its presets from runs in place."""
-    low, high, model = calibrate(folder)
-    band_runs, bands = band_ends(folder, model, workers=workers)
-    pvt = sweep_band(bands)
+    ends = band_points(folder, workers=workers)
+    pvt, model = ends["pvt"], ends["model"]
 
     # every code of both banks
     # Over two periods the tap's timing noise is about 1 % of an ACQ step. TRK takes three, which
@@ -637,8 +645,16 @@ def table_points(folder, workers=WORKERS):
                        workers=workers, maxstep=LOOP_STEP)
     trk_runs = measure([(pvt, 16, code) for code in TRK_CODES], folder, "trk", skip=1, periods=3, model=model,
                        workers=workers, maxstep=LOOP_STEP)
-    return {"points": [low, high] + band_runs + acq_runs + trk_runs, "bands": bands, "pvt": pvt,
+    return {"points": ends["points"] + acq_runs + trk_runs, "bands": ends["bands"], "pvt": pvt,
             "acq": acq_runs, "trk": trk_runs}
+
+
+def write_points(path, points):
+    """The rows of table_points as a csv file, one row a run."""
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(points[0]))
+        writer.writeheader()
+        writer.writerows(points)
 
 
 def stepped_figures(sweeps, running, fresh, pvt_settled, pvt_back):
@@ -659,11 +675,11 @@ def stepped_figures(sweeps, running, fresh, pvt_settled, pvt_back):
 
 def main():
     folder = spicerun.workdir()
-    runs = table_points(folder)
+    # the band ends here; the ACQ steps are the acq bench's, and the fresh-start ACQ and TRK table of
+    # the model is the model bench's
+    runs = band_points(folder)
     points, bands, pvt = runs["points"], runs["bands"], runs["pvt"]
     bottom = {code: band[0] for code, band in enumerate(bands)}
-    acq_max, acq_min = largest_step({r["acq"]: r["f_tap_mhz"] for r in runs["acq"]})
-    nominal = [r for r in runs["trk"] if r["trk"] == 32][0]
 
     # TRK codes stepped while the ring runs against settled fresh starts, and a PVT move
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -673,25 +689,20 @@ def main():
     maps = [{row["trk"]: row["f_tap_mhz"] for row in sweep} for sweep in sweeps]
     steps = stepped_figures(maps, running, fresh, pvt_settled, pvt_back)
     stepped_table = {code: float(np.mean([sweep[code] for sweep in maps])) for code in TRK_CODES}
+    # the middle code as the up sweep reaches it, one reference cycle after it was set
+    nominal = next(row for row in sweeps[0] if row["trk"] == MIDDLE[1])
 
     # ring capacitance from the drawn PVT bank and its frequency ratio, 1/f taken linear in C
     drawn = bank_capacitance(Path(spicerun.signoff_env("SIGNOFF_NETLIST")).read_text(), "xcpvt")
     ring_cap = drawn / (1.0 / bottom[0] - 1.0 / bottom[31]) / nominal["f_tap_mhz"]
-
-    with open(folder / "dco_points.csv", "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=list(points[0]))
-        writer.writeheader()
-        writer.writerows(points)
 
     figures = {
         "fmin_mhz": min(run["f_mhz"] for run in points),
         "fmax_mhz": max(run["f_mhz"] for run in points),
         "band_overlap_pct": band_overlap(bands),
         "band_pvt": pvt,
-        "acq_step_mhz": acq_max,
-        "acq_step_min_mhz": acq_min,
         **steps,
-        "trk_range_acq_steps": (stepped_table[63] - stepped_table[0]) / acq_max,
+        "trk_range_mhz": stepped_table[63] - stepped_table[0],
         "ring_cap_pf": ring_cap,
         "f_nominal_mhz": nominal["f_mhz"],
         "power_mw": nominal["power_mw"],

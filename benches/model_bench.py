@@ -83,6 +83,8 @@ def measure_tables(folder, corner):
         dco_job = pool.submit(dco.table_points, folder / "dco", workers=2)
         tdc_job = pool.submit(tdc.trim_codes, folder / "tdc", workers=1, smp=True)
         runs, timing = dco_job.result(), tdc_job.result()
+    # the corner's DCO runs for `make cases` and the tuning plot
+    dco.write_points(folder / "dco_points.csv", runs["points"])
     codes = {code: (value["step"], value["window"]) for code, value in timing.items()}
     trim = tdc.choose_code({code: step for code, (step, _) in codes.items()})
     return make_cases.corner_table(corner, make_cases.dco_points(runs["points"]), codes, trim,

@@ -21,7 +21,8 @@ import loop_measure  # noqa: E402
 import spicerun  # noqa: E402
 from model import jitter  # noqa: E402
 
-DCO_CSV = "dco/tt/dco_points.csv"
+# the model bench measures the fresh-start table of every ACQ and TRK code; the dco bench steps them
+DCO_CSV = "model/tt/dco_points.csv"
 LOOP = "loop/tt"
 JITTER = "model/ss_1v14_125c/jitter.json"
 
@@ -35,7 +36,7 @@ def finished(folder, figure):
 
 def read_dco(path):
     """Band ends {pvt: (low, high)} and the trk sweep [(trk, MHz)] with its (pvt, acq)."""
-    finished(path.parent, "fmin_mhz")
+    finished(path.parent, "table_cpu_s")
     if not path.exists():
         sys.exit(f"plots: {path} is missing")
     points, sweep = {}, []
@@ -151,8 +152,8 @@ def dco_figure(ends, sweep, where, label):
     bands.legend(fontsize=7, loc="upper left")
     fine.plot(*zip(*sweep), "o-", markersize=3, linewidth=1)
     fine.set_xlabel(f"trk code (pvt {where[0]}, acq {where[1]})")
-    fine.set_title("trk sweep", fontsize=9)
-    figure.suptitle(f"DCO tuning, dco bench, tt, schematic\n{label}", fontsize=8)
+    fine.set_title("trk sweep, fresh starts", fontsize=9)
+    figure.suptitle(f"DCO tuning, table runs of the model bench, tt, schematic\n{label}", fontsize=8)
     return figure
 
 

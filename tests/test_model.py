@@ -167,6 +167,26 @@ def test_points_in_memory_give_the_table_of_the_csv(tmp_path):
         make_cases.corner_table("tt", make_cases.dco_points(memory), codes, (2, 2), 2.0)
 
 
+def test_bench_points_file_reads_back_as_the_same_points(tmp_path):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import dco
+
+    write_points(tmp_path / "dco.csv")
+    with open(tmp_path / "dco.csv", newline="") as handle:
+        rows = [dict(row, pvt=int(row["pvt"]), acq=int(row["acq"]), trk=int(row["trk"]),
+                     f_tap_mhz=float(row["f_tap_mhz"])) for row in csv.DictReader(handle)]
+    # the model bench's writer, then the generator's reader: the same points, in the same order
+    dco.write_points(tmp_path / "bench.csv", rows)
+    assert make_cases.read_dco_points(tmp_path / "bench.csv") == make_cases.dco_points(rows)
+    # a frequency lost on the way is refused
+    text = (tmp_path / "bench.csv").read_text().splitlines()
+    fields = text[5].split(",")
+    fields[5] = ""
+    (tmp_path / "garbled.csv").write_text("\n".join(text[:5] + [",".join(fields)] + text[6:]) + "\n")
+    with pytest.raises(make_cases.TableError):
+        make_cases.read_dco_points(tmp_path / "garbled.csv")
+
+
 def test_generator_writes_the_corner_file(tmp_path):
     write_points(tmp_path / "dco.csv")
     write_trim(tmp_path / "tdc.csv")

@@ -68,9 +68,11 @@ in use. It is undefined when the last edges are not within one step.
 ## Tables
 
 `model/make_cases.py` writes `tests/cases/corner_tt.json`, `corner_ss.json` and `corner_ff.json`
-from the dco bench's `dco_points.csv`, the tdc bench's `tdc_codes.csv` and the figures the tdc bench
-prints, at tt, ss_1v14_125c and ff_1v26_m40c. `make cases` runs both benches at every corner and the
-generator after them. The model bench builds the same structure in its own folder through
+from the model bench's `dco_points.csv` (its own calibration, band-end, ACQ and TRK runs), the tdc
+bench's `tdc_codes.csv` and the figures the tdc bench prints, at tt, ss_1v14_125c and ff_1v26_m40c.
+`make cases` runs both benches at every corner and the generator after them. The dco bench takes its
+TRK steps from codes stepped while the ring runs and leaves the fresh-start ACQ and TRK runs to the
+model bench. The model bench builds the same structure in its own folder through
 `make_cases.corner_table`, which the generator uses too.
 
 | Key | Content |
@@ -352,8 +354,8 @@ makes it 7, and no other case notices.
 
 `python3 benches/model_bench.py` is the command bench `model` of `signoff/adpll.toml`. It runs once at each
 corner with every leaf cell, and works in `$SIGNOFF_DIR`. It first measures the corner's tables through
-`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the calibration, band-end, ACQ and TRK runs of the dco bench
-(`dco.table_points`) and the trim and window decks of the tdc bench (`tdc.trim_codes`), with at most
+`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the calibration, band-end, ACQ and TRK fresh starts
+(`dco.table_points`, written to `dco_points.csv`) and the trim and window decks of the tdc bench (`tdc.trim_codes`), with at most
 three ngspice processes at once. The trim code is chosen as the tdc bench chooses it. The window deck
 runs on to smp here, and smp_delay_ns is the delay from ref_b to smp of edge_enabler alone at that
 code, because the whole-TDC ramp deck that gives the tdc bench its figure would cost about four
