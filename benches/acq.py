@@ -13,7 +13,8 @@ import dco_codes  # noqa: E402
 import spicerun  # noqa: E402
 
 MIDDLE = dco.MIDDLE
-WORKERS = 2
+# one ngspice process, as in the dco bench
+WORKERS = 1
 # two points to place the band, three about it, and a neighbour more where the nearest is at an end
 SEARCH_RUNS = 6
 

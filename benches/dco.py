@@ -11,7 +11,9 @@ import spicerun  # noqa: E402
 
 WIDTHS = (("pvt", 5), ("acq", 5), ("trk", 6))
 TARGET_MHZ = 600.0
-WORKERS = 2
+# one ngspice process: CI runs the bench under nice beside the six processes of the transistor loop,
+# and every process more that shares the cores then costs CPU time of its own and of theirs
+WORKERS = 1
 LEVELS = ("spice/dco.sp",)
 
 # nominal 1/f sensitivities at tt (1/MHz per LSB), only used to size each transient

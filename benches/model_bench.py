@@ -78,9 +78,9 @@ def cpu_seconds():
 
 
 def measure_tables(folder, corner):
-    """Corner table from the dco runs and the tdc trim and window decks, three ngspice processes at most."""
+    """Corner table from the dco runs and the tdc trim and window decks, two ngspice processes at most."""
     with ThreadPoolExecutor(2) as pool:
-        dco_job = pool.submit(dco.table_points, folder / "dco", workers=2)
+        dco_job = pool.submit(dco.table_points, folder / "dco", workers=1)
         tdc_job = pool.submit(tdc.trim_codes, folder / "tdc", workers=1, smp=True)
         runs, timing = dco_job.result(), tdc_job.result()
     # the corner's DCO runs for `make cases` and the tuning plot

@@ -619,5 +619,9 @@ table offset at ff_1v26_m40c from the ``.ci/run`` pass named in the README.
        the settling-monitor fault could not be judged.
      - blocks CI
      - The time-out is 40 minutes, a guard against a hang only; every limit inside the bench is a
-       count of cycles or cases.
-     - logic bench ``logic_bench`` and the settling-monitor fault in ``.ci/run``
+       count of cycles or cases. A later CI run, on revision 3eb7fd4, stopped the dco bench at tt after
+       its 30 minutes in the same way, under nice beside the loop runs, and gave no dco row; the
+       time-outs of the niced dco, acq and tdc benches are now 60, 40 and 45 minutes, and the dco bench
+       leaves the fresh-start ACQ and TRK runs, which no row of it read, to the model bench.
+     - logic bench ``logic_bench`` and the settling-monitor fault in ``.ci/run``; the dco, acq and tdc
+       rows in ``.ci/run``

@@ -355,8 +355,8 @@ makes it 7, and no other case notices.
 `python3 benches/model_bench.py` is the command bench `model` of `signoff/adpll.toml`. It runs once at each
 corner with every leaf cell, and works in `$SIGNOFF_DIR`. It first measures the corner's tables through
 `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the calibration, band-end, ACQ and TRK fresh starts
-(`dco.table_points`, written to `dco_points.csv`) and the trim and window decks of the tdc bench (`tdc.trim_codes`), with at most
-three ngspice processes at once. The trim code is chosen as the tdc bench chooses it. The window deck
+(`dco.table_points`, written to `dco_points.csv`) and the trim and window decks of the tdc bench
+(`tdc.trim_codes`), with at most two ngspice processes at once. The trim code is chosen as the tdc bench chooses it. The window deck
 runs on to smp here, and smp_delay_ns is the delay from ref_b to smp of edge_enabler alone at that
 code, because the whole-TDC ramp deck that gives the tdc bench its figure would cost about four
 CPU-minutes more. The two differ by +0.05 ns at tt, +0.37 ns at ss_1v14_125c and −0.03 ns at
