@@ -571,7 +571,10 @@ table offset at ff_1v26_m40c from the ``.ci/run`` pass named in the README.
        move (doc/failures/dco.md). The dco bench steps trk 0 to 63 and back, and the acq bench acq 0
        to 31 and back, each code held one reference cycle on a ring settled for 200 ns first, and
        both hold the codes reached while running to fresh starts settled for 200 ns at both ends and
-       both sides of the top carry.
+       both sides of the top carry. In the ``.ci/run`` pass of revision 9beb598 a running code read
+       within 0.209, 0.196 and 0.138 TRK steps of its fresh start on the TRK bank and within 0.125,
+       0.122 and 0.062 on the ACQ bank at tt, ss and ff, with a TRK step spread of 0.272, 0.220 and
+       0.249 LSB.
      - dco bench ``running_fresh`` and ``trk_step_spread``, acq bench ``acq_running_fresh`` and
        ``acq_step_least``, at every corner; ``tests/test_dco.py`` and ``tests/test_acq.py`` (a table
        with a history offset fails the figure)
@@ -584,7 +587,8 @@ table offset at ff_1v26_m40c from the ``.ci/run`` pass named in the README.
        for 200 ns and stepped through the table's codes, and those settled decks carry the package's
        1 nH as well, which raised the ring at ff by 0.33 MHz (3.4 TRK steps). The in-place run holds
        the code that the search measured and is compared with that run. Before the 1 nH was added the
-       offset was 0.12, 0.51 and 3.58 TRK steps.
+       offset was 0.12, 0.51 and 3.58 TRK steps; in the ``.ci/run`` pass of revision 9beb598 it was
+       −0.60, −0.59 and +0.08 at tt, ss and ff.
      - loop bench ``table_offset`` at every corner; ``dco_table_loads`` leaves the pending list
    * - N3, DR29, DR40
      - model_match compared seven DCO edges after the FCW step, before the phase response peaks, and
@@ -597,8 +601,9 @@ table offset at ff_1v26_m40c from the ``.ci/run`` pass named in the README.
        cycles after the write at tt, ss and ff (the peak predicted at cycle 16 to 19 in the step model,
        with margin). The model starts at the delay from ref_b to ckv that the transistors held over
        the locked cycles, and where that lies within its spread of a tap boundary it also runs from
-       either side and the worst counts. Figures: 2.0, 1.5 and 2.3 %, one candidate each, the
-       transistors' peak at cycle 18, 20 and 18 (doc/loop_bench.md).
+       either side and the worst counts. Figures: 2.2, 0.7 and 2.7 %, one candidate each, the
+       transistors' peak at cycle 16, 21 and 17 (the ``.ci/run`` pass of revision 9beb598,
+       doc/loop_bench.md).
      - loop bench ``model_match`` at every corner; ``tests/test_loop.py``: a model at 0.75 of the loop
        gain reads 23.2 to 24.7 % and fails at every start phase, one at 1.25 reads 18.5 to 22.8 %
        and fails only at some, so the limit separates a gain 25 % high at some start phases only

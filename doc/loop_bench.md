@@ -107,8 +107,11 @@ difference between the model and the transistors:
 | Corner | Predicted peak (cycle) | A | Step run (ckr) |
 |---|---|---|---|
 | tt | 16 to 18 | 22 | 27 |
-| ss_1v14_125c | 16 to 18 | 22 | 27 |
+| ss_1v14_125c | 16 to 18 | 24 | 29 |
 | ff_1v26_m40c | 16 to 19 | 23 | 28 |
+
+At ss_1v14_125c the transistors' peak came at cycle 20 and 21 in the runs with A = 22, two cycles
+later than the step model put it, so A is 24 there.
 
 Where the DCO sits within a TDC step decides when the quantised PHE moves, so the model's DCO is
 started where the transistors' DCO sat over the locked cycles. Their delay from each ref_b edge of
@@ -125,36 +128,36 @@ of a step from the delay that its start was chosen for. The model's DCO runs at 
 frequency over the locked cycles at their time-weighted trk (model_offset_khz against the code table),
 and smp follows the window by the in-place run's delay.
 
-The bench was run once at each corner (`signoff sim signoff/adpll.toml loop --corner CORNER`,
-schematic, not in CI). The tt run was made with 23 cycles after the write and the peak taken at the
-largest value, and its figures below are read again from the same run's files with the bench's own
-functions over the first 22 cycles. The other two runs were made as configured.
+In the `.ci/run` pass of revision 9beb598 (schematic), as configured:
 
 | Figure | tt | ss_1v14_125c | ff_1v26_m40c |
 |---|---|---|---|
-| dco_offset_khz | −1053.9 | −343.5 | −1299.6 |
-| dco_offset_trk_steps | −6.97 | −1.43 | −14.21 |
-| preset_trk | 37.146 | 35.962 | 43.314 |
-| fcw_step_lsb | 19 | 29 | 11 |
-| step_run_cycles | 28 | 27 | 28 |
-| step_elapsed_s | 1,056 | 889 | 1,048 |
-| step_trk_least | 12 | 11 | 17 |
-| correction_gain_ratio | 1.017 | 0.995 | 1.027 |
-| step_locked_delay_ps | 1573.9 | 160.2 | 1402.5 |
-| step_locked_delay_spread_ps | 3.3 | 7.7 | 3.3 |
-| model_tap_margin_ps | 43.6 | 14.8 | 17.1 |
+| dco_offset_trk_steps | −0.60 | −0.59 | +0.08 |
+| preset_trk | 32.715 | 24.775 | 24.176 |
+| fcw_step_lsb | 16 | 17 | 6 |
+| step_run_cycles | 27 | 29 | 28 |
+| step_trk_least | 12 | 10 | 10 |
+| correction_gain_ratio | 0.995 | 0.982 | 0.986 |
+| step_locked_delay_ps | 1557.9 | 148.5 | 1424.0 |
+| step_locked_delay_spread_ps | 2.4 | 2.8 | 2.0 |
+| model_tap_margin_ps | 27.6 | 26.3 | 38.6 |
 | model_candidates | 1 | 1 | 1 |
-| step_transistor_peak_cycle | 18 | 17 | 16 |
-| step_model_peak_cycle | 17 | 18 | 15 |
-| model_error_pct | 1.3 | 1.2 | 3.3 |
-| model_error_pct, 16 starts across one TDC step about the reading | 1.3 to 7.4 | not run | 3.3 to 18.0 |
+| model_offset_khz | −67.8 | −109.9 | +3.4 |
+| step_transistor_peak_cycle | 16 | 21 | 17 |
+| step_model_peak_cycle | 16 | 21 | 16 |
+| model_error_pct | 2.2 | 0.7 | 2.7 |
 
-The transistors' largest values fell at cycles 21, 19 and 17, on the flat top. The step runs took 33 to 38 s of ngspice time a cycle beside the settling runs on this machine.
-At the 46.7 to 52.5 s a cycle of the CI pass of a664334, the 14, 14 and 15 cycles that the step runs
-gain cost about 36 CPU-minutes over the three corners (an estimate, not yet measured in CI).
+The reading lay more than its spread from a tap boundary at every corner, so one model run was made
+at each and the span over candidates is that one figure. At ss_1v14_125c the peak came at cycle 21
+of 24, three cycles before the end, and at tt and ff six.
+
+Before the code table took the package's 1 nH (N2), the bench was run once at each corner with
+`signoff sim` (schematic, not in CI); there 16 model starts across one TDC step about the reading
+gave 1.3 to 7.4 % at tt and 3.3 to 18.0 % at ff_1v26_m40c, and the step runs took 33 to 38 s of
+ngspice time a cycle beside the settling runs.
 
 The transistors' tap boundaries are placed by edge_enabler and the line, and the model's by the
-window alone. In the step runs at tt and ff_1v26_m40c the transistors' TDC read every edge two taps
+window alone. In those earlier step runs at tt and ff_1v26_m40c the transistors' TDC read every edge two taps
 above the model's quantiser at the same position, away from the end of the line, and its boundaries
 lay within 8 ps (tt) and 25 ps (ff) of the model's modulo a step. The difference comes from the
 uneven steps of the transistors' line, which the model does not have. At ff a model started 2/16 or
@@ -170,56 +173,62 @@ rejects a model at 1.25 of the gain at only some start phases.
 
 The comparison was first made on the deviation of the DCO's phase from the line through the locked
 cycles at seven edges after the step, with the model started at 16 delays within a step and the run
-kept whose PHE over the locked cycles matched the transistors' trace (the old comparison). The CPU
-figures and the model rows of the results below come from it. The attempts that led to it are in
-doc/failures/loop.md.
+kept whose PHE over the locked cycles matched the transistors' trace (the old comparison). The
+attempts that led to it are in doc/failures/loop.md.
 
 ## CPU time
 
-The `.ci/run` pass of revision 2c36bcf took 37.8 minutes and 220 CPU-minutes (13,189 s of user time
-and 71 s of system time) on this 8-core machine, within the 60 minutes and 240 CPU-minutes that CI may
-take. The netlists, lint, the Python packages and `make test` took the first half minute. signoff
-takes the bench runs in the order of the rows that need them, the specification's first, and
-`.ci/run` gives it ten slots for adpll, so the dco, tdc and dividers runs and the first model run
-started at once and the three loop runs started 4.7 to 6.0 minutes after signoff, as the dividers and
-dco runs ended. Every bench but the loop runs under `nice -n 10`, so the loop's own runs kept their pace. The
-spec check took 2,132 s and the two faults 110 s after it. Each item's share, from the elapsed times
-that ngspice and the model report and from the files of each run (both configurations and all three
-corners side by side):
+The `.ci/run` pass of revision 9beb598 took 35.3 minutes and 231.1 CPU-minutes (13,798 s of user time
+and 65 s of system time) on this 8-core machine, within the 60 minutes and 240 CPU-minutes that CI may
+take, by 8.9 CPU-minutes. The CI's own machine measured 1.10 times this machine's CPU time on the same
+benches (the run of revision 3eb7fd4 below, with its dco run at tt stopped at the time-out, against
+the pass of be80322), and at that ratio this pass
+would take about 254 CPU-minutes there, over the budget; that has not been run. The netlists, lint,
+the Python packages and `make test` took the first half minute. signoff takes the bench runs in the
+order of the rows that need them, the specification's first, and `.ci/run` gives it ten slots for
+adpll, so the dco, tdc and dividers runs and the first model run started at once, and the loop runs
+2.3, 5.4 and 6.3 minutes after them as the dividers and tdc runs ended. Every bench but the loop runs
+under `nice -n 10`. The spec check took 1,763 s and the two faults 343 s after it. Each item, from
+the files of each run (both configurations and all three corners side by side):
 
 | Item | tt | ss_1v14_125c | ff_1v26_m40c | Note |
 |---|---|---|---|---|
-| loop bench, settling run (26, 26 and 28 reference cycles) | 1,383 s | 1,264 s | 1,494 s | ngspice elapsed |
-| loop bench, step run (13 reference cycles, the old comparison) | 713 s | 650 s | 732 s | ngspice elapsed, beside the settling run |
-| loop bench, run in place (70 ns) | 231 s | 223 s | 225 s | ngspice elapsed |
-| loop bench, wall clock | 1,656 s | 1,539 s | 1,770 s | with code search, trim search and 16 model runs (the old comparison) |
-| tdc bench, placed, ramp, running and windows decks | 596 + 359 + 243 + 69 s | 730 + 332 + 163 s | 479 + 389 + 291 s | ngspice elapsed under nice, one deck at a time; the ungated running deck at tt only |
-| tdc bench, wall clock | 1,354 s | 1,323 s | 1,246 s | with the 16 trim decks |
-| model bench, tables and model | 384 + 160 s | 464 + 864 s | 407 + 136 s | CPU time (table_cpu_s, and model_cpu_s less it); the noise decks and the jitter run at ss only, beside the model cases |
-| model bench, wall clock | 774 s | 1,269 s | 1,012 s | |
-| dco bench, wall clock | 327 s | 407 s | 360 s | two ngspice processes, every ACQ and TRK code |
-| acq bench, wall clock | 212 s | 257 s | 180 s | two ngspice processes, the band search and the 32 ACQ codes |
-| dividers bench, wall clock | 270 s | 283 s | 279 s | |
-| ring bench (`signoff/dco_core.toml`), wall clock | 255 s | 279 s | 251 s | one ngspice process, the band ends |
-| logic bench, wall clock | 345 s | | | no corners |
-| faults (ACQ unit on the acq bench at three corners, settling monitor on the logic bench) | 110 s wall | | | after every bench |
+| loop bench, settling run (42, 26 and 30 reference cycles) | 1,447 s | 824 s | 1,078 s | ngspice elapsed, not niced, so near its CPU time |
+| loop bench, step run (27, 29 and 28 reference cycles) | 895 s | 937 s | 1,014 s | ngspice elapsed, beside the settling run |
+| loop bench, wall clock | 1,625 s | 1,108 s | 1,260 s | with the code search, the trim search, the 70 ns run in place and one model run |
+| model bench, tables and model | 261 + 75 s | 286 + 786 s | 286 + 74 s | CPU time (table_cpu_s, and model_cpu_s less it); the noise decks and the jitter run at ss only |
+| model bench, wall clock | 520 s | 1,396 s | 617 s | |
+| dco bench, wall clock | 1,531 s | 1,556 s | 1,564 s | one ngspice process under nice: calibration, band ends, the TRK sweeps up and down, the carry runs and the PVT move; 12.9 CPU-minutes alone at tt with two processes |
+| acq bench, wall clock | 1,033 s | 1,002 s | 844 s | one ngspice process under nice: band search, TRK ends, the ACQ sweeps and the carry runs |
+| tdc bench, wall clock | 438 s | 377 s | 323 s | one ngspice process |
+| dividers bench, wall clock | 136 s | 138 s | 126 s | |
+| logic bench, wall clock | 118 s | | | no corners |
+| ring bench (`signoff/dco_core.toml`), spec check | 179 s for the three corners | | | 102 CPU-seconds alone at tt |
+| faults (ACQ unit on the acq bench at three corners, settling monitor on the logic bench) | 343 s wall | | | after every bench, with the machine otherwise idle |
 
-Against the pass of revision 5cf8f22 (58.4 minutes, 316 CPU-minutes) the loop bench presets trk from
-one run in place of 70 ns instead of runs of 40 and 70 ns, and its settling run allows 12 cycles at tt
-and ss instead of 14. The ACQ fault reruns the acq bench, which finds its band in six DCO runs at most
-and sweeps the 32 ACQ codes, instead of the dco bench's 162 runs. The model bench runs its model cases
-beside the noise decks and the jitter run, and the tdc bench runs its ungated deck at tt only, the
-gating row's corner. The dco bench runs two ngspice processes instead of four, the ring bench one
-instead of two and the tdc bench one instead of two, so that fewer processes share the cores while
-the loop runs: the model bench's table runs took 384 to 464 CPU-seconds against 494 to 573, and the
-transistor runs 49 to 55 s a reference cycle against 65 to 79. A single transistor run, with the FCW
-step after the settled cycles, would save seven more cycles a corner, but it failed the model
-comparison again (doc/failures/loop.md, "The single transistor run with the plates pulled down").
+The two transistor runs took 6,195 s of ngspice time over the three corners, 45 % of the pass. On a
+20 ns cut of the deck at tt, 57 % of the samples of `perf` fell in the PSP103 model's code and about
+10 % more in the maths library it calls, at 4.3 Newton iterations a time point and 659 points, of
+which 600 are set by the step limit of a 600 MHz period over 50; vntol at 1e-5 or 1e-4, reltol at
+3e-3 or 4e-3, and gear in place of trap changed the iterations by 7 % at most, and so the CPU time
+follows the cycles simulated, not the solver's settings.
 
-The later pass of revision a664334, which only removed copies and a pool of one from the benches,
-repeated every figure of the spec check and took 35.5 minutes and 200 CPU-minutes (11,980 s of user
-time and 67 s of system time), with the settling runs at 1,312, 1,214 and 1,450 s and the step runs at
-660, 607 and 683 s.
+The passes of this work, on this machine unless named:
+
+| Pass | Elapsed | CPU | Note |
+|---|---|---|---|
+| be80322 | 33.7 min | 244.7 CPU-minutes (14,600 s user, 81 s system) | 28 settling cycles at tt, step runs to past the peak; SIGNOFF OPEN, over the CPU budget |
+| 3eb7fd4, the CI's own machine | 39.6 min, failed | 270 CPU-minutes (16,117 s user, 80 s system) | the dco bench at tt did not finish in its 30 minutes (doc/failures/dco.md); SIGNOFF FAIL |
+| feecc3b | 35.9 min | 252.6 CPU-minutes (15,076 s user, 81 s system) | the dco bench without its fresh ACQ and TRK starts, time-outs of 60, 40 and 45 minutes; about twenty processes shared the cores while the loop ran, and the model bench's table runs took 337 to 373 CPU-seconds; SIGNOFF OPEN, over the CPU budget |
+| 9beb598 | 35.3 min | 231.1 CPU-minutes (13,798 s user, 65 s system) | the dco and acq benches on one ngspice process and the model bench's tables on two; table runs 261 to 286 CPU-seconds, the logic bench 118 s of wall time against 414; SIGNOFF OPEN |
+
+Every figure of the spec check was the same in the last two passes. Cuts that were weighed and not
+made: the step run ended two cycles nearer its peak at tt and ff (about 140 s over the corners, and
+it would spend the margin kept for the difference between model and transistors); the 200 ns leads
+of the stepped sweeps shortened (the plates of off PVT units take over 100 ns at ss_1v14_125c to
+settle); one transistor run holding both parts (about 500 s less, but the critical path grows by
+the step run's cycles, and it failed the comparison three times before); the noise decks at ss on
+fewer processes (the model bench at ss then nears its time-out).
 
 Earlier passes:
 
@@ -229,48 +238,44 @@ Earlier passes:
 | first loop, second pass | 54 min | 186 CPU-minutes | both configurations, SIGNOFF OPEN |
 | whole logic | 52.5 min | 210 CPU-minutes | both configurations side by side, the model and logic benches and the fault added, SIGNOFF OPEN |
 | trtol 7 on the transistor decks | 25.3 min | 134 CPU-minutes (and 0.9 of system time) | the trim deck one line a deck, fitted stand-in delays, the step model from the transistors' locked cycles; SIGNOFF OPEN, model_match met |
-| logic for its clock and area | 30.8 min | 156 CPU-minutes (and 1.1 of system time) | the transistor run at 13 reference cycles (900, 806 and 863 s at tt, ss and ff; bench wall 1,199, 1,043 and 1,098 s), the model bench over 25 FCW codes a corner, 61 logic cases; SIGNOFF OPEN, 24 of 28 items of adpll |
-| two transistor runs, re-placed DCO banks, sigma-delta in the tracking filter (b7b123a) | 55.9 min | 305 CPU-minutes (and 1.4 of system time) | the settling and step runs side by side at every corner, the ACQ fault; SIGNOFF FAIL on loop_settled at ss and ff |
+| logic for its clock and area | 30.8 min | 156 CPU-minutes (and 1.1 of system time) | the transistor run at 13 reference cycles; SIGNOFF OPEN, 24 of 28 items of adpll |
+| two transistor runs, re-placed DCO banks, sigma-delta in the tracking filter (b7b123a) | 55.9 min | 305 CPU-minutes (and 1.4 of system time) | SIGNOFF FAIL on loop_settled at ss and ff |
 | pull-downs on the PVT plates, preset codes from the start (5cf8f22) | 58.4 min | 316 CPU-minutes (and 1.7 of system time) | 14 cycles to settle, two runs in place; SIGNOFF OPEN, over the CPU budget |
+| one run in place, 12 cycles to settle (2c36bcf) | 37.8 min | 220 CPU-minutes | the old comparison, seven edges after the step; SIGNOFF OPEN |
+| a664334 | 35.5 min | 200 CPU-minutes | copies and a pool of one removed; every figure as in 2c36bcf |
 
 
 ## Results
 
-From the `.ci/run` pass of revision 2c36bcf (schematic), with 12 cycles allowed to settle at tt and
-ss_1v14_125c and 14 at ff_1v26_m40c:
+From the `.ci/run` pass of revision 9beb598 (schematic), with 28, 12 and 16 cycles allowed to
+settle and the step run 22, 24 and 23 cycles after the write:
 
 | Figure | tt | ss_1v14_125c | ff_1v26_m40c | Run |
 |---|---|---|---|---|
-| dco_offset_khz | −1074.9 | −332.7 | −1305.5 | transistor deck cut to 70 ns and read from 50 ns, the table's trk for 600 MHz held, against the interpolated table |
-| dco_offset_trk_steps | −7.11 | −1.39 | −14.28 |  |
-| preset_trk | 37.284 | 35.917 | 43.379 |  |
-| fcw_step_lsb | 19 | 30 | 11 |  |
-| phase_step_steps | 1.968 | 1.804 | 2.008 | settling run |
-| settling_cycles | 23 | 10 | 15 | settling run |
-| settle_margin_cycles | −11 | 2 | −1 | settling run |
+| dco_offset_khz | −96.2 | −150.6 | +7.6 | transistor deck cut to 70 ns and read from 50 ns, the searched code held, against that code's own settled run |
+| dco_offset_trk_steps | −0.60 | −0.59 | +0.08 |  |
+| trk_gain_khz | 160.22 | 254.12 | 97.22 | code search of the bench |
+| preset_trk | 32.715 | 24.775 | 24.176 |  |
+| fcw_step_lsb | 16 | 17 | 6 |  |
+| phase_step_steps | 2.009 | 2.011 | 1.990 | settling run |
+| settling_cycles | 26 | 11 | 15 | settling run |
+| settle_margin_cycles | 2 | 1 | 1 | settling run |
 | final_phase_error_steps | 0.514 | 0.514 | 0.510 | settling run (trace) |
-| phase_shift_steps | 0.979 | 1.192 | 0.598 | settling run |
-| lock_wander_ps | 66.23 | 20.46 | 56.38 | settling run |
-| locked_wander_steps | 0.581 | 0.179 | 0.491 | settling run |
-| ref_spur_dbc | −82.0 | −77.4 | −64.3 | settling run |
-| power_analog_mw | 3.351 | 2.254 | 4.935 | settling run |
-| preset_error_codes | −1.48 | −0.92 | −1.77 | settling run |
+| phase_shift_steps | 0.343 | 1.033 | 0.555 | settling run |
+| lock_wander_ps | 41.66 | 22.86 | 25.56 | settling run |
+| locked_wander_steps | 0.366 | 0.200 | 0.222 | settling run |
+| locked_mhz | 600.12 | 599.99 | 599.96 | settling run |
+| ref_spur_dbc | −67.4 | −70.7 | −68.4 | settling run |
+| power_analog_mw | 3.412 | 2.292 | 4.966 | settling run |
+| preset_error_codes | +0.42 | −0.32 | −0.49 | settling run |
 | transistor_count_errors | 0 | 0 | 0 | both runs |
-| step_locked_wander_ps | 6.19 | 12.88 | 6.43 | step run |
-| trk_change_codes | −7.90 | −8.15 | −6.89 | step run |
-| correction_khz_per_code | 159.64 | 250.91 | 94.16 | step run |
-| trk_gain_khz | 151.27 | 240.05 | 91.45 | dco runs of the bench |
-| correction_gain_ratio | 1.055 | 1.045 | 1.030 | step run |
-| model_offset_khz | −1052.9 | −282.2 | −1295.4 | step run, locked cycles |
-| model_shift_steps | 0.9375 | 0.3125 | 0.0000 | model, the old comparison |
-| model_phe_mismatch | 0.0000 | 0.0000 | 0.0117 | model, the old comparison |
-| model_error_pct | 16.5 | 11.4 | 1.8 | model against the step run, the old comparison |
+| step_locked_wander_ps | 7.60 | 4.33 | 3.00 | step run |
+| trk_change_codes | −20.90 | −14.05 | −13.70 | step run |
+| correction_khz_per_code | 159.40 | 249.64 | 95.84 | step run |
+| correction_gain_ratio | 0.995 | 0.982 | 0.986 | step run |
+| model_error_pct | 2.2 | 0.7 | 2.7 | model against the step run, over the whole response |
 
-loop_settled and model_match are met at every corner. settle_margin fails at tt and ff_1v26_m40c and
-stays pending. The loop's own reading holds at −0.51 steps over the settled cycles at every corner,
-but at tt the DCO's phase still falls by about 0.06 steps a cycle over them (0.58 steps in all) while
-the integral path walks trk down from the preset (preset_error_codes), so it leaves the band of a
-quarter step about its mean; at ff_1v26_m40c it entered that band one cycle after the settled cycles
-began. The run in place reads the ring once the plates of the off PVT units have settled, and the trk
-held over the settled cycles sat 1.48, 0.92 and 1.77 codes below the preset taken from it. The step
-responses of the old comparison were printed by the bench as step_transistor_ps_N and step_model_ps_N.
+Every row of the bench is met at every corner: table_offset within 0.6 TRK steps, settle_margin by
+two cycles at tt and one at ss and ff, and model_match at 2.7 % at most. With the off plates held and
+the code table taken on a settled ring, the trk held over the settled cycles sat within half a code
+of the preset taken from the run in place, against 0.92 to 1.77 codes in the pass of 2c36bcf.

@@ -244,7 +244,7 @@ Each dco bench run used to last long enough for a ring 1.15 times slower than it
 - The fresh-start table of dco_points.csv and the model bench is read from the second tap edge, where the off plates are still settling: 4.7 to 5.2 TRK steps low at tt, 4.1 to 4.8 at ss and 2.8 to 3.2 at ff. The model's rows depend on its steps and bands, and the loop bench takes its presets from the settled code search and its run in place, so the table was left so.
 - An off ACQ or TRK plate still creeps below its clamp level by subthreshold conduction for microseconds at tt and ff. Against fresh starts read at 100 ns instead of 200 ns the stepped codes read up to 0.40 steps high at tt, so a table read early in a run and a unit off for a long time in the loop can differ by that much.
 - The loss of the 0.15/0.7 µm PVT pull-downs adds noise to the ring, and the jitter estimate has not been redone for it.
-- The dco bench runs 162 fresh transients a corner, each ended at the last edge that it measures, and since the plates are held it adds the two TRK sweeps, the two runs about the top carry and the PVT move, about 3.4 µs of a running ring at 30 time points a ns. Its CPU time is in the loop bench notes (CPU time), against about 4 minutes in the plan.
+- The dco bench runs 66 fresh transients a corner (calibration and band ends), each ended at the last edge that it measures, and the two TRK sweeps, the two runs about the top carry and the PVT move, about 3.4 µs of a running ring at 30 time points a ns. The 96 fresh starts of every ACQ and TRK code are the model bench's alone. Its CPU time is in the loop bench notes (CPU time), against about 4 minutes in the plan.
 - The ff bottom of 442.7 MHz leaves 15.7 MHz short of the 427 MHz design margin.
 - The narrower ring devices raise the flicker noise of each device, relative to its current, by about 2 dB (pmos) and 1 dB (nmos) against the 26/13 µm ring. The jitter estimate has not been redone.
 - The calibration runs of the dco and ring benches are sized for a ring within 1.6 times of the nominal top (1120 MHz at tt). An extracted ring near 0.45 of its schematic frequency would fall outside that, so NOMINAL_TOP must move with the first extraction.
@@ -259,3 +259,18 @@ clamps came in with new prefixes. Fix: the clamps (xmcl) and their gates (xmnd) 
 bank (benches/noise.py, with a test). The model bench at ss then gave jitter 10.51 ps, lock time
 4.93 µs, bandwidth 1.334 MHz and peaking 0.617 dB (signoff sim, schematic tables, 2026-12-22), in
 1,130 s of CPU.
+
+## The dco bench's time-out in CI
+
+The CI run of revision 3eb7fd4 on the CI's own machine failed after 2,384 s: the dco bench at tt had
+not finished after its 30 minutes, so dco_fmin, dco_fmax, band_overlap, trk_step_spread and
+running_fresh gave no value (SIGNOFF FAIL). The same bench took 6.8 minutes of wall time and 13.2
+CPU-minutes alone at tt (signoff sim, 2026-12-22), and 1,416 s in the `.ci/run` pass of revision
+feecc3b on this machine. Cause: the bench runs under nice beside the six ngspice processes of the
+transistor loop, which are not niced, and with ten bench runs at once about twenty processes shared
+the eight cores, so the niced ones ran at a fifth to a third of a core; the time-out had been set from
+runs on a quieter machine. Fix: the time-outs of the niced dco, acq and tdc benches are 60, 40 and 45
+minutes, guards against a hang only, and the dco and acq benches run one ngspice process each, so
+fewer processes share the cores; the dco bench also leaves the fresh starts of every ACQ and TRK code,
+which no row of it read, to the model bench. In the pass of revision 9beb598 the dco bench took
+1,531, 1,556 and 1,564 s of wall time at tt, ss and ff.
