@@ -31,7 +31,10 @@ Every figure below was made by `signoff run signoff/adpll.toml` in `.ci/run` on 
 revision 9beb598 (35.3 minutes and 231.1 CPU-minutes on this machine, within the 60 minutes and 240
 CPU-minutes that CI may take; doc/loop_bench.md). The CI's own machine took 1.10 times this
 machine's CPU time on the same benches before, and at that ratio this pass would take about 254
-CPU-minutes there, over the budget; it has not been run there. That pass ended in SIGNOFF OPEN for
+CPU-minutes there, over the budget; it has not been run there. The next pass on this machine, of
+revision 534d280 (docs, comments, plots and pending reasons changed), repeated every figure in 39.9
+minutes and 264.4 CPU-minutes, over the budget, with every run 10 to 15 % slower; the CPU budget is
+not met with a margin and stands in `signoff/pending`. Both passes ended in SIGNOFF OPEN for
 adpll and for dco_core, with every failed item on the pending list. Rows marked "model" come from
 the loop model closed around the logic, with its tables measured on the schematic at the corner;
 every other figure comes from a schematic simulation. None comes from an extraction yet. Limits

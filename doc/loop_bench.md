@@ -180,7 +180,12 @@ attempts that led to it are in doc/failures/loop.md.
 
 The `.ci/run` pass of revision 9beb598 took 35.3 minutes and 231.1 CPU-minutes (13,798 s of user time
 and 65 s of system time) on this 8-core machine, within the 60 minutes and 240 CPU-minutes that CI may
-take, by 8.9 CPU-minutes. The CI's own machine measured 1.10 times this machine's CPU time on the same
+take, by 8.9 CPU-minutes. The next pass on this machine, of revision 534d280, whose changes were docs,
+comments, plots and pending reasons alone, repeated every figure and took 39.9 minutes and 264.4
+CPU-minutes (15,790 s of user time and 76 s of system time), over the budget: every run took 10 to
+15 % longer, the loop's own ngspice runs too (1,618 s against 1,447 s for the settling run at tt),
+so the machine ran slower, not the schedule. The budget is therefore not met with a margin, and it
+stands in `signoff/pending` as ci_cpu_budget. The CI's own machine measured 1.10 times this machine's CPU time on the same
 benches (the run of revision 3eb7fd4 below, with its dco run at tt stopped at the time-out, against
 the pass of be80322), and at that ratio this pass
 would take about 254 CPU-minutes there, over the budget; that has not been run. The netlists, lint,
@@ -221,8 +226,9 @@ The passes of this work, on this machine unless named:
 | 3eb7fd4, the CI's own machine | 39.6 min, failed | 270 CPU-minutes (16,117 s user, 80 s system) | the dco bench at tt did not finish in its 30 minutes (doc/failures/dco.md); SIGNOFF FAIL |
 | feecc3b | 35.9 min | 252.6 CPU-minutes (15,076 s user, 81 s system) | the dco bench without its fresh ACQ and TRK starts, time-outs of 60, 40 and 45 minutes; about twenty processes shared the cores while the loop ran, and the model bench's table runs took 337 to 373 CPU-seconds; SIGNOFF OPEN, over the CPU budget |
 | 9beb598 | 35.3 min | 231.1 CPU-minutes (13,798 s user, 65 s system) | the dco and acq benches on one ngspice process and the model bench's tables on two; table runs 261 to 286 CPU-seconds, the logic bench 118 s of wall time against 414; SIGNOFF OPEN |
+| 534d280 | 39.9 min | 264.4 CPU-minutes (15,790 s user, 76 s system) | the same benches; every run 10 to 15 % longer, table runs 323 to 355 CPU-seconds; SIGNOFF OPEN, over the CPU budget |
 
-Every figure of the spec check was the same in the last two passes. Cuts that were weighed and not
+Every figure of the spec check was the same in the last three passes. Cuts that were weighed and not
 made: the step run ended two cycles nearer its peak at tt and ff (about 140 s over the corners, and
 it would spend the margin kept for the difference between model and transistors); the 200 ns leads
 of the stepped sweeps shortened (the plates of off PVT units take over 100 ns at ss_1v14_125c to

@@ -273,4 +273,5 @@ runs on a quieter machine. Fix: the time-outs of the niced dco, acq and tdc benc
 minutes, guards against a hang only, and the dco and acq benches run one ngspice process each, so
 fewer processes share the cores; the dco bench also leaves the fresh starts of every ACQ and TRK code,
 which no row of it read, to the model bench. In the pass of revision 9beb598 the dco bench took
-1,531, 1,556 and 1,564 s of wall time at tt, ss and ff.
+1,531, 1,556 and 1,564 s of wall time at tt, ss and ff, and in that of 534d280, on a slower day of the
+same machine, 1,788, 1,782 and 1,806 s, at the old time-out.
