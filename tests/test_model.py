@@ -52,6 +52,13 @@ def write_points(path, extra=(), skip=(), sweeps=(ACQ_SWEEP, TRK_SWEEP), period=
             writer.writerow([*row, frequency, frequency, 50.0, 2.0])
 
 
+def points_in_memory(path):
+    """The rows of a points file as the dco bench holds them: codes as integers, the tap in MHz."""
+    with open(path, newline="") as handle:
+        return [dict(row, pvt=int(row["pvt"]), acq=int(row["acq"]), trk=int(row["trk"]),
+                     f_tap_mhz=float(row["f_tap_mhz"])) for row in csv.DictReader(handle)]
+
+
 def write_trim(path, rows=None):
     with open(path, "w") as handle:
         handle.write("cs,va,step_ps,window_ns\n")
@@ -149,10 +156,7 @@ def test_missing_or_garbled_inputs_fail(tmp_path, damage):
 
 def test_points_in_memory_give_the_table_of_the_csv(tmp_path):
     write_points(tmp_path / "dco.csv")
-    with open(tmp_path / "dco.csv", newline="") as handle:
-        rows = list(csv.DictReader(handle))
-    memory = [dict(row, pvt=int(row["pvt"]), acq=int(row["acq"]), trk=int(row["trk"]), f_tap_mhz=float(row["f_tap_mhz"]))
-              for row in rows]
+    memory = points_in_memory(tmp_path / "dco.csv")
     assert make_cases.dco_points(memory) == make_cases.read_dco_points(tmp_path / "dco.csv")
     write_trim(tmp_path / "tdc.csv")
     codes = make_cases.read_tdc_codes(tmp_path / "tdc.csv")
@@ -172,9 +176,7 @@ def test_bench_points_file_reads_back_as_the_same_points(tmp_path):
     import dco
 
     write_points(tmp_path / "dco.csv")
-    with open(tmp_path / "dco.csv", newline="") as handle:
-        rows = [dict(row, pvt=int(row["pvt"]), acq=int(row["acq"]), trk=int(row["trk"]),
-                     f_tap_mhz=float(row["f_tap_mhz"])) for row in csv.DictReader(handle)]
+    rows = points_in_memory(tmp_path / "dco.csv")
     # the model bench's writer, then the generator's reader: the same points, in the same order
     dco.write_points(tmp_path / "bench.csv", rows)
     assert make_cases.read_dco_points(tmp_path / "bench.csv") == make_cases.dco_points(rows)
