@@ -424,6 +424,12 @@ cell figures from ``make synth`` (Yosys on the kit's cells, OpenSTA with a wire-
        history removed.
      - ``make synth`` (flow/synth_results.md): 0.222 mm², −1.75 ns at the slow corner and +0.57 ns at
        the fast, after four attempts; the 0.15 mm² and the slow-corner slack are not met
+   * - M15
+     - Loop logic, Registers: cal_fail promised for any slow TDC line (with every trim step doubled
+       the model loop can stay in ACQ); writes before reset ends lost unsaid.
+     - document only
+     - Both stated there
+     - none; 9.9 steps at ss
 
 Findings of the review of the loop and DCO benches
 --------------------------------------------------

@@ -133,7 +133,9 @@ reg_rdata is a combinational read. One rule holds in every register: a write wit
 the register's fields, or with a field out of its range, is refused whole and sets fcw_err. Fields
 cross into the ckr domain as one word behind a request and acknowledge handshake, and are sent again
 whenever the ckr domain leaves reset. Status and codes cross back through synchronisers, a word being
-taken only when two successive samples agree.
+taken only when two successive samples agree. The register block leaves reset on the second rising
+edge of ref_b after rst_n rises, and a write sampled on that edge or before it is ignored, without
+fcw_err.
 
 | Address | Register | Bits | Reset |
 |---|---|---|---|
@@ -155,9 +157,14 @@ largest ACQ gain of every corner (0.0405 periods a cycle a code); REGT's holds e
 accepts. CTRL.pd stops the DCO, holds the dividers in reset and gates the TDC.
 
 cal_fail is set, with the codes held, when pvt would move beyond 0 or 31, when ACQ has not settled
-after 128 cycles, when no trim code gives τ in range, when T_V is under about 8.3 steps, or when the
-fitted TRK gain lies outside 12.75 to 960 kHz a code (a quarter of the least schematic K_TRK to four
-times the largest).
+within 128 cycles of its last start (a reference gap starts it again), when TRIM finds no trim code
+that gives τ in range or measures T_V under about 8.3 steps, or when the fitted TRK gain lies outside
+12.75 to 960 kHz a code (a quarter of the least schematic K_TRK to four times the largest). A line
+so slow that T_V at the reset trim is under 8 steps is not always caught: the PVT search and ACQ
+misread the phase, and with every trim step at twice its typical value the loop can stay in ACQ
+with neither cal_fail nor lock, or reach TRIM and set cal_fail, as small differences in the DCO and
+TDC tables decide. At ss_1v14_125c the reset trim gives 9.9 steps at 600 MHz (corner table in
+tests/cases).
 
 ## FILT settings and FCW steps
 
