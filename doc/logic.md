@@ -161,10 +161,10 @@ within 128 cycles of its last start (a reference gap starts it again), when TRIM
 that gives τ in range or measures T_V under about 8.3 steps, or when the fitted TRK gain lies outside
 12.75 to 960 kHz a code (a quarter of the least schematic K_TRK to four times the largest). A line
 so slow that T_V at the reset trim is under 8 steps is not always caught: the PVT search and ACQ
-misread the phase, and with every trim step at twice its typical value the loop can stay in ACQ
-with neither cal_fail nor lock, or reach TRIM and set cal_fail, as small differences in the DCO and
-TDC tables decide. At ss_1v14_125c the reset trim gives 9.9 steps at 600 MHz (corner table in
-tests/cases).
+misread the phase, and in the loop model with every trim step at twice its typical value it
+can stay in ACQ with neither cal_fail nor lock, or reach TRIM and set cal_fail, as small differences
+in the DCO and TDC tables decide. At ss_1v14_125c the reset trim gives 9.9 steps at 600 MHz (the
+schematic corner table in tests/cases, from the tdc bench).
 
 ## FILT settings and FCW steps
 
